@@ -1,0 +1,72 @@
+export PDK := ihp-sg13g2
+MAGICRC = $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
+
+CELLS = tdc_stage tdc_latch
+NETLISTS = $(CELLS:%=build/netlist/%.spice)
+LAYOUTS = $(CELLS:%=build/gds/%.gds)
+
+.PHONY: all cells netlist layout signoff test unit-tests pending env-check clean hand-step
+
+all: cells
+	@echo "the sizing tool is not written yet: built the schematics and layouts of $(CELLS) from sizing/tdc16.tcl"
+
+cells: netlist layout
+
+netlist: $(NETLISTS)
+
+layout: $(LAYOUTS)
+
+env-check:
+	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set"; exit 1; }
+	@test -d "$(PDK_ROOT)/$(PDK)" || { echo "no $(PDK) under PDK_ROOT ($(PDK_ROOT))"; exit 1; }
+
+# xschem quits silently without a ~/.xschem and HOME can be empty in CI, so it
+# gets a home of its own. top_is_subckt writes the cell as a .subckt in the pin
+# order of its symbol, and sed swaps the absolute sch_path for a generator line.
+build/netlist/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc sizing/tdc16.tcl | env-check
+	@mkdir -p build/netlist build/xschem/.xschem
+	@rm -f $@
+	HOME=$(CURDIR)/build/xschem xschem -n -s -q -x --rcfile xschem/xschemrc \
+	  --tcl 'set undo_type memory; set top_is_subckt 1' -o build/netlist -N $*.spice $<
+	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
+	@sed -i '1s|^\*\* sch_path: .*|** netlisted by xschem from $<|' $@
+
+build/gds/%.gds: layout/%.tcl layout/lib.tcl sizing/tdc16.tcl | env-check
+	@mkdir -p build/gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl < /dev/null > build/gds/$*.magic.log 2>&1 || { tail -20 build/gds/$*.magic.log; exit 1; }
+	@test -s $@ || { tail -20 build/gds/$*.magic.log; echo "magic wrote no GDS for $*"; exit 1; }
+
+signoff: cells
+	signoff run signoff/tdc16.toml
+
+# slope and threshold for the hand check of the unit step, on the extracted stage
+hand-step: cells
+	signoff extract signoff/tdc16.toml tdc_stage
+	@mkdir -p build/hand_step
+	cp build/extracted/tdc_stage.spice build/netlist/tdc_latch.spice build/hand_step/
+	cp $(PDK_ROOT)/$(PDK)/libs.tech/ngspice/.spiceinit build/hand_step/
+	cd build/hand_step && ngspice -b ../../benches/hand_step.sp > hand_step.log 2>&1
+	@! grep -i "error" build/hand_step/hand_step.log
+	@grep -E "^(slope_ps_per_ff|unit_vth_v)" build/hand_step/hand_step.log
+
+pending:
+	@echo "signoff/# slope and threshold for the hand check of the unit step, on the extracted stage
+hand-step: cells
+	signoff extract signoff/tdc16.toml tdc_stage
+	@mkdir -p build/hand_step
+	cp build/extracted/tdc_stage.spice build/netlist/tdc_latch.spice build/hand_step/
+	cp $(PDK_ROOT)/$(PDK)/libs.tech/ngspice/.spiceinit build/hand_step/
+	cd build/hand_step && ngspice -b ../../benches/hand_step.sp > hand_step.log 2>&1
+	@! grep -i "error" build/hand_step/hand_step.log
+	@grep -E "^(slope_ps_per_ff|unit_vth_v)" build/hand_step/hand_step.log
+
+pending:"; cat signoff/pending
+
+unit-tests:
+	tclsh tests/run.tcl
+
+test: unit-tests cells
+	signoff run signoff/tdc16.toml; status=$$?; $(MAKE) --no-print-directory pending; exit $$status
+
+clean:
+	rm -rf build

@@ -1,0 +1,165 @@
+source [file join [file dirname [file normalize [info script]]] lib.tcl]
+
+load tdc_stage -silent
+drc off
+
+set length $element_l
+set pitch [mos_pitch $length]
+set wp_max [tcl::mathfunc::max $clock_wp1 $clock_wp2 $data_wp1 $data_wp2]
+set wn_max [tcl::mathfunc::max $clock_wn1 $clock_wn2 $data_wn1 $data_wn2 $data_speedup_w]
+
+# rows of one half, from its VDD rail up to the shared VSS rail
+set tap_y0 0.31
+set tap_y1 [expr {$tap_y0 + 0.30}]
+set vdd_y [expr {($tap_y0 + $tap_y1) / 2.0}]
+set p_y0 [expr {$tap_y1 + 0.35}]
+set p_y1 [expr {$p_y0 + $wp_max}]
+set pc_y [expr {$p_y1 + 0.40}]
+set track_y [expr {$pc_y + 0.55}]
+set n_y0 [expr {$track_y + 0.30}]
+set n_y1 [expr {$n_y0 + $wn_max}]
+set vss_y [expr {$n_y1 + 0.50}]
+set rail_half 0.22
+
+# columns: speed-up slot, first inverter, second inverter, bank
+set speedup_x 0.60
+set inv1_x [expr {$speedup_x + $pitch + 0.40}]
+set inv2_x [expr {$inv1_x + $pitch + 0.40}]
+set well_x0 [expr {$inv1_x - $rule(well_encl)}]
+set well_x1 [expr {$inv2_x + $pitch + $rule(well_encl)}]
+set bank_pc_x [expr {$well_x1 + 0.46}]
+# a unit narrower than its contacts gets a dogbone island
+set contact_w [expr {$rule(cont) + 2 * $rule(cont_encl)}]
+set slot_w [tcl::mathfunc::max $unit_w $contact_w]
+set unit_pitch [expr {$slot_w + $rule(act_space)}]
+set unit_cont_gap [expr {$unit_w < $contact_w ? 0.14 : $rule(cont_gate)}]
+set unit_x0 [expr {$bank_pc_x + 0.40}]
+set unit_x_last [expr {$unit_x0 + ($trim_n - 1) * $unit_pitch}]
+set bank_pc_right [expr {$unit_x_last + $slot_w + 0.24}]
+set cell_x1 [expr {$bank_pc_right + 1.30}]
+set vdd_strap_x [expr {$cell_x1 - 0.40}]
+
+proc half_rails {} {
+    global tap_y0 tap_y1 vdd_y vss_y rail_half cell_x1 inv1_x inv2_x pitch well_x0 well_x1 p_y1 rule
+    rect metal1 0 [expr {$vdd_y - $rail_half}] $cell_x1 [expr {$vdd_y + $rail_half}]
+    rect nwell $well_x0 0 $well_x1 [expr {$p_y1 + $rule(well_encl)}]
+    rect nsd $inv1_x $tap_y0 [expr {$inv2_x + $pitch}] $tap_y1
+    rect nsc [expr {$inv1_x + 0.07}] [expr {$tap_y0 + 0.07}] [expr {$inv2_x + $pitch - 0.07}] [expr {$tap_y1 - 0.07}]
+}
+
+# One element: two inverters and, for the data line, the speed-up device.
+# Returns nothing; labels in_name, out_name and the bank enables.
+proc element {in_name mid_name out_name enable_name wn1 wp1 wn2 wp2 speedup_w} {
+    global length pitch p_y0 n_y0 pc_y track_y vdd_y vss_y rail_half rule
+    global speedup_x inv1_x inv2_x bank_pc_x unit_x0 unit_pitch unit_w unit_l trim_n
+    global bank_pc_right cell_x1 p_y1 slot_w unit_cont_gap
+
+    # inverters
+    lassign [mos p $inv1_x $p_y0 $wp1 $length] p1_s p1_g p1_d
+    lassign [mos n $inv1_x $n_y0 $wn1 $length] n1_s n1_g n1_d
+    lassign [mos p $inv2_x $p_y0 $wp2 $length] p2_s p2_g p2_d
+    lassign [mos n $inv2_x $n_y0 $wn2 $length] n2_s n2_g n2_d
+    foreach gate [list $p1_g $p2_g] wn [list $wn1 $wn2] {
+        rect poly $gate [expr {$p_y0 - $rule(poly_ext)}] [expr {$gate + $length}] [expr {$n_y0 + $wn + $rule(poly_ext)}]
+    }
+
+    # sources to the rails
+    foreach x [list $p1_s $p2_s] wp [list $wp1 $wp2] {
+        rect metal1 $x [expr {$vdd_y - $rail_half}] [expr {$x + $rule(cont)}] [expr {$p_y0 + $wp - 0.02}]
+    }
+    foreach x [list $n1_s $n2_s] {
+        rect metal1 $x [expr {$n_y0 + 0.02}] [expr {$x + $rule(cont)}] [expr {$vss_y + $rail_half}]
+    }
+
+    # drains joined across the gap
+    foreach x [list $p1_d $p2_d] wn [list $wn1 $wn2] {
+        rect metal1 $x [expr {$p_y0 + 0.02}] [expr {$x + $rule(cont)}] [expr {$n_y0 + $wn - 0.02}]
+    }
+
+    # input: poly contact on the speed-up column, poly bar to the first gate
+    set in_pc_x [expr {$speedup_x + 0.20}]
+    set cut_y [expr {$pc_y - $rule(cont) / 2.0}]
+    poly_contact $in_pc_x $cut_y
+    rect poly [expr {$in_pc_x - 0.07}] [expr {$pc_y - 0.15}] [expr {$p1_g + $length}] [expr {$pc_y + 0.15}]
+    rect metal1 0.07 [expr {$pc_y - 0.08}] [expr {$in_pc_x + $rule(cont)}] [expr {$pc_y + 0.08}]
+    via1 0.215 $pc_y
+    pin $in_name metal2 0 [expr {$pc_y - 0.15}] 0.50 [expr {$pc_y + 0.15}]
+
+    # middle node to the second gate, cut kept clear of the output drain
+    set mid_pc_x [expr {$p2_g - 0.10}]
+    poly_contact $mid_pc_x $cut_y
+    rect metal1 $p1_d [expr {$pc_y - 0.08}] [expr {$mid_pc_x + $rule(cont)}] [expr {$pc_y + 0.08}]
+
+    # output to the bank and the right edge
+    rect metal1 $p2_d [expr {$pc_y - 0.08}] [expr {$bank_pc_x + $rule(cont)}] [expr {$pc_y + 0.08}]
+    set out_via_x [expr {$bank_pc_x - 0.36}]
+    via1 $out_via_x $pc_y
+    set right_via_x [expr {$bank_pc_right + 0.55}]
+    rect metal1 $bank_pc_right [expr {$pc_y - 0.08}] [expr {$right_via_x + 0.145}] [expr {$pc_y + 0.08}]
+    via1 $right_via_x $pc_y
+    rect metal2 [expr {$out_via_x - 0.145}] [expr {$pc_y - 0.15}] $cell_x1 [expr {$pc_y + 0.15}]
+    pin $out_name metal2 [expr {$cell_x1 - 0.50}] [expr {$pc_y - 0.15}] $cell_x1 [expr {$pc_y + 0.15}]
+
+    # speed-up pull-up: drain on VDD, gate on the input, source on the output
+    if {$speedup_w > 0} {
+        lassign [mos n $speedup_x $n_y0 $speedup_w $length] f_s f_g f_d
+        rect poly $f_g [expr {$pc_y - 0.15}] [expr {$f_g + $length}] $n_y0
+        rect metal1 $f_d [expr {$vdd_y - $rail_half}] [expr {$f_d + $rule(cont)}] [expr {$n_y0 + $speedup_w - 0.02}]
+        set strap_x [expr {$f_s + $rule(cont) / 2.0}]
+        rect metal1 $f_s $track_y [expr {$f_s + $rule(cont)}] [expr {$n_y0 + $speedup_w - 0.02}]
+        via1 $strap_x $track_y
+        set drain_x [expr {$p2_d + $rule(cont) / 2.0}]
+        via1 $drain_x $track_y
+        rect metal2 [expr {$strap_x - 0.145}] [expr {$track_y - 0.15}] [expr {$drain_x + 0.145}] [expr {$track_y + 0.15}]
+    }
+
+    # trim bank: one gate strip across N islands, fed from both ends
+    set strip_y0 [expr {$pc_y - $unit_l / 2.0}]
+    set strip_y1 [expr {$pc_y + $unit_l / 2.0}]
+    set reach [expr {$unit_cont_gap + $rule(cont) + $rule(cont_encl)}]
+    set island_y0 [expr {$strip_y0 - $reach}]
+    set island_y1 [expr {$strip_y1 + $reach}]
+    poly_contact $bank_pc_x $cut_y
+    poly_contact $bank_pc_right $cut_y
+    rect poly [expr {$bank_pc_x - 0.07}] $strip_y0 [expr {$bank_pc_right + 0.23}] $strip_y1
+    for {set unit 0} {$unit < $trim_n} {incr unit} {
+        set x [expr {$unit_x0 + $unit * $unit_pitch}]
+        set channel_x [expr {$x + ($slot_w - $unit_w) / 2.0}]
+        rect ndiff $channel_x $island_y0 [expr {$channel_x + $unit_w}] $island_y1
+        rect ndiff $x $island_y0 [expr {$x + $slot_w}] [expr {$strip_y0 - 0.07}]
+        rect ndiff $x [expr {$strip_y1 + 0.07}] [expr {$x + $slot_w}] $island_y1
+        set cx [expr {$x + ($slot_w - $rule(cont)) / 2.0}]
+        rect ndc $cx [expr {$island_y0 + 0.07}] [expr {$cx + $rule(cont)}] [expr {$island_y0 + 0.23}]
+        rect ndc $cx [expr {$island_y1 - 0.23}] [expr {$cx + $rule(cont)}] [expr {$island_y1 - 0.07}]
+        pin "$enable_name\[$unit\]" metal1 $cx [expr {$island_y0 + 0.02}] [expr {$cx + $rule(cont)}] [expr {$island_y1 - 0.02}]
+    }
+
+    # VDD from this half's rail up to the strap
+    via1 $::vdd_strap_x $vdd_y
+    via2 $::vdd_strap_x $vdd_y
+}
+
+# data half, bottom
+half_rails
+element DI DM DO TD $data_wn1 $data_wp1 $data_wn2 $data_wp2 $data_speedup_w
+
+# clock half, mirrored about the shared VSS rail
+set mirror_on 1
+set mirror_axis $vss_y
+half_rails
+element CI CM CO TC $clock_wn1 $clock_wp1 $clock_wn2 $clock_wp2 0
+set mirror_on 0
+
+# shared VSS rail with its substrate ties
+rect metal1 0 [expr {$vss_y - $rail_half}] $cell_x1 [expr {$vss_y + $rail_half}]
+rect psd 0.30 [expr {$vss_y - 0.15}] [expr {$cell_x1 - 0.30}] [expr {$vss_y + 0.15}]
+rect psc 0.37 [expr {$vss_y - 0.08}] [expr {$cell_x1 - 0.37}] [expr {$vss_y + 0.08}]
+pin VSS metal1 0 [expr {$vss_y - $rail_half}] 0.50 [expr {$vss_y + $rail_half}]
+
+# VDD strap joining the two halves
+set top_vdd [expr {2.0 * $vss_y - $vdd_y}]
+rect metal3 [expr {$vdd_strap_x - 0.145}] [expr {$vdd_y - 0.145}] [expr {$vdd_strap_x + 0.145}] [expr {$top_vdd + 0.145}]
+pin VDD metal1 0 [expr {$vdd_y - $rail_half}] 0.50 [expr {$vdd_y + $rail_half}]
+
+finish tdc_stage
+quit -noprompt

@@ -1,0 +1,2 @@
+set trim_n 16
+set unit_l 0.26

@@ -1,0 +1,285 @@
+package require tcltest
+namespace import tcltest::*
+
+source [file join [file dirname [file dirname [file normalize [info script]]]] cusvern sizing.tcl]
+
+namespace eval netcheck {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable cases [file join $root tests cases]
+
+    # name model D G S B w l, sizes by their name in sizing/tdc16.tcl
+    variable devices {
+        tdc_stage {
+            XMCP1 sg13_lv_pmos CM CI VDD VDD clock_wp1 element_l
+            XMCN1 sg13_lv_nmos CM CI VSS VSS clock_wn1 element_l
+            XMCP2 sg13_lv_pmos CO CM VDD VDD clock_wp2 element_l
+            XMCN2 sg13_lv_nmos CO CM VSS VSS clock_wn2 element_l
+            XMDP1 sg13_lv_pmos DM DI VDD VDD data_wp1 element_l
+            XMDN1 sg13_lv_nmos DM DI VSS VSS data_wn1 element_l
+            XMDP2 sg13_lv_pmos DO DM VDD VDD data_wp2 element_l
+            XMDN2 sg13_lv_nmos DO DM VSS VSS data_wn2 element_l
+            XMDS  sg13_lv_nmos VDD DI DO VSS data_speedup_w element_l
+        }
+        tdc_latch {
+            XMPA1 sg13_lv_pmos QB1 C   VDD VDD latch_wp latch_l
+            XMPB1 sg13_lv_pmos QB1 QB2 VDD VDD latch_wp latch_l
+            XMNA1 sg13_lv_nmos QB1 QB2 X1  VSS latch_wn latch_l
+            XMNB1 sg13_lv_nmos X1  C   VSS VSS latch_wn latch_l
+            XMPA2 sg13_lv_pmos QB2 D   VDD VDD latch_wp latch_l
+            XMPB2 sg13_lv_pmos QB2 QB1 VDD VDD latch_wp latch_l
+            XMNA2 sg13_lv_nmos QB2 QB1 X2  VSS latch_wn latch_l
+            XMNB2 sg13_lv_nmos X2  D   VSS VSS latch_wn latch_l
+            XMPQ  sg13_lv_pmos Q   QB1 VDD VDD latch_out_wp latch_l
+            XMNQ  sg13_lv_nmos Q   QB1 VSS VSS latch_out_wn latch_l
+            XMPQN sg13_lv_pmos QN  QB2 VDD VDD latch_out_wp latch_l
+            XMNQN sg13_lv_nmos QN  QB2 VSS VSS latch_out_wn latch_l
+        }
+    }
+
+    # trim banks: instance, bus and gate net, one nmos unit per bus bit
+    variable banks {
+        tdc_stage {clock XMTC TC CO data XMTD TD DO}
+        tdc_latch {}
+    }
+
+    proc sizing {} {
+        variable root
+        variable devices
+        set names {trim_n unit_w unit_l}
+        dict for {cell table} $devices {
+            foreach {name model d g s b w l} $table {
+                lappend names $w $l
+            }
+        }
+        return [cusvern::sizing::read [file join $root sizing tdc16.tcl] [lsort -unique $names]]
+    }
+
+    proc micron {text} {
+        if {![regexp {^([0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?)([un]?)$} $text -> value unit]} {
+            return -code error "not a length: $text"
+        }
+        return [expr {$value * [dict get {u 1.0 n 1e-3 {} 1e6} $unit]}]
+    }
+
+    proc words {line} {
+        return [regexp -all -inline {\S+} $line]
+    }
+
+    # a netlist as a dict: name, ports, and devices by instance name
+    proc read_netlist {path} {
+        if {![file exists $path]} {
+            error "no netlist at $path, run make netlist first"
+        }
+        set file [open $path]
+        set text [read $file]
+        close $file
+
+        set lines {}
+        set number 0
+        foreach line [split $text \n] {
+            incr number
+            set line [string trim $line]
+            if {$line eq "" || [string index $line 0] eq "*"} {
+                continue
+            }
+            if {[string index $line 0] eq "+"} {
+                if {![llength $lines]} {
+                    error "cannot parse line $number of $path: continuation of nothing"
+                }
+                set last [lindex $lines end]
+                lset lines end 1 "[lindex $last 1] [string range $line 1 end]"
+                continue
+            }
+            lappend lines [list $number $line]
+        }
+
+        set netlist [dict create devices [dict create]]
+        set state before
+        foreach entry $lines {
+            lassign $entry number line
+            set fields [words $line]
+            set keyword [string tolower [lindex $fields 0]]
+            switch -- $state {
+                before {
+                    if {$keyword ne ".subckt" || [llength $fields] < 2} {
+                        error "cannot parse line $number of $path: expected .subckt, found '$line'"
+                    }
+                    dict set netlist name [lindex $fields 1]
+                    dict set netlist ports [lrange $fields 2 end]
+                    set state inside
+                }
+                inside {
+                    if {$keyword eq ".ends"} {
+                        set state after
+                        continue
+                    }
+                    if {![regexp -nocase {^(X\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sg13_lv_[np]mos)((?:\s+\S+)*)$} \
+                            $line -> name d g s b model rest]} {
+                        error "cannot parse line $number of $path: '$line'"
+                    }
+                    set params [dict create]
+                    foreach pair [words $rest] {
+                        if {![regexp {^(w|l|ng|m)=(\S+)$} $pair -> key value]} {
+                            error "cannot parse line $number of $path: bad parameter '$pair'"
+                        }
+                        if {$key in {w l}} {
+                            if {[catch {micron $value} value]} {
+                                error "cannot parse line $number of $path: $value"
+                            }
+                        } elseif {![string is integer -strict $value]} {
+                            error "cannot parse line $number of $path: bad parameter '$pair'"
+                        }
+                        dict set params $key $value
+                    }
+                    foreach key {w l ng m} {
+                        if {![dict exists $params $key]} {
+                            error "cannot parse line $number of $path: no $key in '$line'"
+                        }
+                    }
+                    if {[dict exists $netlist devices $name]} {
+                        error "cannot parse line $number of $path: $name appears twice"
+                    }
+                    dict set netlist devices $name [dict create model $model pins [list $d $g $s $b] \
+                        w [dict get $params w] l [dict get $params l] \
+                        ng [dict get $params ng] m [dict get $params m]]
+                }
+                after {
+                    error "cannot parse line $number of $path: '$line' after .ends"
+                }
+            }
+        }
+        if {$state ne "after"} {
+            error "cannot parse $path: no complete .subckt ... .ends"
+        }
+        return $netlist
+    }
+
+    proc bus {name count} {
+        set bits {}
+        for {set i [expr {$count - 1}]} {$i >= 0} {incr i -1} {
+            lappend bits "$name\[$i\]"
+        }
+        return $bits
+    }
+
+    proc expected_ports {cell count} {
+        switch -- $cell {
+            tdc_stage {return [list CI CO DI DO {*}[bus TC $count] {*}[bus TD $count] VDD VSS]}
+            tdc_latch {return {C D Q VDD VSS}}
+        }
+    }
+
+    # every device the cell must hold, banks included, as the netlist dict has them
+    proc expected_devices {cell sizes} {
+        variable devices
+        variable banks
+        set expected [dict create]
+        foreach {name model d g s b w l} [dict get $devices $cell] {
+            dict set expected $name [dict create model $model pins [list $d $g $s $b] \
+                w [dict get $sizes $w] l [dict get $sizes $l] ng 1 m 1]
+        }
+        foreach {bank prefix net gate} [dict get $banks $cell] {
+            for {set i 0} {$i < [dict get $sizes trim_n]} {incr i} {
+                set node "$net\[$i\]"
+                dict set expected "$prefix\[$i\]" [dict create model sg13_lv_nmos \
+                    pins [list $node $gate $node VSS] \
+                    w [dict get $sizes unit_w] l [dict get $sizes unit_l] ng 1 m 1]
+            }
+        }
+        return $expected
+    }
+
+    proc netlist_path {cell} {
+        variable root
+        return [file join $root build netlist $cell.spice]
+    }
+
+    proc port_problems {cell path} {
+        set netlist [read_netlist $path]
+        set problems {}
+        if {[dict get $netlist name] ne $cell} {
+            lappend problems "subcircuit is [dict get $netlist name], not $cell"
+        }
+        set expected [expected_ports $cell [dict get [sizing] trim_n]]
+        if {[dict get $netlist ports] ne $expected} {
+            lappend problems "ports are '[join [dict get $netlist ports]]', expected '[join $expected]'"
+        }
+        return $problems
+    }
+
+    proc bank_problems {cell path} {
+        variable banks
+        set netlist [read_netlist $path]
+        set count [dict get [sizing] trim_n]
+        set problems {}
+        foreach {bank prefix net gate} [dict get $banks $cell] {
+            set pattern "^$prefix\\\[\[0-9\]+\\\]\$"
+            set units [llength [lsearch -all -regexp [dict keys [dict get $netlist devices]] $pattern]]
+            if {$units != $count} {
+                lappend problems "$bank trim bank has $units units, trim_n is $count"
+            }
+        }
+        return $problems
+    }
+
+    proc device_problems {cell path} {
+        set netlist [read_netlist $path]
+        set actual [dict get $netlist devices]
+        set expected [expected_devices $cell [sizing]]
+        set problems {}
+        dict for {name want} $expected {
+            if {![dict exists $actual $name]} {
+                lappend problems "$name is missing"
+                continue
+            }
+            set have [dict get $actual $name]
+            foreach key {model pins ng m} {
+                if {[dict get $have $key] ne [dict get $want $key]} {
+                    lappend problems "$name $key is '[dict get $have $key]', expected '[dict get $want $key]'"
+                }
+            }
+            foreach key {w l} {
+                if {abs([dict get $have $key] - [dict get $want $key]) > 1e-6} {
+                    lappend problems "$name $key is [dict get $have $key]u, sizing says [dict get $want $key]u"
+                }
+            }
+        }
+        foreach name [dict keys $actual] {
+            if {![dict exists $expected $name]} {
+                lappend problems "$name is not in the design"
+            }
+        }
+        return $problems
+    }
+}
+
+# netlists from make netlist
+foreach cell {tdc_stage tdc_latch} {
+    test netlist-$cell-ports "$cell ports in symbol order" -body {
+        netcheck::port_problems $cell [netcheck::netlist_path $cell]
+    } -result {}
+
+    test netlist-$cell-devices "$cell devices, nets and sizes" -body {
+        netcheck::device_problems $cell [netcheck::netlist_path $cell]
+    } -result {}
+}
+
+test netlist-tdc_stage-banks "every trim bank of tdc_stage holds trim_n units" -body {
+    netcheck::bank_problems tdc_stage [netcheck::netlist_path tdc_stage]
+} -result {}
+
+# broken netlists must fail
+test netlist-missing "a missing netlist is an error" -body {
+    netcheck::device_problems tdc_stage [file join $netcheck::cases no_such_netlist.spice]
+} -returnCodes error -match glob -result "no netlist at *"
+
+test netlist-garbled "a line that cannot be parsed is an error" -body {
+    netcheck::device_problems tdc_stage [file join $netcheck::cases netlist_garbled.spice]
+} -returnCodes error -match glob -result "cannot parse line *"
+
+test netlist-unit-missing "a bank one unit short is caught" -body {
+    set path [file join $netcheck::cases netlist_unit_missing.spice]
+    concat [netcheck::bank_problems tdc_stage $path] [netcheck::device_problems tdc_stage $path]
+} -match glob -result "*data trim bank has 15 units, trim_n is *XMTD\\\[7\\\] is missing*"
+
+cleanupTests

@@ -1,0 +1,7 @@
+# kit setup, then the project's own symbols and sizes
+set cusvern_xschem_dir [file dirname [file normalize [info script]]]
+source $env(PDK_ROOT)/$env(PDK)/libs.tech/xschem/xschemrc
+append XSCHEM_LIBRARY_PATH :$cusvern_xschem_dir
+
+# the instances read their w and l from these globals through tcleval
+source [file join $cusvern_xschem_dir .. sizing tdc16.tcl]
