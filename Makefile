@@ -50,19 +50,9 @@ hand-step: cells
 	@grep -E "^(slope_ps_per_ff|unit_vth_v)" build/hand_step/hand_step.log
 
 pending:
-	@echo "signoff/# slope and threshold for the hand check of the unit step, on the extracted stage
-hand-step: cells
-	signoff extract signoff/tdc16.toml tdc_stage
-	@mkdir -p build/hand_step
-	cp build/extracted/tdc_stage.spice build/netlist/tdc_latch.spice build/hand_step/
-	cp $(PDK_ROOT)/$(PDK)/libs.tech/ngspice/.spiceinit build/hand_step/
-	cd build/hand_step && ngspice -b ../../benches/hand_step.sp > hand_step.log 2>&1
-	@! grep -i "error" build/hand_step/hand_step.log
-	@grep -E "^(slope_ps_per_ff|unit_vth_v)" build/hand_step/hand_step.log
+	@echo "signoff/pending:"; cat signoff/pending
 
-pending:"; cat signoff/pending
-
-unit-tests:
+unit-tests: netlist
 	tclsh tests/run.tcl
 
 test: unit-tests cells
