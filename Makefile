@@ -5,7 +5,7 @@ CELLS = tdc_stage tdc_latch
 NETLISTS = $(CELLS:%=build/netlist/%.spice)
 LAYOUTS = $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all cells netlist layout signoff test unit-tests pending env-check clean hand-step
+.PHONY: all cells netlist layout signoff test unit-tests pending env-check clean hand-step trim-plot
 
 all: cells
 	@echo "the sizing tool is not written yet: built the schematics and layouts of $(CELLS) from sizing/tdc16.tcl"
@@ -48,6 +48,14 @@ hand-step: cells
 	cd build/hand_step && ngspice -b ../../benches/hand_step.sp > hand_step.log 2>&1
 	@! grep -i "error" build/hand_step/hand_step.log
 	@grep -E "^(slope_ps_per_ff|unit_vth_v)" build/hand_step/hand_step.log
+
+# stage skew against code at every corner, from the last signoff run
+TRIM_RUNS = build/signoff/tdc16/spec/trim
+CORNERS = tt slow fast fast_hot sf fs
+trim-plot:
+	@mkdir -p build/plots
+	tclsh benches/trim_plot.tcl build/plots/trim_skew.svg 10 $(foreach corner,$(CORNERS),$(corner)=$(TRIM_RUNS)/$(corner)/trim_steps.csv)
+	@echo "wrote build/plots/trim_skew.svg"
 
 pending:
 	@echo "signoff/pending:"; cat signoff/pending

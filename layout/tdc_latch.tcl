@@ -44,35 +44,36 @@ to_vss $q_source $n_y0
 strip $q_drain [expr {$p_y0 + 0.02}] [expr {$n_y0 + $latch_out_wn - 0.02}]
 poly_contact [expr {$q_gate + 0.07}] $cut_low
 
+# One NAND of the arbiter: PMOS in parallel, NMOS in series, with the stack's
+# VSS end on the outer side. The output leaves on the given routing level.
+# Returns {slots gates right_edge}.
+proc nand {x vss_slot level} {
+    global p_y0 n_y0 latch_wp latch_wn length
+    lassign [mos_row p $x $p_y0 $latch_wp $length {c c c}] slots gates x1
+    mos_row n $x $n_y0 $latch_wn $length {c - c}
+    foreach gate $gates {
+        rect poly $gate $p_y0 [expr {$gate + $length}] $n_y0
+    }
+    lassign $slots s0 s1 s2
+    set n_out [expr {$vss_slot == 0 ? $s2 : $s0}]
+    to_vdd $s0 [expr {$p_y0 + $latch_wp}]
+    to_vdd $s2 [expr {$p_y0 + $latch_wp}]
+    to_vss [lindex $slots $vss_slot] $n_y0
+    strip $s1 [expr {$p_y0 + 0.02}] [expr {$level + 0.08}]
+    strip $n_out [expr {$level - 0.08}] [expr {$n_y0 + $latch_wn - 0.02}]
+    return [list $slots $gates $x1]
+}
+
 # first NAND: C and QB2 in, QB1 out, C next to VSS in the stack
 set nand1_x [expr {$q_x1 + 0.40}]
-lassign [mos_row p $nand1_x $p_y0 $latch_wp $length {c c c}] p1_slots gates1 nand1_x1
-mos_row n $nand1_x $n_y0 $latch_wn $length {c - c}
+lassign [nand $nand1_x 0 $low_y] p1_slots gates1 nand1_x1
 lassign $gates1 c_gate qb2_gate
-foreach gate $gates1 {
-    rect poly $gate $p_y0 [expr {$gate + $length}] $n_y0
-}
-lassign $p1_slots s0 s1 s2
-to_vdd $s0 [expr {$p_y0 + $latch_wp}]
-to_vdd $s2 [expr {$p_y0 + $latch_wp}]
-to_vss $s0 $n_y0
-strip $s1 [expr {$p_y0 + 0.02}] [expr {$low_y + 0.08}]
-strip $s2 [expr {$low_y - 0.08}] [expr {$n_y0 + $latch_wn - 0.02}]
 
 # second NAND, mirrored: QB1 and D in, QB2 out
 set nand2_x [expr {$nand1_x1 + 0.40}]
-lassign [mos_row p $nand2_x $p_y0 $latch_wp $length {c c c}] p2_slots gates2 nand2_x1
-mos_row n $nand2_x $n_y0 $latch_wn $length {c - c}
+lassign [nand $nand2_x 2 $high_y] p2_slots gates2 nand2_x1
 lassign $gates2 qb1_gate d_gate
-foreach gate $gates2 {
-    rect poly $gate $p_y0 [expr {$gate + $length}] $n_y0
-}
-lassign $p2_slots t0 t1 t2
-to_vdd $t0 [expr {$p_y0 + $latch_wp}]
-to_vdd $t2 [expr {$p_y0 + $latch_wp}]
-to_vss $t2 $n_y0
-strip $t1 [expr {$p_y0 + 0.02}] [expr {$high_y + 0.08}]
-strip $t0 [expr {$high_y - 0.08}] [expr {$n_y0 + $latch_wn - 0.02}]
+set t0 [lindex $p2_slots 0]
 
 # balance inverter QN, drain on the outer side
 set qn_x [expr {$nand2_x1 + 0.40}]

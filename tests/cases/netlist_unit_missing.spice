@@ -1,5 +1,5 @@
 ** netlisted by xschem from xschem/tdc_stage.sch
-* netlist.test case: XMTD[7] deleted by hand, one data trim unit short
+* netlist.test case: XMTD[7] removed, one data trim unit short
 .subckt tdc_stage CI CO DI DO TC[15] TC[14] TC[13] TC[12] TC[11] TC[10] TC[9] TC[8] TC[7] TC[6] TC[5] TC[4] TC[3] TC[2] TC[1]
 + TC[0] TD[15] TD[14] TD[13] TD[12] TD[11] TD[10] TD[9] TD[8] TD[7] TD[6] TD[5] TD[4] TD[3] TD[2] TD[1] TD[0] VDD VSS
 *.PININFO CI:I CO:O DI:I DO:O TC[15:0]:B TD[15:0]:B VDD:B VSS:B

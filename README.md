@@ -13,6 +13,14 @@ make test   # unit tests, every netlist and layout from source, then signoff run
 
 Until the sizing tool exists, `make` builds the cells and says so. `make test` fails when the unit tests or the sign-off fail, and prints signoff/pending at the end.
 
+| target | does |
+|---|---|
+| netlist | xschem netlists in build/netlist |
+| layout | GDS in build/gds, with Magic's own DRC count in each log |
+| signoff | `signoff run signoff/tdc16.toml` |
+| trim-plot | build/plots/trim_skew.svg, stage skew against code at every corner, from the last sign-off run |
+| hand-step | the delay slope and unit threshold for the hand check in runs/hand-step.md |
+
 ## Tools
 
 | tool | used for |
