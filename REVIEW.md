@@ -10,6 +10,6 @@ The first plan of Cusvern was reviewed before work started, and "Design review o
 | DR-4 | calibration cannot be done in 40 decisions | the conversion count that the calibration prints | not built yet |
 | DR-5 | pulse speed-up narrows pulses | the pulse bench on tdc16 | partly built: every data element of tdc_stage speeds up its rising output edge with a feed-forward nmos from VDD (XMDS, checked by tests/netlist.test and by signoff's lvs). The pulse bench is not built yet |
 | DR-6 | column cannot give 17 codes | the column bench | not built yet |
-| DR-7 | sizing cost and the illegal half-width unit | tests/sizing.test fails a sizing whose unit is under 0.30 um or whose half-width copy is under 0.15 um or off the grid. The stage generator draws a unit narrower than its contacts as a dogbone island, so the half-width copy stays a legal device | built for the unit width. The sizing budget and the proving runs are not built yet |
+| DR-7 | sizing cost and the illegal half-width unit | tests/sizing.test fails a sizing whose unit is under 0.30 um or whose half-width copy is under 0.15 um or off the grid. The stage generator draws a unit narrower than its contacts as a dogbone island. With the unit_half_width patch applied to a clean clone of commit c1881eb, `signoff run --only drc,lvs` passes both cells, and signoff's faults check catches the fault by spec:trim_step_min in every CI run (0.357 ps at sf in the verbose run on commit 42bd591) | built for the unit width. The sizing budget and the proving runs are not built yet |
 | DR-8 | line nodes cannot be probed on a patched layout | CI, CO, DI and DO are ports of tdc_stage, labelled on metal2 in its top cell. signoff's lvs matches all 38 ports and tests/netlist.test checks the port list | built for the stage cell. Labels of the 32 nodes in the tdc16 top cell are not built yet |
 | DR-9 | stage out of reach or latch at balance ends the run | the calibration's clamped codes and balance reads | not built yet |

@@ -1,0 +1,18 @@
+# Trim bench over the corners
+
+Run: `HOME= bash .ci/run` on a clean clone of commit c1881eb, which calls `make test` and so `signoff run signoff/tdc16.toml`. The trim bench ran on the extracted tdc_stage (parasitics "rc") with the starting sizes of sizing/tdc16.tcl, without mismatch. Figures are copied from the post.log and trim_steps.csv of each corner's run folder.
+
+| corner | step_min_ps | step_max_ps | clock delay at code 0 (ps) | data delay at code 0 (ps) | skew at code 0 (ps) | code nearest a 10 ps skew |
+|---|---|---|---|---|---|---|
+| tt | 0.853 | 0.959 | 116.77 | 110.13 | 6.64 | 4 |
+| slow | 1.030 | 1.129 | 186.76 | 178.07 | 8.69 | 1 |
+| fast | 0.715 | 0.834 | 74.37 | 69.16 | 5.21 | 6 |
+| fast_hot | 0.883 | 1.089 | 79.88 | 73.30 | 6.58 | 3 |
+| sf | 0.657 | 0.719 | 111.11 | 106.35 | 4.76 | 7 |
+| fs | 1.062 | 1.238 | 121.63 | 112.64 | 8.99 | 1 |
+
+Both rows pass at every corner. The least step over all corners is 0.657 ps at sf, against the specification's 0.5 ps, and the greatest is 1.238 ps at fs, against 3.0 ps. The least step of every corner lies in the data bank near its last units, and the greatest in the clock bank.
+
+The skew column is the clock element's rising delay minus the data element's at code 0, so it is the drawn skew that the speed-up device gives. At the starting sizes it lies between 4.8 and 9.0 ps, short of the 10 ps LSB at every corner, and the code that each corner needs without mismatch lies between 1 and 7 of the 16 clock units. The sizing tool is meant to move these codes to the middle of the range.
+
+runs/trim-skew.svg plots the skew against the stage code at every corner, with the 10 ps target, from the same run (`make trim-plot`).
