@@ -33,7 +33,10 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc sizing/tdc16.tc
 
 build/gds/%.gds: layout/%.tcl layout/lib.tcl sizing/tdc16.tcl | env-check
 	@mkdir -p build/gds
+	@rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl < /dev/null > build/gds/$*.magic.log 2>&1 || { tail -20 build/gds/$*.magic.log; exit 1; }
+	@# magic exits 0 after an error in its script, so read the log as well
+	@! grep -B2 -A2 "^Error parsing" build/gds/$*.magic.log || { rm -f $@; exit 1; }
 	@test -s $@ || { tail -20 build/gds/$*.magic.log; echo "magic wrote no GDS for $*"; exit 1; }
 
 signoff: cells
