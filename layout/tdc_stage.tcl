@@ -28,6 +28,7 @@ set inv2_x [expr {$inv1_x + $pitch + 0.40}]
 set well_x0 [expr {$inv1_x - $rule(well_encl)}]
 set well_x1 [expr {$inv2_x + $pitch + $rule(well_encl)}]
 set bank_pc_x [expr {$well_x1 + 0.46}]
+
 # a unit narrower than its contacts gets a dogbone island
 set contact_w [expr {$rule(cont) + 2 * $rule(cont_encl)}]
 set slot_w [tcl::mathfunc::max $unit_w $contact_w]
@@ -47,9 +48,9 @@ proc half_rails {} {
     rect nsc [expr {$inv1_x + 0.07}] [expr {$tap_y0 + 0.07}] [expr {$inv2_x + $pitch - 0.07}] [expr {$tap_y1 - 0.07}]
 }
 
-# One element: two inverters and, for the data line, the speed-up device.
-# Returns nothing; labels in_name, out_name and the bank enables.
-proc element {in_name mid_name out_name enable_name wn1 wp1 wn2 wp2 speedup_w} {
+# One element with its bank: two inverters and, on the data line, the
+# speed-up device. The input, the output and the enables are labelled as ports.
+proc element {in_name out_name enable_name wn1 wp1 wn2 wp2 speedup_w} {
     global length pitch p_y0 n_y0 pc_y track_y vdd_y vss_y rail_half rule
     global speedup_x inv1_x inv2_x bank_pc_x unit_x0 unit_pitch unit_w unit_l trim_n
     global bank_pc_right cell_x1 p_y1 slot_w unit_cont_gap
@@ -141,13 +142,13 @@ proc element {in_name mid_name out_name enable_name wn1 wp1 wn2 wp2 speedup_w} {
 
 # data half, bottom
 half_rails
-element DI DM DO TD $data_wn1 $data_wp1 $data_wn2 $data_wp2 $data_speedup_w
+element DI DO TD $data_wn1 $data_wp1 $data_wn2 $data_wp2 $data_speedup_w
 
 # clock half, mirrored about the shared VSS rail
 set mirror_on 1
 set mirror_axis $vss_y
 half_rails
-element CI CM CO TC $clock_wn1 $clock_wp1 $clock_wn2 $clock_wp2 0
+element CI CO TC $clock_wn1 $clock_wp1 $clock_wn2 $clock_wp2 0
 set mirror_on 0
 
 # shared VSS rail with its substrate ties
