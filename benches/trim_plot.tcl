@@ -21,14 +21,37 @@ proc trimplot::read_table {path} {
         if {$bank ni {clock data} || ![string is integer -strict $units] || ![string is double -strict $delay]} {
             error "$path line $row is garbled: $line"
         }
+        if {[dict exists $table $bank $units]} {
+            error "$path line $row repeats $bank at $units units"
+        }
         dict set table $bank $units $delay
     }
     foreach bank {clock data} {
         if {![dict exists $table $bank 0]} {
             error "$path holds no $bank row at 0 units"
         }
+        set count [dict size [dict get $table $bank]]
+        for {set units 0} {$units < $count} {incr units} {
+            if {![dict exists $table $bank $units]} {
+                error "$path skips $bank at $units units"
+            }
+        }
     }
     return $table
+}
+
+# the code whose skew lies nearest the target, the lower code on a tie
+proc trimplot::nearest_code {points target} {
+    set best ""
+    foreach {code skew} $points {
+        set distance [expr {abs($skew - $target)}]
+        if {$best eq "" || $distance < $best_distance
+                || ($distance == $best_distance && $code < $best)} {
+            set best $code
+            set best_distance $distance
+        }
+    }
+    return $best
 }
 
 # code -> clock delay minus data delay, codes above 0 on the clock bank
@@ -126,6 +149,9 @@ proc trimplot::main {arguments} {
             error "'$pair' is not CORNER=CSV"
         }
         lappend curves $corner [skew [read_table $path]]
+    }
+    foreach {corner points} $curves {
+        puts "$corner: code [nearest_code $points $lsb] gives the skew nearest $lsb ps"
     }
     set channel [open $output w]
     puts $channel [svg $curves $lsb]

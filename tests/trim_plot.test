@@ -25,6 +25,26 @@ test trim-plot-no-bank "a table without the data bank is an error" -body {
     trimplot::read_table [file join $cases no_data.csv]
 } -returnCodes error -match glob -result "* holds no data row at 0 units"
 
+test trim-plot-repeated "a repeated row is an error" -body {
+    trimplot::read_table [file join $cases repeated.csv]
+} -returnCodes error -match glob -result "* line 4 repeats clock at 1 units"
+
+test trim-plot-gap "a bank with a missing count is an error" -body {
+    trimplot::read_table [file join $cases gap.csv]
+} -returnCodes error -match glob -result "* skips clock at 1 units"
+
+test trim-plot-nearest-first "the nearest code is found at the start of the list" -body {
+    trimplot::nearest_code {-1 9.9 0 11 1 12} 10
+} -result -1
+
+test trim-plot-nearest-last "the nearest code is found at the end of the list" -body {
+    trimplot::nearest_code {-1 12 0 11 1 10.1} 10
+} -result 1
+
+test trim-plot-nearest-tie "a tie goes to the lower code in either order" -body {
+    list [trimplot::nearest_code {2 10.5 3 9.5} 10] [trimplot::nearest_code {3 9.5 2 10.5} 10]
+} -result {2 2}
+
 test trim-plot-svg "one line per corner and the LSB target" -body {
     set output [file join [temporaryDirectory] trim_skew.svg]
     set small [file join $cases small.csv]

@@ -41,4 +41,4 @@ Poly depletion and the depth of the inversion layer add roughly 0.7 nm to the el
 | hand step, oxide alone | 1.25 ps, 1.31 times the bench |
 | hand step, electrical oxide | 0.95 ps, 1.00 times the bench |
 
-The bench figures come from the tt corner of the trim bench in the run recorded in runs/trim.md (commit c1881eb). `make hand-step` gave the same slope and threshold on that commit. Both hand figures lie within a factor of 1.4 of the bench, and they carry the same sign, so a halved unit, a doubled slope or an enable of the wrong polarity would show.
+The bench figures come from the tt corner of the trim bench in the run recorded in runs/trim.md (commit c1881eb). `make hand-step` gave the same slope and threshold on that commit. Both hand figures lie within a factor of 1.4 of the bench, and they carry the same sign, so a halved unit or a doubled slope would show as a ratio near 2 or 0.5. An enable of the wrong polarity would leave only the depletion charge of the unit, and the bench step would fall far below the hand step.

@@ -15,4 +15,4 @@ Both rows pass at every corner. The least step over all corners is 0.657 ps at s
 
 The skew column is the clock element's rising delay minus the data element's at code 0, so it is the drawn skew that the speed-up device gives. At the starting sizes it lies between 4.8 and 9.0 ps, short of the 10 ps LSB at every corner, and the code that each corner needs without mismatch lies between 1 and 7 of the 16 clock units. The sizing tool is meant to move these codes to the middle of the range.
 
-runs/trim-skew.svg plots the skew against the stage code at every corner, with the 10 ps target, from the same run (`make trim-plot`).
+The last column and runs/trim-skew.svg come from `make trim-plot TRIM_RUNS=<clone>/build/signoff/tdc16/spec/trim` on the run folders of that clone, which prints the code nearest 10 ps for each corner and plots the skew against the stage code at every corner with the 10 ps target. The figures were checked again on commit f2044b4, where the trim bench gave the same steps and `make trim-plot` the same codes and the same plot.
