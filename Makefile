@@ -5,10 +5,12 @@ CELLS = tdc_stage tdc_latch
 NETLISTS = $(CELLS:%=build/netlist/%.spice)
 LAYOUTS = $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all cells netlist layout signoff test unit-tests pending env-check clean hand-step trim-plot
+.PHONY: all cells netlist layout size size-check signoff test unit-tests pending env-check clean hand-step latch-hold trim-plot
 
-all: cells
-	@echo "the sizing tool is not written yet: built the schematics and layouts of $(CELLS) from sizing/tdc16.tcl"
+SPEC = spec/tdc16.spec
+
+all: cells size
+
 
 cells: netlist layout
 
@@ -39,6 +41,13 @@ build/gds/%.gds: layout/%.tcl layout/lib.tcl sizing/tdc16.tcl | env-check
 	@! grep -B2 -A2 "^Error parsing" build/gds/$*.magic.log || { rm -f $@; exit 1; }
 	@test -s $@ || { tail -20 build/gds/$*.magic.log; echo "magic wrote no GDS for $*"; exit 1; }
 
+# stage characterisation at every corner and sample of the spec, into build/size
+size: netlist
+	tclsh cusvern/cusvern.tcl size $(SPEC)
+
+size-check:
+	tclsh cusvern/cusvern.tcl size $(SPEC) --check
+
 signoff: cells
 	signoff run signoff/tdc16.toml
 
@@ -51,6 +60,16 @@ hand-step: cells
 	cd build/hand_step && ngspice -b ../../benches/hand_step.sp > hand_step.log 2>&1
 	@! grep -i "error" build/hand_step/hand_step.log
 	@grep -E "^(slope_ps_per_ff|unit_vth_v)" build/hand_step/hand_step.log
+
+# Q of the latch alone after its clock falls and after a narrow data pulse
+latch-hold: build/netlist/tdc_latch.spice
+	@mkdir -p build/latch_hold
+	cp build/netlist/tdc_latch.spice benches/latch_hold.sp build/latch_hold/
+	cp $(PDK_ROOT)/$(PDK)/libs.tech/ngspice/.spiceinit build/latch_hold/
+	echo "set num_threads=1" >> build/latch_hold/.spiceinit
+	cd build/latch_hold && ngspice -b latch_hold.sp > latch_hold.log 2>&1 || { tail -5 latch_hold.log; exit 1; }
+	@! grep -i "error" build/latch_hold/latch_hold.log
+	@grep -E "^q_[ab]_" build/latch_hold/latch_hold.log
 
 # stage skew against code at every corner, from the last signoff run
 TRIM_RUNS = build/signoff/tdc16/spec/trim

@@ -1,0 +1,360 @@
+namespace eval cusvern::bench {
+    # edges and timing of the START and STOP sources, in ps
+    variable start_ps 100
+    variable edge_ps 20
+
+    # bisection of a latch threshold around its crossing prediction, in ps
+    variable bracket_ps 16
+    variable bisections 8
+
+    # ngspice time step in ps, see the comparison in runs/characterisation.md
+    variable step_ps 5
+
+    # loads of the delay fit, as fractions of the stage's own bank
+    variable load_fractions {0 0.25 0.5 0.75 1}
+}
+
+proc cusvern::bench::fail {message} {
+    return -code error -errorcode {CUSVERN BENCH} $message
+}
+
+# The port names of a subcircuit in an xschem netlist, in order.
+proc cusvern::bench::ports {netlist cell} {
+    if {![file isfile $netlist]} {
+        fail "no netlist at $netlist: run make netlist first"
+    }
+    set file [open $netlist]
+    set text [::read $file]
+    close $file
+    regsub -all {\n\+} $text " " text
+    foreach line [split $text \n] {
+        if {[regexp -nocase "^\\.subckt\\s+$cell\\s+(.*)\$" $line -> ports]} {
+            return [regexp -all -inline {\S+} $ports]
+        }
+    }
+    fail "$netlist holds no subcircuit $cell"
+}
+
+# An instance line of tdc_stage. Enables go to the nets that the bank
+# command names, TC[i] to [clock i] and TD[i] to [data i].
+proc cusvern::bench::stage {name ports nets bank} {
+    set line "x$name"
+    foreach port $ports {
+        if {[regexp {^(TC|TD)\[([0-9]+)\]$} $port -> bus index]} {
+            append line " " [{*}$bank [expr {$bus eq "TC" ? "clock" : "data"}] $index]
+        } elseif {[dict exists $nets $port]} {
+            append line " " [dict get $nets $port]
+        } else {
+            fail "tdc_stage has a port $port that the stage bench does not know"
+        }
+    }
+    return "$line tdc_stage"
+}
+
+proc cusvern::bench::tied {line index} {
+    return vdd
+}
+
+proc cusvern::bench::own {line index} {
+    return [expr {$line eq "clock" ? "tc$index" : "td$index"}]
+}
+
+proc cusvern::bench::bank_size {ports} {
+    return [llength [lsearch -all -regexp $ports {^TC\[[0-9]+\]$}]]
+}
+
+proc cusvern::bench::tag {candidate} {
+    lassign $candidate width length
+    return [format "w%03d_l%03d" [expr {round($width * 100)}] [expr {round($length * 100)}]]
+}
+
+proc cusvern::bench::header {corner netlists mismatch seed kit} {
+    dict with corner {}
+    set models [file join [cusvern::runner::kit_dir $kit] models cornerMOSlv.lib]
+    set section mos_$process[expr {$mismatch ? "_mismatch" : ""}]
+    lappend lines ".lib $models $section"
+    if {$mismatch} {
+        lappend lines ".option seed=$seed"
+    }
+    lappend lines ".temp $temp" ".param vdd=$vdd"
+    foreach netlist $netlists {
+        lappend lines ".include [file normalize $netlist]"
+    }
+    return [join $lines \n]
+}
+
+# Driver, stage under test and load, as in the converter, with the latch of
+# the stage before, of this stage and of the next.
+proc cusvern::bench::circuit {ports} {
+    variable start_ps
+    variable edge_ps
+    set size [bank_size $ports]
+
+    lappend lines "vsupply vdd 0 {vdd}"
+    lappend lines "vstart start 0 pulse(0 {vdd} ${start_ps}p ${edge_ps}p ${edge_ps}p 1n 10n)"
+    lappend lines "vstop stop 0 pulse(0 {vdd} ${start_ps}p ${edge_ps}p ${edge_ps}p 1n 10n)"
+    lappend lines ""
+    lappend lines [stage driver $ports {CI start CO clock_in DI stop DO data_in VDD vdd VSS 0} tied]
+    lappend lines [stage dut $ports {CI clock_in CO clock_out DI data_in DO data_out VDD vdd VSS 0} own]
+    lappend lines [stage load $ports {CI clock_out CO clock_next DI data_out DO data_next VDD vdd VSS 0} tied]
+    lappend lines "xlatch_prev clock_in data_in q_prev vdd 0 tdc_latch"
+    lappend lines "xlatch clock_out data_out q vdd 0 tdc_latch"
+    lappend lines "xlatch_next clock_next data_next q_next vdd 0 tdc_latch"
+    lappend lines ""
+
+    # a unit is enabled with its line at VSS, so code 0 has every line at VDD
+    for {set index 0} {$index < $size} {incr index} {
+        lappend lines "vtc$index tc$index 0 {vdd}"
+    }
+    for {set index 0} {$index < $size} {incr index} {
+        lappend lines "vtd$index td$index 0 {vdd}"
+    }
+    return [join $lines \n]
+}
+
+# Candidate units hang on copies of the two output nodes, so they do not load
+# the stage. Each is drawn twice, enabled and disabled, with an ammeter on
+# its gate.
+proc cusvern::bench::candidates {candidates} {
+    set lines [list "eprobe_clock probe_clock 0 clock_out 0 1" "eprobe_data probe_data 0 data_out 0 1"]
+    foreach candidate $candidates {
+        lassign $candidate width length
+        set tag [tag $candidate]
+        foreach line {clock data} {
+            foreach {state level} {on 0 off {{vdd}}} {
+                set name ${line}_${state}_$tag
+                lappend lines "vgate_$name probe_$line gate_$name 0"
+                lappend lines "xunit_$name enable_$name gate_$name enable_$name 0 sg13_lv_nmos w=${width}u l=${length}u ng=1 m=1"
+                lappend lines "venable_$name enable_$name 0 $level"
+            }
+        }
+    }
+    return [join $lines \n]
+}
+
+# Control lines that measure the crossings of the last transient and print
+# the element delays in ps, with the given suffix on every name.
+proc cusvern::bench::crossings {half suffix {falls 1}} {
+    set edges {rise}
+    if {$falls} {
+        lappend edges fall
+    }
+    foreach edge $edges {
+        foreach node {clock_in clock_out data_in data_out} {
+            lappend lines "meas tran t_${node}_$edge when v($node)=$half $edge=1 > /dev/null"
+        }
+    }
+    foreach line {clock data} {
+        foreach edge $edges {
+            set name ${line}_${edge}_ps$suffix
+            lappend lines "let $name = (t_${line}_out_$edge - t_${line}_in_$edge)*1e12"
+            lappend lines "echo \"$name = \$&$name\""
+        }
+    }
+    return [join $lines \n]
+}
+
+proc cusvern::bench::count {} {
+    return "let counted = \$transients + 1\nset transients = \"\$&counted\""
+}
+
+# The charge is summed from before the START edge, because the speed-up
+# device moves the data output before the data input reaches mid-supply.
+proc cusvern::bench::ceq_lines {candidates half suffix} {
+    variable start_ps
+    foreach candidate $candidates {
+        set tag [tag $candidate]
+        foreach line {clock data} {
+            foreach state {on off} {
+                lappend lines "meas tran q_${line}_${state}_$tag integ i(vgate_${line}_${state}_$tag) from=[expr {$start_ps / 2}]p to=t_${line}_out_rise > /dev/null"
+            }
+            set name ceq_${line}_${tag}_ff$suffix
+            lappend lines "let $name = (q_${line}_on_$tag - q_${line}_off_$tag)/$half*1e15"
+            lappend lines "echo \"$name = \$&$name\""
+        }
+    }
+    return [join $lines \n]
+}
+
+proc cusvern::bench::expected_ceq {candidates {suffix ""}} {
+    set names {}
+    foreach candidate $candidates {
+        foreach line {clock data} {
+            lappend names ceq_${line}_[tag $candidate]_ff$suffix
+        }
+    }
+    return $names
+}
+
+# Per corner, without mismatch: the rising delay of both elements against a
+# load of enabled units of the stage's own banks, the falling delays and the
+# candidate charges with every unit disabled. Units and not ideal capacitors
+# load the fit, because a unit draws its charge late in the edge, where the
+# data element's speed-up has lost most of its drive.
+proc cusvern::bench::fit_deck {corner netlists kit candidates} {
+    variable load_fractions
+    variable step_ps
+    set ports [ports [lindex $netlists 0] tdc_stage]
+    set size [bank_size $ports]
+    set vdd [dict get $corner vdd]
+    set half [expr {$vdd / 2.0}]
+
+    lappend lines "* cusvern stage bench: delay against load at [dict get $corner name], no mismatch"
+    lappend lines [header $corner $netlists 0 0 $kit]
+    lappend lines "" [circuit $ports] ""
+    lappend lines [candidates $candidates] ""
+    lappend lines ".control" "set transients = 0"
+    set index 0
+    foreach fraction $load_fractions {
+        set units [expr {round($fraction * $size)}]
+        for {set unit 0} {$unit < $size} {incr unit} {
+            set level [expr {$unit < $units ? 0 : $vdd}]
+            lappend lines "alter vtc$unit dc = $level" "alter vtd$unit dc = $level"
+        }
+        lappend lines "tran ${step_ps}p 2600p" [count]
+        lappend lines "echo \"units_$index = $units\""
+        lappend lines [crossings $half _$index [expr {$index == 0}]]
+        if {$index == 0} {
+            lappend lines [ceq_lines $candidates $half ""]
+        }
+        incr index
+    }
+    lappend lines "echo \"transients = \$transients\"" ".endc" ".end"
+    return [join $lines \n]\n
+}
+
+proc cusvern::bench::fit_expected {candidates} {
+    variable load_fractions
+    set names {transients clock_fall_ps_0 data_fall_ps_0}
+    for {set index 0} {$index < [llength $load_fractions]} {incr index} {
+        lappend names units_$index clock_rise_ps_$index data_rise_ps_$index
+    }
+    return [concat $names [expected_ceq $candidates]]
+}
+
+# Per corner, without mismatch: the delay that the first unit of each bank
+# adds when its line is driven low, simulated directly.
+proc cusvern::bench::direct_deck {corner netlists kit} {
+    variable step_ps
+    set ports [ports [lindex $netlists 0] tdc_stage]
+    set half [expr {[dict get $corner vdd] / 2.0}]
+
+    lappend lines "* cusvern stage bench: one unit enabled directly at [dict get $corner name], no mismatch"
+    lappend lines [header $corner $netlists 0 0 $kit]
+    lappend lines "" [circuit $ports] ""
+    lappend lines ".control" "set transients = 0"
+    set vdd [dict get $corner vdd]
+    foreach {suffix clock data} [list _code0 $vdd $vdd _tc0 0 $vdd _td0 $vdd 0] {
+        lappend lines "alter vtc0 dc = $clock" "alter vtd0 dc = $data"
+        lappend lines "tran ${step_ps}p 2600p" [count]
+        lappend lines [crossings $half $suffix 0]
+    }
+    lappend lines "echo \"transients = \$transients\"" ".endc" ".end"
+    return [join $lines \n]\n
+}
+
+proc cusvern::bench::direct_expected {} {
+    set names transients
+    foreach suffix {_code0 _tc0 _td0} {
+        lappend names clock_rise_ps$suffix data_rise_ps$suffix
+    }
+    return $names
+}
+
+# Bisects the STOP delay at which one latch changes its decision. Q is read
+# against mid-supply at a fixed time after its clock node rose, and a read at
+# balance counts either way. A side of the bracket that the bisection never
+# saw is simulated once, and the run fails if the threshold lies beyond it.
+proc cusvern::bench::bisection {latch clock_node predict_ps read_after_ps stop_ps half vdd width_ps} {
+    variable start_ps
+    variable edge_ps
+    variable bracket_ps
+    variable bisections
+    variable step_ps
+
+    set decide [list \
+        "let start_at = ($start_ps + \$middle)*1e-12" \
+        "set delay = \"\$&start_at\"" \
+        "alter @vstop\[pulse\] = \[ 0 $vdd \$delay ${edge_ps}p ${edge_ps}p ${width_ps}p 10n \]" \
+        "tran ${step_ps}p \$stop_at" \
+        [count] \
+        "meas tran decision find v($latch) at=\$read_at > /dev/null"]
+
+    lappend lines "* threshold of $latch"
+    lappend lines "let read_time = ($clock_node + $read_after_ps)*1e-12" "set read_at = \"\$&read_time\""
+    lappend lines "let stop_time = ($clock_node + $stop_ps)*1e-12" "set stop_at = \"\$&stop_time\""
+    lappend lines "let low_ps = $predict_ps - $bracket_ps" "set low = \"\$&low_ps\""
+    lappend lines "let high_ps = $predict_ps + $bracket_ps" "set high = \"\$&high_ps\""
+    lappend lines "set seen_low = 0" "set seen_high = 0"
+    lappend lines "repeat $bisections"
+    lappend lines "  let middle_ps = (\$low + \$high)/2" "  set middle = \"\$&middle_ps\""
+    foreach line $decide {
+        lappend lines "  $line"
+    }
+    lappend lines "  if decision > $half" "    set high = \$middle" "    set seen_high = 1"
+    lappend lines "  else" "    set low = \$middle" "    set seen_low = 1" "  end" "end"
+    foreach {seen side want} [list seen_high high "decision > $half" seen_low low "decision <= $half"] {
+        lappend lines "if \$$seen = 0" "  set middle = \$$side"
+        foreach line $decide {
+            lappend lines "  $line"
+        }
+        lappend lines "  if not ($want)"
+        lappend lines "    echo \"Error: $latch threshold lies outside $bracket_ps ps of its crossing prediction\""
+        lappend lines "    quit 1" "  end" "end"
+    }
+    lappend lines "let threshold_$latch = (\$low + \$high)/2"
+    lappend lines "echo \"threshold_${latch}_ps = \$&threshold_$latch\""
+    return [join $lines \n]
+}
+
+# Per corner and sample, with the sample's own seed: the element delays at
+# code 0, the candidate charges, and the thresholds of the latch before and
+# of this stage, whose difference is the stage's code width.
+proc cusvern::bench::sample_deck {corner netlists kit candidates seed nominal} {
+    variable step_ps
+    variable start_ps
+    set ports [ports [lindex $netlists 0] tdc_stage]
+    set vdd [dict get $corner vdd]
+    set half [expr {$vdd / 2.0}]
+
+    # pulse width and read times scale with the corner's nominal delay
+    set delay [expr {max([dict get $nominal clock_rise_ps], [dict get $nominal data_rise_ps])}]
+    set width_ps [expr {round(6 * $delay)}]
+    set cross_stop_ps [expr {round($start_ps + $width_ps + 6 * $delay)}]
+    set read_after_ps [expr {round(2 * $delay)}]
+    set stop_ps [expr {$read_after_ps + 10}]
+
+    lappend lines "* cusvern stage bench: [dict get $corner name], mismatch seed $seed"
+    lappend lines [header $corner $netlists 1 $seed $kit]
+    lappend lines "" [circuit $ports] ""
+    lappend lines [candidates $candidates] ""
+    lappend lines ".control" "set transients = 0"
+    lappend lines "alter @vstart\[pulse\] = \[ 0 $vdd ${start_ps}p 20p 20p ${width_ps}p 10n \]"
+    lappend lines "alter @vstop\[pulse\] = \[ 0 $vdd ${start_ps}p 20p 20p ${width_ps}p 10n \]"
+    lappend lines "tran ${step_ps}p ${cross_stop_ps}p" [count]
+    lappend lines [crossings $half ""]
+    lappend lines [ceq_lines $candidates $half ""]
+
+    # arrival of the STOP edge behind the START edge at each latch, from crossings
+    lappend lines "let skew_in = (t_clock_in_rise - t_data_in_rise)*1e12"
+    lappend lines "let skew_out = (t_clock_out_rise - t_data_out_rise)*1e12"
+    lappend lines "let clock_in_ps = t_clock_in_rise*1e12" "let clock_out_ps = t_clock_out_rise*1e12"
+    foreach name {skew_in skew_out clock_in_ps clock_out_ps} {
+        lappend lines "set $name = \"\$&$name\""
+    }
+    lappend lines "echo \"skew_in_ps = \$skew_in\"" "echo \"skew_out_ps = \$skew_out\""
+    lappend lines [bisection q_prev \$clock_in_ps \$skew_in $read_after_ps $stop_ps $half $vdd $width_ps]
+    lappend lines [bisection q \$clock_out_ps \$skew_out $read_after_ps $stop_ps $half $vdd $width_ps]
+    lappend lines "echo \"transients = \$transients\"" ".endc" ".end"
+    return [join $lines \n]\n
+}
+
+proc cusvern::bench::sample_expected {candidates} {
+    set names {transients skew_in_ps skew_out_ps threshold_q_prev_ps threshold_q_ps}
+    foreach line {clock data} {
+        foreach edge {rise fall} {
+            lappend names ${line}_${edge}_ps
+        }
+    }
+    return [concat $names [expected_ceq $candidates]]
+}

@@ -1,0 +1,6 @@
+package ifneeded cusvern 0.1 [list apply {{dir} {
+    foreach file {sizing spec runner fit bench characterise command} {
+        source [file join $dir $file.tcl]
+    }
+    package provide cusvern 0.1
+}} $dir]

@@ -1,0 +1,179 @@
+namespace eval cusvern::spec {
+    # key, kind, meaning
+    variable keys {
+        kit           kit     "process kit under PDK_ROOT"
+        lsb_ps        number  "target code width"
+        stages        integer "stages in each line"
+        vdd_min       number  "lowest supply in V"
+        vdd_nom       number  "nominal supply in V"
+        vdd_max       number  "highest supply in V"
+        temp_min      number  "lowest temperature in C"
+        temp_nom      number  "nominal temperature in C"
+        temp_max      number  "highest temperature in C"
+        step_min_ps   number  "least delay of one unit"
+        step_max_ps   number  "greatest delay of one unit"
+        energy_max_pj number  "energy of one conversion"
+        samples       integer "mismatch samples at every corner"
+        seed          integer "first seed"
+    }
+
+    # the only kit whose model sections the benches know
+    variable supported_kit ihp-sg13g2
+}
+
+proc cusvern::spec::fail {path key message} {
+    return -code error -errorcode {CUSVERN SPEC} "$path: $key: $message"
+}
+
+# Reads and checks a spec file, a Tcl dict of the keys above. Every problem
+# is an error that names the key, raised before anything is written.
+proc cusvern::spec::read {path} {
+    variable keys
+
+    if {![file isfile $path]} {
+        return -code error -errorcode {CUSVERN SPEC} "no spec file at $path"
+    }
+    set file [open $path]
+    set text [::read $file]
+    close $file
+
+    # comments are whole lines starting with #
+    set lines {}
+    foreach line [split $text \n] {
+        if {![string match "#*" [string trimleft $line]]} {
+            lappend lines $line
+        }
+    }
+    set text [join $lines \n]
+
+    if {![info complete $text] || [catch {llength $text} count]} {
+        return -code error -errorcode {CUSVERN SPEC} "$path: unbalanced braces or quotes, the file is no Tcl dict"
+    }
+    if {$count % 2 != 0} {
+        fail $path [lindex $text end] "has no value"
+    }
+
+    set names {}
+    foreach {key kind meaning} $keys {
+        lappend names $key
+    }
+    set spec [dict create]
+    foreach {key value} $text {
+        if {$key ni $names} {
+            fail $path $key "unknown key, expected one of [join $names {, }]"
+        }
+        if {[dict exists $spec $key]} {
+            fail $path $key "given twice"
+        }
+        dict set spec $key $value
+    }
+    foreach key $names {
+        if {![dict exists $spec $key]} {
+            fail $path $key "missing"
+        }
+    }
+
+    foreach {key kind meaning} $keys {
+        set value [dict get $spec $key]
+        switch $kind {
+            number {
+                if {![string is double -strict $value] || ![finite $value]} {
+                    fail $path $key "'$value' is no number ($meaning)"
+                }
+            }
+            integer {
+                if {![string is entier -strict $value]} {
+                    fail $path $key "'$value' is no whole number ($meaning)"
+                }
+            }
+        }
+    }
+
+    check_kit $path [dict get $spec kit]
+    check_values $path $spec
+    return $spec
+}
+
+proc cusvern::spec::finite {value} {
+    return [expr {$value == $value && abs($value) < 1e300}]
+}
+
+proc cusvern::spec::check_kit {path kit} {
+    variable supported_kit
+    global env
+
+    if {![info exists env(PDK_ROOT)] || $env(PDK_ROOT) eq ""} {
+        fail $path kit "PDK_ROOT is not set, so $kit cannot be found"
+    }
+    if {![file isdirectory [file join $env(PDK_ROOT) $kit]]} {
+        fail $path kit "$kit is not on this machine (no folder $kit under PDK_ROOT, $env(PDK_ROOT))"
+    }
+    if {$kit ne $supported_kit} {
+        fail $path kit "$kit is on this machine, but the benches know only the model sections of $supported_kit"
+    }
+}
+
+proc cusvern::spec::check_values {path spec} {
+    dict with spec {}
+
+    foreach {low high} {vdd_min vdd_max temp_min temp_max step_min_ps step_max_ps} {
+        if {[set $low] > [set $high]} {
+            fail $path $low "[set $low] lies above $high ([set $high])"
+        }
+    }
+    foreach {name low high} {vdd_nom vdd_min vdd_max temp_nom temp_min temp_max} {
+        if {[set $name] < [set $low] || [set $name] > [set $high]} {
+            fail $path $name "[set $name] lies outside $low to $high ([set $low] to [set $high])"
+        }
+    }
+    foreach name {lsb_ps vdd_min step_min_ps energy_max_pj} {
+        if {[set $name] <= 0} {
+            fail $path $name "[set $name] must be above 0"
+        }
+    }
+    if {$temp_min < -273.15} {
+        fail $path temp_min "$temp_min lies below absolute zero"
+    }
+    if {$stages < 2} {
+        fail $path stages "$stages is below 2"
+    }
+    if {$samples < 1} {
+        fail $path samples "$samples is below 1"
+    }
+    if {$seed < 1} {
+        fail $path seed "$seed is below 1, and ngspice takes only positive seeds"
+    }
+}
+
+# The corners that the ranges give: tt at the nominal point, ss at the lowest
+# supply and ff at the highest at both temperature ends, sf and fs at the
+# nominal supply at both ends. A corner that equals one before it is dropped.
+proc cusvern::spec::corners {spec} {
+    dict with spec {}
+    set corners {}
+    set seen {}
+    set plan [list tt "" $vdd_nom $temp_nom]
+    foreach {process supply} [list ss $vdd_min ff $vdd_max sf $vdd_nom fs $vdd_nom] {
+        lappend plan $process cold $supply $temp_min $process hot $supply $temp_max
+    }
+    foreach {process end supply temperature} $plan {
+        set point [list $process [expr {double($supply)}] [expr {double($temperature)}]]
+        if {$point in $seen} {
+            continue
+        }
+        lappend seen $point
+        set name [expr {$end eq "" ? $process : "${process}_$end"}]
+        lappend corners [dict create name $name process $process vdd $supply temp $temperature]
+    }
+    return $corners
+}
+
+proc cusvern::spec::corner_table {corners} {
+    set lines [list [format "%-10s %-8s %8s %8s" corner process "vdd (V)" "temp (C)"]]
+    foreach corner $corners {
+        dict with corner {
+            lappend lines [format "%-10s %-8s %8.3f %8.1f" $name $process $vdd $temp]
+        }
+    }
+    return [join $lines \n]
+}

@@ -1,0 +1,110 @@
+package require tcltest
+namespace import tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root cusvern]
+package require cusvern
+set cases [file join $root tests cases spec]
+
+# exit code and output of the command line, with an output folder that a
+# spec error must leave unwritten
+proc size {name args} {
+    global root cases
+    set out [file join [temporaryDirectory] spec_out_$name]
+    file delete -force $out
+    set code [catch {exec tclsh [file join $root cusvern cusvern.tcl] size [file join $cases $name.spec] \
+        --out $out {*}$args 2>@1} output]
+    return [list $code [file exists $out] $output]
+}
+
+proc refused {name pattern} {
+    lassign [size $name] code written output
+    if {$code != 1 || $written || ![string match $pattern $output]} {
+        return "exit $code, folder written $written: $output"
+    }
+    return refused
+}
+
+test spec-committed "the committed spec reads with every key" -body {
+    dict keys [cusvern::spec::read [file join $root spec tdc16.spec]]
+} -result {kit lsb_ps stages vdd_min vdd_nom vdd_max temp_min temp_nom temp_max step_min_ps step_max_ps energy_max_pj samples seed}
+
+test spec-corners "tdc16 gives nine corners at the ends of its ranges" -body {
+    set points {}
+    foreach corner [cusvern::spec::corners [cusvern::spec::read [file join $root spec tdc16.spec]]] {
+        dict with corner {
+            lappend points "$name $process $vdd $temp"
+        }
+    }
+    join $points \n
+} -result {tt tt 1.2 27
+ss_cold ss 1.08 -40
+ss_hot ss 1.08 125
+ff_cold ff 1.32 -40
+ff_hot ff 1.32 125
+sf_cold sf 1.2 -40
+sf_hot sf 1.2 125
+fs_cold fs 1.2 -40
+fs_hot fs 1.2 125}
+
+test spec-corners-one-temperature "a single temperature drops the repeated corners" -body {
+    lmap corner [cusvern::spec::corners [cusvern::spec::read [file join $cases one_temperature.spec]]] {
+        dict get $corner name
+    }
+} -result {tt ss_cold ff_cold sf_cold fs_cold}
+
+test spec-check "--check prints the corners and writes nothing" -body {
+    lassign [size samples_one --check] code written output
+    list $code $written [regexp {9 corners, 1 samples at each} $output] [regexp -line {^fs_hot +fs +1.200 +125.0$} $output]
+} -result {0 0 1 1}
+
+test spec-check-equal-range "a range whose ends are equal passes" -body {
+    list [lindex [size vdd_equal --check] 0] [lindex [size step_equal --check] 0]
+} -result {0 0}
+
+foreach {name pattern} {
+    missing_key      "*samples: missing*"
+    unknown_key      "*lsb_target: unknown key*"
+    not_a_number     "*lsb_ps: 'ten' is no number*"
+    vdd_reversed     "*vdd_min: 1.3201 lies above vdd_max (1.32)*"
+    step_reversed    "*step_min_ps: 3.0001 lies above step_max_ps (3)*"
+    temp_reversed    "*temp_min: -40 lies above temp_max (-40.001)*"
+    samples_zero     "*samples: 0 is below 1*"
+    samples_fraction "*samples: '2.5' is no whole number*"
+    seed_zero        "*seed: 0 is below 1*"
+    unbalanced       "*unbalanced braces*"
+    no_value         "*energy_min_pj: has no value*"
+    twice            "*lsb_ps: given twice*"
+    nokit            "*kit: nokit is not on this machine*"
+    other_kit        "*kit: sky130A is on this machine, but the benches know only*"
+    nominal_outside  "*vdd_nom: 1.33 lies outside vdd_min to vdd_max*"
+    empty            "*kit: missing*"
+} {
+    test spec-refused-$name "spec case $name stops the tool before it writes" -body {
+        refused $name $pattern
+    } -result refused
+}
+
+test spec-no-file "a missing spec file stops the tool" -body {
+    refused no_such_spec "*no spec file at*"
+} -result refused
+
+test spec-no-pdk-root "without PDK_ROOT the kit cannot be found" -body {
+    set saved $env(PDK_ROOT)
+    unset env(PDK_ROOT)
+    set code [catch {cusvern::spec::read [file join $root spec tdc16.spec]} message]
+    set env(PDK_ROOT) $saved
+    list $code $message
+} -match glob -result {1 {*kit: PDK_ROOT is not set*}}
+
+test spec-usage "an unknown option is refused" -body {
+    refused samples_one "*unexpected argument '--fast'*"
+} -setup {
+    rename size size_plain
+    proc size {name} {size_plain $name --fast}
+} -cleanup {
+    rename size {}
+    rename size_plain size
+} -result refused
+
+cleanupTests

@@ -20,6 +20,7 @@ Until the sizing tool exists, `make` builds the cells and says so. `make test` f
 | signoff | `signoff run signoff/tdc16.toml` |
 | trim-plot | build/plots/trim_skew.svg, stage skew against code at every corner, from the last sign-off run |
 | hand-step | the delay slope and unit threshold for the hand check in runs/hand-step.md |
+| latch-hold | Q of tdc_latch alone at tt after its clock falls and after a narrow data pulse, for runs/latch-hold.md |
 
 ## Tools
 
