@@ -6,6 +6,7 @@ namespace eval cusvern::bench {
     # bisection of a latch threshold around its crossing prediction, in ps
     variable bracket_ps 16
     variable bisections 8
+    variable attempts 4
 
     # ngspice time step in ps, see the comparison in runs/characterisation.md
     variable step_ps 5
@@ -261,16 +262,25 @@ proc cusvern::bench::direct_expected {} {
     return $names
 }
 
+proc cusvern::bench::indent {depth lines} {
+    lmap line $lines {string cat [string repeat "  " $depth] $line}
+}
+
 # Bisects the STOP delay at which one latch changes its decision. Q is read
 # against mid-supply at a fixed time after its clock node rose, and a read at
 # balance counts either way. A side of the bracket that the bisection never
-# saw is simulated once, and the run fails if the threshold lies beyond it.
+# saw is simulated once. Where the threshold lies beyond it, the bracket moves
+# by its own width that way and the bisection starts again, a bounded number
+# of times, because a data edge that stalls near mid-supply can put the
+# latch's threshold far from the crossing prediction.
 proc cusvern::bench::bisection {latch clock_node predict_ps read_after_ps stop_ps half vdd width_ps} {
     variable start_ps
     variable edge_ps
     variable bracket_ps
     variable bisections
+    variable attempts
     variable step_ps
+    set span [expr {2 * $bracket_ps}]
 
     set decide [list \
         "let start_at = ($start_ps + \$middle)*1e-12" \
@@ -279,37 +289,40 @@ proc cusvern::bench::bisection {latch clock_node predict_ps read_after_ps stop_p
         "tran ${step_ps}p \$stop_at" \
         [count] \
         "meas tran decision find v($latch) at=\$read_at > /dev/null"]
-
     lappend lines "* threshold of $latch"
     lappend lines "let read_time = ($clock_node + $read_after_ps)*1e-12" "set read_at = \"\$&read_time\""
     lappend lines "let stop_time = ($clock_node + $stop_ps)*1e-12" "set stop_at = \"\$&stop_time\""
     lappend lines "let low_ps = $predict_ps - $bracket_ps" "set low = \"\$&low_ps\""
     lappend lines "let high_ps = $predict_ps + $bracket_ps" "set high = \"\$&high_ps\""
-    lappend lines "set seen_low = 0" "set seen_high = 0"
-    lappend lines "repeat $bisections"
-    lappend lines "  let middle_ps = (\$low + \$high)/2" "  set middle = \"\$&middle_ps\""
-    foreach line $decide {
-        lappend lines "  $line"
-    }
-    lappend lines "  if decision > $half" "    set high = \$middle" "    set seen_high = 1"
-    lappend lines "  else" "    set low = \$middle" "    set seen_low = 1" "  end" "end"
-    foreach {seen side want} [list seen_high high "decision > $half" seen_low low "decision <= $half"] {
-        lappend lines "if \$$seen = 0" "  set middle = \$$side"
-        foreach line $decide {
-            lappend lines "  $line"
-        }
-        lappend lines "  if not ($want)"
-        lappend lines "    echo \"Error: $latch threshold lies outside $bracket_ps ps of its crossing prediction\""
-        lappend lines "    quit 1" "  end" "end"
-    }
+    lappend lines "set found = 0"
+    lappend lines "repeat $attempts" "  if \$found = 0"
+    lappend lines "    set seen_low = 0" "    set seen_high = 0" "    repeat $bisections"
+    lappend lines "      let middle_ps = (\$low + \$high)/2" "      set middle = \"\$&middle_ps\""
+    lappend lines {*}[indent 3 $decide]
+    lappend lines "      if decision > $half" "        set high = \$middle" "        set seen_high = 1"
+    lappend lines "      else" "        set low = \$middle" "        set seen_low = 1" "      end" "    end"
+    lappend lines "    set found = 1"
+    lappend lines "    if \$seen_low = 0" "      set middle = \$low"
+    lappend lines {*}[indent 3 $decide]
+    lappend lines "      if decision > $half" "        set found = 0" "        set high = \$low"
+    lappend lines "        let moved = \$low - $span" "        set low = \"\$&moved\"" "      end" "    end"
+    lappend lines "    if \$seen_high = 0" "      set middle = \$high"
+    lappend lines {*}[indent 3 $decide]
+    lappend lines "      if decision <= $half" "        set found = 0" "        set low = \$high"
+    lappend lines "        let moved = \$high + $span" "        set high = \"\$&moved\"" "      end" "    end"
+    lappend lines "  end" "end"
+    lappend lines "if \$found = 0"
+    lappend lines "  echo \"Error: $latch threshold lies more than [expr {$bracket_ps + ($attempts - 1) * $span}] ps from its crossing prediction\""
+    lappend lines "  quit 1" "end"
     lappend lines "let threshold_$latch = (\$low + \$high)/2"
     lappend lines "echo \"threshold_${latch}_ps = \$&threshold_$latch\""
     return [join $lines \n]
 }
 
-# Per corner and sample, with the sample's own seed: the element delays at
-# code 0, the candidate charges, and the thresholds of the latch before and
-# of this stage, whose difference is the stage's code width.
+# Per corner and sample, with the sample's own seed, or without mismatch for
+# an empty seed: the element delays at code 0, the candidate charges, and the
+# thresholds of the latch before and of this stage, whose difference is the
+# stage's code width.
 proc cusvern::bench::sample_deck {corner netlists kit candidates seed nominal} {
     variable step_ps
     variable start_ps
@@ -324,8 +337,12 @@ proc cusvern::bench::sample_deck {corner netlists kit candidates seed nominal} {
     set read_after_ps [expr {round(2 * $delay)}]
     set stop_ps [expr {$read_after_ps + 10}]
 
-    lappend lines "* cusvern stage bench: [dict get $corner name], mismatch seed $seed"
-    lappend lines [header $corner $netlists 1 $seed $kit]
+    if {$seed eq ""} {
+        lappend lines "* cusvern stage bench: [dict get $corner name], no mismatch"
+    } else {
+        lappend lines "* cusvern stage bench: [dict get $corner name], mismatch seed $seed"
+    }
+    lappend lines [header $corner $netlists [expr {$seed ne ""}] $seed $kit]
     lappend lines "" [circuit $ports] ""
     lappend lines [candidates $candidates] ""
     lappend lines ".control" "set transients = 0"

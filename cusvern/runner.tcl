@@ -162,9 +162,6 @@ proc cusvern::runner::finish {channel folder} {
 # non-zero exit, a log with an error or a failed measure, and a missing,
 # repeated or non-numeric figure are errors, so no number is read from them.
 proc cusvern::runner::result {folder expected} {
-    variable error_patterns
-    variable number
-
     set status_path [file join $folder status]
     set log_path [file join $folder run.log]
     if {![file isfile $status_path]} {
@@ -173,27 +170,41 @@ proc cusvern::runner::result {folder expected} {
     set file [open $status_path]
     set status [string trim [::read $file]]
     close $file
-    if {$status ne "0"} {
-        fail "$folder: ngspice exited with '$status', see $log_path"
-    }
     if {![file isfile $log_path]} {
         fail "$folder: no run.log"
     }
     set file [open $log_path]
     set log [::read $file]
     close $file
+    if {$status ne "0"} {
+        set reason "see $log_path"
+        foreach line [split $log \n] {
+            if {[error_line $line]} {
+                set reason [string trim $line]
+                break
+            }
+        }
+        fail "$folder: ngspice exited with '$status': $reason"
+    }
     return [parse $log $expected $log_path]
 }
 
-proc cusvern::runner::parse {log expected where} {
+proc cusvern::runner::error_line {line} {
     variable error_patterns
+    foreach pattern $error_patterns {
+        if {[regexp -nocase -- $pattern $line]} {
+            return 1
+        }
+    }
+    return 0
+}
+
+proc cusvern::runner::parse {log expected where} {
     variable number
 
     foreach line [split $log \n] {
-        foreach pattern $error_patterns {
-            if {[regexp -nocase -- $pattern $line]} {
-                fail "$where: [string trim $line]"
-            }
+        if {[error_line $line]} {
+            fail "$where: [string trim $line]"
         }
     }
 

@@ -139,4 +139,7 @@ test runner-workers "a garbled worker count fails" -body {
     set result
 } -result "fails: CUSVERN_WORKERS is 'many', not a count of at least 1"
 
+foreach name {runner manifest unfinished init loop garbled.manifest} {
+    file delete -force [file join [temporaryDirectory] $name]
+}
 cleanupTests

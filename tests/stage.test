@@ -85,6 +85,47 @@ test stage-fit-linear "the delay is linear in the load at tt" -body {
     cusvern::characterise::flagged $fits
 } -result {}
 
+# without mismatch the two latches differ only by their input slopes, so the
+# code width at their decisions lies near the crossing skew
+test stage-width-nominal "the code width at the latch decisions follows the crossing skew at tt" -body {
+    set deck [cusvern::bench::sample_deck $tt $netlists ihp-sg13g2 $candidates "" $figures]
+    set job [cusvern::runner::job [file join $folder nominal] $deck ihp-sg13g2]
+    cusvern::runner::write_manifest [file join $folder nominal.manifest] [list $job]
+    cusvern::runner::pool [file join $folder nominal.manifest] 1 "nominal run"
+    set result [cusvern::runner::result [file join $folder nominal] [cusvern::bench::sample_expected $candidates]]
+    set width [expr {[dict get $result threshold_q_ps] - [dict get $result threshold_q_prev_ps]}]
+    set skew [expr {[dict get $result skew_out_ps] - [dict get $result skew_in_ps]}]
+    if {!($skew > 2) || abs($width - $skew) > 2} {
+        return [format "width %.3f ps against a crossing skew of %.3f ps" $width $skew]
+    }
+    return near
+} -result near
+
+# at tt without mismatch the latch of this stage decides 1.7 ps before its
+# crossing prediction, so a 1 ps bracket must move once to find it
+proc narrow_run {name attempts} {
+    global tt netlists candidates figures folder
+    set saved [list $cusvern::bench::bracket_ps $cusvern::bench::bisections $cusvern::bench::attempts]
+    lassign {1 4} cusvern::bench::bracket_ps cusvern::bench::bisections
+    set cusvern::bench::attempts $attempts
+    set deck [cusvern::bench::sample_deck $tt $netlists ihp-sg13g2 $candidates "" $figures]
+    lassign $saved cusvern::bench::bracket_ps cusvern::bench::bisections cusvern::bench::attempts
+    set job [cusvern::runner::job [file join $folder $name] $deck ihp-sg13g2]
+    cusvern::runner::write_manifest [file join $folder $name.manifest] [list $job]
+    cusvern::runner::pool [file join $folder $name.manifest] 1 "narrow run"
+    outcome {cusvern::runner::result [file join $folder $name] [cusvern::bench::sample_expected $candidates]}
+}
+
+test stage-bracket-moves "a threshold beyond the bracket is found once the bracket moves" -body {
+    set result [narrow_run moved 2]
+    set offset [expr {[dict get $result threshold_q_ps] - [dict get $result skew_out_ps]}]
+    expr {$offset < -1 && $offset > -3}
+} -result 1
+
+test stage-bracket-limit "a threshold beyond the last bracket fails the run" -body {
+    narrow_run limited 1
+} -match glob -result "fails: *Error: q threshold lies more than 1 ps from its crossing prediction"
+
 # two runs of one seed and one of the next, at tt
 test stage-seeds "a seed gives the same sample every time and the next seed another" -body {
     set jobs {}

@@ -1,0 +1,135 @@
+Design review table
+===================
+
+The plan of Cusvern and tdc16 was reviewed three times before and during the work, and "Design review of the first plan" lists the cases found, DR-1 to DR-18, with the fix that the plan carries for each. This table gives, for every case, the failing case in a line, its severity, the fix, and the test or run in this repository that covers it. A part that is not built yet is named with the pending row that stands for it in signoff/pending. A case that a simulation here has shown and that is not fixed yet has a ``case:`` row there.
+
+Severity is high where the case gives wrong codes, a wrong figure or a crash on a sound design, and medium where it breaks a budget or a check that can be rebuilt without touching the circuit.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 26 34
+
+   * - id
+     - case
+     - severity
+     - fix
+     - covered by
+   * - DR-1
+     - The calibration trims out the planted latch fault, so the faults check fails on every run.
+     - high
+     - The latch_missized patch shifts its latch by more than its stage's reach at tt plus half an LSB, from the committed sizing, and a latch bench records the shift.
+     - Not built yet: ``build:fault-latch_missized`` and ``build:bench-latch``.
+   * - DR-2
+     - Trim coverage is sized on 30 single-stage draws with one latch and no wiring load.
+     - high
+     - The stage bench holds the latches of its own and of the previous stage and reads the code width at their decisions. Deviations are scaled up to 4 sigma and N covers every scaled sample with a unit to spare.
+     - Partly built. The stage bench of the sizing tool (README, Stage bench) reads every sample's code width as the difference of the two latch thresholds, and tests/stage.test runs it at tt. The 4-sigma scaling, the selection of N and the proving runs are ``build:sizing-selection``. The extracted stage cell is not used by the stage bench yet.
+   * - DR-3
+     - The signoff run does not fit two cores.
+     - medium
+     - Energy has its own bench, calibrations are counted, and the whole CI run must take at most 55 minutes on two cores.
+     - Not built yet: ``build:bench-tdc`` and ``build:bench-energy``. The CI run holds only the central cells and the trim bench.
+   * - DR-4
+     - A calibration needs 70 to 85 decisions, not 40.
+     - medium
+     - Transition points come from latch decisions, decisions are counted by simulated length, and the print step is confirmed by a 1 ps run.
+     - Not built yet: ``build:bench-tdc``.
+   * - DR-5
+     - A falling-edge speed-up narrows the data pulse until it is lost.
+     - high
+     - The data element speeds up its rising edge only, and its falling edge is never faster than a clock element's rising edge.
+     - Partly built. Every data element of tdc_stage speeds up its rising output edge with a feed-forward nmos from VDD (XMDS, checked by tests/netlist.test and by signoff's lvs). The falling edge is case DR-11. The pulse bench is ``build:bench-pulse``.
+   * - DR-6
+     - Parallel read devices give a time of one over the count, so the column cannot give 17 codes.
+     - high
+     - Each active row adds one unit of delay, and the column carries its own trim bank.
+     - Not built yet: ``build:column``.
+   * - DR-7
+     - The smallest-unit rule gives a large N and a half-width unit below the kit's minimum.
+     - medium
+     - The unit is at least 0.30 um wide with a step between 0.6 and 0.9 ps at the weakest corner. The whole sizing runs outside CI with a committed record.
+     - Partly built. tests/sizing.test fails a sizing whose unit is under 0.30 um or whose half-width copy is under 0.15 um or off the grid, and signoff's faults check catches unit_half_width by spec:trim_step_min in every CI run. The sizing tool takes only candidates of at least 0.30 um on the kit's grid (tests/stage.test, stage-candidate-narrow). The step window, the budget and the proving runs are ``build:sizing-selection``.
+   * - DR-8
+     - Line nodes cannot be probed on a patched layout, so the calibration crashes under a layout fault.
+     - high
+     - The 32 line nodes are labelled in the top cell.
+     - Partly built. CI, CO, DI and DO are ports of tdc_stage, labelled on metal2 in its top cell, and signoff's lvs matches all 38 ports. The labels in the tdc16 top cell are ``build:tdc16-layout``.
+   * - DR-9
+     - A stage out of reach or a latch at balance ends the run without figures.
+     - medium
+     - A stage out of reach is clamped with a negative trim_margin_units, and a read near mid-supply counts as a decision either way.
+     - Not built yet: ``build:bench-tdc``. The stage bench already reads Q by its sign against mid-supply.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 26 34
+
+   * - id
+     - case
+     - severity
+     - fix
+     - covered by
+   * - DR-10
+     - The enables have no stated polarity, so a user or model that reads 1 as on moves a stage by -3 steps for +3, and an energy deck with every line at VDD measures the lightest load.
+     - high
+     - The enables are active low, code 0 has every line at VDD, the energy deck ties every line to VSS, and a bench compares the model's code with the circuit's.
+     - Stated in the port table of the README for tdc_stage. tests/stage.test (stage-direct-clock and stage-direct-data) drives TC[0] and then TD[0] to VSS at tt and finds the delay added, which matches the step that the fit predicts within 15 %. The energy deck, the model, the comparison bench and the calibration are ``build:bench-energy``, ``build:view-verilog``, ``build:bench-model`` and ``build:bench-tdc``.
+   * - DR-11
+     - A pulse that widens by less than one LSB a stage is read late by the later latches, while a row that asks only whether it reaches node 16 passes.
+     - high
+     - min_width_ps counts a pulse only if all 16 latches read as for a long pulse, and the sizing holds the data element's falling delay at or above the clock element's rising delay at every corner.
+     - WIDEN_RESULT
+   * - DR-12
+     - A NAND arbiter returns both outputs high when its clock falls, so Q is lost once START falls.
+     - high
+     - Q_k holds until the next rising edge of clock node k, and a latch bench reads two successive conversions after START has fallen.
+     - Shown and still open, ``case:DR-12-latch-hold``. runs/latch-hold.md (``make latch-hold``) shows both forms on tdc_latch alone at tt: Q falls from 1.2 V to 0 V once C falls with D high, and rises to 1.2 V after a 40 ps D pulse that led C ends. The latch bench is ``build:bench-latch``.
+   * - DR-13
+     - One bank on the column's one node can set either the delay per count or the offset, and a bench that re-times START by corner hides it.
+     - high
+     - The column's bank scales the delay per count, a matched count-0 replica with its own bank sets the offset and derives START, and the bench never re-times START.
+     - Not built yet: ``build:column``, whose row carries the rule.
+
+Review of the changed plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 26 34
+
+   * - id
+     - case
+     - severity
+     - fix
+     - covered by
+   * - DR-14
+     - A set-reset stage behind the arbiter is cleared when the clock falls with data high, and a narrow STOP pulse inside START sets every bit.
+     - high
+     - The latch ignores its inputs from its decision until the next rising clock edge, for example a sense-amplifier stage followed by a set-reset latch.
+     - Shown on the present latch by runs/latch-hold.md, still open with DR-12 under ``case:DR-12-latch-hold``.
+   * - DR-15
+     - Calibrations with whole conversions take 50 minutes on two cores before anything else.
+     - medium
+     - Decisions run on sub-decks replayed from recorded waveforms, within 10 whole-conversion equivalents a calibration.
+     - Not built yet: ``build:bench-tdc``.
+   * - DR-16
+     - The column calibration needs about 31 whole conversions a corner.
+     - medium
+     - The column bench has 15 equivalents a corner and maps counts through the calibrated transition points.
+     - Not built yet: ``build:bench-column``.
+   * - DR-17
+     - The pulse row needs calibrations that nothing budgets.
+     - medium
+     - The pulse bench calibrates with sub-decks within 8 equivalents beyond its calibration.
+     - Not built yet: ``build:bench-pulse``.
+   * - DR-18
+     - A reset may draw a new mismatch sample, so a calibration trims one sample and reads another.
+     - high
+     - Codes are set by alter on the enable sources with no reset, and a test shows equal crossings at all 32 nodes across a reset.
+     - Partly built. The stage bench of the sizing tool moves STOP by alter on its source and never resets, and tests/stage.test (stage-seeds) shows that two runs of one seed give the same figures and the next seed other figures. The test across a reset is ``build:bench-tdc``.

@@ -2,21 +2,23 @@
 
 Cusvern sizes vernier time-to-digital converters on IHP SG13G2 1.2 V devices. A converter has two delay lines of non-inverting elements, a slower clock line and a faster data line, and one latch per stage. Every element output carries a bank of identical MOS trim units, so that under worst-case mismatch each stage can be trimmed to the target resolution. The tool is written in Tcl, drives ngspice with the kit's models and writes the device sizes that the schematics and layouts are generated from.
 
-The design that proves the tool is tdc16, a 16-stage converter with a 10 ps LSB. Its central cells are drawn and signed off today. The sizing tool, the calibration routine and the whole converter follow.
+The design that proves the tool is tdc16, a 16-stage converter with a 10 ps LSB. Its central cells are drawn and signed off today, and the sizing tool characterises its stage over corners and mismatch. Unit and count selection, the calibration routine and the whole converter follow.
 
 ## Set-up
 
 ```
-make        # builds the netlists and layouts of the central cells from sizing/tdc16.tcl
+make        # the central cells from sizing/tdc16.tcl, then the stage characterisation of spec/tdc16.spec
 make test   # unit tests, every netlist and layout from source, then signoff run signoff/tdc16.toml
 ```
 
-Until the sizing tool exists, `make` builds the cells and says so. `make test` fails when the unit tests or the sign-off fail, and prints signoff/pending at the end.
+`make` runs the whole characterisation, 9 corners of 30 mismatch samples, which takes about a quarter of an hour on 8 cores. `make test` fails when the unit tests or the sign-off fail, and prints signoff/pending at the end.
 
 | target | does |
 |---|---|
 | netlist | xschem netlists in build/netlist |
 | layout | GDS in build/gds, with Magic's own DRC count in each log |
+| size | `tclsh cusvern/cusvern.tcl size spec/tdc16.spec`, the stage characterisation into build/size/tdc16 |
+| size-check | the same with `--check`: reads the spec and prints its corners, simulates nothing |
 | signoff | `signoff run signoff/tdc16.toml` |
 | trim-plot | build/plots/trim_skew.svg, stage skew against code at every corner, from the last sign-off run |
 | hand-step | the delay slope and unit threshold for the hand check in runs/hand-step.md |
@@ -51,11 +53,11 @@ Ports of tdc_stage:
 |---|---|---|
 | CI, CO | in, out | clock line node before and after the element |
 | DI, DO | in, out | data line node before and after the element |
-| TC[trim_n-1:0] | in | clock bank enables, one per unit |
-| TD[trim_n-1:0] | in | data bank enables, one per unit |
+| TC[trim_n-1:0] | in | clock bank enables, one per unit, active low |
+| TD[trim_n-1:0] | in | data bank enables, one per unit, active low |
 | VDD, VSS | supply | 1.2 V nominal |
 
-A trim unit is an sg13_lv_nmos whose gate is on the node and whose source and drain are tied to its own enable line. The unit is enabled when its line is at VSS, because only then can a channel form while the node swings, which adds charge to every edge. At VDD it adds little more than its overlap capacitance. The stage code runs from -trim_n to trim_n. A positive code enables that many clock units from TC[0] up, and a negative code enables data units from TD[0] up.
+A trim unit is an sg13_lv_nmos whose gate is on the node and whose source and drain are tied to its own enable line. The enables are active low. A unit is enabled when its line is at VSS, because only then can a channel form while the node swings, which adds charge to every edge. At VDD it adds little more than its overlap capacitance. Code 0 has every line at VDD. The stage code runs from -trim_n to trim_n. A positive code drives that many clock lines low from TC[0] up, and a negative code drives data lines low from TD[0] up. The behavioural model, the calibration, the datasheet and the energy deck must use the same polarity, and the energy deck ties every line to VSS.
 
 All four line nodes are ports, labelled on metal2 at the cell edges at the same height on both sides, so stages abut along a line. The enables are labelled on the metal1 strap of each unit. The two VDD rails are joined inside the cell on metal3.
 
@@ -69,11 +71,59 @@ Both generators and both schematics read their device sizes from sizing/tdc16.tc
 
 The trim bench runs on the extracted stage cell, driven by a stage of its own and loaded by another stage and a latch on each node, at every corner of the specification.
 
+## Sizing tool
+
+Cusvern is a Tcl package in cusvern/ (`package require cusvern` with that folder on `auto_path`) and a command line:
+
+```
+tclsh cusvern/cusvern.tcl size SPEC [--check] [--workers N] [--out FOLDER]
+```
+
+A spec file is a Tcl dict, with comment lines starting with #. Every key must be given once.
+
+| key | tdc16 | meaning |
+|---|---|---|
+| kit | ihp-sg13g2 | process kit, a folder under `$PDK_ROOT` whose model sections the benches know |
+| lsb_ps | 10 | target code width |
+| stages | 16 | stages in each line |
+| vdd_min, vdd_nom, vdd_max | 1.08, 1.2, 1.32 | supply range in V |
+| temp_min, temp_nom, temp_max | -40, 27, 125 | temperature range in C |
+| step_min_ps, step_max_ps | 0.5, 3 | window for the delay of one unit |
+| energy_max_pj | 2 | energy of one conversion |
+| samples | 30 | mismatch samples at every corner, a whole number of at least 1 |
+| seed | 1 | seed of the first sample, a whole number of at least 1 |
+
+The spec is checked in full before anything is written. A missing, unknown or repeated key, a value that is no number, a reversed range, a nominal point outside its range, fewer than 1 sample, unbalanced braces or a kit that is not under `$PDK_ROOT` stop the tool with an error that names the key. `--check` prints the corners and stops there.
+
+The corners follow from the ranges. tt is taken at the nominal supply and temperature. ss at vdd_min, ff at vdd_max, and sf and fs at vdd_nom are each taken at temp_min (cold) and temp_max (hot), which gives 9 corners for tdc16. A corner that equals an earlier one is dropped.
+
+### Stage bench
+
+The stage bench instantiates the xschem netlists of tdc_stage and tdc_latch (build/netlist, from `make netlist`). A driver stage gives the stage under test real input edges, a load stage follows it, and latches sit on the input nodes (the latch of the stage before), on the output nodes (this stage's latch) and on the load's outputs. Every enable of the stage under test has its own source, at VDD for code 0.
+
+| run | where | transients | figures |
+|---|---|---|---|
+| fit | every corner, no mismatch | 5 | rising delay of each element with 0, 4, 8, 12 and 16 units of its own bank enabled, falling delays, candidate charges |
+| direct | every corner, no mismatch | 3 | delay added by TC[0] and by TD[0] driven to VSS |
+| sample | every corner and sample, seed + sample | 17, and 9 more for each moved bracket | element delays at code 0, candidate charges, the STOP delay at which each of the two latches changes its decision |
+
+The load of a fit point is its count of enabled units times the charge of one drawn unit up to mid-supply, over half the supply, in fF. Units rather than ideal capacitors load the fit, because a unit draws its charge late in the edge, where the data element's speed-up has lost most of its drive. A straight line is fitted by least squares to each element's delay, and a fit whose worst point lies more than 0.1 ps from its line is flagged and fails the run. Each candidate unit hangs enabled and disabled on copies of the two output nodes, so it loads nothing, and the difference of its gate charges up to the node's mid-supply crossing, times the fit's slope, is its step. Candidates are 0.30 and 0.40 um wide, 0.13 to 0.40 um long, with the drawn unit among them.
+
+The code width of a sample is the difference of the two latch thresholds, so it holds the element mismatch and the difference of the two latch offsets. Each threshold is bisected in 8 steps over 16 ps either side of the crossing-time prediction, reading Q against mid-supply twice the corner's element delay after its clock node rose. A side of the bracket that the bisection never saw is simulated once. Where the threshold lies beyond it, the bracket moves by its width that way and the bisection starts again, up to 4 brackets in all, so a run fails when a threshold lies more than 112 ps from its prediction. The STOP edge is moved by alter on its pulse source, so the sample drawn at the start is kept for every transient and no reset is used.
+
+### Runs
+
+Every run has its own folder under build/size/SPEC/CORNER, holds its deck, a copy of the kit's .spiceinit with `set num_threads=1`, the log and the exit status. Each run is one ngspice process on one thread, and the pool starts one worker a core (`--workers` or `CUSVERN_WORKERS` set another count) and prints the jobs done of the total. The job lists are plain manifests, corners.manifest and samples.manifest, with a folder and a shell command on each line, split by a tab. The command leaves its exit code in the folder, so the manifest can be run by another executor as well, for example by a shell loop (`while IFS=$'\t' read -r folder command; do (cd "$folder" && eval "$command"); done < samples.manifest`, which tests/runner.test runs) or, not tried here, by GNU Parallel with `parallel --colsep '\t' 'cd {1} && eval {2}'`.
+
+A run is never read as a number when its exit status is missing or not 0, when its log holds an ngspice error or a failed measure, or when an expected `name = value` line is missing, repeated or not a number. Every failed run is listed and the tool stops.
+
+The run writes characterisation.csv (a row for every corner and sample: element delays, pulse widening, latch thresholds, code width and error against lsb_ps, and the step of every candidate on each bank), fits.csv (slope, intercept and residual of both elements, the direct steps and the steps of every candidate at every corner) and summary.csv (the code width over the samples at each corner). It prints the fit table, the candidate steps at tt and at the slowest and fastest corners, the summary, the count of stage-bench transients and the wall time.
+
 ## Repository
 
 | folder | contents |
 |---|---|
-| cusvern/ | the Tcl package (sizing rules today) |
+| cusvern/ | the Tcl package and its command line |
 | spec/ | spec files |
 | sizing/ | sizing files |
 | xschem/ | schematics, symbols and the project's xschemrc |
@@ -85,4 +135,8 @@ The trim bench runs on the extracted stage cell, driven by a stage of its own an
 | runs/ | records of characterisation runs and hand calculations |
 | tests/ | tests, with cases/ for own inputs, fixtures/ for files from elsewhere, faults/ for planted patches |
 
-The design review findings and the test or run that shows each fix are listed in REVIEW.md.
+Every case of the design reviews of the plan, with the test or run that covers it, is listed in doc/design_review.rst.
+
+## Open items
+
+signoff/pending lists every figure that is not met yet and every part of the specification that is not built yet, a row each, and CI prints it. Rows that start with `tdc16:` are items of the sign-off configuration. Rows that start with `build:` are parts not built yet, and rows that start with `case:` are review cases that a simulation has shown and that are not fixed yet. signoff accepts both as the project's own keys, and a release is refused while any row stands. A row is removed in the commit that builds or fixes its part.
