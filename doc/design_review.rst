@@ -84,7 +84,7 @@ Second review
      - A pulse that widens by less than one LSB a stage is read late by the later latches, while a row that asks only whether it reaches node 16 passes.
      - high
      - min_width_ps counts a pulse only if all 16 latches read as for a long pulse, and the sizing holds the data element's falling delay at or above the clock element's rising delay at every corner.
-     - WIDEN_RESULT
+     - Shown and still open, ``case:DR-11-widen``. The fit run of the sizing tool measures the data element's falling delay against the clock element's rising delay at every corner, and each sample run does the same over mismatch (runs/characterisation.md). At the starting sizes the difference is negative at fs, -3.58 ps at fs_cold and -0.09 ps at fs_hot without mismatch, and positive at the other seven corners. Holding it at or above zero is part of ``build:sizing-selection``, and min_width_ps is ``build:bench-pulse``.
    * - DR-12
      - A NAND arbiter returns both outputs high when its clock falls, so Q is lost once START falls.
      - high

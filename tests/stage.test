@@ -25,7 +25,7 @@ proc lines_matching {text pattern} {
 
 test stage-ports "the bench reads the stage's ports from its xschem netlist" -body {
     set ports [cusvern::bench::ports [lindex $netlists 0] tdc_stage]
-    list [lrange $ports 0 4] [lrange $ports end-1 end] [cusvern::bench::bank_size $ports]
+    list [join [lrange $ports 0 4]] [join [lrange $ports end-1 end]] [cusvern::bench::bank_size $ports]
 } -result [list {CI CO DI DO TC[15]} {VDD VSS} [dict get $sizes trim_n]]
 
 test stage-no-netlist "a missing netlist fails" -body {

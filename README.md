@@ -11,7 +11,7 @@ make        # the central cells from sizing/tdc16.tcl, then the stage characteri
 make test   # unit tests, every netlist and layout from source, then signoff run signoff/tdc16.toml
 ```
 
-`make` runs the whole characterisation, 9 corners of 30 mismatch samples, which takes about a quarter of an hour on 8 cores. `make test` fails when the unit tests or the sign-off fail, and prints signoff/pending at the end.
+`make` runs the whole characterisation, 9 corners of 30 mismatch samples, which took 8 minutes on 8 cores (runs/characterisation.md). `make test` fails when the unit tests or the sign-off fail, and prints signoff/pending at the end.
 
 | target | does |
 |---|---|
@@ -115,7 +115,7 @@ The code width of a sample is the difference of the two latch thresholds, so it 
 
 Every run has its own folder under build/size/SPEC/CORNER, holds its deck, a copy of the kit's .spiceinit with `set num_threads=1`, the log and the exit status. Each run is one ngspice process on one thread, and the pool starts one worker a core (`--workers` or `CUSVERN_WORKERS` set another count) and prints the jobs done of the total. The job lists are plain manifests, corners.manifest and samples.manifest, with a folder and a shell command on each line, split by a tab. The command leaves its exit code in the folder, so the manifest can be run by another executor as well, for example by a shell loop (`while IFS=$'\t' read -r folder command; do (cd "$folder" && eval "$command"); done < samples.manifest`, which tests/runner.test runs) or, not tried here, by GNU Parallel with `parallel --colsep '\t' 'cd {1} && eval {2}'`.
 
-A run is never read as a number when its exit status is missing or not 0, when its log holds an ngspice error or a failed measure, or when an expected `name = value` line is missing, repeated or not a number. Every failed run is listed and the tool stops.
+A run is never read as a number when its exit status is missing or not 0, when its log holds an ngspice error or a failed measure, or when an expected `name = value` line is missing, repeated or not a number. The tool then stops with the count of failed runs and the first ten of them.
 
 The run writes characterisation.csv (a row for every corner and sample: element delays, pulse widening, latch thresholds, code width and error against lsb_ps, and the step of every candidate on each bank), fits.csv (slope, intercept and residual of both elements, the direct steps and the steps of every candidate at every corner) and summary.csv (the code width over the samples at each corner). It prints the fit table, the candidate steps at tt and at the slowest and fastest corners, the summary, the count of stage-bench transients and the wall time.
 
