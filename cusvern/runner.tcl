@@ -150,7 +150,8 @@ proc cusvern::runner::finish {channel folder} {
         return
     }
     fconfigure $channel -blocking 1
-    # the exit code lives in the folder's status file, so a shell error only shows there
+    # close raises on a non-zero exit, but only the status file that the
+    # command leaves in its folder is read as the run's outcome
     catch {close $channel}
     incr state(running) -1
     puts "  $state(label): [expr {$state(done) + 1}] of $state(total) done"
