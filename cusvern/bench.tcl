@@ -64,9 +64,10 @@ proc cusvern::bench::bank_size {ports} {
     return [llength [lsearch -all -regexp $ports {^TC\[[0-9]+\]$}]]
 }
 
+# a candidate's name in figures, width and length in nm
 proc cusvern::bench::tag {candidate} {
     lassign $candidate width length
-    return [format "w%03d_l%03d" [expr {round($width * 100)}] [expr {round($length * 100)}]]
+    return [format "w%d_l%d" [expr {round($width * 1000)}] [expr {round($length * 1000)}]]
 }
 
 proc cusvern::bench::header {corner netlists mismatch seed kit} {
@@ -159,8 +160,8 @@ proc cusvern::bench::count {} {
     return "let counted = \$transients + 1\nset transients = \"\$&counted\""
 }
 
-# The charge is summed from before the START edge, because the speed-up
-# device moves the data output before the data input reaches mid-supply.
+# The charge is summed from before the START edge, so that all the charge a
+# unit draws on the edge counts, however early its node starts to move.
 proc cusvern::bench::ceq_lines {candidates half suffix} {
     variable start_ps
     foreach candidate $candidates {
@@ -190,8 +191,9 @@ proc cusvern::bench::expected_ceq {candidates {suffix ""}} {
 # Per corner, without mismatch: the rising delay of both elements against a
 # load of enabled units of the stage's own banks, the falling delays and the
 # candidate charges with every unit disabled. Units and not ideal capacitors
-# load the fit, because a unit draws its charge late in the edge, where the
-# data element's speed-up has lost most of its drive.
+# load the fit, because a unit draws its charge between its threshold and
+# mid-supply, and on the data element a fit with ideal capacitors predicted
+# the step of one unit 19 % short of the direct simulation at tt.
 proc cusvern::bench::fit_deck {corner netlists kit candidates} {
     variable load_fractions
     variable step_ps
@@ -271,8 +273,8 @@ proc cusvern::bench::indent {depth lines} {
 # balance counts either way. A side of the bracket that the bisection never
 # saw is simulated once. Where the threshold lies beyond it, the bracket moves
 # by its own width that way and the bisection starts again, a bounded number
-# of times, because a data edge that stalls near mid-supply can put the
-# latch's threshold far from the crossing prediction.
+# of times, because latch offsets at the slow corners reach past the first
+# bracket (17.4 ps at ss_hot, seed 17).
 proc cusvern::bench::bisection {latch clock_node predict_ps read_after_ps stop_ps half vdd width_ps} {
     variable start_ps
     variable edge_ps
@@ -326,6 +328,7 @@ proc cusvern::bench::bisection {latch clock_node predict_ps read_after_ps stop_p
 proc cusvern::bench::sample_deck {corner netlists kit candidates seed nominal} {
     variable step_ps
     variable start_ps
+    variable edge_ps
     set ports [ports [lindex $netlists 0] tdc_stage]
     set vdd [dict get $corner vdd]
     set half [expr {$vdd / 2.0}]
@@ -346,8 +349,8 @@ proc cusvern::bench::sample_deck {corner netlists kit candidates seed nominal} {
     lappend lines "" [circuit $ports] ""
     lappend lines [candidates $candidates] ""
     lappend lines ".control" "set transients = 0"
-    lappend lines "alter @vstart\[pulse\] = \[ 0 $vdd ${start_ps}p 20p 20p ${width_ps}p 10n \]"
-    lappend lines "alter @vstop\[pulse\] = \[ 0 $vdd ${start_ps}p 20p 20p ${width_ps}p 10n \]"
+    lappend lines "alter @vstart\[pulse\] = \[ 0 $vdd ${start_ps}p ${edge_ps}p ${edge_ps}p ${width_ps}p 10n \]"
+    lappend lines "alter @vstop\[pulse\] = \[ 0 $vdd ${start_ps}p ${edge_ps}p ${edge_ps}p ${width_ps}p 10n \]"
     lappend lines "tran ${step_ps}p ${cross_stop_ps}p" [count]
     lappend lines [crossings $half ""]
     lappend lines [ceq_lines $candidates $half ""]

@@ -20,8 +20,8 @@ proc cusvern::characterise::candidates {unit_w unit_l} {
             lappend list [list $width $length]
         }
     }
-    set drawn [list [format %.2f $unit_w] [format %.2f $unit_l]]
-    if {$drawn ni $list} {
+    set drawn [list $unit_w $unit_l]
+    if {[cusvern::bench::tag $drawn] ni [lmap candidate $list {cusvern::bench::tag $candidate}]} {
         lappend list $drawn
     }
     foreach candidate $list {

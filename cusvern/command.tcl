@@ -88,6 +88,12 @@ proc cusvern::size {args} {
     puts [cusvern::characterise::fit_table $fits]
     cusvern::characterise::write_csv [file join $out fits.csv] [dict values $fits]
 
+    # a bent fit voids every step, so stop before the samples
+    set problems [cusvern::characterise::flagged $fits]
+    if {[llength $problems] > 0} {
+        return -code error -errorcode {CUSVERN SIZE} "flagged fits:\n  [join $problems "\n  "]"
+    }
+
     set total [expr {[llength $corners] * [dict get $spec samples]}]
     puts "\nstage bench at $total corner samples"
     lassign [cusvern::characterise::samples $spec $corners $fits $netlists $candidates $out $workers] rows sample_transients
@@ -108,9 +114,4 @@ proc cusvern::size {args} {
     puts "\nwrote $table, [file join $out fits.csv] and [file join $out summary.csv]"
     puts "stage-bench transients: $sample_transients at the samples, $corner_transients in the corner fits"
     puts [format "wall time: %.1f s" [expr {([clock milliseconds] - $began) / 1000.0}]]
-
-    set problems [cusvern::characterise::flagged $fits]
-    if {[llength $problems] > 0} {
-        return -code error -errorcode {CUSVERN SIZE} "flagged fits:\n  [join $problems "\n  "]"
-    }
 }

@@ -36,6 +36,11 @@ test stage-candidates "every candidate is at least 0.30 um wide, on the grid, an
     list [llength $candidates] [expr {[lsearch -exact [lmap candidate $candidates {cusvern::bench::tag $candidate}] $drawn] >= 0}]
 } -result {12 1}
 
+test stage-candidate-drawn-5nm "a drawn unit on a 5 nm step is characterised as drawn, not as its neighbour" -body {
+    set list [cusvern::characterise::candidates 0.305 0.26]
+    list [llength $list] [lindex $list end] [cusvern::bench::tag [lindex $list end]]
+} -result {13 {0.305 0.26} w305_l260}
+
 test stage-candidate-narrow "a candidate under 0.30 um is refused" -body {
     set saved $cusvern::characterise::widths
     set cusvern::characterise::widths {0.29}

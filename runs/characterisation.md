@@ -34,7 +34,7 @@ Each element's rising delay was fitted against a load of 0, 4, 8, 12 and 16 enab
 
 Skew is the clock element's rising delay minus the data element's at code 0. Widen is the data element's falling delay minus the clock element's rising delay, which the plan needs at or above zero at every corner. It is negative at both fs corners, so case DR-11 stands at the starting sizes (signoff/pending, case:DR-11-widen). Every residual lies below the tool's 0.1 ps limit.
 
-A first form of the fit loaded the nodes with ideal capacitors of 0 to 4 fF. On the data element its prediction for one unit fell 19 % short of the direct simulation at tt (0.836 against 0.997 ps), because a unit draws its charge between its threshold and mid-supply, where the speed-up device has lost most of its drive. Loading the fit with units removed that error, as the next table shows.
+A first form of the fit loaded the nodes with ideal capacitors of 0 to 4 fF. On the data element its prediction for one unit fell 19 % short of the direct simulation at tt (0.836 against 0.997 ps), while the clock element's prediction passed. The likely cause is that a unit draws its charge between its threshold and mid-supply, late in the edge, where the data element's drive differs most from its average over the edge. That cause was not simulated apart. Loading the fit with units removed the error, as the next table shows.
 
 ## Direct unit step against the fit
 
