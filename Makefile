@@ -1,11 +1,19 @@
 export PDK := ihp-sg13g2
 MAGICRC = $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 
-CELLS = tdc_stage tdc_latch
-NETLISTS = $(CELLS:%=build/netlist/%.spice)
-LAYOUTS = $(CELLS:%=build/gds/%.gds)
+# Relative paths are taken from the top of the repository, where make -C puts
+# every recipe, so a caller in another folder can pass either kind.
+SIZING ?= sizing/tdc16.tcl
+NETLIST_DIR ?= build/netlist
+netlist_dir := $(patsubst %/,%,$(NETLIST_DIR))
+sizing_path := $(abspath $(SIZING))
 
-.PHONY: all cells netlist layout size size-check signoff test unit-tests pending env-check clean hand-step latch-hold trim-plot
+CELLS = tdc_stage tdc_latch
+NETLISTS = $(CELLS:%=$(netlist_dir)/%.spice)
+LAYOUTS = $(CELLS:%=build/gds/%.gds)
+DECKS = build/benches/trim.sp
+
+.PHONY: all cells netlist layout decks size size-check prove prove-short signoff test unit-tests pending env-check clean hand-step latch-hold trim-plot FORCE
 
 SPEC = spec/tdc16.spec
 
@@ -18,38 +26,82 @@ netlist: $(NETLISTS)
 
 layout: $(LAYOUTS)
 
+decks: $(DECKS)
+
 env-check:
 	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set"; exit 1; }
 	@test -d "$(PDK_ROOT)/$(PDK)" || { echo "no $(PDK) under PDK_ROOT ($(PDK_ROOT))"; exit 1; }
 
+# Every output folder keeps a copy of the sizing that it was built from, and
+# the copy is rewritten only when the text differs. Outputs depend on the copy,
+# so that switching SIZING to a file with an older date still rebuilds them.
+%/sizing.used: FORCE
+	@test -f "$(sizing_path)" || { echo "no sizing file at $(SIZING)"; exit 1; }
+	@mkdir -p $(@D)
+	@cmp -s "$(sizing_path)" $@ || cp "$(sizing_path)" $@
+
+FORCE:
+
 # xschem quits silently without a ~/.xschem and HOME can be empty in CI, so it
 # gets a home of its own. top_is_subckt writes the cell as a .subckt in the pin
 # order of its symbol, and sed swaps the absolute sch_path for a generator line.
-build/netlist/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc sizing/tdc16.tcl | env-check
-	@mkdir -p build/netlist build/xschem/.xschem
-	@rm -f $@
-	HOME=$(CURDIR)/build/xschem xschem -n -s -q -x --rcfile xschem/xschemrc \
-	  --tcl 'set undo_type memory; set top_is_subckt 1' -o build/netlist -N $*.spice $<
-	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
-	@sed -i '1s|^\*\* sch_path: .*|** netlisted by xschem from $<|' $@
+XSCHEM = CUSVERN_SIZING="$(sizing_path)" HOME=$(abspath $(netlist_dir))/xschem \
+  xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1' -o $(netlist_dir)
 
-build/gds/%.gds: layout/%.tcl layout/lib.tcl sizing/tdc16.tcl | env-check
+# xschem cannot size a bus from trim_n, so the stage is netlisted from a copy
+# with its banks retyped and its skew units added
+$(netlist_dir)/tdc_stage.spice: xschem/tdc_stage.sch xschem/tdc_stage.sym xschem/stage_banks.tcl cusvern/sizing.tcl \
+  xschem/xschemrc $(netlist_dir)/sizing.used | env-check
+	@mkdir -p $(netlist_dir)/xschem/.xschem
+	@rm -f $@
+	tclsh xschem/stage_banks.tcl $(SIZING) $(netlist_dir)/xschem
+	$(XSCHEM) -N tdc_stage.spice $(netlist_dir)/xschem/tdc_stage.sch
+	@test -s $@ || { echo "xschem wrote no netlist for tdc_stage"; exit 1; }
+	@sed -i '1s|^\*\* sch_path: .*|** netlisted by xschem from xschem/tdc_stage.sch through xschem/stage_banks.tcl, sizing $(SIZING)|' $@
+
+$(netlist_dir)/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc $(netlist_dir)/sizing.used | env-check
+	@mkdir -p $(netlist_dir)/xschem/.xschem
+	@rm -f $@
+	$(XSCHEM) -N $*.spice $<
+	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
+	@sed -i '1s|^\*\* sch_path: .*|** netlisted by xschem from $<, sizing $(SIZING)|' $@
+
+build/gds/%.gds: layout/%.tcl layout/lib.tcl build/gds/sizing.used | env-check
 	@mkdir -p build/gds
 	@rm -f $@
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl < /dev/null > build/gds/$*.magic.log 2>&1 || { tail -20 build/gds/$*.magic.log; exit 1; }
+	CUSVERN_SIZING="$(sizing_path)" magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl < /dev/null > build/gds/$*.magic.log 2>&1 || { tail -20 build/gds/$*.magic.log; exit 1; }
 	@# magic exits 0 after an error in its script, so read the log as well
 	@! grep -B2 -A2 "^Error parsing" build/gds/$*.magic.log || { rm -f $@; exit 1; }
 	@test -s $@ || { tail -20 build/gds/$*.magic.log; echo "magic wrote no GDS for $*"; exit 1; }
 
-# stage characterisation at every corner and sample of the spec, into build/size
-size: netlist
+# the trim bench, one enable source for every unit of the sizing
+build/benches/trim.sp: benches/trim_deck.tcl build/benches/sizing.used
+	@rm -f $@
+	tclsh benches/trim_deck.tcl $(SIZING) > $@.tmp || { rm -f $@.tmp; exit 1; }
+	@mv $@.tmp $@
+
+# The sizing of the spec: characterisation, selection and direct runs in
+# build/size, and the sizing file sizing/NAME.tcl with its coverage table.
+# It builds its own netlists.
+size: env-check
 	tclsh cusvern/cusvern.tcl size $(SPEC)
 
 size-check:
 	tclsh cusvern/cusvern.tcl size $(SPEC) --check
 
-signoff: cells
-	signoff run signoff/tdc16.toml
+# the two proving runs of sizing/NAME.tcl, into build/prove
+prove: env-check
+	tclsh cusvern/cusvern.tcl prove $(SPEC)
+
+# CI's short form of both proving runs, on the small spec and its sizing
+SMALL = tests/cases/size/small
+prove-short: env-check
+	tclsh cusvern/cusvern.tcl prove $(SMALL).spec --sizing $(SMALL).tcl --out build/prove/small
+
+# The post scripts start in the project's root, and under a fault in the root
+# of a patched copy, so the sizing goes to them as given.
+signoff: cells decks
+	CUSVERN_SIZING="$(SIZING)" signoff run signoff/tdc16.toml
 
 # slope and threshold for the hand check of the unit step, on the extracted stage
 hand-step: cells
@@ -62,9 +114,9 @@ hand-step: cells
 	@grep -E "^(slope_ps_per_ff|unit_vth_v)" build/hand_step/hand_step.log
 
 # Q of the latch alone after its clock falls and after a narrow data pulse
-latch-hold: build/netlist/tdc_latch.spice
+latch-hold: $(netlist_dir)/tdc_latch.spice
 	@mkdir -p build/latch_hold
-	cp build/netlist/tdc_latch.spice benches/latch_hold.sp build/latch_hold/
+	cp $(netlist_dir)/tdc_latch.spice benches/latch_hold.sp build/latch_hold/
 	cp $(PDK_ROOT)/$(PDK)/libs.tech/ngspice/.spiceinit build/latch_hold/
 	echo "set num_threads=1" >> build/latch_hold/.spiceinit
 	cd build/latch_hold && ngspice -b latch_hold.sp > latch_hold.log 2>&1 || { tail -5 latch_hold.log; exit 1; }
@@ -85,8 +137,8 @@ pending:
 unit-tests: netlist
 	tclsh tests/run.tcl
 
-test: unit-tests cells
-	signoff run signoff/tdc16.toml; status=$$?; $(MAKE) --no-print-directory pending; exit $$status
+test: unit-tests prove-short cells decks
+	CUSVERN_SIZING="$(SIZING)" signoff run signoff/tdc16.toml; status=$$?; $(MAKE) --no-print-directory pending; exit $$status
 
 clean:
 	rm -rf build

@@ -3,6 +3,9 @@ source [file join [file dirname [file dirname [file normalize [info script]]]] c
 namespace eval trim {
     variable number {(?:[0-9]+(?:\.[0-9]*)?|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
     variable sizing [file join [file dirname [file dirname [file normalize [info script]]]] sizing tdc16.tcl]
+    if {[info exists ::env(CUSVERN_SIZING)] && $::env(CUSVERN_SIZING) ne ""} {
+        variable sizing $::env(CUSVERN_SIZING)
+    }
 }
 
 # units per bank

@@ -78,7 +78,9 @@ proc cusvern::bench::header {corner netlists mismatch seed kit} {
     if {$mismatch} {
         lappend lines ".option seed=$seed"
     }
-    lappend lines ".temp $temp" ".param vdd=$vdd"
+    # the supply parameter must not share the name of the supply net, because
+    # ngspice reads a net of a long subcircuit line as that parameter
+    lappend lines ".temp $temp" ".param supply=$vdd"
     foreach netlist $netlists {
         lappend lines ".include [file normalize $netlist]"
     }
@@ -86,30 +88,35 @@ proc cusvern::bench::header {corner netlists mismatch seed kit} {
 }
 
 # Driver, stage under test and load, as in the converter, with the latch of
-# the stage before, of this stage and of the next.
+# the stage before, of this stage and of the next. The kit draws mismatch in
+# netlist order, so the latches and the stage under test come first and their
+# draws for a seed do not move when the bank count changes. The stage under
+# test and its latch have supplies of their own for the energy.
 proc cusvern::bench::circuit {ports} {
     variable start_ps
     variable edge_ps
     set size [bank_size $ports]
 
-    lappend lines "vsupply vdd 0 {vdd}"
-    lappend lines "vstart start 0 pulse(0 {vdd} ${start_ps}p ${edge_ps}p ${edge_ps}p 1n 10n)"
-    lappend lines "vstop stop 0 pulse(0 {vdd} ${start_ps}p ${edge_ps}p ${edge_ps}p 1n 10n)"
+    lappend lines "vsupply vdd 0 {supply}"
+    lappend lines "vsupply_dut vdd_dut 0 {supply}"
+    lappend lines "vsupply_latch vdd_latch 0 {supply}"
+    lappend lines "vstart start 0 pulse(0 {supply} ${start_ps}p ${edge_ps}p ${edge_ps}p 1n 10n)"
+    lappend lines "vstop stop 0 pulse(0 {supply} ${start_ps}p ${edge_ps}p ${edge_ps}p 1n 10n)"
     lappend lines ""
-    lappend lines [stage driver $ports {CI start CO clock_in DI stop DO data_in VDD vdd VSS 0} tied]
-    lappend lines [stage dut $ports {CI clock_in CO clock_out DI data_in DO data_out VDD vdd VSS 0} own]
-    lappend lines [stage load $ports {CI clock_out CO clock_next DI data_out DO data_next VDD vdd VSS 0} tied]
     lappend lines "xlatch_prev clock_in data_in q_prev vdd 0 tdc_latch"
-    lappend lines "xlatch clock_out data_out q vdd 0 tdc_latch"
+    lappend lines "xlatch clock_out data_out q vdd_latch 0 tdc_latch"
     lappend lines "xlatch_next clock_next data_next q_next vdd 0 tdc_latch"
+    lappend lines [stage dut $ports {CI clock_in CO clock_out DI data_in DO data_out VDD vdd_dut VSS 0} own]
+    lappend lines [stage driver $ports {CI start CO clock_in DI stop DO data_in VDD vdd VSS 0} tied]
+    lappend lines [stage load $ports {CI clock_out CO clock_next DI data_out DO data_next VDD vdd VSS 0} tied]
     lappend lines ""
 
     # a unit is enabled with its line at VSS, so code 0 has every line at VDD
     for {set index 0} {$index < $size} {incr index} {
-        lappend lines "vtc$index tc$index 0 {vdd}"
+        lappend lines "vtc$index tc$index 0 {supply}"
     }
     for {set index 0} {$index < $size} {incr index} {
-        lappend lines "vtd$index td$index 0 {vdd}"
+        lappend lines "vtd$index td$index 0 {supply}"
     }
     return [join $lines \n]
 }
@@ -123,7 +130,7 @@ proc cusvern::bench::candidates {candidates} {
         lassign $candidate width length
         set tag [tag $candidate]
         foreach line {clock data} {
-            foreach {state level} {on 0 off {{vdd}}} {
+            foreach {state level} {on 0 off {{supply}}} {
                 set name ${line}_${state}_$tag
                 lappend lines "vgate_$name probe_$line gate_$name 0"
                 lappend lines "xunit_$name enable_$name gate_$name enable_$name 0 sg13_lv_nmos w=${width}u l=${length}u ng=1 m=1"
@@ -321,11 +328,22 @@ proc cusvern::bench::bisection {latch clock_node predict_ps read_after_ps stop_p
     return [join $lines \n]
 }
 
+# Lines that set both banks to a code, from the code the lines hold now.
+proc cusvern::bench::code_lines {from to vdd} {
+    set lines {}
+    for {set unit [expr {min($from, $to)}]} {$unit < max($from, $to)} {incr unit} {
+        set level [expr {$unit < $to ? 0 : $vdd}]
+        lappend lines "alter vtc$unit dc = $level" "alter vtd$unit dc = $level"
+    }
+    return $lines
+}
+
 # Per corner and sample, with the sample's own seed, or without mismatch for
 # an empty seed: the element delays at code 0, the candidate charges, and the
 # thresholds of the latch before and of this stage, whose difference is the
-# stage's code width.
-proc cusvern::bench::sample_deck {corner netlists kit candidates seed nominal} {
+# stage's code width. Then, for every code given, both banks at that code
+# and the delays of both edges of both elements.
+proc cusvern::bench::sample_deck {corner netlists kit candidates seed nominal {codes {}}} {
     variable step_ps
     variable start_ps
     variable edge_ps
@@ -347,13 +365,17 @@ proc cusvern::bench::sample_deck {corner netlists kit candidates seed nominal} {
     }
     lappend lines [header $corner $netlists [expr {$seed ne ""}] $seed $kit]
     lappend lines "" [circuit $ports] ""
-    lappend lines [candidates $candidates] ""
+    if {[llength $candidates] > 0} {
+        lappend lines [candidates $candidates] ""
+    }
     lappend lines ".control" "set transients = 0"
     lappend lines "alter @vstart\[pulse\] = \[ 0 $vdd ${start_ps}p ${edge_ps}p ${edge_ps}p ${width_ps}p 10n \]"
     lappend lines "alter @vstop\[pulse\] = \[ 0 $vdd ${start_ps}p ${edge_ps}p ${edge_ps}p ${width_ps}p 10n \]"
     lappend lines "tran ${step_ps}p ${cross_stop_ps}p" [count]
     lappend lines [crossings $half ""]
-    lappend lines [ceq_lines $candidates $half ""]
+    if {[llength $candidates] > 0} {
+        lappend lines [ceq_lines $candidates $half ""]
+    }
 
     # arrival of the STOP edge behind the START edge at each latch, from crossings
     lappend lines "let skew_in = (t_clock_in_rise - t_data_in_rise)*1e12"
@@ -365,16 +387,79 @@ proc cusvern::bench::sample_deck {corner netlists kit candidates seed nominal} {
     lappend lines "echo \"skew_in_ps = \$skew_in\"" "echo \"skew_out_ps = \$skew_out\""
     lappend lines [bisection q_prev \$clock_in_ps \$skew_in $read_after_ps $stop_ps $half $vdd $width_ps]
     lappend lines [bisection q \$clock_out_ps \$skew_out $read_after_ps $stop_ps $half $vdd $width_ps]
+
+    # code sweep, with a shorter pulse that still lets the rising edge clear the stage
+    if {[llength $codes] > 0} {
+        set sweep_width_ps [expr {round(3 * $delay)}]
+        set sweep_stop_ps [expr {round($start_ps + $sweep_width_ps + 5 * $delay)}]
+        lappend lines "* code sweep"
+        lappend lines "alter @vstart\[pulse\] = \[ 0 $vdd ${start_ps}p ${edge_ps}p ${edge_ps}p ${sweep_width_ps}p 10n \]"
+        lappend lines "alter @vstop\[pulse\] = \[ 0 $vdd ${start_ps}p ${edge_ps}p ${edge_ps}p ${sweep_width_ps}p 10n \]"
+        set held 0
+        foreach code $codes {
+            lappend lines {*}[code_lines $held $code $vdd]
+            set held $code
+            lappend lines "tran ${step_ps}p ${sweep_stop_ps}p" [count]
+            lappend lines [crossings $half _c$code]
+        }
+    }
     lappend lines "echo \"transients = \$transients\"" ".endc" ".end"
     return [join $lines \n]\n
 }
 
-proc cusvern::bench::sample_expected {candidates} {
+proc cusvern::bench::sample_expected {candidates {codes {}}} {
     set names {transients skew_in_ps skew_out_ps threshold_q_prev_ps threshold_q_ps}
     foreach line {clock data} {
         foreach edge {rise fall} {
             lappend names ${line}_${edge}_ps
+            foreach code $codes {
+                lappend names ${line}_${edge}_ps_c$code
+            }
         }
     }
     return [concat $names [expected_ceq $candidates]]
+}
+
+# Per corner, without mismatch, on a sized stage: the element delays at code
+# 0, and the energy that the stage under test and its latch draw over one
+# rising and one falling edge, at code 0 and with every unit of both banks
+# enabled.
+proc cusvern::bench::energy_deck {corner netlists kit} {
+    variable step_ps
+    variable start_ps
+    variable edge_ps
+    set ports [ports [lindex $netlists 0] tdc_stage]
+    set size [bank_size $ports]
+    set vdd [dict get $corner vdd]
+    set half [expr {$vdd / 2.0}]
+
+    lappend lines "* cusvern stage bench: energy at [dict get $corner name], no mismatch"
+    lappend lines [header $corner $netlists 0 0 $kit]
+    lappend lines "" [circuit $ports] ""
+    lappend lines ".control" "set transients = 0"
+    foreach {suffix code} [list "" 0 _all $size] {
+        lappend lines {*}[code_lines 0 $code $vdd]
+        lappend lines "tran ${step_ps}p 2600p" [count]
+        lappend lines [crossings $half $suffix]
+        foreach {name source} {stage vsupply_dut latch vsupply_latch} {
+            lappend lines "meas tran charge_$name integ i($source) from=0 to=2600p > /dev/null"
+            lappend lines "let energy_${name}_fj$suffix = -charge_$name*$vdd*1e15"
+            lappend lines "echo \"energy_${name}_fj$suffix = \$&energy_${name}_fj$suffix\""
+        }
+    }
+    lappend lines "echo \"transients = \$transients\"" ".endc" ".end"
+    return [join $lines \n]\n
+}
+
+proc cusvern::bench::energy_expected {} {
+    set names transients
+    foreach suffix {"" _all} {
+        foreach line {clock data} {
+            foreach edge {rise fall} {
+                lappend names ${line}_${edge}_ps$suffix
+            }
+        }
+        lappend names energy_stage_fj$suffix energy_latch_fj$suffix
+    }
+    return $names
 }

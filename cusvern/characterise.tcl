@@ -149,12 +149,32 @@ proc cusvern::characterise::corners {corners netlists kit candidates drawn folde
     set fits [collect [lmap {fit direct} $jobs {set fit}] [cusvern::bench::fit_expected $candidates]]
     set directs [collect [lmap {fit direct} $jobs {set direct}] [cusvern::bench::direct_expected]]
     set table [dict create]
+    set points {}
     set transients 0
     foreach corner $corners fit $fits direct $directs {
-        dict set table [dict get $corner name] [corner_figures $corner $fit $direct $candidates $drawn]
+        set figures [corner_figures $corner $fit $direct $candidates $drawn]
+        dict set table [dict get $corner name] $figures
+        lappend points {*}[fit_points $figures $fit]
         incr transients [expr {round([dict get $fit transients] + [dict get $direct transients])}]
     }
-    return [list $table $transients]
+    return [list $table $transients $points]
+}
+
+# The points of a corner's delay fits with the fitted line at each, for the plot.
+proc cusvern::characterise::fit_points {figures fit} {
+    set rows {}
+    foreach line {clock data} {
+        set unit_ff [dict get $figures ${line}_unit_ff]
+        foreach name [lsort -dictionary [dict keys $fit units_*]] {
+            set index [string range $name 6 end]
+            set units [dict get $fit $name]
+            set load [expr {$units * $unit_ff}]
+            lappend rows [dict create corner [dict get $figures corner] line $line units [expr {round($units)}] \
+                load_ff $load delay_ps [dict get $fit ${line}_rise_ps_$index] \
+                fit_ps [expr {[dict get $figures ${line}_intercept] + [dict get $figures ${line}_slope] * $load}]]
+        }
+    }
+    return $rows
 }
 
 proc cusvern::characterise::samples {spec corners fits netlists candidates folder workers} {

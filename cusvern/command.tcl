@@ -1,6 +1,7 @@
 namespace eval cusvern {
     variable root [file dirname [file dirname [file normalize [info script]]]]
-    variable usage "usage: cusvern.tcl size SPEC \[--check\] \[--workers N\] \[--out FOLDER\]"
+    variable usage "usage: cusvern.tcl size SPEC \[--check\] \[--workers N\] \[--out FOLDER\] \[--sizing FILE\] \[--resume\]
+       cusvern.tcl prove SPEC \[--workers N\] \[--out FOLDER\] \[--sizing FILE\] \[--resume\]"
 }
 
 proc cusvern::usage_error {message} {
@@ -14,6 +15,9 @@ proc cusvern::main {arguments} {
         size {
             return [size {*}$arguments]
         }
+        prove {
+            return [prove {*}$arguments]
+        }
         "" {
             usage_error "no command given"
         }
@@ -23,42 +27,56 @@ proc cusvern::main {arguments} {
     }
 }
 
-proc cusvern::size {args} {
-    variable root
-    set check 0
-    set workers 0
-    set out ""
-    set spec_path ""
-    while {[llength $args] > 0} {
-        set args [lassign $args word]
+# Options of size and prove. Returns a dict of them.
+proc cusvern::options {command arguments} {
+    set options [dict create check 0 workers 0 out "" sizing "" spec "" resume 0]
+    while {[llength $arguments] > 0} {
+        set arguments [lassign $arguments word]
         switch -- $word {
             --check {
-                set check 1
+                if {$command ne "size"} {
+                    usage_error "$command takes no --check"
+                }
+                dict set options check 1
+            }
+            --resume {
+                dict set options resume 1
             }
             --workers {
-                set args [lassign $args workers]
+                set arguments [lassign $arguments workers]
                 if {![string is integer -strict $workers] || $workers < 1} {
                     usage_error "--workers takes a count of at least 1, not '$workers'"
                 }
+                dict set options workers $workers
             }
-            --out {
-                set args [lassign $args out]
-                if {$out eq ""} {
-                    usage_error "--out takes a folder"
+            --out - --sizing {
+                set arguments [lassign $arguments value]
+                if {$value eq ""} {
+                    usage_error "$word takes a path"
                 }
+                dict set options [string range $word 2 end] $value
             }
             default {
-                if {[string match -* $word] || $spec_path ne ""} {
+                if {[string match -* $word] || [dict get $options spec] ne ""} {
                     usage_error "unexpected argument '$word'"
                 }
-                set spec_path $word
+                dict set options spec $word
             }
         }
     }
-    if {$spec_path eq ""} {
+    if {[dict get $options spec] eq ""} {
         usage_error "no spec file given"
     }
+    return $options
+}
 
+proc cusvern::size {args} {
+    variable root
+    set options [options size $args]
+    dict with options {}
+    set spec_path $spec
+    set cusvern::flow::workers $workers
+    set cusvern::runner::resume $resume
     set spec [cusvern::spec::read $spec_path]
     set corners [cusvern::spec::corners $spec]
     set name [file rootname [file tail $spec_path]]
@@ -68,25 +86,25 @@ proc cusvern::size {args} {
         return
     }
 
-    set netlists [list [file join $root build netlist tdc_stage.spice] [file join $root build netlist tdc_latch.spice]]
-    foreach netlist $netlists {
-        if {![file isfile $netlist]} {
-            return -code error -errorcode {CUSVERN SIZE} "no netlist at $netlist: run make netlist first"
-        }
+    set start_path [file join $root sizing tdc16.tcl]
+    set start [cusvern::sizing::read_all $start_path]
+    if {$sizing eq ""} {
+        set sizing [file join $root sizing $name.tcl]
     }
-    set sizes [cusvern::sizing::read [file join $root sizing tdc16.tcl] {unit_w unit_l}]
-    set drawn [list [dict get $sizes unit_w] [dict get $sizes unit_l]]
-    set candidates [cusvern::characterise::candidates {*}$drawn]
     if {$out eq ""} {
         set out [file join $root build size $name]
     }
     file mkdir $out
     set began [clock milliseconds]
+    set netlists [cusvern::flow::netlists $root $start_path [file join $out netlist]]
+    set drawn [list [dict get $start unit_w] [dict get $start unit_l]]
+    set candidates [cusvern::characterise::candidates {*}$drawn]
 
     puts "\ndelay fits and direct unit steps at [llength $corners] corners"
-    lassign [cusvern::characterise::corners $corners $netlists [dict get $spec kit] $candidates $drawn $out $workers] fits corner_transients
+    lassign [cusvern::characterise::corners $corners $netlists [dict get $spec kit] $candidates $drawn $out $workers] fits corner_transients points
     puts [cusvern::characterise::fit_table $fits]
     cusvern::characterise::write_csv [file join $out fits.csv] [dict values $fits]
+    cusvern::characterise::write_csv [file join $out fit_points.csv] $points
 
     # a bent fit voids every step, so stop before the samples
     set problems [cusvern::characterise::flagged $fits]
@@ -112,6 +130,240 @@ proc cusvern::size {args} {
     puts [cusvern::characterise::summary_table $summary]
 
     puts "\nwrote $table, [file join $out fits.csv] and [file join $out summary.csv]"
-    puts "stage-bench transients: $sample_transients at the samples, $corner_transients in the corner fits"
+    puts "characterisation transients: $sample_transients at the samples, $corner_transients in the corner fits"
+    set transients [expr {$sample_transients + $corner_transients}]
+
+    # unit, drawn skew and count from the characterisation
+    set weakest [cusvern::select::weakest $fits $candidates]
+    puts "\nweakest step of every candidate over the corners, without mismatch"
+    foreach row $weakest {
+        puts [format "  %-12s %6.3f ps at %s" [join [dict get $row candidate] x] [dict get $row step_ps] [dict get $row corner]]
+    }
+    set unit [cusvern::select::unit $weakest]
+    set tag [dict get $unit tag]
+    set groups [cusvern::select::by_corner $rows [cusvern::flow::names $corners]]
+    set choice [cusvern::select::skew $groups $tag [dict get $spec lsb_ps] [dict get $spec step_min_ps] [dict get $spec step_max_ps]]
+    if {[dict get $choice count] < 0} {
+        fail_size "unit [join [dict get $unit candidate] x] um: [dict get $choice corner] sample [dict get $choice sample]: [dict get $choice reason]"
+    }
+    puts [format "unit %s um, weakest step %.3f ps; the fitted steps of the characterised cell ask for %d units a bank at a drawn skew of %d units" \
+        [join [dict get $unit candidate] x] [dict get $unit step_ps] [dict get $choice count] [dict get $choice skew]]
+
+    # The bank count and drawn skew move every delay of the stage, and the
+    # cell around the stage under test moves with them, so the fitted steps
+    # alone misplace both. A grid of nominal runs gives a model of each corner.
+    set sizes $start
+    dict set sizes unit_w [lindex [dict get $unit candidate] 0]
+    dict set sizes unit_l [lindex [dict get $unit candidate] 1]
+    set centre [dict get $choice count]
+    set middle 0
+    set names [cusvern::flow::names $corners]
+    for {set pass 1} {$pass <= 3} {incr pass} {
+        set banks [list [expr {max(2, $centre - 8)}] $centre [expr {$centre + 8}]]
+        set skews [list [expr {$middle - 4}] $middle [expr {$middle + 4}]]
+        puts "\nnominal grid $pass: [join $banks {, }] units a bank, drawn skew [join $skews {, }] units"
+        lassign [cusvern::flow::grid $root $spec $corners $sizes $banks $skews [file join $out grid_$pass]] runs count
+        incr transients $count
+        set model [cusvern::select::model $runs $names]
+        set best [cusvern::select::settle $groups $fits $tag $model [dict get $spec lsb_ps] \
+            [dict get $spec step_min_ps] [dict get $spec step_max_ps] [cusvern::flow::span 2 [expr {4 * $centre + 16}]] \
+            [cusvern::flow::span [expr {$middle - 16}] [expr {$middle + 16}]]]
+        set bank [dict get $best count]
+        set skew [dict get $best skew]
+        puts [format "model: %d units a bank at a drawn skew of %d units, set by %s sample %d" \
+            $bank $skew [dict get $best corner] [dict get $best sample]]
+        if {abs($bank - $centre) <= 8 && abs($skew - $middle) <= 4} {
+            break
+        }
+        set centre $bank
+        set middle $skew
+    }
+    dict set sizes skew_units $skew
+
+    # direct runs of the sizing until its own table gives the same count
+    set tried {}
+    set result ""
+    for {set round 1} {$round <= $cusvern::flow::rounds} {incr round} {
+        dict set sizes trim_n $bank
+        puts "\ndirect run $round: $bank units a bank, every code at every corner and sample"
+        set run [cusvern::flow::direct $root $spec $corners $sizes [file join $out direct_$round]]
+        incr transients [dict get $run transients]
+        set table [dict get $run table]
+        set least [cusvern::select::least_count $table $bank 1]
+        puts [cusvern::flow::margin_table $table $corners]
+        set count [dict get $least count]
+        puts "least count from this table: $count, set by [cusvern::flow::row_text [dict get $least worst]]"
+        lappend tried $bank
+        set result [dict create bank $bank run $run least $least]
+        set stepping [lmap row $table {expr {[dict get $row step_min_ps] < [dict get $spec step_min_ps] || [dict get $row step_max_ps] > [dict get $spec step_max_ps] ? $row : [continue]}}]
+        if {[llength $stepping] > 0} {
+            fail_size "[llength $stepping] samples have a step outside [dict get $spec step_min_ps] to [dict get $spec step_max_ps] ps, which no count mends, first [cusvern::flow::row_text [lindex $stepping 0]]"
+        }
+        if {$count == $bank} {
+            break
+        }
+        if {$count in $tried} {
+            puts "count $count was run before, so the count is taken as settled at the least covering one"
+            break
+        }
+        set bank $count
+    }
+    if {[dict get $result least count] != [dict get $result bank]} {
+        fail_size "the count did not settle in $cusvern::flow::rounds direct runs (tried [join $tried {, }]); the last table asks for [dict get $result least count]"
+    }
+    set table [dict get $result run table]
+    set energy [dict get $result run energy]
+    set uncovered [cusvern::flow::uncovered $table]
+    if {[llength $uncovered] > 0} {
+        fail_size "[llength $uncovered] samples uncovered at the settled count, first [cusvern::flow::row_text [lindex $uncovered 0]]"
+    }
+
+    # energy of one conversion with every unit enabled
+    puts "\nenergy of one conversion with every unit enabled, [dict get $spec stages] stages and latches"
+    set over {}
+    dict for {corner figures} $energy {
+        set pj [cusvern::flow::conversion_pj $figures [dict get $spec stages]]
+        puts [format "  %-9s %6.3f pJ (stage %.1f fJ, latch %.1f fJ)" $corner $pj \
+            [dict get $figures energy_stage_fj_all] [dict get $figures energy_latch_fj_all]]
+        if {$pj > [dict get $spec energy_max_pj]} {
+            lappend over [format "%s %.3f pJ" $corner $pj]
+        }
+    }
+
+    # the sizing file and its coverage table
+    set worst [dict get $result least worst]
+    set header [list "generated by cusvern, tclsh cusvern/cusvern.tcl size $spec_path" \
+        "from the characterisation of the cells at [file tail $start_path] and the direct runs of this sizing" \
+        [format "least margin %d units at %s sample %d, coverage table in %s" [dict get $worst margin_units] \
+            [dict get $worst corner] [dict get $worst sample] [file tail [coverage_path $sizing]]]]
+    cusvern::sizing::write $sizing $header [dict get $result run sizes]
+    cusvern::characterise::write_csv [coverage_path $sizing] $table
+    cusvern::characterise::write_csv [file join $out coverage.csv] $table
+    puts "\nwrote $sizing and [coverage_path $sizing]"
+
+    set title [format "%s sizing, N = %d, unit %s um, skew %d units" $name [dict get $result bank] [join [dict get $unit candidate] " x "] $skew]
+    plots $out [file join $out fit_points.csv] [file join $out coverage.csv] $title
+
+    puts "stage-bench transients: $transients"
     puts [format "wall time: %.1f s" [expr {([clock milliseconds] - $began) / 1000.0}]]
+    if {[llength $over] > 0} {
+        fail_size "the energy of one conversion exceeds energy_max_pj ([dict get $spec energy_max_pj] pJ) at [join $over {, }]; the sizing is written"
+    }
+}
+
+proc cusvern::fail_size {message} {
+    return -code error -errorcode {CUSVERN SIZE} $message
+}
+
+proc cusvern::coverage_path {sizing} {
+    return [file rootname $sizing].coverage.csv
+}
+
+proc cusvern::plots {out fit_points coverage title} {
+    set written {}
+    if {$fit_points ne ""} {
+        lappend written {*}[cusvern::plot::delay_load $fit_points [file join $out delay_load]]
+    }
+    lappend written {*}[cusvern::plot::coverage $coverage [file join $out [file rootname [file tail $coverage]]] $title]
+    puts "plots: [join [lsearch -all -inline $written *.png] {, }]"
+}
+
+# The two proving runs of a sizing: an independent Monte Carlo run on seeds
+# that the sizing never used, every sample of which must lie inside the reach
+# of the banks, and the same sizing with one unit fewer, which must leave at
+# least one sample uncovered under the sizing's own criterion.
+proc cusvern::prove {args} {
+    variable root
+    set options [options prove $args]
+    dict with options {}
+    set spec_path $spec
+    set cusvern::flow::workers $workers
+    set cusvern::runner::resume $resume
+    set spec [cusvern::spec::read $spec_path]
+    set corners [cusvern::spec::corners $spec]
+    set name [file rootname [file tail $spec_path]]
+    if {$sizing eq ""} {
+        set sizing [file join $root sizing $name.tcl]
+    }
+    set sizes [cusvern::sizing::read_all $sizing]
+    foreach key {trim_n skew_units unit_w unit_l} {
+        if {![dict exists $sizes $key]} {
+            fail_size "$sizing does not set $key"
+        }
+    }
+    set bank [dict get $sizes trim_n]
+    if {![string is integer -strict $bank] || $bank < 2} {
+        fail_size "$sizing sets trim_n to $bank, and the run with one unit fewer needs at least 2"
+    }
+    if {$out eq ""} {
+        set out [file join $root build prove $name]
+    }
+    file mkdir $out
+    set samples [dict get $spec samples]
+    set first [expr {[dict get $spec seed] + $samples}]
+    set budget [expr {3 * [llength $corners] * $samples * (2 * $bank + 8)}]
+    puts "$spec_path: proving $sizing, $bank units a bank, unit [dict get $sizes unit_w] x [dict get $sizes unit_l] um, skew [dict get $sizes skew_units] units"
+    puts "[llength $corners] corners, $samples samples at each"
+    set began [clock milliseconds]
+    set kit [dict get $spec kit]
+
+    # independent samples, unscaled, inside the whole reach
+    puts "\nindependent run: seeds $first to [expr {$first + $samples - 1}], every sample inside the reach of $bank units"
+    set folder [file join $out independent]
+    set netlists [cusvern::flow::netlists $root $sizing [file join $folder netlist]]
+    lassign [cusvern::flow::energy $corners $netlists $kit $folder] nominal transients
+    lassign [cusvern::flow::samples $corners [cusvern::flow::seeds $first $samples] $nominal $netlists $kit \
+        [list $bank] $folder "independent samples"] records count
+    incr transients $count
+    set groups [cusvern::select::by_corner $records [cusvern::flow::names $corners]]
+    set independent [cusvern::select::coverage $groups [dict create lsb_ps [dict get $spec lsb_ps] scaled 0 \
+        bank $bank spare 0 step_min_ps [dict get $spec step_min_ps] step_max_ps [dict get $spec step_max_ps]]]
+    cusvern::characterise::write_csv [file join $out independent.csv] $independent
+    puts [cusvern::flow::margin_table $independent $corners]
+    set outside [cusvern::flow::uncovered $independent]
+    set least [cusvern::fit::least $independent margin_ps]
+    puts [format "least margin %.2f ps: %s" [dict get $least margin_ps] [cusvern::flow::row_text $least]]
+    foreach row $outside {
+        puts "  outside the reach: [cusvern::flow::row_text $row]"
+    }
+
+    # one unit fewer, on the sizing's own seeds, scaled and with one unit to spare
+    set fewer [expr {$bank - 1}]
+    puts "\nrun with one unit fewer: $fewer units a bank, seeds [dict get $spec seed] to [expr {[dict get $spec seed] + $samples - 1}], the sizing's criterion"
+    set folder [file join $out one_fewer]
+    set reduced [dict replace $sizes trim_n $fewer]
+    set reduced_path [file join $folder sizing.tcl]
+    cusvern::sizing::write $reduced_path [list "$sizing with one unit fewer, for the proving run"] $reduced
+    set netlists [cusvern::flow::netlists $root $reduced_path [file join $folder netlist]]
+    lassign [cusvern::flow::energy $corners $netlists $kit $folder] nominal count
+    incr transients $count
+    lassign [cusvern::flow::samples $corners [cusvern::flow::seeds [dict get $spec seed] $samples] $nominal $netlists $kit \
+        [cusvern::flow::codes [expr {$fewer - 1}] $fewer] $folder "samples, one unit fewer"] records count
+    incr transients $count
+    set groups [cusvern::select::by_corner $records [cusvern::flow::names $corners]]
+    set reduced_table [cusvern::select::coverage $groups [dict create lsb_ps [dict get $spec lsb_ps] scaled 1 \
+        bank $fewer spare 1 step_min_ps [dict get $spec step_min_ps] step_max_ps [dict get $spec step_max_ps]]]
+    cusvern::characterise::write_csv [file join $out one_fewer.csv] $reduced_table
+    puts [cusvern::flow::margin_table $reduced_table $corners]
+    set short [cusvern::flow::uncovered $reduced_table]
+    foreach row $short {
+        puts "  uncovered: [cusvern::flow::row_text $row]"
+    }
+
+    plots $out "" [file join $out independent.csv] "$name independent samples, N = $bank"
+    plots $out "" [file join $out one_fewer.csv] "$name with one unit fewer, N = $fewer"
+    puts "stage-bench transients: $transients (budget of the whole sizing with both proving runs: $budget)"
+    puts [format "wall time: %.1f s" [expr {([clock milliseconds] - $began) / 1000.0}]]
+
+    set problems {}
+    if {[llength $outside] > 0} {
+        lappend problems "[llength $outside] independent samples lie outside the reach"
+    }
+    if {[llength $short] == 0} {
+        lappend problems "every sample is covered with one unit fewer, so $bank is not the least count"
+    }
+    if {[llength $problems] > 0} {
+        fail_size "the sizing is not proven: [join $problems {; }]"
+    }
+    puts "proven: every independent sample inside the reach, and [llength $short] uncovered with one unit fewer"
 }

@@ -16,6 +16,12 @@ namespace eval cusvern::runner {
         {\mfailed\M}
     }
     variable number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
+
+    # With resume set, a folder that holds the same deck and a finished run
+    # with exit status 0 is kept, and the pool does not run it again.
+    variable resume 0
+    variable kept
+    array set kept {}
 }
 
 proc cusvern::runner::fail {message} {
@@ -30,6 +36,13 @@ proc cusvern::runner::kit_dir {kit} {
 # A fresh run folder with its deck and the kit's start-up file, limited to
 # one thread. Returns the manifest line for it.
 proc cusvern::runner::job {folder deck kit} {
+    variable resume
+    variable kept
+    if {$resume && [finished $folder $deck]} {
+        set kept([file normalize $folder]) 1
+        return [list $folder [command $kit]]
+    }
+    unset -nocomplain kept([file normalize $folder])
     file delete -force $folder
     file mkdir $folder
 
@@ -46,6 +59,33 @@ proc cusvern::runner::job {folder deck kit} {
     close $file
 
     return [list $folder [command $kit]]
+}
+
+# A folder whose deck is the one given, whose run ended with status 0 and
+# whose included netlists are older than its exit status.
+proc cusvern::runner::finished {folder deck} {
+    foreach name {deck.sp status run.log} {
+        if {![file isfile [file join $folder $name]]} {
+            return 0
+        }
+    }
+    set file [open [file join $folder deck.sp]]
+    set old [::read $file]
+    close $file
+    set file [open [file join $folder status]]
+    set status [string trim [::read $file]]
+    close $file
+    if {$old ne $deck || $status ne "0"} {
+        return 0
+    }
+    # a netlist that the deck includes must not have changed since the run
+    set ended [file mtime [file join $folder status]]
+    foreach {-> path} [regexp -all -inline -line {^\.include\s+(\S+)} $deck] {
+        if {![file isfile $path] || [file mtime $path] > $ended} {
+            return 0
+        }
+    }
+    return 1
 }
 
 # The shell command of one run, from inside its folder. It leaves the exit
@@ -112,7 +152,19 @@ proc cusvern::runner::pool {manifest {workers 0} {label jobs}} {
     if {[auto_execok ngspice] eq ""} {
         fail "ngspice is not on PATH"
     }
-    set jobs [read_manifest $manifest]
+    variable kept
+    set jobs {}
+    set skipped 0
+    foreach job [read_manifest $manifest] {
+        if {[info exists kept([file normalize [lindex $job 0]])]} {
+            incr skipped
+        } else {
+            lappend jobs $job
+        }
+    }
+    if {$skipped > 0} {
+        puts "  $label: $skipped of [expr {$skipped + [llength $jobs]}] kept from an earlier run"
+    }
     if {$workers < 1} {
         set workers [cores]
     }

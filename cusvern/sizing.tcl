@@ -62,3 +62,46 @@ proc cusvern::sizing::unit_problems {sizes} {
     }
     return $problems
 }
+
+# Every value that a sizing file sets, in the order of the file.
+proc cusvern::sizing::read_all {path} {
+    if {![file exists $path]} {
+        error "no sizing file at $path"
+    }
+    set file [open $path]
+    set text [::read $file]
+    close $file
+    set names {}
+    foreach line [split $text \n] {
+        if {[regexp {^\s*set\s+([A-Za-z_][A-Za-z0-9_]*)\s} $line -> name] && $name ni $names} {
+            lappend names $name
+        }
+    }
+    return [read $path $names]
+}
+
+# Writes a sizing file: the header lines as comments, then the bank, then
+# every other value in the order given.
+proc cusvern::sizing::write {path header sizes} {
+    set bank {trim_n skew_units unit_w unit_l}
+    foreach name $bank {
+        if {![dict exists $sizes $name]} {
+            error "a sizing to write has no $name"
+        }
+    }
+    set lines [lmap line $header {string cat "# " $line}]
+    lappend lines ""
+    foreach name $bank {
+        lappend lines "set $name [dict get $sizes $name]"
+    }
+    lappend lines ""
+    dict for {name value} $sizes {
+        if {$name ni $bank} {
+            lappend lines "set $name $value"
+        }
+    }
+    file mkdir [file dirname $path]
+    set file [open $path w]
+    puts $file [join $lines \n]
+    close $file
+}

@@ -17,6 +17,11 @@ namespace eval cusvern::spec {
         seed          integer "first seed"
     }
 
+    # keys that may be left out, with their meaning
+    variable optional {
+        corners       "corners to keep, by name, in the order derived"
+    }
+
     # the only kit whose model sections the benches know
     variable supported_kit ihp-sg13g2
 }
@@ -29,6 +34,7 @@ proc cusvern::spec::fail {path key message} {
 # is an error that names the key, raised before anything is written.
 proc cusvern::spec::read {path} {
     variable keys
+    variable optional
 
     if {![file isfile $path]} {
         return -code error -errorcode {CUSVERN SPEC} "no spec file at $path"
@@ -58,9 +64,10 @@ proc cusvern::spec::read {path} {
         lappend names $key
     }
     set spec [dict create]
+    set allowed [concat $names [dict keys $optional]]
     foreach {key value} $text {
-        if {$key ni $names} {
-            fail $path $key "unknown key, expected one of [join $names {, }]"
+        if {$key ni $allowed} {
+            fail $path $key "unknown key, expected one of [join $allowed {, }]"
         }
         if {[dict exists $spec $key]} {
             fail $path $key "given twice"
@@ -91,6 +98,9 @@ proc cusvern::spec::read {path} {
 
     check_kit $path [dict get $spec kit]
     check_values $path $spec
+    if {[dict exists $spec corners]} {
+        check_corners $path $spec
+    }
     return $spec
 }
 
@@ -149,6 +159,21 @@ proc cusvern::spec::check_values {path spec} {
 # supply and ff at the highest at both temperature ends, sf and fs at the
 # nominal supply at both ends. A corner that equals one before it is dropped.
 proc cusvern::spec::corners {spec} {
+    set corners [derived_corners $spec]
+    if {![dict exists $spec corners]} {
+        return $corners
+    }
+    set chosen [dict get $spec corners]
+    set kept {}
+    foreach corner $corners {
+        if {[dict get $corner name] in $chosen} {
+            lappend kept $corner
+        }
+    }
+    return $kept
+}
+
+proc cusvern::spec::derived_corners {spec} {
     dict with spec {}
     set corners {}
     set seen {}
@@ -166,6 +191,24 @@ proc cusvern::spec::corners {spec} {
         lappend corners [dict create name $name process $process vdd $supply temp $temperature]
     }
     return $corners
+}
+
+proc cusvern::spec::check_corners {path spec} {
+    set chosen [dict get $spec corners]
+    if {[catch {llength $chosen} count] || $count == 0} {
+        fail $path corners "'$chosen' is no list of corner names"
+    }
+    set derived [lmap corner [derived_corners $spec] {dict get $corner name}]
+    set seen {}
+    foreach name $chosen {
+        if {$name ni $derived} {
+            fail $path corners "$name is none of the corners the ranges give ([join $derived {, }])"
+        }
+        if {$name in $seen} {
+            fail $path corners "$name is given twice"
+        }
+        lappend seen $name
+    }
 }
 
 proc cusvern::spec::corner_table {corners} {

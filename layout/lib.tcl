@@ -1,7 +1,12 @@
 # drawing helpers for the tdc16 layout generators, in um on the 5 nm grid
 
 set layout_dir [file dirname [file normalize [info script]]]
-source [file join $layout_dir .. sizing tdc16.tcl]
+if {[info exists env(CUSVERN_SIZING)] && $env(CUSVERN_SIZING) ne ""} {
+    set sizing_file $env(CUSVERN_SIZING)
+} else {
+    set sizing_file [file join $layout_dir .. sizing tdc16.tcl]
+}
+source $sizing_file
 
 # rules of the kit that the generators space by
 array set rule {

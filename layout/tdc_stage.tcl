@@ -3,6 +3,14 @@ source [file join [file dirname [file normalize [info script]]] lib.tcl]
 load tdc_stage -silent
 drc off
 
+if {![info exists skew_units]} {
+    error "$sizing_file does not set skew_units"
+}
+if {![regexp {^[-+]?[0-9]+$} $skew_units]} {
+    error "$sizing_file sets skew_units to '$skew_units', which is no whole number"
+}
+scan $skew_units %d skew_units
+
 set length $element_l
 set pitch [mos_pitch $length]
 set wp_max [tcl::mathfunc::max $clock_wp1 $clock_wp2 $data_wp1 $data_wp2]
@@ -35,9 +43,17 @@ set slot_w [tcl::mathfunc::max $unit_w $contact_w]
 set unit_pitch [expr {$slot_w + $rule(act_space)}]
 set unit_cont_gap [expr {$unit_w < $contact_w ? 0.14 : $rule(cont_gate)}]
 set unit_x0 [expr {$bank_pc_x + 0.40}]
-set unit_x_last [expr {$unit_x0 + ($trim_n - 1) * $unit_pitch}]
-set bank_pc_right [expr {$unit_x_last + $slot_w + 0.24}]
-set cell_x1 [expr {$bank_pc_right + 1.30}]
+
+# poly contact at the far end of a bank row of this many units
+proc bank_end {units} {
+    global unit_x0 unit_pitch slot_w
+    return [expr {$unit_x0 + ($units - 1) * $unit_pitch + $slot_w + 0.24}]
+}
+
+# the skew units follow the trim units of their own row only
+set clock_skew [expr {max($skew_units, 0)}]
+set data_skew [expr {max(-$skew_units, 0)}]
+set cell_x1 [expr {[bank_end [expr {$trim_n + abs($skew_units)}]] + 1.30}]
 set vdd_strap_x [expr {$cell_x1 - 0.40}]
 
 proc half_rails {} {
@@ -50,10 +66,12 @@ proc half_rails {} {
 
 # One element with its bank: two inverters and, on the data line, the
 # speed-up device. The input, the output and the enables are labelled as ports.
-proc element {in_name out_name enable_name wn1 wp1 wn2 wp2 speedup_w} {
+proc element {in_name out_name enable_name wn1 wp1 wn2 wp2 speedup_w skew} {
     global length pitch p_y0 n_y0 pc_y track_y vdd_y vss_y rail_half rule
     global speedup_x inv1_x inv2_x bank_pc_x unit_x0 unit_pitch unit_w unit_l trim_n
-    global bank_pc_right cell_x1 p_y1 slot_w unit_cont_gap
+    global cell_x1 p_y1 slot_w unit_cont_gap
+    set units [expr {$trim_n + $skew}]
+    set bank_pc_right [bank_end $units]
 
     # inverters
     lassign [mos p $inv1_x $p_y0 $wp1 $length] p1_s p1_g p1_d
@@ -114,7 +132,7 @@ proc element {in_name out_name enable_name wn1 wp1 wn2 wp2 speedup_w} {
         rect metal2 [expr {$strap_x - 0.145}] [expr {$track_y - 0.15}] [expr {$drain_x + 0.145}] [expr {$track_y + 0.15}]
     }
 
-    # trim bank: one gate strip across N islands, fed from both ends
+    # trim and skew units: one gate strip across their islands, fed from both ends
     set strip_y0 [expr {$pc_y - $unit_l / 2.0}]
     set strip_y1 [expr {$pc_y + $unit_l / 2.0}]
     set reach [expr {$unit_cont_gap + $rule(cont) + $rule(cont_encl)}]
@@ -123,7 +141,7 @@ proc element {in_name out_name enable_name wn1 wp1 wn2 wp2 speedup_w} {
     poly_contact $bank_pc_x $cut_y
     poly_contact $bank_pc_right $cut_y
     rect poly [expr {$bank_pc_x - 0.07}] $strip_y0 [expr {$bank_pc_right + 0.23}] $strip_y1
-    for {set unit 0} {$unit < $trim_n} {incr unit} {
+    for {set unit 0} {$unit < $units} {incr unit} {
         set x [expr {$unit_x0 + $unit * $unit_pitch}]
         set channel_x [expr {$x + ($slot_w - $unit_w) / 2.0}]
         rect ndiff $channel_x $island_y0 [expr {$channel_x + $unit_w}] $island_y1
@@ -132,7 +150,11 @@ proc element {in_name out_name enable_name wn1 wp1 wn2 wp2 speedup_w} {
         set cx [expr {$x + ($slot_w - $rule(cont)) / 2.0}]
         rect ndc $cx [expr {$island_y0 + 0.07}] [expr {$cx + $rule(cont)}] [expr {$island_y0 + 0.23}]
         rect ndc $cx [expr {$island_y1 - 0.23}] [expr {$cx + $rule(cont)}] [expr {$island_y1 - 0.07}]
-        pin "$enable_name\[$unit\]" metal1 $cx [expr {$island_y0 + 0.02}] [expr {$cx + $rule(cont)}] [expr {$island_y1 - 0.02}]
+        if {$unit < $trim_n} {
+            pin "$enable_name\[$unit\]" metal1 $cx [expr {$island_y0 + 0.02}] [expr {$cx + $rule(cont)}] [expr {$island_y1 - 0.02}]
+        } else {
+            rect metal1 $cx [expr {$island_y0 + 0.02}] [expr {$cx + $rule(cont)}] $vss_y
+        }
     }
 
     # VDD from this half's rail up to the strap
@@ -142,13 +164,13 @@ proc element {in_name out_name enable_name wn1 wp1 wn2 wp2 speedup_w} {
 
 # data half, bottom
 half_rails
-element DI DO TD $data_wn1 $data_wp1 $data_wn2 $data_wp2 $data_speedup_w
+element DI DO TD $data_wn1 $data_wp1 $data_wn2 $data_wp2 $data_speedup_w $data_skew
 
 # clock half, mirrored about the shared VSS rail
 set mirror_on 1
 set mirror_axis $vss_y
 half_rails
-element CI CO TC $clock_wn1 $clock_wp1 $clock_wn2 $clock_wp2 0
+element CI CO TC $clock_wn1 $clock_wp1 $clock_wn2 $clock_wp2 0 $clock_skew
 set mirror_on 0
 
 # shared VSS rail with its substrate ties

@@ -4,6 +4,7 @@
 # will overwrite this file with its own result and coverage table.
 
 set trim_n 16
+set skew_units 0
 set unit_w 0.30
 set unit_l 0.26
 

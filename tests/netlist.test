@@ -42,16 +42,37 @@ namespace eval netcheck {
         tdc_latch {}
     }
 
-    proc sizing {} {
+    # skew units: instance and gate net, by the sign of skew_units
+    variable skews {
+        tdc_stage {clock XMSC CO data XMSD DO}
+        tdc_latch {}
+    }
+
+    proc sizing {{path ""}} {
         variable root
         variable devices
-        set names {trim_n unit_w unit_l}
+        if {$path eq ""} {
+            set path [file join $root sizing tdc16.tcl]
+        }
+        set names {trim_n skew_units unit_w unit_l}
         dict for {cell table} $devices {
             foreach {name model d g s b w l} $table {
                 lappend names $w $l
             }
         }
-        return [cusvern::sizing::read [file join $root sizing tdc16.tcl] [lsort -unique $names]]
+        set sizes [cusvern::sizing::read $path [lsort -unique $names]]
+        foreach name {trim_n skew_units} {
+            if {![string is integer -strict [dict get $sizes $name]]} {
+                error "$path sets $name to '[dict get $sizes $name]', which is no whole number"
+            }
+        }
+        return $sizes
+    }
+
+    # skew units that the sizing draws on each line
+    proc skew_count {bank sizes} {
+        set units [dict get $sizes skew_units]
+        return [expr {$bank eq "clock" ? max($units, 0) : max(-$units, 0)}]
     }
 
     proc micron {text} {
@@ -186,35 +207,52 @@ namespace eval netcheck {
                     w [dict get $sizes unit_w] l [dict get $sizes unit_l] ng 1 m 1]
             }
         }
+        variable skews
+        foreach {bank prefix gate} [dict get $skews $cell] {
+            for {set i 0} {$i < [skew_count $bank $sizes]} {incr i} {
+                dict set expected "$prefix\[$i\]" [dict create model sg13_lv_nmos \
+                    pins [list VSS $gate VSS VSS] \
+                    w [dict get $sizes unit_w] l [dict get $sizes unit_l] ng 1 m 1]
+            }
+        }
         return $expected
     }
 
-    proc netlist_path {cell} {
+    proc netlist_path {cell {folder ""}} {
         variable root
-        return [file join $root build netlist $cell.spice]
+        if {$folder eq ""} {
+            set folder [file join $root build netlist]
+        }
+        return [file join $folder $cell.spice]
     }
 
-    proc port_problems {cell path} {
+    proc port_problems {cell path {sizes ""}} {
+        if {$sizes eq ""} { set sizes [sizing] }
         set netlist [read_netlist $path]
         set problems {}
         if {[dict get $netlist name] ne $cell} {
             lappend problems "subcircuit is [dict get $netlist name], not $cell"
         }
-        set expected [expected_ports $cell [dict get [sizing] trim_n]]
+        set expected [expected_ports $cell [dict get $sizes trim_n]]
         if {[dict get $netlist ports] ne $expected} {
             lappend problems "ports are '[join [dict get $netlist ports]]', expected '[join $expected]'"
         }
         return $problems
     }
 
-    proc bank_problems {cell path} {
+    proc units_of {netlist prefix} {
+        set pattern "^$prefix\\\[\[0-9\]+\\\]\$"
+        return [llength [lsearch -all -regexp [dict keys [dict get $netlist devices]] $pattern]]
+    }
+
+    proc bank_problems {cell path {sizes ""}} {
         variable banks
+        if {$sizes eq ""} { set sizes [sizing] }
         set netlist [read_netlist $path]
-        set count [dict get [sizing] trim_n]
+        set count [dict get $sizes trim_n]
         set problems {}
         foreach {bank prefix net gate} [dict get $banks $cell] {
-            set pattern "^$prefix\\\[\[0-9\]+\\\]\$"
-            set units [llength [lsearch -all -regexp [dict keys [dict get $netlist devices]] $pattern]]
+            set units [units_of $netlist $prefix]
             if {$units != $count} {
                 lappend problems "$bank trim bank has $units units, trim_n is $count"
             }
@@ -222,10 +260,26 @@ namespace eval netcheck {
         return $problems
     }
 
-    proc device_problems {cell path} {
+    proc skew_problems {cell path {sizes ""}} {
+        variable skews
+        if {$sizes eq ""} { set sizes [sizing] }
+        set netlist [read_netlist $path]
+        set problems {}
+        foreach {bank prefix gate} [dict get $skews $cell] {
+            set units [units_of $netlist $prefix]
+            set count [skew_count $bank $sizes]
+            if {$units != $count} {
+                lappend problems "$bank line has $units skew units, skew_units is [dict get $sizes skew_units]"
+            }
+        }
+        return $problems
+    }
+
+    proc device_problems {cell path {sizes ""}} {
+        if {$sizes eq ""} { set sizes [sizing] }
         set netlist [read_netlist $path]
         set actual [dict get $netlist devices]
-        set expected [expected_devices $cell [sizing]]
+        set expected [expected_devices $cell $sizes]
         set problems {}
         dict for {name want} $expected {
             if {![dict exists $actual $name]} {
@@ -267,6 +321,157 @@ foreach cell {tdc_stage tdc_latch} {
 test netlist-tdc_stage-banks "every trim bank of tdc_stage holds trim_n units" -body {
     netcheck::bank_problems tdc_stage [netcheck::netlist_path tdc_stage]
 } -result {}
+
+test netlist-tdc_stage-skew "tdc_stage holds the skew units of skew_units" -body {
+    netcheck::skew_problems tdc_stage [netcheck::netlist_path tdc_stage]
+} -result {}
+
+# make netlist on the sizings in cases/banks, called as the sizing tool calls
+# it, from another folder and with an empty HOME
+namespace eval netcheck {
+    variable built [dict create]
+
+    proc build {name} {
+        variable root
+        variable cases
+        variable built
+        if {[dict exists $built $name]} {
+            return [dict get $built $name]
+        }
+        set folder [file join [tcltest::temporaryDirectory] netlist_$name]
+        file delete -force $folder
+        set here [pwd]
+        set home [array get ::env HOME]
+        cd [tcltest::temporaryDirectory]
+        set ::env(HOME) ""
+        try {
+            set status [catch {exec make -C $root --no-print-directory netlist \
+                SIZING=[file join $cases banks $name.tcl] NETLIST_DIR=$folder 2>@1} output]
+        } finally {
+            cd $here
+            unset ::env(HOME)
+            array set ::env $home
+        }
+        set result [list $status $output $folder]
+        dict set built $name $result
+        return $result
+    }
+
+    proc case_sizes {name} {
+        variable cases
+        return [sizing [file join $cases banks $name.tcl]]
+    }
+
+    # every check of the stage and the latch on one case
+    proc case_problems {name} {
+        lassign [build $name] status output folder
+        if {$status} {
+            return [list "make failed: $output"]
+        }
+        set sizes [case_sizes $name]
+        set stage [netlist_path tdc_stage $folder]
+        set problems [concat [port_problems tdc_stage $stage $sizes] [bank_problems tdc_stage $stage $sizes] \
+            [skew_problems tdc_stage $stage $sizes] [device_problems tdc_stage $stage $sizes]]
+        set latch [netlist_path tdc_latch $folder]
+        return [concat $problems [port_problems tdc_latch $latch $sizes] [device_problems tdc_latch $latch $sizes]]
+    }
+
+    # count, gate, other pins and size of the units under a prefix
+    proc skew_summary {name prefix} {
+        set netlist [read_netlist [netlist_path tdc_stage [lindex [build $name] 2]]]
+        set units {}
+        dict for {device entry} [dict get $netlist devices] {
+            if {[string match "$prefix\\\[*" $device]} {
+                lappend units [list [dict get $entry model] [dict get $entry pins] [dict get $entry w] [dict get $entry l]]
+            }
+        }
+        return [list [llength $units] [lsort -unique $units]]
+    }
+
+    # a copy of a case netlist with some lines changed
+    proc altered {name changes} {
+        set source [netlist_path tdc_stage [lindex [build $name] 2]]
+        set file [open $source]
+        set text [string map $changes [read $file]]
+        close $file
+        set path [file join [tcltest::temporaryDirectory] altered_$name.spice]
+        set file [open $path w]
+        puts -nonewline $file $text
+        close $file
+        return $path
+    }
+}
+
+foreach {name trim skew} {clock 3 2 data 2 -3 none 1 0} {
+    test netlist-case-$name "trim_n $trim and skew_units $skew give their banks and skew units" -body {
+        netcheck::case_problems $name
+    } -result {}
+}
+
+test netlist-case-clock-units "skew_units 2 draws two units on CO, none on DO" -body {
+    list [netcheck::skew_summary clock XMSC] [netcheck::skew_summary clock XMSD]
+} -result {{2 {{sg13_lv_nmos {VSS CO VSS VSS} 0.3 0.26}}} {0 {}}}
+
+test netlist-case-data-units "skew_units -3 draws three units on DO, none on CO" -body {
+    list [netcheck::skew_summary data XMSC] [netcheck::skew_summary data XMSD]
+} -result {{0 {}} {3 {{sg13_lv_nmos {VSS DO VSS VSS} 0.3 0.26}}}}
+
+test netlist-case-none-units "skew_units 0 draws no skew unit" -body {
+    list [netcheck::skew_summary none XMSC] [netcheck::skew_summary none XMSD]
+} -result {{0 {}} {0 {}}}
+
+test netlist-case-none-ports "a bank of one unit keeps its bus names" -body {
+    dict get [netcheck::read_netlist [netcheck::netlist_path tdc_stage [lindex [netcheck::build none] 2]]] ports
+} -result {CI CO DI DO {TC[0]} {TD[0]} VDD VSS}
+
+# a netlist held to a sizing that it was not built from must fail
+test netlist-width-other "a 3-unit bank fails against trim_n 16" -body {
+    set path [netcheck::netlist_path tdc_stage [lindex [netcheck::build clock] 2]]
+    concat [netcheck::port_problems tdc_stage $path] [netcheck::bank_problems tdc_stage $path]
+} -match glob -result "{ports are 'CI CO DI DO TC\\\[2\\\] *', expected *} {clock trim bank has 3 units, trim_n is 16} {data trim bank has 3 units, trim_n is 16}"
+
+test netlist-skew-fewer "two clock skew units fail against skew_units 1" -body {
+    set path [netcheck::netlist_path tdc_stage [lindex [netcheck::build clock] 2]]
+    set sizes [dict replace [netcheck::case_sizes clock] skew_units 1]
+    concat [netcheck::skew_problems tdc_stage $path $sizes] [netcheck::device_problems tdc_stage $path $sizes]
+} -result {{clock line has 2 skew units, skew_units is 1} {XMSC[1] is not in the design}}
+
+test netlist-skew-side "clock skew units fail against a negative skew_units" -body {
+    set path [netcheck::netlist_path tdc_stage [lindex [netcheck::build clock] 2]]
+    set sizes [dict replace [netcheck::case_sizes clock] skew_units -2]
+    netcheck::skew_problems tdc_stage $path $sizes
+} -result {{clock line has 2 skew units, skew_units is -2} {data line has 0 skew units, skew_units is -2}}
+
+test netlist-skew-pins "a skew unit on an enable line or at another width fails" -body {
+    set path [netcheck::altered clock {
+        "XMSC[1] VSS CO VSS VSS sg13_lv_nmos w=0.30u" "XMSC[1] VSS CO VSS VSS sg13_lv_nmos w=0.15u"
+        "XMSC[0] VSS CO VSS VSS" "XMSC[0] VSS CO TC[0] VSS"
+    }]
+    netcheck::device_problems tdc_stage $path [netcheck::case_sizes clock]
+} -result {{XMSC[0] pins is 'VSS CO {TC[0]} VSS', expected 'VSS CO VSS VSS'} {XMSC[1] w is 0.15u, sizing says 0.30u}}
+
+# sizings that the netlist rule must refuse, with no stage netlist left
+foreach {name message} {
+    no_skew "*does not set skew_units*"
+    skew_fraction "*sets skew_units to '1.5', which is no whole number*"
+    no_units "*sets trim_n to 0, the banks need at least one unit*"
+    garbled "*cannot read *garbled.tcl*"
+    no_such_sizing "*no sizing file at *"
+} {
+    test netlist-refused-$name "make netlist fails on cases/banks/$name.tcl" -body {
+        lassign [netcheck::build $name] status output folder
+        list $status [string match $message $output] [file exists [netcheck::netlist_path tdc_stage $folder]]
+    } -result {1 1 0}
+}
+
+test netlist-reader-no-skew "the checks refuse a sizing without skew_units" -body {
+    netcheck::case_sizes no_skew
+} -returnCodes error -match glob -result "*does not set skew_units"
+
+dict for {name result} $netcheck::built {
+    file delete -force [lindex $result 2]
+}
+file delete [file join [temporaryDirectory] altered_clock.spice]
 
 # broken netlists must fail
 test netlist-missing "a missing netlist is an error" -body {

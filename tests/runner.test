@@ -139,7 +139,60 @@ test runner-workers "a garbled worker count fails" -body {
     set result
 } -result "fails: CUSVERN_WORKERS is 'many', not a count of at least 1"
 
-foreach name {runner manifest unfinished init loop garbled.manifest} {
+# resume: a finished folder with the same deck is kept, any other is run again
+proc resume_case {name deck status {first ""}} {
+    if {$first eq ""} {
+        set first [text good.sp]
+    }
+    set folder [file join [temporaryDirectory] resume $name]
+    file delete -force $folder
+    set job [cusvern::runner::job $folder $first ihp-sg13g2]
+    cusvern::runner::write_manifest [file join $folder.m] [list $job]
+    cusvern::runner::pool $folder.m 1 "resume $name"
+    set file [open [file join $folder status] w]
+    puts $file $status
+    close $file
+    set file [open [file join $folder run.log] a]
+    puts $file "marker = 1"
+    close $file
+    set cusvern::runner::resume 1
+    try {
+        set job [cusvern::runner::job $folder $deck ihp-sg13g2]
+        cusvern::runner::write_manifest [file join $folder.m] [list $job]
+        set ran [cusvern::runner::pool $folder.m 1 "resume $name"]
+    } finally {
+        set cusvern::runner::resume 0
+    }
+    set file [open [file join $folder run.log]]
+    set log [read $file]
+    close $file
+    list $ran [regexp {marker = 1} $log]
+}
+
+test runner-resume-kept "with resume, a finished run of the same deck is kept" -body {
+    resume_case kept [text good.sp] 0
+} -result {0 1}
+
+test runner-resume-deck "with resume, a folder with another deck runs again" -body {
+    resume_case deck "[text good.sp]\n* changed\n" 0
+} -result {1 0}
+
+test runner-resume-netlist "with resume, a run whose included netlist changed since runs again" -body {
+    set netlist [file join [temporaryDirectory] resume_netlist.spice]
+    set file [open $netlist w]
+    puts $file "* empty"
+    close $file
+    set deck "[text good.sp]\n.include $netlist\n"
+    set kept [resume_case netlist_old $deck 0 $deck]
+    file mtime $netlist [expr {[clock seconds] + 100}]
+    list $kept [resume_case netlist_new $deck 0 $deck]
+} -result {{0 1} {1 0}}
+
+test runner-resume-status "with resume, a run that ended with an error runs again" -body {
+    resume_case status [text good.sp] 1
+} -result {1 0}
+
+foreach name {runner manifest unfinished init loop garbled.manifest resume} {
     file delete -force [file join [temporaryDirectory] $name]
 }
 cleanupTests

@@ -53,6 +53,12 @@ test spec-corners-one-temperature "a single temperature drops the repeated corne
     }
 } -result {tt ss_cold ff_cold sf_cold fs_cold}
 
+test spec-corners-chosen "the corners key keeps the corners it names" -body {
+    lmap corner [cusvern::spec::corners [cusvern::spec::read [file join $cases corners_two.spec]]] {
+        dict get $corner name
+    }
+} -result {tt ff_hot}
+
 test spec-check "--check prints the corners and writes nothing" -body {
     lassign [size samples_one --check] code written output
     list $code $written [regexp {9 corners, 1 samples at each} $output] [regexp -line {^fs_hot +fs +1.200 +125.0$} $output]
@@ -79,6 +85,8 @@ foreach {name pattern} {
     other_kit        "*kit: sky130A is on this machine, but the benches know only*"
     nominal_outside  "*vdd_nom: 1.33 lies outside vdd_min to vdd_max*"
     empty            "*kit: missing*"
+    corners_unknown  "*corners: ff_warm is none of the corners*"
+    corners_twice    "*corners: tt is given twice*"
 } {
     test spec-refused-$name "spec case $name stops the tool before it writes" -body {
         refused $name $pattern

@@ -54,8 +54,8 @@ test stage-sample-deck "a sample deck draws mismatch with its own seed" -body {
     set deck [cusvern::bench::sample_deck $tt $netlists ihp-sg13g2 $candidates 7 $nominal]
     list [lines_matching $deck {^\.lib .*/cornerMOSlv\.lib mos_tt_mismatch$}] [lines_matching $deck {^\.option seed=7$}] \
         [lines_matching $deck {^xlatch_prev clock_in data_in }] [lines_matching $deck {^xlatch clock_out data_out }] \
-        [lines_matching $deck {^xdut clock_in clock_out data_in data_out tc15 .* td0 vdd 0 tdc_stage$}] \
-        [lines_matching $deck {^vtc[0-9]+ tc[0-9]+ 0 \{vdd\}$}]
+        [lines_matching $deck {^xdut clock_in clock_out data_in data_out tc15 .* td0 vdd_dut 0 tdc_stage$}] \
+        [lines_matching $deck {^vtc[0-9]+ tc[0-9]+ 0 \{supply\}$}]
 } -result [list 1 1 1 1 1 [dict get $sizes trim_n]]
 
 test stage-fit-deck "the fit deck runs without mismatch" -body {

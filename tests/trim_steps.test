@@ -3,7 +3,8 @@ namespace import tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 set script [file join $root benches trim_steps.tcl]
-set deck [file join $root benches trim.sp]
+set generator [file join $root benches trim_deck.tcl]
+set committed [file join $root sizing tdc16.tcl]
 set cases [file join $root tests cases trim]
 
 proc case_delays {name} {
@@ -15,8 +16,17 @@ proc case_figures {name} {
     list [format %.9g [dict get $figures step_min_ps]] [format %.9g [dict get $figures step_max_ps]]
 }
 
+# the deck that trim_deck.tcl writes for a sizing, or the exit status and message
+proc deck {sizing} {
+    if {[catch {exec [info nameofexecutable] $::generator $sizing 2>@1} output options]} {
+        regsub {\n?child process exited abnormally$} $output {} output
+        return [list [lindex [dict get $options -errorcode] end] $output]
+    }
+    return $output
+}
+
 # run the post script in a folder of its own, as signoff does
-proc post {{log ""}} {
+proc post {{log ""} {sizing ""}} {
     close [file tempfile place]
     file delete $place
     file mkdir $place
@@ -25,14 +35,20 @@ proc post {{log ""}} {
             file copy [file join $::cases $log] [file join $place run.log]
         }
         set saved [array get ::env SIGNOFF_DIR]
+        set saved_sizing [array get ::env CUSVERN_SIZING]
         set ::env(SIGNOFF_DIR) $place
+        if {$sizing ne ""} {
+            set ::env(CUSVERN_SIZING) [file join $::cases $sizing]
+        }
         set status 0
         if {[catch {exec [info nameofexecutable] $::script 2>@1} output options]} {
             set status [lindex [dict get $options -errorcode] end]
             regsub {\n?child process exited abnormally$} $output {} output
         }
         unset ::env(SIGNOFF_DIR)
+        array unset ::env CUSVERN_SIZING
         array set ::env $saved
+        array set ::env $saved_sizing
         set table ""
         if {[file exists [file join $place trim_steps.csv]]} {
             set channel [open [file join $place trim_steps.csv]]
@@ -157,44 +173,80 @@ test trim-fail-8 {a code outside the banks fails} -body {
     file delete $path
 } -returnCodes error -result {code 17 lies outside -16 to 16}
 
-test trim-deck-1 {the deck sweeps trim_n units a bank} -body {
-    set channel [open $deck]
-    set text [read $channel]
-    close $channel
-    regexp -line {^\s*let units = (\d+)\s*$} $text -> units
-    expr {$units == [trim::units]}
-} -result 1
+# decks for the committed sizing and for two other counts
+foreach {label sizing} [list committed $committed three [file join $cases sizing_3.tcl] forty [file join $cases sizing_40.tcl]] {
+    set units [trim::units $sizing]
 
-test trim-deck-2 {the deck has one enable source a unit} -body {
-    set channel [open $deck]
-    set text [read $channel]
-    close $channel
-    set units [trim::units]
-    set expected {}
-    set found {}
-    foreach bank {tc td} {
-        for {set unit 0} {$unit < $units} {incr unit} {
-            lappend expected v$bank$unit
-        }
-        foreach {- name} [regexp -all -inline -line "^(v$bank\\d+) $bank\\d+ 0 \\{vdd\\}$" $text] {
-            lappend found $name
-        }
-    }
-    expr {[lsort $found] eq [lsort $expected]}
-} -result 1
+    test trim-deck-$label-1 "the deck sweeps trim_n units a bank, $label sizing" -body {
+        regexp -line {^\s*let units = (\d+)\s*$} [deck $sizing] -> count
+        expr {$count == $units}
+    } -result 1
 
-test trim-deck-3 {every stage in the deck has all of its ports} -body {
-    set channel [open $deck]
-    set text [regsub -all {\n\+} [read $channel] { }]
-    close $channel
-    set counts {}
-    foreach line [split $text \n] {
-        if {[regexp {^x\S+ (.*) tdc_stage$} $line -> ports]} {
-            lappend counts [llength $ports]
+    test trim-deck-$label-2 "the deck has one enable source a unit, $label sizing" -body {
+        set text [deck $sizing]
+        set expected {}
+        set found {}
+        foreach bank {tc td} {
+            for {set unit 0} {$unit < $units} {incr unit} {
+                lappend expected v$bank$unit
+            }
+            foreach {- name} [regexp -all -inline -line "^(v$bank\\d+) $bank\\d+ 0 \\{vdd\\}$" $text] {
+                lappend found $name
+            }
         }
-    }
-    set expected [expr {4 + 2 * [trim::units] + 2}]
-    list [llength $counts] [expr {[lsort -unique $counts] == $expected}]
-} -result {3 1}
+        expr {[lsort $found] eq [lsort $expected]}
+    } -result 1
+
+    test trim-deck-$label-3 "every stage in the deck has all of its ports, $label sizing" -body {
+        set text [regsub -all {\n\+} [deck $sizing] { }]
+        set counts {}
+        foreach line [split $text \n] {
+            if {[regexp {^x\S+ (.*) tdc_stage$} $line -> ports]} {
+                lappend counts [llength $ports]
+            }
+        }
+        set expected [expr {4 + 2 * $units + 2}]
+        list [llength $counts] [expr {[lsort -unique $counts] == $expected}]
+    } -result {3 1}
+
+    test trim-deck-$label-4 "the deck opens with its title and names its generator, $label sizing" -body {
+        lrange [split [deck $sizing] \n] 0 1
+    } -result [list "trim bench: delay of one tdc_stage over every code of both trim banks" \
+        "* written by benches/trim_deck.tcl from $sizing, trim_n = $units, skew_units = [dict get [cusvern::sizing::read $sizing skew_units] skew_units]"]
+}
+
+test trim-deck-order "the stage under test takes its enables from the top unit down" -body {
+    set text [regsub -all {\n\+\s*} [deck [file join $cases sizing_3.tcl]] { }]
+    regexp -line {^xdut (.*) tdc_stage$} $text -> ports
+    set ports
+} -result {clock_in clock_out data_in data_out tc2 tc1 tc0 td2 td1 td0 vpwr 0}
+
+test trim-deck-fail-1 "a sizing without skew_units writes no deck" -body {
+    deck [file join $cases sizing_no_skew.tcl]
+} -match glob -result "1 {Error: trim deck: *does not set skew_units}"
+
+test trim-deck-fail-2 "a sizing of no units writes no deck" -body {
+    deck [file join $cases sizing_no_units.tcl]
+} -match glob -result "1 {Error: trim deck: *gives trim_n = 0, not a positive integer}"
+
+test trim-deck-fail-3 "a missing sizing writes no deck" -body {
+    deck [file join $cases no_such_sizing.tcl]
+} -match glob -result "1 {Error: trim deck: no sizing file at *}"
+
+# a bank of three units, from the sizing that CUSVERN_SIZING names
+test trim-other-1 "a three-unit log gives both figures" -body {
+    lassign [post clean_3.txt sizing_3.tcl] status output table
+    list $status [lrange [split $output \n] 0 1] [llength [split $table \n]]
+} -result {0 {{step_min_ps = 1} {step_max_ps = 1.1}} 9}
+
+test trim-other-2 "a sixteen-unit log fails against three units" -body {
+    lassign [post clean.txt sizing_3.tcl] status output table
+    list $status [string match "*lies outside -3 to 3*" $output] $table
+} -result {1 1 {}}
+
+test trim-other-3 "a three-unit log fails against the committed sixteen" -body {
+    lassign [post clean_3.txt] status output table
+    list $status [string match "*7 of 33 codes*" $output] $table
+} -result {1 1 {}}
 
 cleanupTests

@@ -9,9 +9,11 @@ T {data element} 20 -200 0 0 0.4 0.4 {}
 T {clock trim bank} 600 -460 0 0 0.4 0.4 {}
 T {data trim bank} 600 -160 0 0 0.4 0.4 {}
 T {speed-up} 460 -180 0 0 0.3 0.3 {}
-T {Every w and l is read from sizing/tdc16.tcl, which xschemrc sources.
-The banks are drawn 16 units wide because an instance name cannot follow trim_n.
-tests/netlist.test fails when the two differ.} 20 120 0 0 0.3 0.3 {}
+T {Every w and l is read from the sizing file that xschemrc sources, sizing/tdc16.tcl
+unless CUSVERN_SIZING names another. A bus width cannot follow a variable, so the banks
+are drawn 16 units wide here and the skew units are not drawn. make netlist runs
+xschem/stage_banks.tcl, which writes a copy with both banks trim_n units wide and
+skew_units fixed units on CO (on DO when negative), and netlists that copy.} 20 120 0 0 0.3 0.3 {}
 N 20 -350 80 -350 {lab=CI}
 N 80 -400 80 -350 {lab=CI}
 N 80 -350 80 -300 {lab=CI}

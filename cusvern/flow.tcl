@@ -1,0 +1,241 @@
+namespace eval cusvern::flow {
+    # direct runs of a sizing before the count must have settled
+    variable rounds 3
+
+    # pool size, 0 for one worker a core
+    variable workers 0
+}
+
+proc cusvern::flow::fail {message} {
+    return -code error -errorcode {CUSVERN SIZE} $message
+}
+
+# Netlists of the stage and latch cells at the sizes of a sizing file, built
+# by the project's Makefile into a folder of their own.
+proc cusvern::flow::netlists {root sizing folder} {
+    set sizing [file normalize $sizing]
+    set folder [file normalize $folder]
+    file mkdir $folder
+    set command [list make -C $root --no-print-directory netlist SIZING=$sizing NETLIST_DIR=$folder]
+    if {[catch {exec {*}$command 2>@1} output]} {
+        set tail [join [lrange [split $output \n] end-9 end] "\n  "]
+        fail "the netlists of $sizing could not be built:\n  $tail"
+    }
+    set paths [list [file join $folder tdc_stage.spice] [file join $folder tdc_latch.spice]]
+    foreach path $paths {
+        if {![file isfile $path] || [file size $path] == 0} {
+            fail "make wrote no netlist at $path"
+        }
+    }
+    return $paths
+}
+
+# Per corner without mismatch, on the sized cells: the element delays at code
+# 0 and the energy of the stage under test and its latch, at code 0 and with
+# every unit enabled.
+proc cusvern::flow::energy {corners netlists kit folder} {
+    set jobs {}
+    foreach corner $corners {
+        lappend jobs [cusvern::runner::job [file join $folder [dict get $corner name] energy] \
+            [cusvern::bench::energy_deck $corner $netlists $kit] $kit]
+    }
+    set manifest [file join $folder energy.manifest]
+    cusvern::runner::write_manifest $manifest $jobs
+    cusvern::runner::pool $manifest $cusvern::flow::workers "energy runs"
+    set results [cusvern::characterise::collect $jobs [cusvern::bench::energy_expected]]
+    set table [dict create]
+    set transients 0
+    foreach corner $corners result $results {
+        dict set table [dict get $corner name] $result
+        incr transients [expr {round([dict get $result transients])}]
+    }
+    return [list $table $transients]
+}
+
+# Energy of one conversion with every unit enabled, in pJ: every stage and
+# every latch of the converter as the stage under test and its latch.
+proc cusvern::flow::conversion_pj {result stages} {
+    return [expr {$stages * ([dict get $result energy_stage_fj_all] + [dict get $result energy_latch_fj_all]) / 1000.0}]
+}
+
+# Sample runs on the sized cells, at the seeds given, with both banks swept
+# over the codes given. Returns the samples in the form that the coverage
+# reads and the count of transients.
+proc cusvern::flow::samples {corners seeds nominal netlists kit codes folder label} {
+    set jobs {}
+    set points {}
+    foreach corner $corners {
+        set name [dict get $corner name]
+        set sample 0
+        foreach seed $seeds {
+            set deck [cusvern::bench::sample_deck $corner $netlists $kit {} $seed [dict get $nominal $name] $codes]
+            lappend jobs [cusvern::runner::job [file join $folder $name sample_$sample] $deck $kit]
+            lappend points [list $name $sample $seed]
+            incr sample
+        }
+    }
+    set manifest [file join $folder samples.manifest]
+    cusvern::runner::write_manifest $manifest $jobs
+    cusvern::runner::pool $manifest $cusvern::flow::workers $label
+
+    set results [cusvern::characterise::collect $jobs [cusvern::bench::sample_expected {} $codes]]
+    set samples {}
+    set transients 0
+    foreach point $points result $results {
+        lassign $point name sample seed
+        set record [dict create corner $name sample $sample seed $seed \
+            width_ps [expr {[dict get $result threshold_q_ps] - [dict get $result threshold_q_prev_ps]}] \
+            codes [concat 0 $codes]]
+        foreach line {clock data} {
+            foreach edge {rise fall} {
+                set delays [list [dict get $result ${line}_${edge}_ps]]
+                foreach code $codes {
+                    lappend delays [dict get $result ${line}_${edge}_ps_c$code]
+                }
+                dict set record ${line}_${edge}_ps $delays
+            }
+        }
+        lappend samples $record
+        incr transients [expr {round([dict get $result transients])}]
+    }
+    return [list $samples $transients]
+}
+
+proc cusvern::flow::codes {from to} {
+    set codes {}
+    for {set code $from} {$code <= $to} {incr code} {
+        if {$code > 0} {
+            lappend codes $code
+        }
+    }
+    return $codes
+}
+
+proc cusvern::flow::names {corners} {
+    return [lmap corner $corners {dict get $corner name}]
+}
+
+# One direct run of a sizing at every corner and sample: the netlists, the
+# energy runs and the sample runs with every code of both banks.
+proc cusvern::flow::direct {root spec corners sizes folder} {
+    set bank [dict get $sizes trim_n]
+    set sizing [file join $folder sizing.tcl]
+    cusvern::sizing::write $sizing [list "candidate sizing of [file tail $folder]"] $sizes
+    set netlists [netlists $root $sizing [file join $folder netlist]]
+    set kit [dict get $spec kit]
+
+    lassign [energy $corners $netlists $kit $folder] energy energy_transients
+    set seeds {}
+    for {set sample 0} {$sample < [dict get $spec samples]} {incr sample} {
+        lappend seeds [expr {[dict get $spec seed] + $sample}]
+    }
+    lassign [samples $corners $seeds $energy $netlists $kit [codes 1 $bank] $folder "sample runs, every code"] \
+        samples sample_transients
+
+    set groups [cusvern::select::by_corner $samples [names $corners]]
+    set table [cusvern::select::coverage $groups [dict create lsb_ps [dict get $spec lsb_ps] scaled 1 \
+        bank $bank spare 1 step_min_ps [dict get $spec step_min_ps] step_max_ps [dict get $spec step_max_ps]]]
+    return [dict create table $table energy $energy sizes $sizes transients [expr {$energy_transients + $sample_transients}]]
+}
+
+proc cusvern::flow::uncovered {table} {
+    set rows {}
+    foreach row $table {
+        if {![dict get $row covered]} {
+            lappend rows $row
+        }
+    }
+    return $rows
+}
+
+proc cusvern::flow::row_text {row} {
+    set text [format "%s sample %d (seed %d): correction %.2f ps" [dict get $row corner] \
+        [dict get $row sample] [dict get $row seed] [dict get $row correction_ps]]
+    if {[dict get $row scaled_ps] != [dict get $row correction_ps]} {
+        append text [format ", scaled %.2f ps" [dict get $row scaled_ps]]
+    }
+    append text [format ", reach with the spare unit %.2f ps clock, %.2f ps data, margin %d units" \
+        [dict get $row spare_clock_ps] [dict get $row spare_data_ps] [dict get $row margin_units]]
+    return $text
+}
+
+# Per corner: samples, least margin in units and its sample, steps and the
+# least pulse widening where every code was simulated, and the count uncovered.
+proc cusvern::flow::margin_table {table corners} {
+    set format "%-9s %7s %9s %10s %9s %9s %9s %9s"
+    lappend lines [format $format corner samples "margin" "at sample" "step min" "step max" "widen min" uncovered]
+    lappend lines [format $format "" "" "units" "" "ps" "ps" "ps" ""]
+    foreach name [names $corners] {
+        set rows [lmap row $table {expr {[dict get $row corner] eq $name ? $row : [continue]}}]
+        set worst [cusvern::fit::least $rows margin_units]
+        set figures {}
+        foreach {key pick} {step_min_ps least step_max_ps greatest widen_min_ps least} {
+            if {[dict exists $worst $key]} {
+                lappend figures [format %.3f [dict get [cusvern::fit::$pick $rows $key] $key]]
+            } else {
+                lappend figures -
+            }
+        }
+        lappend lines [format $format $name [llength $rows] [dict get $worst margin_units] \
+            [dict get $worst sample] {*}$figures [llength [uncovered $rows]]]
+    }
+    return [join $lines \n]
+}
+
+proc cusvern::flow::seeds {first count} {
+    set seeds {}
+    for {set sample 0} {$sample < $count} {incr sample} {
+        lappend seeds [expr {$first + $sample}]
+    }
+    return $seeds
+}
+
+# Nominal runs of the sizing at every point of a grid of bank counts and
+# drawn skews, at every corner, in one pool. Returns {bank skew results} for
+# every point, results by corner.
+proc cusvern::flow::grid {root spec corners sizes banks skews folder} {
+    set kit [dict get $spec kit]
+    set jobs {}
+    set points {}
+    foreach bank $banks {
+        foreach skew $skews {
+            set point [file join $folder n${bank}_k$skew]
+            set sizing [file join $point sizing.tcl]
+            cusvern::sizing::write $sizing [list "grid point of the sizing model"] \
+                [dict replace $sizes trim_n $bank skew_units $skew]
+            set netlists [netlists $root $sizing [file join $point netlist]]
+            foreach corner $corners {
+                lappend jobs [cusvern::runner::job [file join $point [dict get $corner name]] \
+                    [cusvern::bench::energy_deck $corner $netlists $kit] $kit]
+            }
+            lappend points $bank $skew
+        }
+    }
+    set manifest [file join $folder grid.manifest]
+    cusvern::runner::write_manifest $manifest $jobs
+    cusvern::runner::pool $manifest $cusvern::flow::workers "nominal runs"
+    set results [cusvern::characterise::collect $jobs [cusvern::bench::energy_expected]]
+
+    set runs {}
+    set transients 0
+    set index 0
+    foreach {bank skew} $points {
+        set table [dict create]
+        foreach corner $corners {
+            set result [lindex $results $index]
+            dict set table [dict get $corner name] $result
+            incr transients [expr {round([dict get $result transients])}]
+            incr index
+        }
+        lappend runs $bank $skew $table
+    }
+    return [list $runs $transients]
+}
+
+proc cusvern::flow::span {low high} {
+    set values {}
+    for {set value $low} {$value <= $high} {incr value} {
+        lappend values $value
+    }
+    return $values
+}

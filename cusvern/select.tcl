@@ -1,0 +1,468 @@
+namespace eval cusvern::select {
+    # deviations from the corner mean are scaled so that the largest lies here
+    variable sigmas 4.0
+
+    # step of the chosen unit at the weakest corner, in ps
+    variable unit_step_min 0.6
+    variable unit_step_max 0.9
+
+    variable tolerance 1e-9
+}
+
+proc cusvern::select::fail {message} {
+    return -code error -errorcode {CUSVERN SELECT} $message
+}
+
+proc cusvern::select::number {value what} {
+    if {![string is double -strict $value] || $value != $value || abs($value) == Inf} {
+        fail "$what is '$value', which is no number"
+    }
+    return $value
+}
+
+# Mean and sample sigma of the values, and the values with their deviations
+# from the mean scaled up, never down, so that the largest lies at the given
+# count of sigmas.
+proc cusvern::select::scale {values {what values}} {
+    variable sigmas
+    set count [llength $values]
+    if {$count < 2} {
+        fail "$count of $what, the 4-sigma scaling needs at least 2"
+    }
+    foreach value $values {
+        number $value "one of $what"
+    }
+    set mean [expr {[tcl::mathop::+ {*}$values] / double($count)}]
+    set sum 0.0
+    set largest 0.0
+    foreach value $values {
+        set sum [expr {$sum + ($value - $mean) ** 2}]
+        set largest [expr {max($largest, abs($value - $mean))}]
+    }
+    set sigma [expr {sqrt($sum / ($count - 1))}]
+    set factor 1.0
+    if {$largest > 0} {
+        set factor [expr {max(1.0, $sigmas * $sigma / $largest)}]
+    }
+    set scaled [lmap value $values {expr {$mean + $factor * ($value - $mean)}}]
+    return [dict create mean $mean sigma $sigma factor $factor scaled $scaled]
+}
+
+# Whole units that a correction needs from a bank with the given step. A
+# positive correction slows the clock node, a negative one the data node.
+proc cusvern::select::units {correction step_clock step_data} {
+    variable tolerance
+    set step [expr {$correction >= 0 ? $step_clock : $step_data}]
+    number $step "a unit step"
+    if {$step <= 0} {
+        fail "a unit step of $step ps cannot reach a correction of $correction ps"
+    }
+    return [expr {max(0, int(ceil(abs($correction) / $step - $tolerance)))}]
+}
+
+# The corrections of one corner's samples at skew_units drawn units, before
+# scaling. Drawn units on the clock node widen the code, on the data node
+# they narrow it.
+proc cusvern::select::corrections {rows tag skew lsb_ps} {
+    set values {}
+    foreach row $rows {
+        set width [number [dict get $row width_ps] "width_ps of sample [dict get $row sample]"]
+        set clock [dict get $row step_clock_${tag}_ps]
+        set data [dict get $row step_data_${tag}_ps]
+        if {$skew >= 0} {
+            set width [expr {$width + $skew * $clock}]
+        } else {
+            set width [expr {$width + $skew * $data}]
+        }
+        lappend values [expr {$lsb_ps - $width}]
+    }
+    return $values
+}
+
+# Rows of a table grouped by corner, in the order of the corners given.
+proc cusvern::select::by_corner {rows corners} {
+    set groups [dict create]
+    foreach name $corners {
+        dict set groups $name {}
+    }
+    foreach row $rows {
+        foreach key {corner sample width_ps} {
+            if {![dict exists $row $key]} {
+                fail "a row of the table has no $key"
+            }
+        }
+        set name [dict get $row corner]
+        if {![dict exists $groups $name]} {
+            fail "the table holds corner $name, which the spec does not give"
+        }
+        dict lappend groups $name $row
+    }
+    dict for {name group} $groups {
+        if {[llength $group] == 0} {
+            fail "the table holds no sample at $name"
+        }
+    }
+    return $groups
+}
+
+# The least bank count that covers every scaled sample of every corner with
+# one unit to spare, for one unit and one drawn skew, from the fitted steps of
+# the characterisation. Returns the count with the sample that sets it.
+proc cusvern::select::count {groups tag skew lsb_ps step_min_ps step_max_ps} {
+    set worst {}
+    dict for {name rows} $groups {
+        set scaling [scale [corrections $rows $tag $skew $lsb_ps] "corrections at $name"]
+        foreach row $rows scaled [dict get $scaling scaled] {
+            set clock [number [dict get $row step_clock_${tag}_ps] "the clock step of $name sample [dict get $row sample]"]
+            set data [number [dict get $row step_data_${tag}_ps] "the data step of $name sample [dict get $row sample]"]
+            foreach step [list $clock $data] {
+                if {$step < $step_min_ps - 1e-12 || $step > $step_max_ps + 1e-12} {
+                    return [dict create count -1 corner $name sample [dict get $row sample] \
+                        reason "a step of [format %.3f $step] ps lies outside $step_min_ps to $step_max_ps ps"]
+                }
+            }
+            set units [units $scaled $clock $data]
+            if {$worst eq "" || $units > [dict get $worst units]} {
+                set worst [dict create units $units corner $name sample [dict get $row sample] scaled $scaled]
+            }
+        }
+    }
+    return [dict replace $worst count [expr {[dict get $worst units] + 1}] reason ""]
+}
+
+# The drawn skew in units that gives the least count. Equal counts go to the
+# smaller skew, and then to the clock node.
+proc cusvern::select::skew {groups tag lsb_ps step_min_ps step_max_ps} {
+    set start [count $groups $tag 0 $lsb_ps $step_min_ps $step_max_ps]
+    if {[dict get $start count] < 0} {
+        return [dict replace $start skew 0]
+    }
+    set best [dict replace $start skew 0]
+    set reach [dict get $start count]
+    for {set size 1} {$size <= $reach} {incr size} {
+        foreach skew [list $size [expr {-$size}]] {
+            set result [count $groups $tag $skew $lsb_ps $step_min_ps $step_max_ps]
+            if {[dict get $result count] >= 0 && [dict get $result count] < [dict get $best count]} {
+                set best [dict replace $result skew $skew]
+            }
+        }
+    }
+    return $best
+}
+
+# The weakest step of every candidate, the least over corners and both banks
+# without mismatch, and the candidates whose weakest step lies in the window.
+proc cusvern::select::weakest {fits candidates} {
+    set table {}
+    foreach candidate $candidates {
+        set tag [cusvern::bench::tag $candidate]
+        set least ""
+        set where ""
+        dict for {name figures} $fits {
+            foreach line {clock data} {
+                set step [number [dict get $figures step_${line}_${tag}_ps] "the $line step of $tag at $name"]
+                if {$least eq "" || $step < $least} {
+                    set least $step
+                    set where $name
+                }
+            }
+        }
+        lappend table [dict create candidate $candidate tag $tag step_ps $least corner $where]
+    }
+    return $table
+}
+
+# The unit: at least the least unit width wide, with its weakest step in the
+# window, and of those the finest, because a finer step leaves a smaller
+# residual after trim.
+proc cusvern::select::unit {weakest} {
+    variable unit_step_min
+    variable unit_step_max
+    set inside {}
+    foreach row $weakest {
+        lassign [dict get $row candidate] width length
+        if {$width < $cusvern::sizing::unit_width_min - 1e-9} {
+            continue
+        }
+        set step [dict get $row step_ps]
+        if {$step >= $unit_step_min - 1e-12 && $step <= $unit_step_max + 1e-12} {
+            lappend inside $row
+        }
+    }
+    if {[llength $inside] == 0} {
+        set list [join [lmap row $weakest {format "%s %.3f ps" [join [dict get $row candidate] x] [dict get $row step_ps]}] ", "]
+        fail "no candidate has a step between $unit_step_min and $unit_step_max ps at its weakest corner: $list"
+    }
+    return [cusvern::fit::least $inside step_ps]
+}
+
+# Coverage of one run's samples. Each sample holds its code-0 width, the codes
+# that were simulated (0 among them) and the rising and falling delays of both
+# elements at those codes, with both banks at the same code. The criterion
+# asks for the correction, scaled or not, to lie within the reach of the bank
+# at bank - spare units. With every code simulated, every step of both banks
+# must also lie in the step window.
+proc cusvern::select::coverage {groups options} {
+    dict with options {}
+    set table {}
+    dict for {name samples} $groups {
+        set corrections [lmap sample $samples {expr {$lsb_ps - [number [dict get $sample width_ps] "width_ps of $name sample [dict get $sample sample]"]}}]
+        if {$scaled} {
+            set values [dict get [scale $corrections "corrections at $name"] scaled]
+        } else {
+            set values $corrections
+        }
+        foreach sample $samples correction $corrections value $values {
+            lappend table [sample_coverage $name $sample $correction $value $options]
+        }
+    }
+    return $table
+}
+
+proc cusvern::select::sample_coverage {name sample correction value options} {
+    variable tolerance
+    dict with options {}
+    set label "$name sample [dict get $sample sample]"
+    set codes [dict get $sample codes]
+    if {[lindex $codes 0] != 0} {
+        fail "$label: the first code simulated is [lindex $codes 0], not 0"
+    }
+    set top [expr {$bank - $spare}]
+    if {$top ni $codes} {
+        fail "$label: code $top, which the criterion needs, was not simulated"
+    }
+    set reach [dict create]
+    foreach line {clock data} {
+        set delays [dict get $sample ${line}_rise_ps]
+        if {[llength $delays] != [llength $codes]} {
+            fail "$label: [llength $delays] $line delays for [llength $codes] codes"
+        }
+        set base [number [lindex $delays 0] "the $line delay of $label at code 0"]
+        foreach code $codes delay $delays {
+            dict set reach $line $code [expr {[number $delay "the $line delay of $label at code $code"] - $base}]
+        }
+    }
+
+    set line [expr {$value >= 0 ? "clock" : "data"}]
+    set need [expr {abs($value)}]
+    set margin_ps [expr {[dict get $reach $line $top] - $need}]
+    set last [lindex $codes end]
+    set full [expr {$codes eq [lsort -integer -unique $codes] && [llength $codes] == $last + 1}]
+
+    # units to spare: exact where every code was simulated, else from the mean step
+    if {$full} {
+        set needed ""
+        foreach code $codes {
+            if {[dict get $reach $line $code] >= $need - $tolerance} {
+                set needed $code
+                break
+            }
+        }
+        if {$needed eq ""} {
+            set step [expr {[dict get $reach $line $last] - [dict get $reach $line [expr {$last - 1}]]}]
+            set needed [expr {$step > 0 ? $last + int(ceil(($need - [dict get $reach $line $last]) / $step)) : 1000000}]
+        }
+    } else {
+        set mean [expr {[dict get $reach $line $last] / double($last)}]
+        set needed [expr {$mean > 0 ? int(ceil($need / $mean - $tolerance)) : 1000000}]
+    }
+    set covered [expr {$margin_ps >= -$tolerance}]
+
+    set row [dict create corner $name sample [dict get $sample sample] seed [dict get $sample seed] \
+        width_ps [dict get $sample width_ps] correction_ps $correction scaled_ps $value \
+        reach_clock_ps [dict get $reach clock $last] reach_data_ps [dict get $reach data $last] \
+        spare_clock_ps [dict get $reach clock $top] spare_data_ps [dict get $reach data $top] \
+        margin_ps $margin_ps margin_units [expr {$bank - $needed}]]
+
+    # steps and pulse widening, where every code was simulated
+    if {$full} {
+        set steps {}
+        foreach line {clock data} {
+            for {set code 1} {$code <= $last} {incr code} {
+                lappend steps [expr {[dict get $reach $line $code] - [dict get $reach $line [expr {$code - 1}]]}]
+            }
+        }
+        set least [tcl::mathfunc::min {*}$steps]
+        set greatest [tcl::mathfunc::max {*}$steps]
+        dict set row step_min_ps $least
+        dict set row step_max_ps $greatest
+        dict set row monotonic [expr {$least > 0}]
+        if {$least < $step_min_ps - 1e-12 || $greatest > $step_max_ps + 1e-12} {
+            set covered 0
+        }
+        if {[dict exists $sample data_fall_ps]} {
+            set clock_rise [dict get $sample clock_rise_ps]
+            set data_fall [dict get $sample data_fall_ps]
+            set widen {}
+            foreach code $codes {
+                lappend widen [expr {[lindex $data_fall 0] - [lindex $clock_rise $code]}]
+                lappend widen [expr {[lindex $data_fall $code] - [lindex $clock_rise 0]}]
+            }
+            dict set row widen_min_ps [tcl::mathfunc::min {*}$widen]
+        }
+    }
+    dict set row covered $covered
+    return $row
+}
+
+# The least bank count under which every row of a coverage table with every
+# code simulated stays covered, and the row that sets it.
+proc cusvern::select::least_count {table bank spare} {
+    set worst [cusvern::fit::least $table margin_units]
+    return [dict create count [expr {$bank - [dict get $worst margin_units] + $spare}] worst $worst]
+}
+
+# Least-squares surface value = a + b*bank + c*skew + d*bank*skew through
+# points of {bank skew value}. Returns the four coefficients.
+proc cusvern::select::surface {points} {
+    if {[llength $points] < 4} {
+        fail "[llength $points] points, a surface in bank and skew needs at least 4"
+    }
+    set matrix [lrepeat 4 [lrepeat 4 0.0]]
+    set vector [lrepeat 4 0.0]
+    foreach point $points {
+        lassign $point bank skew value
+        number $value "a nominal figure at $bank units and skew $skew"
+        set terms [list 1.0 $bank $skew [expr {$bank * $skew}]]
+        for {set row 0} {$row < 4} {incr row} {
+            lset vector $row [expr {[lindex $vector $row] + [lindex $terms $row] * $value}]
+            for {set column 0} {$column < 4} {incr column} {
+                lset matrix $row $column [expr {[lindex $matrix $row $column] + [lindex $terms $row] * [lindex $terms $column]}]
+            }
+        }
+    }
+    return [solve $matrix $vector]
+}
+
+proc cusvern::select::solve {matrix vector} {
+    set size [llength $vector]
+    for {set pivot 0} {$pivot < $size} {incr pivot} {
+        set best $pivot
+        for {set row [expr {$pivot + 1}]} {$row < $size} {incr row} {
+            if {abs([lindex $matrix $row $pivot]) > abs([lindex $matrix $best $pivot])} {
+                set best $row
+            }
+        }
+        if {abs([lindex $matrix $best $pivot]) < 1e-12} {
+            fail "the nominal points do not span bank and skew, so no surface can be fitted"
+        }
+        if {$best != $pivot} {
+            set swap [lindex $matrix $pivot]
+            lset matrix $pivot [lindex $matrix $best]
+            lset matrix $best $swap
+            set swap [lindex $vector $pivot]
+            lset vector $pivot [lindex $vector $best]
+            lset vector $best $swap
+        }
+        for {set row 0} {$row < $size} {incr row} {
+            if {$row == $pivot} {
+                continue
+            }
+            set factor [expr {[lindex $matrix $row $pivot] / [lindex $matrix $pivot $pivot]}]
+            for {set column $pivot} {$column < $size} {incr column} {
+                lset matrix $row $column [expr {[lindex $matrix $row $column] - $factor * [lindex $matrix $pivot $column]}]
+            }
+            lset vector $row [expr {[lindex $vector $row] - $factor * [lindex $vector $pivot]}]
+        }
+    }
+    set result {}
+    for {set row 0} {$row < $size} {incr row} {
+        lappend result [expr {[lindex $vector $row] / [lindex $matrix $row $row]}]
+    }
+    return $result
+}
+
+proc cusvern::select::on_surface {coefficients bank skew} {
+    lassign $coefficients a b c d
+    return [expr {$a + $b * $bank + $c * $skew + $d * $bank * $skew}]
+}
+
+# Nominal figures of one corner at one bank count and skew: the crossing
+# skew of the two elements at code 0, their mean delay and the mean step of
+# each bank over all its units.
+proc cusvern::select::nominal_figures {result bank} {
+    set clock [dict get $result clock_rise_ps]
+    set data [dict get $result data_rise_ps]
+    return [dict create skew_ps [expr {$clock - $data}] delay_ps [expr {($clock + $data) / 2.0}] \
+        step_clock_ps [expr {([dict get $result clock_rise_ps_all] - $clock) / double($bank)}] \
+        step_data_ps [expr {([dict get $result data_rise_ps_all] - $data) / double($bank)}]]
+}
+
+# A model of every corner over bank count and skew, from nominal runs at
+# points {bank skew result-by-corner}.
+proc cusvern::select::model {runs corners} {
+    set model [dict create]
+    foreach name $corners {
+        foreach key {skew_ps delay_ps step_clock_ps step_data_ps} {
+            set points {}
+            foreach {bank skew results} $runs {
+                lappend points [list $bank $skew [dict get [nominal_figures [dict get $results $name] $bank] $key]]
+            }
+            dict set model $name $key [surface $points]
+        }
+    }
+    return $model
+}
+
+# The characterisation moved to another bank count and skew. A sample's code
+# width is its crossing skew, the clock element's rising delay minus the data
+# element's, plus the rest, which is the difference of the two latch offsets.
+# The nominal crossing skew of the corner moves as the model says, the
+# sample's deviation from it scales with the element delay, because element
+# mismatch is a fraction of the delay, and the latch part is kept, because
+# the latch offsets of the stage bench moved little with the bank count.
+# Every fitted step scales with the corner's mean step.
+proc cusvern::select::moved {groups fits tag model bank skew} {
+    set result [dict create]
+    dict for {name rows} $groups {
+        set figures [dict get $fits $name]
+        set char_skew [dict get $figures skew_ps]
+        set char_delay [expr {([dict get $figures clock_rise_ps] + [dict get $figures data_rise_ps]) / 2.0}]
+        set surfaces [dict get $model $name]
+        set new_skew [on_surface [dict get $surfaces skew_ps] $bank $skew]
+        set ratio [expr {[on_surface [dict get $surfaces delay_ps] $bank $skew] / $char_delay}]
+        set moved {}
+        foreach row $rows {
+            set sample_skew [number [dict get $row skew_ps] "skew_ps of $name sample [dict get $row sample]"]
+            set latch [expr {[dict get $row width_ps] - $sample_skew}]
+            set width [expr {$new_skew + $ratio * ($sample_skew - $char_skew) + $latch}]
+            dict set row width_ps $width
+            foreach line {clock data} {
+                set step [expr {[on_surface [dict get $surfaces step_${line}_ps] $bank $skew] \
+                    / [dict get $figures step_${line}_${tag}_ps]}]
+                dict set row step_${line}_${tag}_ps [expr {[dict get $row step_${line}_${tag}_ps] * $step}]
+            }
+            lappend moved $row
+        }
+        dict set result $name $moved
+    }
+    return $result
+}
+
+# The least bank count that the moved characterisation says covers every
+# scaled sample, over drawn skews within the given span. Equal counts go to
+# the smaller skew, then to the clock node.
+proc cusvern::select::settle {groups fits tag model lsb_ps step_min_ps step_max_ps banks skews} {
+    set best ""
+    foreach skew [lsort -command {apply {{a b} {
+        set order [expr {abs($a) - abs($b)}]
+        expr {$order != 0 ? $order : $b - $a}
+    }}} $skews] {
+        foreach bank $banks {
+            set result [count [moved $groups $fits $tag $model $bank $skew] $tag 0 $lsb_ps $step_min_ps $step_max_ps]
+            if {[dict get $result count] < 0} {
+                continue
+            }
+            if {[dict get $result count] <= $bank} {
+                if {$best eq "" || $bank < [dict get $best count]} {
+                    set best [dict replace $result count $bank needed [dict get $result count] skew $skew]
+                }
+                break
+            }
+        }
+    }
+    if {$best eq ""} {
+        fail "no bank count up to [lindex $banks end] covers every sample at any drawn skew from [lindex $skews 0] to [lindex $skews end]"
+    }
+    return $best
+}

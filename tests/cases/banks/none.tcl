@@ -1,0 +1,23 @@
+set trim_n 1
+set skew_units 0
+set unit_w 0.30
+set unit_l 0.26
+
+set element_l 0.13
+
+set clock_wn1 0.50
+set clock_wp1 1.00
+set clock_wn2 0.40
+set clock_wp2 0.80
+
+set data_wn1 0.50
+set data_wp1 1.00
+set data_wn2 0.40
+set data_wp2 0.80
+set data_speedup_w 0.30
+
+set latch_l 0.13
+set latch_wn 0.60
+set latch_wp 0.50
+set latch_out_wn 0.30
+set latch_out_wp 0.60

@@ -1,0 +1,1 @@
+set trim_n 3

@@ -1,0 +1,2 @@
+set trim_n 0
+set skew_units 0
