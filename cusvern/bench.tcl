@@ -388,10 +388,14 @@ proc cusvern::bench::sample_deck {corner netlists kit candidates seed nominal {c
     lappend lines [bisection q_prev \$clock_in_ps \$skew_in $read_after_ps $stop_ps $half $vdd $width_ps]
     lappend lines [bisection q \$clock_out_ps \$skew_out $read_after_ps $stop_ps $half $vdd $width_ps]
 
-    # code sweep, with a shorter pulse that still lets the rising edge clear the stage
+    # Code sweep, with a shorter pulse and a shorter transient. The falling
+    # edge passes the driver at code 0 and the stage under test at the code,
+    # at most about 1.2 and 1.5 nominal delays at the greatest bank here, so
+    # 3.5 delays after START falls leave room, and a crossing that the
+    # transient missed fails its measure.
     if {[llength $codes] > 0} {
         set sweep_width_ps [expr {round(3 * $delay)}]
-        set sweep_stop_ps [expr {round($start_ps + $sweep_width_ps + 5 * $delay)}]
+        set sweep_stop_ps [expr {round($start_ps + $sweep_width_ps + 3.5 * $delay)}]
         lappend lines "* code sweep"
         lappend lines "alter @vstart\[pulse\] = \[ 0 $vdd ${start_ps}p ${edge_ps}p ${edge_ps}p ${sweep_width_ps}p 10n \]"
         lappend lines "alter @vstop\[pulse\] = \[ 0 $vdd ${start_ps}p ${edge_ps}p ${edge_ps}p ${sweep_width_ps}p 10n \]"

@@ -259,12 +259,12 @@ proc cusvern::coverage_path {sizing} {
     return [file rootname $sizing].coverage.csv
 }
 
-proc cusvern::plots {out fit_points coverage title} {
+proc cusvern::plots {out fit_points coverage title args} {
     set written {}
     if {$fit_points ne ""} {
         lappend written {*}[cusvern::plot::delay_load $fit_points [file join $out delay_load]]
     }
-    lappend written {*}[cusvern::plot::coverage $coverage [file join $out [file rootname [file tail $coverage]]] $title]
+    lappend written {*}[cusvern::plot::coverage $coverage [file join $out [file rootname [file tail $coverage]]] $title {*}$args]
     puts "plots: [join [lsearch -all -inline $written *.png] {, }]"
 }
 
@@ -350,7 +350,8 @@ proc cusvern::prove {args} {
         puts "  uncovered: [cusvern::flow::row_text $row]"
     }
 
-    plots $out "" [file join $out independent.csv] "$name independent samples, N = $bank"
+    plots $out "" [file join $out independent.csv] "$name independent samples, N = $bank" \
+        "whole reach of $bank units" "correction, not scaled"
     plots $out "" [file join $out one_fewer.csv] "$name with one unit fewer, N = $fewer"
     puts "stage-bench transients: $transients (budget of the whole sizing with both proving runs: $budget)"
     puts [format "wall time: %.1f s" [expr {([clock milliseconds] - $began) / 1000.0}]]

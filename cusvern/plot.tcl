@@ -323,7 +323,7 @@ proc cusvern::plot::delay_load {csv base} {
     return [render $program $csv $base $lines]
 }
 
-proc cusvern::plot::coverage {csv base title} {
+proc cusvern::plot::coverage {csv base title {reach "reach with one unit to spare"} {axis "correction after 4-sigma scaling"}} {
     variable colours
     if {[regexp {[\r\n]} $title]} {
         fail "cannot plot $csv: the title holds a line break"
@@ -404,7 +404,7 @@ proc cusvern::plot::coverage {csv base title} {
         "    set title [quoted $title]" \
         "    set xrange \[-0.5:$last.5\]" \
         "    set xtics ([join $tics {, }]) scale 0" \
-        "    set ylabel 'correction after 4-sigma scaling (ps), clock bank up, data bank down'" \
+        "    set ylabel [quoted "$axis (ps), clock bank up, data bank down"]" \
         "    set offsets 0, 0, graph 0.06, graph 0.06" \
         "    set grid ytics" \
         "    set xzeroaxis lt -1 lw 1" \
@@ -419,7 +419,7 @@ proc cusvern::plot::coverage {csv base title} {
         "         \$samples using 1:4:(\$5 > 0 ? [rgb covered] : [rgb short]) with points pt 7 ps 0.8 lc rgb variable notitle, \\" \
         "         keyentry with points pt 7 lc rgb '[dict get $colours covered]' title [quoted "covered ($covered_count of $total)"], \\" \
         "         keyentry with points pt 7 lc rgb '[dict get $colours short]' title [quoted "not covered ([expr {$total - $covered_count}])"], \\" \
-        "         keyentry with lines lw 3 lc rgb '[dict get $colours covered_bar]' title 'reach with one unit to spare'" \
+        "         keyentry with lines lw 3 lc rgb '[dict get $colours covered_bar]' title [quoted $reach]" \
         "    set output" \
         "\}"
 

@@ -2,23 +2,26 @@
 
 Cusvern sizes vernier time-to-digital converters on IHP SG13G2 1.2 V devices. A converter has two delay lines of non-inverting elements, a slower clock line and a faster data line, and one latch per stage. Every element output carries a bank of identical MOS trim units, so that under worst-case mismatch each stage can be trimmed to the target resolution. The tool is written in Tcl, drives ngspice with the kit's models and writes the device sizes that the schematics and layouts are generated from.
 
-The design that proves the tool is tdc16, a 16-stage converter with a 10 ps LSB. Its central cells are drawn and signed off today, and the sizing tool characterises its stage over corners and mismatch. Unit and count selection, the calibration routine and the whole converter follow.
+The design that proves the tool is tdc16, a 16-stage converter with a 10 ps LSB. Its central cells are drawn and signed off today. The sizing tool characterises its stage over corners and mismatch, picks the trim unit, the drawn skew and the count N, simulates the chosen sizing directly and proves it by two runs of its own. The calibration routine and the whole converter follow.
 
 ## Set-up
 
 ```
-make        # the central cells from sizing/tdc16.tcl, then the stage characterisation of spec/tdc16.spec
-make test   # unit tests, every netlist and layout from source, then signoff run signoff/tdc16.toml
+make        # the central cells from sizing/tdc16.tcl, then the whole sizing of spec/tdc16.spec
+make test   # unit tests, the short proving runs, every netlist and layout from source, then signoff run signoff/tdc16.toml
 ```
 
-`make` runs the whole characterisation, 9 corners of 30 mismatch samples, which took 8 minutes on 8 cores (runs/characterisation.md). `make test` fails when the unit tests or the sign-off fail, and prints signoff/pending at the end.
+`make` runs the whole sizing, 9 corners of 30 mismatch samples, and writes sizing/tdc16.tcl again. It takes hours: runs/sizing.md gives the command, the counts and the wall time of the run that wrote the committed file. `make test` fails when the unit tests, the short proving runs or the sign-off fail, and prints signoff/pending at the end.
 
 | target | does |
 |---|---|
 | netlist | xschem netlists in build/netlist |
 | layout | GDS in build/gds, with Magic's own DRC count in each log |
-| size | `tclsh cusvern/cusvern.tcl size spec/tdc16.spec`, the stage characterisation into build/size/tdc16 |
+| netlist SIZING=FILE NETLIST_DIR=FOLDER | the netlists of another sizing file into another folder |
+| size | `tclsh cusvern/cusvern.tcl size spec/tdc16.spec`: the whole sizing, runs in build/size/tdc16, writes sizing/tdc16.tcl and sizing/tdc16.coverage.csv |
 | size-check | the same with `--check`: reads the spec and prints its corners, simulates nothing |
+| prove | `tclsh cusvern/cusvern.tcl prove spec/tdc16.spec`: the two proving runs of sizing/tdc16.tcl, in build/prove/tdc16 |
+| prove-short | the two proving runs of tests/cases/size/small.tcl on tests/cases/size/small.spec, in build/prove/small; `make test` runs it |
 | signoff | `signoff run signoff/tdc16.toml` |
 | trim-plot | build/plots/trim_skew.svg, stage skew against code at every corner, from the last sign-off run |
 | hand-step | the delay slope and unit threshold for the hand check in runs/hand-step.md |
@@ -61,13 +64,15 @@ A trim unit is an sg13_lv_nmos whose gate is on the node and whose source and dr
 
 All four line nodes are ports, labelled on metal2 at the cell edges at the same height on both sides, so stages abut along a line. The enables are labelled on the metal1 strap of each unit. The two VDD rails are joined inside the cell on metal3.
 
-Both generators and both schematics read their device sizes from sizing/tdc16.tcl. The bank width of the schematic buses is drawn as 16, and tests/netlist.test fails when it differs from trim_n.
+Both generators and both schematics read their device sizes from sizing/tdc16.tcl, or from the file that CUSVERN_SIZING names (the Makefile sets it from SIZING). Beside the trim banks, skew_units units are drawn on CO when it is positive and on DO when it is negative, with source and drain on VSS, so they are always enabled. They are the drawn skew that centres the needed code, and they are counted outside the code: code 0 has every enable line at VDD and the skew units still enabled.
+
+xschem cannot size a bus from a variable, so xschem/tdc_stage.sch draws both banks 16 units wide and no skew units. `make netlist` runs xschem/stage_banks.tcl, which writes a copy of the schematic and symbol with both banks trim_n units wide and the skew units added, and netlists that copy. tests/netlist.test checks the bank width and the skew units of the netlist against the sizing file.
 
 ## Benches
 
 | bench | deck | figures |
 |---|---|---|
-| trim | benches/trim.sp, post-processed by benches/trim_steps.tcl | step_min_ps, step_max_ps over every code of both banks |
+| trim | build/benches/trim.sp, written by benches/trim_deck.tcl from the sizing file with one enable source for every unit, post-processed by benches/trim_steps.tcl | step_min_ps, step_max_ps over every code of both banks |
 
 The trim bench runs on the extracted stage cell, driven by a stage of its own and loaded by another stage and a latch on each node, at every corner of the specification.
 
@@ -76,8 +81,11 @@ The trim bench runs on the extracted stage cell, driven by a stage of its own an
 Cusvern is a Tcl package in cusvern/ (`package require cusvern` with that folder on `auto_path`) and a command line:
 
 ```
-tclsh cusvern/cusvern.tcl size SPEC [--check] [--workers N] [--out FOLDER]
+tclsh cusvern/cusvern.tcl size SPEC [--check] [--workers N] [--out FOLDER] [--sizing FILE] [--resume]
+tclsh cusvern/cusvern.tcl prove SPEC [--workers N] [--out FOLDER] [--sizing FILE] [--resume]
 ```
+
+`size` writes the sizing file (default sizing/SPEC.tcl, with SPEC the spec file's name without its folder and extension) and its coverage table beside it; `prove` reads that file. `--out` sets the run folder (default build/size/SPEC and build/prove/SPEC). `--resume` keeps every run folder whose deck is the same, whose run ended with exit status 0 and whose netlists are older than that status, so a run that was stopped goes on where it stood; without it every run folder is written afresh.
 
 A spec file is a Tcl dict, with comment lines starting with #. Every key must be given once.
 
@@ -92,20 +100,23 @@ A spec file is a Tcl dict, with comment lines starting with #. Every key must be
 | energy_max_pj | 2 | energy of one conversion |
 | samples | 30 | mismatch samples at every corner, a whole number of at least 1 |
 | seed | 1 | seed of the first sample, a whole number of at least 1 |
+| corners | not given | optional: the corners to keep, by name, from those the ranges give; tests/cases/size/small.spec keeps tt and ff_cold |
 
 The spec is checked in full before anything is written. A missing, unknown or repeated key, a value that is no number, a reversed range, a nominal point outside its range, fewer than 1 sample, unbalanced braces or a kit that is not under `$PDK_ROOT` stop the tool with an error that names the key. `--check` prints the corners and stops there.
 
-The corners follow from the ranges. tt is taken at the nominal supply and temperature. ss at vdd_min, ff at vdd_max, and sf and fs at vdd_nom are each taken at temp_min (cold) and temp_max (hot), which gives 9 corners for tdc16. A corner that equals an earlier one is dropped.
+The corners follow from the ranges. tt is taken at the nominal supply and temperature. ss at vdd_min, ff at vdd_max, and sf and fs at vdd_nom are each taken at temp_min (cold) and temp_max (hot), which gives 9 corners for tdc16. A corner that equals an earlier one is dropped. A corners key keeps only the corners it names, in the order above; a name that the ranges do not give, or a name given twice, stops the tool. The 4-sigma scaling needs at least 2 samples, so `size` and `prove` stop on a spec of 1 sample once the first corner is scaled.
 
 ### Stage bench
 
-The stage bench instantiates the xschem netlists of tdc_stage and tdc_latch (build/netlist, from `make netlist`). A driver stage gives the stage under test real input edges, a load stage follows it, and latches sit on the input nodes (the latch of the stage before), on the output nodes (this stage's latch) and on the load's outputs. Every enable of the stage under test has its own source, at VDD for code 0.
+The stage bench instantiates the xschem netlists of tdc_stage and tdc_latch, built by `make netlist` at the sizes of the sizing in question into a folder of the run. A driver stage gives the stage under test real input edges, a load stage follows it, and latches sit on the input nodes (the latch of the stage before), on the output nodes (this stage's latch) and on the load's outputs. Every enable of the stage under test has its own source, at VDD for code 0.
 
 | run | where | transients | figures |
 |---|---|---|---|
 | fit | every corner, no mismatch | 5 | rising delay of each element with 0, 4, 8, 12 and 16 units of its own bank enabled, falling delays, candidate charges |
 | direct | every corner, no mismatch | 3 | delay added by TC[0] and by TD[0] driven to VSS |
 | sample | every corner and sample, seed + sample | 17, and 9 more for each moved bracket | element delays at code 0, candidate charges, the STOP delay at which each of the two latches changes its decision |
+| energy | every corner, no mismatch, on a sized cell | 2 | element delays, and the energy drawn from the supplies of the stage under test and of its latch over one rising and one falling edge, at code 0 and with every unit of both banks enabled |
+| sample with codes | every corner and sample, on a sized cell | 17, and 1 for each code | as sample, and then the rising and falling delays of both elements with both banks at each code given |
 
 The load of a fit point is its count of enabled units times the charge of one drawn unit up to mid-supply, over half the supply, in fF. Units rather than ideal capacitors load the fit, because a unit draws its charge between its threshold and mid-supply, and on the data element a fit with ideal capacitors predicted the step of one unit 19 % short of the direct simulation at tt (runs/characterisation.md). A straight line is fitted by least squares to each element's delay, and a fit whose worst point lies more than 0.1 ps from its line is flagged and stops the run before the samples. Each candidate unit hangs enabled and disabled on copies of the two output nodes, so it loads nothing, and the difference of its gate charges up to the node's mid-supply crossing, times the fit's slope, is its step. Candidates are 0.30 and 0.40 um wide, 0.13 to 0.40 um long, with the drawn unit among them.
 
@@ -118,6 +129,42 @@ Every run has its own folder under build/size/SPEC/CORNER, holds its deck, a cop
 A run is never read as a number when its exit status is missing or not 0, when its log holds an ngspice error or a failed measure, or when an expected `name = value` line is missing, repeated or not a number. The tool then stops with the count of failed runs and the first ten of them.
 
 The run writes characterisation.csv (a row for every corner and sample: element delays, pulse widening, latch thresholds, code width and error against lsb_ps, and the step of every candidate on each bank), fits.csv (slope, intercept and residual of both elements, the direct steps and the steps of every candidate at every corner) and summary.csv (the code width over the samples at each corner). It prints the fit table, the candidate steps at tt and at the slowest and fastest corners, the summary, the count of stage-bench transients and the wall time.
+
+### Selection
+
+`size` follows the Sizing section of the architecture, steps 1 to 6. After the characterisation it goes on as follows.
+
+1. Unit. The weakest step of every candidate is its least fitted step over both banks and every corner, without mismatch. Of the candidates at least 0.30 um wide whose weakest step lies between 0.6 and 0.9 ps, the one with the finest step is the unit. No candidate in that window stops the tool.
+2. Scaling. At every corner, the corrections that the samples need (lsb_ps minus the code width) give a mean and a sample standard deviation. Every deviation from the mean is multiplied by one factor, 4 sigma over the largest deviation, or 1 where the largest already lies beyond 4 sigma, so no deviation shrinks.
+3. A first count and skew from the fitted steps of the characterised cell. A sample needs the whole units that its scaled correction asks for from the clock bank (positive) or the data bank (negative), and the count is the largest need plus one spare unit. Drawn skew units shift every width by their step, and the skew with the least count is taken.
+4. A nominal model. Every trim unit loads its node whether enabled or not, and the drawn skew units slow their element, so the count and the skew move every delay of the stage and of the stages around it. A grid of 3 counts by 3 skews is simulated without mismatch at every corner (the energy run), and the crossing skew, the mean element delay and the mean step of each bank are fitted by a surface a + b N + c K + d N K in count N and skew K. Each sample is moved to a count and skew: its code width becomes the model's crossing skew, plus its own deviation from the characterised crossing skew times the model's delay over the characterised delay (element mismatch is a fraction of the delay), plus its latch part, its code width minus its crossing skew, which is kept. Its steps scale with the model's mean step. The least count that covers every moved and scaled sample, over skews within 16 units of the grid's centre, is taken. When it lies outside the grid the grid moves there, up to 3 grids.
+5. Direct runs. The sizing at that count and skew is built and simulated at every corner and sample, on the sizing's own seeds, with both banks swept over every code from 1 to N (one transient a code). The table of these runs gives each sample's reach and the exact count that its scaled correction needs. When the least covering count that the table gives differs from N, the tool runs again at that count, up to 3 direct runs, and stops with an error when the count has not settled or a sample is still uncovered.
+
+A sample is covered when its scaled correction lies inside the delay that its bank adds at code N - 1 (one unit to spare), and every step between adjacent codes of both banks lies inside the spec's step window. A step at or below 0 makes the bank non-monotonic, which the step window already fails. The margin of a sample is N minus the code that its correction needs, in units.
+
+The energy of one conversion with every unit enabled is estimated at every corner as the number of stages times the energy that the stage under test and its latch draw over one rising and one falling edge, with both banks at code N. The tool writes the sizing file whatever the energy, and then stops with an error that names every corner above energy_max_pj.
+
+The sizing file says which command generated it and where its least margin lies. Beside it, sizing/NAME.coverage.csv holds the coverage table of the last direct run: one row a corner and sample, with its seed, code width, correction before and after scaling, reach of both banks at N and at N - 1, margin in ps and in units, least and greatest step, least pulse widening (data fall minus clock rise over every code of both banks) and whether it is covered. The run folder holds the same table as coverage.csv, fits.csv, fit_points.csv, characterisation.csv, summary.csv, the grid and direct run folders, and two plots.
+
+### Proving runs
+
+`prove` reads a sizing file and runs both proving runs of the architecture, on netlists built from that file.
+
+| run | seeds | codes | criterion | passes when |
+|---|---|---|---|---|
+| independent | seed + samples onwards, none of which the sizing used | N | the unscaled correction within the reach at code N | every sample at every corner is inside |
+| one fewer | the sizing's own seeds | N - 2 and N - 1 | the sizing's own: scaled, one unit to spare, on a bank of N - 1 | at least one sample is uncovered; the command names each |
+
+Without every code simulated, the one-fewer run counts the units that a sample needs from the mean step of its bank. `prove` prints both margin tables, the count of stage-bench transients against a budget of 3 x corners x samples x (2N + 8), and the wall time, and exits with an error when either run fails. `make prove-short` runs both on tests/cases/size/small.spec (tt and ff_cold, 8 samples) with the committed tests/cases/size/small.tcl, which `size` wrote from that spec, and `make test` runs it.
+
+### Plots
+
+Both plots are written by gnuplot, as PNG and SVG with the gnuplot script beside them, into the run folder.
+
+| plot | shows |
+|---|---|
+| delay_load | the rising delay of each element against its load at every fit point, with the fitted line, one panel a corner |
+| coverage, and independent and one_fewer of `prove` | every sample's correction (a point) against the reach of the clock bank above zero and of the data bank below it (a bar), the corners side by side; a sample outside its bar is drawn red, and the sample of the least margin is ringed and named |
 
 ## Repository
 
