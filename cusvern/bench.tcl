@@ -437,16 +437,27 @@ proc cusvern::bench::energy_deck {corner netlists kit} {
     set vdd [dict get $corner vdd]
     set half [expr {$vdd / 2.0}]
 
+    # The delays are not known before this run, so the pulse and the
+    # transient follow a bound on the stage delay that grows with the bank:
+    # 200 ps and 8 ps a unit, above every stage delay seen with every unit of
+    # a bank enabled (runs/sizing.md). A crossing that the transient missed
+    # fails its measure.
+    set bound_ps [expr {200 + 8 * $size}]
+    set width_ps [expr {3 * $bound_ps}]
+    set stop_ps [expr {$start_ps + $width_ps + 3 * $bound_ps}]
+
     lappend lines "* cusvern stage bench: energy at [dict get $corner name], no mismatch"
     lappend lines [header $corner $netlists 0 0 $kit]
     lappend lines "" [circuit $ports] ""
     lappend lines ".control" "set transients = 0"
+    lappend lines "alter @vstart\[pulse\] = \[ 0 $vdd ${start_ps}p ${edge_ps}p ${edge_ps}p ${width_ps}p 100n \]"
+    lappend lines "alter @vstop\[pulse\] = \[ 0 $vdd ${start_ps}p ${edge_ps}p ${edge_ps}p ${width_ps}p 100n \]"
     foreach {suffix code} [list "" 0 _all $size] {
         lappend lines {*}[code_lines 0 $code $vdd]
-        lappend lines "tran ${step_ps}p 2600p" [count]
+        lappend lines "tran ${step_ps}p ${stop_ps}p" [count]
         lappend lines [crossings $half $suffix]
         foreach {name source} {stage vsupply_dut latch vsupply_latch} {
-            lappend lines "meas tran charge_$name integ i($source) from=0 to=2600p > /dev/null"
+            lappend lines "meas tran charge_$name integ i($source) from=0 to=${stop_ps}p > /dev/null"
             lappend lines "let energy_${name}_fj$suffix = -charge_$name*$vdd*1e15"
             lappend lines "echo \"energy_${name}_fj$suffix = \$&energy_${name}_fj$suffix\""
         }

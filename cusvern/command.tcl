@@ -1,6 +1,6 @@
 namespace eval cusvern {
     variable root [file dirname [file dirname [file normalize [info script]]]]
-    variable usage "usage: cusvern.tcl size SPEC \[--check\] \[--workers N\] \[--out FOLDER\] \[--sizing FILE\] \[--resume\]
+    variable usage "usage: cusvern.tcl size SPEC \[--check\] \[--workers N\] \[--out FOLDER\] \[--sizing FILE\] \[--resume\] \[--over-energy\]
        cusvern.tcl prove SPEC \[--workers N\] \[--out FOLDER\] \[--sizing FILE\] \[--resume\]"
 }
 
@@ -29,7 +29,7 @@ proc cusvern::main {arguments} {
 
 # Options of size and prove. Returns a dict of them.
 proc cusvern::options {command arguments} {
-    set options [dict create check 0 workers 0 out "" sizing "" spec "" resume 0]
+    set options [dict create check 0 workers 0 out "" sizing "" spec "" resume 0 over_energy 0]
     while {[llength $arguments] > 0} {
         set arguments [lassign $arguments word]
         switch -- $word {
@@ -41,6 +41,12 @@ proc cusvern::options {command arguments} {
             }
             --resume {
                 dict set options resume 1
+            }
+            --over-energy {
+                if {$command ne "size"} {
+                    usage_error "$command takes no --over-energy"
+                }
+                dict set options over_energy 1
             }
             --workers {
                 set arguments [lassign $arguments workers]
@@ -179,6 +185,20 @@ proc cusvern::size {args} {
         set middle $skew
     }
     dict set sizes skew_units $skew
+
+    # The direct runs cost a transient a code, so a count whose energy the
+    # model already puts over the limit stops here.
+    set over {}
+    foreach name $names {
+        set pj [expr {[dict get $spec stages] * [cusvern::select::on_surface [dict get $model $name energy_fj] $bank $skew] / 1000.0}]
+        puts [format "  model energy of one conversion at %s: %.2f pJ" $name $pj]
+        if {$pj > [dict get $spec energy_max_pj]} {
+            lappend over [format "%s %.2f pJ" $name $pj]
+        }
+    }
+    if {[llength $over] > 0 && !$over_energy} {
+        fail_size "at $bank units a bank and a drawn skew of $skew units the model puts the energy of one conversion with every unit enabled over energy_max_pj ([dict get $spec energy_max_pj] pJ) at [join $over {, }]; no direct run and no sizing file (--over-energy goes on)"
+    }
 
     # direct runs of the sizing until its own table gives the same count
     set tried {}

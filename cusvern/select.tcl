@@ -378,14 +378,16 @@ proc cusvern::select::on_surface {coefficients bank skew} {
 }
 
 # Nominal figures of one corner at one bank count and skew: the crossing
-# skew of the two elements at code 0, their mean delay and the mean step of
-# each bank over all its units.
+# skew of the two elements at code 0, their mean delay, the mean step of
+# each bank over all its units, and the energy of the stage and its latch
+# with every unit enabled.
 proc cusvern::select::nominal_figures {result bank} {
     set clock [dict get $result clock_rise_ps]
     set data [dict get $result data_rise_ps]
     return [dict create skew_ps [expr {$clock - $data}] delay_ps [expr {($clock + $data) / 2.0}] \
         step_clock_ps [expr {([dict get $result clock_rise_ps_all] - $clock) / double($bank)}] \
-        step_data_ps [expr {([dict get $result data_rise_ps_all] - $data) / double($bank)}]]
+        step_data_ps [expr {([dict get $result data_rise_ps_all] - $data) / double($bank)}] \
+        energy_fj [expr {[dict get $result energy_stage_fj_all] + [dict get $result energy_latch_fj_all]}]]
 }
 
 # A model of every corner over bank count and skew, from nominal runs at
@@ -393,7 +395,7 @@ proc cusvern::select::nominal_figures {result bank} {
 proc cusvern::select::model {runs corners} {
     set model [dict create]
     foreach name $corners {
-        foreach key {skew_ps delay_ps step_clock_ps step_data_ps} {
+        foreach key {skew_ps delay_ps step_clock_ps step_data_ps energy_fj} {
             set points {}
             foreach {bank skew results} $runs {
                 lappend points [list $bank $skew [dict get [nominal_figures [dict get $results $name] $bank] $key]]

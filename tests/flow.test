@@ -1,0 +1,141 @@
+package require tcltest
+namespace import tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root cusvern]
+package require cusvern
+
+proc outcome {script} {
+    if {[catch {uplevel 1 $script} result]} {
+        return "fails: $result"
+    }
+    return $result
+}
+
+# a coverage-table row with the fields that the flow prints
+proc table_row {corner sample margin {covered 1}} {
+    dict create corner $corner sample $sample seed [expr {$sample + 1}] correction_ps 1.0 scaled_ps 2.0 \
+        spare_clock_ps 5.0 spare_data_ps 5.0 margin_units $margin covered $covered \
+        step_min_ps 0.7 step_max_ps 0.9 widen_min_ps 1.0
+}
+
+set tt [dict create name tt process tt vdd 1.2 temp 27]
+set fast [dict create name ff_cold process ff vdd 1.32 temp -40]
+
+# energy of one conversion
+
+test flow-energy "16 stages of 100 fJ and latches of 10 fJ give 1.76 pJ" -body {
+    cusvern::flow::conversion_pj {energy_stage_fj_all 100.0 energy_latch_fj_all 10.0} 16
+} -result 1.76
+
+test flow-energy-missing "a run without the all-enabled energy fails" -body {
+    outcome {cusvern::flow::conversion_pj {energy_stage_fj 100.0 energy_latch_fj_all 10.0} 16}
+} -match glob -result "fails: *energy_stage_fj_all*"
+
+# codes and seeds
+
+test flow-codes "codes run from the first positive one, 0 left out" -body {
+    list [cusvern::flow::codes 1 4] [cusvern::flow::codes 0 2] [cusvern::flow::codes 5 4]
+} -result {{1 2 3 4} {1 2} {}}
+
+test flow-seeds "seeds follow the first" -body {
+    cusvern::flow::seeds 31 3
+} -result {31 32 33}
+
+# uncovered samples and the margin table
+
+test flow-uncovered "only rows not covered are listed" -body {
+    set table [list [table_row tt 0 2] [table_row tt 1 -1 0] [table_row tt 2 0]]
+    lmap row [cusvern::flow::uncovered $table] {dict get $row sample}
+} -result 1
+
+test flow-margin-table-least "the least margin of each corner is shown, in both orders" -body {
+    set first [list [table_row tt 0 1] [table_row tt 1 4] [table_row ff_cold 0 6] [table_row ff_cold 1 3]]
+    set second [list [table_row tt 1 4] [table_row tt 0 1] [table_row ff_cold 1 3] [table_row ff_cold 0 6]]
+    set lines {}
+    foreach table [list $first $second] {
+        foreach line [lrange [split [cusvern::flow::margin_table $table [list $tt $fast]] \n] 2 end] {
+            lappend lines [lrange $line 0 3]
+        }
+    }
+    set lines
+} -result {{tt 2 1 0} {ff_cold 2 3 1} {tt 2 1 0} {ff_cold 2 3 1}}
+
+test flow-margin-table-empty-corner "a corner without rows fails" -body {
+    outcome {cusvern::flow::margin_table [list [table_row tt 0 1]] [list $tt $fast]}
+} -match glob -result "fails: *"
+
+test flow-row-text "a row names its corner, sample, seed and margin" -body {
+    cusvern::flow::row_text [table_row tt 3 -2 0]
+} -result {tt sample 3 (seed 4): correction 1.00 ps, scaled 2.00 ps, reach with the spare unit 5.00 ps clock, 5.00 ps data, margin -2 units}
+
+# command line, without simulation
+
+test flow-usage-none "no command gives the usage" -body {
+    outcome {cusvern::main {}}
+} -match glob -result "fails: no command given*usage:*"
+
+test flow-usage-unknown "an unknown command fails" -body {
+    outcome {cusvern::main {resize x.spec}}
+} -match glob -result "fails: unknown command 'resize'*"
+
+test flow-usage-workers "a garbled worker count fails" -body {
+    list [outcome {cusvern::options size {x.spec --workers two}}] [outcome {cusvern::options size {x.spec --workers 0}}]
+} -match glob -result {{fails: --workers takes a count of at least 1, not 'two'*} {fails: --workers takes*}}
+
+test flow-usage-check-prove "prove takes no --check" -body {
+    outcome {cusvern::options prove {x.spec --check}}
+} -match glob -result "fails: prove takes no --check*"
+
+test flow-usage-two-specs "a second spec fails" -body {
+    outcome {cusvern::options size {a.spec b.spec}}
+} -match glob -result "fails: unexpected argument 'b.spec'*"
+
+test flow-usage-no-spec "options without a spec fail" -body {
+    outcome {cusvern::options prove {--resume}}
+} -match glob -result "fails: no spec file given*"
+
+test flow-usage-path "--out without a path fails" -body {
+    outcome {cusvern::options size {x.spec --out}}
+} -match glob -result "fails: --out takes a path*"
+
+test flow-options "every option is read" -body {
+    cusvern::options prove {x.spec --workers 3 --out o --sizing s.tcl --resume}
+} -result {check 0 workers 3 out o sizing s.tcl spec x.spec resume 1 over_energy 0}
+
+test flow-options-energy "size takes --over-energy and prove does not" -body {
+    list [dict get [cusvern::options size {x.spec --over-energy}] over_energy] \
+        [outcome {cusvern::options prove {x.spec --over-energy}}]
+} -match glob -result {1 {fails: prove takes no --over-energy*}}
+
+# prove stops on a sizing that it cannot prove, before any simulation
+set folder [file join [temporaryDirectory] flow]
+file delete -force $folder
+file mkdir $folder
+set spec [file join $root tests cases size small.spec]
+
+proc sizing_file {name text} {
+    set path [file join $::folder $name]
+    set file [open $path w]
+    puts $file $text
+    close $file
+    return $path
+}
+
+test flow-prove-no-count "a sizing without trim_n fails" -body {
+    set path [sizing_file no_count.tcl "set skew_units 0\nset unit_w 0.3\nset unit_l 0.2"]
+    outcome {cusvern::main [list prove $spec --sizing $path --out [file join $folder out]]}
+} -match glob -result "fails: *does not set trim_n"
+
+test flow-prove-one-unit "a bank of one unit leaves nothing for the run with one fewer" -body {
+    set path [sizing_file one.tcl "set trim_n 1\nset skew_units 0\nset unit_w 0.3\nset unit_l 0.2"]
+    outcome {cusvern::main [list prove $spec --sizing $path --out [file join $folder out]]}
+} -match glob -result "fails: *sets trim_n to 1, and the run with one unit fewer needs at least 2"
+
+test flow-prove-garbled-count "a count that is no whole number fails" -body {
+    set path [sizing_file garbled.tcl "set trim_n 3.5\nset skew_units 0\nset unit_w 0.3\nset unit_l 0.2"]
+    outcome {cusvern::main [list prove $spec --sizing $path --out [file join $folder out]]}
+} -match glob -result "fails: *sets trim_n to 3.5*"
+
+file delete -force $folder
+cleanupTests

@@ -81,7 +81,7 @@ The trim bench runs on the extracted stage cell, driven by a stage of its own an
 Cusvern is a Tcl package in cusvern/ (`package require cusvern` with that folder on `auto_path`) and a command line:
 
 ```
-tclsh cusvern/cusvern.tcl size SPEC [--check] [--workers N] [--out FOLDER] [--sizing FILE] [--resume]
+tclsh cusvern/cusvern.tcl size SPEC [--check] [--workers N] [--out FOLDER] [--sizing FILE] [--resume] [--over-energy]
 tclsh cusvern/cusvern.tcl prove SPEC [--workers N] [--out FOLDER] [--sizing FILE] [--resume]
 ```
 
@@ -100,7 +100,7 @@ A spec file is a Tcl dict, with comment lines starting with #. Every key must be
 | energy_max_pj | 2 | energy of one conversion |
 | samples | 30 | mismatch samples at every corner, a whole number of at least 1 |
 | seed | 1 | seed of the first sample, a whole number of at least 1 |
-| corners | not given | optional: the corners to keep, by name, from those the ranges give; tests/cases/size/small.spec keeps tt and ff_cold |
+| corners | not given | optional: the corners to keep, by name, from those the ranges give; tests/cases/size/small.spec keeps ff_cold and ff_hot |
 
 The spec is checked in full before anything is written. A missing, unknown or repeated key, a value that is no number, a reversed range, a nominal point outside its range, fewer than 1 sample, unbalanced braces or a kit that is not under `$PDK_ROOT` stop the tool with an error that names the key. `--check` prints the corners and stops there.
 
@@ -137,7 +137,7 @@ The run writes characterisation.csv (a row for every corner and sample: element 
 1. Unit. The weakest step of every candidate is its least fitted step over both banks and every corner, without mismatch. Of the candidates at least 0.30 um wide whose weakest step lies between 0.6 and 0.9 ps, the one with the finest step is the unit. No candidate in that window stops the tool.
 2. Scaling. At every corner, the corrections that the samples need (lsb_ps minus the code width) give a mean and a sample standard deviation. Every deviation from the mean is multiplied by one factor, 4 sigma over the largest deviation, or 1 where the largest already lies beyond 4 sigma, so no deviation shrinks.
 3. A first count and skew from the fitted steps of the characterised cell. A sample needs the whole units that its scaled correction asks for from the clock bank (positive) or the data bank (negative), and the count is the largest need plus one spare unit. Drawn skew units shift every width by their step, and the skew with the least count is taken.
-4. A nominal model. Every trim unit loads its node whether enabled or not, and the drawn skew units slow their element, so the count and the skew move every delay of the stage and of the stages around it. A grid of 3 counts by 3 skews is simulated without mismatch at every corner (the energy run), and the crossing skew, the mean element delay and the mean step of each bank are fitted by a surface a + b N + c K + d N K in count N and skew K. Each sample is moved to a count and skew: its code width becomes the model's crossing skew, plus its own deviation from the characterised crossing skew times the model's delay over the characterised delay (element mismatch is a fraction of the delay), plus its latch part, its code width minus its crossing skew, which is kept. Its steps scale with the model's mean step. The least count that covers every moved and scaled sample, over skews within 16 units of the grid's centre, is taken. When it lies outside the grid the grid moves there, up to 3 grids.
+4. A nominal model. Every trim unit loads its node whether enabled or not, and the drawn skew units slow their element, so the count and the skew move every delay of the stage and of the stages around it. A grid of 3 counts by 3 skews is simulated without mismatch at every corner (the energy run), and the crossing skew, the mean element delay and the mean step of each bank are fitted by a surface a + b N + c K + d N K in count N and skew K. Each sample is moved to a count and skew: its code width becomes the model's crossing skew, plus its own deviation from the characterised crossing skew times the model's delay over the characterised delay (element mismatch is a fraction of the delay), plus its latch part, its code width minus its crossing skew, which is kept. Its steps scale with the model's mean step. The least count that covers every moved and scaled sample, over skews within 16 units of the grid's centre, is taken. When it lies outside the grid the grid moves there, up to 3 grids. The energy of one conversion at that count and skew, from the same surface fitted to the grid runs' energy, is printed for every corner, and where it lies over energy_max_pj the tool stops before the direct runs and writes no sizing file, because the direct runs cost a transient a code at every sample; `--over-energy` goes on, writes the sizing file and still fails at the end.
 5. Direct runs. The sizing at that count and skew is built and simulated at every corner and sample, on the sizing's own seeds, with both banks swept over every code from 1 to N (one transient a code). The table of these runs gives each sample's reach and the exact count that its scaled correction needs. When the least covering count that the table gives differs from N, the tool runs again at that count, up to 3 direct runs, and stops with an error when the count has not settled or a sample is still uncovered.
 
 A sample is covered when its scaled correction lies inside the delay that its bank adds at code N - 1 (one unit to spare), and every step between adjacent codes of both banks lies inside the spec's step window. A step at or below 0 makes the bank non-monotonic, which the step window already fails. The margin of a sample is N minus the code that its correction needs, in units.
@@ -155,7 +155,7 @@ The sizing file says which command generated it and where its least margin lies.
 | independent | seed + samples onwards, none of which the sizing used | N | the unscaled correction within the reach at code N | every sample at every corner is inside |
 | one fewer | the sizing's own seeds | N - 2 and N - 1 | the sizing's own: scaled, one unit to spare, on a bank of N - 1 | at least one sample is uncovered; the command names each |
 
-Without every code simulated, the one-fewer run counts the units that a sample needs from the mean step of its bank. `prove` prints both margin tables, the count of stage-bench transients against a budget of 3 x corners x samples x (2N + 8), and the wall time, and exits with an error when either run fails. `make prove-short` runs both on tests/cases/size/small.spec (tt and ff_cold, 8 samples) with the committed tests/cases/size/small.tcl, which `size` wrote from that spec, and `make test` runs it.
+Without every code simulated, the one-fewer run counts the units that a sample needs from the mean step of its bank. `prove` prints both margin tables, the count of stage-bench transients against a budget of 3 x corners x samples x (2N + 8), and the wall time, and exits with an error when either run fails. `make prove-short` runs both on tests/cases/size/small.spec (ff_cold and ff_hot, 8 samples) with the committed tests/cases/size/small.tcl, which `size` wrote from that spec, and `make test` runs it.
 
 ### Plots
 
