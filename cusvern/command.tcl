@@ -200,9 +200,9 @@ proc cusvern::size {args} {
         fail_size "at $bank units a bank and a drawn skew of $skew units the model puts the energy of one conversion with every unit enabled over energy_max_pj ([dict get $spec energy_max_pj] pJ) at [join $over {, }]; no direct run and no sizing file (--over-energy goes on)"
     }
 
-    # direct runs of the sizing until its own table gives the same count
-    set tried {}
-    set result ""
+    # Direct runs of the sizing until a table gives its own count, or asks
+    # for a count that was run before.
+    set runs [dict create]
     for {set round 1} {$round <= $cusvern::flow::rounds} {incr round} {
         dict set sizes trim_n $bank
         puts "\ndirect run $round: $bank units a bank, every code at every corner and sample"
@@ -213,23 +213,22 @@ proc cusvern::size {args} {
         puts [cusvern::flow::margin_table $table $corners]
         set count [dict get $least count]
         puts "least count from this table: $count, set by [cusvern::flow::row_text [dict get $least worst]]"
-        lappend tried $bank
-        set result [dict create bank $bank run $run least $least]
+        dict set runs $bank [dict create bank $bank run $run least $least]
         set stepping [lmap row $table {expr {[dict get $row step_min_ps] < [dict get $spec step_min_ps] || [dict get $row step_max_ps] > [dict get $spec step_max_ps] ? $row : [continue]}}]
         if {[llength $stepping] > 0} {
             fail_size "[llength $stepping] samples have a step outside [dict get $spec step_min_ps] to [dict get $spec step_max_ps] ps, which no count mends, first [cusvern::flow::row_text [lindex $stepping 0]]"
         }
-        if {$count == $bank} {
-            break
-        }
-        if {$count in $tried} {
-            puts "count $count was run before, so the count is taken as settled at the least covering one"
+        if {$count == $bank || [dict exists $runs $count]} {
             break
         }
         set bank $count
     }
+    set result [cusvern::flow::settled $runs]
+    if {$result eq ""} {
+        fail_size "the count did not settle in [dict size $runs] direct runs: [cusvern::flow::asked $runs]"
+    }
     if {[dict get $result least count] != [dict get $result bank]} {
-        fail_size "the count did not settle in $cusvern::flow::rounds direct runs (tried [join $tried {, }]); the last table asks for [dict get $result least count]"
+        puts "[dict get $result bank] units a bank is the least count that a direct run covered, because the run of one unit fewer did not cover"
     }
     set table [dict get $result run table]
     set energy [dict get $result run energy]

@@ -1,6 +1,6 @@
 namespace eval cusvern::flow {
     # direct runs of a sizing before the count must have settled
-    variable rounds 3
+    variable rounds 5
 
     # pool size, 0 for one worker a core
     variable workers 0
@@ -238,4 +238,32 @@ proc cusvern::flow::span {low high} {
         lappend values $value
     }
     return $values
+}
+
+# The settled direct run among runs {bank {bank run least}}: the least bank
+# whose table covers every sample and asks for no more than that bank, and
+# that either asks for exactly that bank or has a run of one unit fewer
+# that asks for more. Empty when no run settles.
+proc cusvern::flow::settled {runs} {
+    foreach bank [lsort -integer [dict keys $runs]] {
+        set entry [dict get $runs $bank]
+        set count [dict get $entry least count]
+        if {$count > $bank || [llength [uncovered [dict get $entry run table]]] > 0} {
+            continue
+        }
+        set below [expr {$bank - 1}]
+        if {$count == $bank || ([dict exists $runs $below] && [dict get $runs $below least count] > $below)} {
+            return $entry
+        }
+    }
+    return ""
+}
+
+# every bank run and the count that its table asks for
+proc cusvern::flow::asked {runs} {
+    set parts {}
+    foreach bank [lsort -integer [dict keys $runs]] {
+        lappend parts "$bank asks for [dict get $runs $bank least count]"
+    }
+    return [join $parts {, }]
 }

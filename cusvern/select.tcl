@@ -406,14 +406,14 @@ proc cusvern::select::model {runs corners} {
     return $model
 }
 
-# The characterisation moved to another bank count and skew. A sample's code
-# width is its crossing skew, the clock element's rising delay minus the data
-# element's, plus the rest, which is the difference of the two latch offsets.
-# The nominal crossing skew of the corner moves as the model says, the
-# sample's deviation from it scales with the element delay, because element
-# mismatch is a fraction of the delay, and the latch part is kept, because
-# the latch offsets of the stage bench moved little with the bank count.
-# Every fitted step scales with the corner's mean step.
+# The characterisation moved to another bank count and skew. The nominal
+# crossing skew of the corner moves as the model says, and the rest of each
+# sample's code width, its element mismatch and the difference of its two
+# latch offsets, scales with the element delay: element mismatch is a
+# fraction of the delay, and a latch's time offset grows with the edges it
+# compares. Keeping the latch part fixed instead made the count of the small
+# spec 7 units short of its direct run (runs/sizing.md). Every fitted step
+# scales with the corner's mean step.
 proc cusvern::select::moved {groups fits tag model bank skew} {
     set result [dict create]
     dict for {name rows} $groups {
@@ -425,9 +425,7 @@ proc cusvern::select::moved {groups fits tag model bank skew} {
         set ratio [expr {[on_surface [dict get $surfaces delay_ps] $bank $skew] / $char_delay}]
         set moved {}
         foreach row $rows {
-            set sample_skew [number [dict get $row skew_ps] "skew_ps of $name sample [dict get $row sample]"]
-            set latch [expr {[dict get $row width_ps] - $sample_skew}]
-            set width [expr {$new_skew + $ratio * ($sample_skew - $char_skew) + $latch}]
+            set width [expr {$new_skew + $ratio * ([number [dict get $row width_ps] "width_ps of $name sample [dict get $row sample]"] - $char_skew)}]
             dict set row width_ps $width
             foreach line {clock data} {
                 set step [expr {[on_surface [dict get $surfaces step_${line}_ps] $bank $skew] \

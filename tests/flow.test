@@ -69,6 +69,41 @@ test flow-row-text "a row names its corner, sample, seed and margin" -body {
     cusvern::flow::row_text [table_row tt 3 -2 0]
 } -result {tt sample 3 (seed 4): correction 1.00 ps, scaled 2.00 ps, reach with the spare unit 5.00 ps clock, 5.00 ps data, margin -2 units}
 
+# settling the count over direct runs {bank {bank run least}}
+proc direct_entry {bank count {covered 1}} {
+    dict create bank $bank run [dict create table [list [table_row tt 0 [expr {$bank - $count + 1}] $covered]]] \
+        least [dict create count $count]
+}
+
+proc runs_of {args} {
+    set runs [dict create]
+    foreach {bank count} $args {
+        dict set runs $bank [direct_entry $bank $count [expr {$count <= $bank}]]
+    }
+    return $runs
+}
+
+test flow-settled-own "a run that asks for its own count settles" -body {
+    dict get [cusvern::flow::settled [runs_of 30 34 34 34]] bank
+} -result 34
+
+test flow-settled-below "a run that asks for less settles when one unit fewer asks for more, in both orders" -body {
+    list [dict get [cusvern::flow::settled [runs_of 36 37 37 36]] bank] [dict get [cusvern::flow::settled [runs_of 37 36 36 37]] bank]
+} -result {37 37}
+
+test flow-settled-unproven "a run that asks for less without a run of one unit fewer does not settle" -body {
+    cusvern::flow::settled [runs_of 30 34 34 32]
+} -result {}
+
+test flow-settled-growing "runs that always ask for more do not settle" -body {
+    list [cusvern::flow::settled [runs_of 27 34 34 40 40 47]] [cusvern::flow::asked [runs_of 27 34 34 40]]
+} -result {{} {27 asks for 34, 34 asks for 40}}
+
+test flow-settled-uncovered "a run with an uncovered sample never settles, even when it asks for its own count" -body {
+    set runs [dict create 20 [direct_entry 20 20 0]]
+    cusvern::flow::settled $runs
+} -result {}
+
 # command line, without simulation
 
 test flow-usage-none "no command gives the usage" -body {

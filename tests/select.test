@@ -291,20 +291,19 @@ proc char_row {sample width skew} {
     dict replace [row tt $sample $width 1.0 1.0] skew_ps $skew
 }
 
-# A sample 2 ps off the nominal skew with a latch part of 3 ps, moved to a
-# stage twice as slow whose nominal skew is 5 ps: the element part doubles
-# and the latch part stays, 5 + 2*2 + 3.
-test select-moved-split "element mismatch scales with the delay and the latch part stays" -body {
+# A sample 5 ps above the nominal skew, moved to a stage twice as slow whose
+# nominal skew is 5 ps: its deviation doubles, 5 + 2*5.
+test select-moved-scaled "the deviation from the nominal skew scales with the delay" -body {
     set groups [dict create tt [list [char_row 0 15.0 12.0]]]
     set moved [cusvern::select::moved $groups [fits_tt 10.0 100.0 1.0] t [flat_model 5.0 200.0 0.5] 40 0]
     set moved_row [lindex [dict get $moved tt] 0]
     list [format %.3f [dict get $moved_row width_ps]] [format %.3f [dict get $moved_row step_clock_t_ps]]
-} -result {12.000 0.500}
+} -result {15.000 0.500}
 
-test select-moved-garbled "a sample without a number for its skew fails" -body {
-    set groups [dict create tt [list [char_row 0 15.0 x]]]
+test select-moved-garbled "a sample without a number for its width fails" -body {
+    set groups [dict create tt [list [char_row 0 x 12.0]]]
     outcome {cusvern::select::moved $groups [fits_tt 10.0 100.0 1.0] t [flat_model 5.0 200.0 0.5] 40 0}
-} -match glob -result "fails: skew_ps of tt sample 0*"
+} -match glob -result "fails: width_ps of tt sample 0*"
 
 # Two samples at +-a give scaled corrections of +-4*sqrt(2)*a around the
 # mean. With widths 10 +- 1 at the nominal skew, steps of 1 ps and no latch

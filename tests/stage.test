@@ -148,4 +148,23 @@ test stage-seeds "a seed gives the same sample every time and the next seed anot
 } -result {1 1 1}
 
 file delete -force $folder
+# The energy deck at tt on the drawn cells of sizing/tdc16.tcl (16 units a
+# bank of 0.30 x 0.26 um). The hand calculation of runs/sizing.md, section
+# "Energy against a hand calculation", sums the capacitance that the stage's
+# supply charges, 64.4 fF, times 1.2 V squared: 92.7 fJ. The band of 35 %
+# either side fails a figure off by a factor of 2 either way. Every unit
+# enabled must cost more than every unit disabled, or the lines are swapped.
+test stage-energy-hand "the stage energy with every unit enabled lies near the hand calculation at tt" -body {
+    set folder [file join [temporaryDirectory] energy]
+    file delete -force $folder
+    lassign [cusvern::flow::energy [list $tt] $netlists ihp-sg13g2 $folder] table
+    set figures [dict get $table tt]
+    set all [dict get $figures energy_stage_fj_all]
+    set none [dict get $figures energy_stage_fj]
+    set hand 92.7
+    list [expr {abs($all / $hand - 1) <= 0.35}] [expr {$all > $none}] [expr {[dict get $figures energy_latch_fj_all] > 0}]
+} -cleanup {
+    file delete -force [file join [temporaryDirectory] energy]
+} -result {1 1 1}
+
 cleanupTests

@@ -137,8 +137,8 @@ The run writes characterisation.csv (a row for every corner and sample: element 
 1. Unit. The weakest step of every candidate is its least fitted step over both banks and every corner, without mismatch. Of the candidates at least 0.30 um wide whose weakest step lies between 0.6 and 0.9 ps, the one with the finest step is the unit. No candidate in that window stops the tool.
 2. Scaling. At every corner, the corrections that the samples need (lsb_ps minus the code width) give a mean and a sample standard deviation. Every deviation from the mean is multiplied by one factor, 4 sigma over the largest deviation, or 1 where the largest already lies beyond 4 sigma, so no deviation shrinks.
 3. A first count and skew from the fitted steps of the characterised cell. A sample needs the whole units that its scaled correction asks for from the clock bank (positive) or the data bank (negative), and the count is the largest need plus one spare unit. Drawn skew units shift every width by their step, and the skew with the least count is taken.
-4. A nominal model. Every trim unit loads its node whether enabled or not, and the drawn skew units slow their element, so the count and the skew move every delay of the stage and of the stages around it. A grid of 3 counts by 3 skews is simulated without mismatch at every corner (the energy run), and the crossing skew, the mean element delay and the mean step of each bank are fitted by a surface a + b N + c K + d N K in count N and skew K. Each sample is moved to a count and skew: its code width becomes the model's crossing skew, plus its own deviation from the characterised crossing skew times the model's delay over the characterised delay (element mismatch is a fraction of the delay), plus its latch part, its code width minus its crossing skew, which is kept. Its steps scale with the model's mean step. The least count that covers every moved and scaled sample, over skews within 16 units of the grid's centre, is taken. When it lies outside the grid the grid moves there, up to 3 grids. The energy of one conversion at that count and skew, from the same surface fitted to the grid runs' energy, is printed for every corner, and where it lies over energy_max_pj the tool stops before the direct runs and writes no sizing file, because the direct runs cost a transient a code at every sample; `--over-energy` goes on, writes the sizing file and still fails at the end.
-5. Direct runs. The sizing at that count and skew is built and simulated at every corner and sample, on the sizing's own seeds, with both banks swept over every code from 1 to N (one transient a code). The table of these runs gives each sample's reach and the exact count that its scaled correction needs. When the least covering count that the table gives differs from N, the tool runs again at that count, up to 3 direct runs, and stops with an error when the count has not settled or a sample is still uncovered.
+4. A nominal model. Every trim unit loads its node whether enabled or not, and the drawn skew units slow their element, so the count and the skew move every delay of the stage and of the stages around it. A grid of 3 counts by 3 skews is simulated without mismatch at every corner (the energy run), and the crossing skew, the mean element delay and the mean step of each bank are fitted by a surface a + b N + c K + d N K in count N and skew K. Each sample is moved to a count and skew: its code width becomes the model's crossing skew plus its own deviation from the characterised crossing skew times the model's delay over the characterised delay, because element mismatch is a fraction of the delay and a latch's time offset grows with the edges it compares. Its steps scale with the model's mean step. The least count that covers every moved and scaled sample, over skews within 16 units of the grid's centre, is taken. When it lies outside the grid the grid moves there, up to 3 grids. The energy of one conversion at that count and skew, from the same surface fitted to the grid runs' energy, is printed for every corner, and where it lies over energy_max_pj the tool stops before the direct runs and writes no sizing file, because the direct runs cost a transient a code at every sample; `--over-energy` goes on, writes the sizing file and still fails at the end.
+5. Direct runs. The sizing at that count and skew is built and simulated at every corner and sample, on the sizing's own seeds, with both banks swept over every code from 1 to N (one transient a code). The table of these runs gives each sample's reach and the exact count that its scaled correction needs. When the least covering count that the table gives differs from N, the tool runs again at that count, up to 5 direct runs, until a table asks for its own count or for a count already run. The settled count is the least run count whose table covers every sample and asks for no more, and that either asks for exactly that count or has a run of one unit fewer that did not cover. Without one the tool stops with an error that lists every count run and the count its table asked for.
 
 A sample is covered when its scaled correction lies inside the delay that its bank adds at code N - 1 (one unit to spare), and every step between adjacent codes of both banks lies inside the spec's step window. A step at or below 0 makes the bank non-monotonic, which the step window already fails. The margin of a sample is N minus the code that its correction needs, in units.
 
