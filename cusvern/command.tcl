@@ -200,8 +200,7 @@ proc cusvern::size {args} {
         fail_size "at $bank units a bank and a drawn skew of $skew units the model puts the energy of one conversion with every unit enabled over energy_max_pj ([dict get $spec energy_max_pj] pJ) at [join $over {, }]; no direct run and no sizing file (--over-energy goes on)"
     }
 
-    # Direct runs of the sizing until a table gives its own count, or asks
-    # for a count that was run before.
+    # direct runs of the sizing until one settles
     set runs [dict create]
     for {set round 1} {$round <= $cusvern::flow::rounds} {incr round} {
         dict set sizes trim_n $bank
@@ -218,10 +217,13 @@ proc cusvern::size {args} {
         if {[llength $stepping] > 0} {
             fail_size "[llength $stepping] samples have a step outside [dict get $spec step_min_ps] to [dict get $spec step_max_ps] ps, which no count mends, first [cusvern::flow::row_text [lindex $stepping 0]]"
         }
-        if {$count == $bank || [dict exists $runs $count]} {
+        if {[cusvern::flow::settled $runs] ne ""} {
             break
         }
-        set bank $count
+        set bank [cusvern::flow::next_bank $runs $count]
+        if {$bank eq ""} {
+            break
+        }
     }
     set result [cusvern::flow::settled $runs]
     if {$result eq ""} {

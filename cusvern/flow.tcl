@@ -240,21 +240,59 @@ proc cusvern::flow::span {low high} {
     return $values
 }
 
+# A direct run covers when its table covers every sample and asks for no
+# more than its own bank.
+proc cusvern::flow::covers {entry} {
+    expr {[dict get $entry least count] <= [dict get $entry bank]
+        && [llength [uncovered [dict get $entry run table]]] == 0}
+}
+
 # The settled direct run among runs {bank {bank run least}}: the least bank
-# whose table covers every sample and asks for no more than that bank, and
-# that either asks for exactly that bank or has a run of one unit fewer
-# that asks for more. Empty when no run settles.
+# that covers and that either asks for exactly that bank or has a run of one
+# unit fewer that does not cover. Empty when no run settles.
 proc cusvern::flow::settled {runs} {
     foreach bank [lsort -integer [dict keys $runs]] {
         set entry [dict get $runs $bank]
-        set count [dict get $entry least count]
-        if {$count > $bank || [llength [uncovered [dict get $entry run table]]] > 0} {
+        if {![covers $entry]} {
             continue
         }
         set below [expr {$bank - 1}]
-        if {$count == $bank || ([dict exists $runs $below] && [dict get $runs $below least count] > $below)} {
+        if {[dict get $entry least count] == $bank || ([dict exists $runs $below] && ![covers [dict get $runs $below]])} {
             return $entry
         }
+    }
+    return ""
+}
+
+# The bank of the next direct run. The count that the last table asked for
+# is taken while it lies between the greatest bank that did not cover and the
+# least that did. A table can ask for a count already run, as when 42 units
+# asked for 46 and 46 asked for 42 on the small spec, and then the gap
+# between the two is halved. Empty when nothing is left to run.
+proc cusvern::flow::next_bank {runs asked} {
+    set low ""
+    set high ""
+    dict for {bank entry} $runs {
+        if {[covers $entry]} {
+            if {$high eq "" || $bank < $high} {
+                set high $bank
+            }
+        } elseif {$low eq "" || $bank > $low} {
+            set low $bank
+        }
+    }
+    if {![dict exists $runs $asked] && $asked >= 2
+        && ($high eq "" || $asked < $high) && ($low eq "" || $asked > $low)} {
+        return $asked
+    }
+    if {$high ne "" && $low ne "" && $high - $low > 1} {
+        return [expr {($low + $high) / 2}]
+    }
+    if {$high ne "" && $low eq "" && $high > 2 && ![dict exists $runs [expr {$high - 1}]]} {
+        return [expr {$high - 1}]
+    }
+    if {$low ne "" && $high eq "" && ![dict exists $runs [expr {$low + 1}]]} {
+        return [expr {$low + 1}]
     }
     return ""
 }

@@ -444,6 +444,7 @@ proc cusvern::select::moved {groups fits tag model bank skew} {
 # the smaller skew, then to the clock node.
 proc cusvern::select::settle {groups fits tag model lsb_ps step_min_ps step_max_ps banks skews} {
     set best ""
+    set closest ""
     foreach skew [lsort -command {apply {{a b} {
         set order [expr {abs($a) - abs($b)}]
         expr {$order != 0 ? $order : $b - $a}
@@ -452,6 +453,10 @@ proc cusvern::select::settle {groups fits tag model lsb_ps step_min_ps step_max_
             set result [count [moved $groups $fits $tag $model $bank $skew] $tag 0 $lsb_ps $step_min_ps $step_max_ps]
             if {[dict get $result count] < 0} {
                 continue
+            }
+            set short [expr {[dict get $result count] - $bank}]
+            if {$closest eq "" || $short < [dict get $closest short]} {
+                set closest [dict replace $result short $short bank $bank skew $skew]
             }
             if {[dict get $result count] <= $bank} {
                 if {$best eq "" || $bank < [dict get $best count]} {
@@ -462,7 +467,13 @@ proc cusvern::select::settle {groups fits tag model lsb_ps step_min_ps step_max_
         }
     }
     if {$best eq ""} {
-        fail "no bank count up to [lindex $banks end] covers every sample at any drawn skew from [lindex $skews 0] to [lindex $skews end]"
+        set text "no bank count up to [lindex $banks end] covers every sample at any drawn skew from [lindex $skews 0] to [lindex $skews end]"
+        if {$closest ne ""} {
+            dict with closest {
+                append text "; closest: $bank units at a drawn skew of $skew units ask for $count, set by $corner sample $sample"
+            }
+        }
+        fail $text
     }
     return $best
 }

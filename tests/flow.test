@@ -104,6 +104,34 @@ test flow-settled-uncovered "a run with an uncovered sample never settles, even 
     cusvern::flow::settled $runs
 } -result {}
 
+test flow-next-asked "the count that a table asks for is run next" -body {
+    cusvern::flow::next_bank [runs_of 42 46] 46
+} -result 46
+
+test flow-next-bisect "a table that asks for a count already run halves the gap, in both orders" -body {
+    list [cusvern::flow::next_bank [runs_of 42 46 46 42] 42] [cusvern::flow::next_bank [runs_of 46 42 42 46] 42]
+} -result {44 44}
+
+test flow-next-adjacent "nothing is left once the gap is one unit" -body {
+    cusvern::flow::next_bank [runs_of 43 45 44 40] 40
+} -result {}
+
+test flow-next-below-covering "a covering run that asks for less runs that count" -body {
+    cusvern::flow::next_bank [runs_of 46 42] 42
+} -result 42
+
+test flow-next-one-fewer "a covering run whose ask was run covering tries one unit fewer" -body {
+    cusvern::flow::next_bank [runs_of 46 40 40 40] 40
+} -result 39
+
+test flow-next-greatest-short "the gap starts at the greatest bank that did not cover, in both orders" -body {
+    list [cusvern::flow::next_bank [runs_of 30 34 34 38 40 35] 33] [cusvern::flow::next_bank [runs_of 40 35 34 38 30 34] 33]
+} -result {37 37}
+
+test flow-next-least-covering "the gap ends at the least bank that covered, in both orders" -body {
+    list [cusvern::flow::next_bank [runs_of 50 44 46 44 42 47] 47] [cusvern::flow::next_bank [runs_of 42 47 46 44 50 44] 47]
+} -result {44 44}
+
 # command line, without simulation
 
 test flow-usage-none "no command gives the usage" -body {
