@@ -111,6 +111,8 @@ proc cusvern::size {args} {
     puts [cusvern::characterise::fit_table $fits]
     cusvern::characterise::write_csv [file join $out fits.csv] [dict values $fits]
     cusvern::characterise::write_csv [file join $out fit_points.csv] $points
+    set written [cusvern::plot::delay_load [file join $out fit_points.csv] [file join $out delay_load]]
+    puts "plot: [join [lsearch -all -inline $written *.png] {, }]"
 
     # a bent fit voids every step, so stop before the samples
     set problems [cusvern::characterise::flagged $fits]
@@ -171,6 +173,15 @@ proc cusvern::size {args} {
         lassign [cusvern::flow::grid $root $spec $corners $sizes $banks $skews [file join $out grid_$pass]] runs count
         incr transients $count
         set model [cusvern::select::model $runs $names]
+        foreach count $banks {
+            set need [cusvern::select::count [cusvern::select::moved $groups $fits $tag $model $count $middle] $tag 0 \
+                [dict get $spec lsb_ps] [dict get $spec step_min_ps] [dict get $spec step_max_ps]]
+            if {[dict get $need count] < 0} {
+                puts "  model at $count units, drawn skew $middle: [dict get $need corner] sample [dict get $need sample]: [dict get $need reason]"
+            } else {
+                puts "  model at $count units, drawn skew $middle: asks for [dict get $need count], set by [dict get $need corner] sample [dict get $need sample]"
+            }
+        }
         set best [cusvern::select::settle $groups $fits $tag $model [dict get $spec lsb_ps] \
             [dict get $spec step_min_ps] [dict get $spec step_max_ps] [cusvern::flow::span 2 [expr {4 * $centre + 16}]] \
             [cusvern::flow::span [expr {$middle - 16}] [expr {$middle + 16}]]]
@@ -189,11 +200,11 @@ proc cusvern::size {args} {
     # The direct runs cost a transient a code, so a count whose energy the
     # model already puts over the limit stops here.
     set over {}
-    foreach name $names {
-        set pj [expr {[dict get $spec stages] * [cusvern::select::on_surface [dict get $model $name energy_fj] $bank $skew] / 1000.0}]
-        puts [format "  model energy of one conversion at %s: %.2f pJ" $name $pj]
+    foreach corner $names {
+        set pj [expr {[dict get $spec stages] * [cusvern::select::on_surface [dict get $model $corner energy_fj] $bank $skew] / 1000.0}]
+        puts [format "  model energy of one conversion at %s: %.2f pJ" $corner $pj]
         if {$pj > [dict get $spec energy_max_pj]} {
-            lappend over [format "%s %.2f pJ" $name $pj]
+            lappend over [format "%s %.2f pJ" $corner $pj]
         }
     }
     if {[llength $over] > 0 && !$over_energy} {
@@ -263,7 +274,7 @@ proc cusvern::size {args} {
     puts "\nwrote $sizing and [coverage_path $sizing]"
 
     set title [format "%s sizing, N = %d, unit %s um, skew %d units" $name [dict get $result bank] [join [dict get $unit candidate] " x "] $skew]
-    plots $out [file join $out fit_points.csv] [file join $out coverage.csv] $title
+    plots $out [file join $out coverage.csv] $title
 
     puts "stage-bench transients: $transients"
     puts [format "wall time: %.1f s" [expr {([clock milliseconds] - $began) / 1000.0}]]
@@ -280,12 +291,8 @@ proc cusvern::coverage_path {sizing} {
     return [file rootname $sizing].coverage.csv
 }
 
-proc cusvern::plots {out fit_points coverage title args} {
-    set written {}
-    if {$fit_points ne ""} {
-        lappend written {*}[cusvern::plot::delay_load $fit_points [file join $out delay_load]]
-    }
-    lappend written {*}[cusvern::plot::coverage $coverage [file join $out [file rootname [file tail $coverage]]] $title {*}$args]
+proc cusvern::plots {out coverage title args} {
+    set written [cusvern::plot::coverage $coverage [file join $out [file rootname [file tail $coverage]]] $title {*}$args]
     puts "plots: [join [lsearch -all -inline $written *.png] {, }]"
 }
 
@@ -371,9 +378,9 @@ proc cusvern::prove {args} {
         puts "  uncovered: [cusvern::flow::row_text $row]"
     }
 
-    plots $out "" [file join $out independent.csv] "$name independent samples, N = $bank" \
+    plots $out [file join $out independent.csv] "$name independent samples, N = $bank" \
         "whole reach of $bank units" "correction, not scaled"
-    plots $out "" [file join $out one_fewer.csv] "$name with one unit fewer, N = $fewer"
+    plots $out [file join $out one_fewer.csv] "$name with one unit fewer, N = $fewer"
     puts "stage-bench transients: $transients (budget of the whole sizing with both proving runs: $budget)"
     puts [format "wall time: %.1f s" [expr {([clock milliseconds] - $began) / 1000.0}]]
 

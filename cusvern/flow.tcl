@@ -154,7 +154,11 @@ proc cusvern::flow::row_text {row} {
     if {[dict get $row scaled_ps] != [dict get $row correction_ps]} {
         append text [format ", scaled %.2f ps" [dict get $row scaled_ps]]
     }
-    append text [format ", reach with the spare unit %.2f ps clock, %.2f ps data, margin %d units" \
+    set reach "reach with the spare unit"
+    if {[dict get $row spare_clock_ps] == [dict get $row reach_clock_ps] && [dict get $row spare_data_ps] == [dict get $row reach_data_ps]} {
+        set reach "whole reach"
+    }
+    append text [format ", %s %.2f ps clock, %.2f ps data, margin %d units" $reach \
         [dict get $row spare_clock_ps] [dict get $row spare_data_ps] [dict get $row margin_units]]
     return $text
 }

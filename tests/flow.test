@@ -15,7 +15,7 @@ proc outcome {script} {
 # a coverage-table row with the fields that the flow prints
 proc table_row {corner sample margin {covered 1}} {
     dict create corner $corner sample $sample seed [expr {$sample + 1}] correction_ps 1.0 scaled_ps 2.0 \
-        spare_clock_ps 5.0 spare_data_ps 5.0 margin_units $margin covered $covered \
+        reach_clock_ps 6.0 reach_data_ps 6.0 spare_clock_ps 5.0 spare_data_ps 5.0 margin_units $margin covered $covered \
         step_min_ps 0.7 step_max_ps 0.9 widen_min_ps 1.0
 }
 
@@ -68,6 +68,10 @@ test flow-margin-table-empty-corner "a corner without rows fails" -body {
 test flow-row-text "a row names its corner, sample, seed and margin" -body {
     cusvern::flow::row_text [table_row tt 3 -2 0]
 } -result {tt sample 3 (seed 4): correction 1.00 ps, scaled 2.00 ps, reach with the spare unit 5.00 ps clock, 5.00 ps data, margin -2 units}
+
+test flow-row-text-whole "a row without a spare unit names the whole reach" -body {
+    cusvern::flow::row_text [dict replace [table_row tt 3 2 0] reach_clock_ps 5.0 reach_data_ps 5.0 scaled_ps 1.0]
+} -result {tt sample 3 (seed 4): correction 1.00 ps, whole reach 5.00 ps clock, 5.00 ps data, margin 2 units}
 
 # settling the count over direct runs {bank {bank run least}}
 proc direct_entry {bank count {covered 1}} {
