@@ -76,16 +76,21 @@ proc cusvern::options {command arguments} {
     return $options
 }
 
+# Options, spec, corners and name of a size or prove run, as one dict.
+proc cusvern::begin {command arguments} {
+    set run [options $command $arguments]
+    set cusvern::flow::workers [dict get $run workers]
+    set cusvern::runner::resume [dict get $run resume]
+    set spec_path [dict get $run spec]
+    set spec [cusvern::spec::read $spec_path]
+    return [dict replace $run spec_path $spec_path spec $spec corners [cusvern::spec::corners $spec] \
+        name [file rootname [file tail $spec_path]]]
+}
+
 proc cusvern::size {args} {
     variable root
-    set options [options size $args]
-    dict with options {}
-    set spec_path $spec
-    set cusvern::flow::workers $workers
-    set cusvern::runner::resume $resume
-    set spec [cusvern::spec::read $spec_path]
-    set corners [cusvern::spec::corners $spec]
-    set name [file rootname [file tail $spec_path]]
+    set setup [begin size $args]
+    dict with setup {}
     puts "$spec_path: [llength $corners] corners, [dict get $spec samples] samples at each, seeds [dict get $spec seed] to [expr {[dict get $spec seed] + [dict get $spec samples] - 1}]"
     puts [cusvern::spec::corner_table $corners]
     if {$check} {
@@ -302,14 +307,8 @@ proc cusvern::plots {out coverage title args} {
 # least one sample uncovered under the sizing's own criterion.
 proc cusvern::prove {args} {
     variable root
-    set options [options prove $args]
-    dict with options {}
-    set spec_path $spec
-    set cusvern::flow::workers $workers
-    set cusvern::runner::resume $resume
-    set spec [cusvern::spec::read $spec_path]
-    set corners [cusvern::spec::corners $spec]
-    set name [file rootname [file tail $spec_path]]
+    set setup [begin prove $args]
+    dict with setup {}
     if {$sizing eq ""} {
         set sizing [file join $root sizing $name.tcl]
     }

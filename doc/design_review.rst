@@ -26,7 +26,7 @@ First review
      - Trim coverage is sized on 30 single-stage draws with one latch and no wiring load.
      - high
      - The stage bench holds the latches of its own and of the previous stage and reads the code width at their decisions. Deviations are scaled up to 4 sigma and N covers every scaled sample with a unit to spare.
-     - Partly built. The stage bench of the sizing tool (README, Stage bench) reads every sample's code width as the difference of the two latch thresholds, and tests/stage.test runs it at tt. The 4-sigma scaling, the selection of N and the proving runs are ``build:sizing-selection``. The extracted stage cell is not used by the stage bench yet.
+     - Partly built, and not met for tdc16. The stage bench of the sizing tool (README, Stage bench) reads every sample's code width as the difference of the two latch thresholds, and tests/stage.test runs it at tt. tests/select.test covers the 4-sigma scaling (select-scale-*, no deviation shrinks), the count on synthetic tables (select-count-*, select-coverage-just-enough and -beyond for N and N - 1, select-coverage-negative-step for one negative step), the model and its settling (select-surface-*, select-moved-*, select-settle-*), and tests/flow.test the settled count over direct runs (flow-settled-*, flow-next-*). ``make prove-short`` runs both proving runs on the small spec in every CI run. runs/sizing.md records the sizing of the small spec at 44 units with both proving runs passed, and the tdc16 runs, in which no count covers within the energy limit: ``build:tdc16-sizing``. The extracted stage cell is not used by the stage bench yet: ``build:sizing-extracted``.
    * - DR-3
      - The signoff run does not fit two cores.
      - medium
@@ -51,7 +51,7 @@ First review
      - The smallest-unit rule gives a large N and a half-width unit below the kit's minimum.
      - medium
      - The unit is at least 0.30 um wide with a step between 0.6 and 0.9 ps at the weakest corner. The whole sizing runs outside CI with a committed record.
-     - Partly built. tests/sizing.test fails a sizing whose unit is under 0.30 um or whose half-width copy is under 0.15 um or off the grid, and signoff's faults check catches unit_half_width by spec:trim_step_min in every CI run. The sizing tool takes only candidates of at least 0.30 um on the kit's grid (tests/stage.test, stage-candidate-narrow). The step window, the budget and the proving runs are ``build:sizing-selection``.
+     - Partly built. tests/sizing.test fails a sizing whose unit is under 0.30 um or whose half-width copy is under 0.15 um or off the grid, and signoff's faults check catches unit_half_width by spec:trim_step_min in every CI run. The sizing tool takes only candidates of at least 0.30 um on the kit's grid (tests/stage.test, stage-candidate-narrow), and of those the finest whose weakest step lies between 0.6 and 0.9 ps (tests/select.test, select-unit-*). ``prove`` prints its transients against the budget. runs/sizing.md records the small spec's unit and the tdc16 runs, whose count is not met (``build:tdc16-sizing``).
    * - DR-8
      - Line nodes cannot be probed on a patched layout, so the calibration crashes under a layout fault.
      - high
@@ -84,7 +84,7 @@ Second review
      - A pulse that widens by less than one LSB a stage is read late by the later latches, while a row that asks only whether it reaches node 16 passes.
      - high
      - min_width_ps counts a pulse only if all 16 latches read as for a long pulse, and the sizing holds the data element's falling delay at or above the clock element's rising delay at every corner.
-     - Shown and still open, ``case:DR-11-widen``. The fit run of the sizing tool measures the data element's falling delay against the clock element's rising delay at every corner, and each sample run does the same over mismatch (runs/characterisation.md). At the starting sizes the difference is negative at fs, -3.58 ps at fs_cold and -0.09 ps at fs_hot without mismatch, and positive at the other seven corners. Holding it at or above zero is part of ``build:sizing-selection``, and min_width_ps is ``build:bench-pulse``.
+     - Shown and still open, ``case:DR-11-widen``. The fit run of the sizing tool measures the data element's falling delay against the clock element's rising delay at every corner, and each sample run does the same over mismatch (runs/characterisation.md). At the starting sizes the difference is negative at fs, -3.58 ps at fs_cold and -0.09 ps at fs_hot without mismatch, and positive at the other seven corners. The sizing tool reports the least widening over every code of its direct runs but does not hold it at or above zero. The small spec's sizing of 44 units widens by about -30 ps (runs/sizing.md). min_width_ps is ``build:bench-pulse``.
    * - DR-12
      - A NAND arbiter returns both outputs high when its clock falls, so Q is lost once START falls.
      - high

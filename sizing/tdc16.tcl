@@ -1,7 +1,7 @@
 # tdc16 device sizes in um
-# Starting values chosen from a few hand-run ngspice sweeps at tt, ss and ff.
-# They are not the output of the sizing tool, which does not exist yet and
-# will overwrite this file with its own result and coverage table.
+# Starting values chosen from a few ngspice sweeps at tt, ss and ff.
+# They are not the output of the sizing tool, which finds no covering count
+# for these cells within the energy limit (runs/sizing.md).
 
 set trim_n 16
 set skew_units 0

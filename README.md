@@ -2,7 +2,7 @@
 
 Cusvern sizes vernier time-to-digital converters on IHP SG13G2 1.2 V devices. A converter has two delay lines of non-inverting elements, a slower clock line and a faster data line, and one latch per stage. Every element output carries a bank of identical MOS trim units, so that under worst-case mismatch each stage can be trimmed to the target resolution. The tool is written in Tcl, drives ngspice with the kit's models and writes the device sizes that the schematics and layouts are generated from.
 
-The design that proves the tool is tdc16, a 16-stage converter with a 10 ps LSB. Its central cells are drawn and signed off today. The sizing tool characterises its stage over corners and mismatch, picks the trim unit, the drawn skew and the count N, simulates the chosen sizing directly and proves it by two runs of its own. The calibration routine and the whole converter follow.
+The design that proves the tool is tdc16, a 16-stage converter with a 10 ps LSB. Its central cells are drawn and signed off today. The sizing tool characterises its stage over corners and mismatch, picks the trim unit, the drawn skew and the count N, simulates the chosen sizing directly and proves it by two runs of its own. With the present stage and latch no count covers tdc16 within its energy limit (runs/sizing.md), so sizing/tdc16.tcl still holds starting sizes, while the short spec that CI proves is sized by the tool. The calibration routine and the whole converter follow.
 
 ## Set-up
 
@@ -11,7 +11,7 @@ make        # the central cells from sizing/tdc16.tcl, then the whole sizing of 
 make test   # unit tests, the short proving runs, every netlist and layout from source, then signoff run signoff/tdc16.toml
 ```
 
-`make` runs the whole sizing, 9 corners of 30 mismatch samples, and writes sizing/tdc16.tcl again. It takes hours: runs/sizing.md gives the command, the counts and the wall time of the run that wrote the committed file. `make test` fails when the unit tests, the short proving runs or the sign-off fail, and prints signoff/pending at the end.
+`make` runs the whole sizing of spec/tdc16.spec, 9 corners of 30 mismatch samples. With the present cells it stops with an error after the nominal model, about half an hour on 4 workers, because no count covers every scaled sample, and sizing/tdc16.tcl keeps its starting sizes (runs/sizing.md). A sizing that goes on to the direct runs takes hours and writes sizing/tdc16.tcl. `make test` fails when the unit tests, the short proving runs or the sign-off fail, and prints signoff/pending at the end.
 
 | target | does |
 |---|---|
@@ -137,8 +137,8 @@ The run writes characterisation.csv (a row for every corner and sample: element 
 1. Unit. The weakest step of every candidate is its least fitted step over both banks and every corner, without mismatch. Of the candidates at least 0.30 um wide whose weakest step lies between 0.6 and 0.9 ps, the one with the finest step is the unit. No candidate in that window stops the tool.
 2. Scaling. At every corner, the corrections that the samples need (lsb_ps minus the code width) give a mean and a sample standard deviation. Every deviation from the mean is multiplied by one factor, 4 sigma over the largest deviation, or 1 where the largest already lies beyond 4 sigma, so no deviation shrinks.
 3. A first count and skew from the fitted steps of the characterised cell. A sample needs the whole units that its scaled correction asks for from the clock bank (positive) or the data bank (negative), and the count is the largest need plus one spare unit. Drawn skew units shift every width by their step, and the skew with the least count is taken.
-4. A nominal model. Every trim unit loads its node whether enabled or not, and the drawn skew units slow their element, so the count and the skew move every delay of the stage and of the stages around it. A grid of 3 counts by 3 skews is simulated without mismatch at every corner (the energy run), and the crossing skew, the mean element delay and the mean step of each bank are fitted by a surface a + b N + c K + d N K in count N and skew K. Each sample is moved to a count and skew: its code width becomes the model's crossing skew plus its own deviation from the characterised crossing skew times the model's delay over the characterised delay, because element mismatch is a fraction of the delay and a latch's time offset grows with the edges it compares. Its steps scale with the model's mean step. The least count that covers every moved and scaled sample, over skews within 16 units of the grid's centre, is taken. When it lies outside the grid the grid moves there, up to 3 grids. The energy of one conversion at that count and skew, from the same surface fitted to the grid runs' energy, is printed for every corner, and where it lies over energy_max_pj the tool stops before the direct runs and writes no sizing file, because the direct runs cost a transient a code at every sample; `--over-energy` goes on, writes the sizing file and still fails at the end.
-5. Direct runs. The sizing at that count and skew is built and simulated at every corner and sample, on the sizing's own seeds, with both banks swept over every code from 1 to N (one transient a code). The table of these runs gives each sample's reach and the exact count that its scaled correction needs. When the least covering count that the table gives differs from N, the tool runs again at that count, up to 5 direct runs, until a table asks for its own count or for a count already run. The settled count is the least run count whose table covers every sample and asks for no more, and that either asks for exactly that count or has a run of one unit fewer that did not cover. Without one the tool stops with an error that lists every count run and the count its table asked for.
+4. A nominal model. Every trim unit loads its node whether enabled or not, and the drawn skew units slow their element, so the count and the skew move every delay of the stage and of the stages around it. A grid of 3 counts by 3 skews is simulated without mismatch at every corner (the energy run), and the crossing skew, the mean element delay and the mean step of each bank are fitted by a surface a + b N + c K + d N K in count N and skew K. Each sample is moved to a count and skew: its code width becomes the model's crossing skew plus its own deviation from the characterised crossing skew times the model's delay over the characterised delay, because element mismatch is a fraction of the delay and a latch's time offset grows with the edges it compares. Its steps scale with the model's mean step. The need that the model gives at each count of the grid is printed. The least count that covers every moved and scaled sample, over skews within 16 units of the grid's centre, is taken. When it lies outside the grid the grid moves there, up to 3 grids. Where no count up to four times the grid's centre plus 16 covers, the tool stops and names the closest miss. The energy of one conversion at that count and skew, from the same surface fitted to the grid runs' energy, is printed for every corner, and where it lies over energy_max_pj the tool stops before the direct runs and writes no sizing file, because the direct runs cost a transient a code at every sample; `--over-energy` goes on, writes the sizing file and still fails at the end.
+5. Direct runs. The sizing at that count and skew is built and simulated at every corner and sample, on the sizing's own seeds, with both banks swept over every code from 1 to N (one transient a code). The table of these runs gives each sample's reach and the exact count that its scaled correction needs. When the least covering count that the table gives differs from N, the tool runs again, up to 5 direct runs. The next count is the one that the last table asks for while it lies between the greatest count run that did not cover and the least that did, and otherwise the middle of that gap, because two tables can ask for each other's counts (42 and 46 units on the small spec). The settled count is the least run count whose table covers every sample and asks for no more, and that either asks for exactly that count or has a run of one unit fewer that did not cover. Without one the tool stops with an error that lists every count run and the count its table asked for.
 
 A sample is covered when its scaled correction lies inside the delay that its bank adds at code N - 1 (one unit to spare), and every step between adjacent codes of both banks lies inside the spec's step window. A step at or below 0 makes the bank non-monotonic, which the step window already fails. The margin of a sample is N minus the code that its correction needs, in units.
 
@@ -155,11 +155,11 @@ The sizing file says which command generated it and where its least margin lies.
 | independent | seed + samples onwards, none of which the sizing used | N | the unscaled correction within the reach at code N | every sample at every corner is inside |
 | one fewer | the sizing's own seeds | N - 2 and N - 1 | the sizing's own: scaled, one unit to spare, on a bank of N - 1 | at least one sample is uncovered; the command names each |
 
-Without every code simulated, the one-fewer run counts the units that a sample needs from the mean step of its bank. `prove` prints both margin tables, the count of stage-bench transients against a budget of 3 x corners x samples x (2N + 8), and the wall time, and exits with an error when either run fails. `make prove-short` runs both on tests/cases/size/small.spec (ff_cold and ff_hot, 8 samples) with the committed tests/cases/size/small.tcl, which `size` wrote from that spec, and `make test` runs it.
+Without every code simulated, the one-fewer run counts the units that a sample needs from the mean step of its bank. `prove` prints both margin tables, the count of stage-bench transients against a budget of 3 x corners x samples x (2N + 8), and the wall time, and exits with an error when either run fails. `make prove-short` runs both on tests/cases/size/small.spec (ff_cold and ff_hot, 8 samples) with the committed tests/cases/size/small.tcl, which `size` wrote from that spec, and `make test` runs it. It took 7 min 19 s on 2 cores (runs/sizing.md).
 
 ### Plots
 
-Both plots are written by gnuplot, as PNG and SVG with the gnuplot script beside them, into the run folder.
+Both plots are written by gnuplot, as PNG and SVG with the gnuplot script beside them, into the run folder. `size` writes delay_load as soon as the fits are done and the coverage plot at the end.
 
 | plot | shows |
 |---|---|
@@ -179,7 +179,7 @@ Both plots are written by gnuplot, as PNG and SVG with the gnuplot script beside
 | checks/ | own layout measurements |
 | signoff/ | configuration, locked limits copy, pending list |
 | views/ | LEF, Verilog and datasheet |
-| runs/ | records of characterisation runs and hand calculations |
+| runs/ | records of characterisation and sizing runs and hand calculations |
 | tests/ | tests, with cases/ for own inputs, fixtures/ for files from elsewhere, faults/ for planted patches |
 
 Every case of the design reviews of the plan, with the test or run that covers it, is listed in doc/design_review.rst.

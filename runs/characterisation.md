@@ -93,6 +93,8 @@ The code width of a sample is the STOP delay at which this stage's latch changes
 | fs_cold | 7.26 | 4.38 | -1.35 | 16.99 | -12.28 | 1.202 / 1.090 |
 | fs_hot | 9.75 | 4.15 | 0.96 | 19.13 | -7.90 | 1.654 / 1.423 |
 
+These widths come from the bench of commit cbf0be4. The bench of commit b616cfd onwards draws the mismatch of each seed in another netlist order, and its width sigmas lie 30 to 33 % higher at every corner (runs/sizing.md).
+
 The least widen over mismatch is negative at six corners, so DR-11 needs margin against mismatch, not only at the nominal point. The drawn step columns are the means over the samples.
 
 The latch offsets dominate the spread. The offset of a latch is taken here as its threshold minus the crossing prediction, the arrival difference of its two inputs at mid-supply with STOP and START together. Over the 30 samples its sigma is 3.6 to 3.8 ps at tt, sf and fs, 2.0 to 2.1 ps at ff and 6.3 to 6.7 ps at ss, and the difference of the two offsets in a sample has a sigma of 4.5 ps at tt and 8.4 ps at ss_cold. The crossing skew of the elements alone has a sigma of 3.0 ps at tt and 5.4 ps at ss_cold. The first plan assumed 1.8 ps for the difference of the two offsets (DR-2). The present NAND arbiter is to be replaced for DR-12 and DR-14, and the selection of N must be made on the latch that replaces it.

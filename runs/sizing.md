@@ -1,0 +1,145 @@
+# Sizing runs
+
+No bank count sizes tdc16 with the present stage and latch. With the starting cells of sizing/tdc16.tcl the sizing tool's model finds the scaled need at ss_cold growing faster than the bank, so no count up to 308 units covers. With both elements twice as wide and a larger latch the model covers at 58 units, but the energy of one conversion with every unit enabled is then 3.95 to 7.55 pJ against the specification's energy_max_pj of 2 pJ. sizing/tdc16.tcl therefore still holds the starting sizes, no direct run and no proving run of tdc16 was made, and signoff/pending keeps the row build:tdc16-sizing. The small spec of CI, tests/cases/size/small.spec, was sized by the tool at 44 units and passes both proving runs, although its energy of 3.4 to 3.6 pJ is over the same limit.
+
+## Runs
+
+Every run used the schematic netlists of tdc_stage and tdc_latch, built by the tool from the sizing in question, on 8 cores with other runs beside it.
+
+| run | commit | command | workers | stage-bench transients | wall time | result |
+|---|---|---|---|---|---|---|
+| tdc16, starting cells | 47e5225 for the simulations, 7b298c2 with `--resume` for the printed record, clean clones | `tclsh cusvern/cusvern.tcl size spec/tdc16.spec --workers 4 --sizing FILE --out FOLDER` | 4 | 4671 characterisation, 162 grid | 27 min 11 s, then 1 min 34 s to reprint | no count up to 308 |
+| tdc16, attempt 3 | 47e5225 with sizing/tdc16.tcl edited as in "Attempts", 7b298c2 with `--resume` | the same | 2 | 4662 characterisation, 324 grid | 47 min 39 s, then 1 min 24 s | model 58 units at a drawn skew of -2, energy over 2 pJ, no direct run |
+| small spec | 47e5225 (characterisation, both grids, direct runs 1 and 2), 4b85c7f (direct run 3), 7b298c2 with `--resume` for the printed record | `tclsh cusvern/cusvern.tcl size tests/cases/size/small.spec --sizing tests/cases/size/small.tcl --out build/size/small --over-energy` | 3, then 5 | 3300 | 26 min 8 s, then 7 min 6 s | 44 units, wrote tests/cases/size/small.tcl |
+| small spec, proving | 7b298c2 | `taskset -c 0,1 make prove-short` | 2 | 600 | 7 min 19 s | proven |
+
+The first small-spec run stopped after two direct runs, because the table of 42 units asked for 46 and that of 46 asked for 42 (`the count did not settle in 2 direct runs: 42 asks for 46, 46 asks for 42`). Commit 4b85c7f made the tool halve the gap between the greatest count that did not cover and the least that did, and the run was resumed from its folder. `--resume` keeps every finished run, so the record printed at 7b298c2 holds every figure of both earlier invocations and simulated nothing new. The transient counts were summed from the `transients` lines of every run log.
+
+## Small spec
+
+The small spec keeps the tdc16 ranges and limits at ff_cold and ff_hot with 8 samples (seeds 1 to 8). Its characterisation gives the same fits as the tdc16 run at those corners, and width sigmas of 4.37 ps at ff_cold and 4.45 ps at ff_hot. The unit is 0.40 x 0.20 um, with a weakest step of 0.732 ps at ff_cold. The fitted steps asked for 23 units at a drawn skew of +3, and the nominal model, settled over two grids, for 42 units at a drawn skew of -1, set by ff_cold sample 7.
+
+| direct run | units | least margin ff_cold | least margin ff_hot | step ps | widen min ps | asks for |
+|---|---|---|---|---|---|---|
+| 1 | 42 | -3 units, sample 7, 1 uncovered | 7 units, sample 0 | 0.632 to 1.117 | -27.74 / -29.90 | 46 |
+| 2 | 46 | 5 units, sample 0 | 7 units, sample 0 | 0.635 to 1.114 | -30.44 / -33.11 | 42 |
+| 3 | 44 | 1 unit, sample 0 | 4 units, sample 0 | 0.636 to 1.112 | -29.53 / -31.99 | 44 |
+
+The run of 44 units asks for its own count, so 44 is the sizing. Its least margin is the spare unit itself, at ff_cold sample 0 (seed 1), whose scaled correction of -30.87 ps lies 0.54 ps inside the data bank's reach at 43 units. Every step of every sample lies between 0.636 and 1.112 ps, so the banks are monotonic. The energy of one conversion with every unit enabled is 3.433 pJ at ff_cold and 3.620 pJ at ff_hot. The least pulse widening (data fall minus clock rise over every code) is about -30 ps, far below the zero that case DR-11 needs.
+
+![coverage of the small sizing](sizing-small-coverage.png)
+
+The proving runs of tests/cases/size/small.tcl:
+
+| run | seeds | ff_cold | ff_hot | result |
+|---|---|---|---|---|
+| independent, unscaled, whole reach of 44 units | 9 to 16 | least margin 30 units, sample 1 (seed 10), 24.21 ps inside | least margin 33 units, sample 3 | every sample inside |
+| one unit fewer, scaled, one spare, 43 units | 1 to 8 | sample 7 (seed 8) uncovered: scaled correction 34.01 ps against a reach with the spare unit of 32.32 ps, margin -2 units | least margin 7 units | 1 uncovered |
+
+![one unit fewer](sizing-small-one-fewer.png)
+
+CI runs the same command on 2 cores. Pinned to 2 cores of this machine it took 7 min 19 s, of which the tool counted 439.3 s.
+
+## tdc16 with the starting cells
+
+The fits and candidate steps repeat runs/characterisation.md figure for figure, and the unit is 0.30 x 0.26 um, with a weakest step of 0.666 ps at sf_cold. The fitted steps ask for 73 units at a drawn skew of +1.
+
+The code widths do not repeat that record. Since commit b616cfd the stage bench places the latches and the stage under test first in its netlist, so that their mismatch draws for a seed stay put when the bank count changes, and the kit draws other values for the same seeds. The width sigma over seeds 1 to 30 is now 30 to 33 % greater at every corner:
+
+| corner | width sigma ps, runs/characterisation.md | now | seeds 31 to 60 |
+|---|---|---|---|
+| tt | 4.25 | 5.61 | 6.59 |
+| ss_cold | 8.15 | 10.79 | 12.75 |
+| ff_cold | 2.43 | 3.21 | not run |
+| fs_hot | 4.15 | 5.50 | not run |
+
+The seeds 31 to 60 column comes from the same tool at commit 7b298c2 on a spec of tt and ss_cold with 30 samples from seed 31. That run stopped after the characterisation, because the fitted step of its unit fell to 0.491 ps at ss_cold sample 3, below step_min_ps. A seed gives related draws at every corner, so one set of seeds moves all corners together, and both sets of the present bench lie above the old record. Which of the old bench's draws or the new one's is nearer the kit's true spread was not settled here. The sizing uses the present bench throughout.
+
+![delay against load](sizing-delay-load.png)
+
+The nominal grid of 65, 73 and 81 units at drawn skews of -4, 0 and 4 gives this need at a skew of 0, every time set by ss_cold sample 22:
+
+| units a bank | model asks for |
+|---|---|
+| 65 | 160 |
+| 73 | 172 |
+| 81 | 184 |
+
+Eight more units raise the need by 12, so no count catches up with it, and the tool stops with `no bank count up to 308 covers every sample at any drawn skew from -16 to 16`. The closest miss that it names, 2 units asking for 62, lies on the model's plane far below the grid's counts and says nothing about the circuit. An earlier form of the model (commit 12ede41), which kept the latch part of each sample's deviation fixed instead of scaling it with the delay, asked for 224 units at a drawn skew of -5, set by ss_cold sample 11. Its log was lost with the machine that ran it. Direct runs of the small spec then showed that form 7 units short, which is why the tool scales the whole deviation.
+
+## Why the count runs away
+
+A disabled unit still loads its node, with its overlap capacitance and the depletion capacitance of its gate over the bulk. Up to the mid-supply crossing it adds about twice the delay that enabling it adds at tt and about five times at ss_cold, where the channel of an enabled unit forms late in the edge. Every unit of N is drawn on both nodes, so the element delay grows with N. The code width of a sample spreads by a fixed fraction of the element delay, and the spec's scaling puts the largest deviation at 4 sigma. Each added unit then raises the scaled need by about 4 sigma_rel d_off / s units, where d_off is the delay of one disabled unit, s the step of one enabled unit and sigma_rel the width sigma over the element delay. Where that ratio reaches 1, no count covers.
+
+The figures below come from the grid runs of the two tdc16 runs above: d_off from the code-0 delays 16 units apart, s from the all-enabled delay at the grid's centre, sigma_rel from the characterisation at 16 units, each the mean of clock and data.
+
+| corner | starting cells d_off ps | s ps | sigma_rel | need per unit | attempt 3 d_off ps | s ps | sigma_rel | need per unit |
+|---|---|---|---|---|---|---|---|---|
+| tt | 2.07 | 1.04 | 0.053 | 0.42 | 1.53 | 0.95 | 0.032 | 0.20 |
+| ss_cold | 3.64 | 0.74 | 0.061 | 1.21 | 2.63 | 0.71 | 0.034 | 0.51 |
+| ss_hot | 3.34 | 1.25 | 0.058 | 0.62 | 2.47 | 1.20 | 0.034 | 0.28 |
+| ff_cold | 1.28 | 0.88 | 0.047 | 0.27 | 0.95 | 0.78 | 0.030 | 0.15 |
+| ff_hot | 1.38 | 1.10 | 0.044 | 0.22 | 1.03 | 0.99 | 0.032 | 0.13 |
+| sf_cold | 1.91 | 0.68 | 0.053 | 0.59 | 1.40 | 0.63 | 0.032 | 0.28 |
+| sf_hot | 1.94 | 0.98 | 0.049 | 0.39 | 1.43 | 0.90 | 0.033 | 0.21 |
+| fs_cold | 2.15 | 1.15 | 0.053 | 0.40 | 1.59 | 1.03 | 0.030 | 0.19 |
+| fs_hot | 2.16 | 1.52 | 0.050 | 0.28 | 1.61 | 1.39 | 0.032 | 0.15 |
+
+The grid of the starting cells lies at 65 to 81 units (centre 73) and that of attempt 3 at 49 to 65 units (centre 57). The need per unit of 1.21 at ss_cold is the runaway that the model shows. The energy with every unit enabled grows with N as well, by 2.6 fJ a stage for each unit at tt and 3.4 fJ at ff_cold with the starting unit. With the stage's other charge of about 32 fJ at tt and 40 fJ at ff_cold and 11 to 16 fJ a latch, 2 pJ over 16 stages allows about 32 units at tt and 20 at ff_cold, far below any covering count.
+
+## Attempts
+
+| attempt | cells | spec | result |
+|---|---|---|---|
+| 1 | starting cells of sizing/tdc16.tcl | spec/tdc16.spec | no count up to 308 (above) |
+| 2 | latch devices enlarged, elements as started | small spec at tt and ss_hot, 8 samples | the width sigma fell by about a fifth at best, and the model found no covering count |
+| 3 | both elements twice as wide (wn1 1.00, wp1 2.00, wn2 0.80, wp2 1.60, speed-up 0.60 um) and the latch at 1.20 / 1.00 um with L 0.26 um | spec/tdc16.spec | model 58 units at a drawn skew of -2, set by ss_cold sample 17, energy 3.95 to 7.55 pJ |
+
+Attempt 2 ran the tool of commit 7b298c2 in four clean clones whose sizing/tdc16.tcl differed only in the latch's wn, wp and L, on the small spec with its corners set to tt and ss_hot (`tclsh cusvern/cusvern.tcl size FILE --workers 2 --sizing FILE --out FOLDER`, 2 workers each, about 5 minutes each up to the first model). The element part of the sigma is that of the elements' crossing skew, and the latch part that of the width minus that skew.
+
+| latch wn / wp / L um | width sigma tt ps | ss_hot ps | element part tt ps | latch part tt ps | element delay tt ps | model |
+|---|---|---|---|---|---|---|
+| 0.60 / 0.50 / 0.13 (starting) | 7.64 | 13.35 | 2.94 | 5.53 | 106 | asks for 165 units at 70, no count up to 296 |
+| 1.20 / 1.00 / 0.13 | 6.59 | 11.40 | 3.44 | 4.08 | 118 | asks for 122 units at 59, no count up to 252 |
+| 1.20 / 1.00 / 0.26 | 6.05 | 10.40 | 4.00 | 2.84 | 133 | LATCH2 |
+| 2.40 / 2.00 / 0.26 | 6.33 | 11.04 | 5.90 | 1.94 | 173 | asks for 131 units at 50, no count up to 216 |
+
+The larger latch lowers its own offset but loads both line nodes, so the elements slow down and their share of the spread grows. The third size, with the least width sigma, went into attempt 3 together with wider elements.
+
+In attempt 3 the unit moved to 0.40 x 0.32 um (weakest step 0.623 ps at sf_cold), the width sigma fell to 2.98 ps at tt and 5.14 ps at ss_cold, and the model grids asked:
+
+| units a bank | drawn skew | model asks for |
+|---|---|---|
+| 22, 30, 38 | 0 | 41, 48, 54 (ss_cold sample 0) |
+| 49, 57, 65 | -2 | 56, 58, 60 (ss_cold sample 17) |
+
+Its model energy of one conversion at 58 units was 5.44 pJ at tt, 3.95 and 4.13 pJ at ss, 7.16 and 7.55 pJ at ff, 5.28 and 5.54 pJ at sf and 5.51 and 5.77 pJ at fs, so the tool stopped before the direct runs. Its direct runs were not made: at about 133 transients a sample they come to some 36000 transients for one count.
+
+The energy limit and the 4-sigma coverage pull the unit and the elements in opposite directions. A unit whose disabled state loads its node much less than its enabled step, or a latch pair of lower offset that does not load the line, would lower both the need per unit and the count. Neither was tried here.
+
+## Energy against a hand calculation
+
+The energy deck of the tool was run at tt on the drawn cells of sizing/tdc16.tcl (16 units a bank of 0.30 x 0.26 um) by tests/stage.test, stage-energy-hand. The stage drew 51.75 fJ over one rising and one falling edge at code 0 and 73.05 fJ with every unit of both banks enabled, and its latch 10.89 fJ. One conversion with every unit enabled is then 16 x (73.05 + 10.89) fJ = 1.343 pJ.
+
+The hand figure is the capacitance that the stage's supply charges over one cycle times VDD squared. Gate capacitance uses the oxide thickness of the kit's model cards, and an overlap of 0.45 fF/um a side and a drain capacitance of 1.2 fF/um width are taken for both device types.
+
+| item | value |
+|---|---|
+| Cox, sg13_lv_nmos (tox 2.240 nm) / sg13_lv_pmos (1.970 nm) | 15.41 / 17.52 fF/um2 |
+| gate capacitance per um of width at L 0.13 um, n / p | 2.91 / 3.16 fF |
+| inner node of each element (first inverter's drains, second inverter's gates) | 5.49 fF |
+| one enabled unit, Cox W L (1.2 - 0.4) / 1.2 + 2 x 0.45 fF/um x W | 1.07 fF |
+| CO: drains 1.44, next stage's first inverter 4.62, latch input 3.33, 16 units 17.1 | 26.5 fF |
+| DO, the same with the speed-up device's source | 26.9 fF |
+| stage, 5.49 + 5.49 + 26.5 + 26.9 | 64.4 fF |
+| stage energy, 64.4 fF x 1.44 V2 | 92.7 fJ |
+| latch | 10.4 fJ |
+| one conversion, 16 x (92.7 + 10.4) fJ | 1.65 pJ |
+
+The simulation lies at 0.79 of the hand figure for the stage and 0.81 for the conversion. The hand figure counts every gate at its full oxide capacitance over the whole swing, which overstates it, so the agreement catches a factor of 2 or a swapped line state. stage-energy-hand fails when the simulated stage lies more than 35 % from 92.7 fJ or when every unit enabled does not cost more than code 0.
+
+## Not run
+
+- The direct runs and both proving runs of tdc16, for the reason above. sizing/tdc16.tcl is not the tool's output, so the cells, the trim rows of signoff and the proving runs are not on a sized cell.
+- The element sizes are not searched by the tool. It takes them from sizing/tdc16.tcl and picks only the unit, the drawn skew and the count. It does not hold the pulse widening at or above zero either (case DR-11).
+- Every run used the schematic netlists. The extracted stage cell has not been through the stage bench.
