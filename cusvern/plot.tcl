@@ -120,11 +120,25 @@ proc cusvern::plot::find_gnuplot {csv} {
     fail "cannot plot $csv: gnuplot is not on PATH"
 }
 
+# gnuplot 6 dies of a segmentation violation when HOME is set but empty, as
+# it is under CI, so it then runs with the given folder as its home.
+proc cusvern::plot::run {folder args} {
+    set empty [expr {[info exists ::env(HOME)] && $::env(HOME) eq ""}]
+    if {$empty} {
+        set ::env(HOME) $folder
+    }
+    set code [catch {exec {*}$args << "" 2>@1} output options]
+    if {$empty} {
+        set ::env(HOME) ""
+    }
+    return -options $options $output
+}
+
 # The libgd png terminal is taken only when a gnuplot build lacks cairo.
 proc cusvern::plot::png_terminal {program} {
     variable png_terminal
     if {![dict exists $png_terminal $program]} {
-        catch {exec $program -e "set terminal" << "" 2>@1} listing
+        catch {run [pwd] $program -e "set terminal"} listing
         if {[regexp -line {^\s*pngcairo\s} $listing]} {
             dict set png_terminal $program pngcairo
         } else {
@@ -158,7 +172,7 @@ proc cusvern::plot::terminal_lines {program base width height} {
 }
 
 # The script is run from its own folder, so it names its outputs without a
-# path and can be run again there by hand.
+# path and `gnuplot NAME.gp` in that folder draws the plot again.
 proc cusvern::plot::render {program csv base lines} {
     set folder [file dirname [file normalize $base]]
     set script [file normalize $base.gp]
@@ -175,8 +189,7 @@ proc cusvern::plot::render {program csv base lines} {
     # an old picture must not pass for a new one
     file delete {*}$outputs
 
-    set command [list $program -e "cd [quoted $folder]" $script]
-    if {[catch {exec {*}$command << "" 2>@1} output]} {
+    if {[catch {run $folder $program -e "cd [quoted $folder]" $script} output]} {
         regsub {\n?child process exited abnormally$} $output {} output
         fail "gnuplot failed on $script:\n$output"
     }

@@ -467,7 +467,7 @@ proc cusvern::select::settle {groups fits tag model lsb_ps step_min_ps step_max_
         }
     }
     if {$best eq ""} {
-        set text "no bank count up to [lindex $banks end] covers every sample at any drawn skew from [lindex $skews 0] to [lindex $skews end]"
+        set text "no bank count up to [tcl::mathfunc::max {*}$banks] covers every sample at any drawn skew from [tcl::mathfunc::min {*}$skews] to [tcl::mathfunc::max {*}$skews]"
         if {$closest ne ""} {
             dict with closest {
                 append text "; closest: $bank units at a drawn skew of $skew units ask for $count, set by $corner sample $sample"

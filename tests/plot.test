@@ -77,6 +77,15 @@ test plot-fit-two "two corners give a 1 x 2 grid" -body {
         [regexp {multiplot layout 1,2 } $text]
 } -result {{script png svg} {{set title 'tt'} {set title 'ss_cold'}} 1}
 
+test plot-empty-home "gnuplot draws with HOME set but empty" -body {
+    set saved [expr {[info exists ::env(HOME)] ? $::env(HOME) : ""}]
+    set ::env(HOME) ""
+    set base [file join $output fit_empty_home]
+    set code [catch {cusvern::plot::delay_load [file join $cases fit_two.csv] $base} files]
+    set ::env(HOME) $saved
+    list $code [kinds $files]
+} -result {0 {script png svg}}
+
 test plot-fit-nine "nine corners give a 3 x 3 grid in file order" -body {
     set base [file join $output fit_nine]
     set files [cusvern::plot::delay_load [file join $cases fit_nine.csv] $base]
@@ -98,7 +107,7 @@ test plot-fit-by-hand "the script runs again from its own folder" -setup {
     cusvern::plot::delay_load [file join $cases fit_two.csv] $base
     file delete $base.png $base.svg
     cd $output
-    exec gnuplot fit_two.gp
+    cusvern::plot::run $output gnuplot fit_two.gp
     kinds [list $base.png $base.svg]
 } -cleanup {
     cd $saved

@@ -325,7 +325,7 @@ test select-settle-closest-order "the closest miss is the least shortfall whatev
     set groups [dict create tt [list [char_row 0 11.0 11.0] [char_row 1 9.0 9.0]]]
     list [outcome {cusvern::select::settle $groups [fits_tt 10.0 100.0 1.0] t [flat_model 10.0 100.0 1.0] 10 0.5 3 {2 6 4} {0}}] \
         [outcome {cusvern::select::settle $groups [fits_tt 10.0 100.0 1.0] t [flat_model 10.0 100.0 1.0] 10 0.5 3 {6 2 4} {0}}]
-} -match glob -result {{*closest: 6 units at a drawn skew of 0 units ask for 7*} {*closest: 6 units at a drawn skew of 0 units ask for 7*}}
+} -match glob -result {{fails: no bank count up to 6 *closest: 6 units at a drawn skew of 0 units ask for 7*} {fails: no bank count up to 6 *closest: 6 units at a drawn skew of 0 units ask for 7*}}
 
 test select-nominal-figures "the nominal figures of a grid run" -body {
     set result {clock_rise_ps 110.0 data_rise_ps 100.0 clock_rise_ps_all 130.0 data_rise_ps_all 116.0
