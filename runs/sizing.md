@@ -11,7 +11,7 @@ Every run used the schematic netlists of tdc_stage and tdc_latch, built by the t
 | tdc16, starting cells | 47e5225 for the simulations, 7b298c2 with `--resume` for the printed record, clean clones | `tclsh cusvern/cusvern.tcl size spec/tdc16.spec --workers 4 --sizing FILE --out FOLDER` | 4 | 4671 characterisation, 162 grid | 27 min 11 s, then 1 min 34 s to reprint | no count up to 308 |
 | tdc16, attempt 3 | 47e5225 with sizing/tdc16.tcl edited as in "Attempts", 7b298c2 with `--resume` | the same | 2 | 4662 characterisation, 324 grid | 47 min 39 s, then 1 min 24 s | model 58 units at a drawn skew of -2, energy over 2 pJ, no direct run |
 | small spec | 47e5225 (characterisation, both grids, direct runs 1 and 2), 4b85c7f (direct run 3), 7b298c2 with `--resume` for the printed record | `tclsh cusvern/cusvern.tcl size tests/cases/size/small.spec --sizing tests/cases/size/small.tcl --out build/size/small --over-energy` | 3, then 5 | 3300 | 26 min 8 s, then 7 min 6 s | 44 units, wrote tests/cases/size/small.tcl |
-| small spec, proving | 7b298c2 | `taskset -c 0,1 make prove-short` | 2 | 600 | 7 min 19 s | proven |
+| small spec, proving | 4b85c7f with tests/cases/size/small.tcl as the run above wrote it (committed in 7b298c2) | `taskset -c 0,1 make prove-short` | 2 | 600 | 7 min 19 s | proven |
 
 The first small-spec run stopped after two direct runs, because the table of 42 units asked for 46 and that of 46 asked for 42 (`the count did not settle in 2 direct runs: 42 asks for 46, 46 asks for 42`). Commit 4b85c7f made the tool halve the gap between the greatest count that did not cover and the least that did, and the run was resumed from its folder. `--resume` keeps every finished run, so the record printed at 7b298c2 holds every figure of both earlier invocations and simulated nothing new. The transient counts were summed from the `transients` lines of every run log.
 
@@ -92,16 +92,16 @@ The grid of the starting cells lies at 65 to 81 units (centre 73) and that of at
 | attempt | cells | spec | result |
 |---|---|---|---|
 | 1 | starting cells of sizing/tdc16.tcl | spec/tdc16.spec | no count up to 308 (above) |
-| 2 | latch devices enlarged, elements as started | small spec at tt and ss_hot, 8 samples | the width sigma fell by about a fifth at best, and the model found no covering count |
+| 2 | latch devices enlarged, elements as started | small spec at tt and ss_hot, 8 samples | the width sigma fell by about a fifth at best; the best model count, 130 units, puts the energy at 4.23 to 5.61 pJ |
 | 3 | both elements twice as wide (wn1 1.00, wp1 2.00, wn2 0.80, wp2 1.60, speed-up 0.60 um) and the latch at 1.20 / 1.00 um with L 0.26 um | spec/tdc16.spec | model 58 units at a drawn skew of -2, set by ss_cold sample 17, energy 3.95 to 7.55 pJ |
 
-Attempt 2 ran the tool of commit 7b298c2 in four clean clones whose sizing/tdc16.tcl differed only in the latch's wn, wp and L, on the small spec with its corners set to tt and ss_hot (`tclsh cusvern/cusvern.tcl size FILE --workers 2 --sizing FILE --out FOLDER`, 2 workers each, about 5 minutes each up to the first model). The element part of the sigma is that of the elements' crossing skew, and the latch part that of the width minus that skew.
+Attempt 2 ran the tool of commit 7b298c2 in four clean clones whose sizing/tdc16.tcl differed only in the latch's wn, wp and L, on the small spec with its corners set to tt and ss_hot (`tclsh cusvern/cusvern.tcl size FILE --workers 2 --sizing FILE --out FOLDER`, 2 workers each, about 5 minutes each up to the first model, 27 minutes for the third size's three grids). The element part of the sigma is that of the elements' crossing skew, and the latch part that of the width minus that skew.
 
 | latch wn / wp / L um | width sigma tt ps | ss_hot ps | element part tt ps | latch part tt ps | element delay tt ps | model |
 |---|---|---|---|---|---|---|
 | 0.60 / 0.50 / 0.13 (starting) | 7.64 | 13.35 | 2.94 | 5.53 | 106 | asks for 165 units at 70, no count up to 296 |
 | 1.20 / 1.00 / 0.13 | 6.59 | 11.40 | 3.44 | 4.08 | 118 | asks for 122 units at 59, no count up to 252 |
-| 1.20 / 1.00 / 0.26 | 6.05 | 10.40 | 4.00 | 2.84 | 133 | LATCH2 |
+| 1.20 / 1.00 / 0.26 | 6.05 | 10.40 | 4.00 | 2.84 | 133 | 130 units at a drawn skew of -7 after three grids, energy 5.61 pJ at tt and 4.23 pJ at ss_hot |
 | 2.40 / 2.00 / 0.26 | 6.33 | 11.04 | 5.90 | 1.94 | 173 | asks for 131 units at 50, no count up to 216 |
 
 The larger latch lowers its own offset but loads both line nodes, so the elements slow down and their share of the spread grows. The third size, with the least width sigma, went into attempt 3 together with wider elements.
