@@ -38,7 +38,7 @@ The proving runs of tests/cases/size/small.tcl:
 
 ![one unit fewer](sizing-small-one-fewer.png)
 
-CI runs the same command on 2 cores. Pinned to 2 cores of this machine it took 7 min 19 s, of which the tool counted 439.3 s.
+CI runs the same command on 2 cores. Pinned to 2 cores of this machine it took 7 min 19 s, of which the tool counted 439.3 s. In the clean-clone CI run of commit 84e7923 pinned to 2 cores (`HOME= taskset -c 0,1 bash .ci/run`, 16 min 20 s in all, exit status 0) the tool counted 478.3 s, close under the 8 minutes that the short form may take.
 
 ## tdc16 with the starting cells
 
