@@ -332,19 +332,13 @@ proc cusvern::prove {args} {
     puts "$spec_path: proving $sizing, $bank units a bank, unit [dict get $sizes unit_w] x [dict get $sizes unit_l] um, skew [dict get $sizes skew_units] units"
     puts "[llength $corners] corners, $samples samples at each"
     set began [clock milliseconds]
-    set kit [dict get $spec kit]
 
     # independent samples, unscaled, inside the whole reach
     puts "\nindependent run: seeds $first to [expr {$first + $samples - 1}], every sample inside the reach of $bank units"
-    set folder [file join $out independent]
-    set netlists [cusvern::flow::netlists $root $sizing [file join $folder netlist]]
-    lassign [cusvern::flow::energy $corners $netlists $kit $folder] nominal transients
-    lassign [cusvern::flow::samples $corners [cusvern::flow::seeds $first $samples] $nominal $netlists $kit \
-        [list $bank] $folder "independent samples"] records count
-    incr transients $count
-    set groups [cusvern::select::by_corner $records [cusvern::flow::names $corners]]
-    set independent [cusvern::select::coverage $groups [dict create lsb_ps [dict get $spec lsb_ps] scaled 0 \
-        bank $bank spare 0 step_min_ps [dict get $spec step_min_ps] step_max_ps [dict get $spec step_max_ps]]]
+    set run [cusvern::flow::covered $root $spec $corners $sizes [file join $out independent] \
+        "$sizing, for the independent proving run" [cusvern::flow::seeds $first $samples] [list $bank] 0 0 "independent samples"]
+    set transients [dict get $run transients]
+    set independent [dict get $run table]
     cusvern::characterise::write_csv [file join $out independent.csv] $independent
     puts [cusvern::flow::margin_table $independent $corners]
     set outside [cusvern::flow::uncovered $independent]
@@ -357,19 +351,11 @@ proc cusvern::prove {args} {
     # one unit fewer, on the sizing's own seeds, scaled and with one unit to spare
     set fewer [expr {$bank - 1}]
     puts "\nrun with one unit fewer: $fewer units a bank, seeds [dict get $spec seed] to [expr {[dict get $spec seed] + $samples - 1}], the sizing's criterion"
-    set folder [file join $out one_fewer]
-    set reduced [dict replace $sizes trim_n $fewer]
-    set reduced_path [file join $folder sizing.tcl]
-    cusvern::sizing::write $reduced_path [list "$sizing with one unit fewer, for the proving run"] $reduced
-    set netlists [cusvern::flow::netlists $root $reduced_path [file join $folder netlist]]
-    lassign [cusvern::flow::energy $corners $netlists $kit $folder] nominal count
-    incr transients $count
-    lassign [cusvern::flow::samples $corners [cusvern::flow::seeds [dict get $spec seed] $samples] $nominal $netlists $kit \
-        [cusvern::flow::codes [expr {$fewer - 1}] $fewer] $folder "samples, one unit fewer"] records count
-    incr transients $count
-    set groups [cusvern::select::by_corner $records [cusvern::flow::names $corners]]
-    set reduced_table [cusvern::select::coverage $groups [dict create lsb_ps [dict get $spec lsb_ps] scaled 1 \
-        bank $fewer spare 1 step_min_ps [dict get $spec step_min_ps] step_max_ps [dict get $spec step_max_ps]]]
+    set run [cusvern::flow::covered $root $spec $corners [dict replace $sizes trim_n $fewer] [file join $out one_fewer] \
+        "$sizing with one unit fewer, for the proving run" [cusvern::flow::seeds [dict get $spec seed] $samples] \
+        [cusvern::flow::codes [expr {$fewer - 1}] $fewer] 1 1 "samples, one unit fewer"]
+    incr transients [dict get $run transients]
+    set reduced_table [dict get $run table]
     cusvern::characterise::write_csv [file join $out one_fewer.csv] $reduced_table
     puts [cusvern::flow::margin_table $reduced_table $corners]
     set short [cusvern::flow::uncovered $reduced_table]

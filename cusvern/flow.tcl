@@ -115,27 +115,29 @@ proc cusvern::flow::names {corners} {
     return [lmap corner $corners {dict get $corner name}]
 }
 
-# One direct run of a sizing at every corner and sample: the netlists, the
-# energy runs and the sample runs with every code of both banks.
-proc cusvern::flow::direct {root spec corners sizes folder} {
+# A sizing built into folder and simulated at every corner on the given
+# seeds and codes, with its coverage table under the given criterion.
+proc cusvern::flow::covered {root spec corners sizes folder header seeds codes scaled spare label} {
     set bank [dict get $sizes trim_n]
     set sizing [file join $folder sizing.tcl]
-    cusvern::sizing::write $sizing [list "candidate sizing of [file tail $folder]"] $sizes
+    cusvern::sizing::write $sizing [list $header] $sizes
     set netlists [netlists $root $sizing [file join $folder netlist]]
     set kit [dict get $spec kit]
 
     lassign [energy $corners $netlists $kit $folder] energy energy_transients
-    set seeds {}
-    for {set sample 0} {$sample < [dict get $spec samples]} {incr sample} {
-        lappend seeds [expr {[dict get $spec seed] + $sample}]
-    }
-    lassign [samples $corners $seeds $energy $netlists $kit [codes 1 $bank] $folder "sample runs, every code"] \
-        samples sample_transients
+    lassign [samples $corners $seeds $energy $netlists $kit $codes $folder $label] records sample_transients
 
-    set groups [cusvern::select::by_corner $samples [names $corners]]
-    set table [cusvern::select::coverage $groups [dict create lsb_ps [dict get $spec lsb_ps] scaled 1 \
-        bank $bank spare 1 step_min_ps [dict get $spec step_min_ps] step_max_ps [dict get $spec step_max_ps]]]
+    set groups [cusvern::select::by_corner $records [names $corners]]
+    set table [cusvern::select::coverage $groups [dict create lsb_ps [dict get $spec lsb_ps] scaled $scaled \
+        bank $bank spare $spare step_min_ps [dict get $spec step_min_ps] step_max_ps [dict get $spec step_max_ps]]]
     return [dict create table $table energy $energy sizes $sizes transients [expr {$energy_transients + $sample_transients}]]
+}
+
+# The direct run of a candidate sizing: every code of both banks on the
+# sizing's own seeds, scaled, with one unit to spare.
+proc cusvern::flow::direct {root spec corners sizes folder} {
+    covered $root $spec $corners $sizes $folder "candidate sizing of [file tail $folder]" \
+        [seeds [dict get $spec seed] [dict get $spec samples]] [codes 1 [dict get $sizes trim_n]] 1 1 "sample runs, every code"
 }
 
 proc cusvern::flow::uncovered {table} {
