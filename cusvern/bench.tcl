@@ -438,10 +438,10 @@ proc cusvern::bench::energy_deck {corner netlists kit} {
     set half [expr {$vdd / 2.0}]
 
     # The delays are not known before this run, so the pulse and the
-    # transient follow a bound on the stage delay that grows with the bank:
-    # 200 ps and 8 ps a unit, above every stage delay seen with every unit of
-    # a bank enabled (runs/sizing.md). A crossing that the transient missed
-    # fails its measure.
+    # transient follow a bound of 200 ps and 8 ps a unit, and each edge gets
+    # three times the bound. The slowest element edge of the grid runs in
+    # runs/sizing.md took 1.04 times the bound. A crossing that the transient
+    # missed fails its measure.
     set bound_ps [expr {200 + 8 * $size}]
     set width_ps [expr {3 * $bound_ps}]
     set stop_ps [expr {$start_ps + $width_ps + 3 * $bound_ps}]

@@ -65,7 +65,7 @@ The nominal grid of 65, 73 and 81 units at drawn skews of -4, 0 and 4 gives this
 | 73 | 172 |
 | 81 | 184 |
 
-Eight more units raise the need by 12, so no count catches up with it, and the tool stops with `no bank count up to 308 covers every sample at any drawn skew from -16 to 16`. The closest miss that it names, 2 units asking for 62, lies on the model's plane far below the grid's counts and says nothing about the circuit. An earlier form of the model (commit 12ede41), which kept the latch part of each sample's deviation fixed instead of scaling it with the delay, asked for 224 units at a drawn skew of -5, set by ss_cold sample 11. Its log was lost with the machine that ran it. Direct runs of the small spec then showed that form 7 units short, which is why the tool scales the whole deviation.
+Eight more units raise the need by 12, so no count catches up with it, and the tool stops with `no bank count up to 308 covers every sample at any drawn skew from -16 to 16`. The closest miss that it names, 2 units asking for 62, lies on the model's plane far below the grid's counts and says nothing about the circuit. An earlier form of the model (commit 12ede41), which kept the latch part of each sample's deviation fixed instead of scaling it with the delay, asked for 224 units at a drawn skew of -5, set by ss_cold sample 11. Its log was lost with the machine that ran it. On the small spec that form gave 27 units, whose direct run asked for 34 (commit 1a2ac36, log also lost), 7 units short, which is why the tool scales the whole deviation.
 
 ## Why the count runs away
 
@@ -135,6 +135,8 @@ The hand figure is the capacitance that the stage's supply charges over one cycl
 | stage energy, 64.4 fF x 1.44 V2 | 92.7 fJ |
 | latch | 10.4 fJ |
 | one conversion, 16 x (92.7 + 10.4) fJ | 1.65 pJ |
+
+The energy deck cannot know the delays before it runs, so its pulse and window follow a bound of 200 ps plus 8 ps a unit, and each edge has three times the bound to settle. Over every grid run above (the tdc16 runs, the small spec and the four latch sizes of attempt 2), the slowest element edge with every unit enabled was the clock element's falling edge at ss_hot with the largest latch and 42 units, 555.5 ps against a bound of 536 ps, so 0.35 of the time it had.
 
 The simulation lies at 0.79 of the hand figure for the stage and 0.81 for the conversion. The hand figure counts every gate at its full oxide capacitance over the whole swing, which overstates it, so the agreement catches a factor of 2 or a swapped line state. stage-energy-hand fails when the simulated stage lies more than 35 % from 92.7 fJ or when every unit enabled does not cost more than code 0.
 
