@@ -6,6 +6,7 @@ namespace eval cusvern::bench {
     # bisection of a latch threshold around its crossing prediction, in ps
     variable bracket_ps 16
     variable bisections 8
+    variable wide_bisections 12
     variable attempts 4
 
     # ngspice time step in ps, see the comparison in runs/characterisation.md
@@ -282,13 +283,13 @@ proc cusvern::bench::indent {depth lines} {
 # by its own width that way and the bisection starts again, a bounded number
 # of times, because latch offsets at the slow corners reach past the first
 # bracket (17.4 ps at ss_hot, seed 17).
-proc cusvern::bench::bisection {latch clock_node predict_ps read_after_ps stop_ps half vdd width_ps} {
+proc cusvern::bench::bisection {latch clock_node predict_ps read_after_ps stop_ps half vdd width_ps {bracket_ps ""} {bisections ""}} {
     variable start_ps
     variable edge_ps
-    variable bracket_ps
-    variable bisections
     variable attempts
     variable step_ps
+    if {$bracket_ps eq ""} { set bracket_ps $cusvern::bench::bracket_ps }
+    if {$bisections eq ""} { set bisections $cusvern::bench::bisections }
     set span [expr {2 * $bracket_ps}]
 
     set decide [list \
@@ -345,6 +346,7 @@ proc cusvern::bench::code_lines {from to vdd} {
 # and the delays of both edges of both elements.
 proc cusvern::bench::sample_deck {corner netlists kit candidates seed nominal {codes {}}} {
     variable step_ps
+    variable wide_bisections
     variable start_ps
     variable edge_ps
     set ports [ports [lindex $netlists 0] tdc_stage]
@@ -385,8 +387,15 @@ proc cusvern::bench::sample_deck {corner netlists kit candidates seed nominal {c
         lappend lines "set $name = \"\$&$name\""
     }
     lappend lines "echo \"skew_in_ps = \$skew_in\"" "echo \"skew_out_ps = \$skew_out\""
-    lappend lines [bisection q_prev \$clock_in_ps \$skew_in $read_after_ps $stop_ps $half $vdd $width_ps]
-    lappend lines [bisection q \$clock_out_ps \$skew_out $read_after_ps $stop_ps $half $vdd $width_ps]
+    # The latch samples D some way after its clock edge, 61 ps at tt on the
+    # starting cells, so the first threshold is searched over a bracket of a
+    # nominal delay either side of half a delay behind the crossing. The
+    # second lies one crossing skew difference from the first.
+    set wide_ps [expr {round($delay)}]
+    lappend lines "let predict_q_prev = \$skew_in + [expr {round($delay / 2)}]"
+    lappend lines [bisection q_prev \$clock_in_ps predict_q_prev $read_after_ps $stop_ps $half $vdd $width_ps $wide_ps $wide_bisections]
+    lappend lines "let predict_q = threshold_q_prev + \$skew_out - \$skew_in"
+    lappend lines [bisection q \$clock_out_ps predict_q $read_after_ps $stop_ps $half $vdd $width_ps]
 
     # Code sweep, with a shorter pulse and a shorter transient. The falling
     # edge passes the driver at code 0 and the stage under test at the code,

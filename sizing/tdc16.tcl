@@ -22,7 +22,17 @@ set data_wp2 0.80
 set data_speedup_w 0.30
 
 set latch_l 0.13
-set latch_wn 0.60
-set latch_wp 0.50
-set latch_out_wn 0.30
-set latch_out_wp 0.60
+set latch_inv_wp 1.20
+set latch_inv_wn 0.80
+set latch_tail_w 0.60
+set latch_in_w 1.00
+set latch_bridge_w 0.30
+set latch_cross_wn 0.80
+set latch_cross_wp 0.60
+set latch_reset_w 0.30
+set latch_buf_wp 0.80
+set latch_buf_wn 0.40
+set latch_drive_wp 0.80
+set latch_drive_wn 0.60
+set latch_keep_w 0.30
+set latch_keep_l 0.60

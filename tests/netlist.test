@@ -21,18 +21,35 @@ namespace eval netcheck {
             XMDS  sg13_lv_nmos VDD DI DO VSS data_speedup_w element_l
         }
         tdc_latch {
-            XMPA1 sg13_lv_pmos QB1 C   VDD VDD latch_wp latch_l
-            XMPB1 sg13_lv_pmos QB1 QB2 VDD VDD latch_wp latch_l
-            XMNA1 sg13_lv_nmos QB1 QB2 X1  VSS latch_wn latch_l
-            XMNB1 sg13_lv_nmos X1  C   VSS VSS latch_wn latch_l
-            XMPA2 sg13_lv_pmos QB2 D   VDD VDD latch_wp latch_l
-            XMPB2 sg13_lv_pmos QB2 QB1 VDD VDD latch_wp latch_l
-            XMNA2 sg13_lv_nmos QB2 QB1 X2  VSS latch_wn latch_l
-            XMNB2 sg13_lv_nmos X2  D   VSS VSS latch_wn latch_l
-            XMPQ  sg13_lv_pmos Q   QB1 VDD VDD latch_out_wp latch_l
-            XMNQ  sg13_lv_nmos Q   QB1 VSS VSS latch_out_wn latch_l
-            XMPQN sg13_lv_pmos QN  QB2 VDD VDD latch_out_wp latch_l
-            XMNQN sg13_lv_nmos QN  QB2 VSS VSS latch_out_wn latch_l
+            XMIP sg13_lv_pmos DB   D    VDD VDD latch_inv_wp   latch_l
+            XMIN sg13_lv_nmos DB   D    VSS VSS latch_inv_wn   latch_l
+            XMR3 sg13_lv_pmos X1   C    VDD VDD latch_reset_w  latch_l
+            XMR1 sg13_lv_pmos OP   C    VDD VDD latch_reset_w  latch_l
+            XMP1 sg13_lv_pmos OP   ON   VDD VDD latch_cross_wp latch_l
+            XMN1 sg13_lv_nmos OP   ON   X1  VSS latch_cross_wn latch_l
+            XMI1 sg13_lv_nmos X1   D    T   VSS latch_in_w     latch_l
+            XMT1 sg13_lv_nmos T    C    VSS VSS latch_tail_w   latch_l
+            XMS  sg13_lv_nmos X1   VDD  X2  VSS latch_bridge_w latch_l
+            XMP2 sg13_lv_pmos ON   OP   VDD VDD latch_cross_wp latch_l
+            XMN2 sg13_lv_nmos ON   OP   X2  VSS latch_cross_wn latch_l
+            XMI2 sg13_lv_nmos X2   DB   T   VSS latch_in_w     latch_l
+            XMT2 sg13_lv_nmos T    C    VSS VSS latch_tail_w   latch_l
+            XMR2 sg13_lv_pmos ON   C    VDD VDD latch_reset_w  latch_l
+            XMR4 sg13_lv_pmos X2   C    VDD VDD latch_reset_w  latch_l
+            XMUP sg13_lv_pmos DUM  DB   VDD VDD latch_inv_wp   latch_l
+            XMUN sg13_lv_nmos DUM  DB   VSS VSS latch_inv_wn   latch_l
+            XMAP sg13_lv_pmos OPB  OP   VDD VDD latch_buf_wp   latch_l
+            XMAN sg13_lv_nmos OPB  OP   VSS VSS latch_buf_wn   latch_l
+            XMBP sg13_lv_pmos ONB  ON   VDD VDD latch_buf_wp   latch_l
+            XMBN sg13_lv_nmos ONB  ON   VSS VSS latch_buf_wn   latch_l
+            XMCP sg13_lv_pmos ONBB ONB  VDD VDD latch_buf_wp   latch_l
+            XMCN sg13_lv_nmos ONBB ONB  VSS VSS latch_buf_wn   latch_l
+            XMDP sg13_lv_pmos Q    ONBB VDD VDD latch_drive_wp latch_l
+            XMDN sg13_lv_nmos Q    OPB  VSS VSS latch_drive_wn latch_l
+            XMHP sg13_lv_pmos QK   Q    VDD VDD latch_keep_w   latch_l
+            XMHN sg13_lv_nmos QK   Q    VSS VSS latch_keep_w   latch_l
+            XMFP sg13_lv_pmos Q    QK   VDD VDD latch_keep_w   latch_keep_l
+            XMFN sg13_lv_nmos Q    QK   VSS VSS latch_keep_w   latch_keep_l
         }
     }
 

@@ -106,16 +106,21 @@ test stage-width-nominal "the code width at the latch decisions follows the cros
     return near
 } -result near
 
-# at tt without mismatch the latch of this stage decides 1.7 ps before its
-# crossing prediction, so a 1 ps bracket must move once to find it
+# The second threshold is searched around the first plus the crossing skew
+# difference, which at tt without mismatch lies within 1 ps of it. These
+# runs move that prediction 20 ps late, so a 16 ps bracket must move once.
 proc narrow_run {name attempts} {
     global tt netlists candidates figures folder
-    set saved [list $cusvern::bench::bracket_ps $cusvern::bench::bisections $cusvern::bench::attempts]
-    lassign {1 4} cusvern::bench::bracket_ps cusvern::bench::bisections
+    set saved [list $cusvern::bench::bisections $cusvern::bench::attempts]
+    set cusvern::bench::bisections 4
     set cusvern::bench::attempts $attempts
     set deck [cusvern::bench::sample_deck $tt $netlists ihp-sg13g2 $candidates "" $figures]
-    lassign $saved cusvern::bench::bracket_ps cusvern::bench::bisections cusvern::bench::attempts
-    set job [cusvern::runner::job [file join $folder $name] $deck ihp-sg13g2]
+    lassign $saved cusvern::bench::bisections cusvern::bench::attempts
+    set moved [string map {"let predict_q = " "let predict_q = 20 + "} $deck]
+    if {$moved eq $deck} {
+        return "fails: the deck holds no prediction of q"
+    }
+    set job [cusvern::runner::job [file join $folder $name] $moved ihp-sg13g2]
     cusvern::runner::write_manifest [file join $folder $name.manifest] [list $job]
     cusvern::runner::pool [file join $folder $name.manifest] 1 "narrow run"
     outcome {cusvern::runner::result [file join $folder $name] [cusvern::bench::sample_expected $candidates]}
@@ -123,13 +128,14 @@ proc narrow_run {name attempts} {
 
 test stage-bracket-moves "a threshold beyond the bracket is found once the bracket moves" -body {
     set result [narrow_run moved 2]
-    set offset [expr {[dict get $result threshold_q_ps] - [dict get $result skew_out_ps]}]
-    expr {$offset < -1 && $offset > -3}
+    set miss [expr {[dict get $result threshold_q_ps] - [dict get $result threshold_q_prev_ps] \
+        - [dict get $result skew_out_ps] + [dict get $result skew_in_ps]}]
+    expr {abs($miss) < 2}
 } -result 1
 
 test stage-bracket-limit "a threshold beyond the last bracket fails the run" -body {
     narrow_run limited 1
-} -match glob -result "fails: *Error: q threshold lies more than 1 ps from its crossing prediction"
+} -match glob -result "fails: *Error: q threshold lies more than 16 ps from its crossing prediction"
 
 # two runs of one seed and one of the next, at tt
 test stage-seeds "a seed gives the same sample every time and the next seed another" -body {
