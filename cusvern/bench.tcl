@@ -357,7 +357,9 @@ proc cusvern::bench::sample_deck {corner netlists kit candidates seed nominal {c
     set delay [expr {max([dict get $nominal clock_rise_ps], [dict get $nominal data_rise_ps])}]
     set width_ps [expr {round(6 * $delay)}]
     set cross_stop_ps [expr {round($start_ps + $width_ps + 6 * $delay)}]
-    set read_after_ps [expr {round(2 * $delay)}]
+    # the latch decides after its own offset behind the clock edge, and near
+    # balance later still, so Q is read four delays after its clock node
+    set read_after_ps [expr {round(4 * $delay)}]
     set stop_ps [expr {$read_after_ps + 10}]
 
     if {$seed eq ""} {
