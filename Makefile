@@ -123,13 +123,13 @@ latch-hold: $(netlist_dir)/tdc_latch.spice
 	@! grep -i "error" build/latch_hold/latch_hold.log
 	@grep -E "^q_[ab]_" build/latch_hold/latch_hold.log
 
-# stage skew against code at every corner, from the last signoff run
+# Stage skew against code at every corner of the locked limits, from the trim
+# tables of the last signoff run, with the LSB of the spec
 TRIM_RUNS = build/signoff/tdc16/spec/trim
-CORNERS = tt slow fast fast_hot sf fs
-trim-plot:
+LIMITS = signoff/tdc16.limits.toml
+trim-plot: env-check
 	@mkdir -p build/plots
-	tclsh benches/trim_plot.tcl build/plots/trim_skew.svg 10 $(foreach corner,$(CORNERS),$(corner)=$(TRIM_RUNS)/$(corner)/trim_steps.csv)
-	@echo "wrote build/plots/trim_skew.svg"
+	tclsh benches/trim_plot.tcl build/plots/trim_skew $(SPEC) $(LIMITS) $(TRIM_RUNS)
 
 pending:
 	@echo "signoff/pending:"; cat signoff/pending

@@ -1,0 +1,8 @@
+[[corner]]
+name = "tt"
+
+[[corner]]
+name = "slow"
+
+[[corner]]
+name = "fast"

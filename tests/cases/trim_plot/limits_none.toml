@@ -1,0 +1,4 @@
+kind = "analog"
+
+[[spec]]
+name = "trim_step_min"

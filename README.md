@@ -23,7 +23,7 @@ make test   # unit tests, the short proving runs, every netlist and layout from 
 | prove | `tclsh cusvern/cusvern.tcl prove spec/tdc16.spec`: the two proving runs of sizing/tdc16.tcl, in build/prove/tdc16 |
 | prove-short | the two proving runs of tests/cases/size/small.tcl on tests/cases/size/small.spec, in build/prove/small; `make test` runs it |
 | signoff | `signoff run signoff/tdc16.toml` |
-| trim-plot | build/plots/trim_skew.svg, stage skew against code at every corner, from the last sign-off run |
+| trim-plot | build/plots/trim_skew.png and build/plots/trim_skew.svg, the stage skew against code at every corner of signoff/tdc16.limits.toml with the lsb_ps of spec/tdc16.spec, from the trim tables of the last sign-off run (see Benches) |
 | hand-step | the delay slope and unit threshold for the hand check in runs/hand-step.md |
 | latch-hold | Q of tdc_latch alone at tt after its clock falls and after a narrow data pulse, for runs/latch-hold.md |
 
@@ -75,6 +75,8 @@ xschem cannot size a bus from a variable, so xschem/tdc_stage.sch draws both ban
 | trim | build/benches/trim.sp, written by benches/trim_deck.tcl from the sizing file with one enable source for every unit, post-processed by benches/trim_steps.tcl | step_min_ps, step_max_ps over every code of both banks |
 
 The trim bench runs on the extracted stage cell, driven by a stage of its own and loaded by another stage and a latch on each node, at every corner of the specification.
+
+`make trim-plot` reduces the trim table of every corner (build/signoff/tdc16/spec/trim/CORNER/trim_steps.csv) to the stage skew, the clock element's delay minus the data element's, at every code from -trim_n to trim_n. The rows go to build/plots/trim_skew.csv, one a corner and code, and gnuplot draws them into build/plots/trim_skew.png and build/plots/trim_skew.svg with its script beside them. The corners are the [[corner]] entries of signoff/tdc16.limits.toml, and the LSB is the lsb_ps of spec/tdc16.spec, read by the tool's own spec reader. The LSB is drawn as a dashed line, and the code whose skew lies nearest it is ringed and labelled on each curve and printed for each corner, the lower code on a tie. A corner without its table, a garbled table, a spec without lsb_ps or a limits file that cannot be read stops the target with an error that names the file.
 
 ## Sizing tool
 
