@@ -15,4 +15,6 @@ Both rows pass at every corner. The least step over all corners is 0.657 ps at s
 
 The skew column is the clock element's rising delay minus the data element's at code 0, so it is the drawn skew that the speed-up device gives. At the starting sizes it lies between 4.8 and 9.0 ps, short of the 10 ps LSB at every corner, and the code that each corner needs without mismatch lies between 1 and 7 of the 16 clock units. The sizing tool is meant to move these codes to the middle of the range.
 
-The last column and runs/trim-skew.svg come from `make trim-plot TRIM_RUNS=<clone>/build/signoff/tdc16/spec/trim` on the run folders of that clone, which prints the code nearest 10 ps for each corner and plots the skew against the stage code at every corner with the 10 ps target. The figures were checked again on commit f2044b4, where the trim bench gave the same steps and `make trim-plot` the same codes and the same plot.
+The last column and the plot in runs/trim-skew.png and runs/trim-skew.svg come from `make trim-plot`, which reads the trim table of every corner of signoff/tdc16.limits.toml and the 10 ps LSB of spec/tdc16.spec. gnuplot draws the skew against the stage code from -16 to 16 at every corner, the LSB as a dashed line and the code nearest it ringed and labelled on each curve. The plot was made on commit 0262376 by `taskset -c 0,1 make cells decks`, `CUSVERN_SIZING=sizing/tdc16.tcl taskset -c 0,1 signoff run signoff/tdc16.toml --only spec` and `make trim-plot`, and the files were copied from build/plots/trim_skew.png and build/plots/trim_skew.svg. That run gave the same steps, the same delays at code 0 and the same codes as the table above. Every curve rises from one code to the next over the whole range, from -5.8 to -8.1 ps at code -16 up to 16.2 (sf) to 28.8 ps (fs) at code 16.
+
+Before the plot moved to gnuplot, the figures were checked again on commit f2044b4, where the trim bench gave the same steps and the earlier plot script the same codes.
