@@ -284,6 +284,10 @@ proc trimplot::main {arguments} {
         error "usage: tclsh benches/trim_plot.tcl BASE SPEC LIMITS RUNS"
     }
     lassign $arguments base spec limits runs
+
+    # a plot of an earlier run must not outlive a failed one
+    file delete $base.csv $base.gp $base.png $base.svg
+
     set lsb [lsb $spec]
     set curves [curves $runs [limit_corners $limits]]
 

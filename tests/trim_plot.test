@@ -144,6 +144,14 @@ test trim-plot-empty-home "gnuplot draws with HOME set but empty" -body {
     list $code [pictures $base]
 } -result {0 {png svg}}
 
+test trim-plot-stale "a failed run leaves no plot of an earlier one" -body {
+    set base [file join $output trim_skew_stale]
+    trim_plot $base
+    set code [catch {trimplot::main [list $base [file join $cases lsb_11.spec] \
+        [file join $cases limits_extra.toml] [file join $cases runs]]}]
+    list $code [lmap extension {csv gp png svg} {file exists $base.$extension}]
+} -result {1 {0 0 0 0}}
+
 test trim-plot-usage "a wrong count of arguments is an error" -body {
     trimplot::main [list out spec/tdc16.spec]
 } -returnCodes error -result "usage: tclsh benches/trim_plot.tcl BASE SPEC LIMITS RUNS"
