@@ -16,7 +16,7 @@ proc trim::deck {sizing} {
     # the supply net is not called vdd, because ngspice reads a net of a long
     # subcircuit line that shares a parameter's name as that parameter
     lappend lines "vsupply vpwr 0 {vdd}"
-    lappend lines "vstart start 0 pwl(0 0 20p 0 40p {vdd})"
+    lappend lines "vstart start 0 pulse(0 {vdd} 20p 20p 20p 10n 20n)"
 
     # enable nets of the stage under test, most significant first
     set clock_enables {}
@@ -54,18 +54,7 @@ proc trim::deck {sizing} {
         }
     }
 
-    lappend lines "" [string map [list @UNITS@ $units] {.control
-let units = @UNITS@
-let supply = @vsupply[dc]
-let half = supply/2
-let settled = 0.9*supply
-
-* end each transient once both outputs have risen
-stop when v(clock_out) > $&settled when v(data_out) > $&settled
-
-let code = -units
-while code <= units
-
+    set enables {
   * a unit is enabled with its line at VSS
   let unit = 0
   while unit < units
@@ -80,21 +69,84 @@ while code <= units
       alter vtd$&unit dc = supply
     end
     let unit = unit + 1
-  end
+  end}
+
+    lappend lines "" [string map [list @UNITS@ $units @ENABLES@ $enables] {.control
+let units = @UNITS@
+let supply = @vsupply[dc]
+let half = supply/2
+let settled = 0.9*supply
+let released = 0.1*supply
+
+* Vectors made after a transient belong to its plot and are gone from the
+* next, so whatever the sweep carries over is made here first.
+let start_fall = 0
+let start_width = 0
+let stop_at = 0
+
+* Both outputs settle last at one end of the code range, so START is held
+* high there until they have settled, and it falls 10 ps after the later of
+* them in every transient of the sweep.
+stop when v(clock_out) > $&settled when v(data_out) > $&settled
+foreach side -1 1
+  let code = $side*units
+@ENABLES@
 
   tran 1p 2n 0 1p
 
   * drop the meas printout, since signoff reads every "name = value" line as
   * a figure, and catch a failed measure by its sentinel instead
+  let clock_settled = -1
+  let data_settled = -1
+  meas tran clock_settled when v(clock_out)=$&settled rise=1 > /dev/null
+  meas tran data_settled when v(data_out)=$&settled rise=1 > /dev/null
+  if clock_settled <= 0 or data_settled <= 0
+    echo "Error: trim code $&code: an output did not settle"
+    quit 1
+  end
+  if clock_settled > start_fall
+    let start_fall = clock_settled
+  end
+  if data_settled > start_fall
+    let start_fall = data_settled
+  end
+end
+
+* START has risen by 40 ps
+let start_fall = start_fall + 10e-12
+let start_width = start_fall - 40e-12
+alter @vstart[pulse] = [ 0 $&supply 20p 20p 20p $&start_width 20n ]
+let stop_at = 4*start_fall
+
+* end each transient once both outputs have fallen back
+delete all
+stop when time > $&start_fall when v(clock_out) < $&released when v(data_out) < $&released
+
+let code = -units
+while code <= units
+@ENABLES@
+
+  tran 1p $&stop_at 0 1p
+
   let clock_delay = -1
   let data_delay = -1
+  let data_fall = -1
+  let clock_settled = -1
+  let data_settled = -1
   meas tran clock_delay trig v(clock_in) val=$&half rise=1 targ v(clock_out) val=$&half rise=1 > /dev/null
   meas tran data_delay trig v(data_in) val=$&half rise=1 targ v(data_out) val=$&half rise=1 > /dev/null
-  if clock_delay <= 0 or data_delay <= 0
+  meas tran data_fall trig v(data_in) val=$&half fall=1 targ v(data_out) val=$&half fall=1 > /dev/null
+  meas tran clock_settled when v(clock_out)=$&settled rise=1 > /dev/null
+  meas tran data_settled when v(data_out)=$&settled rise=1 > /dev/null
+  if clock_delay <= 0 or data_delay <= 0 or data_fall <= 0
     echo "Error: trim code $&code: an output edge did not cross VDD/2"
     quit 1
   end
-  echo "trim_code $&code clock $&clock_delay data $&data_delay"
+  if clock_settled <= 0 or data_settled <= 0 or clock_settled > start_fall or data_settled > start_fall
+    echo "Error: trim code $&code: an output had not settled when START fell"
+    quit 1
+  end
+  echo "trim_code $&code clock $&clock_delay data $&data_delay data_fall $&data_fall"
 
   let code = code + 1
 end

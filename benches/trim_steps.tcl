@@ -19,7 +19,7 @@ proc trim::units {{path ""}} {
     return $units
 }
 
-# code -> {clock data} in seconds
+# code -> {clock data data_fall} in seconds
 proc trim::read_log {path units} {
     variable number
     if {![file exists $path]} {
@@ -29,24 +29,28 @@ proc trim::read_log {path units} {
     set lines [split [read $channel] \n]
     close $channel
 
-    set pattern "^\\s*trim_code\\s+(-?\[0-9\]+)\\s+clock\\s+($number)\\s+data\\s+($number)\\s*\$"
+    set pattern "^\\s*trim_code\\s+(-?\[0-9\]+)\\s+clock\\s+($number)\\s+data\\s+($number)\\s+data_fall\\s+($number)\\s*\$"
+    set earlier "^\\s*trim_code\\s+(-?\[0-9\]+)\\s+clock\\s+($number)\\s+data\\s+($number)\\s*\$"
     set delays [dict create]
     set where [dict create]
     set row 0
     foreach line $lines {
         incr row
         if {![regexp {^\s*trim_code\M} $line]} continue
-        if {![regexp $pattern $line -> code clock data]} {
+        if {[regexp $earlier $line]} {
+            error "[file tail $path] line $row has no data_fall delay: $line"
+        }
+        if {![regexp $pattern $line -> code clock data data_fall]} {
             error "[file tail $path] line $row is garbled: $line"
         }
         scan $code %d code
-        if {$clock <= 0 || $data <= 0} {
+        if {$clock <= 0 || $data <= 0 || $data_fall <= 0} {
             error "[file tail $path] line $row holds a delay that is not positive: $line"
         }
         if {[dict exists $delays $code]} {
             error "code $code is printed twice, on lines [dict get $where $code] and $row of [file tail $path]"
         }
-        dict set delays $code [list $clock $data]
+        dict set delays $code [list $clock $data $data_fall]
         dict set where $code $row
     }
 
@@ -93,6 +97,17 @@ proc trim::figures {delays units} {
         if {$least eq "" || $step < [lindex $least 2]} { set least [list $bank $count $step] }
         if {$greatest eq "" || $step > [lindex $greatest 2]} { set greatest [list $bank $count $step] }
     }
+
+    # data fall minus clock rise, the widening of a pulse in one stage
+    set narrowest ""
+    for {set code -$units} {$code <= $units} {incr code} {
+        lassign [dict get $delays $code] clock - data_fall
+        set widening [expr {($data_fall - $clock) * 1e12}]
+        if {$narrowest eq "" || $widening < [lindex $narrowest 1]} {
+            set narrowest [list $code $widening]
+        }
+    }
+
     lassign [dict get $delays 0] clock data
     lassign [dict get $delays $units] clock_full
     lassign [dict get $delays -$units] - data_full
@@ -105,7 +120,9 @@ proc trim::figures {delays units} {
         clock_delay_ps [expr {$clock * 1e12}] \
         data_delay_ps [expr {$data * 1e12}] \
         clock_span_ps [expr {($clock_full - $clock) * 1e12}] \
-        data_span_ps [expr {($data_full - $data) * 1e12}]]
+        data_span_ps [expr {($data_full - $data) * 1e12}] \
+        widen_min_ps [lindex $narrowest 1] \
+        least_widening [lindex $narrowest 0]]
 }
 
 proc trim::write_table {path rows} {
@@ -121,13 +138,14 @@ proc trim::write_table {path rows} {
 # figures, then where the extremes lie
 proc trim::report {figures} {
     set lines {}
-    foreach name {step_min_ps step_max_ps skew_ps clock_delay_ps data_delay_ps clock_span_ps data_span_ps} {
+    foreach name {step_min_ps step_max_ps skew_ps clock_delay_ps data_delay_ps clock_span_ps data_span_ps widen_min_ps} {
         lappend lines "$name = [format %.9g [dict get $figures $name]]"
     }
     lassign [dict get $figures least_step] bank count
     lappend lines "least step: $bank bank, unit $count"
     lassign [dict get $figures greatest_step] bank count
     lappend lines "greatest step: $bank bank, unit $count"
+    lappend lines "least widening: code [dict get $figures least_widening]"
     return $lines
 }
 

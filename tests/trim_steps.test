@@ -164,14 +164,51 @@ test trim-fail-8 {a code outside the banks fails} -body {
     close [file tempfile path]
     set channel [open $path w]
     dict for {code pair} $delays {
-        puts $channel "trim_code $code clock [lindex $pair 0] data [lindex $pair 1]"
+        puts $channel "trim_code $code clock [lindex $pair 0] data [lindex $pair 1] data_fall [lindex $pair 2]"
     }
-    puts $channel "trim_code 17 clock 1.3E-10 data 1.02E-10"
+    puts $channel "trim_code 17 clock 1.3E-10 data 1.02E-10 data_fall 1.12E-10"
     close $channel
     trim::read_log $path 16
 } -cleanup {
     file delete $path
 } -returnCodes error -result {code 17 lies outside -16 to 16}
+
+proc case_widening {name} {
+    set figures [trim::figures [case_delays $name] 16]
+    list [format %.9g [dict get $figures widen_min_ps]] [dict get $figures least_widening]
+}
+
+test trim-widen-1 {least widening at the first code} -body {
+    case_widening widen_first.txt
+} -result {-2.5 -16}
+
+test trim-widen-2 {least widening at the last code} -body {
+    case_widening widen_last.txt
+} -result {-2.5 16}
+
+test trim-widen-3 {a widening just under zero is printed with its code} -body {
+    lassign [post widen_below_zero.txt] status output
+    list $status [lsearch -inline [split $output \n] widen_min_ps*] [lindex [split $output \n] end]
+} -result {0 {widen_min_ps = -0.001} {least widening: code 5}}
+
+test trim-widen-4 {a widening just over zero is printed with its code} -body {
+    lassign [post widen_above_zero.txt] status output
+    list $status [lsearch -inline [split $output \n] widen_min_ps*] [lindex [split $output \n] end]
+} -result {0 {widen_min_ps = 0.001} {least widening: code -7}}
+
+test trim-widen-5 {the step figures do not move with the falling delays} -body {
+    list [case_figures widen_first.txt] [case_figures widen_below_zero.txt]
+} -result {{0.995 1.108} {0.995 1.108}}
+
+test trim-widen-fail-1 {a line without the falling delay fails} -body {
+    lassign [post widen_no_fall.txt] status output table
+    list $status [string match "*line 87 has no data_fall delay*" $output] [regexp {_ps =} $output] $table
+} -result {1 1 0 {}}
+
+test trim-widen-fail-2 {a falling delay that is not a number fails} -body {
+    lassign [post widen_garbled.txt] status output table
+    list $status [string match "*line 43 is garbled*data_fall nan*" $output] [regexp {_ps =} $output] $table
+} -result {1 1 0 {}}
 
 # decks for the committed sizing and for two other counts
 foreach {label sizing} [list committed $committed three [file join $cases sizing_3.tcl] forty [file join $cases sizing_40.tcl]] {
@@ -214,6 +251,24 @@ foreach {label sizing} [list committed $committed three [file join $cases sizing
     } -result [list "trim bench: delay of one tdc_stage over every code of both trim banks" \
         "* written by benches/trim_deck.tcl from $sizing, trim_n = $units, skew_units = [dict get [cusvern::sizing::read $sizing skew_units] skew_units]"]
 }
+
+test trim-deck-log "the post script reads the lines that the deck prints" -body {
+    regexp -line {^\s*echo "(trim_code [^"]*)"$} [deck $committed] -> template
+    close [file tempfile path]
+    set channel [open $path w]
+    for {set code -16} {$code <= 16} {incr code} {
+        puts $channel [string map [list {$&code} $code {$&clock_delay} 1.2E-10 {$&data_delay} 1.1E-10 {$&data_fall} 1.15E-10] $template]
+    }
+    close $channel
+    set figures [trim::figures [trim::read_log $path 16] 16]
+    list $template [format %.9g [dict get $figures widen_min_ps]]
+} -cleanup {
+    file delete $path
+} -result {{trim_code $&code clock $&clock_delay data $&data_delay data_fall $&data_fall} -5}
+
+test trim-deck-fall "the sweep stops only after both outputs have fallen, with START already falling" -body {
+    regexp -line {^stop when time > \$&start_fall when v\(clock_out\) < \$&released when v\(data_out\) < \$&released$} [deck $committed]
+} -result 1
 
 test trim-deck-order "the stage under test takes its enables from the top unit down" -body {
     set text [regsub -all {\n\+\s*} [deck [file join $cases sizing_3.tcl]] { }]
