@@ -13,7 +13,7 @@ NETLISTS = $(CELLS:%=$(netlist_dir)/%.spice)
 LAYOUTS = $(CELLS:%=build/gds/%.gds)
 DECKS = build/benches/trim.sp
 
-.PHONY: all cells netlist layout decks size size-check prove prove-short signoff test unit-tests pending env-check clean hand-step latch-hold trim-plot FORCE
+.PHONY: all cells netlist layout decks size size-check prove prove-short signoff test unit-tests pending env-check clean hand-step latch-hold widen-check trim-plot FORCE
 
 SPEC = spec/tdc16.spec
 
@@ -130,6 +130,20 @@ trim-plot:
 	@mkdir -p build/plots
 	tclsh benches/trim_plot.tcl build/plots/trim_skew.svg 10 $(foreach corner,$(CORNERS),$(corner)=$(TRIM_RUNS)/$(corner)/trim_steps.csv)
 	@echo "wrote build/plots/trim_skew.svg"
+
+# The widening of one stage at tt by hand, against widen_min_ps of the last
+# signoff run. The extraction gets its own --out, because signoff empties the
+# folder that it writes and the default is the sign-off run's own.
+widen-check: cells
+	@test -f $(TRIM_RUNS)/tt/post.log || { echo "no trim bench run at tt in $(TRIM_RUNS), run make signoff first"; exit 1; }
+	@mkdir -p build/widen_check
+	signoff extract signoff/tdc16.toml tdc_stage tdc_latch --out build/widen_check/signoff --to build/widen_check
+	cp benches/widen_check.sp build/widen_check/
+	cp $(PDK_ROOT)/$(PDK)/libs.tech/ngspice/.spiceinit build/widen_check/
+	echo "set num_threads=1" >> build/widen_check/.spiceinit
+	cd build/widen_check && ngspice -b widen_check.sp > widen_check.log 2>&1 || { tail -5 widen_check.log; exit 1; }
+	@! grep -i "error" build/widen_check/widen_check.log
+	tclsh benches/widen_check.tcl build/widen_check/widen_check.log $(TRIM_RUNS)/tt/post.log
 
 pending:
 	@echo "signoff/pending:"; cat signoff/pending
