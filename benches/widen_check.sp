@@ -56,8 +56,10 @@ if clock_in_rise < 0 or clock_out_rise < 0 or data_in_fall < 0 or data_out_fall 
   quit 1
 end
 
-* START falls at 440 ps
-if clock_out_settled < 0 or data_out_settled < 0 or clock_out_settled > 440e-12 or data_out_settled > 440e-12
+* START falls after its delay, rise and width
+let start = @vstart[pulse]
+let start_fall = start[2] + start[3] + start[5]
+if clock_out_settled < 0 or data_out_settled < 0 or clock_out_settled > start_fall or data_out_settled > start_fall
   echo "Error: widen check: an output had not settled when START fell"
   quit 1
 end
