@@ -26,6 +26,7 @@ make test   # unit tests, the short proving runs, every netlist and layout from 
 | trim-plot | build/plots/trim_skew.svg, stage skew against code at every corner, from the last sign-off run |
 | hand-step | the delay slope and unit threshold for the hand check in runs/hand-step.md |
 | latch-hold | Q of tdc_latch alone at tt after its clock falls and after a narrow data pulse, for runs/latch-hold.md |
+| widen-check | the widening of one stage at tt and code 16 from benches/widen_check.sp, held within 10 % of widen_min_ps in the last sign-off run's trim post.log, for runs/widen-check.md |
 
 ## Tools
 
@@ -72,9 +73,9 @@ xschem cannot size a bus from a variable, so xschem/tdc_stage.sch draws both ban
 
 | bench | deck | figures |
 |---|---|---|
-| trim | build/benches/trim.sp, written by benches/trim_deck.tcl from the sizing file with one enable source for every unit, post-processed by benches/trim_steps.tcl | step_min_ps, step_max_ps over every code of both banks |
+| trim | build/benches/trim.sp, written by benches/trim_deck.tcl from the sizing file with one enable source for every unit, post-processed by benches/trim_steps.tcl | step_min_ps, step_max_ps over every code of both banks, and widen_min_ps, the least of the data element's falling delay minus the clock element's rising delay over every code, with its code |
 
-The trim bench runs on the extracted stage cell, driven by a stage of its own and loaded by another stage and a latch on each node, at every corner of the specification.
+The trim bench runs on the extracted stage cell, driven by a stage of its own and loaded by another stage and a latch on each node, at every corner of the specification. START is held high until both outputs have settled at either end of the code range, and every transient ends once both outputs have fallen back, so each code gives both rising delays and the data element's falling delay. No specification row names widen_min_ps yet. signoff prints it with the bench's other figures, and `make widen-check` compares its value at tt with a hand-written deck (runs/widen-check.md).
 
 ## Sizing tool
 
