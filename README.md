@@ -49,7 +49,7 @@ Sign-off is the installed `signoff` command. Only a run whose last line is `SIGN
 | cell | contents | schematic | layout |
 |---|---|---|---|
 | tdc_stage | clock element, data element with its rising-edge speed-up, one trim bank of trim_n units on each element output | xschem/tdc_stage.sch | layout/tdc_stage.tcl |
-| tdc_latch | NAND arbiter, Q = 1 when the clock node rises before the data node | xschem/tdc_latch.sch | layout/tdc_latch.tcl |
+| tdc_latch | sense amplifier clocked by the clock node with a hold stage, Q = 1 when the clock node rises before the data node | xschem/tdc_latch.sch, written by xschem/tdc_latch_sch.tcl | layout/tdc_latch.tcl |
 
 Ports of tdc_stage:
 
@@ -68,6 +68,17 @@ All four line nodes are ports, labelled on metal2 at the cell edges at the same 
 Both generators and both schematics read their device sizes from sizing/tdc16.tcl, or from the file that CUSVERN_SIZING names (the Makefile sets it from SIZING). Beside the trim banks, skew_units units are drawn on CO when it is positive and on DO when it is negative, with source and drain on VSS, so they are always enabled. They are the drawn skew that centres the needed code, and they are counted outside the code: code 0 has every enable line at VDD and the skew units still enabled.
 
 xschem cannot size a bus from a variable, so xschem/tdc_stage.sch draws both banks 16 units wide and no skew units. `make netlist` runs xschem/stage_banks.tcl, which writes a copy of the schematic and symbol with both banks trim_n units wide and the skew units added, and netlists that copy. tests/netlist.test checks the bank width and the skew units of the netlist against the sizing file.
+
+tdc_latch decides on the rising edge of C and holds Q until the next one, whatever C and D do in between. D is inverted to DB and again to DD, so the data node sees one inverter and no sense amplifier device, whose gate charge would depend on the decision. A sense amplifier compares DD with DB while C is high and is reset while C is low. Its tail is split in two equal devices and its four reset devices are pmos on C. A bridge nmos with its gate on VDD joins the two input drains, so the side that has decided stays pulled low when D changes afterwards. Without it, D rising after the decision left the low output floating at mid-supply and the hold stage took the previous state. OP and ON each drive one inverter only, whose output is low during reset, so the load on the pair does not depend on the held state. Q is pulled low through OPB and high through ONB inverted again, and a weak keeper (QK and a long-channel inverter back to Q) holds it between decisions. The latch samples D late, some tens of ps after C crosses mid-supply (runs/latch-offset.md).
+
+| port | direction | description |
+|---|---|---|
+| C | in | clock line node, rising edge samples |
+| D | in | data line node |
+| Q | out | 1 when C rose before D, held until the next rising edge of C |
+| VDD, VSS | supply | 1.2 V nominal |
+
+The layout places each pmos under its nmos in one column, with a metal2 track for every net between the rows. The sense amplifier's columns are mirrored about the bridge, and OP and ON run on tracks between VDD shields. The generator lengthens the shorter of the two tracks until both nets have the same metal, and prints both lengths. xschem/tdc_latch_sch.tcl types out the schematic from its device table, and `tclsh xschem/tdc_latch_sch.tcl > xschem/tdc_latch.sch` writes it again.
 
 ## Benches
 
