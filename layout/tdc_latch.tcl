@@ -9,17 +9,19 @@ drc off
 # its track. The sense amplifier is mirrored about its bridge column, so
 # the two halves and their cross-coupled nets are drawn alike.
 set columns {
+    {{MKP VDD C CB latch_inv_wp latch_l}       {MKN VSS C CB latch_inv_wn latch_l}}
     {{MIP VDD D DB latch_inv_wp latch_l}       {MIN VSS D DB latch_inv_wn latch_l}}
+    {{MUP VDD DB DD latch_buf_wp latch_l}      {MUN VSS DB DD latch_buf_wn latch_l}}
+    {{MLP VDD CB CK latch_clk_wp latch_l}      {MLN VSS CB CK latch_clk_wn latch_l}}
     {{MAP VDD OP OPB latch_buf_wp latch_l}     {MAN VSS OP OPB latch_buf_wn latch_l}}
-    {{MR3 VDD C X1 latch_reset_w latch_l}      {MI1 T DD X1 latch_in_w latch_l}}
-    {{MR1 VDD C OP latch_reset_w latch_l}      {MT1 VSS C T latch_tail_w latch_l}}
+    {{MR3 VDD CK X1 latch_reset_w latch_l}     {MI1 T DD X1 latch_in_w latch_l}}
+    {{MR1 VDD CK OP latch_reset_w latch_l}     {MT1 VSS CK T latch_tail_w latch_l}}
     {{MP1 VDD ON OP latch_cross_wp latch_l}    {MN1 X1 ON OP latch_cross_wn latch_l}}
     {-                                         {MS X1 VDD X2 latch_bridge_w latch_l}}
     {{MP2 ON OP VDD latch_cross_wp latch_l}    {MN2 ON OP X2 latch_cross_wn latch_l}}
-    {{MR2 ON C VDD latch_reset_w latch_l}      {MT2 T C VSS latch_tail_w latch_l}}
-    {{MR4 X2 C VDD latch_reset_w latch_l}      {MI2 X2 DB T latch_in_w latch_l}}
+    {{MR2 ON CK VDD latch_reset_w latch_l}     {MT2 T CK VSS latch_tail_w latch_l}}
+    {{MR4 X2 CK VDD latch_reset_w latch_l}     {MI2 X2 DB T latch_in_w latch_l}}
     {{MBP ONB ON VDD latch_buf_wp latch_l}     {MBN ONB ON VSS latch_buf_wn latch_l}}
-    {{MUP DD DB VDD latch_buf_wp latch_l}      {MUN DD DB VSS latch_buf_wn latch_l}}
     {{MCP VDD ONB ONBB latch_buf_wp latch_l}   {MCN VSS ONB ONBB latch_buf_wn latch_l}}
     {{MDP VDD ONBB Q latch_drive_wp latch_l}   {MDN VSS OPB Q latch_drive_wn latch_l}}
     {{MHP VDD Q QK latch_keep_w latch_l}       {MHN VSS Q QK latch_keep_w latch_l}}
@@ -30,7 +32,7 @@ set columns {
 # overlap. The cross-coupled nets lie between VDD shields, so that no
 # other net couples to one of them more than to the other.
 set tracks {
-    C
+    {C CK}
     VDD
     OP
     VDD
@@ -39,7 +41,7 @@ set tracks {
     {D ONBB QK}
     DB
     DD
-    {X1 X2}
+    {CB X1 X2}
     T
     OPB
     ONB
@@ -48,6 +50,7 @@ set tracks {
 set ports_left {C D}
 set ports_right {Q}
 set cross_pairs {{OP ON}}
+set input_pairs {{C D}}
 
 # contacts stand off the gate, so that a gate's strap and via fit between
 # the two contact columns of its device
@@ -238,9 +241,9 @@ foreach net [array names reach] {
     set span($net) [list $x0 $x1]
 }
 
-# The cross-coupled nets get equal metal: the shorter track runs on past
-# its last via by the difference.
-foreach pair $cross_pairs {
+# The cross-coupled nets, and the two inputs, get equal metal: the shorter
+# track runs on past its last via by the difference.
+foreach pair [concat $cross_pairs $input_pairs] {
     set total {}
     foreach net $pair {
         lassign $span($net) x0 x1
@@ -292,9 +295,9 @@ foreach entry $tracks {
     }
 }
 
-foreach pair $cross_pairs {
+foreach pair [concat $cross_pairs $input_pairs] {
     foreach net $pair {
-        puts [format "cross-coupled %s: metal1 %.3f um, metal2 %.3f um" $net $metal1_um($net) $metal2_um($net)]
+        puts [format "equal metal %s: metal1 %.3f um, metal2 %.3f um" $net $metal1_um($net) $metal2_um($net)]
     }
 }
 
