@@ -389,10 +389,10 @@ proc cusvern::bench::sample_deck {corner netlists kit candidates seed nominal {c
         lappend lines "set $name = \"\$&$name\""
     }
     lappend lines "echo \"skew_in_ps = \$skew_in\"" "echo \"skew_out_ps = \$skew_out\""
-    # The latch samples D some way after its clock edge, 61 ps at tt on the
-    # starting cells, so the first threshold is searched over a bracket of a
-    # nominal delay either side of half a delay behind the crossing. The
-    # second lies one crossing skew difference from the first.
+    # The latch samples D most of a delay after its clock edge, so the first
+    # threshold is searched over a bracket of a nominal delay either side of
+    # half a delay behind the crossing. The second lies one crossing skew
+    # difference from the first.
     set wide_ps [expr {round($delay)}]
     lappend lines "let predict_q_prev = \$skew_in + [expr {round($delay / 2)}]"
     lappend lines [bisection q_prev \$clock_in_ps predict_q_prev $read_after_ps $stop_ps $half $vdd $width_ps $wide_ps $wide_bisections]

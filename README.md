@@ -134,7 +134,7 @@ The stage bench instantiates the xschem netlists of tdc_stage and tdc_latch, bui
 
 The load of a fit point is its count of enabled units times the charge of one drawn unit up to mid-supply, over half the supply, in fF. Units rather than ideal capacitors load the fit, because a unit draws its charge between its threshold and mid-supply, and on the data element a fit with ideal capacitors predicted the step of one unit 19 % short of the direct simulation at tt (runs/characterisation.md). A straight line is fitted by least squares to each element's delay, and a fit whose worst point lies more than 0.1 ps from its line is flagged and stops the run before the samples. Each candidate unit hangs enabled and disabled on copies of the two output nodes, so it loads nothing, and the difference of its gate charges up to the node's mid-supply crossing, times the fit's slope, is its step. Candidates are 0.30 and 0.40 um wide, 0.13 to 0.40 um long, with the drawn unit among them.
 
-The code width of a sample is the difference of the two latch thresholds, so it holds the element mismatch and the difference of the two latch offsets. The latch samples D some way after its clock edge (61 ps at tt on the starting cells), so the first threshold is bisected in 12 steps over one element delay either side of a point half a delay behind the crossing-time prediction. The second is bisected in 8 steps over 16 ps either side of the first threshold plus the difference of the two crossing skews. Q is read against mid-supply four element delays after its clock node rose, because the latch decides after its offset and, near balance, later still. A side of the bracket that the bisection never saw is simulated once. Where the threshold lies beyond it, the bracket moves by its width that way and the bisection starts again, up to 4 brackets in all, so a run fails when the second threshold lies more than 112 ps from its prediction or the first more than seven delays. The STOP edge is moved by alter on its pulse source, so the sample drawn at the start is kept for every transient and no reset is used.
+The code width of a sample is the difference of the two latch thresholds, so it holds the element mismatch and the difference of the two latch offsets. The latch samples D most of an element delay after its clock edge (runs/latch-offset.md), so the first threshold is bisected in 12 steps over one element delay either side of a point half a delay behind the crossing-time prediction. The second is bisected in 8 steps over 16 ps either side of the first threshold plus the difference of the two crossing skews. Q is read against mid-supply four element delays after its clock node rose, because the latch decides after its offset and, near balance, later still. A side of the bracket that the bisection never saw is simulated once. Where the threshold lies beyond it, the bracket moves by its width that way and the bisection starts again, up to 4 brackets in all, so a run fails when the second threshold lies more than 112 ps from its prediction or the first more than seven delays. The STOP edge is moved by alter on its pulse source, so the sample drawn at the start is kept for every transient and no reset is used.
 
 ### Runs
 
