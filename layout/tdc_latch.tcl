@@ -9,18 +9,16 @@ drc off
 # its track. The sense amplifier is mirrored about its bridge column, so
 # the two halves and their cross-coupled nets are drawn alike.
 set columns {
-    {{MKP VDD C CB latch_inv_wp latch_l}       {MKN VSS C CB latch_inv_wn latch_l}}
     {{MIP VDD D DB latch_inv_wp latch_l}       {MIN VSS D DB latch_inv_wn latch_l}}
     {{MUP VDD DB DD latch_buf_wp latch_l}      {MUN VSS DB DD latch_buf_wn latch_l}}
-    {{MLP VDD CB CK latch_clk_wp latch_l}      {MLN VSS CB CK latch_clk_wn latch_l}}
     {{MAP VDD OP OPB latch_buf_wp latch_l}     {MAN VSS OP OPB latch_buf_wn latch_l}}
-    {{MR3 VDD CK X1 latch_reset_w latch_l}     {MI1 T DD X1 latch_in_w latch_l}}
-    {{MR1 VDD CK OP latch_reset_w latch_l}     {MT1 VSS CK T latch_tail_w latch_l}}
+    {{MR3 VDD C X1 latch_reset_w latch_l}      {MI1 T DD X1 latch_in_w latch_l}}
+    {{MR1 VDD C OP latch_reset_w latch_l}      {MT1 VSS C T latch_tail_w latch_l}}
     {{MP1 VDD ON OP latch_cross_wp latch_l}    {MN1 X1 ON OP latch_cross_wn latch_l}}
     {-                                         {MS X1 VDD X2 latch_bridge_w latch_l}}
     {{MP2 ON OP VDD latch_cross_wp latch_l}    {MN2 ON OP X2 latch_cross_wn latch_l}}
-    {{MR2 ON CK VDD latch_reset_w latch_l}     {MT2 T CK VSS latch_tail_w latch_l}}
-    {{MR4 X2 CK VDD latch_reset_w latch_l}     {MI2 X2 DB T latch_in_w latch_l}}
+    {{MR2 ON C VDD latch_reset_w latch_l}      {MT2 T C VSS latch_tail_w latch_l}}
+    {{MR4 X2 C VDD latch_reset_w latch_l}      {MI2 X2 DB T latch_in_w latch_l}}
     {{MBP ONB ON VDD latch_buf_wp latch_l}     {MBN ONB ON VSS latch_buf_wn latch_l}}
     {{MCP VDD ONB ONBB latch_buf_wp latch_l}   {MCN VSS ONB ONBB latch_buf_wn latch_l}}
     {{MDP VDD ONBB Q latch_drive_wp latch_l}   {MDN VSS OPB Q latch_drive_wn latch_l}}
@@ -32,16 +30,17 @@ set columns {
 # overlap. The cross-coupled nets lie between VDD shields, so that no
 # other net couples to one of them more than to the other.
 set tracks {
-    {C CK}
+    C
     VDD
     OP
     VDD
     ON
     VDD
-    {D ONBB QK}
+    D
+    {ONBB QK}
     DB
     DD
-    {CB X1 X2}
+    {X1 X2}
     T
     OPB
     ONB

@@ -23,23 +23,19 @@ namespace eval netcheck {
         tdc_latch {
             XMIP sg13_lv_pmos DB   D    VDD VDD latch_inv_wp   latch_l
             XMIN sg13_lv_nmos DB   D    VSS VSS latch_inv_wn   latch_l
-            XMKP sg13_lv_pmos CB   C    VDD VDD latch_inv_wp   latch_l
-            XMKN sg13_lv_nmos CB   C    VSS VSS latch_inv_wn   latch_l
-            XMLP sg13_lv_pmos CK   CB   VDD VDD latch_clk_wp   latch_l
-            XMLN sg13_lv_nmos CK   CB   VSS VSS latch_clk_wn   latch_l
-            XMR3 sg13_lv_pmos X1   CK   VDD VDD latch_reset_w  latch_l
-            XMR1 sg13_lv_pmos OP   CK   VDD VDD latch_reset_w  latch_l
+            XMR3 sg13_lv_pmos X1   C    VDD VDD latch_reset_w  latch_l
+            XMR1 sg13_lv_pmos OP   C    VDD VDD latch_reset_w  latch_l
             XMP1 sg13_lv_pmos OP   ON   VDD VDD latch_cross_wp latch_l
             XMN1 sg13_lv_nmos OP   ON   X1  VSS latch_cross_wn latch_l
             XMI1 sg13_lv_nmos X1   D    T   VSS latch_in_w     latch_l
-            XMT1 sg13_lv_nmos T    CK   VSS VSS latch_tail_w   latch_l
+            XMT1 sg13_lv_nmos T    C    VSS VSS latch_tail_w   latch_l
             XMS  sg13_lv_nmos X1   VDD  X2  VSS latch_bridge_w latch_l
             XMP2 sg13_lv_pmos ON   OP   VDD VDD latch_cross_wp latch_l
             XMN2 sg13_lv_nmos ON   OP   X2  VSS latch_cross_wn latch_l
             XMI2 sg13_lv_nmos X2   DB   T   VSS latch_in_w     latch_l
-            XMT2 sg13_lv_nmos T    CK   VSS VSS latch_tail_w   latch_l
-            XMR2 sg13_lv_pmos ON   CK   VDD VDD latch_reset_w  latch_l
-            XMR4 sg13_lv_pmos X2   CK   VDD VDD latch_reset_w  latch_l
+            XMT2 sg13_lv_nmos T    C    VSS VSS latch_tail_w   latch_l
+            XMR2 sg13_lv_pmos ON   C    VDD VDD latch_reset_w  latch_l
+            XMR4 sg13_lv_pmos X2   C    VDD VDD latch_reset_w  latch_l
             XMUP sg13_lv_pmos DUM  DB   VDD VDD latch_inv_wp   latch_l
             XMUN sg13_lv_nmos DUM  DB   VSS VSS latch_inv_wn   latch_l
             XMAP sg13_lv_pmos OPB  OP   VDD VDD latch_buf_wp   latch_l

@@ -7,23 +7,19 @@
 set devices {
     {MIP  p DB   D    VDD latch_inv_wp   latch_l      0 0 "D inverted"}
     {MIN  n DB   D    VSS latch_inv_wn   latch_l      0 1 ""}
-    {MKP  p CB   C    VDD latch_inv_wp   latch_l      8 0 "C inverted, as D"}
-    {MKN  n CB   C    VSS latch_inv_wn   latch_l      8 1 ""}
-    {MLP  p CK   CB   VDD latch_clk_wp   latch_l      8 2 "C buffered"}
-    {MLN  n CK   CB   VSS latch_clk_wn   latch_l      8 3 ""}
-    {MR3  p X1   CK   VDD latch_reset_w  latch_l      1 0 "reset"}
-    {MR1  p OP   CK   VDD latch_reset_w  latch_l      1 1 ""}
+    {MR3  p X1   C    VDD latch_reset_w  latch_l      1 0 "reset"}
+    {MR1  p OP   C    VDD latch_reset_w  latch_l      1 1 ""}
     {MP1  p OP   ON   VDD latch_cross_wp latch_l      2 0 "cross-coupled pair"}
     {MN1  n OP   ON   X1  latch_cross_wn latch_l      2 1 ""}
     {MI1  n X1   DD   T   latch_in_w     latch_l      2 2 "input pair"}
-    {MT1  n T    CK   VSS latch_tail_w   latch_l      2 3 "tail, in two halves"}
+    {MT1  n T    C    VSS latch_tail_w   latch_l      2 3 "tail, in two halves"}
     {MS   n X1   VDD  X2  latch_bridge_w latch_l      1 2 "bridge"}
     {MP2  p ON   OP   VDD latch_cross_wp latch_l      3 0 ""}
     {MN2  n ON   OP   X2  latch_cross_wn latch_l      3 1 ""}
     {MI2  n X2   DB   T   latch_in_w     latch_l      3 2 ""}
-    {MT2  n T    CK   VSS latch_tail_w   latch_l      3 3 ""}
-    {MR2  p ON   CK   VDD latch_reset_w  latch_l      4 1 ""}
-    {MR4  p X2   CK   VDD latch_reset_w  latch_l      4 0 "reset"}
+    {MT2  n T    C    VSS latch_tail_w   latch_l      3 3 ""}
+    {MR2  p ON   C    VDD latch_reset_w  latch_l      4 1 ""}
+    {MR4  p X2   C    VDD latch_reset_w  latch_l      4 0 "reset"}
     {MUP  p DD   DB   VDD latch_buf_wp   latch_l      5 0 "D buffered"}
     {MUN  n DD   DB   VSS latch_buf_wn   latch_l      5 1 ""}
     {MAP  p OPB  OP   VDD latch_buf_wp   latch_l      0 2 "OP buffer"}
@@ -41,12 +37,14 @@ set devices {
 }
 
 set notes {
-    "C and D each drive one inverter of the same size. A sense amplifier"
-    "compares D buffered (DD) with D inverted (DB) on the rising edge of C"
-    "buffered (CK) and is reset while CK is low. The bridge MS keeps the"
-    "decided side pulled low when D changes afterwards. The buffers isolate OP"
-    "and ON from the state of Q, and Q is driven only by a decision, so it"
-    "holds until the next rising edge of C. Q is 1 when C rises before D."
+    "A sense amplifier compares D buffered (DD) with D inverted (DB) on the"
+    "rising edge of C and is reset while C is low. C drives 1.2 um of nmos and"
+    "1.2 um of pmos gate in the tail and reset devices, and D as much in its"
+    "inverter, so both line nodes carry the same load. The bridge MS keeps"
+    "the decided side pulled low when D changes afterwards. The buffers"
+    "isolate OP and ON from the state of Q, and Q is driven only by a"
+    "decision, so it holds until the next rising edge of C. Q is 1 when C"
+    "rises before D."
 }
 
 set lines {}

@@ -19,8 +19,6 @@ set data_speedup_w 0.30
 set latch_l 0.13
 set latch_inv_wp 0.50
 set latch_inv_wn 0.30
-set latch_clk_wp 1.20
-set latch_clk_wn 0.80
 set latch_tail_w 0.60
 set latch_in_w 1.00
 set latch_bridge_w 0.30
