@@ -11,7 +11,7 @@ widen check: window from the clock rise to the data fall before and after one td
 vsupply vpwr 0 {vdd}
 
 * one pulse on both lines, high until both outputs have settled
-vstart start 0 pulse(0 {vdd} 20p 20p 20p 400p 2n)
+vstart start 0 pulse(0 {vdd} 20p 20p 20p 600p 2n)
 
 * code 16: every clock unit enabled (line at VSS), every data unit disabled
 xdriver start clock_in start data_in
@@ -32,7 +32,7 @@ xlatch_out clock_out data_out sample_out vpwr 0 tdc_latch
 xlatch_next clock_next data_next sample_next vpwr 0 tdc_latch
 
 .control
-tran 1p 1.2n 0 1p
+tran 1p 1.6n 0 1p
 
 let supply = @vsupply[dc]
 let half = supply/2

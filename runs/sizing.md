@@ -1,6 +1,6 @@
 # Sizing runs
 
-No bank count sizes tdc16 with the present stage and latch. With the starting cells of sizing/tdc16.tcl the sizing tool's model finds the scaled need at ss_cold growing faster than the bank, so no count up to 308 units covers. With both elements twice as wide and a larger latch the model covers at 58 units, but the energy of one conversion with every unit enabled is then 3.95 to 7.55 pJ against the specification's energy_max_pj of 2 pJ. sizing/tdc16.tcl therefore still holds the starting sizes, no direct run and no proving run of tdc16 was made, and signoff/pending keeps the row build:tdc16-sizing. Those runs were made with the first latch, a NAND arbiter. On the sense-amplifier latch that replaced it the small spec of CI, tests/cases/size/small.spec, is sized by the tool at 17 units and passes both proving runs, although its energy of 2.65 pJ is over the same limit. tdc16 has not been sized again on the new latch.
+No bank count sizes tdc16 with the present stage and latch. With the starting cells of sizing/tdc16.tcl the sizing tool's model finds the scaled need at ss_cold growing faster than the bank, so no count up to 308 units covers. With both elements twice as wide and a larger latch the model covers at 58 units, but the energy of one conversion with every unit enabled is then 3.95 to 7.55 pJ against the specification's energy_max_pj of 2 pJ. sizing/tdc16.tcl therefore still holds the starting sizes, no direct run and no proving run of tdc16 was made, and signoff/pending keeps the row build:tdc16-sizing. Those runs were made with the first latch, a NAND arbiter. On the sense-amplifier latch that replaced it the small spec of CI, tests/cases/size/small.spec, is sized by the tool at 15 units and passes both proving runs, although its energy of 2.61 to 2.62 pJ is over the same limit. tdc16 has not been sized again on the new latch.
 
 ## Runs
 
@@ -12,25 +12,25 @@ Every run used the schematic netlists of tdc_stage and tdc_latch, built by the t
 | tdc16, attempt 3 | 47e5225 with sizing/tdc16.tcl edited as in "Attempts", 7b298c2 with `--resume` | the same | 2 | 4662 characterisation, 324 grid | 47 min 39 s, then 1 min 24 s | model 58 units at a drawn skew of -2, energy over 2 pJ, no direct run |
 | small spec | 47e5225 (characterisation, both grids, direct runs 1 and 2), 4b85c7f (direct run 3), 7b298c2 with `--resume` for the printed record | `tclsh cusvern/cusvern.tcl size tests/cases/size/small.spec --sizing tests/cases/size/small.tcl --out build/size/small --over-energy` | 3, then 5 | 3300 | 26 min 8 s, then 7 min 6 s | 44 units, wrote tests/cases/size/small.tcl |
 | small spec, proving | 4b85c7f with tests/cases/size/small.tcl as the run above wrote it (committed in 7b298c2) | `taskset -c 0,1 make prove-short` | 2 | 600 | 7 min 19 s | proven |
-| small spec, sense-amplifier latch | 3647614 | `tclsh cusvern/cusvern.tcl size tests/cases/size/small.spec --sizing build/size/small9.tcl --out build/size/small9 --over-energy --workers 6`, then the same with `--sizing tests/cases/size/small.tcl --resume` to write the file under its name | 6 | 2788 | 7 min 31 s | 17 units, wrote tests/cases/size/small.tcl |
-| small spec, proving, sense-amplifier latch | 1b4cf0b with tests/cases/size/small.tcl as the run above wrote it | `taskset -c 2,3 make prove-short` | 2 | 728 | 4 min 57 s | proven |
+| small spec, sense-amplifier latch | 995da83 | `taskset -c 5-7 tclsh cusvern/cusvern.tcl size tests/cases/size/small.spec --sizing tests/cases/size/small.tcl --out build/size/small10 --over-energy --workers 3` | 3 | 2080 | 9 min 7 s | 15 units, wrote tests/cases/size/small.tcl |
+| small spec, proving, sense-amplifier latch | 995da83 with tests/cases/size/small.tcl as the run above wrote it | `taskset -c 2,3 make prove-short` | 2 | 728 | 4 min 22 s | proven |
+| small spec, earlier form of the latch | 3647614, latch of 8e4ded4 with its clock input loaded more than its data input | `tclsh cusvern/cusvern.tcl size tests/cases/size/small.spec --sizing build/size/small9.tcl --out build/size/small9 --over-energy --workers 6` | 6 | 2788 | 7 min 31 s | 17 units, proven by `taskset -c 2,3 make prove-short` (728 transients, 4 min 57 s), replaced |
 
 The first small-spec run stopped after two direct runs, because the table of 42 units asked for 46 and that of 46 asked for 42 (`the count did not settle in 2 direct runs: 42 asks for 46, 46 asks for 42`). Commit 4b85c7f made the tool halve the gap between the greatest count that did not cover and the least that did, and the run was resumed from its folder. `--resume` keeps every finished run, so the record printed at 7b298c2 holds every figure of both earlier invocations and simulated nothing new. The transient counts were summed from the `transients` lines of every run log.
 
 ## Small spec on the sense-amplifier latch
 
-The latch of commit 8e4ded4 samples D on the rising edge of C with a sense amplifier and holds Q until the next rising edge (DR-12, DR-14). The stage bench of commit 3647614 searches the first latch threshold over a bracket of one element delay either side of a point half a delay behind the crossing, because this latch samples D tens of ps after its clock edge, and reads Q four element delays after the clock node rose. A first run at commit 8e4ded4 still read Q two delays after the clock node, and there ff_cold sample 1 (seed 2) gave a code width of -7.90 ps against a crossing skew of 11.66 ps, because the latch had not decided when it was read. The same sample deck with the read time moved to four delays, run alone, gives 11.23 ps. That run was stopped and the sizing started again.
+The latch of commit 995da83 samples D on the rising edge of C with a sense amplifier and holds Q until the next rising edge (DR-12, DR-14). The stage bench of commit 3647614 searches the first latch threshold over a bracket of one element delay either side of a point half a delay behind the crossing, because this latch samples D most of a delay after its clock edge, and reads Q four element delays after the clock node rose. A first run at commit 8e4ded4 still read Q two delays after the clock node, and there ff_cold sample 1 (seed 2) gave a code width of -7.90 ps against a crossing skew of 11.66 ps, because the latch had not decided when it was read. The same sample deck with the read time moved to four delays, run alone, gives 11.23 ps. That run was stopped and the sizing started again.
 
-The characterisation gives width sigmas of 2.48 ps at ff_cold and 2.65 ps at ff_hot, against 4.37 and 4.45 ps on the NAND arbiter. The unit is again 0.40 x 0.20 um, with a weakest step of 0.717 ps. The nominal model asked for 14 units at a drawn skew of +1, set by ff_hot sample 1.
+The characterisation gives width sigmas of 2.50 ps at ff_cold and 2.62 ps at ff_hot, against 4.37 and 4.45 ps on the NAND arbiter. The unit is again 0.40 x 0.20 um, with a weakest step of 0.725 ps. The nominal model asked for 13 units at a drawn skew of +2, set by ff_cold sample 1.
 
 | direct run | units | least margin ff_cold | least margin ff_hot | step ps | widen min ps | asks for |
 |---|---|---|---|---|---|---|
-| 1 | 14 | 2 units, sample 1 | -1 units, sample 1, 1 uncovered | 0.579 to 1.170 | -16.55 / -17.06 | 16 |
-| 2 | 16 | 1 unit, sample 1 | -1 units, sample 1, 1 uncovered | 0.581 to 1.151 | -18.62 / -19.11 | 18 |
-| 3 | 18 | 3 units, sample 1 | 3 units, sample 1 | 0.631 to 1.146 | -18.68 / -19.64 | 16 |
-| 4 | 17 | 2 units, sample 1 | 2 units, sample 1 | 0.574 to 1.160 | -19.00 / -19.67 | 16 |
+| 1 | 13 | -1 units, sample 1, 2 uncovered | 0 units, sample 0, 3 uncovered | 0.592 to 1.145 | -16.65 / -16.48 | 15 |
+| 2 | 15 | 3 units, sample 1 | 2 units, sample 1 | 0.586 to 1.144 | -16.48 / -17.14 | 14 |
+| 3 | 14 | 0 units, sample 0, 1 uncovered | 0 units, sample 0, 1 uncovered | 0.582 to 1.148 | -17.06 / -17.14 | 15 |
 
-17 units is the least count that a direct run covered, since 16 did not. The least margin is 2 units at ff_cold sample 1 (seed 2), whose scaled correction of -9.75 ps lies inside the data bank's reach with the spare unit of 10.86 ps. The energy of one conversion with every unit enabled is 2.649 pJ at ff_cold and 2.650 pJ at ff_hot, of which 54.2 and 50.9 fJ a stage are the latch's. The least widening is about -19 ps.
+15 units is the least count that a direct run covered, since 14 did not. The least margin is 2 units at ff_hot sample 1 (seed 2). The energy of one conversion with every unit enabled is 2.607 pJ at ff_cold and 2.618 pJ at ff_hot, of which 55.2 and 52.6 fJ a stage are the latch's. The least widening is about -17 ps.
 
 ![coverage of the small sizing](sizing-small-coverage.png)
 
@@ -38,12 +38,14 @@ The proving runs of this tests/cases/size/small.tcl:
 
 | run | seeds | ff_cold | ff_hot | result |
 |---|---|---|---|---|
-| independent, unscaled, whole reach of 17 units | 9 to 16 | least margin 7 units, sample 2 | least margin 5 units, sample 2 (seed 11), 4.85 ps inside | every sample inside |
-| one unit fewer, scaled, one spare, 16 units | 1 to 8 | least margin 1 unit, sample 1 | sample 1 (seed 2) uncovered: scaled correction -13.34 ps against a data reach with the spare unit of 12.31 ps, margin -1 units | 1 uncovered |
+| independent, unscaled, whole reach of 15 units | 9 to 16 | least margin 5 units, sample 0 | least margin 3 units, sample 2 (seed 11), 3.01 ps inside | every sample inside |
+| one unit fewer, scaled, one spare, 14 units | 1 to 8 | sample 0 (seed 1) uncovered: scaled correction -9.66 ps against a data reach with the spare unit of 9.52 ps | sample 0 (seed 1) uncovered: -11.64 ps against 11.63 ps | 2 uncovered |
 
 ![one unit fewer](sizing-small-one-fewer.png)
 
-The proving runs took 296.6 s by the tool's count on 2 cores, with other runs on the other cores.
+The proving runs took 261.6 s by the tool's count on 2 cores, with other runs on the other cores.
+
+The earlier form of the latch (commit 8e4ded4) loaded its clock node with about 7 fF more than its data node once extracted. Its schematic-level sizing, 17 units with width sigmas of 2.48 and 2.65 ps, is in the table of runs above and was replaced.
 
 ## Small spec on the NAND arbiter
 

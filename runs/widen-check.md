@@ -4,15 +4,15 @@ The trim bench gives widen_min_ps as the data element's falling delay minus the 
 
 ## Run
 
-`taskset -c 2,3,4 make widen-check` was run from the top of the repository on commit c0f0c6b. The target runs `signoff extract` for tdc_stage and tdc_latch into build/widen_check, copies benches/widen_check.sp and the kit's .spiceinit there, adds `set num_threads=1` and runs `ngspice -b`. benches/widen_check.tcl then compares the deck's widening with widen_min_ps in build/signoff/tdc16/spec/trim/tt/post.log, from the sign-off run of commit 0395bc0 in runs/trim.md, and fails when the two differ by more than 10 % of the trim bench's figure or lie at different codes. The subcircuits of both cells that it wrote were compared with the cells.spice of the trim bench's run at tt and are the same line for line.
+`taskset -c 4,5 make widen-check` was run from the top of the repository on commit 995da83 with benches/widen_check.sp as committed after it (START held high 200 ps longer, because both elements are slower with the sense-amplifier latch). The target runs `signoff extract` for tdc_stage and tdc_latch into build/widen_check, copies benches/widen_check.sp and the kit's .spiceinit there, adds `set num_threads=1` and runs `ngspice -b`. benches/widen_check.tcl then compares the deck's widening with widen_min_ps in build/signoff/tdc16/spec/trim/tt/post.log, from the sign-off run of commit 995da83 in runs/trim.md, and fails when the two differ by more than 10 % of the trim bench's figure or lie at different codes. The subcircuits of both cells that it wrote were compared with the cells.spice of the trim bench's run at tt and are the same line for line.
 
 | item | setting |
 |---|---|
 | corner | tt, 1.2 V, 27 C, no mismatch |
 | stage under test | code 16: every TC line at VSS, every TD line at VDD |
 | driver and load | tdc_stage at code 0 |
-| latches | tdc_latch on the input, output and load output node pairs, the NAND arbiter that is to be replaced (DR-12) |
-| START | 20 ps ramps, rises at 20 ps, falls at 440 ps, into CI and DI of the driver |
+| latches | tdc_latch, the sense amplifier with its hold stage, on the input, output and load output node pairs |
+| START | 20 ps ramps, rises at 20 ps, falls at 640 ps, into CI and DI of the driver |
 
 Code 16 is the code of the least widening at tt. The deck fails when an edge does not cross VDD/2 or when an output of the stage under test has not settled at 90 % of the supply when START falls. This was tried once with a node name that does not exist and once with START falling at 290 ps, on copies of the deck, and both stopped with an error.
 
@@ -20,12 +20,12 @@ Code 16 is the code of the least widening at tt. The deck fails when an edge doe
 
 | figure | value (ps) |
 |---|---|
-| input window, CI rising to DI falling | 430.300 |
-| output window, CO rising to DO falling | 422.274 |
-| widening, hand deck | -8.026 |
-| widen_min_ps, trim bench at tt, code 16 | -8.029 |
-| ratio, hand deck over trim bench | 0.9996 |
+| input window, CI rising to DI falling | 629.781 |
+| output window, CO rising to DO falling | 616.930 |
+| widening, hand deck | -12.850 |
+| widen_min_ps, trim bench at tt, code 16 | -12.752 |
+| ratio, hand deck over trim bench | 1.0077 |
 
-The two figures agree within 0.04 %. START falls at 380.5 ps in the trim bench, 10 ps after the later output settled, and at 440 ps in this deck.
+The two figures agree within 0.8 %. START falls in the trim bench 10 ps after the later output settled at either end of the code range, and at 640 ps in this deck. On commit c0f0c6b, with the NAND arbiter and START falling at 440 ps, the deck gave -8.026 ps against -8.029 ps.
 
-Only tt and code 16 were run. Other corners, other codes and mismatch were not, and the figures hold for the latch of commit c0f0c6b only.
+Only tt and code 16 were run. Other corners, other codes and mismatch were not, and the figures hold for the latch of commit 995da83 only.
