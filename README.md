@@ -69,7 +69,7 @@ Both generators and both schematics read their device sizes from sizing/tdc16.tc
 
 xschem cannot size a bus from a variable, so xschem/tdc_stage.sch draws both banks 16 units wide and no skew units. `make netlist` runs xschem/stage_banks.tcl, which writes a copy of the schematic and symbol with both banks trim_n units wide and the skew units added, and netlists that copy. tests/netlist.test checks the bank width and the skew units of the netlist against the sizing file.
 
-tdc_latch decides on the rising edge of C and holds Q until the next one, whatever C and D do in between. D is inverted to DB and again to DD, so the data node sees one inverter and no sense amplifier device, whose gate charge would depend on the decision. A sense amplifier compares DD with DB while C is high and is reset while C is low. Its tail is split in two equal devices and its four reset devices are pmos on C. A bridge nmos with its gate on VDD joins the two input drains, so the side that has decided stays pulled low when D changes afterwards. Without it, D rising after the decision left the low output floating at mid-supply and the hold stage took the previous state. OP and ON each drive one inverter only, whose output is low during reset, so the load on the pair does not depend on the held state. Q is pulled low through OPB and high through ONB inverted again, and a weak keeper (QK and a long-channel inverter back to Q) holds it between decisions. The latch samples D late, some tens of ps after C crosses mid-supply (runs/latch-offset.md).
+tdc_latch decides on the rising edge of C and holds Q until the next one, whatever C and D do in between. D is inverted to DB and again to DD, so the data node sees one inverter and no sense amplifier device, whose gate charge would depend on the decision. That inverter has 1.2 um of nmos and 1.2 um of pmos gate, as many as the tail and reset devices put on C, so the clock and data nodes of a stage carry the same latch load. A sense amplifier compares DD with DB while C is high and is reset while C is low. Its tail is split in two equal devices and its four reset devices are pmos on C. A bridge nmos with its gate on VDD joins the two input drains, so the side that has decided stays pulled low when D changes afterwards. Without it, D rising after the decision left the low output floating at mid-supply and the hold stage took the previous state. OP and ON each drive one inverter only, whose output is low during reset, so the load on the pair does not depend on the held state. Q is pulled low through OPB and high through ONB inverted again, and a weak keeper (QK and a long-channel inverter back to Q) holds it between decisions. The latch samples D late, some tens of ps after C crosses mid-supply (runs/latch-offset.md).
 
 | port | direction | description |
 |---|---|---|
@@ -78,7 +78,7 @@ tdc_latch decides on the rising edge of C and holds Q until the next one, whatev
 | Q | out | 1 when C rose before D, held until the next rising edge of C |
 | VDD, VSS | supply | 1.2 V nominal |
 
-The layout places each pmos under its nmos in one column, with a metal2 track for every net between the rows. The sense amplifier's columns are mirrored about the bridge, and OP and ON run on tracks between VDD shields. The generator lengthens the shorter of the two tracks until both nets have the same metal, and prints both lengths. xschem/tdc_latch_sch.tcl types out the schematic from its device table, and `tclsh xschem/tdc_latch_sch.tcl > xschem/tdc_latch.sch` writes it again.
+The layout places each pmos under its nmos in one column, with a metal2 track for every net between the rows. The sense amplifier's columns are mirrored about the bridge, and OP and ON run on tracks between VDD shields. The generator lengthens the shorter track of OP and ON, and of C and D, until both nets of a pair have the same metal, and prints the lengths. C reaches across the sense amplifier, so the D track runs on past its inverter as far. xschem/tdc_latch_sch.tcl types out the schematic from its device table, and `tclsh xschem/tdc_latch_sch.tcl > xschem/tdc_latch.sch` writes it again.
 
 ## Benches
 
