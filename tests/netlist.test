@@ -27,7 +27,7 @@ namespace eval netcheck {
             XMR1 sg13_lv_pmos OP   C    VDD VDD latch_reset_w  latch_l
             XMP1 sg13_lv_pmos OP   ON   VDD VDD latch_cross_wp latch_l
             XMN1 sg13_lv_nmos OP   ON   X1  VSS latch_cross_wn latch_l
-            XMI1 sg13_lv_nmos X1   D    T   VSS latch_in_w     latch_l
+            XMI1 sg13_lv_nmos X1   DD   T   VSS latch_in_w     latch_l
             XMT1 sg13_lv_nmos T    C    VSS VSS latch_tail_w   latch_l
             XMS  sg13_lv_nmos X1   VDD  X2  VSS latch_bridge_w latch_l
             XMP2 sg13_lv_pmos ON   OP   VDD VDD latch_cross_wp latch_l
@@ -36,8 +36,8 @@ namespace eval netcheck {
             XMT2 sg13_lv_nmos T    C    VSS VSS latch_tail_w   latch_l
             XMR2 sg13_lv_pmos ON   C    VDD VDD latch_reset_w  latch_l
             XMR4 sg13_lv_pmos X2   C    VDD VDD latch_reset_w  latch_l
-            XMUP sg13_lv_pmos DUM  DB   VDD VDD latch_inv_wp   latch_l
-            XMUN sg13_lv_nmos DUM  DB   VSS VSS latch_inv_wn   latch_l
+            XMUP sg13_lv_pmos DD   DB   VDD VDD latch_buf_wp   latch_l
+            XMUN sg13_lv_nmos DD   DB   VSS VSS latch_buf_wn   latch_l
             XMAP sg13_lv_pmos OPB  OP   VDD VDD latch_buf_wp   latch_l
             XMAN sg13_lv_nmos OPB  OP   VSS VSS latch_buf_wn   latch_l
             XMBP sg13_lv_pmos ONB  ON   VDD VDD latch_buf_wp   latch_l
