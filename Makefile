@@ -13,7 +13,7 @@ NETLISTS = $(CELLS:%=$(netlist_dir)/%.spice)
 LAYOUTS = $(CELLS:%=build/gds/%.gds)
 DECKS = build/benches/trim.sp
 
-.PHONY: all cells netlist layout decks size size-check prove prove-short signoff test unit-tests pending env-check clean hand-step latch-hold trim-plot FORCE
+.PHONY: all cells netlist layout decks size size-check prove prove-short signoff test unit-tests pending env-check clean hand-step latch-hold latch-bench trim-plot FORCE
 
 SPEC = spec/tdc16.spec
 
@@ -123,6 +123,15 @@ latch-hold: $(netlist_dir)/tdc_latch.spice
 	@! grep -i "error" build/latch_hold/latch_hold.log
 	@grep -E "^q_[ab]_" build/latch_hold/latch_hold.log
 
+# Every case of the latch bench at every corner of the limits file, one run
+# folder a corner. signoff runs no bench that no spec row names, so the bench
+# runs here and its own check fails the target.
+LIMITS = signoff/tdc16.limits.toml
+LATCH_NETLIST ?= $(netlist_dir)/tdc_latch.spice
+LATCH_RUNS ?= build/latch_bench
+latch-bench: $(netlist_dir)/tdc_stage.spice $(LATCH_NETLIST) | env-check
+	tclsh benches/latch_bench.tcl $(LIMITS) $(netlist_dir)/tdc_stage.spice $(LATCH_NETLIST) $(LATCH_RUNS)
+
 # stage skew against code at every corner, from the last signoff run
 TRIM_RUNS = build/signoff/tdc16/spec/trim
 CORNERS = tt slow fast fast_hot sf fs
@@ -137,7 +146,7 @@ pending:
 unit-tests: netlist
 	tclsh tests/run.tcl
 
-test: unit-tests prove-short cells decks
+test: unit-tests prove-short latch-bench cells decks
 	CUSVERN_SIZING="$(SIZING)" signoff run signoff/tdc16.toml; status=$$?; $(MAKE) --no-print-directory pending; exit $$status
 
 clean:

@@ -13,6 +13,8 @@ vdata_a data_a 0 pwl(0 0 120p 0 140p {vdd} 1990p {vdd} 2010p 0)
 xlatch_a clock_a data_a q_a vdd 0 tdc_latch
 
 * case b: a 40 ps data pulse that starts before the clock and ends inside it
+* Q of the sense-amplifier latch moves about 180 ps after C rises, so
+* q_b_decided_v at 115 ps still shows the state Q took at the operating point
 vclock_b clock_b 0 pwl(0 0 90p 0 110p {vdd} 1990p {vdd} 2010p 0)
 vdata_b data_b 0 pwl(0 0 70p 0 90p {vdd} 110p {vdd} 130p 0)
 xlatch_b clock_b data_b q_b vdd 0 tdc_latch

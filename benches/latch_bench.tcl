@@ -1,0 +1,471 @@
+# usage: tclsh benches/latch_bench.tcl LIMITS STAGE_NETLIST LATCH_NETLIST FOLDER
+
+source [file join [file dirname [file normalize [info script]]] latch_codes.tcl]
+
+namespace eval latch {
+    # stages behind the driver, so the line holds one latch more
+    variable stages 5
+    variable targets {first 2 second 4 pulse 3}
+
+    # source timing and ngspice print step, in ps
+    variable start_ps 200
+    variable edge_ps 20
+    variable step_ps 5
+
+    # Q is read this many stage delays after its clock node rises, and after
+    # a falling edge reaches its node
+    variable decide_delays 3
+    variable event_delays 2
+
+    # the transition search runs from STOP with START to this many stage
+    # delays behind it, down to the resolution in ps, within a count of
+    # transients
+    variable search_delays 3
+    variable resolution_ps 0.5
+    variable searches 40
+
+    # node offset and read delay of every reading, after its event
+    variable readings {
+        decided {begin clock_rise read_after}
+        start_fell {fall_start clock_fall read_event}
+        stop_fell {fall_stop data_fall read_event}
+        both_fell {fall_stop data_fall read_event}
+        pulse_ended {fall_stop data_fall read_event}
+    }
+}
+
+# the kit and every corner of a limits file, as {kit {corner ...}}
+proc latch::corners {path} {
+    if {![file isfile $path]} {
+        error "no limits file $path"
+    }
+    set channel [open $path]
+    set lines [split [read $channel] \n]
+    close $channel
+
+    set kit ""
+    set corners {}
+    set table ""
+    set row 0
+    foreach line $lines {
+        incr row
+        set line [string trim [regsub {\s+#.*$} $line ""]]
+        if {$line eq "" || [string match "#*" $line]} continue
+        if {[string match {\[*} $line]} {
+            if {$table eq "corner"} { lappend corners $corner }
+            set table [expr {$line eq {[[corner]]} ? "corner" : "other"}]
+            set corner [dict create]
+            continue
+        }
+        if {![regexp {^(\w+)\s*=\s*(.+)$} $line -> key value]} {
+            error "[file tail $path] line $row is garbled: $line"
+        }
+        if {$table eq ""} {
+            if {$key eq "kit"} {
+                if {![regexp {^"([^"]+)"$} $value -> kit]} {
+                    error "[file tail $path] line $row gives the kit as $value"
+                }
+            }
+            continue
+        }
+        if {$table ne "corner"} continue
+        if {$key ni {name process vdd temp}} {
+            error "[file tail $path] line $row sets $key in a corner, which the latch bench does not apply"
+        }
+        if {[dict exists $corner $key]} {
+            error "[file tail $path] line $row sets $key twice in one corner"
+        }
+        if {$key in {name process}} {
+            if {![regexp {^"(\w+)"$} $value -> value]} {
+                error "[file tail $path] line $row gives $key as $value"
+            }
+        } elseif {![string is double -strict $value]} {
+            error "[file tail $path] line $row gives $key as $value, which is no number"
+        }
+        dict set corner $key $value
+    }
+    if {$table eq "corner"} { lappend corners $corner }
+
+    if {$kit eq ""} {
+        error "[file tail $path] names no kit"
+    }
+    if {[llength $corners] == 0} {
+        error "[file tail $path] holds no corner"
+    }
+    set names {}
+    foreach corner $corners {
+        foreach key {name process vdd temp} {
+            if {![dict exists $corner $key]} {
+                error "a corner of [file tail $path] has no $key"
+            }
+        }
+        if {[dict get $corner name] in $names} {
+            error "[file tail $path] names the corner [dict get $corner name] twice"
+        }
+        lappend names [dict get $corner name]
+    }
+    return [list $kit $corners]
+}
+
+proc latch::indent {depth lines} {
+    lmap line $lines {string cat [string repeat "  " $depth] $line}
+}
+
+# a vector in ps and a variable of the same time in seconds, for alter and tran
+proc latch::moment {name expression} {
+    return [list "let $name = $expression" "let ${name}_s = $name*1e-12" "set ${name}_at = \"\$&${name}_s\""]
+}
+
+proc latch::pulse {source delay width} {
+    variable edge_ps
+    return "alter @$source\[pulse\] = \[ 0 \$vdd_v \$${delay}_at ${edge_ps}p ${edge_ps}p \$${width}_at 100n \]"
+}
+
+proc latch::abort {condition message} {
+    return [list "if $condition" "  echo \"Error: latch bench: $message\"" "  quit 1" "end"]
+}
+
+# a measure that must not fail, with its sentinel
+proc latch::measure {name command} {
+    return [list "let $name = -1" "meas tran $name $command > /dev/null" {*}[abort "$name < 0" "the measure $name failed"]]
+}
+
+# Picks the next STOP delay in the middle of the first bracket that is still
+# wider than the resolution, or -1 when every bracket is narrow enough.
+proc latch::choose {searched} {
+    variable resolution_ps
+    if {[llength $searched] == 0} {
+        return [list "let delta = -1"]
+    }
+    set index [lindex $searched 0]
+    return [list \
+        "if high_$index - low_$index > $resolution_ps" \
+        "  let delta = (low_$index + high_$index)/2" \
+        "else" \
+        {*}[indent 1 [choose [lrange $searched 1 end]]] \
+        "end"]
+}
+
+# One transient, a leading conversion and then STOP delta ps behind START,
+# read by every searched latch.
+proc latch::decide {searched} {
+    variable step_ps
+    lappend lines {*}[moment stop_search "begin_search + delta"]
+    lappend lines [pulse vstop2 stop_search width_search] "tran ${step_ps}p \$search_stop_at" [count]
+    foreach index $searched {
+        lappend lines "let q_$index = -1" "meas tran q_$index find v(q$index) at=\$read_${index}_at > /dev/null"
+        lappend lines {*}[measure clock_at_$index "when v(clock$index)=\$&half rise=2"]
+        lappend lines {*}[measure data_at_$index "when v(data$index)=\$&half rise=2"]
+        lappend lines {*}[abort "q_$index < -0.5" "Q$index was not read"]
+        lappend lines "let lag_$index = (data_at_$index - clock_at_$index)*1e12"
+    }
+    return $lines
+}
+
+proc latch::count {} {
+    return "let counted = \$transients + 1\nset transients = \"\$&counted\""
+}
+
+# The ngspice deck of one corner: the line at code 0, the transitions of the
+# latches that the targets need, and the case transient. Every conversion
+# follows another one by the same gap, because the latch's tail node floats
+# while its clock is low and its threshold moves with the time since the
+# last conversion.
+proc latch::deck {corner stage latch kit} {
+    variable stages
+    variable targets
+    variable conversions
+    variable readings
+    variable start_ps
+    variable edge_ps
+    variable step_ps
+    variable decide_delays
+    variable event_delays
+    variable search_delays
+    variable resolution_ps
+    variable searches
+
+    set latches [expr {$stages + 1}]
+    set last [expr {$latches - 1}]
+    set ports [cusvern::bench::ports $stage tdc_stage]
+    set vdd [dict get $corner vdd]
+    set half [expr {$vdd / 2.0}]
+
+    # the two transitions around each target code
+    set searched {}
+    dict for {conversion code} $targets {
+        if {$code < 1 || $code >= $latches} {
+            error "the $conversion conversion asks for code $code, which holds no ones or no zeros on $latches latches"
+        }
+        lappend searched [expr {$code - 1}] $code
+    }
+    set searched [lsort -integer -unique $searched]
+    set furthest [lindex $searched end]
+    set sources [concat lead [dict keys $conversions]]
+
+    lappend lines "latch bench: tdc_latch on a line of $stages tdc_stage cells and a driver at [dict get $corner name]"
+    lappend lines [cusvern::bench::header $corner [list $stage $latch] 0 0 $kit]
+    lappend lines "" "vsupply vdd 0 {supply}"
+    lappend lines "" "* one source a conversion, in series, so each can be altered on its own"
+    foreach line {start stop} {
+        set count [llength $sources]
+        for {set index 1} {$index <= $count} {incr index} {
+            set from [expr {$index == 1 ? $line : "${line}_$index"}]
+            set to [expr {$index == $count ? 0 : "${line}_[expr {$index + 1}]"}]
+            lappend lines "v$line$index $from $to pulse(0 0 ${start_ps}p ${edge_ps}p ${edge_ps}p 1n 100n)"
+        }
+    }
+
+    lappend lines "" "* driver, then the line, code 0 with every enable at VDD"
+    lappend lines [cusvern::bench::stage driver $ports {CI start CO clock0 DI stop DO data0 VDD vdd VSS 0} cusvern::bench::tied]
+    for {set index 1} {$index <= $stages} {incr index} {
+        set before [expr {$index - 1}]
+        lappend lines [cusvern::bench::stage stage$index $ports \
+            [list CI clock$before CO clock$index DI data$before DO data$index VDD vdd VSS 0] cusvern::bench::tied]
+    }
+    lappend lines "" "* a latch on every node pair"
+    for {set index 0} {$index < $latches} {incr index} {
+        lappend lines "xlatch$index clock$index data$index q$index vdd 0 tdc_latch"
+    }
+
+    lappend lines "" ".control" "set transients = 0" "set vdd_v = \"$vdd\"" "let half = $half"
+
+    # node offsets from the source edges, with STOP beside START
+    lappend lines "" "* line delays"
+    set width_ps 2500
+    set fall_ps [expr {$start_ps + $edge_ps + $width_ps}]
+    foreach line {start stop} {
+        lappend lines "alter @v${line}1\[pulse\] = \[ 0 $vdd ${start_ps}p ${edge_ps}p ${edge_ps}p ${width_ps}p 100n \]"
+    }
+    lappend lines "tran ${step_ps}p [expr {$fall_ps + $width_ps}]p" [count]
+    for {set index 0} {$index < $latches} {incr index} {
+        foreach line {clock data} {
+            foreach edge {rise fall} origin [list $start_ps $fall_ps] {
+                lappend lines {*}[measure t_${line}_${edge}_$index "when v($line$index)=\$&half $edge=1"]
+                lappend lines "let ${line}_${edge}_$index = t_${line}_${edge}_$index*1e12 - $origin"
+            }
+        }
+    }
+    lappend lines "let stage_delay = (clock_rise_$last - clock_rise_0)/$stages"
+    lappend lines {*}[abort "stage_delay <= 0" "the clock line has no positive delay"]
+    lappend lines "let read_after = $decide_delays*stage_delay" "let read_event = $event_delays*stage_delay"
+    lappend lines "let gap = 2*read_event + 4*stage_delay"
+    lappend lines "echo \"stage_delay_ps = \$&stage_delay\"" "echo \"read_after_ps = \$&read_after\"" \
+        "echo \"gap_ps = \$&gap\""
+
+    # A short leading pulse on both lines, so every latch has decided and
+    # been reset once, a gap before the conversion that counts.
+    lappend lines "let begin_lead = $start_ps"
+    lappend lines "let fall_start_lead = begin_lead + $edge_ps + 2*stage_delay" "let fall_stop_lead = fall_start_lead"
+    lappend lines "let input_lead = 0"
+    lappend lines {*}[moment start_lead begin_lead] {*}[moment width_lead "2*stage_delay"]
+
+    # transitions: each transient narrows the bracket of every searched latch
+    lappend lines "" "* transitions"
+    set search_top "$search_delays*stage_delay"
+    lappend lines [pulse vstart1 start_lead width_lead] [pulse vstop1 start_lead width_lead]
+    lappend lines {*}[moment begin_search "fall_start_lead + gap"]
+    lappend lines {*}[moment width_search "clock_rise_$last + read_after + 2*stage_delay"]
+    lappend lines [pulse vstart2 begin_search width_search]
+    foreach index $searched {
+        lappend lines {*}[moment read_$index "begin_search + clock_rise_$index + read_after"]
+    }
+    lappend lines "let search_end = read_$furthest + [expr {2 * $step_ps}]"
+    lappend lines "if search_end < begin_search + $search_top + data_rise_$furthest + stage_delay" \
+        "  let search_end = begin_search + $search_top + data_rise_$furthest + stage_delay" "end"
+    lappend lines {*}[moment search_stop search_end]
+    foreach end {low high} delta [list 0 $search_top] state {0 1} {
+        lappend lines "let delta = $delta"
+        lappend lines {*}[decide $searched]
+        foreach index $searched {
+            set wrong [expr {$state ? "q_$index <= half" : "q_$index > half"}]
+            lappend lines {*}[abort $wrong "Q$index reads [expr {!$state}] with STOP \$&delta ps behind START, the $end end of the search"]
+            lappend lines "let ${end}_$index = delta" "let lag_${end}_$index = lag_$index"
+        }
+    }
+    lappend lines "repeat $searches"
+    lappend lines {*}[indent 1 [choose $searched]]
+    lappend lines "  if delta > -0.5"
+    lappend lines {*}[indent 2 [decide $searched]]
+    foreach index $searched {
+        lappend lines {*}[indent 2 [list \
+            "if q_$index > half" \
+            "  if delta < high_$index" \
+            "    let high_$index = delta" \
+            "    let lag_high_$index = lag_$index" \
+            "  end" \
+            "else" \
+            "  if delta > low_$index" \
+            "    let low_$index = delta" \
+            "    let lag_low_$index = lag_$index" \
+            "  end" \
+            "end"]]
+    }
+    lappend lines "  end" "end"
+    foreach index $searched {
+        lappend lines {*}[abort "high_$index - low_$index > $resolution_ps" \
+            "Q$index found no transition within $searches transients"]
+        lappend lines "let threshold_$index = (low_$index + high_$index)/2"
+        lappend lines "let offset_$index = (lag_low_$index + lag_high_$index)/2"
+        lappend lines "echo \"threshold_${index}_ps = \$&threshold_$index\"" "echo \"offset_${index}_ps = \$&offset_$index\""
+    }
+    dict for {conversion code} $targets {
+        set below [expr {$code - 1}]
+        lappend lines {*}[abort "threshold_$code - threshold_$below < [expr {2 * $resolution_ps}]" \
+            "the transitions of Q$below and Q$code are not in order"]
+        lappend lines "let input_$conversion = (threshold_$below + threshold_$code)/2"
+        lappend lines "let margin_$conversion = (threshold_$code - threshold_$below)/2"
+        lappend lines "echo \"${conversion}_input_ps = \$&input_$conversion\"" \
+            "echo \"${conversion}_margin_ps = \$&margin_$conversion\"" "echo \"${conversion}_target = $code\""
+    }
+
+    # the case transient, the leading conversion and three more, each a gap
+    # after START fell in the one before
+    set decided "clock_rise_$last + read_after + stage_delay"
+    lappend lines "" "* first: START falls after every decision, STOP after START has fallen at every node"
+    lappend lines "let begin_first = fall_start_lead + gap"
+    lappend lines "let fall_start_first = begin_first + $edge_ps + $decided"
+    lappend lines "let fall_stop_first = fall_start_first + read_event + 2*stage_delay"
+
+    lappend lines "" "* second: STOP falls after every decision, START after STOP has fallen at every node"
+    lappend lines "let begin_second = fall_start_first + gap"
+    lappend lines "let fall_stop_second = begin_second + $edge_ps + $decided"
+    lappend lines "let fall_start_second = fall_stop_second + read_event + 2*stage_delay"
+
+    lappend lines "" "* pulse: STOP ends at each latch a stage delay after its decision is read"
+    lappend lines "let begin_pulse = fall_start_second + gap"
+    lappend lines "let fall_stop_pulse = begin_pulse + $edge_ps + read_after + stage_delay"
+    lappend lines "let fall_start_pulse = begin_pulse + $edge_ps + $decided"
+
+    lappend lines "" "* sources and reading times"
+    set index 0
+    foreach conversion $sources {
+        incr index
+        lappend lines {*}[moment start_$conversion begin_$conversion]
+        lappend lines {*}[moment stop_$conversion "begin_$conversion + input_$conversion"]
+        lappend lines {*}[moment width_start_$conversion "fall_start_$conversion - begin_$conversion - $edge_ps"]
+        lappend lines {*}[moment width_stop_$conversion "fall_stop_$conversion - begin_$conversion - input_$conversion - $edge_ps"]
+        lappend lines [pulse vstart$index start_$conversion width_start_$conversion]
+        lappend lines [pulse vstop$index stop_$conversion width_stop_$conversion]
+    }
+    dict for {conversion names} $conversions {
+        foreach reading $names {
+            lassign [dict get $readings $reading] event offset delay
+            for {set latch_index 0} {$latch_index < $latches} {incr latch_index} {
+                lappend lines {*}[moment ${conversion}_${reading}_$latch_index \
+                    "${event}_$conversion + ${offset}_$latch_index + $delay"]
+            }
+        }
+    }
+    lappend lines {*}[moment case_stop "fall_start_pulse + clock_fall_$last + read_event + $step_ps"]
+    lappend lines "tran ${step_ps}p \$case_stop_at" [count]
+
+    # The STOP pulse must end at each latch after its decision is read, or
+    # the pulse case reads the end of the pulse as the decision.
+    set pulse_fall [expr {[lsearch -exact $sources pulse] + 1}]
+    for {set latch_index 0} {$latch_index < $latches} {incr latch_index} {
+        lappend lines {*}[measure pulse_end_$latch_index "when v(data$latch_index)=\$&half fall=$pulse_fall"]
+        lappend lines {*}[abort "pulse_end_$latch_index*1e12 <= pulse_decided_$latch_index" \
+            "the STOP pulse ends at latch $latch_index before its decision is read"]
+    }
+
+    dict for {conversion names} $conversions {
+        foreach reading $names {
+            for {set latch_index 0} {$latch_index < $latches} {incr latch_index} {
+                set name ${conversion}_${reading}_q$latch_index
+                lappend lines "let $name = -1" \
+                    "meas tran $name find v(q$latch_index) at=\$${conversion}_${reading}_${latch_index}_at > /dev/null"
+                lappend lines {*}[abort "$name < -0.5" "Q$latch_index was not read at $conversion $reading"]
+                lappend lines "echo \"$name = \$&$name\""
+            }
+        }
+    }
+    lappend lines "echo \"latches = $latches\"" "echo \"vdd = $vdd\"" "echo \"transients = \$transients\""
+    lappend lines ".endc" "" ".end"
+
+    # A vector that let creates after a transient lives in that transient's
+    # plot and is gone after the next one, so every vector that the control
+    # lines keep is created before the first transient, in the constant plot.
+    set text [join $lines \n]
+    set measured {}
+    foreach {-> name} [regexp -all -inline -line {^\s*meas tran (\w+)} $text] {
+        lappend measured $name
+    }
+    set kept {}
+    foreach {-> name} [regexp -all -inline -line {^\s*let (\w+) =} $text] {
+        if {$name ni $measured && $name ni $kept} {
+            lappend kept $name
+        }
+    }
+    set first [lsearch -exact $lines ".control"]
+    set lines [linsert $lines [expr {$first + 1}] {*}[lmap name $kept {string cat "let $name = 0"}]]
+    return [join $lines \n]\n
+}
+
+# Every corner in a folder of its own, then the codes of each. Returns the
+# exit status.
+proc latch::main {arguments} {
+    variable targets
+    if {[llength $arguments] != 4} {
+        puts stderr "usage: tclsh benches/latch_bench.tcl LIMITS STAGE_NETLIST LATCH_NETLIST FOLDER"
+        return 1
+    }
+    lassign $arguments limits stage latch folder
+    if {[catch {
+        lassign [corners $limits] kit corners
+        set jobs {}
+        foreach corner $corners {
+            set deck [deck $corner [file normalize $stage] [file normalize $latch] $kit]
+            lappend jobs [cusvern::runner::job [file join $folder [dict get $corner name]] $deck $kit]
+        }
+        file mkdir $folder
+        cusvern::runner::write_manifest [file join $folder manifest] $jobs
+        cusvern::runner::pool [file join $folder manifest] 0 "latch bench corners"
+    } message]} {
+        puts "Error: latch bench: $message"
+        return 1
+    }
+
+    set extras {stage_delay_ps read_after_ps gap_ps transients}
+    dict for {conversion -} $targets {
+        lappend extras ${conversion}_input_ps ${conversion}_margin_ps
+    }
+    set failed 0
+    foreach corner $corners {
+        set name [dict get $corner name]
+        set run [file join $folder $name]
+        puts "corner $name"
+        if {[catch {
+            cusvern::runner::result $run {latches}
+            set log [file join $run run.log]
+            lassign [check $log] codes failures
+            set channel [open $log]
+            set text [read $channel]
+            close $channel
+            set names [regexp -all -inline -line {^(?:threshold|offset)_\d+_ps(?= =)} $text]
+            set figures [cusvern::runner::parse $text [concat $extras $names] [file tail $log]]
+        } message]} {
+            puts "Error: latch bench: $name: $message"
+            set failed 1
+            continue
+        }
+        foreach line [report $codes] {
+            puts "  $line"
+        }
+        dict for {figure value} $figures {
+            puts "  $figure = [format %.6g $value]"
+        }
+        foreach failure $failures {
+            puts "Error: latch bench: $name: $failure"
+            set failed 1
+        }
+    }
+    if {!$failed} {
+        puts "latch bench: every case holds at [llength $corners] corners"
+    }
+    return $failed
+}
+
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    exit [latch::main $::argv]
+}

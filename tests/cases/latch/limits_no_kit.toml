@@ -1,0 +1,18 @@
+kind = "analog"
+
+[[corner]]
+name = "tt"
+process = "tt"
+vdd = 1.2
+temp = 27
+
+[[corner]]
+name = "slow"   # hot and low
+process = "ss"
+vdd = 1.08
+temp = 125
+
+[[spec]]
+name = "energy"
+figure = "energy.conversion_pj"
+max = 2.0
