@@ -21,7 +21,7 @@ First review
      - The calibration trims out the planted latch fault, so the faults check fails on every run.
      - high
      - The latch_missized patch shifts its latch by more than its stage's reach at tt plus half an LSB, from the committed sizing, and a latch bench records the shift.
-     - Not built yet: ``build:fault-latch_missized`` and ``build:bench-latch``.
+     - Not built yet: ``build:fault-latch_missized``, which needs the calibration. The latch offset of the present latch without mismatch, at every corner, is recorded from the latch bench in runs/latch-offset.md (27.6 ps at tt).
    * - DR-2
      - Trim coverage is sized on 30 single-stage draws with one latch and no wiring load.
      - high
@@ -31,7 +31,7 @@ First review
      - The signoff run does not fit two cores.
      - medium
      - Energy has its own bench, calibrations are counted, and the whole CI run must take at most 55 minutes on two cores.
-     - Not built yet: ``build:bench-tdc`` and ``build:bench-energy``. The CI run holds only the central cells and the trim bench.
+     - Not built yet: ``build:bench-tdc`` and ``build:bench-energy``. The CI run holds the central cells, the trim bench, the short proving runs and the latch bench, which took 9 min 24 s alone on 2 cores (runs/latch-bench.md).
    * - DR-4
      - A calibration needs 70 to 85 decisions, not 40.
      - medium
@@ -89,7 +89,7 @@ Second review
      - A NAND arbiter returns both outputs high when its clock falls, so Q is lost once START falls.
      - high
      - Q_k holds until the next rising edge of clock node k, and a latch bench reads two successive conversions after START has fallen.
-     - Shown and still open, ``case:DR-12-latch-hold``. runs/latch-hold.md (``make latch-hold``) shows both forms on tdc_latch alone at tt: Q falls from 1.2 V to 0 V once C falls with D high, and rises to 1.2 V after a 40 ps D pulse that led C ends. The latch bench is ``build:bench-latch``.
+     - Fixed by the sense-amplifier latch of commit 8e4ded4. The latch bench (README, Latch bench, ``make latch-bench``, which ``make test`` runs) reads two successive conversions of codes 2 and 4 after START has fallen, with START falling before STOP in the first and after it in the second, on a line of five stages at every corner of the limits file. Every case held at all six corners on commit a187ca2 (runs/latch-bench.md), and on the earlier NAND arbiter the same bench fails every case at every corner. runs/latch-hold.md (``make latch-hold``) shows the latch alone at tt, where Q now keeps the decision after C falls and after a D pulse ends. Runs over mismatch and on the extracted cells are still ``build:bench-latch``.
    * - DR-13
      - One bank on the column's one node can set either the delay per count or the offset, and a bench that re-times START by corner hides it.
      - high
@@ -112,7 +112,7 @@ Review of the changed plan
      - A set-reset stage behind the arbiter is cleared when the clock falls with data high, and a narrow STOP pulse inside START sets every bit.
      - high
      - The latch ignores its inputs from its decision until the next rising clock edge, for example a sense-amplifier stage followed by a set-reset latch.
-     - Shown on the present latch by runs/latch-hold.md, still open with DR-12 under ``case:DR-12-latch-hold``.
+     - Fixed with DR-12. In the pulse conversion of the latch bench a STOP pulse ends at each latch about one stage delay after its decision is read, while START is high, and code 3 held after the pulse's end and after START's fall at all six corners on commit a187ca2 (runs/latch-bench.md). On the earlier NAND arbiter the code turns to 6 when the pulse ends.
    * - DR-15
      - Calibrations with whole conversions take 50 minutes on two cores before anything else.
      - medium

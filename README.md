@@ -8,10 +8,10 @@ The design that proves the tool is tdc16, a 16-stage converter with a 10 ps LSB.
 
 ```
 make        # the central cells from sizing/tdc16.tcl, then the whole sizing of spec/tdc16.spec
-make test   # unit tests, the short proving runs, every netlist and layout from source, then signoff run signoff/tdc16.toml
+make test   # unit tests, the short proving runs, the latch bench, every netlist and layout from source, then signoff run signoff/tdc16.toml
 ```
 
-`make` runs the whole sizing of spec/tdc16.spec, 9 corners of 30 mismatch samples. With the present cells it stops with an error after the nominal model, about half an hour on 4 workers, because no count covers every scaled sample, and sizing/tdc16.tcl keeps its starting sizes (runs/sizing.md). A sizing that goes on to the direct runs takes hours and writes sizing/tdc16.tcl. `make test` fails when the unit tests, the short proving runs or the sign-off fail, and prints signoff/pending at the end.
+`make` runs the whole sizing of spec/tdc16.spec, 9 corners of 30 mismatch samples. With the present cells it stops with an error after the nominal model, about half an hour on 4 workers, because no count covers every scaled sample, and sizing/tdc16.tcl keeps its starting sizes (runs/sizing.md). A sizing that goes on to the direct runs takes hours and writes sizing/tdc16.tcl. `make test` fails when the unit tests, the short proving runs, the latch bench or the sign-off fail, and prints signoff/pending at the end.
 
 | target | does |
 |---|---|
@@ -26,6 +26,8 @@ make test   # unit tests, the short proving runs, every netlist and layout from 
 | trim-plot | build/plots/trim_skew.svg, stage skew against code at every corner, from the last sign-off run |
 | hand-step | the delay slope and unit threshold for the hand check in runs/hand-step.md |
 | latch-hold | Q of tdc_latch alone at tt after its clock falls and after a narrow data pulse, for runs/latch-hold.md |
+| latch-bench | the latch bench at every corner of signoff/tdc16.limits.toml, in build/latch_bench; `make test` runs it |
+| latch-bench LATCH_NETLIST=FILE LATCH_RUNS=FOLDER | the same with another latch netlist, into another folder |
 
 ## Tools
 
@@ -48,7 +50,7 @@ Sign-off is the installed `signoff` command. Only a run whose last line is `SIGN
 | cell | contents | schematic | layout |
 |---|---|---|---|
 | tdc_stage | clock element, data element with its rising-edge speed-up, one trim bank of trim_n units on each element output | xschem/tdc_stage.sch | layout/tdc_stage.tcl |
-| tdc_latch | NAND arbiter, Q = 1 when the clock node rises before the data node | xschem/tdc_latch.sch | layout/tdc_latch.tcl |
+| tdc_latch | sense amplifier that evaluates on the rising clock and is reset while the clock is low, with a bridge, output buffers and a hold stage driven only by a decision; Q = 1 when the clock node rises before the data node | xschem/tdc_latch.sch, typed out by xschem/tdc_latch_sch.tcl | layout/tdc_latch.tcl |
 
 Ports of tdc_stage:
 
@@ -73,8 +75,29 @@ xschem cannot size a bus from a variable, so xschem/tdc_stage.sch draws both ban
 | bench | deck | figures |
 |---|---|---|
 | trim | build/benches/trim.sp, written by benches/trim_deck.tcl from the sizing file with one enable source for every unit, post-processed by benches/trim_steps.tcl | step_min_ps, step_max_ps over every code of both banks |
+| latch | build/latch_bench/CORNER/deck.sp, written and run by benches/latch_bench.tcl, checked by benches/latch_codes.tcl | the code of every reading of three conversions, the transitions and the latch offsets |
 
 The trim bench runs on the extracted stage cell, driven by a stage of its own and loaded by another stage and a latch on each node, at every corner of the specification.
+
+### Latch bench
+
+The latch bench holds Q of tdc_latch against the rule of design review cases DR-12 and DR-14: latch k keeps Q_k from its decision until the next rising edge of clock node k, whatever the order in which START and STOP fall. signoff runs no bench that no spec row names, so the bench is not in signoff/tdc16.toml. `make latch-bench` runs benches/latch_bench.tcl, which writes one deck for every corner of signoff/tdc16.limits.toml into a folder of its own under build/latch_bench, runs them through the sizing tool's runner (one ngspice thread each, as many at a time as CUSVERN_WORKERS gives, or else one a core) and checks every log with benches/latch_codes.tcl. The target fails on any failed case or measure.
+
+The deck instantiates the schematic netlists of build/netlist. A driver stage takes START on its clock input and STOP on its data input, five tdc_stage cells follow it at code 0 (every enable at VDD), and a latch sits on each of the six node pairs, from the driver's outputs (Q0) to the last stage's (Q5). The code is the count of ones.
+
+The sense amplifier's tail node floats while the clock is low, so a latch's threshold moves with the time since its last decision (runs/latch-offset.md). Every conversion of the bench therefore follows another one, and START rises 8 stage delays after it fell in the conversion before. The deck runs as follows, with d the mean clock-element delay of the line, measured first.
+
+1. One transient with START and STOP together gives the rising and falling offset of every node from its source edge.
+2. The STOP delay at which each of Q1 to Q4 turns to 1 is found by bisection, from 0 to 3d, to 0.5 ps. Every transient holds a leading pulse of 2d on both lines and then the conversion, and narrows the bracket of all four latches. Q is read 3d after its clock node rises, against mid-supply. A search that has not closed after 40 transients, or an end of the range that reads wrongly, stops the deck.
+3. One case transient holds the leading pulse and three conversions, each at a STOP delay midway between the transitions around its target code.
+
+| conversion | target code | START and STOP | Q read after |
+|---|---|---|---|
+| first | 2 | START falls after every decision, STOP once START has fallen at every node | the decision, START's fall, STOP's fall |
+| second | 4 | STOP falls after every decision, START once STOP has fallen at every node | the decision, STOP's fall, START's fall |
+| pulse | 3 | STOP ends at each node about one stage delay after that latch's decision is read, START falls after every decision | the decision, the pulse's end, START's fall |
+
+Each latch is read at its own node: 3d after its clock node rises for the decision, and 2d after a falling edge reaches its node for the later readings. The deck stops when the STOP pulse ends at any latch before its decision is read. benches/latch_codes.tcl reads Q as 1 above 0.8 VDD and as 0 below 0.2 VDD, and a reading between the two fails. It prints each reading's code as a figure (first_decided_code = 2) and fails a conversion whose decided code holds no ones or no zeros or is not its target, whose later readings differ from the decided bits, or whose decided bits repeat those of the conversion before. A missing, repeated or garbled line, or an error line of the deck, fails the check. The run of every corner is recorded in runs/latch-bench.md.
 
 ## Sizing tool
 

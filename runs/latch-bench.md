@@ -1,0 +1,72 @@
+# Latch bench at every corner
+
+The latch bench (README, Latch bench) runs a driver stage and five tdc_stage cells at code 0 with a tdc_latch on each of the six node pairs, and reads three conversions after a leading one: two of different codes whose START and STOP fall in opposite orders, and one with a narrow STOP pulse inside START. Each conversion's STOP delay lies midway between the two transitions around its target code, found by bisection in the same deck at the same corner.
+
+## Run
+
+| item | value |
+|---|---|
+| commit | a187ca2 |
+| command | `CUSVERN_WORKERS=2 taskset -c 0,1 make latch-bench` |
+| netlists | build/netlist/tdc_stage.spice and tdc_latch.spice, schematic netlists of sizing/tdc16.tcl without parasitics |
+| corners | tt, slow, fast, fast_hot, sf and fs of signoff/tdc16.limits.toml, without mismatch |
+| exit status | 0, last line `latch bench: every case holds at 6 corners` |
+| wall time | 9 min 24 s on 2 cores, 2 corners at a time, with a sizing run on the other cores |
+
+The same code, run before the commit from the working tree at `CUSVERN_WORKERS=2`, printed the same figures to the last digit.
+
+## Codes
+
+Every corner gave the same codes, and every check passed.
+
+| conversion | target | decided | after START's fall | after STOP's fall | after the pulse's end |
+|---|---|---|---|---|---|
+| first (START falls first) | 2 | 2 | 2 | 2 | |
+| second (STOP falls first) | 4 | 4 | 4 | 4 | |
+| pulse | 3 | 3 | 3 | | 3 |
+
+The bits were 110000, 111100 and 111000 (Q0 first) in every reading, so no latch changed state between its decision and the next conversion's rising clock edge.
+
+| corner | pass | stage delay d (ps) | transients | least distance of a Q reading from its rail (V) |
+|---|---|---|---|---|
+| tt | yes | 121.71 | 30 | 0.122 (first, Q1 decided) |
+| slow | yes | 192.72 | 34 | 0.120 (first, Q1 decided) |
+| fast | yes | 78.11 | 29 | 0.126 (first, Q1 decided) |
+| fast_hot | yes | 84.06 | 29 | 0.072 (first, Q1 decided) |
+| sf | yes | 115.96 | 30 | 0.147 (first, Q1 decided) |
+| fs | yes | 126.45 | 33 | 0.097 (first, Q1 decided) |
+
+The check reads a level only within 0.2 VDD of its rail. The closest reading at every corner is the decision of Q1 in the first conversion, the latch nearest its own transition at code 2, which is still settling 3d after its clock edge.
+
+## Transitions and inputs
+
+T_k is the STOP delay behind START, at the sources, at which Q_k turns to 1. The input of each conversion is the midpoint of the two transitions around its target, and its margin is half their distance.
+
+| corner | T_1 | T_2 | T_3 | T_4 | first input | second input | pulse input | margins first / second / pulse |
+|---|---|---|---|---|---|---|---|---|
+| tt | 55.45 | 66.14 | 76.84 | 87.89 | 60.80 | 82.37 | 71.49 | 5.35 / 5.53 / 5.35 |
+| slow | 89.35 | 104.59 | 120.12 | 135.93 | 96.97 | 128.03 | 112.36 | 7.62 / 7.90 / 7.76 |
+| fast | 35.93 | 43.71 | 51.49 | 59.27 | 39.82 | 55.38 | 47.60 | 3.89 / 3.89 / 3.89 |
+| fast_hot | 38.17 | 48.02 | 57.87 | 67.72 | 43.10 | 62.80 | 52.95 | 4.93 / 4.93 / 4.93 |
+| sf | 51.13 | 59.28 | 68.12 | 76.95 | 55.21 | 72.53 | 63.70 | 4.08 / 4.42 / 4.42 |
+| fs | 60.94 | 73.91 | 86.87 | 100.58 | 67.42 | 93.73 | 80.39 | 6.48 / 6.85 / 6.48 |
+
+All figures are in ps. The transitions are bisected to a cell of 0.5 ps, so each lies within 0.25 ps of the figure. The latch offsets at the latches' own pins are in runs/latch-offset.md.
+
+The transitions are measured after a leading conversion, because the sense amplifier's tail node floats while C is low and a latch's threshold moves with the time since its last decision. A first form of the bench searched them from the operating point, and at tt the second and third conversions of its case transient then read codes 5 and 4 for inputs chosen for 4 and 3 (runs/latch-offset.md).
+
+## The earlier latch
+
+The bench was run once on the NAND arbiter of commit fdeadff, whose netlist was built by `make netlist` in an unpacked copy of that commit (`git archive fdeadff`) and copied to build/old_latch/tdc_latch.spice. The command was `CUSVERN_WORKERS=1 taskset -c 0 make latch-bench LATCH_NETLIST=build/old_latch/tdc_latch.spice LATCH_RUNS=build/latch_bench_old`, on commit a187ca2. It failed at every corner, make exited with status 2, and every corner gave the same codes.
+
+| conversion | decided | after START's fall | after STOP's fall | after the pulse's end |
+|---|---|---|---|---|
+| first | 2 | 0 | 0 | |
+| second | 4 | 0 | 6 | |
+| pulse | 3 | 0 | | 6 |
+
+Each of the three conversions fails. A latch that decided 1 is cleared when its clock falls with D high (first), and a latch that decided 0 is set when D falls while its clock is high (second and pulse), after which the clock's fall clears every bit. Its transitions lie 22.3 to 46.0 ps at tt, with offsets of -0.74 to -1.04 ps at the latch pins.
+
+## Not run
+
+Mismatch, the extracted cells and codes other than 0 were not run. The line has five stages, not the sixteen of tdc16. The bench runs outside signoff (signoff/pending, build:bench-latch). A whole CI run with the bench was not timed. The bench alone took 9 min 24 s on 2 cores, against 16 min 20 s for the whole CI run of commit 84e7923 without it (runs/sizing.md).
