@@ -15,7 +15,7 @@ set columns {
     {{MR3 VDD C X1 latch_reset_w latch_l}      {MI1 T DD X1 latch_in_w latch_l}}
     {{MR1 VDD C OP latch_reset_w latch_l}      {MT1 VSS C T latch_tail_w latch_l}}
     {{MP1 VDD ON OP latch_cross_wp latch_l}    {MN1 X1 ON OP latch_cross_wn latch_l}}
-    {{MR5 T C VDD latch_reset_w latch_l}       {MS X1 VDD X2 latch_bridge_w latch_l}}
+    {-                                         {MS X1 VDD X2 latch_bridge_w latch_l}}
     {{MP2 ON OP VDD latch_cross_wp latch_l}    {MN2 ON OP X2 latch_cross_wn latch_l}}
     {{MR2 ON C VDD latch_reset_w latch_l}      {MT2 T C VSS latch_tail_w latch_l}}
     {{MR4 X2 C VDD latch_reset_w latch_l}      {MI2 X2 DB T latch_in_w latch_l}}
@@ -40,8 +40,8 @@ set tracks {
     {ONBB QK}
     DB
     DD
-    T
     {X1 X2}
+    T
     OPB
     ONB
     Q
@@ -175,12 +175,8 @@ proc device {kind device x0} {
 
     foreach net [list $left $right] x [list $left_x $right_x] {
         diff_contact $contact $x [expr {$y0 + $rule(cont_encl)}] [expr {$y1 - $rule(cont_encl)}]
-        if {$kind eq "n" && $net ne $rail} {
-            lappend ::n_channel_x $x
-        }
         if {$net eq $rail} {
             if {$kind eq "p"} {
-                lappend ::p_vdd [list $x [expr {$y1 - 0.10}]]
                 rect metal1 $x [expr {$vdd_y - $rail_half}] [expr {$x + $rule(cont)}] [expr {$y1 - 0.02}]
             } else {
                 rect metal1 $x [expr {$y0 + 0.02}] [expr {$x + $rule(cont)}] [expr {$vss_y + $rail_half}]
@@ -197,12 +193,8 @@ proc device {kind device x0} {
     set cut_y [expr {$pc_y - $rule(cont) / 2.0}]
     poly_contact $cut_x $cut_y
     if {$gate eq "VDD" && $kind eq "n"} {
-        if {[llength $::shields] == 0} {
-            error "$name has its gate on VDD and there is no VDD shield to reach"
-        }
-        set y [expr {$::track_y0 + [lindex $::shields end] * $::track_pitch}]
-        via1 [expr {$cut_x + $rule(cont) / 2.0}] $y
-        strap VDD $cut_x $pc_y $y
+        strap VDD $cut_x [expr {$vdd_y - $rail_half}] [expr {$pc_y + 0.10}]
+        lappend ::vdd_straps [expr {$cut_x + $rule(cont) / 2.0}]
     } elseif {$gate in {VDD VSS}} {
         error "$name has its gate on $gate, which only an nmos may take from below"
     } else {
@@ -212,8 +204,7 @@ proc device {kind device x0} {
 }
 
 # columns
-set p_vdd {}
-set n_channel_x {}
+set vdd_straps {}
 set x 0.60
 set p_left ""
 set p_right 0
@@ -271,8 +262,11 @@ foreach net [lsort [array names span]] {
     add_length $net metal2 [expr {$x1 - $x0}]
 }
 
-# shields over both cross-coupled nets
+# shields over both cross-coupled nets, tied to the VDD strap of the bridge
 if {[llength $shields] > 0} {
+    if {[llength $vdd_straps] == 0} {
+        error "the shields have no VDD strap to reach"
+    }
     set ends {}
     foreach pair $cross_pairs {
         foreach net $pair { lappend ends {*}$span($net) }
@@ -282,27 +276,9 @@ if {[llength $shields] > 0} {
     foreach index $shields {
         set y [expr {$track_y0 + $index * $track_pitch}]
         rect metal2 $x0 [expr {$y - $pad_half}] $x1 [expr {$y + $pad_half}]
-    }
-
-    # one pmos source on VDD, under the shields and clear of every nmos
-    # stub, carries VDD up to them
-    set tie ""
-    foreach contact $p_vdd {
-        lassign $contact contact_x contact_y
-        set centre [expr {$contact_x + $rule(cont) / 2.0}]
-        if {$centre < $x0 + $pad_half || $centre > $x1 - $pad_half} continue
-        if {$contact_x in $n_channel_x} continue
-        set tie $contact
-        break
-    }
-    if {$tie eq ""} {
-        error "no pmos source on VDD under the shields can reach them"
-    }
-    lassign $tie contact_x contact_y
-    set top [expr {$track_y0 + [lindex $shields end] * $track_pitch}]
-    strap VDD $contact_x $contact_y $top
-    foreach index $shields {
-        via1 [expr {$contact_x + $rule(cont) / 2.0}] [expr {$track_y0 + $index * $track_pitch}]
+        foreach strap_x $vdd_straps {
+            via1 $strap_x $y
+        }
     }
 }
 

@@ -22,7 +22,7 @@ set data_wp2 0.80
 set data_speedup_w 0.30
 
 set latch_l 0.13
-set latch_inv_wp 1.50
+set latch_inv_wp 1.20
 set latch_inv_wn 1.20
 set latch_tail_w 0.60
 set latch_in_w 1.00

@@ -36,7 +36,6 @@ namespace eval netcheck {
             XMT2 sg13_lv_nmos T    C    VSS VSS latch_tail_w   latch_l
             XMR2 sg13_lv_pmos ON   C    VDD VDD latch_reset_w  latch_l
             XMR4 sg13_lv_pmos X2   C    VDD VDD latch_reset_w  latch_l
-            XMR5 sg13_lv_pmos T    C    VDD VDD latch_reset_w  latch_l
             XMUP sg13_lv_pmos DD   DB   VDD VDD latch_buf_wp   latch_l
             XMUN sg13_lv_nmos DD   DB   VSS VSS latch_buf_wn   latch_l
             XMAP sg13_lv_pmos OPB  OP   VDD VDD latch_buf_wp   latch_l

@@ -20,7 +20,6 @@ set devices {
     {MT2  n T    C    VSS latch_tail_w   latch_l      3 3 ""}
     {MR2  p ON   C    VDD latch_reset_w  latch_l      4 1 ""}
     {MR4  p X2   C    VDD latch_reset_w  latch_l      4 0 "reset"}
-    {MR5  p T    C    VDD latch_reset_w  latch_l      4 2 "tail node reset"}
     {MUP  p DD   DB   VDD latch_buf_wp   latch_l      5 0 "D buffered"}
     {MUN  n DD   DB   VSS latch_buf_wn   latch_l      5 1 ""}
     {MAP  p OPB  OP   VDD latch_buf_wp   latch_l      0 2 "OP buffer"}
@@ -39,9 +38,8 @@ set devices {
 
 set notes {
     "A sense amplifier compares D buffered (DD) with D inverted (DB) on the"
-    "rising edge of C and is reset while C is low, its tail node too, so no"
-    "decision depends on the time since the last. C drives 1.2 um of nmos and"
-    "1.5 um of pmos gate in the tail and reset devices, and D as much in its"
+    "rising edge of C and is reset while C is low. C drives 1.2 um of nmos and"
+    "1.2 um of pmos gate in the tail and reset devices, and D as much in its"
     "inverter, so both line nodes carry the same load. The bridge MS keeps"
     "the decided side pulled low when D changes afterwards. The buffers"
     "isolate OP and ON from the state of Q, and Q is driven only by a"
