@@ -14,7 +14,7 @@ namespace eval latch {
 
     # Q is read this many stage delays after its clock node rises, and after
     # a falling edge reaches its node
-    variable decide_delays 3
+    variable decide_delays 4
     variable event_delays 2
 
     # the transition search runs from STOP with START to this many stage

@@ -4,28 +4,28 @@ The offset of a tdc_latch is the delay of its data edge behind its clock edge, a
 
 ## Run
 
-The figures come from the run of runs/latch-bench.md: `CUSVERN_WORKERS=2 taskset -c 0,1 make latch-bench` on commit a187ca2, schematic netlists of sizing/tdc16.tcl, no mismatch. Each run log in build/latch_bench/CORNER/run.log prints them as offset_1_ps to offset_4_ps.
+The figures come from the run of runs/latch-bench.md: `taskset -c 0-5 make latch-bench` on commit 9d56470 with Q read 4d after C, the latch of commit 995da83, schematic netlists of sizing/tdc16.tcl, no mismatch. Each run log in build/latch_bench/CORNER/run.log prints them as offset_1_ps to offset_4_ps.
 
-| corner | latch 1 | latch 2 | latch 3 | latch 4 | stage delay d | read 3d after C |
+| corner | latch 1 | latch 2 | latch 3 | latch 4 | stage delay d | read 4d after C |
 |---|---|---|---|---|---|---|
-| tt | 27.62 | 27.65 | 27.57 | 27.58 | 121.71 | 365.1 |
-| slow | 49.16 | 49.07 | 49.00 | 48.91 | 192.72 | 578.2 |
-| fast | 16.54 | 16.69 | 16.65 | 16.60 | 78.11 | 234.3 |
-| fast_hot | 14.52 | 14.61 | 14.62 | 14.59 | 84.06 | 252.2 |
-| sf | 29.18 | 28.77 | 28.95 | 28.89 | 115.96 | 347.9 |
-| fs | 26.39 | 26.41 | 26.13 | 26.36 | 126.45 | 379.4 |
+| tt | 31.08 | 31.01 | 30.93 | 31.10 | 122.05 | 488.2 |
+| slow | 53.11 | 53.17 | 53.15 | 53.14 | 193.10 | 772.4 |
+| fast | 18.80 | 18.98 | 19.26 | 18.96 | 78.30 | 313.2 |
+| fast_hot | 18.93 | 19.06 | 19.13 | 19.15 | 84.09 | 336.4 |
+| sf | 31.31 | 31.24 | 31.18 | 31.37 | 116.10 | 464.4 |
+| fs | 30.34 | 30.40 | 30.37 | 30.63 | 126.67 | 506.7 |
 
-All figures are in ps. The offset at tt is 27.6 ps, and the four latches of a corner agree within 0.41 ps. The earlier NAND arbiter of commit fdeadff gave -0.74 to -1.04 ps at tt in the same bench (runs/latch-bench.md).
+All figures are in ps. The offset at tt is 31.0 ps, and the four latches of a corner agree within 0.46 ps. The first form of the latch (commit 8e4ded4, run at commit a187ca2 with Q read 3d after C) gave 27.6 ps at tt, 49.0 at slow, 16.6 at fast, 14.6 at fast_hot, 29.0 at sf and 26.4 ps at fs. The earlier NAND arbiter of commit fdeadff gave -0.74 to -1.04 ps at tt in the same bench (runs/latch-bench.md).
 
 ## Conditions
 
-The offset holds for these conditions only, because the sense amplifier resolves slowly and its tail node floats while C is low.
+The offset holds for these conditions only, because the sense amplifier resolves slowly and its tail node floats while C is low. The measurements of this section were made on the first form of the latch (commit 8e4ded4), whose sense amplifier and tail are those of the present one.
 
 Read time. Near its threshold, Q moves some 180 to 300 ps after C rises at tt. A copy of the bench with Q read 2d (243 ps) after C, run at tt on the same commit through a wrapper script that set the read delay and is not committed, gave offsets of 56.7 to 58.0 ps, and one decided reading lay between the two levels. The stage bench of the sizing tool reads Q 2 element delays after its clock node rises and starts every sample from the operating point, which is the likely source of its figure of about 61 ps at tt. That was not simulated apart.
 
 Time since the last decision. In the bench every conversion follows a leading one, with START rising 8 stage delays (974 ps at tt) after it fell. The first form of the bench, in the working tree before commit a187ca2, searched from the operating point instead, where the tail node sits at 1.03 V against about 0.8 V after a conversion, and it gave offsets of 31.9 to 32.0 ps at tt with Q read 4d after C. A hand deck of the same line at tt, not committed, bisected latch 2 with Q read 480 ps after C and a leading conversion that ended 0.6, 1.2 or 2.4 ns before. Its STOP delays at the transition were 64.3, 65.2 and 66.0 ps, about 0.85 ps more for each doubling of the gap, and 71.6 ps without a leading conversion. The same input can therefore give another code in the first conversion after a pause than in a run of conversions, by about half a code width at tt.
 
-The offset is part of the crossing skew that the calibration trims at each stage, so a trim bank can take up whatever part of it lies within the stage's reach. The latch_missized fault must move its latch by more than that reach at tt plus half an LSB (design review case DR-1), and its shift is to be measured against the 27.6 ps above, with Q read at the same time after C.
+The offset is part of the crossing skew that the calibration trims at each stage, so a trim bank can take up whatever part of it lies within the stage's reach. The latch_missized fault must move its latch by more than that reach at tt plus half an LSB (design review case DR-1), and its shift is to be measured against the 31.0 ps above, with Q read at the same time after C.
 
 ## Not run
 
