@@ -102,7 +102,7 @@ The deck instantiates the schematic netlists of build/netlist. A driver stage ta
 The sense amplifier's tail node floats while the clock is low, so a latch's threshold moves with the time since its last decision (runs/latch-offset.md). Every conversion of the bench therefore follows another one, and START rises 8 stage delays after it fell in the conversion before. The deck runs as follows, with d the mean clock-element delay of the line, measured first.
 
 1. One transient with START and STOP together gives the rising and falling offset of every node from its source edge.
-2. The STOP delay at which each of Q1 to Q4 turns to 1 is found by bisection, from 0 to 3d, to 0.5 ps. Every transient holds a leading pulse of 2d on both lines and then the conversion, and narrows the bracket of all four latches. Q is read 3d after its clock node rises, against mid-supply. A search that has not closed after 40 transients, or an end of the range that reads wrongly, stops the deck.
+2. The STOP delay at which each of Q1 to Q4 turns to 1 is found by bisection, from 0 to 3d, to 0.5 ps. Every transient holds a leading pulse of 2d on both lines and then the conversion, and narrows the bracket of all four latches. Q is read 4d after its clock node rises, against mid-supply. A search that has not closed after 40 transients, or an end of the range that reads wrongly, stops the deck.
 3. One case transient holds the leading pulse and three conversions, each at a STOP delay midway between the transitions around its target code.
 
 | conversion | target code | START and STOP | Q read after |
@@ -111,7 +111,7 @@ The sense amplifier's tail node floats while the clock is low, so a latch's thre
 | second | 4 | STOP falls after every decision, START once STOP has fallen at every node | the decision, STOP's fall, START's fall |
 | pulse | 3 | STOP ends at each node about one stage delay after that latch's decision is read, START falls after every decision | the decision, the pulse's end, START's fall |
 
-Each latch is read at its own node: 3d after its clock node rises for the decision, and 2d after a falling edge reaches its node for the later readings. The deck stops when the STOP pulse ends at any latch before its decision is read. benches/latch_codes.tcl reads Q as 1 above 0.8 VDD and as 0 below 0.2 VDD, and a reading between the two fails. It prints each reading's code as a figure (first_decided_code = 2) and fails a conversion whose decided code holds no ones or no zeros or is not its target, whose later readings differ from the decided bits, or whose decided bits repeat those of the conversion before. A missing, repeated or garbled line, or an error line of the deck, fails the check. The run of every corner is recorded in runs/latch-bench.md.
+Each latch is read at its own node: 4d after its clock node rises for the decision, and 2d after a falling edge reaches its node for the later readings. The deck stops when the STOP pulse ends at any latch before its decision is read. benches/latch_codes.tcl reads Q as 1 above 0.8 VDD and as 0 below 0.2 VDD, and a reading between the two fails. It prints each reading's code as a figure (first_decided_code = 2) and fails a conversion whose decided code holds no ones or no zeros or is not its target, whose later readings differ from the decided bits, or whose decided bits repeat those of the conversion before. A missing, repeated or garbled line, or an error line of the deck, fails the check. The run of every corner is recorded in runs/latch-bench.md.
 
 ## Sizing tool
 
