@@ -139,9 +139,10 @@ trim-plot: env-check
 	@mkdir -p build/plots
 	tclsh benches/trim_plot.tcl build/plots/trim_skew $(SPEC) $(LIMITS) $(TRIM_RUNS)
 
-# The widening of one stage at tt by hand, against widen_min_ps of the last
-# signoff run. The extraction gets its own --out, because signoff empties the
-# folder that it writes and the default is the sign-off run's own.
+# The widening of one stage at tt from a hand-written deck, against
+# widen_min_ps of the last signoff run. The extraction gets its own --out,
+# because signoff empties the folder that it writes and the default is the
+# sign-off run's own.
 widen-check: cells
 	@test -f $(TRIM_RUNS)/tt/post.log || { echo "no trim bench run at tt in $(TRIM_RUNS), run make signoff first"; exit 1; }
 	@mkdir -p build/widen_check

@@ -1,6 +1,7 @@
 # usage: tclsh benches/latch_bench.tcl LIMITS STAGE_NETLIST LATCH_NETLIST FOLDER
 
 source [file join [file dirname [file normalize [info script]]] latch_codes.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] cusvern limits.tcl]
 
 namespace eval latch {
     # stages behind the driver, so the line holds one latch more
@@ -36,73 +37,52 @@ namespace eval latch {
 
 # the kit and every corner of a limits file, as {kit {corner ...}}
 proc latch::corners {path} {
-    if {![file isfile $path]} {
-        error "no limits file $path"
-    }
-    set channel [open $path]
-    set lines [split [read $channel] \n]
-    close $channel
+    set name [file tail $path]
+    set tables [cusvern::limits::read $path]
 
     set kit ""
-    set corners {}
-    set table ""
-    set row 0
-    foreach line $lines {
-        incr row
-        set line [string trim [regsub {\s+#.*$} $line ""]]
-        if {$line eq "" || [string match "#*" $line]} continue
-        if {[string match {\[*} $line]} {
-            if {$table eq "corner"} { lappend corners $corner }
-            set table [expr {$line eq {[[corner]]} ? "corner" : "other"}]
-            set corner [dict create]
-            continue
+    set top [lindex [cusvern::limits::entries $tables ""] 0]
+    if {[dict exists $top keys kit]} {
+        lassign [dict get $top keys kit] row value
+        if {![regexp {^"([^"]+)"$} $value -> kit]} {
+            error "$name line $row gives the kit as $value"
         }
-        if {![regexp {^(\w+)\s*=\s*(.+)$} $line -> key value]} {
-            error "[file tail $path] line $row is garbled: $line"
-        }
-        if {$table eq ""} {
-            if {$key eq "kit"} {
-                if {![regexp {^"([^"]+)"$} $value -> kit]} {
-                    error "[file tail $path] line $row gives the kit as $value"
-                }
-            }
-            continue
-        }
-        if {$table ne "corner"} continue
-        if {$key ni {name process vdd temp}} {
-            error "[file tail $path] line $row sets $key in a corner, which the latch bench does not apply"
-        }
-        if {[dict exists $corner $key]} {
-            error "[file tail $path] line $row sets $key twice in one corner"
-        }
-        if {$key in {name process}} {
-            if {![regexp {^"(\w+)"$} $value -> value]} {
-                error "[file tail $path] line $row gives $key as $value"
-            }
-        } elseif {![string is double -strict $value]} {
-            error "[file tail $path] line $row gives $key as $value, which is no number"
-        }
-        dict set corner $key $value
     }
-    if {$table eq "corner"} { lappend corners $corner }
-
     if {$kit eq ""} {
-        error "[file tail $path] names no kit"
+        error "$name names no kit"
     }
-    if {[llength $corners] == 0} {
-        error "[file tail $path] holds no corner"
-    }
+
+    set corners {}
     set names {}
-    foreach corner $corners {
+    foreach entry [cusvern::limits::entries $tables corner] {
+        set corner [dict create]
+        dict for {key place} [dict get $entry keys] {
+            lassign $place row value
+            if {$key ni {name process vdd temp}} {
+                error "$name line $row sets $key in a corner, which the latch bench does not apply"
+            }
+            if {$key in {name process}} {
+                if {![regexp {^"(\w+)"$} $value -> value]} {
+                    error "$name line $row gives $key as $value"
+                }
+            } elseif {![string is double -strict $value]} {
+                error "$name line $row gives $key as $value, which is no number"
+            }
+            dict set corner $key $value
+        }
         foreach key {name process vdd temp} {
             if {![dict exists $corner $key]} {
-                error "a corner of [file tail $path] has no $key"
+                error "a corner of $name has no $key"
             }
         }
         if {[dict get $corner name] in $names} {
-            error "[file tail $path] names the corner [dict get $corner name] twice"
+            error "$name names the corner [dict get $corner name] twice"
         }
         lappend names [dict get $corner name]
+        lappend corners $corner
+    }
+    if {[llength $corners] == 0} {
+        error "$name holds no corner"
     }
     return [list $kit $corners]
 }

@@ -3,6 +3,7 @@ namespace eval trimplot {
     variable colours {#1f77b4 #d62728 #2ca02c #ff7f0e #9467bd #8c564b #e377c2 #7f7f7f}
 }
 source [file join $trimplot::root cusvern spec.tcl]
+source [file join $trimplot::root cusvern limits.tcl]
 source [file join $trimplot::root cusvern plot.tcl]
 
 # bank -> units -> delay_ps, from one trim_steps.csv
@@ -72,116 +73,24 @@ proc trimplot::skew {table} {
     return $points
 }
 
-# a line without its strings and comment
-proc trimplot::bare {line} {
-    regsub -all {"(?:[^"\\]|\\.)*"|'[^']*'} $line {""} line
-    regsub {#.*$} $line {} line
-    return [string trim $line]
-}
-
-# The limits file is TOML. Only the names of its [[corner]] entries are read,
-# but every line must still be a header or a key with a value of a known kind,
-# so a damaged file stops the plot instead of losing a corner.
+# The names of the [[corner]] entries of the limits file, in order.
 proc trimplot::limit_corners {path} {
-    if {![file isfile $path]} {
-        error "no limits file $path"
-    }
-    set channel [open $path]
-    set lines [split [read $channel] \n]
-    close $channel
-
-    # statements, joining arrays that run over several lines
-    set statements {}
-    set open 0
-    set row 0
-    foreach line $lines {
-        incr row
-        set bare [bare $line]
-        if {$open == 0} {
-            if {$bare eq ""} continue
-            set start $row
-            set text $line
-            set whole $bare
-        } else {
-            append text \n $line
-            append whole " " $bare
-        }
-        set open 0
-        if {[regexp {^[A-Za-z0-9_-]+\s*=} $whole]} {
-            set open [expr {[regexp -all {\[} $whole] - [regexp -all {\]} $whole]}]
-        }
-        if {$open <= 0} {
-            lappend statements $start $text $whole
-            set open 0
-        }
-    }
-    if {$open > 0} {
-        error "$path line $start: an array is never closed"
-    }
-
-    # corner entries
-    set value_kinds {
-        {^""$}
-        {^[-+]?([0-9][0-9_]*(\.[0-9_]+)?([eE][-+]?[0-9_]+)?|inf|nan)$}
-        {^0[xob][0-9A-Fa-f_]+$}
-        {^(true|false)$}
-        {^[0-9]{4}-[0-9]{2}-[0-9]{2}}
-        {^\[.*\]$}
-        {^\{.*\}$}
-    }
-    set entries {}
-    set table ""
-    set keys {}
-    foreach {start text whole} $statements {
-        set where "$path line $start"
-        if {[regexp {^\[\[\s*([A-Za-z0-9_.-]+)\s*\]\]$} $whole -> table]} {
-            if {$table eq "corner"} {
-                lappend entries [dict create where $where]
-            }
-            set keys {}
-            continue
-        }
-        if {[regexp {^\[\s*([A-Za-z0-9_.-]+)\s*\]$} $whole -> table]} {
-            set keys {}
-            continue
-        }
-        if {![regexp {^([A-Za-z0-9_-]+)\s*=\s*(.+)$} $whole -> key value]} {
-            error "$where is garbled: [string trim $text]"
-        }
-        set known 0
-        foreach pattern $value_kinds {
-            if {[regexp $pattern $value]} {
-                set known 1
-                break
-            }
-        }
-        if {!$known} {
-            error "$where is garbled: [string trim $text]"
-        }
-        if {$key in $keys} {
-            error "$where repeats the key $key"
-        }
-        lappend keys $key
-        if {$table eq "corner" && $key eq "name"} {
-            regexp {=\s*(.*)$} $text -> value
-            if {![regexp {^(?:"([A-Za-z0-9_]+)"|'([A-Za-z0-9_]+)')\s*(?:#.*)?$} [string trim $value] -> basic literal]} {
-                error "$where: corner name [string trim $value] is not a quoted name of letters, digits and _"
-            }
-            lset entries end [dict replace [lindex $entries end] name "$basic$literal"]
-        }
-    }
-
     set corners {}
     set seen {}
-    foreach entry $entries {
-        if {![dict exists $entry name]} {
-            error "[dict get $entry where]: the \[\[corner\]\] entry has no name"
+    foreach entry [cusvern::limits::entries [cusvern::limits::read $path] corner] {
+        set where "[file tail $path] line [dict get $entry row]"
+        if {![dict exists $entry keys name]} {
+            error "$where: the \[\[corner\]\] entry has no name"
         }
-        set name [dict get $entry name]
+        lassign [dict get $entry keys name] row value
+        if {![regexp {^(?:"([A-Za-z0-9_]+)"|'([A-Za-z0-9_]+)')$} $value -> basic literal]} {
+            error "[file tail $path] line $row: corner name $value is not a quoted name of letters, digits and _"
+        }
+        set name "$basic$literal"
         if {[dict exists $seen $name]} {
-            error "[dict get $entry where]: corner $name repeats [dict get $seen $name]"
+            error "$where: corner $name repeats [dict get $seen $name]"
         }
-        dict set seen $name [dict get $entry where]
+        dict set seen $name $where
         lappend corners $name
     }
     if {[llength $corners] == 0} {

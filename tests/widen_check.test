@@ -21,59 +21,59 @@ test widen-load-1 {the check loads} -body {
 } -result ::widen::compare
 
 test widen-agree-1 {the tt figures agree and both are printed with their ratio} -body {
-    check agree.log trim_tt.log
+    check agree.txt trim_tt.txt
 } -result {0 {code 16
 widening_ps = -8.0259 (hand deck)
 widen_min_ps = -8.029 (trim bench)
 ratio = 0.9996}}
 
 test widen-limit-1 {just inside 10 % above the trim figure passes} -body {
-    lindex [check inside_over.log trim_ten.log] 0
+    lindex [check inside_over.txt trim_ten.txt] 0
 } -result 0
 
 test widen-limit-2 {just past 10 % above the trim figure fails} -body {
-    lassign [check over_limit.log trim_ten.log] status output
+    lassign [check over_limit.txt trim_ten.txt] status output
     list $status [string match "*-11.0011*ratio = 1.1001*more than 10 %*" $output]
 } -result {1 1}
 
 test widen-limit-3 {just inside 10 % below the trim figure passes} -body {
-    lindex [check inside_under.log trim_ten.log] 0
+    lindex [check inside_under.txt trim_ten.txt] 0
 } -result 0
 
 test widen-limit-4 {just past 10 % below the trim figure fails} -body {
-    lassign [check under_limit.log trim_ten.log] status output
+    lassign [check under_limit.txt trim_ten.txt] status output
     list $status [string match "*-8.9991*ratio = 0.8999*more than 10 %*" $output]
 } -result {1 1}
 
 test widen-fail-1 {a hand deck at another code fails} -body {
-    check other_code.log trim_tt.log
+    check other_code.txt trim_tt.txt
 } -result {1 {Error: widen check: the hand deck runs code 15, but the trim bench's least widening lies at code 16}}
 
 test widen-fail-2 {a garbled widening fails} -body {
-    lassign [check garbled.log trim_tt.log] status output
-    list $status [string match "*garbled.log line 10 is garbled: widening_ps = -8.02x59" $output]
+    lassign [check garbled.txt trim_tt.txt] status output
+    list $status [string match "*garbled.txt line 10 is garbled: widening_ps = -8.02x59" $output]
 } -result {1 1}
 
 test widen-fail-3 {a hand deck whose measure failed fails} -body {
-    check failed_measure.log trim_tt.log
-} -result {1 {Error: widen check: failed_measure.log holds no code line}}
+    check failed_measure.txt trim_tt.txt
+} -result {1 {Error: widen check: failed_measure.txt holds no code line}}
 
 test widen-fail-4 {a trim post log without widen_min_ps fails} -body {
-    check agree.log trim_earlier.log
-} -result {1 {Error: widen check: trim_earlier.log holds no widen_min_ps}}
+    check agree.txt trim_earlier.txt
+} -result {1 {Error: widen check: trim_earlier.txt holds no widen_min_ps}}
 
 test widen-fail-5 {a trim figure of zero fails} -body {
-    lassign [check agree.log trim_zero.log] status output
+    lassign [check agree.txt trim_zero.txt] status output
     list $status [string match "*widen_min_ps is 0*" $output]
 } -result {1 1}
 
 test widen-fail-6 {a missing log fails} -body {
-    lassign [check no_such.log trim_tt.log] status output
-    list $status [string match "*no log *no_such.log" $output]
+    lassign [check no_such.txt trim_tt.txt] status output
+    list $status [string match "*no log *no_such.txt" $output]
 } -result {1 1}
 
 test widen-fail-7 {a missing argument fails} -body {
-    catch {exec [info nameofexecutable] $script [file join $cases agree.log] 2>@1} output
+    catch {exec [info nameofexecutable] $script [file join $cases agree.txt] 2>@1} output
     set output
 } -match glob -result "usage: tclsh benches/widen_check.tcl CHECK_LOG TRIM_POST_LOG*"
 

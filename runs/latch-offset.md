@@ -21,7 +21,7 @@ All figures are in ps. The offset at tt is 31.0 ps, and the four latches of a co
 
 The offset holds for these conditions only, because the sense amplifier resolves slowly and its tail node floats while C is low. The measurements of this section were made on the first form of the latch (commit 8e4ded4), whose sense amplifier and tail are those of the present one.
 
-Read time. Near its threshold, Q moves some 180 to 300 ps after C rises at tt. A copy of the bench with Q read 2d (243 ps) after C, run at tt on the same commit through a wrapper script that set the read delay and is not committed, gave offsets of 56.7 to 58.0 ps, and one decided reading lay between the two levels. The stage bench of the sizing tool reads Q 2 element delays after its clock node rises and starts every sample from the operating point, which is the likely source of its figure of about 61 ps at tt. That was not simulated apart.
+Read time. Near its threshold, Q moves some 180 to 300 ps after C rises at tt. A copy of the bench with Q read 2d (243 ps) after C, run at tt on the same commit through a wrapper script that set the read delay and is not committed, gave offsets of 56.7 to 58.0 ps, and one decided reading lay between the two levels. The stage bench of the sizing tool read Q 2 element delays after its clock node rose until commit 3647614, which gave it a figure of 61 ps at tt on this form of the latch (a nominal sample deck at commit 8e4ded4, run alone and not committed). It now reads Q 4 delays after, as this bench does.
 
 Time since the last decision. In the bench every conversion follows a leading one, with START rising 8 stage delays (974 ps at tt) after it fell. The first form of the bench, in the working tree before commit a187ca2, searched from the operating point instead, where the tail node sits at 1.03 V against about 0.8 V after a conversion, and it gave offsets of 31.9 to 32.0 ps at tt with Q read 4d after C. A hand deck of the same line at tt, not committed, bisected latch 2 with Q read 480 ps after C and a leading conversion that ended 0.6, 1.2 or 2.4 ns before. Its STOP delays at the transition were 64.3, 65.2 and 66.0 ps, about 0.85 ps more for each doubling of the gap, and 71.6 ps without a leading conversion. The same input can therefore give another code in the first conversion after a pause than in a run of conversions, by about half a code width at tt.
 

@@ -20,7 +20,7 @@ The first small-spec run stopped after two direct runs, because the table of 42 
 
 ## Small spec on the sense-amplifier latch
 
-The latch of commit 995da83 samples D on the rising edge of C with a sense amplifier and holds Q until the next rising edge (DR-12, DR-14). The stage bench of commit 3647614 searches the first latch threshold over a bracket of one element delay either side of a point half a delay behind the crossing, because this latch samples D most of a delay after its clock edge, and reads Q four element delays after the clock node rose. A first run at commit 8e4ded4 still read Q two delays after the clock node, and there ff_cold sample 1 (seed 2) gave a code width of -7.90 ps against a crossing skew of 11.66 ps, because the latch had not decided when it was read. The same sample deck with the read time moved to four delays, run alone, gives 11.23 ps. That run was stopped and the sizing started again.
+The latch of commit 995da83 samples D on the rising edge of C with a sense amplifier and holds Q until the next rising edge (DR-12, DR-14). The stage bench of commit 3647614 searches the first latch threshold over a bracket of one element delay either side of a point half a delay behind the crossing, because this latch samples D most of a delay after its clock edge, and reads Q four element delays after the clock node rose. A first run at commit 8e4ded4 still read Q two delays after the clock node, and there ff_cold sample 1 (seed 2) gave a code width of -7.90 ps against a crossing skew of 11.66 ps, because the latch had not decided when it was read. The same sample deck with the read time moved to four delays, run alone through a short script that is not committed, gives 11.23 ps. That run was stopped and the sizing started again.
 
 The characterisation gives width sigmas of 2.50 ps at ff_cold and 2.62 ps at ff_hot, against 4.37 and 4.45 ps on the NAND arbiter. The unit is again 0.40 x 0.20 um, with a weakest step of 0.725 ps. The nominal model asked for 13 units at a drawn skew of +2, set by ff_cold sample 1.
 

@@ -13,7 +13,7 @@ Run: `taskset -c 2-4 make decks`, then `CUSVERN_SIZING=sizing/tdc16.tcl taskset 
 
 Both rows pass at every corner. The least step over all corners is 0.678 ps at sf, against the specification's 0.5 ps, and the greatest is 1.259 ps at fs, against 3.0 ps. The least step of every corner lies in the data bank near its last units, and the greatest in the clock bank.
 
-The skew column is the clock element's rising delay minus the data element's at code 0, the drawn skew that the speed-up device gives with both latch inputs loading their nodes alike. It lies between 7.4 and 12.3 ps, and the code that each corner needs without mismatch between -2 and 4 of the 16 units. Both element delays are about 45 % longer than with the NAND arbiter (116.77 and 110.13 ps at tt), because each latch input now carries an inverter of 1.2 um nmos and 1.2 um pmos, or the tail and reset gates, and about 7 fF of wiring.
+The skew column is the clock element's rising delay minus the data element's at code 0, the drawn skew that the speed-up device gives with both latch inputs loading their nodes alike. It lies between 7.4 and 12.3 ps, and the code that each corner needs without mismatch between -2 and 4 of the 16 units. Both element delays are about 45 % longer than with the NAND arbiter (116.77 and 110.13 ps at tt), because each latch input now carries an inverter of 1.2 um nmos and 1.2 um pmos, or the tail and reset gates, and wiring of 7.5 fF on C and 6.7 fF on D, summed from the coupling capacitors of the extracted latch that `signoff run signoff/tdc16.toml --only drc,lvs,pex` wrote at commit 995da83.
 
 The last column and the plot in runs/trim-skew.png and runs/trim-skew.svg come from `make trim-plot` after that run, which reads the trim table of every corner of signoff/tdc16.limits.toml and the 10 ps LSB of spec/tdc16.spec. gnuplot draws the skew against the stage code from -16 to 16 at every corner, the LSB as a dashed line and the code nearest it ringed and labelled on each curve. Every curve rises from one code to the next over the whole range, from -3.5 to -5.8 ps at code -16 up to 19.1 (sf) to 32.2 ps (fs) at code 16. The tt and fast_hot rings lie on each other at code 0.
 
