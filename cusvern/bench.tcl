@@ -9,11 +9,22 @@ namespace eval cusvern::bench {
     variable wide_bisections 12
     variable attempts 4
 
-    # ngspice time step in ps, see the comparison in runs/characterisation.md
-    variable step_ps 5
+    # ngspice time steps in ps. The converted edges of skewed elements take
+    # 30 to 100 ps, and at 5 ps the delay added by one unit read up to 0.07 ps
+    # off the 0.5 ps run, so the fits and the direct steps run at 1 ps and
+    # the rest at 2 ps (runs/unit.md).
+    variable step_ps 2
+    variable fine_step_ps 1
 
     # loads of the delay fit, as fractions of the stage's own bank
     variable load_fractions {0 0.25 0.5 0.75 1}
+
+    # inner nodes of the stage under test, which carry the banks
+    variable inner {clock xdut.cm data xdut.dm}
+
+    # START falls 1 ns after it rises, and the trailing edge of a skewed
+    # element at ss_cold takes up to 500 ps a stage at code 0
+    variable unit_stop_ps 3000
 }
 
 proc cusvern::bench::fail {message} {
@@ -122,11 +133,15 @@ proc cusvern::bench::circuit {ports} {
     return [join $lines \n]
 }
 
-# Candidate units hang on copies of the two output nodes, so they do not load
+# Candidate units hang on copies of the two inner nodes, so they do not load
 # the stage. Each is drawn twice, enabled and disabled, with an ammeter on
 # its gate.
 proc cusvern::bench::candidates {candidates} {
-    set lines [list "eprobe_clock probe_clock 0 clock_out 0 1" "eprobe_data probe_data 0 data_out 0 1"]
+    variable inner
+    set lines {}
+    dict for {line node} $inner {
+        lappend lines "eprobe_$line probe_$line 0 $node 0 1"
+    }
     foreach candidate $candidates {
         lassign $candidate width length
         set tag [tag $candidate]
@@ -169,7 +184,8 @@ proc cusvern::bench::count {} {
 }
 
 # The charge is summed from before the START edge, so that all the charge a
-# unit draws on the edge counts, however early its node starts to move.
+# unit draws on the edge counts, however early its node starts to move. The
+# inner node falls on the converted edge, so the charge leaves the gate.
 proc cusvern::bench::ceq_lines {candidates half suffix} {
     variable start_ps
     foreach candidate $candidates {
@@ -179,7 +195,7 @@ proc cusvern::bench::ceq_lines {candidates half suffix} {
                 lappend lines "meas tran q_${line}_${state}_$tag integ i(vgate_${line}_${state}_$tag) from=[expr {$start_ps / 2}]p to=t_${line}_out_rise > /dev/null"
             }
             set name ceq_${line}_${tag}_ff$suffix
-            lappend lines "let $name = (q_${line}_on_$tag - q_${line}_off_$tag)/$half*1e15"
+            lappend lines "let $name = (q_${line}_off_$tag - q_${line}_on_$tag)/$half*1e15"
             lappend lines "echo \"$name = \$&$name\""
         }
     }
@@ -204,11 +220,13 @@ proc cusvern::bench::expected_ceq {candidates {suffix ""}} {
 # the step of one unit 19 % short of the direct simulation at tt.
 proc cusvern::bench::fit_deck {corner netlists kit candidates} {
     variable load_fractions
-    variable step_ps
+    variable fine_step_ps
+    variable unit_stop_ps
     set ports [ports [lindex $netlists 0] tdc_stage]
     set size [bank_size $ports]
     set vdd [dict get $corner vdd]
     set half [expr {$vdd / 2.0}]
+
 
     lappend lines "* cusvern stage bench: delay against load at [dict get $corner name], no mismatch"
     lappend lines [header $corner $netlists 0 0 $kit]
@@ -222,7 +240,7 @@ proc cusvern::bench::fit_deck {corner netlists kit candidates} {
             set level [expr {$unit < $units ? 0 : $vdd}]
             lappend lines "alter vtc$unit dc = $level" "alter vtd$unit dc = $level"
         }
-        lappend lines "tran ${step_ps}p 2600p" [count]
+        lappend lines "tran ${fine_step_ps}p ${unit_stop_ps}p" [count]
         lappend lines "echo \"units_$index = $units\""
         lappend lines [crossings $half _$index [expr {$index == 0}]]
         if {$index == 0} {
@@ -243,10 +261,68 @@ proc cusvern::bench::fit_expected {candidates} {
     return [concat $names [expected_ceq $candidates]]
 }
 
+# Per corner, without mismatch: one candidate unit on each inner node of the
+# stage under test, beside its own bank, with an enable line of its own. The
+# transients give both edges with both candidates disabled (_a), with the
+# clock candidate enabled (_b) and with the data candidate enabled (_c).
+# Without a candidate the deck has no unit added and one transient (_base),
+# so a disabled candidate is compared with no unit drawn.
+proc cusvern::bench::unit_deck {corner netlists kit candidate} {
+    variable fine_step_ps
+    variable unit_stop_ps
+    variable inner
+    set ports [ports [lindex $netlists 0] tdc_stage]
+    set vdd [dict get $corner vdd]
+    set half [expr {$vdd / 2.0}]
+
+    if {$candidate eq ""} {
+        lappend lines "* cusvern stage bench: no unit added at [dict get $corner name], no mismatch"
+    } else {
+        lappend lines "* cusvern stage bench: one [join $candidate " x "] um unit added on each inner node at [dict get $corner name], no mismatch"
+    }
+    lappend lines [header $corner $netlists 0 0 $kit]
+    lappend lines "" [circuit $ports] ""
+    if {$candidate eq ""} {
+        set runs {_base {}}
+    } else {
+        lassign $candidate width length
+        dict for {line node} $inner {
+            lappend lines "xadded_$line added_$line $node added_$line 0 sg13_lv_nmos w=${width}u l=${length}u ng=1 m=1"
+            lappend lines "vadded_$line added_$line 0 {supply}"
+        }
+        lappend lines ""
+        set runs [list _a [list $vdd $vdd] _b [list 0 $vdd] _c [list $vdd 0]]
+    }
+    lappend lines ".control" "set transients = 0"
+    foreach {suffix levels} $runs {
+        foreach line {clock data} level $levels {
+            if {$level ne ""} {
+                lappend lines "alter vadded_$line dc = $level"
+            }
+        }
+        lappend lines "tran ${fine_step_ps}p ${unit_stop_ps}p" [count]
+        lappend lines [crossings $half $suffix]
+    }
+    lappend lines "echo \"transients = \$transients\"" ".endc" ".end"
+    return [join $lines \n]\n
+}
+
+proc cusvern::bench::unit_expected {candidate} {
+    set names transients
+    foreach suffix [expr {$candidate eq "" ? {_base} : {_a _b _c}}] {
+        foreach line {clock data} {
+            foreach edge {rise fall} {
+                lappend names ${line}_${edge}_ps$suffix
+            }
+        }
+    }
+    return $names
+}
+
 # Per corner, without mismatch: the delay that the first unit of each bank
 # adds when its line is driven low, simulated directly.
 proc cusvern::bench::direct_deck {corner netlists kit} {
-    variable step_ps
+    variable fine_step_ps
     set ports [ports [lindex $netlists 0] tdc_stage]
     set half [expr {[dict get $corner vdd] / 2.0}]
 
@@ -257,7 +333,7 @@ proc cusvern::bench::direct_deck {corner netlists kit} {
     set vdd [dict get $corner vdd]
     foreach {suffix clock data} [list _code0 $vdd $vdd _tc0 0 $vdd _td0 $vdd 0] {
         lappend lines "alter vtc0 dc = $clock" "alter vtd0 dc = $data"
-        lappend lines "tran ${step_ps}p 2600p" [count]
+        lappend lines "tran ${fine_step_ps}p 2600p" [count]
         lappend lines [crossings $half $suffix 0]
     }
     lappend lines "echo \"transients = \$transients\"" ".endc" ".end"
@@ -356,7 +432,17 @@ proc cusvern::bench::sample_deck {corner netlists kit candidates seed nominal {c
     # pulse width and read times scale with the corner's nominal delay
     set delay [expr {max([dict get $nominal clock_rise_ps], [dict get $nominal data_rise_ps])}]
     set width_ps [expr {round(6 * $delay)}]
-    set cross_stop_ps [expr {round($start_ps + $width_ps + 6 * $delay)}]
+
+    # The trailing edges of skewed elements are several times slower than
+    # their converted edges, so a transient that reads the falling delays runs
+    # on for the nominal fall of the driver and of the stage under test, at
+    # code 0 and, where the nominal run gives it, with its whole bank enabled.
+    set fall [expr {max([dict get $nominal clock_fall_ps], [dict get $nominal data_fall_ps])}]
+    set fall_top $fall
+    if {[dict exists $nominal clock_fall_ps_all]} {
+        set fall_top [expr {max($fall, [dict get $nominal clock_fall_ps_all], [dict get $nominal data_fall_ps_all])}]
+    }
+    set cross_stop_ps [expr {round($start_ps + $width_ps + 2.5 * $fall)}]
     # the latch decides after its own offset behind the clock edge, and near
     # balance later still, so Q is read four delays after its clock node
     set read_after_ps [expr {round(4 * $delay)}]
@@ -399,14 +485,12 @@ proc cusvern::bench::sample_deck {corner netlists kit candidates seed nominal {c
     lappend lines "let predict_q = threshold_q_prev + \$skew_out - \$skew_in"
     lappend lines [bisection q \$clock_out_ps predict_q $read_after_ps $stop_ps $half $vdd $width_ps]
 
-    # Code sweep, with a shorter pulse and a shorter transient. The falling
-    # edge passes the driver at code 0 and the stage under test at the code,
-    # at most about 1.2 and 1.5 nominal delays at the greatest bank here, so
-    # 3.5 delays after START falls leave room, and a crossing that the
+    # Code sweep, with a shorter pulse. The falling edge passes the driver at
+    # code 0 and the stage under test at the code, and a crossing that the
     # transient missed fails its measure.
     if {[llength $codes] > 0} {
         set sweep_width_ps [expr {round(3 * $delay)}]
-        set sweep_stop_ps [expr {round($start_ps + $sweep_width_ps + 3.5 * $delay)}]
+        set sweep_stop_ps [expr {round($start_ps + $sweep_width_ps + $fall + 1.5 * $fall_top)}]
         lappend lines "* code sweep"
         lappend lines "alter @vstart\[pulse\] = \[ 0 $vdd ${start_ps}p ${edge_ps}p ${edge_ps}p ${sweep_width_ps}p 10n \]"
         lappend lines "alter @vstop\[pulse\] = \[ 0 $vdd ${start_ps}p ${edge_ps}p ${edge_ps}p ${sweep_width_ps}p 10n \]"
@@ -435,6 +519,20 @@ proc cusvern::bench::sample_expected {candidates {codes {}}} {
     return [concat $names [expected_ceq $candidates]]
 }
 
+# START width and transient length of the nominal runs, whose delays are not
+# known before they run. The converted edge is bounded by 200 ps and 8 ps a
+# unit and gets three times that. The trailing edge of a skewed element is
+# restored by its narrow devices, and the driver's fall and the stage's fall
+# are each bounded by 600 ps and 12 ps a unit: the skewed elements of
+# runs/unit.md took up to 500 ps at code 0 and 8 ps a unit at ss_cold. A
+# crossing that the transient missed fails its measure.
+proc cusvern::bench::edge_times {size} {
+    variable start_ps
+    set width_ps [expr {3 * (200 + 8 * $size)}]
+    set fall_ps [expr {600 + 12 * $size}]
+    return [list $width_ps [expr {$start_ps + $width_ps + 2 * $fall_ps}]]
+}
+
 # Per corner, without mismatch, on a sized stage: the element delays at code
 # 0, and the energy that the stage under test and its latch draw over one
 # rising and one falling edge, at code 0 and with every unit of both banks
@@ -448,14 +546,7 @@ proc cusvern::bench::energy_deck {corner netlists kit} {
     set vdd [dict get $corner vdd]
     set half [expr {$vdd / 2.0}]
 
-    # The delays are not known before this run, so the pulse and the
-    # transient follow a bound of 200 ps and 8 ps a unit, and each edge gets
-    # three times the bound. The slowest element edge of the grid runs in
-    # runs/sizing.md took 1.04 times the bound. A crossing that the transient
-    # missed fails its measure.
-    set bound_ps [expr {200 + 8 * $size}]
-    set width_ps [expr {3 * $bound_ps}]
-    set stop_ps [expr {$start_ps + $width_ps + 3 * $bound_ps}]
+    lassign [edge_times $size] width_ps stop_ps
 
     lappend lines "* cusvern stage bench: energy at [dict get $corner name], no mismatch"
     lappend lines [header $corner $netlists 0 0 $kit]
@@ -486,6 +577,80 @@ proc cusvern::bench::energy_expected {} {
             }
         }
         lappend names energy_stage_fj$suffix energy_latch_fj$suffix
+    }
+    return $names
+}
+
+# Lines that move one bank from one code to another, the other bank held.
+proc cusvern::bench::bank_lines {line from to vdd} {
+    set source [expr {$line eq "clock" ? "vtc" : "vtd"}]
+    set lines {}
+    for {set unit [expr {min($from, $to)}]} {$unit < max($from, $to)} {incr unit} {
+        lappend lines "alter $source$unit dc = [expr {$unit < $to ? 0 : $vdd}]"
+    }
+    return $lines
+}
+
+# Per corner, without mismatch: each bank alone over every code, from code 0
+# to +N on the clock bank and to -N on the data bank, with the rising and
+# falling delays of both elements, and the energy of the stage under test and
+# its latch over one rising and one falling edge at codes 0, +N and -N. Names
+# carry _p for clock codes and _m for data codes.
+proc cusvern::bench::bank_deck {corner netlists kit} {
+    variable step_ps
+    variable start_ps
+    variable edge_ps
+    set ports [ports [lindex $netlists 0] tdc_stage]
+    set size [bank_size $ports]
+    set vdd [dict get $corner vdd]
+    set half [expr {$vdd / 2.0}]
+
+    lassign [edge_times $size] width_ps stop_ps
+
+    lappend lines "* cusvern stage bench: each bank over every code at [dict get $corner name], no mismatch"
+    lappend lines [header $corner $netlists 0 0 $kit]
+    lappend lines "" [circuit $ports] ""
+    lappend lines ".control" "set transients = 0"
+    lappend lines "alter @vstart\[pulse\] = \[ 0 $vdd ${start_ps}p ${edge_ps}p ${edge_ps}p ${width_ps}p 100n \]"
+    lappend lines "alter @vstop\[pulse\] = \[ 0 $vdd ${start_ps}p ${edge_ps}p ${edge_ps}p ${width_ps}p 100n \]"
+    foreach {line sign} {clock p data m} {
+        set held 0
+        for {set code [expr {$line eq "clock" ? 0 : 1}]} {$code <= $size} {incr code} {
+            lappend lines {*}[bank_lines $line $held $code $vdd]
+            set held $code
+            lappend lines "tran ${step_ps}p ${stop_ps}p" [count]
+            lappend lines [crossings $half _$sign$code]
+            if {$code == 0 || $code == $size} {
+                foreach {name source} {stage vsupply_dut latch vsupply_latch} {
+                    set figure energy_${name}_fj_$sign$code
+                    lappend lines "meas tran charge_$name integ i($source) from=0 to=${stop_ps}p > /dev/null"
+                    lappend lines "let $figure = -charge_$name*$vdd*1e15"
+                    lappend lines "echo \"$figure = \$&$figure\""
+                }
+            }
+        }
+        lappend lines {*}[bank_lines $line $held 0 $vdd]
+    }
+    lappend lines "echo \"transients = \$transients\"" ".endc" ".end"
+    return [join $lines \n]\n
+}
+
+proc cusvern::bench::bank_expected {size} {
+    set names transients
+    foreach sign {p m} {
+        for {set code [expr {$sign eq "p" ? 0 : 1}]} {$code <= $size} {incr code} {
+            foreach line {clock data} {
+                foreach edge {rise fall} {
+                    lappend names ${line}_${edge}_ps_$sign$code
+                }
+            }
+        }
+        foreach code [list 0 $size] {
+            if {$sign eq "m" && $code == 0} {
+                continue
+            }
+            lappend names energy_stage_fj_$sign$code energy_latch_fj_$sign$code
+        }
     }
     return $names
 }

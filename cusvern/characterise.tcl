@@ -3,12 +3,35 @@ namespace eval cusvern::characterise {
     variable widths {0.30 0.40}
     variable lengths {0.13 0.16 0.20 0.26 0.32 0.40}
 
-    # a delay fit whose worst point lies further from its line is flagged
-    variable residual_max_ps 0.1
+    # A delay fit whose worst point lies further from its line is flagged. On
+    # the inner node the step of a unit falls by up to a tenth along a bank of
+    # 16 (runs/unit.md), which leaves up to 0.15 ps at a point, and the unit
+    # rules read steps simulated directly, not through the fit.
+    variable residual_max_ps 0.25
 }
 
 proc cusvern::characterise::fail {message} {
     return -code error -errorcode {CUSVERN CHARACTERISE} $message
+}
+
+# A candidate at half its width, as the unit_half_width fault draws it.
+proc cusvern::characterise::half {candidate} {
+    lassign $candidate width length
+    return [list [format %.3f [expr {$width / 2.0}]] $length]
+}
+
+# The candidates and their half-width copies, each once.
+proc cusvern::characterise::probes {candidates} {
+    set list $candidates
+    set tags [lmap candidate $candidates {cusvern::bench::tag $candidate}]
+    foreach candidate $candidates {
+        set copy [half $candidate]
+        if {[cusvern::bench::tag $copy] ni $tags} {
+            lappend list $copy
+            lappend tags [cusvern::bench::tag $copy]
+        }
+    }
+    return $list
 }
 
 proc cusvern::characterise::candidates {unit_w unit_l} {
@@ -73,6 +96,22 @@ proc cusvern::characterise::corner_figures {corner fit direct candidates drawn} 
     return $figures
 }
 
+# The figures of the added units of one corner, simulated directly: the delay
+# of a disabled unit against none (unit_off), the step of an enabled one on
+# the converted edge (unit_step) and on the trailing edge (unit_fall).
+proc cusvern::characterise::unit_figures {base added} {
+    set figures [dict create]
+    dict for {tag result} $added {
+        foreach line {clock data} suffix {_b _c} {
+            foreach {name edge from to} [list off rise _base _a step rise _a $suffix fall fall _a $suffix] {
+                set first [expr {$from eq "_base" ? [dict get $base ${line}_${edge}_ps_base] : [dict get $result ${line}_${edge}_ps$from]}]
+                dict set figures unit_${name}_${line}_${tag}_ps [expr {[dict get $result ${line}_${edge}_ps$to] - $first}]
+            }
+        }
+    }
+    return $figures
+}
+
 # One sample's row, with its steps through the corner's fit.
 proc cusvern::characterise::sample_figures {corner sample seed result fits candidates lsb_ps} {
     set row [dict create corner [dict get $corner name] sample $sample seed $seed]
@@ -131,31 +170,50 @@ proc cusvern::characterise::collect {jobs expected} {
     return $results
 }
 
-# The fit and direct runs of the given corners. Returns a dict from corner
-# name to its figures and the count of transients.
+# The fit and direct runs of the given corners, with the half-width copy of
+# every candidate beside it. Returns a dict from corner name to its figures
+# and the count of transients.
 proc cusvern::characterise::corners {corners netlists kit candidates drawn folder workers} {
+    set probes [probes $candidates]
     set jobs {}
+    set bases {}
+    set added {}
     foreach corner $corners {
         set name [dict get $corner name]
         lappend jobs [cusvern::runner::job [file join $folder $name fit] \
             [cusvern::bench::fit_deck $corner $netlists $kit $candidates] $kit]
         lappend jobs [cusvern::runner::job [file join $folder $name direct] \
             [cusvern::bench::direct_deck $corner $netlists $kit] $kit]
+        lappend bases [cusvern::runner::job [file join $folder $name unit_none] \
+            [cusvern::bench::unit_deck $corner $netlists $kit ""] $kit]
+        foreach probe $probes {
+            lappend added [cusvern::runner::job [file join $folder $name unit_[cusvern::bench::tag $probe]] \
+                [cusvern::bench::unit_deck $corner $netlists $kit $probe] $kit]
+        }
     }
     set manifest [file join $folder corners.manifest]
-    cusvern::runner::write_manifest $manifest $jobs
+    cusvern::runner::write_manifest $manifest [concat $jobs $bases $added]
     cusvern::runner::pool $manifest $workers "corner runs"
 
     set fits [collect [lmap {fit direct} $jobs {set fit}] [cusvern::bench::fit_expected $candidates]]
     set directs [collect [lmap {fit direct} $jobs {set direct}] [cusvern::bench::direct_expected]]
+    set base_results [collect $bases [cusvern::bench::unit_expected ""]]
+    set added_results [collect $added [cusvern::bench::unit_expected added]]
     set table [dict create]
     set points {}
     set transients 0
-    foreach corner $corners fit $fits direct $directs {
+    foreach corner $corners fit $fits direct $directs base $base_results {
         set figures [corner_figures $corner $fit $direct $candidates $drawn]
+        set results [dict create]
+        foreach probe $probes {
+            set added_results [lassign $added_results result]
+            dict set results [cusvern::bench::tag $probe] $result
+            incr transients [expr {round([dict get $result transients])}]
+        }
+        set figures [dict merge $figures [unit_figures $base $results]]
         dict set table [dict get $corner name] $figures
         lappend points {*}[fit_points $figures $fit]
-        incr transients [expr {round([dict get $fit transients] + [dict get $direct transients])}]
+        incr transients [expr {round([dict get $fit transients] + [dict get $direct transients] + [dict get $base transients])}]
     }
     return [list $table $transients $points]
 }

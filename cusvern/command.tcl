@@ -1,7 +1,8 @@
 namespace eval cusvern {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable usage "usage: cusvern.tcl size SPEC \[--check\] \[--workers N\] \[--out FOLDER\] \[--sizing FILE\] \[--resume\] \[--over-energy\]
-       cusvern.tcl prove SPEC \[--workers N\] \[--out FOLDER\] \[--sizing FILE\] \[--resume\]"
+       cusvern.tcl prove SPEC \[--workers N\] \[--out FOLDER\] \[--sizing FILE\] \[--resume\]
+       cusvern.tcl unit SPEC \[--workers N\] \[--out FOLDER\] \[--sizing FILE\] \[--resume\] \[--samples\]"
 }
 
 proc cusvern::usage_error {message} {
@@ -18,6 +19,9 @@ proc cusvern::main {arguments} {
         prove {
             return [prove {*}$arguments]
         }
+        unit {
+            return [unit {*}$arguments]
+        }
         "" {
             usage_error "no command given"
         }
@@ -29,7 +33,7 @@ proc cusvern::main {arguments} {
 
 # Options of size and prove. Returns a dict of them.
 proc cusvern::options {command arguments} {
-    set options [dict create check 0 workers 0 out "" sizing "" spec "" resume 0 over_energy 0]
+    set options [dict create check 0 workers 0 out "" sizing "" spec "" resume 0 over_energy 0 samples 0]
     while {[llength $arguments] > 0} {
         set arguments [lassign $arguments word]
         switch -- $word {
@@ -41,6 +45,12 @@ proc cusvern::options {command arguments} {
             }
             --resume {
                 dict set options resume 1
+            }
+            --samples {
+                if {$command ne "unit"} {
+                    usage_error "$command takes no --samples"
+                }
+                dict set options samples 1
             }
             --over-energy {
                 if {$command ne "size"} {
@@ -147,20 +157,21 @@ proc cusvern::size {args} {
     set transients [expr {$sample_transients + $corner_transients}]
 
     # unit, drawn skew and count from the characterisation
-    set weakest [cusvern::select::weakest $fits $candidates]
-    puts "\nweakest step of every candidate over the corners, without mismatch"
-    foreach row $weakest {
-        puts [format "  %-12s %6.3f ps at %s" [join [dict get $row candidate] x] [dict get $row step_ps] [dict get $row corner]]
-    }
-    set unit [cusvern::select::unit $weakest]
+    set rows [unit_rows $fits $summary $candidates $corners]
+    puts "\nneed per drawn unit, 4 sigma_rel d_off / s, the larger bank at every corner"
+    puts [need_table $rows $corners]
+    puts "\nsteps of every candidate over the corners and banks, without mismatch, at the first code"
+    puts [candidate_table $rows [dict get $spec step_min_ps] [dict get $spec step_max_ps]]
+    set unit [cusvern::select::unit $rows [dict get $spec step_min_ps] [dict get $spec step_max_ps]]
     set tag [dict get $unit tag]
     set groups [cusvern::select::by_corner $rows [cusvern::flow::names $corners]]
     set choice [cusvern::select::skew $groups $tag [dict get $spec lsb_ps] [dict get $spec step_min_ps] [dict get $spec step_max_ps]]
     if {[dict get $choice count] < 0} {
         fail_size "unit [join [dict get $unit candidate] x] um: [dict get $choice corner] sample [dict get $choice sample]: [dict get $choice reason]"
     }
-    puts [format "unit %s um, weakest step %.3f ps; the fitted steps of the characterised cell ask for %d units a bank at a drawn skew of %d units" \
-        [join [dict get $unit candidate] x] [dict get $unit step_ps] [dict get $choice count] [dict get $choice skew]]
+    puts [format "unit %s um, weakest step %.3f ps, half-width copy %.3f ps, need per unit up to %.3f; the fitted steps of the characterised cell ask for %d units a bank at a drawn skew of %d units" \
+        [join [dict get $unit candidate] x] [dict get $unit step_ps] [dict get $unit half_ps] [dict get $unit need] \
+        [dict get $choice count] [dict get $choice skew]]
 
     # The bank count and drawn skew move every delay of the stage, and the
     # cell around the stage under test moves with them, so the fitted steps
@@ -201,6 +212,17 @@ proc cusvern::size {args} {
         set middle $skew
     }
     dict set sizes skew_units $skew
+
+    # least step at the first code and greatest at the last, nominal
+    puts "\nbank sweeps at $bank units a bank and a drawn skew of $skew units, every code of each bank at every corner"
+    lassign [cusvern::flow::banks $root $spec $corners [dict replace $sizes trim_n $bank] [file join $out banks]] banks count
+    incr transients $count
+    set extremes [cusvern::select::step_extremes [cusvern::flow::bank_rises $banks $bank]]
+    puts [extremes_text $extremes]
+    set problems [cusvern::select::step_problems $extremes [dict get $spec step_min_ps] [dict get $spec step_max_ps]]
+    if {[llength $problems] > 0} {
+        fail_size "unit [join [dict get $unit candidate] x] um at $bank units: [join $problems {; }]"
+    }
 
     # The direct runs cost a transient a code, so a count whose energy the
     # model already puts over the limit stops here.
@@ -286,6 +308,194 @@ proc cusvern::size {args} {
     if {[llength $over] > 0} {
         fail_size "the energy of one conversion exceeds energy_max_pj ([dict get $spec energy_max_pj] pJ) at [join $over {, }]; the sizing is written"
     }
+}
+
+# The figures of a sizing's own unit at every corner without mismatch: the
+# delay of a disabled unit against none (d_off), the step on the converted
+# and on the trailing edge, the step of its half-width copy, the least and
+# greatest step over every code of both banks, the energy of the stage at
+# codes 0, +N and -N and its trailing edge with the whole bank enabled. With
+# --samples the spec's samples give sigma_rel and the need per drawn unit.
+proc cusvern::unit {args} {
+    variable root
+    set setup [begin unit $args]
+    dict with setup {}
+    if {$sizing eq ""} {
+        set sizing [file join $root sizing tdc16.tcl]
+    }
+    set sizes [cusvern::sizing::read_all $sizing]
+    foreach key {trim_n skew_units unit_w unit_l} {
+        if {![dict exists $sizes $key]} {
+            fail_size "$sizing does not set $key"
+        }
+    }
+    set bank [dict get $sizes trim_n]
+    if {![string is integer -strict $bank] || $bank < 1} {
+        fail_size "$sizing sets trim_n to $bank, the bank sweep needs a whole count of at least 1"
+    }
+    if {$out eq ""} {
+        set out [file join $root build unit [file rootname [file tail $sizing]]]
+    }
+    file mkdir $out
+    set began [clock milliseconds]
+    set drawn [list [dict get $sizes unit_w] [dict get $sizes unit_l]]
+    foreach problem [cusvern::sizing::unit_problems $sizes] {
+        fail_size "$sizing: $problem"
+    }
+    puts "$spec_path: unit [join $drawn " x "] um of $sizing, $bank units a bank, skew [dict get $sizes skew_units] units, [llength $corners] corners"
+    set netlists [cusvern::flow::netlists $root $sizing [file join $out netlist]]
+    set kit [dict get $spec kit]
+
+    puts "\ndelay fits at [llength $corners] corners"
+    lassign [cusvern::characterise::corners $corners $netlists $kit [list $drawn] $drawn $out $workers] fits transients
+    puts [cusvern::characterise::fit_table $fits]
+    puts "\nbank sweeps, every code of each bank at every corner"
+    lassign [cusvern::flow::bank_runs $corners $netlists $kit $bank [file join $out banks]] banks count
+    incr transients $count
+
+    set needs ""
+    if {$samples} {
+        puts "\nstage bench at [expr {[llength $corners] * [dict get $spec samples]}] corner samples"
+        lassign [cusvern::characterise::samples $spec $corners $fits $netlists [list $drawn] $out $workers] rows count
+        incr transients $count
+        set summary [cusvern::characterise::summary $rows $corners $drawn]
+        cusvern::characterise::write_csv [file join $out characterisation.csv] $rows
+        puts [cusvern::characterise::summary_table $summary]
+        set needs [cusvern::select::needs $fits $summary [cusvern::bench::tag $drawn]]
+    }
+
+    set table [unit_figures $fits $banks $needs $drawn $bank]
+    cusvern::characterise::write_csv [file join $out unit.csv] $table
+    puts "\nunit [join $drawn " x "] um on the inner node, without mismatch; step and d_off on the converted edge, fall on the trailing edge"
+    puts [unit_table $table]
+    set extremes [cusvern::select::step_extremes [cusvern::flow::bank_rises $banks $bank]]
+    puts [extremes_text $extremes]
+    puts "\nwrote [file join $out unit.csv]"
+    puts "stage-bench transients: $transients"
+    puts [format "wall time: %.1f s" [expr {([clock milliseconds] - $began) / 1000.0}]]
+}
+
+proc cusvern::unit_figures {fits banks needs drawn bank} {
+    set tag [cusvern::bench::tag $drawn]
+    set half [cusvern::bench::tag [cusvern::characterise::half $drawn]]
+    set rises [cusvern::flow::bank_rises $banks $bank]
+    set table {}
+    dict for {name figures} $fits {
+        set row [dict create corner $name]
+        foreach line {clock data} {
+            set off [dict get $figures unit_off_${line}_${tag}_ps]
+            set step [dict get $figures unit_step_${line}_${tag}_ps]
+            dict set row off_${line}_ps $off
+            dict set row step_${line}_ps $step
+            dict set row step_fall_${line}_ps [dict get $figures unit_fall_${line}_${tag}_ps]
+            dict set row ratio_${line} [expr {$off / $step}]
+            dict set row half_${line}_ps [dict get $figures unit_step_${line}_${half}_ps]
+            dict set row fitted_${line}_ps [dict get $figures step_${line}_${tag}_ps]
+            dict set row direct_${line}_ps [dict get $figures direct_${line}_ps]
+        }
+        set steps {}
+        foreach line {clock data} {
+            set delays [dict get $rises $name $line]
+            for {set code 1} {$code < [llength $delays]} {incr code} {
+                lappend steps [expr {[lindex $delays $code] - [lindex $delays [expr {$code - 1}]]}]
+            }
+        }
+        dict set row bank_step_min_ps [tcl::mathfunc::min {*}$steps]
+        dict set row bank_step_max_ps [tcl::mathfunc::max {*}$steps]
+        set result [dict get $banks $name]
+        foreach {key code} [list p0 p0 pn p$bank mn m$bank] {
+            dict set row energy_stage_fj_$key [dict get $result energy_stage_fj_$code]
+            dict set row energy_latch_fj_$key [dict get $result energy_latch_fj_$code]
+        }
+        dict set row clock_fall_ps_pn [dict get $result clock_fall_ps_p$bank]
+        dict set row data_fall_ps_mn [dict get $result data_fall_ps_m$bank]
+        foreach item $needs {
+            if {[dict get $item corner] eq $name} {
+                dict set row sigma_rel [dict get $item sigma_rel]
+                dict set row need_clock [dict get $item need_clock]
+                dict set row need_data [dict get $item need_data]
+            }
+        }
+        lappend table $row
+    }
+    return $table
+}
+
+proc cusvern::unit_table {table} {
+    set format "%-9s %6s %6s %6s %6s %6s %6s %13s %7s %7s %7s %8s %13s"
+    lappend lines [format $format corner d_off step fall ratio half direct "bank steps" E0 E+N E-N "fall +N" need]
+    lappend lines [format $format "" ps ps ps "" ps ps "min-max ps" fJ fJ fJ ps "clock/data"]
+    foreach row $table {
+        dict with row {
+            set need -
+            if {[info exists need_clock]} {
+                set need [format "%.3f/%.3f" $need_clock $need_data]
+            }
+            lappend lines [format "%-9s %6.3f %6.3f %6.3f %6.2f %6.3f %6.3f %13s %7.1f %7.1f %7.1f %8.1f %13s" \
+                $corner $off_clock_ps $step_clock_ps $step_fall_clock_ps $ratio_clock $half_clock_ps $direct_clock_ps \
+                [format "%.3f-%.3f" $bank_step_min_ps $bank_step_max_ps] \
+                $energy_stage_fj_p0 $energy_stage_fj_pn $energy_stage_fj_mn $clock_fall_ps_pn $need]
+            unset -nocomplain need_clock need_data sigma_rel
+        }
+    }
+    return [join $lines \n]
+}
+
+# One row a candidate, with its steps, its half-width copy and, from the
+# samples, its greatest need per drawn unit over the corners.
+proc cusvern::unit_rows {fits summary candidates corners} {
+    set rows {}
+    foreach row [cusvern::select::weakest $fits $candidates] {
+        set needs [cusvern::select::needs $fits $summary [dict get $row tag]]
+        set worst [cusvern::fit::greatest $needs need]
+        dict set row need [dict get $worst need]
+        dict set row need_corner [dict get $worst corner]
+        dict set row needs $needs
+        lappend rows $row
+    }
+    return $rows
+}
+
+proc cusvern::need_table {rows corners} {
+    set names [cusvern::flow::names $corners]
+    set header [format "%-12s" candidate]
+    foreach name $names {
+        append header [format " %8s" $name]
+    }
+    lappend lines $header
+    foreach row $rows {
+        set line [format "%-12s" [join [dict get $row candidate] x]]
+        foreach name $names {
+            foreach item [dict get $row needs] {
+                if {[dict get $item corner] eq $name} {
+                    append line [format " %8.3f" [dict get $item need]]
+                }
+            }
+        }
+        lappend lines $line
+    }
+    return [join $lines \n]
+}
+
+proc cusvern::candidate_table {rows step_min_ps step_max_ps} {
+    set format "%-12s %18s %18s %18s  %s"
+    lappend lines [format $format candidate "weakest ps" "strongest ps" "half-width ps" verdict]
+    foreach row $rows {
+        set why [cusvern::select::reasons $row $step_min_ps $step_max_ps]
+        lappend lines [format $format [join [dict get $row candidate] x] \
+            [format "%.3f %s" [dict get $row step_ps] [dict get $row corner]] \
+            [format "%.3f %s" [dict get $row strong_ps] [dict get $row strong_corner]] \
+            [format "%.3f %s" [dict get $row half_ps] [dict get $row half_corner]] \
+            [expr {[llength $why] == 0 ? "passes" : "refused: [join $why {, }]"}]]
+    }
+    return [join $lines \n]
+}
+
+proc cusvern::extremes_text {extremes} {
+    dict with extremes {}
+    return [format "least step %.3f ps (%s bank, code %d, %s), greatest step %.3f ps (%s bank, code %d, %s)" \
+        [dict get $least step_ps] [dict get $least line] [dict get $least code] [dict get $least corner] \
+        [dict get $greatest step_ps] [dict get $greatest line] [dict get $greatest code] [dict get $greatest corner]]
 }
 
 proc cusvern::fail_size {message} {

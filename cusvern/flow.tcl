@@ -311,3 +311,49 @@ proc cusvern::flow::asked {runs} {
     }
     return [join $parts {, }]
 }
+
+# Nominal bank sweeps of a sizing at every corner: each bank alone over
+# every code. Returns the results by corner and the count of transients.
+proc cusvern::flow::banks {root spec corners sizes folder} {
+    set sizing [file join $folder sizing.tcl]
+    cusvern::sizing::write $sizing [list "bank sweep of the sizing"] $sizes
+    set netlists [netlists $root $sizing [file join $folder netlist]]
+    return [bank_runs $corners $netlists [dict get $spec kit] [dict get $sizes trim_n] $folder]
+}
+
+proc cusvern::flow::bank_runs {corners netlists kit size folder} {
+    set jobs {}
+    foreach corner $corners {
+        lappend jobs [cusvern::runner::job [file join $folder [dict get $corner name] bank] \
+            [cusvern::bench::bank_deck $corner $netlists $kit] $kit]
+    }
+    set manifest [file join $folder banks.manifest]
+    cusvern::runner::write_manifest $manifest $jobs
+    cusvern::runner::pool $manifest $cusvern::flow::workers "bank sweeps"
+    set results [cusvern::characterise::collect $jobs [cusvern::bench::bank_expected $size]]
+    set table [dict create]
+    set transients 0
+    foreach corner $corners result $results {
+        dict set table [dict get $corner name] $result
+        incr transients [expr {round([dict get $result transients])}]
+    }
+    return [list $table $transients]
+}
+
+# The rising delays of each bank at codes 0 to size, by corner, from the
+# bank sweeps: the clock bank at +code, the data bank at -code.
+proc cusvern::flow::bank_rises {table size} {
+    set banks [dict create]
+    dict for {name result} $table {
+        set clock {}
+        set data [list [dict get $result data_rise_ps_p0]]
+        for {set code 0} {$code <= $size} {incr code} {
+            lappend clock [dict get $result clock_rise_ps_p$code]
+            if {$code > 0} {
+                lappend data [dict get $result data_rise_ps_m$code]
+            }
+        }
+        dict set banks $name [dict create clock $clock data $data]
+    }
+    return $banks
+}

@@ -2,9 +2,12 @@ namespace eval cusvern::select {
     # deviations from the corner mean are scaled so that the largest lies here
     variable sigmas 4.0
 
-    # step of the chosen unit at the weakest corner, in ps
-    variable unit_step_min 0.6
-    variable unit_step_max 0.9
+    # A unit whose need per drawn unit reaches this would grow the count at
+    # least twice as fast as the reach that it buys.
+    variable need_max 0.5
+
+    # the half-width copy may step at most this fraction of step_min_ps
+    variable half_fraction 0.9
 
     variable tolerance 1e-9
 }
@@ -150,50 +153,196 @@ proc cusvern::select::skew {groups tag lsb_ps step_min_ps step_max_ps} {
     return $best
 }
 
-# The weakest step of every candidate, the least over corners and both banks
-# without mismatch, and the candidates whose weakest step lies in the window.
+# The least or greatest of a figure over the corners and both banks of the
+# fits, with its corner and bank. The first of equal values wins.
+proc cusvern::select::extreme {fits prefix tag order what} {
+    set best ""
+    dict for {name figures} $fits {
+        foreach line {clock data} {
+            set key ${prefix}_${line}_${tag}_ps
+            if {![dict exists $figures $key]} {
+                fail "the characterisation at $name has no $what of $tag on the $line bank"
+            }
+            set value [number [dict get $figures $key] "the $what of $tag on the $line bank at $name"]
+            if {$best eq "" || [expr "\$value $order [dict get $best value]"]} {
+                set best [dict create value $value corner $name line $line]
+            }
+        }
+    }
+    if {$best eq ""} {
+        fail "no corner to judge $tag at"
+    }
+    return $best
+}
+
+# Every candidate with its weakest and strongest step on the converted edge
+# and the weakest step of its half-width copy, over the corners and both
+# banks without mismatch, each simulated as one unit added to the stage's
+# bank at code 0.
 proc cusvern::select::weakest {fits candidates} {
     set table {}
     foreach candidate $candidates {
         set tag [cusvern::bench::tag $candidate]
-        set least ""
-        set where ""
-        dict for {name figures} $fits {
-            foreach line {clock data} {
-                set step [number [dict get $figures step_${line}_${tag}_ps] "the $line step of $tag at $name"]
-                if {$least eq "" || $step < $least} {
-                    set least $step
-                    set where $name
-                }
-            }
-        }
-        lappend table [dict create candidate $candidate tag $tag step_ps $least corner $where]
+        set weak [extreme $fits unit_step $tag < step]
+        set strong [extreme $fits unit_step $tag > step]
+        set half [extreme $fits unit_step [cusvern::bench::tag [cusvern::characterise::half $candidate]] < "half-width step"]
+        lappend table [dict create candidate $candidate tag $tag \
+            step_ps [dict get $weak value] corner [dict get $weak corner] \
+            strong_ps [dict get $strong value] strong_corner [dict get $strong corner] \
+            half_ps [dict get $half value] half_corner [dict get $half corner]]
     }
     return $table
 }
 
-# The unit: at least the least unit width wide, with its weakest step in the
-# window, and of those the finest, because a finer step leaves a smaller
-# residual after trim.
-proc cusvern::select::unit {weakest} {
-    variable unit_step_min
-    variable unit_step_max
-    set inside {}
-    foreach row $weakest {
-        lassign [dict get $row candidate] width length
-        if {$width < $cusvern::sizing::unit_width_min - 1e-9} {
-            continue
+# The need that one more drawn unit adds to the count: a disabled unit adds
+# d_off to the element, whose sigma grows with it by sigma_rel, and the 4-sigma
+# correction that this asks for is paid in steps s.
+proc cusvern::select::need {sigma_rel off step} {
+    variable sigmas
+    number $sigma_rel "sigma_rel"
+    number $off "d_off"
+    number $step "the step"
+    if {$step <= 0} {
+        fail "a step of $step ps gives no need per unit"
+    }
+    return [expr {$sigmas * $sigma_rel * $off / $step}]
+}
+
+# The need per drawn unit of a candidate at every corner, on both banks. The
+# code-width sigma of a corner's samples over its nominal element delay is
+# sigma_rel. A corner that the summary lacks is an error.
+proc cusvern::select::needs {fits summary tag} {
+    set sigmas [dict create]
+    foreach row $summary {
+        dict set sigmas [dict get $row corner] [dict get $row width_sigma_ps]
+    }
+    set table {}
+    dict for {name figures} $fits {
+        if {![dict exists $sigmas $name]} {
+            fail "no code-width sigma at $name"
         }
-        set step [dict get $row step_ps]
-        if {$step >= $unit_step_min - 1e-12 && $step <= $unit_step_max + 1e-12} {
-            lappend inside $row
+        set delay [expr {([number [dict get $figures clock_rise_ps] "the clock delay at $name"] \
+            + [number [dict get $figures data_rise_ps] "the data delay at $name"]) / 2.0}]
+        set sigma_rel [expr {[number [dict get $sigmas $name] "the code-width sigma at $name"] / $delay}]
+        set row [dict create corner $name sigma_rel $sigma_rel need 0.0 line ""]
+        foreach line {clock data} {
+            foreach key [list unit_off_${line}_${tag}_ps unit_step_${line}_${tag}_ps] {
+                if {![dict exists $figures $key]} {
+                    fail "the characterisation at $name has no $key"
+                }
+            }
+            set off [number [dict get $figures unit_off_${line}_${tag}_ps] "d_off of $tag on the $line bank at $name"]
+            set step [dict get $figures unit_step_${line}_${tag}_ps]
+            set value [need $sigma_rel $off $step]
+            dict set row off_${line}_ps $off
+            dict set row step_${line}_ps $step
+            dict set row need_${line} $value
+            if {[dict get $row line] eq "" || $value > [dict get $row need]} {
+                dict set row need $value
+                dict set row line $line
+            }
+        }
+        lappend table $row
+    }
+    return $table
+}
+
+# The reasons why a candidate row cannot be the unit, empty when it can. The
+# row holds the figures of weakest and, where the samples ran, its greatest
+# need over the corners (need, need_corner).
+proc cusvern::select::reasons {row step_min_ps step_max_ps} {
+    variable need_max
+    variable half_fraction
+    set reasons {}
+    lassign [dict get $row candidate] width length
+    if {$width < $cusvern::sizing::unit_width_min - 1e-9} {
+        lappend reasons "narrower than $cusvern::sizing::unit_width_min um"
+    }
+    if {[dict get $row step_ps] < $step_min_ps - 1e-12} {
+        lappend reasons [format "steps %.3f ps at %s, below step_min_ps" [dict get $row step_ps] [dict get $row corner]]
+    }
+    if {[dict get $row strong_ps] > $step_max_ps + 1e-12} {
+        lappend reasons [format "steps %.3f ps at %s, above step_max_ps" [dict get $row strong_ps] [dict get $row strong_corner]]
+    }
+    set limit [expr {$half_fraction * $step_min_ps}]
+    if {[dict get $row half_ps] > $limit + 1e-12} {
+        lappend reasons [format "its half-width copy steps %.3f ps at %s, above %.3f ps" \
+            [dict get $row half_ps] [dict get $row half_corner] $limit]
+    }
+    if {[dict exists $row need] && [dict get $row need] >= $need_max - 1e-12} {
+        lappend reasons [format "its need per drawn unit reaches %.3f at %s" [dict get $row need] [dict get $row need_corner]]
+    }
+    return $reasons
+}
+
+# The unit: of the candidates without a reason against them, the one with
+# the greatest weakest step. The half-width rule caps the step from above, and
+# the greatest leaves the most room above step_min_ps for the mismatch of the
+# samples.
+proc cusvern::select::unit {rows step_min_ps step_max_ps} {
+    set passing {}
+    set refused {}
+    foreach row $rows {
+        set why [reasons $row $step_min_ps $step_max_ps]
+        if {[llength $why] == 0} {
+            lappend passing $row
+        } else {
+            lappend refused "[join [dict get $row candidate] x] [join $why {, }]"
         }
     }
-    if {[llength $inside] == 0} {
-        set list [join [lmap row $weakest {format "%s %.3f ps" [join [dict get $row candidate] x] [dict get $row step_ps]}] ", "]
-        fail "no candidate has a step between $unit_step_min and $unit_step_max ps at its weakest corner: $list"
+    if {[llength $passing] == 0} {
+        fail "no candidate can be the unit: [join $refused {; }]"
     }
-    return [cusvern::fit::least $inside step_ps]
+    return [cusvern::fit::greatest $passing step_ps]
+}
+
+# The least step of the banks at their first code over the corners, and the
+# greatest at their last code. banks holds, by corner, the rising delays of
+# each bank at codes 0 to N.
+proc cusvern::select::step_extremes {banks} {
+    set least ""
+    set greatest ""
+    dict for {name lines} $banks {
+        foreach line {clock data} {
+            if {![dict exists $lines $line]} {
+                fail "no $line bank at $name"
+            }
+            set delays [dict get $lines $line]
+            if {[llength $delays] < 2} {
+                fail "the $line bank at $name has [llength $delays] codes, at least 2 are needed"
+            }
+            foreach delay $delays {
+                number $delay "a $line delay at $name"
+            }
+            set first [expr {[lindex $delays 1] - [lindex $delays 0]}]
+            set last [expr {[lindex $delays end] - [lindex $delays end-1]}]
+            if {$least eq "" || $first < [dict get $least step_ps]} {
+                set least [dict create step_ps $first corner $name line $line code 1]
+            }
+            if {$greatest eq "" || $last > [dict get $greatest step_ps]} {
+                set greatest [dict create step_ps $last corner $name line $line code [expr {[llength $delays] - 1}]]
+            }
+        }
+    }
+    if {$least eq ""} {
+        fail "no bank sweep to judge"
+    }
+    return [dict create least $least greatest $greatest]
+}
+
+# The extremes of step_extremes against the step window, as sentences.
+proc cusvern::select::step_problems {extremes step_min_ps step_max_ps} {
+    set problems {}
+    dict with extremes {}
+    if {[dict get $least step_ps] < $step_min_ps - 1e-12} {
+        lappend problems [format "the %s bank steps %.3f ps at code %d at %s, below step_min_ps (%s ps)" \
+            [dict get $least line] [dict get $least step_ps] [dict get $least code] [dict get $least corner] $step_min_ps]
+    }
+    if {[dict get $greatest step_ps] > $step_max_ps + 1e-12} {
+        lappend problems [format "the %s bank steps %.3f ps at code %d at %s, above step_max_ps (%s ps)" \
+            [dict get $greatest line] [dict get $greatest step_ps] [dict get $greatest code] [dict get $greatest corner] $step_max_ps]
+    }
+    return $problems
 }
 
 # Coverage of one run's samples. Each sample holds its code-0 width, the codes

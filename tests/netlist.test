@@ -55,13 +55,13 @@ namespace eval netcheck {
 
     # trim banks: instance, bus and gate net, one nmos unit per bus bit
     variable banks {
-        tdc_stage {clock XMTC TC CO data XMTD TD DO}
+        tdc_stage {clock XMTC TC CM data XMTD TD DM}
         tdc_latch {}
     }
 
     # skew units: instance and gate net, by the sign of skew_units
     variable skews {
-        tdc_stage {clock XMSC CO data XMSD DO}
+        tdc_stage {clock XMSC CM data XMSD DM}
         tdc_latch {}
     }
 
@@ -425,13 +425,13 @@ foreach {name trim skew} {clock 3 2 data 2 -3 none 1 0} {
     } -result {}
 }
 
-test netlist-case-clock-units "skew_units 2 draws two units on CO, none on DO" -body {
+test netlist-case-clock-units "skew_units 2 draws two units on CM, none on DM" -body {
     list [netcheck::skew_summary clock XMSC] [netcheck::skew_summary clock XMSD]
-} -result {{2 {{sg13_lv_nmos {VSS CO VSS VSS} 0.3 0.26}}} {0 {}}}
+} -result {{2 {{sg13_lv_nmos {VSS CM VSS VSS} 0.3 0.26}}} {0 {}}}
 
-test netlist-case-data-units "skew_units -3 draws three units on DO, none on CO" -body {
+test netlist-case-data-units "skew_units -3 draws three units on DM, none on CM" -body {
     list [netcheck::skew_summary data XMSC] [netcheck::skew_summary data XMSD]
-} -result {{0 {}} {3 {{sg13_lv_nmos {VSS DO VSS VSS} 0.3 0.26}}}}
+} -result {{0 {}} {3 {{sg13_lv_nmos {VSS DM VSS VSS} 0.3 0.26}}}}
 
 test netlist-case-none-units "skew_units 0 draws no skew unit" -body {
     list [netcheck::skew_summary none XMSC] [netcheck::skew_summary none XMSD]
@@ -461,11 +461,11 @@ test netlist-skew-side "clock skew units fail against a negative skew_units" -bo
 
 test netlist-skew-pins "a skew unit on an enable line or at another width fails" -body {
     set path [netcheck::altered clock {
-        "XMSC[1] VSS CO VSS VSS sg13_lv_nmos w=0.30u" "XMSC[1] VSS CO VSS VSS sg13_lv_nmos w=0.15u"
-        "XMSC[0] VSS CO VSS VSS" "XMSC[0] VSS CO TC[0] VSS"
+        "XMSC[1] VSS CM VSS VSS sg13_lv_nmos w=0.30u" "XMSC[1] VSS CM VSS VSS sg13_lv_nmos w=0.15u"
+        "XMSC[0] VSS CM VSS VSS" "XMSC[0] VSS CM TC[0] VSS"
     }]
     netcheck::device_problems tdc_stage $path [netcheck::case_sizes clock]
-} -result {{XMSC[0] pins is 'VSS CO {TC[0]} VSS', expected 'VSS CO VSS VSS'} {XMSC[1] w is 0.15u, sizing says 0.30u}}
+} -result {{XMSC[0] pins is 'VSS CM {TC[0]} VSS', expected 'VSS CM VSS VSS'} {XMSC[1] w is 0.15u, sizing says 0.30u}}
 
 # sizings that the netlist rule must refuse, with no stage netlist left
 foreach {name message} {

@@ -126,9 +126,9 @@ set origin "Written by xschem/stage_banks.tcl from xschem/tdc_stage.sch for [quo
 append schematic "T {$origin} 20 300 0 0 0.3 0.3 {}\n"
 append symbol "T {$origin} -80 110 0 0 0.1 0.1 {}\n"
 if {$skew_units > 0} {
-    append schematic [skew_instance MSC CO "clock skew units" -350]
+    append schematic [skew_instance MSC CM "clock skew units" -350]
 } elseif {$skew_units < 0} {
-    append schematic [skew_instance MSD DO "data skew units" -50]
+    append schematic [skew_instance MSD DM "data skew units" -50]
 }
 
 file mkdir $folder

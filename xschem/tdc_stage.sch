@@ -13,7 +13,8 @@ T {Every w and l is read from the sizing file that xschemrc sources, sizing/tdc1
 unless CUSVERN_SIZING names another. A bus width cannot follow a variable, so the banks
 are drawn 16 units wide here and the skew units are not drawn. make netlist runs
 xschem/stage_banks.tcl, which writes a copy with both banks trim_n units wide and
-skew_units fixed units on CO (on DO when negative), and netlists that copy.} 20 120 0 0 0.3 0.3 {}
+skew_units fixed units on CM (on DM when negative), and netlists that copy. Both banks
+and the skew units sit on the inner nodes CM and DM, which fall on the converted edge.} 20 120 0 0 0.3 0.3 {}
 N 20 -350 80 -350 {lab=CI}
 N 80 -400 80 -350 {lab=CI}
 N 80 -350 80 -300 {lab=CI}
@@ -24,7 +25,8 @@ N 280 -400 280 -350 {lab=CM}
 N 280 -350 280 -300 {lab=CM}
 N 320 -370 320 -350 {lab=CO}
 N 320 -350 320 -330 {lab=CO}
-N 320 -350 620 -350 {lab=CO}
+N 320 -350 520 -350 {lab=CO}
+N 580 -350 620 -350 {lab=CM}
 N 20 -450 120 -450 {lab=VDD}
 N 120 -450 160 -450 {lab=VDD}
 N 160 -450 320 -450 {lab=VDD}
@@ -64,7 +66,8 @@ N 280 -50 280 0 {lab=DM}
 N 320 -70 320 -50 {lab=DO}
 N 320 -50 320 -30 {lab=DO}
 N 320 -50 500 -50 {lab=DO}
-N 500 -50 620 -50 {lab=DO}
+N 500 -50 520 -50 {lab=DO}
+N 580 -50 620 -50 {lab=DM}
 N 500 -70 500 -50 {lab=DO}
 N 20 -150 120 -150 {lab=VDD}
 N 120 -150 160 -150 {lab=VDD}
@@ -122,6 +125,8 @@ C {lab_pin.sym} 440 -100 0 0 {name=p21 lab=DI}
 C {lab_pin.sym} 580 -100 2 0 {name=p22 lab=VSS}
 C {lab_pin.sym} 820 -50 2 0 {name=p23 lab=TD[15:0]}
 C {lab_pin.sym} 720 -50 2 0 {name=p24 lab=VSS}
+C {lab_pin.sym} 580 -350 0 0 {name=p27 lab=CM}
+C {lab_pin.sym} 580 -50 0 0 {name=p28 lab=DM}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 -400 0 0 {name=MCP1
 l="tcleval([set ::element_l]u)"
 w="tcleval([set ::clock_wp1]u)"
