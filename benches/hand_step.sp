@@ -1,4 +1,4 @@
-hand check of the unit step: clock element delay slope and unit threshold at tt
+hand check of the unit step: clock element delay slope on its inner node and unit threshold at tt
 
 .lib cornerMOSlv.lib mos_tt
 .include tdc_stage.spice
@@ -23,11 +23,11 @@ xload clock_out clock_next data_out data_next
 + vdd 0 tdc_stage
 xlatch_out clock_out data_out sample_out vdd 0 tdc_latch
 
-* ideal load for the slope only, never part of a signed-off block
-cload clock_out 0 {load*1f}
+* ideal load on the inner node for the slope only, never part of a signed-off block
+cload xdut.cm 0 {load*1f}
 
 * lone unit for its threshold
-xunit unit_drain unit_gate 0 0 sg13_lv_nmos w=0.3u l=0.26u
+xunit unit_drain unit_gate 0 0 sg13_lv_nmos w=0.3u l=0.2u
 vunit_drain unit_drain 0 0.05
 vunit_gate unit_gate 0 0
 

@@ -8,14 +8,21 @@ namespace eval latch {
     variable stages 5
     variable targets {first 2 second 4 pulse 3}
 
+    # Clock bank code of every stage of the line. The elements of the
+    # starting sizes are alike and draw no skew, so at code 0 a stage is only
+    # 1 to 2 ps wide and the transitions of neighbouring latches cross. At
+    # code 6 a stage is about one LSB wide at every corner (runs/trim.md).
+    variable code 6
+
     # source timing and ngspice print step, in ps
     variable start_ps 200
     variable edge_ps 20
     variable step_ps 5
 
     # Q is read this many stage delays after its clock node rises, and after
-    # a falling edge reaches its node
-    variable decide_delays 4
+    # a falling edge reaches its node. The latch resolves a small difference
+    # slowly against the skewed stages, as in the stage bench.
+    variable decide_delays 12
     variable event_delays 2
 
     # the transition search runs from STOP with START to this many stage
@@ -151,6 +158,12 @@ proc latch::count {} {
 # follows another one by the same gap, because the latch's tail node floats
 # while its clock is low and its threshold moves with the time since the
 # last conversion.
+# enable nets of a line stage at the line's code, active low
+proc latch::coded {line index} {
+    variable code
+    return [expr {$line eq "clock" && $index < $code ? 0 : "vdd"}]
+}
+
 proc latch::deck {corner stage latch kit} {
     variable stages
     variable targets
@@ -170,6 +183,9 @@ proc latch::deck {corner stage latch kit} {
     set ports [cusvern::bench::ports $stage tdc_stage]
     set vdd [dict get $corner vdd]
     set half [expr {$vdd / 2.0}]
+    if {[cusvern::bench::bank_size $ports] < $latch::code} {
+        error "the stage has [cusvern::bench::bank_size $ports] units a bank, the line's code $latch::code needs more"
+    }
 
     # the two transitions around each target code
     set searched {}
@@ -196,12 +212,12 @@ proc latch::deck {corner stage latch kit} {
         }
     }
 
-    lappend lines "" "* driver, then the line, code 0 with every enable at VDD"
+    lappend lines "" "* driver at code 0, then the line at clock code $code, enables active low"
     lappend lines [cusvern::bench::stage driver $ports {CI start CO clock0 DI stop DO data0 VDD vdd VSS 0} cusvern::bench::tied]
     for {set index 1} {$index <= $stages} {incr index} {
         set before [expr {$index - 1}]
         lappend lines [cusvern::bench::stage stage$index $ports \
-            [list CI clock$before CO clock$index DI data$before DO data$index VDD vdd VSS 0] cusvern::bench::tied]
+            [list CI clock$before CO clock$index DI data$before DO data$index VDD vdd VSS 0] latch::coded]
     }
     lappend lines "" "* a latch on every node pair"
     for {set index 0} {$index < $latches} {incr index} {
@@ -212,12 +228,15 @@ proc latch::deck {corner stage latch kit} {
 
     # node offsets from the source edges, with STOP beside START
     lappend lines "" "* line delays"
+    # the falls take up to about 500 ps a stage at slow, so the transient
+    # runs on for 6 ns after START falls
     set width_ps 2500
+    set tail_ps 6000
     set fall_ps [expr {$start_ps + $edge_ps + $width_ps}]
     foreach line {start stop} {
         lappend lines "alter @v${line}1\[pulse\] = \[ 0 $vdd ${start_ps}p ${edge_ps}p ${edge_ps}p ${width_ps}p 100n \]"
     }
-    lappend lines "tran ${step_ps}p [expr {$fall_ps + $width_ps}]p" [count]
+    lappend lines "tran ${step_ps}p [expr {$fall_ps + $tail_ps}]p" [count]
     for {set index 0} {$index < $latches} {incr index} {
         foreach line {clock data} {
             foreach edge {rise fall} origin [list $start_ps $fall_ps] {
@@ -229,7 +248,10 @@ proc latch::deck {corner stage latch kit} {
     lappend lines "let stage_delay = (clock_rise_$last - clock_rise_0)/$stages"
     lappend lines {*}[abort "stage_delay <= 0" "the clock line has no positive delay"]
     lappend lines "let read_after = $decide_delays*stage_delay" "let read_event = $event_delays*stage_delay"
-    lappend lines "let gap = 2*read_event + 4*stage_delay"
+    # the trailing edges of the skewed stages are several times slower than
+    # their converted edges, so a conversion waits for both lines to fall back
+    lappend lines "let fall_line = clock_fall_$last" "if data_fall_$last > fall_line" "  let fall_line = data_fall_$last" "end"
+    lappend lines "let gap = 2*read_event + 4*stage_delay + fall_line"
     lappend lines "echo \"stage_delay_ps = \$&stage_delay\"" "echo \"read_after_ps = \$&read_after\"" \
         "echo \"gap_ps = \$&gap\""
 
@@ -300,17 +322,17 @@ proc latch::deck {corner stage latch kit} {
     }
 
     # the case transient, the leading conversion and three more, each a gap
-    # after START fell in the one before
+    # after the later source fell in the one before
     set decided "clock_rise_$last + read_after + stage_delay"
     lappend lines "" "* first: START falls after every decision, STOP after START has fallen at every node"
     lappend lines "let begin_first = fall_start_lead + gap"
     lappend lines "let fall_start_first = begin_first + $edge_ps + $decided"
-    lappend lines "let fall_stop_first = fall_start_first + read_event + 2*stage_delay"
+    lappend lines "let fall_stop_first = fall_start_first + clock_fall_$last + read_event"
 
     lappend lines "" "* second: STOP falls after every decision, START after STOP has fallen at every node"
-    lappend lines "let begin_second = fall_start_first + gap"
+    lappend lines "let begin_second = fall_stop_first + gap"
     lappend lines "let fall_stop_second = begin_second + $edge_ps + $decided"
-    lappend lines "let fall_start_second = fall_stop_second + read_event + 2*stage_delay"
+    lappend lines "let fall_start_second = fall_stop_second + data_fall_$last + read_event"
 
     lappend lines "" "* pulse: STOP ends at each latch a stage delay after its decision is read"
     lappend lines "let begin_pulse = fall_start_second + gap"

@@ -431,7 +431,7 @@ proc cusvern::bench::sample_deck {corner netlists kit candidates seed nominal {c
 
     # pulse width and read times scale with the corner's nominal delay
     set delay [expr {max([dict get $nominal clock_rise_ps], [dict get $nominal data_rise_ps])}]
-    set width_ps [expr {round(6 * $delay)}]
+    set width_ps [expr {round(14 * $delay)}]
 
     # The trailing edges of skewed elements are several times slower than
     # their converted edges, so a transient that reads the falling delays runs
@@ -443,9 +443,12 @@ proc cusvern::bench::sample_deck {corner netlists kit candidates seed nominal {c
         set fall_top [expr {max($fall, [dict get $nominal clock_fall_ps_all], [dict get $nominal data_fall_ps_all])}]
     }
     set cross_stop_ps [expr {round($start_ps + $width_ps + 2.5 * $fall)}]
-    # the latch decides after its own offset behind the clock edge, and near
-    # balance later still, so Q is read four delays after its clock node
-    set read_after_ps [expr {round(4 * $delay)}]
+    # The latch resolves a small input difference slowly, and the skewed
+    # elements are fast, so Q is read twelve delays after its clock node rose,
+    # and START stays high until then. At ss_cold a read at four delays put a
+    # first threshold 38 ps late, and reads at 12, 16 and 24 delays agreed
+    # within 0.01 ps (runs/unit.md).
+    set read_after_ps [expr {round(12 * $delay)}]
     set stop_ps [expr {$read_after_ps + 10}]
 
     if {$seed eq ""} {

@@ -366,7 +366,7 @@ proc cusvern::unit {args} {
 
     set table [unit_figures $fits $banks $needs $drawn $bank]
     cusvern::characterise::write_csv [file join $out unit.csv] $table
-    puts "\nunit [join $drawn " x "] um on the inner node, without mismatch; step and d_off on the converted edge, fall on the trailing edge"
+    puts "\nunit [join $drawn " x "] um on the inner node, without mismatch, clock bank (unit.csv holds both); step and d_off on the converted edge, fall on the trailing edge"
     puts [unit_table $table]
     set extremes [cusvern::select::step_extremes [cusvern::flow::bank_rises $banks $bank]]
     puts [extremes_text $extremes]

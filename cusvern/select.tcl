@@ -266,7 +266,7 @@ proc cusvern::select::reasons {row step_min_ps step_max_ps} {
     }
     set limit [expr {$half_fraction * $step_min_ps}]
     if {[dict get $row half_ps] > $limit + 1e-12} {
-        lappend reasons [format "its half-width copy steps %.3f ps at %s, above %.3f ps" \
+        lappend reasons [format "its half-width copy steps %.4f ps at %s, above %.3f ps" \
             [dict get $row half_ps] [dict get $row half_corner] $limit]
     }
     if {[dict exists $row need] && [dict get $row need] >= $need_max - 1e-12} {

@@ -1,26 +1,24 @@
 # tdc16 device sizes in um
-# Starting values chosen from a few ngspice sweeps at tt, ss and ff.
-# They are not the output of the sizing tool, which finds no covering count
-# for these cells within the energy limit (runs/sizing.md).
+# A starting point chosen from runs/unit.md (k2_l020): converted-edge devices
+# twice the earlier starting sizes, narrow restoring devices and a unit of
+# 0.30 x 0.20 um on the inner node. It is not the output of the sizing tool,
+# and trim_n and skew_units are not sized.
 
 set trim_n 16
 set skew_units 0
 set unit_w 0.30
-set unit_l 0.26
+set unit_l 0.20
 
 set element_l 0.13
-
-set clock_wn1 0.50
-set clock_wp1 1.00
-set clock_wn2 0.40
-set clock_wp2 0.80
-
-set data_wn1 0.50
-set data_wp1 1.00
-set data_wn2 0.40
-set data_wp2 0.80
+set clock_wn1 1.00
+set clock_wp1 0.50
+set clock_wn2 0.20
+set clock_wp2 1.60
+set data_wn1 1.00
+set data_wp1 0.50
+set data_wn2 0.20
+set data_wp2 1.60
 set data_speedup_w 0.30
-
 set latch_l 0.13
 set latch_inv_wp 1.20
 set latch_inv_wn 1.20

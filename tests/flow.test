@@ -168,12 +168,17 @@ test flow-usage-path "--out without a path fails" -body {
 
 test flow-options "every option is read" -body {
     cusvern::options prove {x.spec --workers 3 --out o --sizing s.tcl --resume}
-} -result {check 0 workers 3 out o sizing s.tcl spec x.spec resume 1 over_energy 0}
+} -result {check 0 workers 3 out o sizing s.tcl spec x.spec resume 1 over_energy 0 samples 0}
 
 test flow-options-energy "size takes --over-energy and prove does not" -body {
     list [dict get [cusvern::options size {x.spec --over-energy}] over_energy] \
         [outcome {cusvern::options prove {x.spec --over-energy}}]
 } -match glob -result {1 {fails: prove takes no --over-energy*}}
+
+test flow-options-samples "unit takes --samples and size does not" -body {
+    list [dict get [cusvern::options unit {x.spec --samples}] samples] \
+        [outcome {cusvern::options size {x.spec --samples}}]
+} -match glob -result {1 {fails: size takes no --samples*}}
 
 # prove stops on a sizing that it cannot prove, before any simulation
 set folder [file join [temporaryDirectory] flow]
@@ -193,6 +198,16 @@ test flow-prove-no-count "a sizing without trim_n fails" -body {
     set path [sizing_file no_count.tcl "set skew_units 0\nset unit_w 0.3\nset unit_l 0.2"]
     outcome {cusvern::main [list prove $spec --sizing $path --out [file join $folder out]]}
 } -match glob -result "fails: *does not set trim_n"
+
+test flow-unit-no-count "unit fails on a sizing without trim_n" -body {
+    set path [sizing_file unit_no_count.tcl "set skew_units 0\nset unit_w 0.3\nset unit_l 0.2"]
+    outcome {cusvern::main [list unit $spec --sizing $path --out [file join $folder unit]]}
+} -match glob -result "fails: *does not set trim_n"
+
+test flow-unit-narrow "unit fails on a unit whose half-width copy cannot be drawn" -body {
+    set path [sizing_file unit_narrow.tcl "set trim_n 4\nset skew_units 0\nset unit_w 0.25\nset unit_l 0.2"]
+    outcome {cusvern::main [list unit $spec --sizing $path --out [file join $folder unit]]}
+} -match glob -result "fails: *unit_w is 0.25 um, below 0.30 um"
 
 test flow-prove-one-unit "a bank of one unit leaves nothing for the run with one fewer" -body {
     set path [sizing_file one.tcl "set trim_n 1\nset skew_units 0\nset unit_w 0.3\nset unit_l 0.2"]

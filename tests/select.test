@@ -146,32 +146,145 @@ test select-count-garbled "a garbled width fails" -body {
 
 # unit
 
-proc weakest_row {width length step} {
-    dict create candidate [list $width $length] tag w step_ps $step corner tt
+# a candidate row as weakest and the samples give it
+proc unit_row {width length step {half 0.40} {need 0.20} {strong 1.0}} {
+    dict create candidate [list $width $length] tag w step_ps $step corner ff_cold \
+        strong_ps $strong strong_corner ss_hot half_ps $half half_corner ff_cold need $need need_corner ss_cold
 }
 
-test select-unit-finest "the finest step in the window is taken, in both orders" -body {
-    set rows [list [weakest_row 0.30 0.26 0.666] [weakest_row 0.40 0.26 0.870] [weakest_row 0.30 0.20 0.425]]
-    list [dict get [cusvern::select::unit $rows] candidate] [dict get [cusvern::select::unit [lreverse $rows]] candidate]
-} -result {{0.30 0.26} {0.30 0.26}}
+test select-unit-greatest "the greatest weakest step that passes is taken, in both orders" -body {
+    set rows [list [unit_row 0.30 0.26 0.666] [unit_row 0.30 0.40 0.810] [unit_row 0.30 0.20 0.555]]
+    list [dict get [cusvern::select::unit $rows 0.5 3] candidate] [dict get [cusvern::select::unit [lreverse $rows] 0.5 3] candidate]
+} -result {{0.30 0.40} {0.30 0.40}}
 
 test select-unit-narrow "a unit below 0.30 um is never taken" -body {
-    set rows [list [weakest_row 0.25 0.30 0.7] [weakest_row 0.40 0.26 0.870]]
-    dict get [cusvern::select::unit $rows] candidate
+    set rows [list [unit_row 0.25 0.30 0.9] [unit_row 0.40 0.26 0.70]]
+    dict get [cusvern::select::unit $rows 0.5 3] candidate
 } -result {0.40 0.26}
 
-test select-unit-window-edges "steps just outside 0.6 and 0.9 ps leave no unit" -body {
-    outcome {cusvern::select::unit [list [weakest_row 0.30 0.20 0.599] [weakest_row 0.30 0.32 0.901]]}
-} -result {fails: no candidate has a step between 0.6 and 0.9 ps at its weakest corner: 0.30x0.20 0.599 ps, 0.30x0.32 0.901 ps}
+test select-unit-window-edges "steps just outside the step window leave no unit" -body {
+    outcome {cusvern::select::unit [list [unit_row 0.30 0.20 0.499] [unit_row 0.30 0.32 0.70 0.40 0.20 3.001]] 0.5 3}
+} -result {fails: no candidate can be the unit: 0.30x0.20 steps 0.499 ps at ff_cold, below step_min_ps; 0.30x0.32 steps 3.001 ps at ss_hot, above step_max_ps}
 
-test select-weakest "the weakest step is the least over corners and banks, in both orders" -body {
-    set fits [dict create tt {step_clock_w300_l260_ps 1.08 step_data_w300_l260_ps 1.00} \
-        sf_cold {step_clock_w300_l260_ps 0.70 step_data_w300_l260_ps 0.666}]
-    set first [lindex [cusvern::select::weakest $fits {{0.30 0.26}}] 0]
-    set fits [dict create sf_cold [dict get $fits sf_cold] tt [dict get $fits tt]]
-    set second [lindex [cusvern::select::weakest $fits {{0.30 0.26}}] 0]
-    list [dict get $first step_ps] [dict get $first corner] [dict get $second step_ps] [dict get $second corner]
-} -result {0.666 sf_cold 0.666 sf_cold}
+test select-unit-half-just-above "a half-width copy just above 90 % of step_min_ps is refused" -body {
+    outcome {cusvern::select::unit [list [unit_row 0.30 0.26 0.80 0.4501]] 0.5 3}
+} -result {fails: no candidate can be the unit: 0.30x0.26 its half-width copy steps 0.4501 ps at ff_cold, above 0.450 ps}
+
+test select-unit-half-just-below "a half-width copy just below 90 % of step_min_ps passes" -body {
+    dict get [cusvern::select::unit [list [unit_row 0.30 0.26 0.80 0.4499]] 0.5 3] half_ps
+} -result 0.4499
+
+test select-unit-need-just-past "a need per unit just past 0.5 refuses the unit, naming the corner" -body {
+    outcome {cusvern::select::unit [list [unit_row 0.30 0.26 0.80 0.40 0.5001]] 0.5 3}
+} -result {fails: no candidate can be the unit: 0.30x0.26 its need per drawn unit reaches 0.500 at ss_cold}
+
+test select-unit-need-just-under "a need per unit just under 0.5 is accepted" -body {
+    dict get [cusvern::select::unit [list [unit_row 0.30 0.26 0.80 0.40 0.4999]] 0.5 3] need
+} -result 0.4999
+
+test select-need "the need per unit is 4 sigma_rel d_off / s" -body {
+    format %.4f [cusvern::select::need 0.05 0.5 0.8]
+} -result 0.1250
+
+test select-need-zero-step "a step at or below zero gives no need" -body {
+    outcome {cusvern::select::need 0.05 0.5 0.0}
+} -result {fails: a step of 0.0 ps gives no need per unit}
+
+# fits of two corners with the added-unit figures of tag w300_l260
+proc unit_fits {off_clock off_data {first tt}} {
+    set tt [dict create clock_rise_ps 50.0 data_rise_ps 50.0 \
+        unit_off_clock_w300_l260_ps $off_clock unit_step_clock_w300_l260_ps 1.0 \
+        unit_off_data_w300_l260_ps $off_data unit_step_data_w300_l260_ps 1.0]
+    set ss [dict create clock_rise_ps 100.0 data_rise_ps 100.0 \
+        unit_off_clock_w300_l260_ps 0.5 unit_step_clock_w300_l260_ps 1.0 \
+        unit_off_data_w300_l260_ps 0.5 unit_step_data_w300_l260_ps 1.0]
+    if {$first eq "tt"} {
+        return [dict create tt $tt ss_cold $ss]
+    }
+    return [dict create ss_cold $ss tt $tt]
+}
+
+set summary {{corner tt width_sigma_ps 2.5} {corner ss_cold width_sigma_ps 5.0}}
+
+test select-needs-larger-bank "the need of a corner is the larger of its banks, in both orders" -body {
+    set one [lindex [cusvern::select::needs [unit_fits 0.9 0.6] $summary w300_l260] 0]
+    set two [lindex [cusvern::select::needs [unit_fits 0.6 0.9] $summary w300_l260] 0]
+    list [format %.3f [dict get $one need]] [dict get $one line] [format %.3f [dict get $two need]] [dict get $two line]
+} -result {0.180 clock 0.180 data}
+
+test select-needs-corner-order "each corner keeps its own sigma, in both orders of the corners" -body {
+    set rows [cusvern::select::needs [unit_fits 0.5 0.5 ss] $summary w300_l260]
+    lmap row $rows {format "%s %.3f" [dict get $row corner] [dict get $row need]}
+} -result {{ss_cold 0.100} {tt 0.100}}
+
+test select-needs-missing-off "a characterisation without d_off fails" -body {
+    set fits [unit_fits 0.5 0.5]
+    dict unset fits tt unit_off_data_w300_l260_ps
+    outcome {cusvern::select::needs $fits $summary w300_l260}
+} -result {fails: the characterisation at tt has no unit_off_data_w300_l260_ps}
+
+test select-needs-garbled-off "a garbled d_off fails" -body {
+    outcome {cusvern::select::needs [unit_fits 0.5 0.5x] $summary w300_l260}
+} -result {fails: d_off of w300_l260 on the data bank at tt is '0.5x', which is no number}
+
+test select-needs-missing-sigma "a corner without its code-width sigma fails" -body {
+    outcome {cusvern::select::needs [unit_fits 0.5 0.5] {{corner tt width_sigma_ps 2.5}} w300_l260}
+} -result {fails: no code-width sigma at ss_cold}
+
+test select-weakest "steps and half-width copy are the least and greatest over corners and banks, in both orders" -body {
+    set tt {unit_step_clock_w300_l260_ps 1.08 unit_step_data_w300_l260_ps 1.00
+        unit_step_clock_w150_l260_ps 0.58 unit_step_data_w150_l260_ps 0.55}
+    set sf {unit_step_clock_w300_l260_ps 0.70 unit_step_data_w300_l260_ps 0.666
+        unit_step_clock_w150_l260_ps 0.38 unit_step_data_w150_l260_ps 0.39}
+    set first [lindex [cusvern::select::weakest [dict create tt $tt sf_cold $sf] {{0.30 0.26}}] 0]
+    set second [lindex [cusvern::select::weakest [dict create sf_cold $sf tt $tt] {{0.30 0.26}}] 0]
+    lmap row [list $first $second] {
+        list [dict get $row step_ps] [dict get $row corner] [dict get $row strong_ps] [dict get $row strong_corner] \
+            [dict get $row half_ps] [dict get $row half_corner]
+    }
+} -result {{0.666 sf_cold 1.08 tt 0.38 sf_cold} {0.666 sf_cold 1.08 tt 0.38 sf_cold}}
+
+test select-weakest-no-half "a candidate whose half-width copy was not simulated fails" -body {
+    outcome {cusvern::select::weakest [dict create tt {unit_step_clock_w300_l260_ps 1.0 unit_step_data_w300_l260_ps 1.0}] {{0.30 0.26}}}
+} -result {fails: the characterisation at tt has no half-width step of w150_l260 on the clock bank}
+
+# step extremes of bank sweeps
+
+test select-extremes-both-orders "the least first step and the greatest last step, in both orders" -body {
+    set ff [dict create clock {10 10.6 11.2 11.9} data {10 10.7 11.3 11.9}]
+    set ss [dict create clock {20 21.2 22.5 23.9} data {20 21.3 22.6 23.8}]
+    set one [cusvern::select::step_extremes [dict create ff_cold $ff ss_hot $ss]]
+    set two [cusvern::select::step_extremes [dict create ss_hot [dict create data [dict get $ss data] clock [dict get $ss clock]] ff_cold $ff]]
+    lmap extremes [list $one $two] {
+        list [format %.3f [dict get $extremes least step_ps]] [dict get $extremes least corner] [dict get $extremes least line] \
+            [format %.3f [dict get $extremes greatest step_ps]] [dict get $extremes greatest corner] [dict get $extremes greatest line] \
+            [dict get $extremes greatest code]
+    }
+} -result {{0.600 ff_cold clock 1.400 ss_hot clock 3} {0.600 ff_cold clock 1.400 ss_hot clock 3}}
+
+test select-extremes-data-first "the least first step on the data bank wins over the clock bank" -body {
+    set ff [dict create clock {10 10.7 11.3} data {10 10.55 11.3}]
+    dict get [cusvern::select::step_extremes [dict create ff_cold $ff]] least line
+} -result data
+
+test select-extremes-just-past "a least step just under step_min_ps and a greatest just over step_max_ps fail" -body {
+    set one [cusvern::select::step_extremes [dict create ff_cold {clock {10 10.499 11.5} data {10 10.6 11.2}}]]
+    set two [cusvern::select::step_extremes [dict create ss_hot {clock {10 11 14.001} data {10 11 12}}]]
+    concat [cusvern::select::step_problems $one 0.5 3] [cusvern::select::step_problems $two 0.5 3]
+} -result {{the clock bank steps 0.499 ps at code 1 at ff_cold, below step_min_ps (0.5 ps)} {the clock bank steps 3.001 ps at code 2 at ss_hot, above step_max_ps (3 ps)}}
+
+test select-extremes-inside "steps just inside the window pass" -body {
+    set extremes [cusvern::select::step_extremes [dict create tt {clock {10 10.501 13.5} data {10 10.6 11.2}}]]
+    cusvern::select::step_problems $extremes 0.5 3
+} -result {}
+
+test select-extremes-garbled "a garbled delay fails" -body {
+    outcome {cusvern::select::step_extremes [dict create tt {clock {10 x 11} data {10 10.6 11.2}}]}
+} -result {fails: a clock delay at tt is 'x', which is no number}
+
+test select-extremes-missing "a corner without its data bank fails" -body {
+    outcome {cusvern::select::step_extremes [dict create tt {clock {10 10.6 11.2}}]}
+} -result {fails: no data bank at tt}
 
 # coverage of a direct run
 

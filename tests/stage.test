@@ -50,7 +50,7 @@ test stage-candidate-narrow "a candidate under 0.30 um is refused" -body {
 } -result "fails: candidate 0.29 x 0.13 um is narrower than 0.30 um"
 
 test stage-sample-deck "a sample deck draws mismatch with its own seed" -body {
-    set nominal {clock_rise_ps 111 data_rise_ps 102}
+    set nominal {clock_rise_ps 111 data_rise_ps 102 clock_fall_ps 150 data_fall_ps 160}
     set deck [cusvern::bench::sample_deck $tt $netlists ihp-sg13g2 $candidates 7 $nominal]
     list [lines_matching $deck {^\.lib .*/cornerMOSlv\.lib mos_tt_mismatch$}] [lines_matching $deck {^\.option seed=7$}] \
         [lines_matching $deck {^xlatch_prev clock_in data_in }] [lines_matching $deck {^xlatch clock_out data_out }] \
@@ -63,13 +63,16 @@ test stage-fit-deck "the fit deck runs without mismatch" -body {
     list [lines_matching $deck {^\.lib .*/cornerMOSlv\.lib mos_tt$}] [lines_matching $deck {seed}]
 } -result {1 0}
 
-# one simulation of the delay fit and one of a unit enabled directly at tt
+# The corner runs at tt with the drawn unit alone: the delay fit, a unit of
+# the bank enabled directly, and the drawn unit and its half-width copy added
+# to each inner node.
 set folder [file join [temporaryDirectory] stage]
 file delete -force $folder
 file mkdir $folder
-lassign [cusvern::characterise::corners [list $tt] $netlists ihp-sg13g2 $candidates \
-    [list [dict get $sizes unit_w] [dict get $sizes unit_l]] $folder 2] fits
+set unit [list [dict get $sizes unit_w] [dict get $sizes unit_l]]
+lassign [cusvern::characterise::corners [list $tt] $netlists ihp-sg13g2 [list $unit] $unit $folder 2] fits
 set figures [dict get $fits tt]
+set half [cusvern::bench::tag [cusvern::characterise::half $unit]]
 
 foreach line {clock data} {
     test stage-direct-$line "a $line unit enabled directly adds the step that the fit predicts, within 15%" -body {
@@ -84,6 +87,32 @@ foreach line {clock data} {
         }
         return within
     } -result within
+}
+
+# An added unit is a seventeenth unit beside the bank, so it steps about as
+# a unit of the bank does. Its half-width copy steps about half as much, and
+# a disabled unit slows the element less than an enabled one adds.
+foreach line {clock data} {
+    test stage-added-$line "a $line unit added to the inner node steps as a unit of the bank, its half-width copy about half" -body {
+        set step [dict get $figures unit_step_${line}_${drawn}_ps]
+        set off [dict get $figures unit_off_${line}_${drawn}_ps]
+        set copy [dict get $figures unit_step_${line}_${half}_ps]
+        set ratio [expr {$step / [dict get $figures direct_${line}_ps]}]
+        set problems {}
+        if {abs($ratio - 1) > 0.1} {
+            lappend problems [format "added %.3f ps against %.3f ps for TC\[0\] or TD\[0\]" $step [dict get $figures direct_${line}_ps]]
+        }
+        if {!($copy / $step > 0.4 && $copy / $step < 0.7)} {
+            lappend problems [format "half-width copy %.3f ps against %.3f ps" $copy $step]
+        }
+        if {!($off > 0 && $off < $step)} {
+            lappend problems [format "d_off %.3f ps against a step of %.3f ps" $off $step]
+        }
+        if {!([dict get $figures unit_fall_${line}_${drawn}_ps] > 0)} {
+            lappend problems "the trailing edge does not slow"
+        }
+        join $problems "; "
+    } -result {}
 }
 
 test stage-fit-linear "the delay is linear in the load at tt" -body {

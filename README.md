@@ -1,6 +1,6 @@
 # Cusvern
 
-Cusvern sizes vernier time-to-digital converters on IHP SG13G2 1.2 V devices. A converter has two delay lines of non-inverting elements, a slower clock line and a faster data line, and one latch per stage. Every element output carries a bank of identical MOS trim units, so that under worst-case mismatch each stage can be trimmed to the target resolution. The tool is written in Tcl, drives ngspice with the kit's models and writes the device sizes that the schematics and layouts are generated from.
+Cusvern sizes vernier time-to-digital converters on IHP SG13G2 1.2 V devices. A converter has two delay lines of non-inverting elements, a slower clock line and a faster data line, and one latch per stage. The inner node of every element, the output of its first inverter, carries a bank of identical MOS trim units, so that under worst-case mismatch each stage can be trimmed to the target resolution. The tool is written in Tcl, drives ngspice with the kit's models and writes the device sizes that the schematics and layouts are generated from.
 
 The design that proves the tool is tdc16, a 16-stage converter with a 10 ps LSB. Its central cells are drawn and signed off today. The sizing tool characterises its stage over corners and mismatch, picks the trim unit, the drawn skew and the count N, simulates the chosen sizing directly and proves it by two runs of its own. With the present stage and latch no count covers tdc16 within its energy limit (runs/sizing.md), so sizing/tdc16.tcl still holds starting sizes, while the short spec that CI proves is sized by the tool. The calibration routine and the whole converter follow.
 
@@ -50,7 +50,7 @@ Sign-off is the installed `signoff` command. Only a run whose last line is `SIGN
 
 | cell | contents | schematic | layout |
 |---|---|---|---|
-| tdc_stage | clock element, data element with its rising-edge speed-up, one trim bank of trim_n units on each element output | xschem/tdc_stage.sch | layout/tdc_stage.tcl |
+| tdc_stage | clock element, data element with its rising-edge speed-up, one trim bank of trim_n units on the inner node of each element | xschem/tdc_stage.sch | layout/tdc_stage.tcl |
 | tdc_latch | sense amplifier that evaluates on the rising clock and is reset while the clock is low, with a bridge, output buffers and a hold stage driven only by a decision; Q = 1 when the clock node rises before the data node | xschem/tdc_latch.sch, typed out by xschem/tdc_latch_sch.tcl | layout/tdc_latch.tcl |
 
 Ports of tdc_stage:
@@ -63,11 +63,13 @@ Ports of tdc_stage:
 | TD[trim_n-1:0] | in | data bank enables, one per unit, active low |
 | VDD, VSS | supply | 1.2 V nominal |
 
-A trim unit is an sg13_lv_nmos whose gate is on the node and whose source and drain are tied to its own enable line. The enables are active low. A unit is enabled when its line is at VSS, because only then can a channel form while the node swings, which adds charge to every edge. At VDD it adds little more than its overlap capacitance. Code 0 has every line at VDD. The stage code runs from -trim_n to trim_n. A positive code drives that many clock lines low from TC[0] up, and a negative code drives data lines low from TD[0] up. The behavioural model, the calibration, the datasheet and the energy deck must use the same polarity, and the energy deck ties every line to VSS.
+Each element is two inverters. The first inverter's output is the element's inner node (CM on the clock element, DM on the data element), which falls on the converted rising edge, and the bank sits there, so the output node sees no unit and the latch and the next element get a clean edge. The element is skewed toward its converted edge: the first inverter's nmos, which pulls the inner node down against the bank, and the second inverter's pmos, which drives the rising output, carry the width, while the first inverter's pmos and the second inverter's nmos only restore the line after a conversion and are narrow.
 
-All four line nodes are ports, labelled on metal2 at the cell edges at the same height on both sides, so stages abut along a line. The enables are labelled on the metal1 strap of each unit. The two VDD rails are joined inside the cell on metal3.
+A trim unit is an sg13_lv_nmos whose gate is on the inner node and whose source and drain are tied to its own enable line. The enables are active low. A unit is enabled when its line is at VSS. It then stays in inversion over the whole fall of the inner node from VDD and adds its full gate capacitance to the converted edge. At VDD it cannot invert and adds only its overlap and depletion charge. Code 0 has every line at VDD. The stage code runs from -trim_n to trim_n. A positive code drives that many clock lines low from TC[0] up, and a negative code drives data lines low from TD[0] up. The behavioural model, the calibration, the datasheet and the energy deck must use the same polarity, and the energy deck ties every line to VSS.
 
-Both generators and both schematics read their device sizes from sizing/tdc16.tcl, or from the file that CUSVERN_SIZING names (the Makefile sets it from SIZING). Beside the trim banks, skew_units units are drawn on CO when it is positive and on DO when it is negative, with source and drain on VSS, so they are always enabled. They are the drawn skew that centres the needed code, and they are counted outside the code: code 0 has every enable line at VDD and the skew units still enabled.
+All four line nodes are ports, labelled on metal2 at the cell edges at the same height on both sides, so stages abut along a line. The enables are labelled on the metal1 strap of each unit. The two VDD rails are joined inside the cell on metal3. The inner node runs on a metal2 track of its own from the first inverter's drains over the bank and feeds the bank's poly strip at both ends. The output leaves on a metal2 track at least 1.2 um from it, because the two nodes switch in opposite directions, and drops to the pin height at the right edge. CM and DM carry plain labels, so the extracted netlist names them and a deck can reach them as xdut.cm and xdut.dm. An element device narrower than its contacts is drawn with a dogbone island.
+
+Both generators and both schematics read their device sizes from sizing/tdc16.tcl, or from the file that CUSVERN_SIZING names (the Makefile sets it from SIZING). Beside the trim banks, skew_units units are drawn on CM when it is positive and on DM when it is negative, with source and drain on VSS, so they are always enabled. They are the drawn skew that centres the needed code, and they are counted outside the code: code 0 has every enable line at VDD and the skew units still enabled.
 
 xschem cannot size a bus from a variable, so xschem/tdc_stage.sch draws both banks 16 units wide and no skew units. `make netlist` runs xschem/stage_banks.tcl, which writes a copy of the schematic and symbol with both banks trim_n units wide and the skew units added, and netlists that copy. tests/netlist.test checks the bank width and the skew units of the netlist against the sizing file.
 
@@ -97,21 +99,21 @@ The trim bench runs on the extracted stage cell, driven by a stage of its own an
 
 The latch bench holds Q of tdc_latch against the rule of design review cases DR-12 and DR-14: latch k keeps Q_k from its decision until the next rising edge of clock node k, whatever the order in which START and STOP fall. signoff runs no bench that no spec row names, so the bench is not in signoff/tdc16.toml. `make latch-bench` runs benches/latch_bench.tcl, which writes one deck for every corner of signoff/tdc16.limits.toml into a folder of its own under build/latch_bench, runs them through the sizing tool's runner (one ngspice thread each, as many at a time as CUSVERN_WORKERS gives, or else one a core) and checks every log with benches/latch_codes.tcl. The target fails on any failed case or measure.
 
-The deck instantiates the schematic netlists of build/netlist. A driver stage takes START on its clock input and STOP on its data input, five tdc_stage cells follow it at code 0 (every enable at VDD), and a latch sits on each of the six node pairs, from the driver's outputs (Q0) to the last stage's (Q5). The code is the count of ones.
+The deck instantiates the schematic netlists of build/netlist. A driver stage takes START on its clock input and STOP on its data input, five tdc_stage cells follow it at clock code +6 (TC[0] to TC[5] at VSS, every other enable at VDD), and a latch sits on each of the six node pairs, from the driver's outputs (Q0) to the last stage's (Q5). The code is the count of ones. The starting sizes draw two alike elements and no skew units, so at code 0 a stage would be only 1 to 2 ps wide and the transitions of neighbouring latches cross, while at code +6 a stage is about one LSB wide at every corner (runs/trim.md).
 
-The sense amplifier's tail node floats while the clock is low, so a latch's threshold moves with the time since its last decision (runs/latch-offset.md). Every conversion of the bench therefore follows another one, and START rises 8 stage delays after it fell in the conversion before. The deck runs as follows, with d the mean clock-element delay of the line, measured first.
+The sense amplifier's tail node floats while the clock is low, so a latch's threshold moves with the time since its last decision (runs/latch-offset.md). Every conversion of the bench therefore follows another one, and START rises 8 stage delays after the later of START and STOP fell at its source in the conversion before, plus the time that the slower of the two falling edges takes to reach the last node, because the skewed stages restore their lines several times more slowly than they convert. The deck runs as follows, with d the mean clock-element delay of the line, measured first.
 
 1. One transient with START and STOP together gives the rising and falling offset of every node from its source edge.
-2. The STOP delay at which each of Q1 to Q4 turns to 1 is found by bisection, from 0 to 3d, to 0.5 ps. Every transient holds a leading pulse of 2d on both lines and then the conversion, and narrows the bracket of all four latches. Q is read 4d after its clock node rises, against mid-supply. A search that has not closed after 40 transients, or an end of the range that reads wrongly, stops the deck.
+2. The STOP delay at which each of Q1 to Q4 turns to 1 is found by bisection, from 0 to 3d, to 0.5 ps. Every transient holds a leading pulse of 2d on both lines and then the conversion, and narrows the bracket of all four latches. Q is read 12d after its clock node rises, against mid-supply, because the latch resolves a small input difference slowly against the fast converted edges of the skewed stages. A search that has not closed after 40 transients, or an end of the range that reads wrongly, stops the deck.
 3. One case transient holds the leading pulse and three conversions, each at a STOP delay midway between the transitions around its target code.
 
 | conversion | target code | START and STOP | Q read after |
 |---|---|---|---|
 | first | 2 | START falls after every decision, STOP once START has fallen at every node | the decision, START's fall, STOP's fall |
 | second | 4 | STOP falls after every decision, START once STOP has fallen at every node | the decision, STOP's fall, START's fall |
-| pulse | 3 | STOP ends at each node about one stage delay after that latch's decision is read, START falls after every decision | the decision, the pulse's end, START's fall |
+| pulse | 3 | STOP ends at its source one stage delay after the read time of a decision, so its end reaches every latch after that latch's decision is read, and START falls after every decision | the decision, the pulse's end, START's fall |
 
-Each latch is read at its own node: 4d after its clock node rises for the decision, and 2d after a falling edge reaches its node for the later readings. The deck stops when the STOP pulse ends at any latch before its decision is read. benches/latch_codes.tcl reads Q as 1 above 0.8 VDD and as 0 below 0.2 VDD, and a reading between the two fails. It prints each reading's code as a figure (first_decided_code = 2) and fails a conversion whose decided code holds no ones or no zeros or is not its target, whose later readings differ from the decided bits, or whose decided bits repeat those of the conversion before. A missing, repeated or garbled line, or an error line of the deck, fails the check. The run of every corner is recorded in runs/latch-bench.md.
+Each latch is read at its own node: 12d after its clock node rises for the decision, and 2d after a falling edge reaches its node for the later readings. The deck stops when the STOP pulse ends at any latch before its decision is read. benches/latch_codes.tcl reads Q as 1 above 0.8 VDD and as 0 below 0.2 VDD, and a reading between the two fails. It prints each reading's code as a figure (first_decided_code = 2) and fails a conversion whose decided code holds no ones or no zeros or is not its target, whose later readings differ from the decided bits, or whose decided bits repeat those of the conversion before. A missing, repeated or garbled line, or an error line of the deck, fails the check. The run of every corner is recorded in runs/latch-bench.md.
 
 ## Sizing tool
 
@@ -120,9 +122,10 @@ Cusvern is a Tcl package in cusvern/ (`package require cusvern` with that folder
 ```
 tclsh cusvern/cusvern.tcl size SPEC [--check] [--workers N] [--out FOLDER] [--sizing FILE] [--resume] [--over-energy]
 tclsh cusvern/cusvern.tcl prove SPEC [--workers N] [--out FOLDER] [--sizing FILE] [--resume]
+tclsh cusvern/cusvern.tcl unit SPEC [--workers N] [--out FOLDER] [--sizing FILE] [--resume] [--samples]
 ```
 
-`size` writes the sizing file (default sizing/SPEC.tcl, with SPEC the spec file's name without its folder and extension) and its coverage table beside it; `prove` reads that file. `--out` sets the run folder (default build/size/SPEC and build/prove/SPEC). `--resume` keeps every run folder whose deck is the same, whose run ended with exit status 0 and whose netlists are older than that status, so a run that was stopped goes on where it stood; without it every run folder is written afresh.
+`size` writes the sizing file (default sizing/SPEC.tcl, with SPEC the spec file's name without its folder and extension) and its coverage table beside it; `prove` reads that file. `unit` characterises the unit and elements of a sizing file (default sizing/tdc16.tcl) at every corner of the spec without sizing anything: the fits, the drawn unit and its half-width copy added to the inner nodes, and the bank sweeps of its own trim_n. It prints, at every corner, d_off, the step on both edges, their ratio, the half-width copy's step, the least and greatest step over every code of both banks, the stage energy at codes 0, +N and -N and the clock element's trailing edge at +N, and writes them to unit.csv in its run folder (default build/unit/SIZING). With `--samples` it also runs the spec's samples and prints sigma_rel and the need per drawn unit. runs/unit.md is made of its output. `--out` sets the run folder (default build/size/SPEC and build/prove/SPEC). `--resume` keeps every run folder whose deck is the same, whose run ended with exit status 0 and whose netlists are older than that status, so a run that was stopped goes on where it stood; without it every run folder is written afresh.
 
 A spec file is a Tcl dict, with comment lines starting with #. Every key must be given once.
 
@@ -151,13 +154,19 @@ The stage bench instantiates the xschem netlists of tdc_stage and tdc_latch, bui
 |---|---|---|---|
 | fit | every corner, no mismatch | 5 | rising delay of each element with 0, 4, 8, 12 and 16 units of its own bank enabled, falling delays, candidate charges |
 | direct | every corner, no mismatch | 3 | delay added by TC[0] and by TD[0] driven to VSS |
+| added unit | every corner and candidate, and its half-width copy, no mismatch | 3, and 1 without a unit | rising and falling delays of both elements with one candidate added to each inner node, disabled, then enabled on the clock node, then on the data node, and once with no unit added |
+| bank | every corner, no mismatch, on a sized cell | 2N + 1 | each bank alone over every code, 0 to +N on the clock bank and 0 to -N on the data bank, with both edges of both elements, and the energy of the stage under test and its latch at codes 0, +N and -N |
 | sample | every corner and sample, seed + sample | 17, and 9 more for each moved bracket | element delays at code 0, candidate charges, the STOP delay at which each of the two latches changes its decision |
 | energy | every corner, no mismatch, on a sized cell | 2 | element delays, and the energy drawn from the supplies of the stage under test and of its latch over one rising and one falling edge, at code 0 and with every unit of both banks enabled |
 | sample with codes | every corner and sample, on a sized cell | 17, and 1 for each code | as sample, and then the rising and falling delays of both elements with both banks at each code given |
 
-The load of a fit point is its count of enabled units times the charge of one drawn unit up to mid-supply, over half the supply, in fF. Units rather than ideal capacitors load the fit, because a unit draws its charge between its threshold and mid-supply, and on the data element a fit with ideal capacitors predicted the step of one unit 19 % short of the direct simulation at tt (runs/characterisation.md). A straight line is fitted by least squares to each element's delay, and a fit whose worst point lies more than 0.1 ps from its line is flagged and stops the run before the samples. Each candidate unit hangs enabled and disabled on copies of the two output nodes, so it loads nothing, and the difference of its gate charges up to the node's mid-supply crossing, times the fit's slope, is its step. Candidates are 0.30 and 0.40 um wide, 0.13 to 0.40 um long, with the drawn unit among them.
+The load of a fit point is its count of enabled units times the charge of one drawn unit up to mid-supply, over half the supply, in fF. Units rather than ideal capacitors load the fit, because a unit draws its charge between its threshold and mid-supply, and on the data element a fit with ideal capacitors predicted the step of one unit 19 % short of the direct simulation at tt (runs/characterisation.md). A straight line is fitted by least squares to each element's delay, and a fit whose worst point lies more than 0.25 ps from its line is flagged and stops the run before the samples. On the inner node the delay bends a little with the load, because the step of a unit falls by up to a tenth along a bank of 16 (runs/unit.md). Each candidate unit hangs enabled and disabled on copies of the two inner nodes, so it loads nothing, and the difference of its gate charges up to the output's mid-supply crossing, times the fit's slope, is its fitted step, which the samples carry into the first count. Candidates are 0.30 and 0.40 um wide, 0.13 to 0.40 um long, with the drawn unit among them.
 
-The code width of a sample is the difference of the two latch thresholds, so it holds the element mismatch and the difference of the two latch offsets. The latch samples D most of an element delay after its clock edge (runs/latch-offset.md), so the first threshold is bisected in 12 steps over one element delay either side of a point half a delay behind the crossing-time prediction. The second is bisected in 8 steps over 16 ps either side of the first threshold plus the difference of the two crossing skews. Q is read against mid-supply four element delays after its clock node rose, because the latch decides after its offset and, near balance, later still. A side of the bracket that the bisection never saw is simulated once. Where the threshold lies beyond it, the bracket moves by its width that way and the bisection starts again, up to 4 brackets in all, so a run fails when the second threshold lies more than 112 ps from its prediction or the first more than seven delays. The STOP edge is moved by alter on its pulse source, so the sample drawn at the start is kept for every transient and no reset is used.
+The unit rules read steps simulated directly instead. Every candidate and its half-width copy, as the unit_half_width fault draws it, is added once to each inner node of the stage under test, beside its bank at code 0, with an enable line of its own. Its delay disabled against the run without an added unit is d_off, and the delay that enabling it adds is its step s, on the converted edge and on the trailing edge.
+
+The fits and the added units run with a 1 ps time step and every other run with 2 ps. The skewed elements' converted edges take 30 to 100 ps, and at the 5 ps step of the earlier cells the step of one unit read up to 0.07 ps off a run at 0.5 ps at ff_hot (runs/unit.md).
+
+The code width of a sample is the difference of the two latch thresholds, so it holds the element mismatch and the difference of the two latch offsets. The latch samples D most of an element delay after its clock edge (runs/latch-offset.md), so the first threshold is bisected in 12 steps over one element delay either side of a point half a delay behind the crossing-time prediction. The second is bisected in 8 steps over 16 ps either side of the first threshold plus the difference of the two crossing skews. Q is read against mid-supply twelve element delays after its clock node rose, and START stays high until then, because the latch decides after its offset and, near balance, much later still: at ss_cold a read four delays after the clock edge put a first threshold 38 ps late, while reads at 12, 16 and 24 delays agreed within 0.01 ps (runs/unit.md). A side of the bracket that the bisection never saw is simulated once. Where the threshold lies beyond it, the bracket moves by its width that way and the bisection starts again, up to 4 brackets in all, so a run fails when the second threshold lies more than 112 ps from its prediction or the first more than seven delays. The STOP edge is moved by alter on its pulse source, so the sample drawn at the start is kept for every transient and no reset is used.
 
 ### Runs
 
@@ -165,17 +174,24 @@ Every run has its own folder under build/size/SPEC/CORNER, holds its deck, a cop
 
 A run is never read as a number when its exit status is missing or not 0, when its log holds an ngspice error or a failed measure, or when an expected `name = value` line is missing, repeated or not a number. The tool then stops with the count of failed runs and the first ten of them.
 
-The run writes characterisation.csv (a row for every corner and sample: element delays, pulse widening, latch thresholds, code width and error against lsb_ps, and the step of every candidate on each bank), fits.csv (slope, intercept and residual of both elements, the direct steps and the steps of every candidate at every corner) and summary.csv (the code width over the samples at each corner). It prints the fit table, the candidate steps at tt and at the slowest and fastest corners, the summary, the count of stage-bench transients and the wall time.
+The run writes characterisation.csv (a row for every corner and sample: element delays, pulse widening, latch thresholds, code width and error against lsb_ps, and the fitted step of every candidate on each bank), fits.csv (slope, intercept and residual of both elements, the direct steps, the fitted steps of every candidate, and d_off and the steps of every added candidate and half-width copy at every corner) and summary.csv (the code width over the samples at each corner). It prints the fit table, the fitted candidate steps at tt and at the slowest and fastest corners, the summary, the need per drawn unit of every candidate at every corner, every candidate's steps with its verdict, the count of stage-bench transients and the wall time.
 
 ### Selection
 
-`size` follows the Sizing section of the architecture, steps 1 to 6. After the characterisation it goes on as follows.
+`size` follows the Sizing section of the architecture, steps 1, 2 and 4 to 6. It takes the element sizes from sizing/tdc16.tcl and does not search them (step 3). After the characterisation it goes on as follows.
 
-1. Unit. The weakest step of every candidate is its least fitted step over both banks and every corner, without mismatch. Of the candidates at least 0.30 um wide whose weakest step lies between 0.6 and 0.9 ps, the one with the finest step is the unit. No candidate in that window stops the tool.
+1. Unit. Every candidate is judged on its added-unit runs, without mismatch, over both banks and every corner:
+   - it is at least 0.30 um wide;
+   - its weakest step, at the first code of its bank and the weakest corner, is at least step_min_ps, and its strongest is at most step_max_ps;
+   - its half-width copy steps at most 90 % of step_min_ps (0.45 ps for tdc16) at the copy's weakest corner, so the unit_half_width fault fails the trim-step row with room for the wiring that extraction adds (DR-30);
+   - its need per drawn unit, 4 sigma_rel d_off / s, stays below 0.5 at every corner. sigma_rel is the code-width sigma of the corner's samples over its nominal element delay, and the larger of the two banks counts. A need of 0.5 or more would grow the count at least twice as fast as the reach that it buys (DR-19).
+
+   The tool prints the need of every candidate at every corner and every candidate's steps with the reasons against it. Of the candidates that pass, the one with the greatest weakest step is the unit, because the half-width rule already caps the step from above and the greatest leaves the most room above step_min_ps for the samples' mismatch. No candidate that passes stops the tool with every reason.
 2. Scaling. At every corner, the corrections that the samples need (lsb_ps minus the code width) give a mean and a sample standard deviation. Every deviation from the mean is multiplied by one factor, 4 sigma over the largest deviation, or 1 where the largest already lies beyond 4 sigma, so no deviation shrinks.
 3. A first count and skew from the fitted steps of the characterised cell. A sample needs the whole units that its scaled correction asks for from the clock bank (positive) or the data bank (negative), and the count is the largest need plus one spare unit. Drawn skew units shift every width by their step, and the skew with the least count is taken.
 4. A nominal model. Every trim unit loads its node whether enabled or not, and the drawn skew units slow their element, so the count and the skew move every delay of the stage and of the stages around it. A grid of 3 counts by 3 skews is simulated without mismatch at every corner (the energy run), and the crossing skew, the mean element delay and the mean step of each bank are fitted by a surface a + b N + c K + d N K in count N and skew K. Each sample is moved to a count and skew: its code width becomes the model's crossing skew plus its own deviation from the characterised crossing skew times the model's delay over the characterised delay, because element mismatch is a fraction of the delay and a latch's time offset grows with the edges it compares. Its steps scale with the model's mean step. The need that the model gives at each count of the grid is printed. The least count that covers every moved and scaled sample, over skews within 16 units of the grid's centre, is taken. When it lies outside the grid the grid moves there, up to 3 grids. Where no count up to four times the grid's centre plus 16 covers, the tool stops and names the closest miss. The energy of one conversion at that count and skew, from the same surface fitted to the grid runs' energy, is printed for every corner, and where it lies over energy_max_pj the tool stops before the direct runs and writes no sizing file, because the direct runs cost a transient a code at every sample; `--over-energy` goes on, writes the sizing file and still fails at the end.
-5. Direct runs. The sizing at that count and skew is built and simulated at every corner and sample, on the sizing's own seeds, with both banks swept over every code from 1 to N (one transient a code). The table of these runs gives each sample's reach and the exact count that its scaled correction needs. When the least covering count that the table gives differs from N, the tool runs again, up to 5 direct runs. The next count is the one that the last table asks for while it lies between the greatest count run that did not cover and the least that did, and otherwise the middle of that gap, because two tables can ask for each other's counts (42 and 46 units on the small spec). The settled count is the least run count whose table covers every sample and asks for no more, and that either asks for exactly that count or has a run of one unit fewer that did not cover. Without one the tool stops with an error that lists every count run and the count its table asked for.
+5. Bank sweeps. The sizing at that count and skew is built and each bank is swept alone over every code at every corner, without mismatch. The least step, at the first code of a bank and its weakest corner, and the greatest, at the last code and its strongest corner, must lie inside the step window, or the tool stops and names the bank, code and corner.
+6. Direct runs. The sizing at that count and skew is built and simulated at every corner and sample, on the sizing's own seeds, with both banks swept over every code from 1 to N (one transient a code). The table of these runs gives each sample's reach and the exact count that its scaled correction needs. When the least covering count that the table gives differs from N, the tool runs again, up to 5 direct runs. The next count is the one that the last table asks for while it lies between the greatest count run that did not cover and the least that did, and otherwise the middle of that gap, because two tables can ask for each other's counts (42 and 46 units on the small spec). The settled count is the least run count whose table covers every sample and asks for no more, and that either asks for exactly that count or has a run of one unit fewer that did not cover. Without one the tool stops with an error that lists every count run and the count its table asked for.
 
 A sample is covered when its scaled correction lies inside the delay that its bank adds at code N - 1 (one unit to spare), and every step between adjacent codes of both banks lies inside the spec's step window. A step at or below 0 makes the bank non-monotonic, which the step window already fails. The margin of a sample is N minus the code that its correction needs, in units.
 
