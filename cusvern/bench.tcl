@@ -542,33 +542,48 @@ proc cusvern::bench::edge_times {size} {
 # enabled.
 proc cusvern::bench::energy_deck {corner netlists kit} {
     variable step_ps
-    variable start_ps
-    variable edge_ps
     set ports [ports [lindex $netlists 0] tdc_stage]
     set size [bank_size $ports]
     set vdd [dict get $corner vdd]
-    set half [expr {$vdd / 2.0}]
-
-    lassign [edge_times $size] width_ps stop_ps
-
-    lappend lines "* cusvern stage bench: energy at [dict get $corner name], no mismatch"
-    lappend lines [header $corner $netlists 0 0 $kit]
-    lappend lines "" [circuit $ports] ""
-    lappend lines ".control" "set transients = 0"
-    lappend lines "alter @vstart\[pulse\] = \[ 0 $vdd ${start_ps}p ${edge_ps}p ${edge_ps}p ${width_ps}p 100n \]"
-    lappend lines "alter @vstop\[pulse\] = \[ 0 $vdd ${start_ps}p ${edge_ps}p ${edge_ps}p ${width_ps}p 100n \]"
+    lassign [nominal_head $corner $netlists $kit energy] lines stop_ps
     foreach {suffix code} [list "" 0 _all $size] {
         lappend lines {*}[code_lines 0 $code $vdd]
         lappend lines "tran ${step_ps}p ${stop_ps}p" [count]
-        lappend lines [crossings $half $suffix]
-        foreach {name source} {stage vsupply_dut latch vsupply_latch} {
-            lappend lines "meas tran charge_$name integ i($source) from=0 to=${stop_ps}p > /dev/null"
-            lappend lines "let energy_${name}_fj$suffix = -charge_$name*$vdd*1e15"
-            lappend lines "echo \"energy_${name}_fj$suffix = \$&energy_${name}_fj$suffix\""
-        }
+        lappend lines [crossings [expr {$vdd / 2.0}] $suffix]
+        lappend lines {*}[energy_lines $suffix $vdd $stop_ps]
     }
     lappend lines "echo \"transients = \$transients\"" ".endc" ".end"
     return [join $lines \n]\n
+}
+
+# The lines of a nominal deck up to its first transient, with START and STOP
+# as long as edge_times gives, and the stop time of its transients.
+proc cusvern::bench::nominal_head {corner netlists kit what} {
+    variable start_ps
+    variable edge_ps
+    set ports [ports [lindex $netlists 0] tdc_stage]
+    set vdd [dict get $corner vdd]
+    lassign [edge_times [bank_size $ports]] width_ps stop_ps
+    lappend lines "* cusvern stage bench: $what at [dict get $corner name], no mismatch"
+    lappend lines [header $corner $netlists 0 0 $kit]
+    lappend lines "" [circuit $ports] ""
+    lappend lines ".control" "set transients = 0"
+    foreach source {vstart vstop} {
+        lappend lines "alter @$source\[pulse\] = \[ 0 $vdd ${start_ps}p ${edge_ps}p ${edge_ps}p ${width_ps}p 100n \]"
+    }
+    return [list $lines $stop_ps]
+}
+
+# The energy that the stage under test and its latch drew over the last
+# transient, with the given suffix on both names.
+proc cusvern::bench::energy_lines {suffix vdd stop_ps} {
+    foreach {name source} {stage vsupply_dut latch vsupply_latch} {
+        set figure energy_${name}_fj$suffix
+        lappend lines "meas tran charge_$name integ i($source) from=0 to=${stop_ps}p > /dev/null"
+        lappend lines "let $figure = -charge_$name*$vdd*1e15"
+        lappend lines "echo \"$figure = \$&$figure\""
+    }
+    return $lines
 }
 
 proc cusvern::bench::energy_expected {} {
@@ -601,35 +616,19 @@ proc cusvern::bench::bank_lines {line from to vdd} {
 # carry _p for clock codes and _m for data codes.
 proc cusvern::bench::bank_deck {corner netlists kit} {
     variable step_ps
-    variable start_ps
-    variable edge_ps
     set ports [ports [lindex $netlists 0] tdc_stage]
     set size [bank_size $ports]
     set vdd [dict get $corner vdd]
-    set half [expr {$vdd / 2.0}]
-
-    lassign [edge_times $size] width_ps stop_ps
-
-    lappend lines "* cusvern stage bench: each bank over every code at [dict get $corner name], no mismatch"
-    lappend lines [header $corner $netlists 0 0 $kit]
-    lappend lines "" [circuit $ports] ""
-    lappend lines ".control" "set transients = 0"
-    lappend lines "alter @vstart\[pulse\] = \[ 0 $vdd ${start_ps}p ${edge_ps}p ${edge_ps}p ${width_ps}p 100n \]"
-    lappend lines "alter @vstop\[pulse\] = \[ 0 $vdd ${start_ps}p ${edge_ps}p ${edge_ps}p ${width_ps}p 100n \]"
+    lassign [nominal_head $corner $netlists $kit "each bank over every code"] lines stop_ps
     foreach {line sign} {clock p data m} {
         set held 0
         for {set code [expr {$line eq "clock" ? 0 : 1}]} {$code <= $size} {incr code} {
             lappend lines {*}[bank_lines $line $held $code $vdd]
             set held $code
             lappend lines "tran ${step_ps}p ${stop_ps}p" [count]
-            lappend lines [crossings $half _$sign$code]
+            lappend lines [crossings [expr {$vdd / 2.0}] _$sign$code]
             if {$code == 0 || $code == $size} {
-                foreach {name source} {stage vsupply_dut latch vsupply_latch} {
-                    set figure energy_${name}_fj_$sign$code
-                    lappend lines "meas tran charge_$name integ i($source) from=0 to=${stop_ps}p > /dev/null"
-                    lappend lines "let $figure = -charge_$name*$vdd*1e15"
-                    lappend lines "echo \"$figure = \$&$figure\""
-                }
+                lappend lines {*}[energy_lines _$sign$code $vdd $stop_ps]
             }
         }
         lappend lines {*}[bank_lines $line $held 0 $vdd]

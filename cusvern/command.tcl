@@ -157,12 +157,12 @@ proc cusvern::size {args} {
     set transients [expr {$sample_transients + $corner_transients}]
 
     # unit, drawn skew and count from the characterisation
-    set rows [unit_rows $fits $summary $candidates $corners]
+    set judged [unit_rows $fits $summary $candidates $corners]
     puts "\nneed per drawn unit, 4 sigma_rel d_off / s, the larger bank at every corner"
-    puts [need_table $rows $corners]
+    puts [need_table $judged $corners]
     puts "\nsteps of every candidate over the corners and banks, without mismatch, at the first code"
-    puts [candidate_table $rows [dict get $spec step_min_ps] [dict get $spec step_max_ps]]
-    set unit [cusvern::select::unit $rows [dict get $spec step_min_ps] [dict get $spec step_max_ps]]
+    puts [candidate_table $judged [dict get $spec step_min_ps] [dict get $spec step_max_ps]]
+    set unit [cusvern::select::unit $judged [dict get $spec step_min_ps] [dict get $spec step_max_ps]]
     set tag [dict get $unit tag]
     set groups [cusvern::select::by_corner $rows [cusvern::flow::names $corners]]
     set choice [cusvern::select::skew $groups $tag [dict get $spec lsb_ps] [dict get $spec step_min_ps] [dict get $spec step_max_ps]]
@@ -323,16 +323,8 @@ proc cusvern::unit {args} {
     if {$sizing eq ""} {
         set sizing [file join $root sizing tdc16.tcl]
     }
-    set sizes [cusvern::sizing::read_all $sizing]
-    foreach key {trim_n skew_units unit_w unit_l} {
-        if {![dict exists $sizes $key]} {
-            fail_size "$sizing does not set $key"
-        }
-    }
+    set sizes [bank_sizing $sizing 1 "the bank sweep needs a whole count of at least 1"]
     set bank [dict get $sizes trim_n]
-    if {![string is integer -strict $bank] || $bank < 1} {
-        fail_size "$sizing sets trim_n to $bank, the bank sweep needs a whole count of at least 1"
-    }
     if {$out eq ""} {
         set out [file join $root build unit [file rootname [file tail $sizing]]]
     }
@@ -498,6 +490,22 @@ proc cusvern::extremes_text {extremes} {
         [dict get $greatest step_ps] [dict get $greatest line] [dict get $greatest code] [dict get $greatest corner]]
 }
 
+# A sizing file with its bank, whose trim_n is a whole count of at least
+# least, or an error that ends with the reason given.
+proc cusvern::bank_sizing {path least reason} {
+    set sizes [cusvern::sizing::read_all $path]
+    foreach key {trim_n skew_units unit_w unit_l} {
+        if {![dict exists $sizes $key]} {
+            fail_size "$path does not set $key"
+        }
+    }
+    set bank [dict get $sizes trim_n]
+    if {![string is integer -strict $bank] || $bank < $least} {
+        fail_size "$path sets trim_n to $bank, $reason"
+    }
+    return $sizes
+}
+
 proc cusvern::fail_size {message} {
     return -code error -errorcode {CUSVERN SIZE} $message
 }
@@ -522,16 +530,8 @@ proc cusvern::prove {args} {
     if {$sizing eq ""} {
         set sizing [file join $root sizing $name.tcl]
     }
-    set sizes [cusvern::sizing::read_all $sizing]
-    foreach key {trim_n skew_units unit_w unit_l} {
-        if {![dict exists $sizes $key]} {
-            fail_size "$sizing does not set $key"
-        }
-    }
+    set sizes [bank_sizing $sizing 2 "and the run with one unit fewer needs at least 2"]
     set bank [dict get $sizes trim_n]
-    if {![string is integer -strict $bank] || $bank < 2} {
-        fail_size "$sizing sets trim_n to $bank, and the run with one unit fewer needs at least 2"
-    }
     if {$out eq ""} {
         set out [file join $root build prove $name]
     }

@@ -34,15 +34,23 @@ proc cusvern::flow::netlists {root sizing folder} {
 # 0 and the energy of the stage under test and its latch, at code 0 and with
 # every unit enabled.
 proc cusvern::flow::energy {corners netlists kit folder} {
+    per_corner $corners $folder energy "energy runs" $kit \
+        [list cusvern::bench::energy_deck CORNER $netlists $kit] [cusvern::bench::energy_expected]
+}
+
+# One nominal run a corner in folder/CORNER/name, from a deck command whose
+# word CORNER stands for the corner. Returns the results by corner and the
+# count of transients.
+proc cusvern::flow::per_corner {corners folder name label kit deck expected} {
     set jobs {}
     foreach corner $corners {
-        lappend jobs [cusvern::runner::job [file join $folder [dict get $corner name] energy] \
-            [cusvern::bench::energy_deck $corner $netlists $kit] $kit]
+        set command [lmap word $deck {expr {$word eq "CORNER" ? $corner : $word}}]
+        lappend jobs [cusvern::runner::job [file join $folder [dict get $corner name] $name] [{*}$command] $kit]
     }
-    set manifest [file join $folder energy.manifest]
+    set manifest [file join $folder $name.manifest]
     cusvern::runner::write_manifest $manifest $jobs
-    cusvern::runner::pool $manifest $cusvern::flow::workers "energy runs"
-    set results [cusvern::characterise::collect $jobs [cusvern::bench::energy_expected]]
+    cusvern::runner::pool $manifest $cusvern::flow::workers $label
+    set results [cusvern::characterise::collect $jobs $expected]
     set table [dict create]
     set transients 0
     foreach corner $corners result $results {
@@ -322,22 +330,8 @@ proc cusvern::flow::banks {root spec corners sizes folder} {
 }
 
 proc cusvern::flow::bank_runs {corners netlists kit size folder} {
-    set jobs {}
-    foreach corner $corners {
-        lappend jobs [cusvern::runner::job [file join $folder [dict get $corner name] bank] \
-            [cusvern::bench::bank_deck $corner $netlists $kit] $kit]
-    }
-    set manifest [file join $folder banks.manifest]
-    cusvern::runner::write_manifest $manifest $jobs
-    cusvern::runner::pool $manifest $cusvern::flow::workers "bank sweeps"
-    set results [cusvern::characterise::collect $jobs [cusvern::bench::bank_expected $size]]
-    set table [dict create]
-    set transients 0
-    foreach corner $corners result $results {
-        dict set table [dict get $corner name] $result
-        incr transients [expr {round([dict get $result transients])}]
-    }
-    return [list $table $transients]
+    per_corner $corners $folder bank "bank sweeps" $kit \
+        [list cusvern::bench::bank_deck CORNER $netlists $kit] [cusvern::bench::bank_expected $size]
 }
 
 # The rising delays of each bank at codes 0 to size, by corner, from the

@@ -51,7 +51,7 @@ First review
      - The smallest-unit rule gives a large N and a half-width unit below the kit's minimum.
      - medium
      - The unit is at least 0.30 um wide with a step between 0.6 and 0.9 ps at the weakest corner. The whole sizing runs outside CI with a committed record.
-     - Partly built. tests/sizing.test fails a sizing whose unit is under 0.30 um or whose half-width copy is under 0.15 um or off the grid, and signoff's faults check catches unit_half_width by spec:trim_step_min in every CI run. The sizing tool takes only candidates of at least 0.30 um on the kit's grid (tests/stage.test, stage-candidate-narrow), and of those the finest whose weakest step lies between 0.6 and 0.9 ps (tests/select.test, select-unit-*). ``prove`` prints its transients against the budget. runs/sizing.md records the small spec's unit and the tdc16 runs, whose count is not met (``build:tdc16-sizing``).
+     - Partly built. tests/sizing.test fails a sizing whose unit is under 0.30 um or whose half-width copy is under 0.15 um or off the grid, and signoff's faults check catches unit_half_width by spec:trim_step_min in every CI run. The sizing tool takes only candidates of at least 0.30 um on the kit's grid (tests/stage.test, stage-candidate-narrow), and of those the one with the greatest weakest step among the candidates that meet the unit rules of DR-19, DR-22 and DR-30, which replaced the window of 0.6 to 0.9 ps (tests/select.test, select-unit-*). ``prove`` prints its transients against the budget. runs/sizing.md records the small spec's unit and the tdc16 runs, whose count is not met (``build:tdc16-sizing``).
    * - DR-8
      - Line nodes cannot be probed on a patched layout, so the calibration crashes under a layout fault.
      - high
@@ -84,7 +84,7 @@ Second review
      - A pulse that widens by less than one LSB a stage is read late by the later latches, while a row that asks only whether it reaches node 16 passes.
      - high
      - min_width_ps counts a pulse only if all 16 latches read as for a long pulse, and the sizing holds the data element's falling delay at or above the clock element's rising delay at every corner.
-     - Shown and still open, ``case:DR-11-widen``. The fit run of the sizing tool measures the data element's falling delay against the clock element's rising delay at every corner, and each sample run does the same over mismatch (runs/characterisation.md). At the starting sizes the difference is negative at fs, -3.58 ps at fs_cold and -0.09 ps at fs_hot without mismatch, and positive at the other seven corners. The sizing tool reports the least widening over every code of its direct runs but does not hold it at or above zero. The small spec's sizing of 15 units widens by about -17 ps (runs/sizing.md). The trim bench measures the same difference on the extracted stage at every code of both banks and every sign-off corner, and benches/trim_steps.tcl prints its least value as widen_min_ps with the code where it lies. In the run of commit 995da83, with the sense-amplifier latch, it is negative at tt, fast, fast_hot and fs, down to -30.41 ps at fs, each time at code 16 (runs/trim.md). ``make widen-check`` reads the figure at tt from a hand-written deck and agrees within 0.8 % (runs/widen-check.md). min_width_ps is ``build:bench-pulse``.
+     - Shown and still open, ``case:DR-11-widen``. With the skewed elements on the inner node the difference is 174 to 480 ps at every code and corner of the trim bench (runs/trim.md), which is not the rule of DR-25 (``build:sizing-widening``). The figures that follow are those of the elements before. The fit run of the sizing tool measures the data element's falling delay against the clock element's rising delay at every corner, and each sample run does the same over mismatch (runs/characterisation.md). At the starting sizes the difference is negative at fs, -3.58 ps at fs_cold and -0.09 ps at fs_hot without mismatch, and positive at the other seven corners. The sizing tool reports the least widening over every code of its direct runs but does not hold it at or above zero. The small spec's sizing of 15 units widens by about -17 ps (runs/sizing.md). The trim bench measures the same difference on the extracted stage at every code of both banks and every sign-off corner, and benches/trim_steps.tcl prints its least value as widen_min_ps with the code where it lies. In the run of commit 995da83, with the sense-amplifier latch, it is negative at tt, fast, fast_hot and fs, down to -30.41 ps at fs, each time at code 16 (runs/trim.md). ``make widen-check`` reads the figure at tt from a hand-written deck and agrees within 0.8 % (runs/widen-check.md). min_width_ps is ``build:bench-pulse``.
    * - DR-12
      - A NAND arbiter returns both outputs high when its clock falls, so Q is lost once START falls.
      - high
@@ -133,3 +133,78 @@ Review of the changed plan
      - high
      - Codes are set by alter on the enable sources with no reset, and a test shows equal crossings at all 32 nodes across a reset.
      - Partly built. The stage bench of the sizing tool moves STOP by alter on its source and never resets, and tests/stage.test (stage-seeds) shows that two runs of one seed give the same figures and the next seed other figures. The test across a reset is ``build:bench-tdc``.
+
+Reviews after the first sizing
+------------------------------
+
+The first sizing of tdc16 on the starting cells found no covering count, and the plan was reviewed again three times: after that sizing, on a third plan that switched every unit behind a pmos, and on the skewed elements that followed. Cases DR-19 to DR-30 came from these reviews. The figures below name their runs, and runs/unit.md records the element and unit sizes tried on the moved bank.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 26 34
+
+   * - id
+     - case
+     - severity
+     - fix
+     - covered by
+   * - DR-19
+     - A unit on the output node adds more delay disabled than enabled, so every drawn unit raises the 4-sigma need by more than it adds to the reach and no count covers.
+     - high
+     - The banks move to the inner node of each element, the unit unchanged, and the tool prints the need per drawn unit, 4 sigma_rel d_off / s, and refuses a unit where it reaches 0.5 at any corner.
+     - Built. Both banks and the skew units sit on CM and DM in xschem/tdc_stage.sch, xschem/stage_banks.tcl and layout/tdc_stage.tcl, checked by tests/netlist.test (netlist-tdc_stage-banks, netlist-case-clock-units, netlist-case-data-units) and by signoff's lvs. The tool simulates every candidate added to the inner node and prints its need at every corner (README, Selection, step 1). tests/select.test covers a need just past 0.5 (select-unit-need-just-past), just under it (select-unit-need-just-under), the larger bank in both orders (select-needs-larger-bank) and a missing or garbled d_off (select-needs-missing-off, select-needs-garbled-off). On the chosen sizes the need is 0.14 to 0.28 over 30 samples at the nine corners, highest at ss_cold, against 1.21 on the output node (runs/unit.md). Whether a count now covers tdc16 is not known yet: ``build:tdc16-sizing``.
+   * - DR-20
+     - The latches take 0.85 pJ of the 2 pJ and remember their last decision.
+     - high
+     - A latch of at most 20 fJ a decision that sets every internal node of its sense stage while its clock is low.
+     - Shown and still open, ``case:latch-memory`` and ``case:latch-energy``. The bank sweeps of runs/unit.md put the latch's supply at 34 to 58 fJ over one rising and one falling edge at code 0.
+   * - DR-21
+     - The widening rule at every code asks for a reach that no calibration uses.
+     - medium
+     - The rule is held on the data element alone at the codes that a calibration can choose (DR-25), and the trim bench still prints the least widening as a figure.
+     - Not built yet in the tool: ``build:sizing-widening``. The trim bench prints widen_min_ps (runs/trim.md).
+   * - DR-22
+     - A unit behind a pmos switch keeps most of its step at half width, so the planted fault passes.
+     - high
+     - The unit stays the kit's nmos with source and drain on its enable line, on the inner node, and the tool simulates every candidate's half-width copy.
+     - Built. The tool adds each candidate's half-width copy to the inner node and refuses a candidate whose copy steps above 90 % of step_min_ps (tests/select.test, select-unit-half-just-above and select-unit-half-just-below). On the chosen sizes the copy steps 0.369 ps at ff_cold against a drawn unit of 0.691 ps (runs/unit.md), and signoff's faults check catches unit_half_width by spec:trim_step_min in every CI run.
+   * - DR-23
+     - The energy bound enables both banks of a stage, which no code does.
+     - medium
+     - conversion_pj is the larger of every stage at +N and every stage at -N, and the lock's about text says so.
+     - The lock was copied again with the new about text. The bank sweeps of the tool measure the stage energy at +N and at -N apart (runs/unit.md), but the tool's energy bound still enables both banks: ``build:sizing-energy-bound``. The energy bench is ``build:bench-energy``.
+   * - DR-24
+     - A pmos in the charge path moves the largest step to sf at 1.08 V and 125 C and the least to fs at 1.32 V and -40 C, which the sizing does not run.
+     - medium
+     - No pmos lies in the charge path, and a crossing run on the drawn stage shows that ss and ff bound the step.
+     - Built and run once on the chosen sizes with the ``unit`` command (runs/unit.md, spec/crossing_low.spec and spec/crossing_high.spec). Over every code of both banks of 16 units, sf at 1.08 V and 125 C steps 1.134 to 1.263 ps against 1.251 to 1.397 ps at ss there, and fs at 1.32 V and -40 C steps 0.725 to 0.854 ps against 0.666 to 0.781 ps at ff there, so ss and ff bound the step and no corner is added. The half-width copy at fs there steps 0.450 ps on the clock bank against 0.412 ps at ff.
+   * - DR-25
+     - Read at the covering code with separate edges, the widening check shows a false margin.
+     - high
+     - The data element's own widening for a pulse, at least the stage's code width plus one step, for every sample at every data code up to the largest scaled covering code.
+     - Not built yet: ``build:sizing-widening``.
+   * - DR-26
+     - The step of a switched unit grows along the bank, so a unit judged by one step can pass 3 ps at the end of its bank.
+     - medium
+     - No switch is used, and step 4 judges the least step at the first code of the weakest corner and the greatest at the last code of the covering count at the strongest corner.
+     - Built. After the model the tool sweeps each bank alone over every code of the covering count at every corner and stops when either end leaves the step window (README, Selection, step 5). tests/select.test covers both picks in both orders of corners and banks (select-extremes-both-orders, select-extremes-data-first), just past and just inside the window (select-extremes-just-past, select-extremes-inside) and a garbled or missing sweep. On the inner node the step falls along the bank: on the chosen sizes from 0.781 to 0.666 ps over 16 units at ff_cold (runs/unit.md). On the small spec the sweep of 8 units gave 0.740 to 0.825 ps (runs/sizing.md).
+   * - DR-27
+     - Symmetric elements sized for the half-width fault overrun the energy budget.
+     - high
+     - Every element is skewed toward its converted edge, with only the first inverter's nmos and the second inverter's pmos wide.
+     - Built in the starting sizes, not yet searched by the tool (``build:sizing-element-search``). At ff_cold the skewed element pair of sizing/tdc16.tcl (k2_l020 of runs/unit.md) draws 80.2 fJ a stage at code 0 and 90.5 fJ at code +16, both lines without the latch, against 105.9 and 116.3 fJ for symmetric elements with the same converted-edge devices (runs/unit/symmetric2.tcl), whose step is within 4 % of it (0.794 against 0.764 ps). Its converted edge takes 44.7 ps against 58.5 ps (fit intercepts at ff_cold). One conversion is still over its budget: the tool's estimate on the small spec's sizing is 2.30 to 2.39 pJ (runs/sizing.md), ``tdc16:spec:energy``.
+   * - DR-28
+     - Skewed elements do not restore between back-to-back conversions.
+     - high
+     - The restoring devices are sized against the whole bank with its skew units, so that a conversion 5 ns after the last matches one after 1 us within 0.5 ps.
+     - Not built yet: ``build:sizing-recovery``. The trailing edge of the chosen element with its 16 units enabled takes 474 ps at ss_cold against the 5 ns between conversions (runs/unit.md).
+   * - DR-29
+     - The energy estimate leaves out the drawn skew, the speed-up and crowbar current.
+     - high
+     - The clock element is made slower by narrower converted-edge devices, and the energy bound runs on the drawn stage at +N and -N with its skew units, speed-up and latches.
+     - Not built yet: ``build:sizing-energy-bound`` and ``build:sizing-element-search``. The bank sweeps run on the drawn stage with its speed-up and latches clocked by the real nodes.
+   * - DR-30
+     - The half-width copy sits 3.6 % under step_min_ps, and the wiring of extraction takes it past.
+     - high
+     - The copy must step at most 90 % of step_min_ps at the weakest corner, and the direct runs on the extracted stage check it again.
+     - Built in the tool (tests/select.test, select-unit-half-just-above and -just-below). The chosen copy steps 0.369 ps at schematic level, and on the extracted cell the trim rows' faults check fails it at spec:trim_step_min (runs/trim.md). The direct runs on the extracted stage are ``build:sizing-extracted``. The trim bench's step figures against a finer time step are not checked yet.

@@ -91,7 +91,9 @@ foreach line {clock data} {
 
 # An added unit is a seventeenth unit beside the bank, so it steps about as
 # a unit of the bank does. Its half-width copy steps about half as much, and
-# a disabled unit slows the element less than an enabled one adds.
+# a disabled unit slows the element by 0.9 to 1.5 times what an enabled one
+# adds on the starting sizes (runs/unit.md), so anything from zero to twice
+# the step passes and a swapped state does not.
 foreach line {clock data} {
     test stage-added-$line "a $line unit added to the inner node steps as a unit of the bank, its half-width copy about half" -body {
         set step [dict get $figures unit_step_${line}_${drawn}_ps]
@@ -105,7 +107,7 @@ foreach line {clock data} {
         if {!($copy / $step > 0.4 && $copy / $step < 0.7)} {
             lappend problems [format "half-width copy %.3f ps against %.3f ps" $copy $step]
         }
-        if {!($off > 0 && $off < $step)} {
+        if {!($off > 0 && $off < 2 * $step)} {
             lappend problems [format "d_off %.3f ps against a step of %.3f ps" $off $step]
         }
         if {!([dict get $figures unit_fall_${line}_${drawn}_ps] > 0)} {
@@ -120,7 +122,8 @@ test stage-fit-linear "the delay is linear in the load at tt" -body {
 } -result {}
 
 # without mismatch the two latches differ only by their input slopes, so the
-# code width at their decisions lies near the crossing skew
+# code width at their decisions lies near the crossing skew, which is 1.7 ps at
+# tt for the alike elements of the starting sizes
 test stage-width-nominal "the code width at the latch decisions follows the crossing skew at tt" -body {
     set deck [cusvern::bench::sample_deck $tt $netlists ihp-sg13g2 $candidates "" $figures]
     set job [cusvern::runner::job [file join $folder nominal] $deck ihp-sg13g2]
@@ -129,7 +132,7 @@ test stage-width-nominal "the code width at the latch decisions follows the cros
     set result [cusvern::runner::result [file join $folder nominal] [cusvern::bench::sample_expected $candidates]]
     set width [expr {[dict get $result threshold_q_ps] - [dict get $result threshold_q_prev_ps]}]
     set skew [expr {[dict get $result skew_out_ps] - [dict get $result skew_in_ps]}]
-    if {!($skew > 2) || abs($width - $skew) > 2} {
+    if {!($skew > 1) || abs($width - $skew) > 2} {
         return [format "width %.3f ps against a crossing skew of %.3f ps" $width $skew]
     }
     return near
@@ -184,11 +187,12 @@ test stage-seeds "a seed gives the same sample every time and the next seed anot
 
 file delete -force $folder
 # The energy deck at tt on the drawn cells of sizing/tdc16.tcl (16 units a
-# bank of 0.30 x 0.26 um). The hand calculation of runs/sizing.md, section
-# "Energy against a hand calculation", sums the capacitance that the stage's
-# supply charges, 64.4 fF, times 1.2 V squared: 92.7 fJ. The band of 35 %
-# either side fails a figure off by a factor of 2 either way. Every unit
-# enabled must cost more than every unit disabled, or the lines are swapped.
+# bank of 0.30 x 0.20 um on the inner nodes). The hand calculation of
+# runs/sizing.md, section "Energy against a hand calculation", sums the
+# capacitance that the stage's supply charges, 63.2 fF, times 1.2 V squared:
+# 91.0 fJ. The band of 35 % either side fails a figure off by a factor of 2
+# either way. Every unit enabled must cost more than every unit disabled, or
+# the lines are swapped.
 test stage-energy-hand "the stage energy with every unit enabled lies near the hand calculation at tt" -body {
     set folder [file join [temporaryDirectory] energy]
     file delete -force $folder
@@ -196,7 +200,7 @@ test stage-energy-hand "the stage energy with every unit enabled lies near the h
     set figures [dict get $table tt]
     set all [dict get $figures energy_stage_fj_all]
     set none [dict get $figures energy_stage_fj]
-    set hand 92.7
+    set hand 91.0
     list [expr {abs($all / $hand - 1) <= 0.35}] [expr {$all > $none}] [expr {[dict get $figures energy_latch_fj_all] > 0}]
 } -cleanup {
     file delete -force [file join [temporaryDirectory] energy]

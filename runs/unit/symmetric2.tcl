@@ -1,0 +1,32 @@
+# written for runs/unit.md: the symmetric starting element sizes of commit 41fba85 times 2,
+# so that its converted-edge devices match k2_l020, with the unit 0.30 x 0.20 um
+
+set trim_n 16
+set skew_units 0
+set unit_w 0.30
+set unit_l 0.20
+set element_l 0.13
+set clock_wn1 1.00
+set clock_wp1 2.00
+set clock_wn2 0.80
+set clock_wp2 1.60
+set data_wn1 1.00
+set data_wp1 2.00
+set data_wn2 0.80
+set data_wp2 1.60
+set data_speedup_w 0.30
+set latch_l 0.13
+set latch_inv_wp 1.20
+set latch_inv_wn 1.20
+set latch_tail_w 0.60
+set latch_in_w 1.00
+set latch_bridge_w 0.30
+set latch_cross_wn 0.80
+set latch_cross_wp 0.60
+set latch_reset_w 0.30
+set latch_buf_wp 0.80
+set latch_buf_wn 0.40
+set latch_drive_wp 0.80
+set latch_drive_wn 0.60
+set latch_keep_w 0.30
+set latch_keep_l 0.60

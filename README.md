@@ -2,7 +2,7 @@
 
 Cusvern sizes vernier time-to-digital converters on IHP SG13G2 1.2 V devices. A converter has two delay lines of non-inverting elements, a slower clock line and a faster data line, and one latch per stage. The inner node of every element, the output of its first inverter, carries a bank of identical MOS trim units, so that under worst-case mismatch each stage can be trimmed to the target resolution. The tool is written in Tcl, drives ngspice with the kit's models and writes the device sizes that the schematics and layouts are generated from.
 
-The design that proves the tool is tdc16, a 16-stage converter with a 10 ps LSB. Its central cells are drawn and signed off today. The sizing tool characterises its stage over corners and mismatch, picks the trim unit, the drawn skew and the count N, simulates the chosen sizing directly and proves it by two runs of its own. With the present stage and latch no count covers tdc16 within its energy limit (runs/sizing.md), so sizing/tdc16.tcl still holds starting sizes, while the short spec that CI proves is sized by the tool. The calibration routine and the whole converter follow.
+The design that proves the tool is tdc16, a 16-stage converter with a 10 ps LSB. Its central cells are drawn and signed off today. The sizing tool characterises its stage over corners and mismatch, picks the trim unit, the drawn skew and the count N, simulates the chosen sizing directly and proves it by two runs of its own. The banks now sit on the inner node of each element. tdc16 has not been sized on them yet, so sizing/tdc16.tcl holds starting sizes chosen from the unit record (runs/unit.md), while the short spec that CI proves is sized by the tool (runs/sizing.md). The calibration routine and the whole converter follow.
 
 ## Set-up
 
@@ -11,7 +11,7 @@ make        # the central cells from sizing/tdc16.tcl, then the whole sizing of 
 make test   # unit tests, the short proving runs, the latch bench, every netlist and layout from source, then signoff run signoff/tdc16.toml
 ```
 
-`make` runs the whole sizing of spec/tdc16.spec, 9 corners of 30 mismatch samples. With the present cells it stops with an error after the nominal model, about half an hour on 4 workers, because no count covers every scaled sample, and sizing/tdc16.tcl keeps its starting sizes (runs/sizing.md). A sizing that goes on to the direct runs takes hours and writes sizing/tdc16.tcl. `make test` fails when the unit tests, the short proving runs, the latch bench or the sign-off fail, and prints signoff/pending at the end.
+`make` runs the whole sizing of spec/tdc16.spec, 9 corners of 30 mismatch samples. It has not been run on the cells with the bank on the inner node. With the bank on the output node it stopped with an error after the nominal model, about half an hour on 4 workers, because no count covered every scaled sample (runs/sizing.md). A sizing that goes on to the direct runs takes hours and writes sizing/tdc16.tcl. `make test` fails when the unit tests, the short proving runs, the latch bench or the sign-off fail, and prints signoff/pending at the end.
 
 | target | does |
 |---|---|
@@ -24,7 +24,7 @@ make test   # unit tests, the short proving runs, the latch bench, every netlist
 | prove-short | the two proving runs of tests/cases/size/small.tcl on tests/cases/size/small.spec, in build/prove/small; `make test` runs it |
 | signoff | `signoff run signoff/tdc16.toml` |
 | trim-plot | build/plots/trim_skew.png and build/plots/trim_skew.svg, the stage skew against code at every corner of signoff/tdc16.limits.toml with the lsb_ps of spec/tdc16.spec, from the trim tables of the last sign-off run (see Benches) |
-| hand-step | the delay slope and unit threshold for the hand check in runs/hand-step.md |
+| hand-step | the delay slope on the clock element's inner node and the unit threshold for the hand check in runs/hand-step.md |
 | latch-hold | Q of tdc_latch alone at tt after its clock falls and after a narrow data pulse, for runs/latch-hold.md |
 | widen-check | the widening of one stage at tt and code 16 from benches/widen_check.sp, held within 10 % of widen_min_ps in the last sign-off run's trim post.log, for runs/widen-check.md |
 | latch-bench | the latch bench at every corner of signoff/tdc16.limits.toml, in build/latch_bench; `make test` runs it |
@@ -208,7 +208,7 @@ The sizing file says which command generated it and where its least margin lies.
 | independent | seed + samples onwards, none of which the sizing used | N | the unscaled correction within the reach at code N | every sample at every corner is inside |
 | one fewer | the sizing's own seeds | N - 2 and N - 1 | the sizing's own: scaled, one unit to spare, on a bank of N - 1 | at least one sample is uncovered; the command names each |
 
-Without every code simulated, the one-fewer run counts the units that a sample needs from the mean step of its bank. `prove` prints both margin tables, the count of stage-bench transients against a budget of 3 x corners x samples x (2N + 8), and the wall time, and exits with an error when either run fails. `make prove-short` runs both on tests/cases/size/small.spec (ff_cold and ff_hot, 8 samples) with the committed tests/cases/size/small.tcl, which `size` wrote from that spec, and `make test` runs it. On 2 cores it took 7 min 19 s alone and 478 s inside a whole CI run (runs/sizing.md).
+Without every code simulated, the one-fewer run counts the units that a sample needs from the mean step of its bank. `prove` prints both margin tables, the count of stage-bench transients against a budget of 3 x corners x samples x (2N + 8), and the wall time, and exits with an error when either run fails. `make prove-short` runs both on tests/cases/size/small.spec (ff_cold and ff_hot, 8 samples) with the committed tests/cases/size/small.tcl, which `size` wrote from that spec, and `make test` runs it. On the moved bank it took 4 min 35 s alone, pinned to 2 cores (runs/sizing.md).
 
 ### Plots
 

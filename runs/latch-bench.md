@@ -1,6 +1,30 @@
 # Latch bench at every corner
 
-The latch bench (README, Latch bench) runs a driver stage and five tdc_stage cells at code 0 with a tdc_latch on each of the six node pairs, and reads three conversions after a leading one: two of different codes whose START and STOP fall in opposite orders, and one with a narrow STOP pulse inside START. Each conversion's STOP delay lies midway between the two transitions around its target code, found by bisection in the same deck at the same corner.
+The latch bench (README, Latch bench) runs a driver stage and five tdc_stage cells (at clock code +6 since commit 13c1348, at code 0 before) with a tdc_latch on each of the six node pairs, and reads three conversions after a leading one: two of different codes whose START and STOP fall in opposite orders, and one with a narrow STOP pulse inside START. Each conversion's STOP delay lies midway between the two transitions around its target code, found by bisection in the same deck at the same corner.
+
+## Run on the skewed stages
+
+| item | value |
+|---|---|
+| commit | 13c1348: the stages of sizing/tdc16.tcl there (k2_l020 of runs/unit.md, banks on the inner node), the line at clock code +6, Q read 12 stage delays after its clock node, and gaps that wait for the trailing edges to reach the last node |
+| command | `CUSVERN_WORKERS=3 taskset -c 5,6,7 make latch-bench` |
+| exit status | 0, last line `latch bench: every case holds at 6 corners` |
+| wall time | about 5 minutes on 3 cores |
+
+Every corner decided codes 2, 4 and 3 and kept them after START's fall, STOP's fall and the pulse's end.
+
+| corner | stage delay (ps) | margin of the first conversion (ps) | transients |
+|---|---|---|---|
+| tt | 72.33 | 3.81 | 29 |
+| slow | 113.17 | 5.14 | 30 |
+| fast | 48.63 | 2.99 | 29 |
+| fast_hot | 53.30 | 3.75 | 30 |
+| sf | 71.86 | 3.58 | 26 |
+| fs | 73.06 | 4.07 | 29 |
+
+Two runs before it failed. The bench of commit 9d56470 on these stages stopped at every corner on a measure of a node's second rising edge, because the gap between conversions, eight stage delays, ended before the slow trailing edges of the skewed stages had reached the last node. With the gaps lengthened and the line still at code 0, a stage is only 1 to 2 ps wide, so at sf the transitions of Q1 and Q2 came out of order, and at slow the second conversion decided code 3 instead of 4. The line now runs at clock code +6, where a stage is about one LSB wide.
+
+The sections below record the bench on the stages with the bank on the output node.
 
 ## Run
 

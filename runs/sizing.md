@@ -1,6 +1,6 @@
 # Sizing runs
 
-No bank count sizes tdc16 with the present stage and latch. With the starting cells of sizing/tdc16.tcl the sizing tool's model finds the scaled need at ss_cold growing faster than the bank, so no count up to 308 units covers. With both elements twice as wide and a larger latch the model covers at 58 units, but the energy of one conversion with every unit enabled is then 3.95 to 7.55 pJ against the specification's energy_max_pj of 2 pJ. sizing/tdc16.tcl therefore still holds the starting sizes, no direct run and no proving run of tdc16 was made, and signoff/pending keeps the row build:tdc16-sizing. Those runs were made with the first latch, a NAND arbiter. On the sense-amplifier latch that replaced it the small spec of CI, tests/cases/size/small.spec, is sized by the tool at 15 units and passes both proving runs, although its energy of 2.61 to 2.62 pJ is over the same limit. tdc16 has not been sized again on the new latch.
+The trim banks now sit on the inner node of each element (DR-19), and sizing/tdc16.tcl holds skewed starting elements chosen from runs/unit.md. tdc16 has not been sized on them yet. The small spec of CI, tests/cases/size/small.spec, was sized again by the tool on the moved bank at 8 units and a drawn skew of +6, and both proving runs pass. The runs below the section on the moved bank were made with the bank on the output node. With those cells no bank count sized tdc16: the tool's model found the scaled need at ss_cold growing faster than the bank, so no count up to 308 units covered, and with both elements twice as wide and a larger latch it covered at 58 units, but at 3.95 to 7.55 pJ for one conversion against the specification's energy_max_pj of 2 pJ.
 
 ## Runs
 
@@ -14,9 +14,37 @@ Every run used the schematic netlists of tdc_stage and tdc_latch, built by the t
 | small spec, proving | 4b85c7f with tests/cases/size/small.tcl as the run above wrote it (committed in 7b298c2) | `taskset -c 0,1 make prove-short` | 2 | 600 | 7 min 19 s | proven |
 | small spec, sense-amplifier latch | 995da83 | `taskset -c 5-7 tclsh cusvern/cusvern.tcl size tests/cases/size/small.spec --sizing tests/cases/size/small.tcl --out build/size/small10 --over-energy --workers 3` | 3 | 2080 | 9 min 7 s | 15 units, wrote tests/cases/size/small.tcl |
 | small spec, proving, sense-amplifier latch | 995da83 with tests/cases/size/small.tcl as the run above wrote it | `taskset -c 2,3 make prove-short` | 2 | 728 | 4 min 22 s | proven |
+| small spec, bank on the inner node | 13c1348, with the stage bench's read time fix of 13c1348 and the `size` fix of this record's commit for the resumed run | `taskset -c 0-4 tclsh cusvern/cusvern.tcl size tests/cases/size/small.spec --sizing tests/cases/size/small.tcl --out build/size/small --over-energy --workers 5`, then the same with `--resume` | 5 | 1520, 498 of them characterisation | 3 min 28 s, then 3 min 58 s | 8 units at a drawn skew of +6, wrote tests/cases/size/small.tcl |
+| small spec, proving, bank on the inner node | the same, with tests/cases/size/small.tcl as that run wrote it | `CUSVERN_WORKERS=2 taskset -c 0,1 make prove-short` | 2 | 728 | 4 min 35 s | proven |
 | small spec, earlier form of the latch | 3647614, latch of 8e4ded4 with its clock input loaded more than its data input | `tclsh cusvern/cusvern.tcl size tests/cases/size/small.spec --sizing build/size/small9.tcl --out build/size/small9 --over-energy --workers 6` | 6 | 2788 | 7 min 31 s | 17 units, proven by `taskset -c 2,3 make prove-short` (728 transients, 4 min 57 s), replaced |
 
 The first small-spec run stopped after two direct runs, because the table of 42 units asked for 46 and that of 46 asked for 42 (`the count did not settle in 2 direct runs: 42 asks for 46, 46 asks for 42`). Commit 4b85c7f made the tool halve the gap between the greatest count that did not cover and the least that did, and the run was resumed from its folder. `--resume` keeps every finished run, so the record printed at 7b298c2 holds every figure of both earlier invocations and simulated nothing new. The transient counts were summed from the `transients` lines of every run log.
+
+## Small spec on the moved bank
+
+The cells are those of sizing/tdc16.tcl (k2_l020 of runs/unit.md): skewed elements with the bank on the inner node and the sense-amplifier latch. The characterisation gives width sigmas of 1.27 ps at ff_cold and 1.44 ps at ff_hot over 8 samples. Two candidates pass the unit rules, 0.30 x 0.20 um (weakest step 0.691 ps, half-width copy 0.369 ps) and 0.40 x 0.16 um (0.629 and 0.331 ps), and the tool takes the first, the greater weakest step. Every other candidate steps below 0.5 ps or has a half-width copy above 0.45 ps. The need per drawn unit of the chosen unit is 0.108 at ff_cold and 0.109 at ff_hot. The fitted steps and two nominal grids put the model at 7 units and a drawn skew of +6, set by ff_hot sample 1. The bank sweeps at 7 units give a least step of 0.740 ps (clock bank, code 1, ff_cold) and a greatest of 0.825 ps (data bank, code 7, ff_hot), inside the step window.
+
+| direct run | units | least margin ff_cold | least margin ff_hot | step ps | widen min ps | asks for |
+|---|---|---|---|---|---|---|
+| 1 | 7 | 2 units, sample 4 | 0 units, sample 5, 1 uncovered | 0.676 to 0.963 | 88.60 / 102.79 | 8 |
+| 2 | 8 | 3 units, sample 4 | 2 units, sample 5 | 0.681 to 0.948 | 90.09 / 106.06 | 7 |
+
+8 units is the least count that a direct run covered, since 7 did not. The least margin is 2 units at ff_hot sample 5 (seed 6). The tool's energy of one conversion with every unit of both banks enabled is 2.295 pJ at ff_cold and 2.394 pJ at ff_hot, of which 56.2 and 60.0 fJ a stage are the latch's, so the run ends with the energy error after writing the sizing file, as `--over-energy` asks. The widening is now large and positive, because the skewed elements' trailing edges are slow; it is not yet the pulse widening of DR-25.
+
+The first invocation stopped after the unit choice on a fault of the tool that this record's commit mends (the candidate table overwrote the characterisation rows), and the resumed run kept every finished run folder.
+
+![coverage of the small sizing on the moved bank](sizing-small-coverage.png)
+
+The proving runs of this tests/cases/size/small.tcl:
+
+| run | seeds | ff_cold | ff_hot | result |
+|---|---|---|---|---|
+| independent, unscaled, whole reach of 8 units | 9 to 16 | least margin 3 units, sample 4 | least margin 1 unit, sample 4 (seed 13), 1.56 ps inside | every sample inside |
+| one unit fewer, scaled, one spare, 7 units | 1 to 8 | least margin 2 units, sample 4 | sample 5 (seed 6) uncovered: scaled correction -5.87 ps against a data reach with the spare unit of 5.40 ps | 1 uncovered |
+
+![one unit fewer](sizing-small-one-fewer.png)
+
+The proving runs took 274.4 s by the tool's count, 4 min 35 s in all, pinned to 2 cores with other runs on the other cores.
 
 ## Small spec on the sense-amplifier latch
 
@@ -30,9 +58,7 @@ The characterisation gives width sigmas of 2.50 ps at ff_cold and 2.62 ps at ff_
 | 2 | 15 | 3 units, sample 1 | 2 units, sample 1 | 0.586 to 1.144 | -16.48 / -17.14 | 14 |
 | 3 | 14 | 0 units, sample 0, 1 uncovered | 0 units, sample 0, 1 uncovered | 0.582 to 1.148 | -17.06 / -17.14 | 15 |
 
-15 units is the least count that a direct run covered, since 14 did not. The least margin is 2 units at ff_hot sample 1 (seed 2). The energy of one conversion with every unit enabled is 2.607 pJ at ff_cold and 2.618 pJ at ff_hot, of which 55.2 and 52.6 fJ a stage are the latch's. The least widening is about -17 ps.
-
-![coverage of the small sizing](sizing-small-coverage.png)
+15 units is the least count that a direct run covered, since 14 did not. The least margin is 2 units at ff_hot sample 1 (seed 2). The energy of one conversion with every unit enabled is 2.607 pJ at ff_cold and 2.618 pJ at ff_hot, of which 55.2 and 52.6 fJ a stage are the latch's. The least widening is about -17 ps. The plots of this sizing were replaced by those of the moved bank.
 
 The proving runs of this tests/cases/size/small.tcl:
 
@@ -40,8 +66,6 @@ The proving runs of this tests/cases/size/small.tcl:
 |---|---|---|---|---|
 | independent, unscaled, whole reach of 15 units | 9 to 16 | least margin 5 units, sample 0 | least margin 3 units, sample 2 (seed 11), 3.01 ps inside | every sample inside |
 | one unit fewer, scaled, one spare, 14 units | 1 to 8 | sample 0 (seed 1) uncovered: scaled correction -9.66 ps against a data reach with the spare unit of 9.52 ps | sample 0 (seed 1) uncovered: -11.64 ps against 11.63 ps | 2 uncovered |
-
-![one unit fewer](sizing-small-one-fewer.png)
 
 The proving runs took 261.6 s by the tool's count on 2 cores, with other runs on the other cores.
 
@@ -149,7 +173,7 @@ The energy limit and the 4-sigma coverage pull the unit and the elements in oppo
 
 ## Energy against a hand calculation
 
-The energy deck of the tool was run at tt on the drawn cells of sizing/tdc16.tcl (16 units a bank of 0.30 x 0.26 um) by tests/stage.test, stage-energy-hand. The stage drew 51.75 fJ over one rising and one falling edge at code 0 and 73.05 fJ with every unit of both banks enabled, and its latch 10.89 fJ. One conversion with every unit enabled is then 16 x (73.05 + 10.89) fJ = 1.343 pJ.
+The energy deck of the tool was run at tt on the drawn cells of sizing/tdc16.tcl as committed with runs/unit.md (k2_l020: skewed elements, 16 units a bank of 0.30 x 0.20 um on the inner nodes, the sense-amplifier latch), by tests/stage.test, stage-energy-hand, and once by a short script outside the repository that calls cusvern::flow::energy. The stage drew 63.98 fJ over one rising and one falling edge at code 0 and 78.67 fJ with every unit of both banks enabled, and its latch 42.92 fJ.
 
 The hand figure is the capacitance that the stage's supply charges over one cycle times VDD squared. Gate capacitance uses the oxide thickness of the kit's model cards, and an overlap of 0.45 fF/um a side and a drain capacitance of 1.2 fF/um width are taken for both device types.
 
@@ -157,18 +181,14 @@ The hand figure is the capacitance that the stage's supply charges over one cycl
 |---|---|
 | Cox, sg13_lv_nmos (tox 2.240 nm) / sg13_lv_pmos (1.970 nm) | 15.41 / 17.52 fF/um2 |
 | gate capacitance per um of width at L 0.13 um, n / p | 2.91 / 3.16 fF |
-| inner node of each element (first inverter's drains, second inverter's gates) | 5.49 fF |
-| one enabled unit, Cox W L (1.2 - 0.4) / 1.2 + 2 x 0.45 fF/um x W | 1.07 fF |
-| CO: drains 1.44, next stage's first inverter 4.62, latch input 3.33, 16 units 17.1 | 26.5 fF |
-| DO, the same with the speed-up device's source | 26.9 fF |
-| stage, 5.49 + 5.49 + 26.5 + 26.9 | 64.4 fF |
-| stage energy, 64.4 fF x 1.44 V2 | 92.7 fJ |
-| latch | 10.4 fJ |
-| one conversion, 16 x (92.7 + 10.4) fJ | 1.65 pJ |
+| one enabled unit, Cox W L (1.2 - 0.45) / 1.2 + 2 x 0.45 fF/um x W | 0.85 fF |
+| inner node of each element: first inverter's drains 1.80, second inverter's gates 5.64, 16 units 13.6 | 21.0 fF |
+| CO: drains 2.16, next stage's first inverter 4.49, latch input 3.33 | 9.98 fF |
+| DO, the same with the speed-up device's source and the next speed-up's gate | 11.2 fF |
+| stage, 21.0 + 21.0 + 9.98 + 11.2 | 63.2 fF |
+| stage energy, 63.2 fF x 1.44 V2 | 91.0 fJ |
 
-The energy deck cannot know the delays before it runs, so its pulse and window follow a bound of 200 ps plus 8 ps a unit, and each edge has three times the bound to settle. Over every grid run above (the tdc16 runs, the small spec and the four latch sizes of attempt 2), the slowest element edge with every unit enabled was the clock element's falling edge at ss_hot with the largest latch and 42 units, 555.5 ps against a bound of 536 ps, so 0.35 of the time it had.
-
-The simulation lies at 0.79 of the hand figure for the stage and 0.81 for the conversion. The hand figure counts every gate at its full oxide capacitance over the whole swing, which overstates it, so the agreement catches a factor of 2 or a swapped line state. stage-energy-hand fails when the simulated stage lies more than 35 % from 92.7 fJ or when every unit enabled does not cost more than code 0.
+The simulation lies at 0.86 of the hand figure. The hand figure counts every gate at its full oxide capacitance over the whole swing, which overstates it, so the agreement catches a factor of 2 or a swapped line state. stage-energy-hand fails when the simulated stage lies more than 35 % from 91.0 fJ or when every unit enabled does not cost more than code 0. On the cells with the bank on the output node (commit 41fba85 and before) the same comparison gave 73.05 fJ against 92.7 fJ.
 
 ## Not run
 

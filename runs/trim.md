@@ -1,25 +1,25 @@
 # Trim bench over the corners
 
-Run: `taskset -c 2-4 make decks`, then `CUSVERN_SIZING=sizing/tdc16.tcl taskset -c 2-4 signoff run signoff/tdc16.toml --only spec -j 3`, on commit 995da83. The trim bench ran on the extracted tdc_stage (parasitics "rc") with the starting sizes of sizing/tdc16.tcl and the extracted sense-amplifier tdc_latch on every node pair, without mismatch. Figures are copied from the post.log and trim_steps.csv of each corner's run folder.
+Run: `taskset -c 6,7 make signoff` on commit 13c1348 (sizing/tdc16.tcl as committed there, the skewed starting elements k2_l020 of runs/unit.md with 16 units of 0.30 x 0.20 um a bank on the inner node of each element and no skew units), SIGNOFF OPEN with every open item in signoff/pending. The trim bench ran on the extracted tdc_stage (parasitics "rc") with the extracted sense-amplifier tdc_latch on every node pair, without mismatch. Figures are copied from the post.log and trim_steps.csv of each corner's run folder.
 
 | corner | step_min_ps | step_max_ps | clock delay at code 0 (ps) | data delay at code 0 (ps) | skew at code 0 (ps) | code nearest a 10 ps skew |
 |---|---|---|---|---|---|---|
-| tt | 0.882 | 0.973 | 165.40 | 155.85 | 9.55 | 0 |
-| slow | 1.061 | 1.143 | 264.55 | 252.28 | 12.27 | -2 |
-| fast | 0.743 | 0.846 | 104.77 | 97.13 | 7.64 | 3 |
-| fast_hot | 0.928 | 1.100 | 112.82 | 103.26 | 9.56 | 0 |
-| sf | 0.678 | 0.728 | 156.34 | 148.92 | 7.42 | 4 |
-| fs | 1.109 | 1.259 | 172.91 | 160.76 | 12.16 | -2 |
+| tt | 0.817 | 0.978 | 99.65 | 94.09 | 5.56 | 5 |
+| slow | 1.145 | 1.334 | 158.38 | 151.36 | 7.02 | 2 |
+| fast | 0.616 | 0.764 | 64.93 | 60.35 | 4.58 | 7 |
+| fast_hot | 0.696 | 0.889 | 69.81 | 64.48 | 5.33 | 5 |
+| sf | 0.836 | 0.970 | 96.72 | 92.26 | 4.46 | 6 |
+| fs | 0.796 | 1.001 | 102.50 | 95.52 | 6.98 | 3 |
 
-Both rows pass at every corner. The least step over all corners is 0.678 ps at sf, against the specification's 0.5 ps, and the greatest is 1.259 ps at fs, against 3.0 ps. The least step of every corner lies in the data bank near its last units, and the greatest in the clock bank.
+Both rows pass at every corner. The least step over all corners is 0.616 ps at fast, against the specification's 0.5 ps, and the greatest is 1.334 ps at slow, against 3.0 ps. The least step of every corner lies in the data bank at its last unit (unit 15 at tt), and the greatest in the clock bank at its first, because the step falls along a bank on the inner node. The same run's faults check applied tests/faults/unit_half_width.patch and the row spec:trim_step_min failed on the patched copy, as it must.
 
-The skew column is the clock element's rising delay minus the data element's at code 0, the drawn skew that the speed-up device gives with both latch inputs loading their nodes alike. It lies between 7.4 and 12.3 ps, and the code that each corner needs without mismatch between -2 and 4 of the 16 units. Both element delays are about 45 % longer than with the NAND arbiter (116.77 and 110.13 ps at tt), because each latch input now carries an inverter of 1.2 um nmos and 1.2 um pmos, or the tail and reset gates, and wiring of 7.5 fF on C and 6.7 fF on D, summed from the coupling capacitors of the extracted latch that `signoff run signoff/tdc16.toml --only drc,lvs,pex` wrote at commit 995da83.
+The two elements are alike in the starting sizes and no skew units are drawn, so the skew at code 0 is only 4.5 to 7.0 ps, from the speed-up and the wiring of C and D, and every corner needs clock code 2 to 7 to reach a 10 ps stage. The extracted elements are about half as slow again as on the schematic (99.65 against 67.29 ps for the clock element at tt), because the inner node carries about 3.2 fF of its own wiring, which the layout runs on a metal2 track over the bank to feed both ends of its gate strip. The step is hardly changed by it: 0.978 ps for the first clock unit at tt against 0.986 ps for a unit added on the schematic (runs/unit.md).
 
-The last column and the plot in runs/trim-skew.png and runs/trim-skew.svg come from `make trim-plot` after that run, which reads the trim table of every corner of signoff/tdc16.limits.toml and the 10 ps LSB of spec/tdc16.spec. gnuplot draws the skew against the stage code from -16 to 16 at every corner, the LSB as a dashed line and the code nearest it ringed and labelled on each curve. Every curve rises from one code to the next over the whole range, from -3.5 to -5.8 ps at code -16 up to 19.1 (sf) to 32.2 ps (fs) at code 16. The tt and fast_hot rings lie on each other at code 0.
+The last column and the plot in runs/trim-skew.png and runs/trim-skew.svg come from `make trim-plot` after that run. Every curve rises from one code to the next over the whole range, from -12.1 (slow) to -5.8 ps (fast) at code -16 up to 16.2 (fast) to 27.6 ps (slow) at code 16.
 
 ![stage skew against code](trim-skew.png)
 
-With the NAND arbiter of commit fdeadff the same bench gave steps of 0.657 to 1.238 ps, skews of 4.8 to 9.0 ps at code 0 and codes of 1 to 7 (`HOME= bash .ci/run` on a clean clone of commit c1881eb, checked again on commit f2044b4 and on commit 0262376 with the gnuplot plot). A first form of the new latch (commit 8e4ded4 and its layout, run at commit 1b4cf0b) loaded the clock node with about 7 fF more than the data node and gave skews of 27 to 46 ps at code 0, out of the banks' reach, which is why the data input now carries an inverter that matches the clock input's gates and as much metal.
+With the bank on the output node, the starting sizes of commit 41fba85 and the sense-amplifier latch, the same bench gave steps of 0.678 to 1.259 ps and skews of 7.4 to 12.3 ps at code 0 (commit 995da83). With the NAND arbiter of commit fdeadff it gave steps of 0.657 to 1.238 ps and skews of 4.8 to 9.0 ps.
 
 ## Widening
 
@@ -27,19 +27,21 @@ The trim bench also measures the data element's falling delay (DI falling to DO 
 
 START is a pulse that rises from 20 to 40 ps. Two transients at codes -N and N, stopped once both outputs have settled at 90 % of the supply, find the later settling time at the corner, and START falls 10 ps after it in every transient of the sweep. Each transient of the sweep stops once both outputs have fallen below 10 % of the supply. A code whose outputs had not settled when START fell is an error.
 
-Run: the run at the top of this page, commit 995da83, with the sense-amplifier latch. The widening at code 0 and the codes where it is negative are taken from the trim_code lines of each run.log.
+Run: the run at the top of this page, commit 13c1348. The widening at code 0 is taken from the trim_code line of each run.log.
 
-| corner | widen_min_ps, as printed | at code | widening at code 0 (ps) | negative at codes |
-|---|---|---|---|---|
-| tt | -12.752 | 16 | 2.374 | 3 to 16 |
-| slow | 0.421 | 16 | 18.096 | none |
-| fast | -9.659 | 16 | 3.909 | 5 to 16 |
-| fast_hot | -9.524 | 16 | 7.736 | 8 to 16 |
-| sf | 7.984 | 16 | 19.247 | none |
-| fs | -30.405 | 16 | -10.713 | -4 to 16 |
+| corner | widen_min_ps, as printed | at code | widening at code 0 (ps) |
+|---|---|---|---|
+| tt | 277.098 | 15 | 290.704 |
+| slow | 480.064 | 16 | 499.990 |
+| fast | 174.221 | 16 | 185.491 |
+| fast_hot | 200.635 | 16 | 213.878 |
+| sf | 286.662 | 16 | 302.858 |
+| fs | 270.111 | 16 | 284.641 |
 
-The least widening lies at code 16 at every corner, where every clock unit slows the clock element's rising edge and the data element is left at code 0. It is negative at four of the six corners. At fs it is negative already at code 0, as the sizing tool found at fs_cold and fs_hot (runs/characterisation.md). With the NAND arbiter (commit 0395bc0) the figures were -8.03 (tt), 2.83 (slow), -7.84 (fast), -8.55 (fast_hot), 6.34 (sf) and -20.82 ps (fs), so the heavier latch inputs lengthen the data element's falling edge less than the clock element's rising edge.
+The skewed elements restore the inner node through a narrow pmos and the output through a narrow nmos, so the data element's trailing edge takes several times as long as a clock element's converted edge, and the difference is large and positive at every code and corner. It is not the widening rule of DR-25, which holds the data element's own trailing-edge delay for a pulse against the stage's code width plus one step, and which the tool does not check yet. At tt the least lies at code 15 because the data element's falling delay reads 2.9 ps longer at code 16 (393.7 against 390.8 ps) than at the codes below it, although the data bank is at code 0 for every positive code. The cause was not found.
 
-`make widen-check` reads the same quantity at tt and code 16 from a hand-written deck (runs/widen-check.md) and agrees within 0.8 %.
+`make widen-check` no longer runs through: its hand-written deck is at code 16, and the check stops because the trim bench's least widening at tt lies at code 15 (runs/widen-check.md).
+
+With the bank on the output node and the symmetric starting elements (commit 995da83) the least widening was -12.75 ps at tt, 0.42 ps at slow, -9.66 ps at fast, -9.52 ps at fast_hot, 7.98 ps at sf and -30.41 ps at fs, each at code 16.
 
 The falling edge roughly doubles the simulated time of each transient. With `-j 3` on cores 2 to 4, the spec check took 112 s (1 min 52 s of wall time, 273 s of CPU time) for the bench of commit fdeadff, run the same way on a copy of that commit in another folder, and 256 s (4 min 17 s, 625 s of CPU time) for that of commit 0395bc0. The trim run of a single corner took 35 to 63 s before and 76 to 150 s after, the longest at slow.

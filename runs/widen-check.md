@@ -29,3 +29,7 @@ Code 16 is the code of the least widening at tt. The deck fails when an edge doe
 The two figures agree within 0.8 %. START falls in the trim bench 10 ps after the later output settled at either end of the code range, and at 640 ps in this deck. On commit c0f0c6b, with the NAND arbiter and START falling at 440 ps, the deck gave -8.026 ps against -8.029 ps.
 
 Only tt and code 16 were run. Other corners, other codes and mismatch were not, and the figures hold for the latch of commit 995da83 only.
+
+## On the moved bank
+
+`taskset -c 6,7 make widen-check` on commit 13c1348, after the sign-off run of runs/trim.md, stopped with `the hand deck runs code 16, but the trim bench's least widening lies at code 15`. The deck itself ran and gave a widening of 272.118 ps at tt and code 16. The trim bench's widening at code 16 is 279.10 ps (its trim_code line: clock rise 114.6 ps, data fall 393.7 ps), so the two agree within 2.6 % at that code, and its least, 277.10 ps, lies at code 15. The check compares only at the trim bench's least code, so it stays a miss until the jump of the trim bench's data fall at code 16 (2.9 ps above codes 11 to 15) is explained or the check reads the trim bench's widening at the deck's code.
