@@ -153,17 +153,17 @@ proc latch::count {} {
     return "let counted = \$transients + 1\nset transients = \"\$&counted\""
 }
 
-# The ngspice deck of one corner: the line at code 0, the transitions of the
-# latches that the targets need, and the case transient. Every conversion
-# follows another one by the same gap, because the latch's tail node floats
-# while its clock is low and its threshold moves with the time since the
-# last conversion.
 # enable nets of a line stage at the line's code, active low
 proc latch::coded {line index} {
     variable code
     return [expr {$line eq "clock" && $index < $code ? 0 : "vdd"}]
 }
 
+# The ngspice deck of one corner: the line at its code, the transitions of the
+# latches that the targets need, and the case transient. Every conversion
+# follows another one by the same gap, because the latch's tail node floats
+# while its clock is low and its threshold moves with the time since the
+# last conversion.
 proc latch::deck {corner stage latch kit} {
     variable stages
     variable targets

@@ -179,4 +179,20 @@ test latch-deck-target "a target code without zeros is an error" -setup {
     set latch::targets $saved
 } -returnCodes error -result "the second conversion asks for code 6, which holds no ones or no zeros on 6 latches"
 
+test latch-deck-code "the line's stages have their first six clock lines at VSS and every other line at VDD" -body {
+    set line [lindex [regexp -all -inline {xstage1 [^\n]*tdc_stage} [regsub -all {\n\+} [deck_text] ""]] 0]
+    set enables [lrange [split $line " "] 5 end-3]
+    list [llength [lsearch -all -exact $enables 0]] [lsearch -exact $enables 0] [llength [lsearch -all -exact $enables vdd]]
+} -result [list 6 [expr {[cusvern::bench::bank_size [cusvern::bench::ports [file join $root build netlist tdc_stage.spice] tdc_stage]] - 6}] \
+    [expr {2 * [cusvern::bench::bank_size [cusvern::bench::ports [file join $root build netlist tdc_stage.spice] tdc_stage]] - 6}]]
+
+test latch-deck-short-bank "a bank narrower than the line's code is an error" -setup {
+    set saved $latch::code
+    set latch::code 99
+} -body {
+    deck_text
+} -cleanup {
+    set latch::code $saved
+} -returnCodes error -match glob -result "the stage has * units a bank, the line's code 99 needs more"
+
 cleanupTests
