@@ -208,7 +208,7 @@ The sizing file says which command generated it and where its least margin lies.
 | independent | seed + samples onwards, none of which the sizing used | N | the unscaled correction within the reach at code N | every sample at every corner is inside |
 | one fewer | the sizing's own seeds | N - 2 and N - 1 | the sizing's own: scaled, one unit to spare, on a bank of N - 1 | at least one sample is uncovered; the command names each |
 
-Without every code simulated, the one-fewer run counts the units that a sample needs from the mean step of its bank. `prove` prints both margin tables, the count of stage-bench transients against a budget of 3 x corners x samples x (2N + 8), and the wall time, and exits with an error when either run fails. `make prove-short` runs both on tests/cases/size/small.spec (ff_cold and ff_hot, 8 samples) with the committed tests/cases/size/small.tcl, which `size` wrote from that spec, and `make test` runs it. On the moved bank it took 4 min 35 s alone, pinned to 2 cores (runs/sizing.md).
+Without every code simulated, the one-fewer run counts the units that a sample needs from the mean step of its bank. `prove` prints both margin tables, the count of stage-bench transients against a budget of 3 x corners x samples x (2N + 8), and the wall time, and exits with an error when either run fails. `make prove-short` runs both on tests/cases/size/small.spec (ff_cold and ff_hot, 8 samples) with the committed tests/cases/size/small.tcl, which `size` wrote from that spec, and `make test` runs it. On the moved bank it took 4 min 35 s alone and 304 s inside a whole CI run of 27 min 58 s, both pinned to 2 cores (runs/sizing.md).
 
 ### Plots
 

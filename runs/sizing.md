@@ -44,7 +44,7 @@ The proving runs of this tests/cases/size/small.tcl:
 
 ![one unit fewer](sizing-small-one-fewer.png)
 
-The proving runs took 274.4 s by the tool's count, 4 min 35 s in all, pinned to 2 cores with other runs on the other cores.
+The proving runs took 274.4 s by the tool's count, 4 min 35 s in all, pinned to 2 cores with other runs on the other cores. In the clean-clone CI run of commit f435bc6 pinned to 2 cores (`HOME= taskset -c 0,1 bash .ci/run`, 27 min 58 s in all, exit status 0, SIGNOFF OPEN with every open item listed, 377 tcltest cases passed) the tool counted 304.1 s, inside the 8 minutes that the short form may take. The unit tests took 3 min 26 s of that run. The latch bench and the sign-off run were not timed apart.
 
 ## Small spec on the sense-amplifier latch
 

@@ -11,7 +11,7 @@ Run: `taskset -c 6,7 make signoff` on commit 13c1348 (sizing/tdc16.tcl as commit
 | sf | 0.836 | 0.970 | 96.72 | 92.26 | 4.46 | 6 |
 | fs | 0.796 | 1.001 | 102.50 | 95.52 | 6.98 | 3 |
 
-Both rows pass at every corner. The least step over all corners is 0.616 ps at fast, against the specification's 0.5 ps, and the greatest is 1.334 ps at slow, against 3.0 ps. The least step of every corner lies in the data bank at its last unit (unit 15 at tt), and the greatest in the clock bank at its first, because the step falls along a bank on the inner node. The same run's faults check applied tests/faults/unit_half_width.patch and the row spec:trim_step_min failed on the patched copy, as it must.
+Both rows pass at every corner. The least step over all corners is 0.616 ps at fast, against the specification's 0.5 ps, and the greatest is 1.334 ps at slow, against 3.0 ps. The least step of every corner lies in the data bank at its last unit (unit 15 at tt), and the greatest in the clock bank at its first, because the step falls along a bank on the inner node. The same run's faults check applied tests/faults/unit_half_width.patch and the row spec:trim_step_min failed on the patched copy, as it must. In the clean-clone CI run of commit f435bc6 (runs/sizing.md) the patched copy stepped 0.368 ps at least at fast, 0.415 ps at fast_hot, 0.483 to 0.486 ps at tt, sf and fs, and 0.666 ps at slow.
 
 The two elements are alike in the starting sizes and no skew units are drawn, so the skew at code 0 is only 4.5 to 7.0 ps, from the speed-up and the wiring of C and D, and every corner needs clock code 2 to 7 to reach a 10 ps stage. The extracted elements are about half as slow again as on the schematic (99.65 against 67.29 ps for the clock element at tt), because the inner node carries about 3.2 fF of its own wiring, which the layout runs on a metal2 track over the bank to feed both ends of its gate strip. The step is hardly changed by it: 0.978 ps for the first clock unit at tt against 0.986 ps for a unit added on the schematic (runs/unit.md).
 
