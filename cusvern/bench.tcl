@@ -16,8 +16,11 @@ namespace eval cusvern::bench {
     variable step_ps 2
     variable fine_step_ps 1
 
-    # loads of the delay fit, as fractions of the stage's own bank
-    variable load_fractions {0 0.25 0.5 0.75 1}
+    # Loads of the delay fit, as fractions of the stage's own bank. On the
+    # inner node the step of a unit falls by up to a tenth along a bank of 16
+    # (runs/unit.md), and over the whole bank the line left up to 0.15 ps at
+    # a point, so the fit spans the first half, where the first codes lie.
+    variable load_fractions {0 0.125 0.25 0.375 0.5}
 
     # inner nodes of the stage under test, which carry the banks
     variable inner {clock xdut.cm data xdut.dm}

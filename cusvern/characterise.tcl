@@ -3,11 +3,8 @@ namespace eval cusvern::characterise {
     variable widths {0.30 0.40}
     variable lengths {0.13 0.16 0.20 0.26 0.32 0.40}
 
-    # A delay fit whose worst point lies further from its line is flagged. On
-    # the inner node the step of a unit falls by up to a tenth along a bank of
-    # 16 (runs/unit.md), which leaves up to 0.15 ps at a point, and the unit
-    # rules read steps simulated directly, not through the fit.
-    variable residual_max_ps 0.25
+    # a delay fit whose worst point lies further from its line is flagged
+    variable residual_max_ps 0.1
 }
 
 proc cusvern::characterise::fail {message} {

@@ -34,18 +34,18 @@ proc cusvern::flow::netlists {root sizing folder} {
 # 0 and the energy of the stage under test and its latch, at code 0 and with
 # every unit enabled.
 proc cusvern::flow::energy {corners netlists kit folder} {
-    per_corner $corners $folder energy "energy runs" $kit \
-        [list cusvern::bench::energy_deck CORNER $netlists $kit] [cusvern::bench::energy_expected]
+    per_corner $corners $netlists $kit $folder energy "energy runs" cusvern::bench::energy_deck \
+        [cusvern::bench::energy_expected]
 }
 
-# One nominal run a corner in folder/CORNER/name, from a deck command whose
-# word CORNER stands for the corner. Returns the results by corner and the
-# count of transients.
-proc cusvern::flow::per_corner {corners folder name label kit deck expected} {
+# One nominal run a corner in folder/CORNER/name, from a deck proc that
+# takes the corner, the netlists and the kit. Returns the results by corner
+# and the count of transients.
+proc cusvern::flow::per_corner {corners netlists kit folder name label deck expected} {
     set jobs {}
     foreach corner $corners {
-        set command [lmap word $deck {expr {$word eq "CORNER" ? $corner : $word}}]
-        lappend jobs [cusvern::runner::job [file join $folder [dict get $corner name] $name] [{*}$command] $kit]
+        lappend jobs [cusvern::runner::job [file join $folder [dict get $corner name] $name] \
+            [$deck $corner $netlists $kit] $kit]
     }
     set manifest [file join $folder $name.manifest]
     cusvern::runner::write_manifest $manifest $jobs
@@ -330,8 +330,8 @@ proc cusvern::flow::banks {root spec corners sizes folder} {
 }
 
 proc cusvern::flow::bank_runs {corners netlists kit size folder} {
-    per_corner $corners $folder bank "bank sweeps" $kit \
-        [list cusvern::bench::bank_deck CORNER $netlists $kit] [cusvern::bench::bank_expected $size]
+    per_corner $corners $netlists $kit $folder bank "bank sweeps" cusvern::bench::bank_deck \
+        [cusvern::bench::bank_expected $size]
 }
 
 # The rising delays of each bank at codes 0 to size, by corner, from the

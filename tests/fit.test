@@ -35,18 +35,18 @@ test fit-residual "the residual is the worst distance from the line" -body {
 } -result {slope 4.000000 intercept 100.100000 residual 0.400000}
 
 test fit-flag-just-past "a point just past the residual tolerance is flagged" -body {
-    set fit [cusvern::fit::line {0 1 2 3 4} {100 104 108.31275 112 116}]
+    set fit [cusvern::fit::line {0 1 2 3 4} {100 104 108.1252 112 116}]
     cusvern::characterise::flagged [dict create tt [corner tt [dict get $fit residual] 0.0]]
-} -result {{tt: the clock delay fit leaves 0.2502 ps at a point, above 0.25 ps}}
+} -result {{tt: the clock delay fit leaves 0.1002 ps at a point, above 0.1 ps}}
 
 test fit-flag-just-inside "a point just inside the tolerance is not flagged" -body {
-    set fit [cusvern::fit::line {0 1 2 3 4} {100 104 108.31225 112 116}]
+    set fit [cusvern::fit::line {0 1 2 3 4} {100 104 108.1248 112 116}]
     cusvern::characterise::flagged [dict create tt [corner tt [dict get $fit residual] 0.0]]
 } -result {}
 
 test fit-flag-data "the data fit is flagged as well" -body {
     cusvern::characterise::flagged [dict create ss_hot [corner ss_hot 0.01 0.35]]
-} -result {{ss_hot: the data delay fit leaves 0.3500 ps at a point, above 0.25 ps}}
+} -result {{ss_hot: the data delay fit leaves 0.3500 ps at a point, above 0.1 ps}}
 
 test fit-flag-nan "a residual that is no number is flagged" -body {
     llength [cusvern::characterise::flagged [dict create tt [corner tt NaN 0.0]]]

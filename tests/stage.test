@@ -91,9 +91,8 @@ foreach line {clock data} {
 
 # An added unit is a seventeenth unit beside the bank, so it steps about as
 # a unit of the bank does. Its half-width copy steps about half as much, and
-# a disabled unit slows the element by 0.9 to 1.5 times what an enabled one
-# adds on the starting sizes (runs/unit.md), so anything from zero to twice
-# the step passes and a swapped state does not.
+# at tt a disabled unit of the starting sizes slows the element by 1.07 to
+# 1.09 times what an enabled one adds (runs/unit.md).
 foreach line {clock data} {
     test stage-added-$line "a $line unit added to the inner node steps as a unit of the bank, its half-width copy about half" -body {
         set step [dict get $figures unit_step_${line}_${drawn}_ps]
@@ -107,7 +106,7 @@ foreach line {clock data} {
         if {!($copy / $step > 0.4 && $copy / $step < 0.7)} {
             lappend problems [format "half-width copy %.3f ps against %.3f ps" $copy $step]
         }
-        if {!($off > 0 && $off < 2 * $step)} {
+        if {!($off / $step > 0.9 && $off / $step < 1.3)} {
             lappend problems [format "d_off %.3f ps against a step of %.3f ps" $off $step]
         }
         if {!([dict get $figures unit_fall_${line}_${drawn}_ps] > 0)} {
@@ -121,18 +120,23 @@ test stage-fit-linear "the delay is linear in the load at tt" -body {
     cusvern::characterise::flagged $fits
 } -result {}
 
-# without mismatch the two latches differ only by their input slopes, so the
-# code width at their decisions lies near the crossing skew, which is 1.7 ps at
-# tt for the alike elements of the starting sizes
+# Without mismatch the two latches differ only by their input slopes, so the
+# code width at their decisions lies near the crossing skew. The alike
+# elements of the starting sizes cross only 1.7 ps apart at tt, so this stage
+# draws four skew units on its clock node.
 test stage-width-nominal "the code width at the latch decisions follows the crossing skew at tt" -body {
-    set deck [cusvern::bench::sample_deck $tt $netlists ihp-sg13g2 $candidates "" $figures]
+    set sizing [file join $folder skewed.tcl]
+    cusvern::sizing::write $sizing {"stage-width-nominal: four clock skew units"} \
+        [dict replace [cusvern::sizing::read_all [file join $root sizing tdc16.tcl]] skew_units 4]
+    set skewed [cusvern::flow::netlists $root $sizing [file join $folder skewed]]
+    set deck [cusvern::bench::sample_deck $tt $skewed ihp-sg13g2 $candidates "" $figures]
     set job [cusvern::runner::job [file join $folder nominal] $deck ihp-sg13g2]
     cusvern::runner::write_manifest [file join $folder nominal.manifest] [list $job]
     cusvern::runner::pool [file join $folder nominal.manifest] 1 "nominal run"
     set result [cusvern::runner::result [file join $folder nominal] [cusvern::bench::sample_expected $candidates]]
     set width [expr {[dict get $result threshold_q_ps] - [dict get $result threshold_q_prev_ps]}]
     set skew [expr {[dict get $result skew_out_ps] - [dict get $result skew_in_ps]}]
-    if {!($skew > 1) || abs($width - $skew) > 2} {
+    if {!($skew > 2) || abs($width - $skew) > 2} {
         return [format "width %.3f ps against a crossing skew of %.3f ps" $width $skew]
     }
     return near

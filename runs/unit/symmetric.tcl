@@ -1,10 +1,11 @@
-# written for runs/unit.md: the symmetric starting element sizes of commit 41fba85
-# with the chosen unit, 0.30 x 0.20 um, on the inner node
+# written by runs/unit/sizings.tcl for runs/unit.md
+# symmetric starting elements, unit 0.30 x 0.20 um
 
 set trim_n 16
 set skew_units 0
 set unit_w 0.30
 set unit_l 0.20
+
 set element_l 0.13
 set clock_wn1 0.50
 set clock_wp1 1.00

@@ -1,10 +1,11 @@
-# written for runs/unit.md: the symmetric starting element sizes of commit 41fba85 times 2,
-# so that its converted-edge devices match k2_l020, with the unit 0.30 x 0.20 um
+# written by runs/unit/sizings.tcl for runs/unit.md
+# symmetric starting elements twice as wide, unit 0.30 x 0.20 um
 
 set trim_n 16
 set skew_units 0
 set unit_w 0.30
 set unit_l 0.20
+
 set element_l 0.13
 set clock_wn1 1.00
 set clock_wp1 2.00

@@ -152,7 +152,7 @@ The stage bench instantiates the xschem netlists of tdc_stage and tdc_latch, bui
 
 | run | where | transients | figures |
 |---|---|---|---|
-| fit | every corner, no mismatch | 5 | rising delay of each element with 0, 4, 8, 12 and 16 units of its own bank enabled, falling delays, candidate charges |
+| fit | every corner, no mismatch | 5 | rising delay of each element with 0, 2, 4, 6 and 8 of the 16 units of its own bank enabled, falling delays, candidate charges |
 | direct | every corner, no mismatch | 3 | delay added by TC[0] and by TD[0] driven to VSS |
 | added unit | every corner and candidate, and its half-width copy, no mismatch | 3, and 1 without a unit | rising and falling delays of both elements with one candidate added to each inner node, disabled, then enabled on the clock node, then on the data node, and once with no unit added |
 | bank | every corner, no mismatch, on a sized cell | 2N + 1 | each bank alone over every code, 0 to +N on the clock bank and 0 to -N on the data bank, with both edges of both elements, and the energy of the stage under test and its latch at codes 0, +N and -N |
@@ -160,7 +160,7 @@ The stage bench instantiates the xschem netlists of tdc_stage and tdc_latch, bui
 | energy | every corner, no mismatch, on a sized cell | 2 | element delays, and the energy drawn from the supplies of the stage under test and of its latch over one rising and one falling edge, at code 0 and with every unit of both banks enabled |
 | sample with codes | every corner and sample, on a sized cell | 17, and 1 for each code | as sample, and then the rising and falling delays of both elements with both banks at each code given |
 
-The load of a fit point is its count of enabled units times the charge of one drawn unit up to mid-supply, over half the supply, in fF. Units rather than ideal capacitors load the fit, because a unit draws its charge between its threshold and mid-supply, and on the data element a fit with ideal capacitors predicted the step of one unit 19 % short of the direct simulation at tt (runs/characterisation.md). A straight line is fitted by least squares to each element's delay, and a fit whose worst point lies more than 0.25 ps from its line is flagged and stops the run before the samples. On the inner node the delay bends a little with the load, because the step of a unit falls by up to a tenth along a bank of 16 (runs/unit.md). Each candidate unit hangs enabled and disabled on copies of the two inner nodes, so it loads nothing, and the difference of its gate charges up to the output's mid-supply crossing, times the fit's slope, is its fitted step, which the samples carry into the first count. Candidates are 0.30 and 0.40 um wide, 0.13 to 0.40 um long, with the drawn unit among them.
+The load of a fit point is its count of enabled units times the charge of one drawn unit up to mid-supply, over half the supply, in fF. Units rather than ideal capacitors load the fit, because a unit draws its charge between its threshold and mid-supply, and on the data element a fit with ideal capacitors predicted the step of one unit 19 % short of the direct simulation at tt (runs/characterisation.md). A straight line is fitted by least squares to each element's delay, and a fit whose worst point lies more than 0.1 ps from its line is flagged and stops the run before the samples. On the inner node the delay bends with the load, because the step of a unit falls by up to a tenth along a bank of 16 (runs/unit.md), so the fit spans the first half of the bank, where the first codes lie. Over the whole bank the line left up to 0.15 ps at a point. Each candidate unit hangs enabled and disabled on copies of the two inner nodes, so it loads nothing, and the difference of its gate charges up to the output's mid-supply crossing, times the fit's slope, is its fitted step, which the samples carry into the first count. Candidates are 0.30 and 0.40 um wide, 0.13 to 0.40 um long, with the drawn unit among them.
 
 The unit rules read steps simulated directly instead. Every candidate and its half-width copy, as the unit_half_width fault draws it, is added once to each inner node of the stage under test, beside its bank at code 0, with an enable line of its own. Its delay disabled against the run without an added unit is d_off, and the delay that enabling it adds is its step s, on the converted edge and on the trailing edge.
 

@@ -31,7 +31,7 @@ The cells are those of sizing/tdc16.tcl (k2_l020 of runs/unit.md): skewed elemen
 
 8 units is the least count that a direct run covered, since 7 did not. The least margin is 2 units at ff_hot sample 5 (seed 6). The tool's energy of one conversion with every unit of both banks enabled is 2.295 pJ at ff_cold and 2.394 pJ at ff_hot, of which 56.2 and 60.0 fJ a stage are the latch's, so the run ends with the energy error after writing the sizing file, as `--over-energy` asks. The widening is now large and positive, because the skewed elements' trailing edges are slow; it is not yet the pulse widening of DR-25.
 
-The first invocation stopped after the unit choice on a fault of the tool that this record's commit mends (the candidate table overwrote the characterisation rows), and the resumed run kept every finished run folder.
+The first invocation stopped after the unit choice on a fault of the tool that this record's commit mends (the candidate table overwrote the characterisation rows), and the resumed run kept every finished run folder. The same sizing was run again from the start with the delay fit over the first half of the bank and its residual flag back at 0.1 ps (`taskset -c 0-5 tclsh cusvern/cusvern.tcl size tests/cases/size/small.spec --sizing tests/cases/size/small.tcl --out build/size/small2 --over-energy --workers 6`, 6 workers, 1520 transients, 7 min 15 s). The largest residual fell from 0.122 ps to 0.036 ps (data element, ff_hot), the fitted steps asked for 8 units at a drawn skew of +10 in both runs, and the model, the bank sweeps, both direct runs and the sizing file came out the same, byte for byte.
 
 ![coverage of the small sizing on the moved bank](sizing-small-coverage.png)
 

@@ -4,7 +4,7 @@ The trim banks sit on the inner node of each element since design review DR-19. 
 
 ## Sizes and runs
 
-runs/unit/sizings.tcl writes the nine sizing files k1_l020 to k3_l040. The converted-edge devices of both elements are the starting sizes of commit 41fba85 (first inverter's nmos 0.50 um, second inverter's pmos 0.80 um) times 1, 2 and 3, the restoring devices are 0.50 and 0.20 um at every factor, and the unit is 0.30 um wide and 0.20, 0.26 or 0.40 um long. Every bank holds 16 units with no skew units, and the latch and the speed-up (0.30 um) are those of the starting sizes. runs/unit/symmetric.tcl holds the symmetric starting elements of commit 41fba85 with the chosen unit, and runs/unit/symmetric2.tcl the same elements twice as wide, whose converted-edge devices equal those of k2_l020.
+runs/unit/sizings.tcl writes the nine sizing files k1_l020 to k3_l040. The converted-edge devices of both elements are the starting sizes of commit 41fba85 (first inverter's nmos 0.50 um, second inverter's pmos 0.80 um) times 1, 2 and 3, the restoring devices are 0.50 and 0.20 um at every factor, and the unit is 0.30 um wide and 0.20, 0.26 or 0.40 um long. Every bank holds 16 units with no skew units, and the latch and the speed-up (0.30 um) are those of the starting sizes. It also writes runs/unit/symmetric.tcl, the symmetric starting elements of commit 41fba85 with the chosen unit, and runs/unit/symmetric2.tcl, the same elements twice as wide, whose converted-edge devices equal those of k2_l020.
 
 | run | commit | command | workers | wall time |
 |---|---|---|---|---|
@@ -81,6 +81,6 @@ sf at 1.08 V and 125 C and fs at 1.32 V and -40 C were run on sizing/tdc16.tcl (
 
 ## Time step and read time
 
-The bank sweep of k3_l026 at ff_hot was run at four time steps by a script outside the repository that set cusvern::bench::step_ps, on the bench of commit 309c31f. At a 5 ps time step the first steps of the clock bank read 0.913, 0.856, 0.816, 0.792 ps for the first codes, against 0.853, 0.845, 0.838, 0.834 ps at 0.5 ps. At 2 ps they lay within 0.03 ps and at 1 ps within 0.005 ps of the 0.5 ps run, so the fits and the added units run at 1 ps and the rest at 2 ps. The delay fit's worst point lies up to 0.15 ps from its line on the chosen sizes, because the step falls along the bank, so the tool flags a fit only above 0.25 ps.
+The bank sweep of k3_l026 at ff_hot was run at four time steps by a script outside the repository that set cusvern::bench::step_ps, on the bench of commit 309c31f. At a 5 ps time step the first steps of the clock bank read 0.913, 0.856, 0.816, 0.792 ps for the first codes, against 0.853, 0.845, 0.838, 0.834 ps at 0.5 ps. At 2 ps they lay within 0.03 ps and at 1 ps within 0.005 ps of the 0.5 ps run, so the fits and the added units run at 1 ps and the rest at 2 ps. Over the whole bank the delay fit's worst point lay up to 0.15 ps from its line on the chosen sizes (these runs, with the fit over 16 units and a flag at 0.25 ps), because the step falls along the bank. The tool now fits the first half of the bank and flags a fit above 0.1 ps again.
 
 The first sample run of k2_l020 read each latch four element delays after its clock edge, as the stage bench did for the earlier, slower elements, and gave a code-width sigma of 28.7 ps at ss_cold and 10.0 ps at ss_hot. The latch had not decided at that read: at ss_cold, seed 1, the first threshold read 79.84 ps with four delays, 41.70 ps with eight and 40.97 ps with 12, 16 and 24 delays. The stage bench and the latch bench now read 12 delays after the clock edge, and the run above is the one made after that change. The same run of k3_l026 with the early read failed six samples at ss_cold and was not repeated.
