@@ -122,8 +122,9 @@ test stage-fit-linear "the delay is linear in the load at tt" -body {
 
 # Without mismatch the two latches differ only by their input slopes, so the
 # code width at their decisions lies near the crossing skew. The alike
-# elements of the starting sizes cross only 1.7 ps apart at tt, so this stage
-# draws four skew units on its clock node.
+# elements of the starting sizes cross only 1.66 ps apart at tt, so this stage
+# draws four skew units on its clock node, which cross 10.45 ps apart
+# (runs/unit.md, section "Code width at the nominal latch decisions").
 test stage-width-nominal "the code width at the latch decisions follows the crossing skew at tt" -body {
     set sizing [file join $folder skewed.tcl]
     cusvern::sizing::write $sizing {"stage-width-nominal: four clock skew units"} \

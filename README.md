@@ -152,7 +152,7 @@ The stage bench instantiates the xschem netlists of tdc_stage and tdc_latch, bui
 
 | run | where | transients | figures |
 |---|---|---|---|
-| fit | every corner, no mismatch | 5 | rising delay of each element with 0, 2, 4, 6 and 8 of the 16 units of its own bank enabled, falling delays, candidate charges |
+| fit | every corner, no mismatch | 5 | rising delay of each element with none, an eighth, a quarter, three eighths and half of the units of its own bank enabled (0, 2, 4, 6 and 8 of 16), falling delays, candidate charges |
 | direct | every corner, no mismatch | 3 | delay added by TC[0] and by TD[0] driven to VSS |
 | added unit | every corner and candidate, and its half-width copy, no mismatch | 3, and 1 without a unit | rising and falling delays of both elements with one candidate added to each inner node, disabled, then enabled on the clock node, then on the data node, and once with no unit added |
 | bank | every corner, no mismatch, on a sized cell | 2N + 1 | each bank alone over every code, 0 to +N on the clock bank and 0 to -N on the data bank, with both edges of both elements, and the energy of the stage under test and its latch at codes 0, +N and -N |

@@ -84,3 +84,7 @@ sf at 1.08 V and 125 C and fs at 1.32 V and -40 C were run on sizing/tdc16.tcl (
 The bank sweep of k3_l026 at ff_hot was run at four time steps by a script outside the repository that set cusvern::bench::step_ps, on the bench of commit 309c31f. At a 5 ps time step the first steps of the clock bank read 0.913, 0.856, 0.816, 0.792 ps for the first codes, against 0.853, 0.845, 0.838, 0.834 ps at 0.5 ps. At 2 ps they lay within 0.03 ps and at 1 ps within 0.005 ps of the 0.5 ps run, so the fits and the added units run at 1 ps and the rest at 2 ps. Over the whole bank the delay fit's worst point lay up to 0.15 ps from its line on the chosen sizes (these runs, with the fit over 16 units and a flag at 0.25 ps), because the step falls along the bank. The tool now fits the first half of the bank and flags a fit above 0.1 ps again.
 
 The first sample run of k2_l020 read each latch four element delays after its clock edge, as the stage bench did for the earlier, slower elements, and gave a code-width sigma of 28.7 ps at ss_cold and 10.0 ps at ss_hot. The latch had not decided at that read: at ss_cold, seed 1, the first threshold read 79.84 ps with four delays, 41.70 ps with eight and 40.97 ps with 12, 16 and 24 delays. The stage bench and the latch bench now read 12 delays after the clock edge, and the run above is the one made after that change. The same run of k3_l026 with the early read failed six samples at ss_cold and was not repeated.
+
+## Code width at the nominal latch decisions
+
+`tclsh runs/unit/nominal_width.tcl build/nominal_width` on commit 890ea76 with that script added (after `make netlist`, 2 workers, 2 min 55 s) builds the deck of the test stage-width-nominal at tt without mismatch on sizing/tdc16.tcl, once with no skew units and once with four on the clock node. The alike elements of k2_l020 cross 1.662 ps apart with no skew unit, and the code width at the latch decisions is 1.849 ps. With four skew units the crossing skew is 10.454 ps and the code width 10.517 ps, so each skew unit adds about 2.2 ps, near d_off plus s of one unit at tt. The test draws the four skew units and holds the crossing skew above 2 ps and the code width within 2 ps of it.
