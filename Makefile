@@ -13,7 +13,7 @@ NETLISTS = $(CELLS:%=$(netlist_dir)/%.spice)
 LAYOUTS = $(CELLS:%=build/gds/%.gds)
 DECKS = build/benches/trim.sp
 
-.PHONY: all cells netlist layout decks size size-check prove prove-short signoff test unit-tests pending env-check clean hand-step latch-hold widen-check latch-bench trim-plot FORCE
+.PHONY: all cells netlist layout decks size size-check prove prove-short signoff test unit-tests pending env-check clean hand-step latch-hold widen-check latch-bench latch-extracted trim-plot FORCE
 
 SPEC = spec/tdc16.spec
 
@@ -124,12 +124,23 @@ latch-hold: $(netlist_dir)/tdc_latch.spice
 	@grep -E "^q_[ab]_" build/latch_hold/latch_hold.log
 
 # Every case of the latch bench at every corner of the limits file, one run
-# folder a corner. signoff runs no bench that no spec row names, so the bench
-# runs here and its own check fails the target.
+# folder a corner, then the memory and energy searches, one run folder a
+# search. signoff runs no bench that no spec row names, so the bench runs
+# here and its own checks fail the target. Both parts run before it fails.
 LATCH_NETLIST ?= $(netlist_dir)/tdc_latch.spice
 LATCH_RUNS ?= build/latch_bench
 latch-bench: $(netlist_dir)/tdc_stage.spice $(LATCH_NETLIST) | env-check
-	tclsh benches/latch_bench.tcl $(LIMITS) $(netlist_dir)/tdc_stage.spice $(LATCH_NETLIST) $(LATCH_RUNS)
+	status=0; \
+	tclsh benches/latch_bench.tcl $(LIMITS) $(netlist_dir)/tdc_stage.spice $(LATCH_NETLIST) $(LATCH_RUNS) || status=1; \
+	tclsh benches/latch_memory.tcl $(SPEC) $(LIMITS) $(netlist_dir)/tdc_stage.spice $(LATCH_NETLIST) $(LATCH_RUNS)/memory || status=1; \
+	exit $$status
+
+# The memory searches at tt on the extracted latch, beside the schematic
+# stage, for the threshold against the schematic's
+latch-extracted: cells
+	@mkdir -p build/latch_extracted
+	signoff extract signoff/tdc16.toml tdc_latch --out build/latch_extracted/signoff --to build/latch_extracted
+	tclsh benches/latch_memory.tcl $(SPEC) $(LIMITS) $(netlist_dir)/tdc_stage.spice build/latch_extracted/tdc_latch.spice build/latch_extracted/memory tt
 
 # Stage skew against code at every corner of the locked limits, from the trim
 # tables of the last signoff run, with the LSB of the spec

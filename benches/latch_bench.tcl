@@ -385,9 +385,13 @@ proc latch::deck {corner stage latch kit} {
     lappend lines "echo \"latches = $latches\"" "echo \"vdd = $vdd\"" "echo \"transients = \$transients\""
     lappend lines ".endc" "" ".end"
 
-    # A vector that let creates after a transient lives in that transient's
-    # plot and is gone after the next one, so every vector that the control
-    # lines keep is created before the first transient, in the constant plot.
+    return [kept $lines]
+}
+
+# A vector that let creates after a transient lives in that transient's plot
+# and is gone after the next one, so every vector that the control lines keep
+# is created before the first transient, in the constant plot.
+proc latch::kept {lines} {
     set text [join $lines \n]
     set measured {}
     foreach {-> name} [regexp -all -inline -line {^\s*meas tran (\w+)} $text] {

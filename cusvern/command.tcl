@@ -2,7 +2,7 @@ namespace eval cusvern {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable usage "usage: cusvern.tcl size SPEC \[--check\] \[--workers N\] \[--out FOLDER\] \[--sizing FILE\] \[--resume\] \[--over-energy\]
        cusvern.tcl prove SPEC \[--workers N\] \[--out FOLDER\] \[--sizing FILE\] \[--resume\]
-       cusvern.tcl unit SPEC \[--workers N\] \[--out FOLDER\] \[--sizing FILE\] \[--resume\] \[--samples\]"
+       cusvern.tcl unit SPEC \[--workers N\] \[--out FOLDER\] \[--sizing FILE\] \[--resume\] \[--samples \[--mismatch latch|stage\]\]"
 }
 
 proc cusvern::usage_error {message} {
@@ -33,7 +33,7 @@ proc cusvern::main {arguments} {
 
 # Options of size and prove. Returns a dict of them.
 proc cusvern::options {command arguments} {
-    set options [dict create check 0 workers 0 out "" sizing "" spec "" resume 0 over_energy 0 samples 0]
+    set options [dict create check 0 workers 0 out "" sizing "" spec "" resume 0 over_energy 0 samples 0 mismatch all]
     while {[llength $arguments] > 0} {
         set arguments [lassign $arguments word]
         switch -- $word {
@@ -51,6 +51,16 @@ proc cusvern::options {command arguments} {
                     usage_error "$command takes no --samples"
                 }
                 dict set options samples 1
+            }
+            --mismatch {
+                if {$command ne "unit"} {
+                    usage_error "$command takes no --mismatch"
+                }
+                set arguments [lassign $arguments value]
+                if {$value ni {latch stage}} {
+                    usage_error "--mismatch takes latch or stage, not '$value'"
+                }
+                dict set options mismatch $value
             }
             --over-energy {
                 if {$command ne "size"} {
@@ -82,6 +92,9 @@ proc cusvern::options {command arguments} {
     }
     if {[dict get $options spec] eq ""} {
         usage_error "no spec file given"
+    }
+    if {[dict get $options mismatch] ne "all" && ![dict get $options samples]} {
+        usage_error "--mismatch needs --samples"
     }
     return $options
 }
@@ -347,8 +360,14 @@ proc cusvern::unit {args} {
 
     set needs ""
     if {$samples} {
-        puts "\nstage bench at [expr {[llength $corners] * [dict get $spec samples]}] corner samples"
-        lassign [cusvern::characterise::samples $spec $corners $fits $netlists [list $drawn] $out $workers] rows count
+        set sampled $netlists
+        if {$mismatch eq "latch"} {
+            lset sampled 0 [cusvern::flow::without_mismatch [lindex $netlists 0] [file join $out netlist_latch_mismatch]]
+        } elseif {$mismatch eq "stage"} {
+            lset sampled 1 [cusvern::flow::without_mismatch [lindex $netlists 1] [file join $out netlist_stage_mismatch]]
+        }
+        puts "\nstage bench at [expr {[llength $corners] * [dict get $spec samples]}] corner samples, mismatch in [dict get {all "every device" latch "the latches only" stage "the stages only"} $mismatch]"
+        lassign [cusvern::characterise::samples $spec $corners $fits $sampled [list $drawn] $out $workers] rows count
         incr transients $count
         set summary [cusvern::characterise::summary $rows $corners $drawn]
         cusvern::characterise::write_csv [file join $out characterisation.csv] $rows

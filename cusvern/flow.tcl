@@ -30,6 +30,38 @@ proc cusvern::flow::netlists {root sizing folder} {
     return $paths
 }
 
+# A copy of a netlist in folder whose kit devices draw no mismatch, so the
+# samples of a stage bench vary only the other cell. Returns its path.
+proc cusvern::flow::without_mismatch {netlist folder} {
+    if {![file isfile $netlist]} {
+        fail "no netlist at $netlist"
+    }
+    set file [open $netlist]
+    set text [read $file]
+    close $file
+    set devices 0
+    set lines {}
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^x\S+(\s+\S+){4}\s+sg13_(lv|hv)_(n|p)mos\M} $line]} {
+            if {[regexp -nocase {\mmm_ok\s*=} $line]} {
+                fail "$netlist: a device sets mm_ok already: $line"
+            }
+            append line " mm_ok=0"
+            incr devices
+        }
+        lappend lines $line
+    }
+    if {$devices == 0} {
+        fail "$netlist holds no kit device"
+    }
+    file mkdir $folder
+    set path [file join $folder [file tail $netlist]]
+    set file [open $path w]
+    puts -nonewline $file [join $lines \n]
+    close $file
+    return $path
+}
+
 # Per corner without mismatch, on the sized cells: the element delays at code
 # 0 and the energy of the stage under test and its latch, at code 0 and with
 # every unit enabled.

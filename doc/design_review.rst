@@ -157,7 +157,7 @@ The first sizing of tdc16 on the starting cells found no covering count, and the
      - The latches take 0.85 pJ of the 2 pJ and remember their last decision.
      - high
      - A latch of at most 20 fJ a decision that sets every internal node of its sense stage while its clock is low.
-     - Shown and still open, ``case:latch-memory`` and ``case:latch-energy``. The bank sweeps of runs/unit.md put the latch's supply at 34 to 58 fJ over one rising and one falling edge at code 0.
+     - Fixed at schematic level for the memory and the energy, with the lean tdc_latch, whose five reset devices hold the tail as well as OP, ON, X1 and X2 at VDD while C is low. The memory searches of ``make latch-bench`` (README, Latch bench) hold its threshold within 0.048 ps after a leading decision of 0 or 1 that ended 1 ns or 1 us before, at the six corners of the limits file, and a decision draws at most 18.77 fJ (fast_hot) one LSB or more from its threshold at those and at the spec's other five corners (runs/latch-memory.md). The same bench fails the sense-amplifier latch of commit 95b9114 at tt with 2.23 ps and 54.87 fJ. A decision at balance draws up to 24.54 fJ and is read, not held to the limit. runs/latch-memory.md compares the draw at tt with a hand calculation of the switched capacitance (10.22 and 13.75 fJ against 11.02 and 14.81 fJ simulated). tests/latch_memory.test holds the checks just inside and just past both limits (memory-inside, memory-past, memory-past-down, energy-inside, energy-past, energy-past-near, energy-alone-inside, energy-alone-past), the greatest and the spread picked in both orders (memory-spread-order, energy-greatest, energy-alone-order) and missing or garbled figures and logs (memory-figure-missing, memory-figure-garbled, memory-log-garbled, memory-log-missing, memory-log-failed, energy-alone-garbled, energy-alone-log-missing), which fail. The latch's share of the code-width sigma at tt, ss_cold and ff_cold, against the present latch's, is in runs/latch-share.md: the lean latch nearly doubles it, and the small spec sizes at 15 units against 8 (runs/sizing.md). ``make latch-extracted`` puts the extracted threshold at tt 2.65 to 2.71 ps before the schematic's, inside 5 ps, with the wiring of every internal net recorded in runs/latch-memory.md. The extracted latch draws 35.93 fJ a decision at tt, which weighs on the energy row after extraction (``tdc16:spec:energy``).
    * - DR-21
      - The widening rule at every code asks for a reach that no calibration uses.
      - medium

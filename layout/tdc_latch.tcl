@@ -5,47 +5,60 @@ drc off
 
 # Columns from left to right, each a pmos over an nmos, or "-" for none.
 # A device is name, left, gate and right net, then its width and length
-# names. VDD and VSS terminals go straight to their rails, every other net to
-# its track. The sense amplifier is mirrored about its bridge column, so
-# the two halves and their cross-coupled nets are drawn alike.
+# names. Neighbouring columns share their facing diffusion when every row
+# with a device on both sides carries one net there. The sense amplifier is
+# mirrored about the bridge column: the cross-coupled nmos, the input pair
+# and the tail half of each side share one diffusion, with the resets of X1
+# and X2 right above their diffusions. Only the tail reset has no mirror.
 set columns {
-    {{MIP VDD D DB latch_inv_wp latch_l}       {MIN VSS D DB latch_inv_wn latch_l}}
-    {{MUP VDD DB DD latch_buf_wp latch_l}      {MUN VSS DB DD latch_buf_wn latch_l}}
-    {{MAP VDD OP OPB latch_buf_wp latch_l}     {MAN VSS OP OPB latch_buf_wn latch_l}}
-    {{MR3 VDD C X1 latch_reset_w latch_l}      {MI1 T DD X1 latch_in_w latch_l}}
-    {{MR1 VDD C OP latch_reset_w latch_l}      {MT1 VSS C T latch_tail_w latch_l}}
-    {{MP1 VDD ON OP latch_cross_wp latch_l}    {MN1 X1 ON OP latch_cross_wn latch_l}}
+    {{MAP OPB OP VDD latch_buf_wp latch_l}     {MAN OPB OP VSS latch_buf_wn latch_l}}
+    {{MR1 VDD C OP latch_reset_w latch_l}      -}
+    {{MP1 OP ON VDD latch_cross_wp latch_l}    -}
+    {{MR3 VDD C X1 latch_reset_w latch_l}      {MN1 OP ON X1 latch_cross_wn latch_l}}
+    {-                                         {MI1 X1 D T latch_in_w latch_l}}
+    {{MR5 T C VDD latch_reset_w latch_l}       {MT1 T C VSS latch_tail_w latch_l}}
     {-                                         {MS X1 VDD X2 latch_bridge_w latch_l}}
-    {{MP2 ON OP VDD latch_cross_wp latch_l}    {MN2 ON OP X2 latch_cross_wn latch_l}}
-    {{MR2 ON C VDD latch_reset_w latch_l}      {MT2 T C VSS latch_tail_w latch_l}}
-    {{MR4 X2 C VDD latch_reset_w latch_l}      {MI2 X2 DB T latch_in_w latch_l}}
-    {{MBP ONB ON VDD latch_buf_wp latch_l}     {MBN ONB ON VSS latch_buf_wn latch_l}}
-    {{MCP VDD ONB ONBB latch_buf_wp latch_l}   {MCN VSS ONB ONBB latch_buf_wn latch_l}}
-    {{MDP VDD ONBB Q latch_drive_wp latch_l}   {MDN VSS OPB Q latch_drive_wn latch_l}}
-    {{MHP VDD Q QK latch_keep_w latch_l}       {MHN VSS Q QK latch_keep_w latch_l}}
-    {{MFP VDD QK Q latch_keep_w latch_keep_l}  {MFN VSS QK Q latch_keep_w latch_keep_l}}
+    {-                                         {MT2 VSS C T latch_tail_w latch_l}}
+    {-                                         {MI2 T DB X2 latch_in_w latch_l}}
+    {{MR4 X2 C VDD latch_reset_w latch_l}      {MN2 X2 OP ON latch_cross_wn latch_l}}
+    {{MP2 VDD OP ON latch_cross_wp latch_l}    -}
+    {{MR2 ON C VDD latch_reset_w latch_l}      -}
+    {{MBP VDD ON ONB latch_buf_wp latch_l}     {MBN VSS ON ONB latch_buf_wn latch_l}}
+    {{MIP VDD D DB latch_inv_wp latch_l}       {MIN VSS D DB latch_inv_wn latch_l}}
+    {{MSB Q OPB S1 latch_nor_wp latch_l}       {MSC VSS OPB Q latch_nor_wn latch_l}}
+    {{MSA S1 QB VDD latch_nor_wp latch_l}      {MSD Q QB VSS latch_nor_wn latch_l}}
+    {{MRA VDD Q R1 latch_nor_wp latch_l}       {MRD VSS Q QB latch_nor_wn latch_l}}
+    {{MRB R1 ONB QB latch_nor_wp latch_l}      {MRC QB ONB VSS latch_nor_wn latch_l}}
 }
 
-# Metal2 tracks from the pmos row up. Nets that share a track never
-# overlap. The cross-coupled nets lie between VDD shields, so that no
-# other net couples to one of them more than to the other.
+# Metal2 tracks from the VDD rail up, with pmos and nmos for the device rows.
+# The track next to a device row runs over its contacts, and the first and
+# last track between the rows lie on the gate contacts. An empty entry keeps
+# two nets apart. Nets that share a track never overlap. The cross-coupled
+# nmos gates reach their tracks past the reset gates above them, so OP and
+# ON keep off the pmos gate row, with empty tracks or the nor latch's Q
+# beside them. VDD shields along the whole sense amplifier cost OP and ON
+# more than the coupling that they stop. X1, X2 and T run over the nmos row,
+# an empty track away from the contacts. DB lies next to T, which balances
+# the coupling of T to the gate strap of D, and an empty track away from D,
+# whose coupling would slow the inverter.
 set tracks {
-    C
-    VDD
-    OP
-    VDD
-    ON
-    VDD
-    D
-    {ONBB QK}
-    DB
-    DD
-    {X1 X2}
-    T
     OPB
-    ONB
+    C
+    pmos
+    {}
+    OP
     Q
+    {ON QB}
+    nmos
+    {}
+    {X1 X2}
+    {T ONB}
+    DB
+    {}
+    D
 }
+
 set ports_left {C D}
 set ports_right {Q}
 set cross_pairs {{OP ON}}
@@ -54,9 +67,10 @@ set input_pairs {{C D}}
 # contacts stand off the gate, so that a gate's strap and via fit between
 # the two contact columns of its device
 set gate_gap 0.30
-set column_gap 0.30
 set track_pitch 0.56
 set pad_half 0.15
+set track_half 0.10
+set contact_gap 0.31
 
 foreach column $columns {
     foreach device $column {
@@ -69,166 +83,279 @@ foreach column $columns {
     }
 }
 
-# widest device of each row
-set wp_max 0
-set wn_max 0
-foreach column $columns {
-    lassign $column pmos nmos
-    if {$pmos ne "-"} { set wp_max [expr {max($wp_max, [set [lindex $pmos 4]])}] }
-    if {$nmos ne "-"} { set wn_max [expr {max($wn_max, [set [lindex $nmos 4]])}] }
+set contact_w [snap [expr {$rule(cont) + 2 * $rule(cont_encl)}]]
+
+proc abuts {left right} {
+    foreach a $left b $right {
+        if {$a eq "-" || $b eq "-"} continue
+        if {[lindex $a 3] ne [lindex $b 1]} { return 0 }
+    }
+    return 1
 }
 
-# rows: VDD rail, pmos, gate contacts, tracks, gate contacts, nmos, VSS rail
-set tap_y0 0.31
-set tap_y1 [expr {$tap_y0 + 0.30}]
-set vdd_y [expr {($tap_y0 + $tap_y1) / 2.0}]
+# column positions
+set x [expr {0.60 + $rule(cont_encl)}]
+set previous ""
+set placed {}
+foreach column $columns {
+    set lengths {}
+    foreach device $column {
+        if {$device ne "-"} { lappend lengths [set [lindex $device 5]] }
+    }
+    if {[llength [lsort -unique $lengths]] != 1} {
+        error "column [lindex $column 0 0] [lindex $column 1 0] mixes gate lengths"
+    }
+    if {$previous ne "" && ![abuts $previous $column]} {
+        set x [expr {$x + $rule(cont) + 2 * $rule(cont_encl) + $rule(act_space)}]
+    }
+    set gate [expr {$x + $rule(cont) + $gate_gap}]
+    set right [expr {$gate + [lindex $lengths 0] + $gate_gap}]
+    lappend placed [list $column $x $gate $right [lindex $lengths 0]]
+    set x $right
+    set previous $column
+}
+set cell_x1 [expr {$x + $rule(cont) + $rule(cont_encl) + 0.60}]
+
+# diffusion slots and terminals
+array set slot_net {}
+array set slot_w {}
+array set terminals {}
+foreach entry $placed {
+    lassign $entry column left gate right
+    foreach device $column kind {p n} {
+        if {$device eq "-"} continue
+        lassign $device name left_net gate_net right_net width_name
+        set width [set $width_name]
+        foreach net [list $left_net $right_net] slot_x [list $left $right] {
+            set key $kind,[snap $slot_x]
+            if {[info exists slot_net($key)] && $slot_net($key) ne $net} {
+                error "$name puts $net on the diffusion of $slot_net($key)"
+            }
+            set slot_net($key) $net
+            set slot_w($key) [expr {max($width, [info exists slot_w($key)] ? $slot_w($key) : 0)}]
+            lappend terminals($net) $key
+        }
+        lappend terminals($gate_net) $kind,gate,$name
+    }
+}
+foreach net [array names terminals] {
+    set terminals($net) [lsort -unique $terminals($net)]
+}
+
+# A slot of a net that no other terminal needs, the inner node of two pmos
+# in series, stays bare diffusion as narrow as its devices.
+proc contacted {key} {
+    global slot_net terminals
+    set net $slot_net($key)
+    return [expr {$net in {VDD VSS} || [llength $terminals($net)] > 1}]
+}
+set p_h $contact_w
+set n_h $contact_w
+foreach key [array names slot_net] {
+    if {[contacted $key]} { set slot_w($key) [expr {max($slot_w($key), $contact_w)}] }
+    if {[string match p,* $key]} { set p_h [expr {max($p_h, $slot_w($key))}] }
+    if {[string match n,* $key]} { set n_h [expr {max($n_h, $slot_w($key))}] }
+}
+
+# row heights
+set p_index [lsearch -exact $tracks pmos]
+set n_index [lsearch -exact $tracks nmos]
+if {$p_index < 0 || $n_index < $p_index + 3} {
+    error "tracks need pmos, then at least two tracks, then nmos"
+}
+set row_y {}
+for {set i 0} {$i < [llength $tracks]} {incr i} {
+    lappend row_y [expr {($i - $p_index - ($i > $p_index) - ($i > $n_index)) * $track_pitch}]
+}
+set pc_p_y 0.0
+set pc_n_y [expr {($n_index - $p_index - 2) * $track_pitch}]
+set p_top [expr {$pc_p_y - $contact_gap}]
+set n_bottom [expr {$pc_n_y + $contact_gap}]
 set rail_half 0.22
-set p_y0 [expr {$tap_y1 + 0.35}]
-set p_y1 [expr {$p_y0 + $wp_max}]
-set pc_p_y [expr {$p_y1 + 0.40}]
-set track_y0 [expr {$pc_p_y + 0.55}]
-set track_count [llength $tracks]
-set pc_n_y [expr {$track_y0 + ($track_count - 1) * $track_pitch + 0.55}]
-set n_y0 [expr {$pc_n_y + 0.40}]
-set n_y1 [expr {$n_y0 + $wn_max}]
-set vss_y [expr {$n_y1 + 0.50}]
+set clear [expr {$pad_half + $rule(m1_space) + $rail_half}]
+set vdd_y [expr {min($p_top - $p_h - 0.50, [lindex $row_y 0] - $clear)}]
+set vss_y [expr {max($n_bottom + $n_h + 0.50, [lindex $row_y end] + $clear)}]
+
+# the VDD rail sits 0.46 um above the cell's lower edge
+set shift [expr {0.46 - $vdd_y}]
+foreach name {pc_p_y pc_n_y p_top n_bottom vdd_y vss_y} {
+    set $name [expr {[set $name] + $shift}]
+}
+set row_y [lmap y $row_y {expr {$y + $shift}}]
 
 array set track_of {}
-set shields {}
 set index 0
 foreach entry $tracks {
-    if {$entry eq "VDD"} {
-        lappend shields $index
-    } else {
+    if {$entry ni {pmos nmos}} {
         foreach net $entry {
-            set track_of($net) $index
+            if {[info exists track_of($net)]} {
+                error "net $net has two tracks"
+            } else {
+                set track_of($net) $index
+            }
         }
     }
     incr index
 }
 proc track_y {net} {
-    global track_of track_y0 track_pitch
+    global track_of row_y
     if {![info exists track_of($net)]} {
         error "net $net has no track"
     }
-    return [expr {$track_y0 + $track_of($net) * $track_pitch}]
+    return [lindex $row_y $track_of($net)]
 }
 
-# x of a column's left contact, gate and right contact, and its right edge
-proc column_xs {x0 length} {
-    global rule gate_gap
-    set left [expr {$x0 + $rule(cont_encl)}]
-    set gate [expr {$left + $rule(cont) + $gate_gap}]
-    set right [expr {$gate + $length + $gate_gap}]
-    return [list $left $gate $right [expr {$right + $rule(cont) + $rule(cont_encl)}]]
-}
-
-# every via on a track, and the metal of each net by layer
+# every via on a track, the metal of each net by layer, and the metal1 that
+# each net holds on every contact column and gate
 array set reach {}
 array set metal1_um {}
 array set metal2_um {}
+array set column_use {}
 proc add_length {net layer length} {
     upvar #0 ${layer}_um lengths
     if {![info exists lengths($net)]} { set lengths($net) 0.0 }
     set lengths($net) [expr {$lengths($net) + $length}]
 }
+proc claim {net x y0 y1} {
+    global column_use rule
+    set key [snap $x]
+    if {$y0 > $y1} { lassign [list $y1 $y0] y0 y1 }
+    set space [expr {$rule(m1_space) - 1e-6}]
+    if {[info exists column_use($key)]} {
+        foreach use $column_use($key) {
+            lassign $use other a b
+            if {$other ne $net && $y0 < $b + $space && $a < $y1 + $space} {
+                error "$net and $other meet at x [format %.3f $x]"
+            }
+        }
+    }
+    lappend column_use($key) [list $net $y0 $y1]
+}
 proc strap {net x y0 y1} {
     rect metal1 $x $y0 [expr {$x + $::rule(cont)}] $y1
+    claim $net $x $y0 $y1
     add_length $net metal1 [expr {abs($y1 - $y0)}]
 }
 proc to_track {net x y_from} {
-    global reach rule
+    global reach rule pad_half
     set y [track_y $net]
     set centre [expr {$x + $rule(cont) / 2.0}]
     via1 $centre $y
-    strap $net $x $y_from $y
+    claim $net $x [expr {$y - $pad_half}] [expr {$y + $pad_half}]
+    if {abs($y - $y_from) > $pad_half} {
+        strap $net $x $y_from $y
+    }
     lappend reach($net) $centre
 }
 
-# One device. Its active sits on the row edge next to the rail, its gate
-# runs to a poly contact between the row and the tracks.
-proc device {kind device x0} {
-    global rule p_y0 n_y1 pc_p_y pc_n_y vdd_y vss_y rail_half
-    lassign $device name left gate right width_name length_name
-    set width [set ::$width_name]
-    set length [set ::$length_name]
-    lassign [column_xs $x0 $length] left_x gate_x right_x x1
+# diffusion and contacts
+foreach key [array names slot_net] {
+    lassign [split $key ,] kind slot_x
+    set net $slot_net($key)
+    set height $slot_w($key)
     if {$kind eq "p"} {
-        set y0 $p_y0
-        set y1 [expr {$p_y0 + $width}]
-        rect pdiff $x0 $y0 $x1 $y1
-        set contact pdc
-        set rail VDD
-        set pc_y $pc_p_y
-        rect poly $gate_x [expr {$y0 - $rule(poly_ext)}] [expr {$gate_x + $length}] $pc_y
-        set inner [expr {$y1 - 0.10}]
+        set y0 [expr {$p_top - $height}]
+        set y1 $p_top
+        lassign {pdiff pdc VDD} diff contact rail
     } else {
-        set y0 [expr {$n_y1 - $width}]
-        set y1 $n_y1
-        rect ndiff $x0 $y0 $x1 $y1
-        set contact ndc
-        set rail VSS
-        set pc_y $pc_n_y
-        rect poly $gate_x $pc_y [expr {$gate_x + $length}] [expr {$y1 + $rule(poly_ext)}]
-        set inner [expr {$y0 + 0.10}]
+        set y0 $n_bottom
+        set y1 [expr {$n_bottom + $height}]
+        lassign {ndiff ndc VSS} diff contact rail
     }
+    rect $diff [expr {$slot_x - $rule(cont_encl)}] $y0 [expr {$slot_x + $rule(cont) + $rule(cont_encl)}] $y1
+    if {![contacted $key]} continue
 
-    foreach net [list $left $right] x [list $left_x $right_x] {
-        diff_contact $contact $x [expr {$y0 + $rule(cont_encl)}] [expr {$y1 - $rule(cont_encl)}]
-        if {$net eq $rail} {
-            if {$kind eq "p"} {
-                rect metal1 $x [expr {$vdd_y - $rail_half}] [expr {$x + $rule(cont)}] [expr {$y1 - 0.02}]
-            } else {
-                rect metal1 $x [expr {$y0 + 0.02}] [expr {$x + $rule(cont)}] [expr {$vss_y + $rail_half}]
-            }
-        } elseif {$net in {VDD VSS}} {
-            error "$name has $net on a diffusion away from its rail"
+    diff_contact $contact $slot_x [expr {$y0 + $rule(cont_encl)}] [expr {$y1 - $rule(cont_encl)}]
+    set m0 [expr {$y0 + 0.02}]
+    set m1 [expr {$y1 - 0.02}]
+    claim $net $slot_x $m0 $m1
+    if {$net eq $rail} {
+        if {$kind eq "p"} {
+            strap $net $slot_x [expr {$vdd_y - $rail_half}] $m1
         } else {
-            to_track $net $x $inner
+            strap $net $slot_x $m0 [expr {$vss_y + $rail_half}]
         }
-    }
-
-    # the gate contact is centred on the gate
-    set cut_x [expr {$gate_x + $length / 2.0 - $rule(cont) / 2.0}]
-    set cut_y [expr {$pc_y - $rule(cont) / 2.0}]
-    poly_contact $cut_x $cut_y
-    if {$gate eq "VDD" && $kind eq "n"} {
-        strap VDD $cut_x [expr {$vdd_y - $rail_half}] [expr {$pc_y + 0.10}]
-        lappend ::vdd_straps [expr {$cut_x + $rule(cont) / 2.0}]
-    } elseif {$gate in {VDD VSS}} {
-        error "$name has its gate on $gate, which only an nmos may take from below"
+    } elseif {$net in {VDD VSS}} {
+        error "$net lies on a diffusion away from its rail at x [format %.3f $slot_x]"
     } else {
-        to_track $gate $cut_x $pc_y
+        # via on the contact under its track
+        set y [track_y $net]
+        set inner [expr {$kind eq "p" ? $m1 : $m0}]
+        if {$y > $m0 + $pad_half && $y < $m1 - $pad_half} {
+            set inner $y
+        } elseif {$y < $m0} {
+            set inner $m0
+        } elseif {$y > $m1} {
+            set inner $m1
+        }
+        to_track $net $slot_x $inner
     }
-    return $x1
 }
 
-# columns
-set vdd_straps {}
-set x 0.60
+# A column whose two gates carry one net gets one poly line across the rows
+# and one gate contact, on the row nearer the net's track.
+proc shared_gate {column} {
+    lassign $column pmos nmos
+    if {$pmos eq "-" || $nmos eq "-"} { return "" }
+    set net [lindex $pmos 2]
+    if {$net ne [lindex $nmos 2] || $net in {VDD VSS}} { return "" }
+    return $net
+}
+proc contact_row {column} {
+    global pc_p_y pc_n_y
+    lassign $column pmos nmos
+    set y [track_y [lindex $pmos 2]]
+    return [expr {abs($y - $pc_n_y) < abs($y - $pc_p_y) ? "n" : "p"}]
+}
+
+# channels and gates
 set p_left ""
 set p_right 0
-foreach column $columns {
-    lassign $column pmos nmos
-    set lengths {}
-    foreach device [list $pmos $nmos] {
-        if {$device ne "-"} { lappend lengths [set [lindex $device 5]] }
+foreach entry $placed {
+    lassign $entry column left gate right length
+    set shared [shared_gate $column]
+    if {$shared ne ""} {
+        set p_w [set [lindex $column 0 4]]
+        set n_w [set [lindex $column 1 4]]
+        rect poly $gate [expr {$p_top - $p_w - $rule(poly_ext)}] [expr {$gate + $length}] [expr {$n_bottom + $n_w + $rule(poly_ext)}]
+        set contact_kind [contact_row $column]
     }
-    if {[llength [lsort -unique $lengths]] != 1} {
-        error "column [lindex $pmos 0] [lindex $nmos 0] mixes gate lengths"
+    foreach device $column kind {p n} {
+        if {$device eq "-"} continue
+        lassign $device name left_net gate_net right_net width_name
+        set width [set $width_name]
+        set x0 [expr {$left - $rule(cont_encl)}]
+        set x1 [expr {$right + $rule(cont) + $rule(cont_encl)}]
+        if {$kind eq "p"} {
+            rect pdiff $x0 [expr {$p_top - $width}] $x1 $p_top
+            rect poly $gate [expr {$p_top - $width - $rule(poly_ext)}] [expr {$gate + $length}] $pc_p_y
+            set pc_y $pc_p_y
+            if {$p_left eq ""} { set p_left $x0 }
+            set p_right $x1
+        } else {
+            rect ndiff $x0 $n_bottom $x1 [expr {$n_bottom + $width}]
+            rect poly $gate $pc_n_y [expr {$gate + $length}] [expr {$n_bottom + $width + $rule(poly_ext)}]
+            set pc_y $pc_n_y
+        }
+        if {$shared ne "" && $kind ne $contact_kind} continue
+
+        # the gate contact is centred on the gate
+        set cut_x [expr {$gate + $length / 2.0 - $rule(cont) / 2.0}]
+        poly_contact $cut_x [expr {$pc_y - $rule(cont) / 2.0}]
+        claim $gate_net $cut_x [expr {$pc_y - 0.13}] [expr {$pc_y + 0.13}]
+        if {$gate_net eq "VDD" && $kind eq "n"} {
+            # bridge gate from the rail
+            if {[lindex $column 0] ne "-"} {
+                error "$name takes VDD from below, which its column's pmos blocks"
+            }
+            strap VDD $cut_x [expr {$vdd_y - $rail_half}] $pc_y
+        } elseif {$gate_net in {VDD VSS}} {
+            error "$name has its gate on $gate_net, which only an nmos may take from below"
+        } else {
+            to_track $gate_net $cut_x $pc_y
+        }
     }
-    set right $x
-    if {$pmos ne "-"} {
-        set right [device p $pmos $x]
-        if {$p_left eq ""} { set p_left $x }
-        set p_right $right
-    }
-    if {$nmos ne "-"} {
-        set right [device n $nmos $x]
-    }
-    set x [expr {$right + $column_gap}]
 }
-set cell_x1 [expr {$x + 0.30}]
 
 # tracks from their first via to their last, ports out to the cell edges
 foreach net [array names reach] {
@@ -252,43 +379,27 @@ foreach pair [concat $cross_pairs $input_pairs] {
     lassign $total first_um second_um
     set short [expr {$first_um < $second_um ? $first : $second}]
     lassign $span($short) x0 x1
-    set span($short) [list $x0 [expr {$x1 + abs($first_um - $second_um)}]]
+    set x1 [expr {$x1 + abs($first_um - $second_um)}]
+    if {$x1 > $cell_x1} {
+        error "$short would need [format %.2f $x1] um of track to match, past the cell edge"
+    }
+    set span($short) [list $x0 $x1]
 }
 
 foreach net [lsort [array names span]] {
     lassign $span($net) x0 x1
     set y [track_y $net]
-    rect metal2 $x0 [expr {$y - $pad_half}] $x1 [expr {$y + $pad_half}]
+    rect metal2 $x0 [expr {$y - $track_half}] $x1 [expr {$y + $track_half}]
     add_length $net metal2 [expr {$x1 - $x0}]
-}
-
-# shields over both cross-coupled nets, tied to the VDD strap of the bridge
-if {[llength $shields] > 0} {
-    if {[llength $vdd_straps] == 0} {
-        error "the shields have no VDD strap to reach"
-    }
-    set ends {}
-    foreach pair $cross_pairs {
-        foreach net $pair { lappend ends {*}$span($net) }
-    }
-    set x0 [tcl::mathfunc::min {*}$ends]
-    set x1 [tcl::mathfunc::max {*}$ends]
-    foreach index $shields {
-        set y [expr {$track_y0 + $index * $track_pitch}]
-        rect metal2 $x0 [expr {$y - $pad_half}] $x1 [expr {$y + $pad_half}]
-        foreach strap_x $vdd_straps {
-            via1 $strap_x $y
-        }
-    }
 }
 
 # shared tracks must leave metal2 space between their nets
 foreach entry $tracks {
-    if {$entry eq "VDD"} continue
+    if {$entry in {pmos nmos}} continue
     set pieces [lsort -real -index 0 [lmap net $entry {concat $span($net) $net}]]
     for {set i 1} {$i < [llength $pieces]} {incr i} {
         set gap [expr {[lindex $pieces $i 0] - [lindex $pieces $i-1 1]}]
-        if {$gap < 0.21} {
+        if {$gap < 0.21 - 1e-6} {
             error "[lindex $pieces $i-1 2] and [lindex $pieces $i 2] share a track [format %.2f $gap] um apart"
         }
     }
@@ -312,9 +423,9 @@ foreach net $ports_right {
 # rails, well and ties
 rect metal1 0 [expr {$vdd_y - $rail_half}] $cell_x1 [expr {$vdd_y + $rail_half}]
 rect metal1 0 [expr {$vss_y - $rail_half}] $cell_x1 [expr {$vss_y + $rail_half}]
-rect nwell [expr {$p_left - $rule(well_encl)}] 0 [expr {$p_right + $rule(well_encl)}] [expr {$p_y1 + $rule(well_encl)}]
-rect nsd $p_left $tap_y0 $p_right $tap_y1
-rect nsc [expr {$p_left + 0.07}] [expr {$tap_y0 + 0.07}] [expr {$p_right - 0.07}] [expr {$tap_y1 - 0.07}]
+rect nwell [expr {$p_left - $rule(well_encl)}] 0 [expr {$p_right + $rule(well_encl)}] [expr {$p_top + $rule(well_encl)}]
+rect nsd $p_left [expr {$vdd_y - 0.15}] $p_right [expr {$vdd_y + 0.15}]
+rect nsc [expr {$p_left + 0.07}] [expr {$vdd_y - 0.08}] [expr {$p_right - 0.07}] [expr {$vdd_y + 0.08}]
 rect psd 0.30 [expr {$vss_y - 0.15}] [expr {$cell_x1 - 0.30}] [expr {$vss_y + 0.15}]
 rect psc 0.37 [expr {$vss_y - 0.08}] [expr {$cell_x1 - 0.37}] [expr {$vss_y + 0.08}]
 pin VDD metal1 0 [expr {$vdd_y - $rail_half}] 0.50 [expr {$vdd_y + $rail_half}]

@@ -2,7 +2,8 @@
 # A starting point chosen from runs/unit.md (k2_l020): converted-edge devices
 # twice the earlier starting sizes, narrow restoring devices and a unit of
 # 0.30 x 0.20 um on the inner node. It is not the output of the sizing tool,
-# and trim_n and skew_units are not sized.
+# and trim_n and skew_units are not sized. The latch is the lean size A of
+# runs/latch-share.md.
 
 set trim_n 16
 set skew_units 0
@@ -20,17 +21,15 @@ set data_wn2 0.20
 set data_wp2 1.60
 set data_speedup_w 0.30
 set latch_l 0.13
-set latch_inv_wp 1.20
-set latch_inv_wn 1.20
-set latch_tail_w 0.60
-set latch_in_w 1.00
-set latch_bridge_w 0.30
-set latch_cross_wn 0.80
-set latch_cross_wp 0.60
-set latch_reset_w 0.30
-set latch_buf_wp 0.80
-set latch_buf_wn 0.40
-set latch_drive_wp 0.80
-set latch_drive_wn 0.60
-set latch_keep_w 0.30
-set latch_keep_l 0.60
+set latch_inv_wp 0.15
+set latch_inv_wn 0.15
+set latch_reset_w 0.15
+set latch_cross_wp 0.15
+set latch_cross_wn 0.30
+set latch_in_w 0.50
+set latch_tail_w 0.30
+set latch_bridge_w 0.15
+set latch_buf_wp 0.15
+set latch_buf_wn 0.15
+set latch_nor_wp 0.15
+set latch_nor_wn 0.15

@@ -168,7 +168,7 @@ test flow-usage-path "--out without a path fails" -body {
 
 test flow-options "every option is read" -body {
     cusvern::options prove {x.spec --workers 3 --out o --sizing s.tcl --resume}
-} -result {check 0 workers 3 out o sizing s.tcl spec x.spec resume 1 over_energy 0 samples 0}
+} -result {check 0 workers 3 out o sizing s.tcl spec x.spec resume 1 over_energy 0 samples 0 mismatch all}
 
 test flow-options-energy "size takes --over-energy and prove does not" -body {
     list [dict get [cusvern::options size {x.spec --over-energy}] over_energy] \
@@ -179,6 +179,57 @@ test flow-options-samples "unit takes --samples and size does not" -body {
     list [dict get [cusvern::options unit {x.spec --samples}] samples] \
         [outcome {cusvern::options size {x.spec --samples}}]
 } -match glob -result {1 {fails: size takes no --samples*}}
+
+test flow-options-mismatch "unit takes --mismatch latch or stage with --samples, and nothing else" -body {
+    list [dict get [cusvern::options unit {x.spec --samples --mismatch latch}] mismatch] \
+        [dict get [cusvern::options unit {x.spec --mismatch stage --samples}] mismatch] \
+        [outcome {cusvern::options unit {x.spec --samples --mismatch all}}] \
+        [outcome {cusvern::options unit {x.spec --mismatch latch}}] \
+        [outcome {cusvern::options size {x.spec --samples --mismatch latch}}]
+} -match glob -result {latch stage {fails: --mismatch takes latch or stage, not 'all'*} {fails: --mismatch needs --samples*} {fails: size takes no --samples*}}
+
+# a copy of a netlist without mismatch
+proc netlist_copy {text} {
+    set path [file join [temporaryDirectory] flow_mismatch.spice]
+    set file [open $path w]
+    puts -nonewline $file $text
+    close $file
+    return $path
+}
+
+test flow-without-mismatch "every kit device of the copy draws no mismatch, and nothing else changes" -body {
+    set path [netlist_copy ".subckt cell A B VDD VSS\nXM1 A B VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1\nXM2 A B VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1\nC1 A VSS 1f\n.ends\n"]
+    set copy [cusvern::flow::without_mismatch $path [file join [temporaryDirectory] flow_mismatch_out]]
+    set file [open $copy]
+    set text [read $file]
+    close $file
+    list [regexp -all -line {mm_ok=0$} $text] [regexp -all -line {^C1 A VSS 1f$} $text] [string equal [file tail $copy] flow_mismatch.spice]
+} -result {2 1 1}
+
+test flow-without-mismatch-set "a device that sets mm_ok already fails" -body {
+    set path [netlist_copy "XM1 A B VSS VSS sg13_lv_nmos w=0.30u l=0.13u mm_ok=1\n"]
+    outcome {cusvern::flow::without_mismatch $path [file join [temporaryDirectory] flow_mismatch_out]}
+} -match glob -result "fails: *sets mm_ok already*"
+
+test flow-without-mismatch-none "a netlist without a kit device fails" -body {
+    set path [netlist_copy ".subckt cell A B\nR1 A B 1k\n.ends\n"]
+    outcome {cusvern::flow::without_mismatch $path [file join [temporaryDirectory] flow_mismatch_out]}
+} -match glob -result "fails: *holds no kit device"
+
+test flow-without-mismatch-missing "a missing netlist fails" -body {
+    outcome {cusvern::flow::without_mismatch [file join [temporaryDirectory] no_such.spice] [file join [temporaryDirectory] flow_mismatch_out]}
+} -match glob -result "fails: no netlist at *"
+
+test flow-without-mismatch-committed "the committed stage netlist gets one mm_ok a device" -body {
+    set stage [file join $root build netlist tdc_stage.spice]
+    set copy [cusvern::flow::without_mismatch $stage [file join [temporaryDirectory] flow_mismatch_out]]
+    set file [open $copy]
+    set text [read $file]
+    close $file
+    expr {[regexp -all -line {sg13_lv_[np]mos .* mm_ok=0$} $text] == [regexp -all -line {^X\S+ .*sg13_lv_[np]mos } $text]
+        && [regexp -all -line {mm_ok=0$} $text] > 16}
+} -result 1
+file delete -force [file join [temporaryDirectory] flow_mismatch.spice] [file join [temporaryDirectory] flow_mismatch_out]
 
 # prove stops on a sizing that it cannot prove, before any simulation
 set folder [file join [temporaryDirectory] flow]

@@ -27,29 +27,28 @@ namespace eval netcheck {
             XMR1 sg13_lv_pmos OP   C    VDD VDD latch_reset_w  latch_l
             XMP1 sg13_lv_pmos OP   ON   VDD VDD latch_cross_wp latch_l
             XMN1 sg13_lv_nmos OP   ON   X1  VSS latch_cross_wn latch_l
-            XMI1 sg13_lv_nmos X1   DD   T   VSS latch_in_w     latch_l
+            XMI1 sg13_lv_nmos X1   D    T   VSS latch_in_w     latch_l
             XMT1 sg13_lv_nmos T    C    VSS VSS latch_tail_w   latch_l
             XMS  sg13_lv_nmos X1   VDD  X2  VSS latch_bridge_w latch_l
+            XMR5 sg13_lv_pmos T    C    VDD VDD latch_reset_w  latch_l
             XMP2 sg13_lv_pmos ON   OP   VDD VDD latch_cross_wp latch_l
             XMN2 sg13_lv_nmos ON   OP   X2  VSS latch_cross_wn latch_l
             XMI2 sg13_lv_nmos X2   DB   T   VSS latch_in_w     latch_l
             XMT2 sg13_lv_nmos T    C    VSS VSS latch_tail_w   latch_l
             XMR2 sg13_lv_pmos ON   C    VDD VDD latch_reset_w  latch_l
             XMR4 sg13_lv_pmos X2   C    VDD VDD latch_reset_w  latch_l
-            XMUP sg13_lv_pmos DD   DB   VDD VDD latch_buf_wp   latch_l
-            XMUN sg13_lv_nmos DD   DB   VSS VSS latch_buf_wn   latch_l
             XMAP sg13_lv_pmos OPB  OP   VDD VDD latch_buf_wp   latch_l
             XMAN sg13_lv_nmos OPB  OP   VSS VSS latch_buf_wn   latch_l
             XMBP sg13_lv_pmos ONB  ON   VDD VDD latch_buf_wp   latch_l
             XMBN sg13_lv_nmos ONB  ON   VSS VSS latch_buf_wn   latch_l
-            XMCP sg13_lv_pmos ONBB ONB  VDD VDD latch_buf_wp   latch_l
-            XMCN sg13_lv_nmos ONBB ONB  VSS VSS latch_buf_wn   latch_l
-            XMDP sg13_lv_pmos Q    ONBB VDD VDD latch_drive_wp latch_l
-            XMDN sg13_lv_nmos Q    OPB  VSS VSS latch_drive_wn latch_l
-            XMHP sg13_lv_pmos QK   Q    VDD VDD latch_keep_w   latch_l
-            XMHN sg13_lv_nmos QK   Q    VSS VSS latch_keep_w   latch_l
-            XMFP sg13_lv_pmos Q    QK   VDD VDD latch_keep_w   latch_keep_l
-            XMFN sg13_lv_nmos Q    QK   VSS VSS latch_keep_w   latch_keep_l
+            XMSA sg13_lv_pmos S1   QB   VDD VDD latch_nor_wp   latch_l
+            XMSB sg13_lv_pmos Q    OPB  S1  VDD latch_nor_wp   latch_l
+            XMSC sg13_lv_nmos Q    OPB  VSS VSS latch_nor_wn   latch_l
+            XMSD sg13_lv_nmos Q    QB   VSS VSS latch_nor_wn   latch_l
+            XMRA sg13_lv_pmos R1   Q    VDD VDD latch_nor_wp   latch_l
+            XMRB sg13_lv_pmos QB   ONB  R1  VDD latch_nor_wp   latch_l
+            XMRC sg13_lv_nmos QB   ONB  VSS VSS latch_nor_wn   latch_l
+            XMRD sg13_lv_nmos QB   Q    VSS VSS latch_nor_wn   latch_l
         }
     }
 

@@ -5,46 +5,44 @@
 
 # name type drain gate source width length column row note
 set devices {
-    {MIP  p DB   D    VDD latch_inv_wp   latch_l      0 0 "D inverted"}
-    {MIN  n DB   D    VSS latch_inv_wn   latch_l      0 1 ""}
-    {MR3  p X1   C    VDD latch_reset_w  latch_l      1 0 "reset"}
-    {MR1  p OP   C    VDD latch_reset_w  latch_l      1 1 ""}
-    {MP1  p OP   ON   VDD latch_cross_wp latch_l      2 0 "cross-coupled pair"}
-    {MN1  n OP   ON   X1  latch_cross_wn latch_l      2 1 ""}
-    {MI1  n X1   DD   T   latch_in_w     latch_l      2 2 "input pair"}
-    {MT1  n T    C    VSS latch_tail_w   latch_l      2 3 "tail, in two halves"}
-    {MS   n X1   VDD  X2  latch_bridge_w latch_l      1 2 "bridge"}
-    {MP2  p ON   OP   VDD latch_cross_wp latch_l      3 0 ""}
-    {MN2  n ON   OP   X2  latch_cross_wn latch_l      3 1 ""}
-    {MI2  n X2   DB   T   latch_in_w     latch_l      3 2 ""}
-    {MT2  n T    C    VSS latch_tail_w   latch_l      3 3 ""}
-    {MR2  p ON   C    VDD latch_reset_w  latch_l      4 1 ""}
-    {MR4  p X2   C    VDD latch_reset_w  latch_l      4 0 "reset"}
-    {MUP  p DD   DB   VDD latch_buf_wp   latch_l      5 0 "D buffered"}
-    {MUN  n DD   DB   VSS latch_buf_wn   latch_l      5 1 ""}
-    {MAP  p OPB  OP   VDD latch_buf_wp   latch_l      0 2 "OP buffer"}
-    {MAN  n OPB  OP   VSS latch_buf_wn   latch_l      0 3 ""}
-    {MBP  p ONB  ON   VDD latch_buf_wp   latch_l      5 2 "ON buffer"}
-    {MBN  n ONB  ON   VSS latch_buf_wn   latch_l      5 3 ""}
-    {MCP  p ONBB ONB  VDD latch_buf_wp   latch_l      6 0 "hold stage"}
-    {MCN  n ONBB ONB  VSS latch_buf_wn   latch_l      6 1 ""}
-    {MDP  p Q    ONBB VDD latch_drive_wp latch_l      7 0 ""}
-    {MDN  n Q    OPB  VSS latch_drive_wn latch_l      7 1 ""}
-    {MHP  p QK   Q    VDD latch_keep_w   latch_l      6 2 "keeper"}
-    {MHN  n QK   Q    VSS latch_keep_w   latch_l      6 3 ""}
-    {MFP  p Q    QK   VDD latch_keep_w   latch_keep_l 7 2 ""}
-    {MFN  n Q    QK   VSS latch_keep_w   latch_keep_l 7 3 ""}
+    {MIP  p DB   D    VDD latch_inv_wp   latch_l 0 0 "D inverted"}
+    {MIN  n DB   D    VSS latch_inv_wn   latch_l 0 1 ""}
+    {MR3  p X1   C    VDD latch_reset_w  latch_l 1 0 "reset"}
+    {MR1  p OP   C    VDD latch_reset_w  latch_l 1 1 ""}
+    {MP1  p OP   ON   VDD latch_cross_wp latch_l 2 0 "cross-coupled pair"}
+    {MN1  n OP   ON   X1  latch_cross_wn latch_l 2 1 ""}
+    {MI1  n X1   D    T   latch_in_w     latch_l 2 2 "input pair"}
+    {MT1  n T    C    VSS latch_tail_w   latch_l 2 3 "tail, in two halves"}
+    {MS   n X1   VDD  X2  latch_bridge_w latch_l 1 2 "bridge"}
+    {MR5  p T    C    VDD latch_reset_w  latch_l 1 3 "tail reset"}
+    {MP2  p ON   OP   VDD latch_cross_wp latch_l 3 0 ""}
+    {MN2  n ON   OP   X2  latch_cross_wn latch_l 3 1 ""}
+    {MI2  n X2   DB   T   latch_in_w     latch_l 3 2 ""}
+    {MT2  n T    C    VSS latch_tail_w   latch_l 3 3 ""}
+    {MR2  p ON   C    VDD latch_reset_w  latch_l 4 1 ""}
+    {MR4  p X2   C    VDD latch_reset_w  latch_l 4 0 "reset"}
+    {MAP  p OPB  OP   VDD latch_buf_wp   latch_l 5 0 "OP buffer"}
+    {MAN  n OPB  OP   VSS latch_buf_wn   latch_l 5 1 ""}
+    {MBP  p ONB  ON   VDD latch_buf_wp   latch_l 5 2 "ON buffer"}
+    {MBN  n ONB  ON   VSS latch_buf_wn   latch_l 5 3 ""}
+    {MSA  p S1   QB   VDD latch_nor_wp   latch_l 6 0 "nor latch, Q cleared by OPB"}
+    {MSB  p Q    OPB  S1  latch_nor_wp   latch_l 6 1 ""}
+    {MSC  n Q    OPB  VSS latch_nor_wn   latch_l 6 2 ""}
+    {MSD  n Q    QB   VSS latch_nor_wn   latch_l 6 3 ""}
+    {MRA  p R1   Q    VDD latch_nor_wp   latch_l 7 0 "set by ONB"}
+    {MRB  p QB   ONB  R1  latch_nor_wp   latch_l 7 1 ""}
+    {MRC  n QB   ONB  VSS latch_nor_wn   latch_l 7 2 ""}
+    {MRD  n QB   Q    VSS latch_nor_wn   latch_l 7 3 ""}
 }
 
 set notes {
-    "A sense amplifier compares D buffered (DD) with D inverted (DB) on the"
-    "rising edge of C and is reset while C is low. C drives 1.2 um of nmos and"
-    "1.2 um of pmos gate in the tail and reset devices, and D as much in its"
-    "inverter, so both line nodes carry the same load. The bridge MS keeps"
-    "the decided side pulled low when D changes afterwards. The buffers"
-    "isolate OP and ON from the state of Q, and Q is driven only by a"
-    "decision, so it holds until the next rising edge of C. Q is 1 when C"
-    "rises before D."
+    "A sense amplifier compares D with D inverted (DB) on the rising edge of C."
+    "While C is low every node of it, the tail T among them, is held at VDD,"
+    "so a decision does not depend on the time since the last one. The bridge"
+    "MS keeps the decided side pulled low when D changes afterwards. OP and ON"
+    "drive a nor latch through buffers, so their load does not depend on the"
+    "state of Q. The nor latch holds Q while both are high, that is from the"
+    "fall of C until its next decision. Q is 1 when C rises before D."
 }
 
 set lines {}

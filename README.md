@@ -27,8 +27,9 @@ make test   # unit tests, the short proving runs, the latch bench, every netlist
 | hand-step | the delay slope on the clock element's inner node and the unit threshold for the hand check in runs/hand-step.md |
 | latch-hold | Q of tdc_latch alone at tt after its clock falls and after a narrow data pulse, for runs/latch-hold.md |
 | widen-check | the widening of one stage at tt and code 16 from benches/widen_check.sp, held within 10 % of widen_min_ps in the last sign-off run's trim post.log, for runs/widen-check.md |
-| latch-bench | the latch bench at every corner of signoff/tdc16.limits.toml, in build/latch_bench; `make test` runs it |
+| latch-bench | the latch bench at every corner of signoff/tdc16.limits.toml, in build/latch_bench, then the memory and energy searches, in build/latch_bench/memory; `make test` runs it |
 | latch-bench LATCH_NETLIST=FILE LATCH_RUNS=FOLDER | the same with another latch netlist, into another folder |
+| latch-extracted | the latch extracted by `signoff extract` into build/latch_extracted, and the memory searches at tt on it, beside the schematic stage, for runs/latch-memory.md; it prints the thresholds and then fails on the energy, because the extracted latch draws more than the 20 fJ that the specification holds at schematic level |
 
 ## Tools
 
@@ -73,7 +74,7 @@ Both generators and both schematics read their device sizes from sizing/tdc16.tc
 
 xschem cannot size a bus from a variable, so xschem/tdc_stage.sch draws both banks 16 units wide and no skew units. `make netlist` runs xschem/stage_banks.tcl, which writes a copy of the schematic and symbol with both banks trim_n units wide and the skew units added, and netlists that copy. tests/netlist.test checks the bank width and the skew units of the netlist against the sizing file.
 
-tdc_latch decides on the rising edge of C and holds Q until the next one, whatever C and D do in between. D is inverted to DB and again to DD, so the data node sees one inverter and no sense amplifier device, whose gate charge would depend on the decision. That inverter has 1.2 um of nmos and 1.2 um of pmos gate, as many as the tail and reset devices put on C, so the clock and data nodes of a stage carry the same latch load. A sense amplifier compares DD with DB while C is high and is reset while C is low. Its tail is split in two equal devices and its four reset devices are pmos on C. A bridge nmos with its gate on VDD joins the two input drains, so the side that has decided stays pulled low when D changes afterwards. Without it, D rising after the decision left the low output floating at mid-supply and the hold stage took the previous state. OP and ON each drive one inverter only, whose output is low during reset, so the load on the pair does not depend on the held state. Q is pulled low through OPB and high through ONB inverted again, and a weak keeper (QK and a long-channel inverter back to Q) holds it between decisions. The latch samples D late, some tens of ps after C crosses mid-supply (runs/latch-offset.md).
+tdc_latch decides on the rising edge of C and holds Q until the next one, whatever C and D do in between. A sense amplifier compares D with DB, D inverted by one small inverter, while C is high. While C is low, five pmos devices on C hold every node of the sense amplifier at VDD: OP, ON, the input drains X1 and X2 and the tail T. No node floats between decisions, so a decision does not depend on the time since the last one or on its outcome (runs/latch-memory.md). The tail is split in two equal devices. A bridge nmos with its gate on VDD joins X1 and X2, so the side that has decided stays pulled low when D changes afterwards. OP and ON each drive one minimum inverter, whose output is low during reset, so their load does not depend on the held state. The two buffered outputs set and clear a latch of two nor gates (OPB clears Q, ONB sets it), which holds Q while both are low, from the fall of C until the next decision. Every device but the input pair, the tail and the cross-coupled nmos is of minimum width, so that a decision draws at most 20 fJ from the latch's VDD at every corner. C drives the gates of the five reset devices and the tail, and D those of one inverter and one input device, so the clock node of a stage carries more latch load than the data node, which the clock element's skew takes up.
 
 | port | direction | description |
 |---|---|---|
@@ -82,7 +83,7 @@ tdc_latch decides on the rising edge of C and holds Q until the next one, whatev
 | Q | out | 1 when C rose before D, held until the next rising edge of C |
 | VDD, VSS | supply | 1.2 V nominal |
 
-The layout places each pmos under its nmos in one column, with a metal2 track for every net between the rows. The sense amplifier's columns are mirrored about the bridge, and OP and ON run on tracks between VDD shields. The generator lengthens the shorter track of OP and ON, and of C and D, until both nets of a pair have the same metal, and prints the lengths. C reaches across the sense amplifier, so the D track runs on past its inverter as far. xschem/tdc_latch_sch.tcl types out the schematic from its device table, and `tclsh xschem/tdc_latch_sch.tcl > xschem/tdc_latch.sch` writes it again.
+The layout places each pmos under its nmos in one column, and neighbouring columns share their facing diffusion where every row carries one net there, so the series nodes of the nor gates (S1, R1) are bare diffusion. The sense amplifier is mirrored about the bridge: on each side the cross-coupled nmos, the input device and the tail half share one diffusion, with the reset of the input drain right above it, and only the tail reset has no mirror. Metal2 tracks run above and below the device rows and between them. X1, X2 and T run over the nmos row, and DB lies next to T and away from D. VDD shields along OP and ON cost them more than the coupling that they stop, so the two run on tracks of their own without shields. The generator lengthens the shorter track of OP and ON, and of C and D, until both nets of a pair have the same metal, and prints the lengths. The cell is 19.56 x 7.94 um with the sizes of sizing/tdc16.tcl. The wiring capacitance of its nets and the extracted threshold are in runs/latch-memory.md. xschem/tdc_latch_sch.tcl types out the schematic from its device table, and `tclsh xschem/tdc_latch_sch.tcl > xschem/tdc_latch.sch` writes it again.
 
 ## Benches
 
@@ -101,7 +102,7 @@ The latch bench holds Q of tdc_latch against the rule of design review cases DR-
 
 The deck instantiates the schematic netlists of build/netlist. A driver stage takes START on its clock input and STOP on its data input, five tdc_stage cells follow it at clock code +6 (TC[0] to TC[5] at VSS, every other enable at VDD), and a latch sits on each of the six node pairs, from the driver's outputs (Q0) to the last stage's (Q5). The code is the count of ones. The starting sizes draw two alike elements and no skew units, so at code 0 a stage would be only 1 to 2 ps wide and the transitions of neighbouring latches cross, while at code +6 a stage is about one LSB wide at every corner (runs/trim.md).
 
-The sense amplifier's tail node floats while the clock is low, so a latch's threshold moves with the time since its last decision (runs/latch-offset.md). Every conversion of the bench therefore follows another one, and START rises 8 stage delays after the later of START and STOP fell at its source in the conversion before, plus the time that the slower of the two falling edges takes to reach the last node, because the skewed stages restore their lines several times more slowly than they convert. The deck runs as follows, with d the mean clock-element delay of the line, measured first.
+Every conversion of the bench follows another one, and START rises 8 stage delays after the later of START and STOP fell at its source in the conversion before, plus the time that the slower of the two falling edges takes to reach the last node, because the skewed stages restore their lines several times more slowly than they convert. The deck runs as follows, with d the mean clock-element delay of the line, measured first.
 
 1. One transient with START and STOP together gives the rising and falling offset of every node from its source edge.
 2. The STOP delay at which each of Q1 to Q4 turns to 1 is found by bisection, from 0 to 3d, to 0.5 ps. Every transient holds a leading pulse of 2d on both lines and then the conversion, and narrows the bracket of all four latches. Q is read 12d after its clock node rises, against mid-supply, because the latch resolves a small input difference slowly against the fast converted edges of the skewed stages. A search that has not closed after 40 transients, or an end of the range that reads wrongly, stops the deck.
@@ -115,6 +116,16 @@ The sense amplifier's tail node floats while the clock is low, so a latch's thre
 
 Each latch is read at its own node: 12d after its clock node rises for the decision, and 2d after a falling edge reaches its node for the later readings. The deck stops when the STOP pulse ends at any latch before its decision is read. benches/latch_codes.tcl reads Q as 1 above 0.8 VDD and as 0 below 0.2 VDD, and a reading between the two fails. It prints each reading's code as a figure (first_decided_code = 2) and fails a conversion whose decided code holds no ones or no zeros or is not its target, whose later readings differ from the decided bits, or whose decided bits repeat those of the conversion before. A missing, repeated or garbled line, or an error line of the deck, fails the check. The run of every corner is recorded in runs/latch-bench.md.
 
+`make latch-bench` then runs benches/latch_memory.tcl, which measures the latch's memory and the energy of a decision, one run folder a search under build/latch_bench/memory. A driver stage at code 0 gives one latch real line edges, and a second stage loads both nodes. The latch has a supply of its own. In each search a leading conversion, with STOP 200 ps ahead of START (it decides 0) or behind it (it decides 1), is followed by the searched conversion, whose START rises 1 ns (run) or 1 us (pause) after the later source of the leading one fell. The STOP delay of the searched conversion is bisected 13 times from -200 to 200 ps, with Q read 1.2 ns after its START edge. Its threshold is the arrival of the data edge behind the clock edge at the latch's pins, at their mid-supply crossings, midway between the two transients that close the bracket, so a change of the driver's own delay after the leading conversion is left out. ngspice prints a vector into a string with six digits and keeps seven in a measure, so the source edges reach alter as vectors and the lag is measured as one interval, not as two times 1 us into the transient. A source that nothing reads puts a time point every 2 ps from the searched START edge until Q is read, and the step is free elsewhere.
+
+| figure | meaning | limit |
+|---|---|---|
+| memory_ps | the greatest less the least of the four thresholds (run_0, run_1, pause_0, pause_1) | 0.5 ps at every corner of the limits file |
+| energy_fj | the greatest charge drawn from the latch's supply over one searched conversion, times VDD, with STOP 200 ps either side of START and one LSB (10 ps) either side of the threshold | 20 fJ at every corner of spec/tdc16.spec and of the limits file |
+| energy_balance_fj | the same at the threshold itself, read and not held to the limit, because only the latch at the transition of a conversion can come that close | none |
+
+The searches run at every corner of the limits file. At each corner of spec/tdc16.spec whose point the limits file does not run (ss_cold, sf_cold, sf_hot, fs_cold and fs_hot), only the two ends of run_0 and run_1 run, which give the energy far from the threshold. A failed search, a missing or garbled figure, a memory above 0.5 ps or a decision above 20 fJ fails the target. Named corners after the five arguments restrict the run to them (`tclsh benches/latch_memory.tcl SPEC LIMITS STAGE LATCH FOLDER tt`).
+
 ## Sizing tool
 
 Cusvern is a Tcl package in cusvern/ (`package require cusvern` with that folder on `auto_path`) and a command line:
@@ -122,10 +133,10 @@ Cusvern is a Tcl package in cusvern/ (`package require cusvern` with that folder
 ```
 tclsh cusvern/cusvern.tcl size SPEC [--check] [--workers N] [--out FOLDER] [--sizing FILE] [--resume] [--over-energy]
 tclsh cusvern/cusvern.tcl prove SPEC [--workers N] [--out FOLDER] [--sizing FILE] [--resume]
-tclsh cusvern/cusvern.tcl unit SPEC [--workers N] [--out FOLDER] [--sizing FILE] [--resume] [--samples]
+tclsh cusvern/cusvern.tcl unit SPEC [--workers N] [--out FOLDER] [--sizing FILE] [--resume] [--samples [--mismatch latch|stage]]
 ```
 
-`size` writes the sizing file (default sizing/SPEC.tcl, with SPEC the spec file's name without its folder and extension) and its coverage table beside it; `prove` reads that file. `unit` characterises the unit and elements of a sizing file (default sizing/tdc16.tcl) at every corner of the spec without sizing anything: the fits, the drawn unit and its half-width copy added to the inner nodes, and the bank sweeps of its own trim_n. It prints, at every corner, d_off, the step on both edges, their ratio, the half-width copy's step, the least and greatest step over every code of both banks, the stage energy at codes 0, +N and -N and the clock element's trailing edge at +N, and writes them to unit.csv in its run folder (default build/unit/SIZING). With `--samples` it also runs the spec's samples and prints sigma_rel and the need per drawn unit. runs/unit.md is made of its output. `--out` sets the run folder (default build/size/SPEC and build/prove/SPEC). `--resume` keeps every run folder whose deck is the same, whose run ended with exit status 0 and whose netlists are older than that status, so a run that was stopped goes on where it stood; without it every run folder is written afresh.
+`size` writes the sizing file (default sizing/SPEC.tcl, with SPEC the spec file's name without its folder and extension) and its coverage table beside it; `prove` reads that file. `unit` characterises the unit and elements of a sizing file (default sizing/tdc16.tcl) at every corner of the spec without sizing anything: the fits, the drawn unit and its half-width copy added to the inner nodes, and the bank sweeps of its own trim_n. It prints, at every corner, d_off, the step on both edges, their ratio, the half-width copy's step, the least and greatest step over every code of both banks, the stage energy at codes 0, +N and -N and the clock element's trailing edge at +N, and writes them to unit.csv in its run folder (default build/unit/SIZING). With `--samples` it also runs the spec's samples and prints sigma_rel and the need per drawn unit. `--mismatch latch` draws the samples' mismatch in the latches alone and `--mismatch stage` in the stages alone: the other cell's netlist is copied into the run folder with mm_ok=0 on every kit device, so its devices keep their nominal parameters, and the code-width sigma is then that cell's share (runs/latch-share.md). The fits and the bank sweeps are nominal and do not change. runs/unit.md is made of its output. `--out` sets the run folder (default build/size/SPEC and build/prove/SPEC). `--resume` keeps every run folder whose deck is the same, whose run ended with exit status 0 and whose netlists are older than that status, so a run that was stopped goes on where it stood; without it every run folder is written afresh.
 
 A spec file is a Tcl dict, with comment lines starting with #. Every key must be given once.
 

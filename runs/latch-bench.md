@@ -2,6 +2,28 @@
 
 The latch bench (README, Latch bench) runs a driver stage and five tdc_stage cells (at clock code +6 since commit 13c1348, at code 0 before) with a tdc_latch on each of the six node pairs, and reads three conversions after a leading one: two of different codes whose START and STOP fall in opposite orders, and one with a narrow STOP pulse inside START. Each conversion's STOP delay lies midway between the two transitions around its target code, found by bisection in the same deck at the same corner.
 
+## Run on the lean latch
+
+| item | value |
+|---|---|
+| commit | the commit of runs/latch-memory.md: the lean tdc_latch (README, Cells) with the sizes of sizing/tdc16.tcl there, on the stages of k2_l020 at clock code +6 |
+| command | `taskset -c 4,5 make latch-bench`, which then ran the memory searches of runs/latch-memory.md |
+| exit status | 0, `latch bench: every case holds at 6 corners` |
+| wall time | about 11 minutes on 2 cores for this part |
+
+Every corner decided codes 2, 4 and 3 and kept them after START's fall, STOP's fall and the pulse's end, so the nor latch holds Q as the hold stage of the sense-amplifier latch did.
+
+| corner | stage delay (ps) | margin of the first conversion (ps) | offsets of latches 1 to 4 (ps) | transients |
+|---|---|---|---|---|
+| tt | 65.24 | 5.35 | 36.26, 36.03, 36.34, 36.01 | 29 |
+| slow | 102.55 | 7.96 | 61.35, 61.57, 61.57, 61.51 | 32 |
+| fast | 43.91 | 4.12 | 23.23, 23.31, 23.32, 23.04 | 29 |
+| fast_hot | 48.24 | 4.80 | 25.59, 25.54, 25.38, 25.53 | 29 |
+| sf | 65.35 | 5.36 | 36.51, 36.78, 36.62, 36.92 | 28 |
+| fs | 65.48 | 5.75 | 35.85, 35.71, 35.93, 35.84 | 29 |
+
+The lean latch loads the line less than the sense-amplifier latch, so a stage at code +6 is 65.2 ps at tt against 72.3 ps. Its offset at tt, 36.0 to 36.3 ps, agrees with the threshold of 36.01 ps that the memory bench finds at the latch's pins on the driver stage at code 0.
+
 ## Run on the skewed stages
 
 | item | value |

@@ -35,3 +35,16 @@ In case B, D leads C by 20 ps and ends 20 ps after C rises. The latch decides th
 The reading q_b_decided_v no longer shows the decision. The present latch moves Q about 180 ps after C rises (Q_b crosses mid-supply falling at 278 ps), so at 115 ps Q still holds the state it took at the operating point, which is 1.2 V in this deck. Q_a starts at 1.2 V for the same reason, so case A shows the decision of 1 held but not Q rising to it. Both decisions were confirmed from the amplifier outputs in a copy of the deck with added measures of xlatch_a.on, xlatch_b.op and the fall of Q_b, not committed.
 
 The bench covers the latch alone at tt. The latch inside a line of stages, at every corner and with both orders of the falling edges, is the latch bench (runs/latch-bench.md). Mismatch and the extracted latch were not run.
+
+## Lean latch
+
+The lean latch of runs/latch-memory.md was run with `taskset -c 4 make latch-hold` on the commit of that record.
+
+| figure | Q (V) |
+|---|---|
+| q_a_held_v | 1.19999 |
+| q_a_after_clock_fall_v | 1.19993 |
+| q_b_decided_v | 0.56794 |
+| q_b_after_pulse_v | 1.2 |
+
+Case A holds its decision through the fall of C. In case B the nor latch starts from its operating point, where Q and its complement sit at mid-supply, so the reading at 115 ps is the start of the decision and not a level. The decision is 1, where the present latch decided 0: the lean latch's threshold lies 36 ps behind the clock edge at tt (runs/latch-memory.md, runs/latch-bench.md), and the 40 ps data pulse of case B has fallen 20 ps after the clock edge, before the latch samples it. The bench's ideal 20 ps edges differ from the line edges of the latch bench, where every case holds. A STOP pulse that must survive to a latch therefore has to last past that latch's threshold, which is what the pulse row of the specification asks of the data line (build:bench-pulse, not built).

@@ -1,6 +1,6 @@
 # Sizing runs
 
-The trim banks now sit on the inner node of each element (DR-19), and sizing/tdc16.tcl holds skewed starting elements chosen from runs/unit.md. tdc16 has not been sized on them yet. The small spec of CI, tests/cases/size/small.spec, was sized again by the tool on the moved bank at 8 units and a drawn skew of +6, and both proving runs pass. The runs below the section on the moved bank were made with the bank on the output node. With those cells no bank count sized tdc16: the tool's model found the scaled need at ss_cold growing faster than the bank, so no count up to 308 units covered, and with both elements twice as wide and a larger latch it covered at 58 units, but at 3.95 to 7.55 pJ for one conversion against the specification's energy_max_pj of 2 pJ.
+The trim banks now sit on the inner node of each element (DR-19), and sizing/tdc16.tcl holds skewed starting elements chosen from runs/unit.md. tdc16 has not been sized on them yet. The small spec of CI, tests/cases/size/small.spec, was sized again by the tool on the moved bank at 8 units and a drawn skew of +6, and again on the lean latch at 15 units and a drawn skew of +2, and both proving runs pass. The runs below the section on the moved bank were made with the bank on the output node. With those cells no bank count sized tdc16: the tool's model found the scaled need at ss_cold growing faster than the bank, so no count up to 308 units covered, and with both elements twice as wide and a larger latch it covered at 58 units, but at 3.95 to 7.55 pJ for one conversion against the specification's energy_max_pj of 2 pJ.
 
 ## Runs
 
@@ -19,6 +19,28 @@ Every run used the schematic netlists of tdc_stage and tdc_latch, built by the t
 | small spec, earlier form of the latch | 3647614, latch of 8e4ded4 with its clock input loaded more than its data input | `tclsh cusvern/cusvern.tcl size tests/cases/size/small.spec --sizing build/size/small9.tcl --out build/size/small9 --over-energy --workers 6` | 6 | 2788 | 7 min 31 s | 17 units, proven by `taskset -c 2,3 make prove-short` (728 transients, 4 min 57 s), replaced |
 
 The first small-spec run stopped after two direct runs, because the table of 42 units asked for 46 and that of 46 asked for 42 (`the count did not settle in 2 direct runs: 42 asks for 46, 46 asks for 42`). Commit 4b85c7f made the tool halve the gap between the greatest count that did not cover and the least that did, and the run was resumed from its folder. `--resume` keeps every finished run, so the record printed at 7b298c2 holds every figure of both earlier invocations and simulated nothing new. The transient counts were summed from the `transients` lines of every run log.
+
+## Small spec on the lean latch
+
+The cells are those of sizing/tdc16.tcl at the commit of runs/latch-memory.md: the elements of k2_l020 and the lean tdc_latch. The run was `taskset -c 2,3,6,7 tclsh cusvern/cusvern.tcl size tests/cases/size/small.spec --sizing tests/cases/size/small.tcl --out build/size/small_lean --over-energy --workers 4` (4 workers, 1736 stage-bench transients, 926 s with other runs on the other cores). The characterisation gives width sigmas of 2.44 ps at ff_cold and 2.59 ps at ff_hot over 8 samples, against 1.27 and 1.44 ps with the sense-amplifier latch, because the lean latch's offsets spread more (runs/latch-share.md). The unit is again 0.30 x 0.20 um (weakest step 0.660 ps, half-width copy 0.352 ps, need per drawn unit up to 0.235). The fitted steps asked for 14 units at a drawn skew of +4 and one nominal grid put the model at 14 units and +2. The bank sweeps at 14 units give a least step of 0.680 ps (data bank, code 1, ff_cold) and a greatest of 0.759 ps (clock bank, code 14, ff_hot).
+
+| direct run | units | least margin ff_cold | least margin ff_hot | step ps | widen min ps | asks for |
+|---|---|---|---|---|---|---|
+| 1 | 14 | 0 units, sample 4, 2 uncovered | 2 units, sample 2 | 0.601 to 0.867 | 80.65 / 92.20 | 15 |
+| 2 | 15 | 1 unit, sample 4 | 3 units, sample 4 | 0.592 to 0.853 | 82.06 / 93.79 | 15 |
+
+15 units is the least count that a direct run covered. The tool's energy of one conversion with every unit of both banks enabled is 1.704 pJ at ff_cold and 1.908 pJ at ff_hot, of which the latch draws 14.3 and 24.3 fJ a stage in the stage bench, where START and STOP rise together and the latch decides near balance. The earlier latch drew 56.2 and 60.0 fJ there, so the conversion is lighter by 0.5 to 0.6 pJ although the banks are nearly twice as long.
+
+![coverage of the small sizing on the lean latch](sizing-small-lean-coverage.png)
+
+The proving runs of this tests/cases/size/small.tcl, `CUSVERN_WORKERS=2 taskset -c 2,3 make prove-short` (728 transients, 452.5 s, with other runs on the other cores):
+
+| run | seeds | ff_cold | ff_hot | result |
+|---|---|---|---|---|
+| independent, unscaled, whole reach of 15 units | 9 to 16 | least margin 3 units, sample 0 (seed 9), 2.17 ps inside | least margin 4 units | every sample inside |
+| one unit fewer, scaled, one spare, 14 units | 1 to 8 | samples 4 (seed 5) and 7 (seed 8) uncovered, margin 0 units | least margin 2 units | 2 uncovered |
+
+![one unit fewer on the lean latch](sizing-small-lean-one-fewer.png)
 
 ## Small spec on the moved bank
 
