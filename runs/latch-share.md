@@ -19,7 +19,7 @@ The spec is spec/latch_share.spec: tdc16's ranges at tt, ss_cold and ff_cold, 30
 | ss_cold | 4.52 | 7.78 | 9.10 | 3.63 | 8.59 |
 | ff_cold | 1.53 | 2.41 | 2.75 | 1.13 | 2.66 |
 
-All figures are code-width sigmas in ps over the 30 samples. With every device drawing mismatch, the present latch and the same stage gave 2.73 ps at tt, 5.05 ps at ss_cold and 1.69 ps at ff_cold (runs/unit.md), so the latches were already most of the spread.
+All figures are code-width sigmas in ps over the 30 samples. With every device drawing mismatch, the present latch and the same stage gave 2.73 ps at tt, 5.05 ps at ss_cold and 1.69 ps at ff_cold (runs/unit.md), so the latches were already most of the spread. The root sum of squares of the present latch's share and the elements' share (3.08, 5.80 and 1.90 ps) lies up to 15 % above those totals, so the sums below overstate the spread somewhat. The elements' share was run with the lean latch A as the load, and 30 samples leave each sigma uncertain by about 13 %, so the need figures below compare the latches and are no counts.
 
 ## Energy of the two sizes
 
