@@ -372,7 +372,10 @@ proc cusvern::unit {args} {
         set summary [cusvern::characterise::summary $rows $corners $drawn]
         cusvern::characterise::write_csv [file join $out characterisation.csv] $rows
         puts [cusvern::characterise::summary_table $summary]
-        set needs [cusvern::select::needs $fits $summary [cusvern::bench::tag $drawn]]
+        # a share of the sigma gives no need
+        if {$mismatch eq "all"} {
+            set needs [cusvern::select::needs $fits $summary [cusvern::bench::tag $drawn]]
+        }
     }
 
     set table [unit_figures $fits $banks $needs $drawn $bank]

@@ -54,6 +54,10 @@ proc cusvern::flow::without_mismatch {netlist folder} {
     if {$devices == 0} {
         fail "$netlist holds no kit device"
     }
+    # a device written over continuation lines would keep its mismatch
+    if {[regexp -all -nocase {\msg13_(lv|hv)_(n|p)mos\M} $text] != $devices} {
+        fail "$netlist holds a kit device whose instance line is not of the form X NAME D G S B MODEL"
+    }
     file mkdir $folder
     set path [file join $folder [file tail $netlist]]
     set file [open $path w]

@@ -216,6 +216,11 @@ test flow-without-mismatch-none "a netlist without a kit device fails" -body {
     outcome {cusvern::flow::without_mismatch $path [file join [temporaryDirectory] flow_mismatch_out]}
 } -match glob -result "fails: *holds no kit device"
 
+test flow-without-mismatch-wrapped "a kit device whose model stands on a continuation line fails" -body {
+    set path [netlist_copy "XM1 A B VSS VSS sg13_lv_nmos w=0.30u l=0.13u\nXM2 A B VSS\n+ VSS sg13_lv_nmos w=0.30u l=0.13u\n"]
+    outcome {cusvern::flow::without_mismatch $path [file join [temporaryDirectory] flow_mismatch_out]}
+} -match glob -result "fails: *not of the form X NAME D G S B MODEL"
+
 test flow-without-mismatch-missing "a missing netlist fails" -body {
     outcome {cusvern::flow::without_mismatch [file join [temporaryDirectory] no_such.spice] [file join [temporaryDirectory] flow_mismatch_out]}
 } -match glob -result "fails: no netlist at *"

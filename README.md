@@ -136,7 +136,7 @@ tclsh cusvern/cusvern.tcl prove SPEC [--workers N] [--out FOLDER] [--sizing FILE
 tclsh cusvern/cusvern.tcl unit SPEC [--workers N] [--out FOLDER] [--sizing FILE] [--resume] [--samples [--mismatch latch|stage]]
 ```
 
-`size` writes the sizing file (default sizing/SPEC.tcl, with SPEC the spec file's name without its folder and extension) and its coverage table beside it; `prove` reads that file. `unit` characterises the unit and elements of a sizing file (default sizing/tdc16.tcl) at every corner of the spec without sizing anything: the fits, the drawn unit and its half-width copy added to the inner nodes, and the bank sweeps of its own trim_n. It prints, at every corner, d_off, the step on both edges, their ratio, the half-width copy's step, the least and greatest step over every code of both banks, the stage energy at codes 0, +N and -N and the clock element's trailing edge at +N, and writes them to unit.csv in its run folder (default build/unit/SIZING). With `--samples` it also runs the spec's samples and prints sigma_rel and the need per drawn unit. `--mismatch latch` draws the samples' mismatch in the latches alone and `--mismatch stage` in the stages alone: the other cell's netlist is copied into the run folder with mm_ok=0 on every kit device, so its devices keep their nominal parameters, and the code-width sigma is then that cell's share (runs/latch-share.md). The fits and the bank sweeps are nominal and do not change. runs/unit.md is made of its output. `--out` sets the run folder (default build/size/SPEC and build/prove/SPEC). `--resume` keeps every run folder whose deck is the same, whose run ended with exit status 0 and whose netlists are older than that status, so a run that was stopped goes on where it stood; without it every run folder is written afresh.
+`size` writes the sizing file (default sizing/SPEC.tcl, with SPEC the spec file's name without its folder and extension) and its coverage table beside it; `prove` reads that file. `unit` characterises the unit and elements of a sizing file (default sizing/tdc16.tcl) at every corner of the spec without sizing anything: the fits, the drawn unit and its half-width copy added to the inner nodes, and the bank sweeps of its own trim_n. It prints, at every corner, d_off, the step on both edges, their ratio, the half-width copy's step, the least and greatest step over every code of both banks, the stage energy at codes 0, +N and -N and the clock element's trailing edge at +N, and writes them to unit.csv in its run folder (default build/unit/SIZING). With `--samples` it also runs the spec's samples and prints sigma_rel and the need per drawn unit. `--mismatch latch` draws the samples' mismatch in the latches alone and `--mismatch stage` in the stages alone: the other cell's netlist is copied into the run folder with mm_ok=0 on every kit device, so its devices keep their nominal parameters, and the code-width sigma is then that cell's share (runs/latch-share.md). The fits and the bank sweeps are nominal and do not change, and no need per drawn unit is printed, because a share of the sigma gives none. A kit device whose instance line does not carry its nets and model on one line stops the command. runs/unit.md is made of its output. `--out` sets the run folder (default build/size/SPEC and build/prove/SPEC). `--resume` keeps every run folder whose deck is the same, whose run ended with exit status 0 and whose netlists are older than that status, so a run that was stopped goes on where it stood; without it every run folder is written afresh.
 
 A spec file is a Tcl dict, with comment lines starting with #. Every key must be given once.
 

@@ -33,7 +33,7 @@ The figures of A and of the present latch are those of runs/latch-memory.md. B r
 
 ## Choice
 
-The need for units a bank at ss_cold is taken by hand as 4 sigma of the code width over the mean step of the drawn unit there (1.20 ps in the runs above), with sigma the root sum of squares of the elements' share and the latch's.
+The need for units a bank at ss_cold is estimated as 4 sigma of the code width over the mean step of the drawn unit there (1.20 ps in the runs above), with sigma the root sum of squares of the elements' share and the latch's.
 
 | latch | sigma at ss_cold, ps | 4 sigma / 1.20 ps | greatest draw of a decision |
 |---|---|---|---|
