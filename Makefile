@@ -13,7 +13,7 @@ NETLISTS = $(CELLS:%=$(netlist_dir)/%.spice)
 LAYOUTS = $(CELLS:%=build/gds/%.gds)
 DECKS = build/benches/trim.sp
 
-.PHONY: all cells netlist layout decks size size-check prove prove-short signoff test unit-tests pending env-check clean hand-step latch-hold widen-check latch-bench latch-extracted trim-plot FORCE
+.PHONY: all cells netlist layout decks size size-check search recovery-pause prove prove-short signoff test unit-tests pending env-check clean hand-step latch-hold widen-check latch-bench latch-extracted trim-plot FORCE
 
 SPEC = spec/tdc16.spec
 
@@ -88,6 +88,15 @@ size: env-check
 
 size-check:
 	tclsh cusvern/cusvern.tcl size $(SPEC) --check
+
+# the conversion after a 1 us pause against the line deck's from the
+# operating point, every stage at +N at ss_cold, for runs/search.md
+recovery-pause: env-check
+	tclsh benches/recovery_pause.tcl tests/cases/search/search.spec $(SIZING) ss_cold build/recovery_pause
+
+# the element search on the short search spec, outside CI (runs/search.md)
+search: env-check
+	tclsh cusvern/cusvern.tcl size tests/cases/search/search.spec --out build/search/search --sizing build/search/search.tcl
 
 # the two proving runs of sizing/NAME.tcl, into build/prove
 prove: env-check

@@ -28,6 +28,22 @@ namespace eval cusvern::bench {
     # START falls 1 ns after it rises, and the trailing edge of a skewed
     # element at ss_cold takes up to 500 ps a stage at code 0
     variable unit_stop_ps 3000
+
+    # The converter takes one conversion every period_ps, with START and STOP
+    # low for low_ps at its input (DR-28). Each element shortens the low time
+    # by its trailing-edge delay less its converted-edge delay, and the line
+    # deck gives the driver the low time that reaches the last stage, held at
+    # least low_floor_ps so that the deck still runs where a line does not
+    # restore. The latch bench showed no memory after a gap of
+    # latch_reset_ps at the latch's pins (runs/latch-memory.md).
+    variable period_ps 10000
+    variable low_ps 5000
+    variable low_floor_ps 200
+    variable latch_reset_ps 1000
+
+    # the narrowest STOP pulse that the pulse row of the specification asks
+    # to survive, as a width at mid-supply
+    variable pulse_ps 40
 }
 
 proc cusvern::bench::fail {message} {
@@ -103,11 +119,14 @@ proc cusvern::bench::header {corner netlists mismatch seed kit} {
 }
 
 # Driver, stage under test and load, as in the converter, with the latch of
-# the stage before, of this stage and of the next. The kit draws mismatch in
+# the stage before, of this stage and of the next. The banks of the driver
+# and the load are tied off at code 0, or, with around set to own, share the
+# enable lines of the stage under test, as every stage of a line does when
+# all hold one code. The kit draws mismatch in
 # netlist order, so the latches and the stage under test come first and their
 # draws for a seed do not move when the bank count changes. The stage under
 # test and its latch have supplies of their own for the energy.
-proc cusvern::bench::circuit {ports} {
+proc cusvern::bench::circuit {ports {around tied}} {
     variable start_ps
     variable edge_ps
     set size [bank_size $ports]
@@ -122,8 +141,8 @@ proc cusvern::bench::circuit {ports} {
     lappend lines "xlatch clock_out data_out q vdd_latch 0 tdc_latch"
     lappend lines "xlatch_next clock_next data_next q_next vdd 0 tdc_latch"
     lappend lines [stage dut $ports {CI clock_in CO clock_out DI data_in DO data_out VDD vdd_dut VSS 0} own]
-    lappend lines [stage driver $ports {CI start CO clock_in DI stop DO data_in VDD vdd VSS 0} tied]
-    lappend lines [stage load $ports {CI clock_out CO clock_next DI data_out DO data_next VDD vdd VSS 0} tied]
+    lappend lines [stage driver $ports {CI start CO clock_in DI stop DO data_in VDD vdd VSS 0} $around]
+    lappend lines [stage load $ports {CI clock_out CO clock_next DI data_out DO data_next VDD vdd VSS 0} $around]
     lappend lines ""
 
     # a unit is enabled with its line at VSS, so code 0 has every line at VDD
@@ -418,6 +437,22 @@ proc cusvern::bench::code_lines {from to vdd} {
     return $lines
 }
 
+# START width and transient length of a code sweep, from the nominal run of
+# its corner: the falling edge passes the driver at code 0 and the stage
+# under test at the code, whose trailing edge may take as long as with its
+# whole bank enabled where the nominal run gives that.
+proc cusvern::bench::sweep_times {nominal} {
+    variable start_ps
+    set delay [expr {max([dict get $nominal clock_rise_ps], [dict get $nominal data_rise_ps])}]
+    set fall [expr {max([dict get $nominal clock_fall_ps], [dict get $nominal data_fall_ps])}]
+    set fall_top $fall
+    if {[dict exists $nominal clock_fall_ps_all]} {
+        set fall_top [expr {max($fall, [dict get $nominal clock_fall_ps_all], [dict get $nominal data_fall_ps_all])}]
+    }
+    set width_ps [expr {round(3 * $delay)}]
+    return [list $width_ps [expr {round($start_ps + $width_ps + $fall + 1.5 * $fall_top)}]]
+}
+
 # Per corner and sample, with the sample's own seed, or without mismatch for
 # an empty seed: the element delays at code 0, the candidate charges, and the
 # thresholds of the latch before and of this stage, whose difference is the
@@ -438,13 +473,9 @@ proc cusvern::bench::sample_deck {corner netlists kit candidates seed nominal {c
 
     # The trailing edges of skewed elements are several times slower than
     # their converted edges, so a transient that reads the falling delays runs
-    # on for the nominal fall of the driver and of the stage under test, at
-    # code 0 and, where the nominal run gives it, with its whole bank enabled.
+    # on for the nominal fall of the driver and of the stage under test, and
+    # a code sweep as sweep_times gives.
     set fall [expr {max([dict get $nominal clock_fall_ps], [dict get $nominal data_fall_ps])}]
-    set fall_top $fall
-    if {[dict exists $nominal clock_fall_ps_all]} {
-        set fall_top [expr {max($fall, [dict get $nominal clock_fall_ps_all], [dict get $nominal data_fall_ps_all])}]
-    }
     set cross_stop_ps [expr {round($start_ps + $width_ps + 2.5 * $fall)}]
     # The latch resolves a small input difference slowly, and the skewed
     # elements are fast, so Q is read twelve delays after its clock node rose,
@@ -495,8 +526,7 @@ proc cusvern::bench::sample_deck {corner netlists kit candidates seed nominal {c
     # code 0 and the stage under test at the code, and a crossing that the
     # transient missed fails its measure.
     if {[llength $codes] > 0} {
-        set sweep_width_ps [expr {round(3 * $delay)}]
-        set sweep_stop_ps [expr {round($start_ps + $sweep_width_ps + $fall + 1.5 * $fall_top)}]
+        lassign [sweep_times $nominal] sweep_width_ps sweep_stop_ps
         lappend lines "* code sweep"
         lappend lines "alter @vstart\[pulse\] = \[ 0 $vdd ${start_ps}p ${edge_ps}p ${edge_ps}p ${sweep_width_ps}p 10n \]"
         lappend lines "alter @vstop\[pulse\] = \[ 0 $vdd ${start_ps}p ${edge_ps}p ${edge_ps}p ${sweep_width_ps}p 10n \]"
@@ -656,6 +686,157 @@ proc cusvern::bench::bank_expected {size} {
             }
             lappend names energy_stage_fj_$sign$code energy_latch_fj_$sign$code
         }
+    }
+    return $names
+}
+
+# Per corner, without mismatch: every stage at code +N (the clock banks, _p)
+# and every stage at code -N (the data banks, _m), the driver, the stage
+# under test and the load on the same enable lines. The first transient of a
+# state gives the trailing-edge and converted-edge delays of the stage under
+# test, and their difference, the time by which each element shortens the
+# low time of its line. The second runs two conversions one period apart
+# from the operating point, with the low time that reaches the input of the
+# driver when it is stage stages - 1, so the stage under test is the last
+# stage. Its first conversion follows a pause as long as any, because no node
+# of the stage floats, and its second follows the last by the shortest low
+# time of the line. The low time is held long enough for both conversions
+# to reach the output of the stage under test, and the figures say where it
+# was held. The stage's code width at the crossings, the clock element's
+# rising delay less the data element's, is printed for both, with the low
+# time of both output nodes, the latch's pins, before the second. The
+# energy that the stage under test and its latch draw over the whole first
+# cycle is the stage's share of one conversion in that state.
+proc cusvern::bench::line_deck {stages corner netlists kit} {
+    variable step_ps
+    variable start_ps
+    variable edge_ps
+    variable period_ps
+    variable low_ps
+    variable low_floor_ps
+    set ports [ports [lindex $netlists 0] tdc_stage]
+    set size [bank_size $ports]
+    set vdd [dict get $corner vdd]
+    set half [expr {$vdd / 2.0}]
+    lassign [edge_times $size] width_ps stop_ps
+    set second_ps [expr {$start_ps + $period_ps + $width_ps}]
+    set before [expr {$stages - 2}]
+
+    lappend lines "* cusvern stage bench: every stage at code +$size and at code -$size at [dict get $corner name], two conversions, no mismatch"
+    lappend lines [header $corner $netlists 0 0 $kit]
+    lappend lines "" [circuit $ports own] ""
+    lappend lines ".control" "set transients = 0"
+    foreach {line sign} {clock p data m} {
+        lappend lines "* every stage at code [expr {$sign eq "p" ? "+" : "-"}]$size"
+        lappend lines {*}[bank_lines $line 0 $size $vdd]
+        foreach source {vstart vstop} {
+            lappend lines "alter @$source\[pulse\] = \[ 0 $vdd ${start_ps}p ${edge_ps}p ${edge_ps}p ${width_ps}p 100n \]"
+        }
+        lappend lines "tran ${step_ps}p ${stop_ps}p" [count]
+        lappend lines [crossings $half _a$sign]
+        foreach {name source} {clock vstart data vstop} {
+            set low low_${name}_ps_$sign
+            set shrink shrink_${name}_ps_$sign
+            lappend lines "let $shrink = ${name}_fall_ps_a$sign - ${name}_rise_ps_a$sign"
+            lappend lines "let $low = [expr {$low_ps - $edge_ps}] - $before*$shrink"
+            lappend lines "echo \"$shrink = \$&$shrink\"" "echo \"$low = \$&$low\""
+            # held so that both conversions reach the output of the stage under test
+            lappend lines "let held = $low" "let least = 2*$shrink + $low_floor_ps"
+            lappend lines "if held < least" "  let held = least" "end"
+            lappend lines "let edges = vector(7)" "let edges\[1\] = $vdd" "let edges\[2\] = ${start_ps}e-12"
+            lappend lines "let edges\[3\] = ${edge_ps}e-12" "let edges\[4\] = ${edge_ps}e-12"
+            lappend lines "let edges\[5\] = ([expr {$period_ps - 2 * $edge_ps}] - held)*1e-12" "let edges\[6\] = ${period_ps}e-12"
+            lappend lines "alter @$source\[pulse\] = edges"
+        }
+        lappend lines "tran ${step_ps}p ${second_ps}p" [count]
+        foreach name {clock data} {
+            foreach conversion {1 2} {
+                lappend lines "meas tran ${name}_delay_$conversion trig v(${name}_in) val=$half rise=$conversion targ v(${name}_out) val=$half rise=$conversion > /dev/null"
+            }
+            lappend lines "meas tran ${name}_low trig v(${name}_out) val=$half fall=1 targ v(${name}_out) val=$half rise=2 > /dev/null"
+        }
+        foreach {figure value} [list width_paused_ps_$sign "(clock_delay_1 - data_delay_1)*1e12" \
+            width_recovered_ps_$sign "(clock_delay_2 - data_delay_2)*1e12" \
+            out_low_clock_ps_$sign "clock_low*1e12" out_low_data_ps_$sign "data_low*1e12"] {
+            lappend lines "let $figure = $value" "echo \"$figure = \$&$figure\""
+        }
+        lappend lines {*}[energy_lines _$sign $vdd [expr {$start_ps + $period_ps}]]
+        lappend lines {*}[bank_lines $line $size 0 $vdd]
+    }
+    lappend lines "echo \"transients = \$transients\"" ".endc" ".end"
+    return [join $lines \n]\n
+}
+
+proc cusvern::bench::line_expected {} {
+    set names transients
+    foreach sign {p m} {
+        foreach line {clock data} {
+            foreach edge {rise fall} {
+                lappend names ${line}_${edge}_ps_a$sign
+            }
+            lappend names shrink_${line}_ps_$sign low_${line}_ps_$sign out_low_${line}_ps_$sign
+        }
+        lappend names width_paused_ps_$sign width_recovered_ps_$sign energy_stage_fj_$sign energy_latch_fj_$sign
+    }
+    return $names
+}
+
+# Per corner and sample, on the sample's own seed, with the circuit of the
+# sample decks so that the draws match: the data bank alone at every code
+# given, START long, and STOP a pulse of pulse_ps at mid-supply from its
+# source. The driver at code 0 passes the pulse on, widened, so the stage
+# under test sees what stage 2 of the converter sees behind a STOP pulse of
+# that width. Each code gives the width of the pulse at the input and the
+# output of the data element under test, and where the pulse got to: 0 when
+# it died in the driver, 1 when it died in the stage under test, 2 when it
+# reached the output. A width that a pulse did not have is printed as -1,
+# and only the count of where it got to is read then.
+proc cusvern::bench::widen_deck {corner netlists kit seed nominal codes} {
+    variable step_ps
+    variable start_ps
+    variable edge_ps
+    variable pulse_ps
+    set ports [ports [lindex $netlists 0] tdc_stage]
+    set vdd [dict get $corner vdd]
+    set half [expr {$vdd / 2.0}]
+    lassign [sweep_times $nominal] width_ps stop_ps
+
+    lappend lines "* cusvern stage bench: pulse widening of the data element at [dict get $corner name], mismatch seed $seed"
+    lappend lines [header $corner $netlists 1 $seed $kit]
+    lappend lines "" [circuit $ports] ""
+    lappend lines ".control" "set transients = 0"
+    lappend lines "alter @vstart\[pulse\] = \[ 0 $vdd ${start_ps}p ${edge_ps}p ${edge_ps}p ${width_ps}p 10n \]"
+    lappend lines "alter @vstop\[pulse\] = \[ 0 $vdd ${start_ps}p ${edge_ps}p ${edge_ps}p [expr {$pulse_ps - $edge_ps}]p 10n \]"
+    set held 0
+    foreach code $codes {
+        lappend lines {*}[bank_lines data $held $code $vdd]
+        set held $code
+        lappend lines "tran ${step_ps}p ${stop_ps}p" [count]
+        set reached data_reached_w$code
+        lappend lines "let $reached = 0" "let pulse_in = -1" "let pulse_out = -1"
+        # a node carries a whole pulse when it crossed mid-supply and ended low
+        foreach node {data_in data_out} {
+            lappend lines "let top_$node = vecmax(v($node))" "let last_$node = v($node)\[length(v($node)) - 1\]"
+        }
+        lappend lines "if top_data_in > $half" "  if last_data_in < $half" "    let $reached = 1"
+        lappend lines "    meas tran pulse_in trig v(data_in) val=$half rise=1 targ v(data_in) val=$half fall=1 > /dev/null"
+        lappend lines "    if top_data_out > $half" "      if last_data_out < $half" "        let $reached = 2"
+        lappend lines "        meas tran pulse_out trig v(data_out) val=$half rise=1 targ v(data_out) val=$half fall=1 > /dev/null"
+        lappend lines "      end" "    end" "  end" "end"
+        lappend lines "echo \"$reached = \$&$reached\""
+        foreach {figure vector} {pulse_in pulse_in pulse_out pulse_out} {
+            lappend lines "let ${figure}_ps = $vector*1e12" "if $vector < 0" "  let ${figure}_ps = -1" "end"
+            lappend lines "echo \"data_${figure}_ps_w$code = \$&${figure}_ps\""
+        }
+    }
+    lappend lines "echo \"transients = \$transients\"" ".endc" ".end"
+    return [join $lines \n]\n
+}
+
+proc cusvern::bench::widen_expected {codes} {
+    set names transients
+    foreach code $codes {
+        lappend names data_reached_w$code data_pulse_in_ps_w$code data_pulse_out_ps_w$code
     }
     return $names
 }

@@ -142,6 +142,9 @@ proc cusvern::characterise::write_csv {path rows} {
             set value [dict get $row $column]
             if {[string is double -strict $value] && ![string is entier -strict $value]} {
                 set value [format %.4f $value]
+            } elseif {[regexp {[,"\n]} $value]} {
+                # a sentence is quoted, its quotes doubled
+                set value "\"[string map {\" \"\"} $value]\""
             }
             lappend cells $value
         }

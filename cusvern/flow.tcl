@@ -67,8 +67,8 @@ proc cusvern::flow::without_mismatch {netlist folder} {
 }
 
 # Per corner without mismatch, on the sized cells: the element delays at code
-# 0 and the energy of the stage under test and its latch, at code 0 and with
-# every unit enabled.
+# 0 and with every unit of both banks enabled, which set the lengths of the
+# sample decks' transients.
 proc cusvern::flow::energy {corners netlists kit folder} {
     per_corner $corners $netlists $kit $folder energy "energy runs" cusvern::bench::energy_deck \
         [cusvern::bench::energy_expected]
@@ -81,7 +81,7 @@ proc cusvern::flow::per_corner {corners netlists kit folder name label deck expe
     set jobs {}
     foreach corner $corners {
         lappend jobs [cusvern::runner::job [file join $folder [dict get $corner name] $name] \
-            [$deck $corner $netlists $kit] $kit]
+            [{*}$deck $corner $netlists $kit] $kit]
     }
     set manifest [file join $folder $name.manifest]
     cusvern::runner::write_manifest $manifest $jobs
@@ -94,12 +94,6 @@ proc cusvern::flow::per_corner {corners netlists kit folder name label deck expe
         incr transients [expr {round([dict get $result transients])}]
     }
     return [list $table $transients]
-}
-
-# Energy of one conversion with every unit enabled, in pJ: every stage and
-# every latch of the converter as the stage under test and its latch.
-proc cusvern::flow::conversion_pj {result stages} {
-    return [expr {$stages * ([dict get $result energy_stage_fj_all] + [dict get $result energy_latch_fj_all]) / 1000.0}]
 }
 
 # Sample runs on the sized cells, at the seeds given, with both banks swept
@@ -174,7 +168,8 @@ proc cusvern::flow::covered {root spec corners sizes folder header seeds codes s
     set groups [cusvern::select::by_corner $records [names $corners]]
     set table [cusvern::select::coverage $groups [dict create lsb_ps [dict get $spec lsb_ps] scaled $scaled \
         bank $bank spare $spare step_min_ps [dict get $spec step_min_ps] step_max_ps [dict get $spec step_max_ps]]]
-    return [dict create table $table energy $energy sizes $sizes transients [expr {$energy_transients + $sample_transients}]]
+    return [dict create table $table energy $energy sizes $sizes netlists $netlists records $records \
+        transients [expr {$energy_transients + $sample_transients}]]
 }
 
 # The direct run of a candidate sizing: every code of both banks on the
@@ -386,4 +381,59 @@ proc cusvern::flow::bank_rises {table size} {
         dict set banks $name [dict create clock $clock data $data]
     }
     return $banks
+}
+
+# The line runs of a sizing at every corner, built into folder: every stage
+# at +N and at -N, for the energy bound and the recovery. Returns the results
+# by corner and the count of transients.
+proc cusvern::flow::lines {root spec corners sizes folder} {
+    set sizing [file join $folder sizing.tcl]
+    cusvern::sizing::write $sizing [list "line runs of the sizing"] $sizes
+    set netlists [netlists $root $sizing [file join $folder netlist]]
+    per_corner $corners $netlists [dict get $spec kit] $folder line "line runs" \
+        [list cusvern::bench::line_deck [dict get $spec stages]] [cusvern::bench::line_expected]
+}
+
+# The widening runs of a direct run: every sample of records on its own seed,
+# on the run's netlists, at the data codes given, with the data delays of
+# the direct run's sweep at those codes. Returns the records of
+# select::widening and the count of transients.
+proc cusvern::flow::widening_runs {corners records nominal netlists kit codes folder} {
+    set jobs {}
+    foreach record $records {
+        set name [dict get $record corner]
+        foreach item $corners {
+            if {[dict get $item name] eq $name} {
+                set corner $item
+            }
+        }
+        set deck [cusvern::bench::widen_deck $corner $netlists $kit [dict get $record seed] [dict get $nominal $name] $codes]
+        lappend jobs [cusvern::runner::job [file join $folder $name sample_[dict get $record sample]] $deck $kit]
+    }
+    set manifest [file join $folder widening.manifest]
+    cusvern::runner::write_manifest $manifest $jobs
+    cusvern::runner::pool $manifest $cusvern::flow::workers "widening runs"
+    set results [cusvern::characterise::collect $jobs [cusvern::bench::widen_expected $codes]]
+    set rows {}
+    set transients 0
+    foreach record $records result $results {
+        set row [dict create corner [dict get $record corner] sample [dict get $record sample] \
+            seed [dict get $record seed] width_ps [dict get $record width_ps] codes $codes]
+        # the data bank's delays from the sweep of the direct run
+        set rises {}
+        foreach code $codes {
+            set index [lsearch -exact -integer [dict get $record codes] $code]
+            if {$index < 0} {
+                fail "[dict get $record corner] sample [dict get $record sample]: the direct run did not simulate data code $code"
+            }
+            lappend rises [lindex [dict get $record data_rise_ps] $index]
+        }
+        dict set row rise_ps $rises
+        foreach {key figure} {reached data_reached pulse_in_ps data_pulse_in_ps pulse_out_ps data_pulse_out_ps} {
+            dict set row $key [lmap code $codes {dict get $result ${figure}_w$code}]
+        }
+        lappend rows $row
+        incr transients [expr {round([dict get $result transients])}]
+    }
+    return [list $rows $transients]
 }

@@ -10,6 +10,10 @@ namespace eval cusvern::select {
     variable half_fraction 0.9
 
     variable tolerance 1e-9
+
+    # the code width after the shortest low time may move this far from its
+    # width after a pause (DR-28)
+    variable recovery_max_ps 0.5
 }
 
 proc cusvern::select::fail {message} {
@@ -625,4 +629,200 @@ proc cusvern::select::settle {groups fits tag model lsb_ps step_min_ps step_max_
         fail $text
     }
     return $best
+}
+
+# The energy bound of one conversion at every corner from the line runs:
+# the larger of every stage at +N and every stage at -N, each state the
+# energy of one stage and its latch over a whole cycle times the stages.
+# Returns a row a corner with both states, the larger and the bound in pJ.
+proc cusvern::select::energy_bound {results stages} {
+    set rows {}
+    dict for {name result} $results {
+        set state [dict create]
+        foreach sign {p m} {
+            set stage [number [dict get $result energy_stage_fj_$sign] "energy_stage_fj_$sign at $name"]
+            set latch [number [dict get $result energy_latch_fj_$sign] "energy_latch_fj_$sign at $name"]
+            dict set state $sign [expr {$stage + $latch}]
+        }
+        set plus [dict get $state p]
+        set minus [dict get $state m]
+        set larger [expr {$minus > $plus ? "-N" : "+N"}]
+        lappend rows [dict create corner $name plus_fj $plus minus_fj $minus state $larger \
+            bound_pj [expr {$stages * max($plus, $minus) / 1000.0}]]
+    }
+    return $rows
+}
+
+# The bounds above budget_pj, as sentences.
+proc cusvern::select::bound_problems {rows budget_pj} {
+    set problems {}
+    foreach row $rows {
+        if {[dict get $row bound_pj] > $budget_pj + 1e-12} {
+            lappend problems [format "%s: every stage at %s draws %.3f pJ a conversion, above %s pJ" \
+                [dict get $row corner] [dict get $row state] [dict get $row bound_pj] $budget_pj]
+        }
+    }
+    return $problems
+}
+
+# The recovery of every corner and state of the line runs: the low time of
+# each line at the input of the last stage but one as the converted-edge and
+# trailing-edge delays give it, whether the deck had to hold it longer, the
+# low time of both output nodes before the second conversion and the change
+# of the code width between a conversion after a pause and one after the
+# shortest low time. floor_ps is the least low time that the deck leaves at
+# the output of the stage under test.
+proc cusvern::select::recovery {results floor_ps} {
+    set rows {}
+    dict for {name result} $results {
+        foreach sign {p m} {
+            set row [dict create corner $name state [expr {$sign eq "p" ? "+N" : "-N"}]]
+            set held 0
+            foreach line {clock data} {
+                set low [number [dict get $result low_${line}_ps_$sign] "low_${line}_ps_$sign at $name"]
+                set shrink [number [dict get $result shrink_${line}_ps_$sign] "shrink_${line}_ps_$sign at $name"]
+                dict set row low_${line}_ps $low
+                dict set row shrink_${line}_ps $shrink
+                dict set row out_low_${line}_ps [number [dict get $result out_low_${line}_ps_$sign] "out_low_${line}_ps_$sign at $name"]
+                if {$low < 2 * $shrink + $floor_ps} {
+                    set held 1
+                }
+            }
+            set paused [number [dict get $result width_paused_ps_$sign] "width_paused_ps_$sign at $name"]
+            set recovered [number [dict get $result width_recovered_ps_$sign] "width_recovered_ps_$sign at $name"]
+            dict set row held $held
+            dict set row width_paused_ps $paused
+            dict set row width_recovered_ps $recovered
+            dict set row change_ps [expr {$recovered - $paused}]
+            lappend rows $row
+        }
+    }
+    return $rows
+}
+
+# The rows of recovery that break the rule, as sentences: a line whose low
+# time the deck had to hold, an output node low for less than reset_ps
+# before the next conversion, or a code width that moves by more than
+# limit_ps.
+proc cusvern::select::recovery_problems {rows limit_ps reset_ps} {
+    set problems {}
+    foreach row $rows {
+        set where "[dict get $row corner] at [dict get $row state]"
+        if {[dict get $row held]} {
+            lappend problems [format "%s: the lines do not restore in time, the low time left at the last stage but one is %.0f ps on the clock line and %.0f ps on the data line, elements shortening it by %.0f and %.0f ps" \
+                $where [dict get $row low_clock_ps] [dict get $row low_data_ps] [dict get $row shrink_clock_ps] [dict get $row shrink_data_ps]]
+            continue
+        }
+        foreach line {clock data} {
+            if {[dict get $row out_low_${line}_ps] < $reset_ps - 1e-9} {
+                lappend problems [format "%s: the %s node of the last stage is low for %.0f ps before the next conversion, less than %s ps" \
+                    $where $line [dict get $row out_low_${line}_ps] $reset_ps]
+            }
+        }
+        if {abs([dict get $row change_ps]) > $limit_ps + 1e-12} {
+            lappend problems [format "%s: the code width moves by %+.3f ps after the shortest low time, more than %s ps" \
+                $where [dict get $row change_ps] $limit_ps]
+        }
+    }
+    return $problems
+}
+
+# The data codes whose widening the rule holds: 0 up to the largest code
+# that a scaled sample of the coverage table needs on the data bank, and at
+# least code 1, whose step the rule at code 0 uses.
+proc cusvern::select::widening_codes {table bank} {
+    set top 1
+    foreach row $table {
+        if {[number [dict get $row scaled_ps] "scaled_ps"] < 0} {
+            set top [expr {max($top, $bank - [dict get $row margin_units])}]
+        }
+    }
+    return [cusvern::flow::span 0 [expr {min($top, $bank)}]]
+}
+
+# The widening rule of every sample at every code simulated. Each record
+# holds its corner, sample, seed, code-0 width and, by code from 0, the data
+# element's converted-edge delay from the direct run, where the pulse got
+# to (0 died in the driver, 1 in the stage under test, 2 reached its output)
+# and the pulse width at the input and output of the stage under test. The
+# code width at data code c is the code-0 width less the reach of the data
+# bank at c, and the step is that of code c, or of code 1 at code 0. The
+# rule asks for a widening of at least the code width plus the step, and a
+# pulse that died has no widening.
+proc cusvern::select::widening {records} {
+    set rows {}
+    foreach record $records {
+        set label "[dict get $record corner] sample [dict get $record sample]"
+        set codes [dict get $record codes]
+        if {[lrange $codes 0 1] ne {0 1}} {
+            fail "$label: the widening needs codes 0 and 1, not [join $codes {, }]"
+        }
+        set width [number [dict get $record width_ps] "width_ps of $label"]
+        foreach key {rise_ps reached pulse_in_ps pulse_out_ps} {
+            if {[llength [dict get $record $key]] != [llength $codes]} {
+                fail "$label: [llength [dict get $record $key]] of $key for [llength $codes] codes"
+            }
+        }
+        set rises [lmap rise [dict get $record rise_ps] code $codes {number $rise "the data delay of $label at code $code"}]
+        set base [lindex $rises 0]
+        set previous $base
+        foreach code $codes rise $rises reached [dict get $record reached] in [dict get $record pulse_in_ps] out [dict get $record pulse_out_ps] {
+            set step [expr {$code == 0 ? [lindex $rises 1] - $base : $rise - $previous}]
+            set previous $rise
+            set need [expr {$width - ($rise - $base) + $step}]
+            set row [dict create corner [dict get $record corner] sample [dict get $record sample] \
+                seed [dict get $record seed] code $code reached $reached need_ps $need]
+            if {$reached ni {0 0.0 1 1.0 2 2.0}} {
+                fail "$label at data code $code: where the pulse got to is '$reached', not 0, 1 or 2"
+            }
+            if {$reached == 2} {
+                set widening [expr {[number $out "the output pulse of $label at code $code"] - [number $in "the input pulse of $label at code $code"]}]
+                dict set row widening_ps $widening
+                dict set row margin_ps [expr {$widening - $need}]
+            } else {
+                dict set row widening_ps ""
+                dict set row margin_ps ""
+            }
+            lappend rows $row
+        }
+    }
+    return $rows
+}
+
+# The rows of widening below their need, and the pulses that died, as
+# sentences.
+proc cusvern::select::widening_problems {rows pulse_ps} {
+    set problems {}
+    foreach row $rows {
+        set where [format "%s sample %d (seed %d) at data code %d" [dict get $row corner] [dict get $row sample] \
+            [dict get $row seed] [dict get $row code]]
+        if {[dict get $row reached] != 2} {
+            lappend problems "$where: a STOP pulse of $pulse_ps ps dies in [expr {[dict get $row reached] == 0 ? "the driver, before the stage" : "the data element"}]"
+        } elseif {[dict get $row margin_ps] < -1e-12} {
+            lappend problems [format "%s: the data element widens the pulse by %.2f ps, less than the code width plus one step, %.2f ps" \
+                $where [dict get $row widening_ps] [dict get $row need_ps]]
+        }
+    }
+    return $problems
+}
+
+# The row of least widening margin among pulses that reached the output, or
+# empty when none did.
+proc cusvern::select::least_widening {rows} {
+    set reached [lmap row $rows {expr {[dict get $row reached] == 2 ? $row : [continue]}}]
+    if {[llength $reached] == 0} {
+        return ""
+    }
+    return [cusvern::fit::least $reached margin_ps]
+}
+
+# The size with the least energy among those that passed every rule, from
+# rows {name passed energy_pj ...}; the first of equal energies wins. Empty
+# when none passed.
+proc cusvern::select::least_energy {rows} {
+    set passed [lmap row $rows {expr {[dict get $row passed] ? $row : [continue]}}]
+    if {[llength $passed] == 0} {
+        return ""
+    }
+    return [cusvern::fit::least $passed energy_pj]
 }

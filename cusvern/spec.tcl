@@ -19,7 +19,35 @@ namespace eval cusvern::spec {
 
     # keys that may be left out, with their meaning
     variable optional {
-        corners       "corners to keep, by name, in the order derived"
+        corners          "corners to keep, by name, in the order derived"
+        energy_margin_pj "energy held back at schematic level for the wiring that extraction adds"
+        elements         "element sizes that the sizing searches, by name"
+    }
+
+    # The sizes that an element size may set over the starting sizing: the
+    # converted-edge devices of both elements (the first inverter's nmos and
+    # the second inverter's pmos), the restoring devices (the first
+    # inverter's pmos and the second inverter's nmos), the speed-up and the
+    # unit's length, in um.
+    variable element_keys {
+        clock_wn1 clock_wp2 data_wn1 data_wp2
+        clock_wp1 clock_wn2 data_wp1 data_wn2
+        data_speedup_w unit_l
+    }
+
+    # The tool's list when a spec gives none, from the starting sizes of
+    # runs/unit.md (k2_l020). On the small spec's sizing of 15 units their
+    # restoring devices leave the clock line 296 ps of low time at the input
+    # of the last stage but one at ss_cold with every stage at +15, and
+    # restoring devices of 0.80 and 0.30 um leave 2190 ps (runs/search.md),
+    # so the list tries both and a size between them, a clock element
+    # slowed by a narrower output pmos (DR-29) and a narrower speed-up.
+    variable default_elements {
+        start      {}
+        restore65  {clock_wp1 0.65 data_wp1 0.65 clock_wn2 0.25 data_wn2 0.25}
+        restore80  {clock_wp1 0.80 data_wp1 0.80 clock_wn2 0.30 data_wn2 0.30}
+        slow_clock {clock_wp1 0.80 data_wp1 0.80 clock_wn2 0.30 data_wn2 0.30 clock_wp2 1.20}
+        speedup15  {clock_wp1 0.80 data_wp1 0.80 clock_wn2 0.30 data_wn2 0.30 data_speedup_w 0.15}
     }
 
     # the only kit whose model sections the benches know
@@ -101,7 +129,78 @@ proc cusvern::spec::read {path} {
     if {[dict exists $spec corners]} {
         check_corners $path $spec
     }
+    if {[dict exists $spec energy_margin_pj]} {
+        check_margin $path $spec
+    }
+    if {[dict exists $spec elements]} {
+        check_elements $path [dict get $spec elements]
+    }
     return $spec
+}
+
+proc cusvern::spec::check_margin {path spec} {
+    set margin [dict get $spec energy_margin_pj]
+    set limit [dict get $spec energy_max_pj]
+    if {![string is double -strict $margin] || ![finite $margin]} {
+        fail $path energy_margin_pj "'$margin' is no number"
+    }
+    if {$margin < 0} {
+        fail $path energy_margin_pj "$margin lies below 0"
+    }
+    if {$margin >= $limit} {
+        fail $path energy_margin_pj "$margin leaves nothing of energy_max_pj ($limit)"
+    }
+}
+
+proc cusvern::spec::check_elements {path elements} {
+    variable element_keys
+    if {[catch {dict size $elements} count] || $count == 0} {
+        fail $path elements "'$elements' is no list of names and sizes"
+    }
+    if {[llength $elements] != 2 * $count} {
+        fail $path elements "a name is given twice"
+    }
+    dict for {name sizes} $elements {
+        if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $name]} {
+            fail $path elements "'$name' is no name of letters, digits and underscores"
+        }
+        if {[catch {dict size $sizes} size] || [llength $sizes] != 2 * $size} {
+            fail $path elements "$name: '$sizes' is no list of keys and sizes"
+        }
+        dict for {key value} $sizes {
+            if {$key ni $element_keys} {
+                fail $path elements "$name: $key is no element size, expected one of [join $element_keys {, }]"
+            }
+            if {![string is double -strict $value] || ![finite $value]} {
+                fail $path elements "$name: $key '$value' is no number"
+            }
+            set least [expr {$key eq "unit_l" ? 0.13 : 0.15}]
+            if {$value < $least - 1e-9} {
+                fail $path elements "$name: $key $value um lies below the kit's $least um"
+            }
+            set steps [expr {$value / 0.005}]
+            if {abs($steps - round($steps)) > 1e-6} {
+                fail $path elements "$name: $key $value um lies off the 5 nm grid"
+            }
+        }
+    }
+}
+
+# energy_margin_pj, 0 where the spec leaves it out
+proc cusvern::spec::energy_margin {spec} {
+    if {[dict exists $spec energy_margin_pj]} {
+        return [dict get $spec energy_margin_pj]
+    }
+    return 0
+}
+
+# the element sizes to search, the tool's list where the spec gives none
+proc cusvern::spec::elements {spec} {
+    variable default_elements
+    if {[dict exists $spec elements]} {
+        return [dict get $spec elements]
+    }
+    return $default_elements
 }
 
 proc cusvern::spec::finite {value} {

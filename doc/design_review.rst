@@ -84,7 +84,7 @@ Second review
      - A pulse that widens by less than one LSB a stage is read late by the later latches, while a row that asks only whether it reaches node 16 passes.
      - high
      - min_width_ps counts a pulse only if all 16 latches read as for a long pulse, and the sizing holds the data element's falling delay at or above the clock element's rising delay at every corner.
-     - Shown and still open, ``case:DR-11-widen``. With the skewed elements on the inner node the difference is 174 to 480 ps at every code and corner of the trim bench (runs/trim.md), which is not the rule of DR-25 (``build:sizing-widening``). The figures that follow are those of the elements before. The fit run of the sizing tool measures the data element's falling delay against the clock element's rising delay at every corner, and each sample run does the same over mismatch (runs/characterisation.md). At the starting sizes the difference is negative at fs, -3.58 ps at fs_cold and -0.09 ps at fs_hot without mismatch, and positive at the other seven corners. The sizing tool reports the least widening over every code of its direct runs but does not hold it at or above zero. The small spec's sizing of 15 units widens by about -17 ps (runs/sizing.md). The trim bench measures the same difference on the extracted stage at every code of both banks and every sign-off corner, and benches/trim_steps.tcl prints its least value as widen_min_ps with the code where it lies. In the run of commit 995da83, with the sense-amplifier latch, it is negative at tt, fast, fast_hot and fs, down to -30.41 ps at fs, each time at code 16 (runs/trim.md). ``make widen-check`` reads the figure at tt from a hand-written deck and agrees within 0.8 % (runs/widen-check.md). min_width_ps is ``build:bench-pulse``.
+     - Shown and still open, ``case:DR-11-widen``. With the skewed elements on the inner node the difference is 174 to 480 ps at every code and corner of the trim bench (runs/trim.md), which is not the rule of DR-25; the sizing tool now holds that rule with a 40 ps pulse, and a pulse that narrow dies at tt and ss_cold (``case:widening-pulse``, runs/search.md). The figures that follow are those of the elements before. The fit run of the sizing tool measures the data element's falling delay against the clock element's rising delay at every corner, and each sample run does the same over mismatch (runs/characterisation.md). At the starting sizes the difference is negative at fs, -3.58 ps at fs_cold and -0.09 ps at fs_hot without mismatch, and positive at the other seven corners. The sizing tool reports the least widening over every code of its direct runs as a figure to read. The small spec's sizing of 15 units widens by about -17 ps (runs/sizing.md). The trim bench measures the same difference on the extracted stage at every code of both banks and every sign-off corner, and benches/trim_steps.tcl prints its least value as widen_min_ps with the code where it lies. In the run of commit 995da83, with the sense-amplifier latch, it is negative at tt, fast, fast_hot and fs, down to -30.41 ps at fs, each time at code 16 (runs/trim.md). ``make widen-check`` reads the figure at tt from a hand-written deck and agrees within 0.8 % (runs/widen-check.md). min_width_ps is ``build:bench-pulse``.
    * - DR-12
      - A NAND arbiter returns both outputs high when its clock falls, so Q is lost once START falls.
      - high
@@ -162,7 +162,7 @@ The first sizing of tdc16 on the starting cells found no covering count, and the
      - The widening rule at every code asks for a reach that no calibration uses.
      - medium
      - The rule is held on the data element alone at the codes that a calibration can choose (DR-25), and the trim bench still prints the least widening as a figure.
-     - Not built yet in the tool: ``build:sizing-widening``. The trim bench prints widen_min_ps (runs/trim.md).
+     - Built with DR-25: the sizing tool holds the data element's own widening for a pulse at the data codes up to the largest scaled covering code (README, Rules), not met on the search spec (``case:widening-pulse``), and the trim bench still prints widen_min_ps as a figure to read (runs/trim.md).
    * - DR-22
      - A unit behind a pmos switch keeps most of its step at half width, so the planted fault passes.
      - high
@@ -172,7 +172,7 @@ The first sizing of tdc16 on the starting cells found no covering count, and the
      - The energy bound enables both banks of a stage, which no code does.
      - medium
      - conversion_pj is the larger of every stage at +N and every stage at -N, and the lock's about text says so.
-     - The lock was copied again with the new about text. The bank sweeps of the tool measure the stage energy at +N and at -N apart (runs/unit.md), but the tool's energy bound still enables both banks: ``build:sizing-energy-bound``. The energy bench is ``build:bench-energy``.
+     - Built in the sizing tool, and the lock was copied again with the new about text. The line runs of ``size`` and ``prove`` (README, Rules) simulate every stage at +N and every stage at -N apart and bound one conversion by the larger, against energy_max_pj less the spec's energy_margin_pj (0.3 pJ in spec/tdc16.spec, so 1.7 pJ). tests/rules.test picks the larger state with unequal values in both orders (rules-bound-plus, rules-bound-minus), shows that the two states are not summed (rules-bound-not-summed), holds the budget just past and just inside (rules-bound-past, rules-bound-inside) and fails a missing or garbled energy (rules-bound-missing, rules-bound-garbled); tests/spec.test covers energy_margin_pj missing, garbled, negative, at and above energy_max_pj and just inside it. tests/stage.test, stage-line-hand, holds the stage energy at +16 at tt within 35 % of a hand calculation (64.01 fJ against 77.4 fJ, runs/search.md). The small spec's sizing of 15 units bounds one conversion at 1.559 pJ (ff_cold) and 1.762 pJ (ff_hot) with every stage at +15, against 1.70 and 1.91 pJ with both banks enabled (runs/sizing.md). The energy bench of signoff is ``build:bench-energy``.
    * - DR-24
      - A pmos in the charge path moves the largest step to sf at 1.08 V and 125 C and the least to fs at 1.32 V and -40 C, which the sizing does not run.
      - medium
@@ -182,7 +182,7 @@ The first sizing of tdc16 on the starting cells found no covering count, and the
      - Read at the covering code with separate edges, the widening check shows a false margin.
      - high
      - The data element's own widening for a pulse, at least the stage's code width plus one step, for every sample at every data code up to the largest scaled covering code.
-     - Not built yet: ``build:sizing-widening``.
+     - Built in the sizing tool, and not met on the search spec. The widening runs of ``size`` (README, Rules) give every sample at every corner a STOP pulse of 40 ps, the pulse row's width, on its own seed, at every data code from 0 to the largest that a scaled sample needs, and the tool refuses a size whose data element widens less than the code width plus one step or lets the pulse die, naming sample, code and corner. tests/rules.test holds the rule just past and just inside (rules-widening-past, rules-widening-inside), fails a pulse that died in the driver or the element (rules-widening-died) and a garbled or missing figure (rules-widening-garbled-reached, rules-widening-garbled-width, rules-widening-missing), picks the codes and the least margin in both orders (rules-widening-codes, rules-widening-least), and checks the deck's pulse (rules-widen-deck-pulse). On the small spec's sizing the least margin is 89.37 ps at ff_cold, and a 40 ps pulse widens 3.7 ps less than the separate edges at the same sample (runs/search.md). At tt and ss_cold a 40 ps pulse dies in the driver or the data element of every size screened, so the rule is not met on the search spec (``case:widening-pulse``, runs/search.md).
    * - DR-26
      - The step of a switched unit grows along the bank, so a unit judged by one step can pass 3 ps at the end of its bank.
      - medium
@@ -192,17 +192,17 @@ The first sizing of tdc16 on the starting cells found no covering count, and the
      - Symmetric elements sized for the half-width fault overrun the energy budget.
      - high
      - Every element is skewed toward its converted edge, with only the first inverter's nmos and the second inverter's pmos wide.
-     - Built in the starting sizes, not yet searched by the tool (``build:sizing-element-search``). At ff_cold the skewed element pair of sizing/tdc16.tcl (k2_l020 of runs/unit.md) draws 80.2 fJ a stage at code 0 and 90.5 fJ at code +16, both lines without the latch, against 105.9 and 116.3 fJ for symmetric elements with the same converted-edge devices (runs/unit/symmetric2.tcl), whose step is within 4 % of it (0.794 against 0.764 ps). Its converted edge takes 44.7 ps against 58.5 ps (fit intercepts at ff_cold). One conversion is still over its budget: the tool's estimate on the small spec's sizing is 2.30 to 2.39 pJ (runs/sizing.md), ``tdc16:spec:energy``.
+     - Built in the starting sizes and searched by the tool over converted-edge and restoring widths apart (README, Element search; runs/search.md). At ff_cold the skewed element pair of sizing/tdc16.tcl (k2_l020 of runs/unit.md) draws 80.2 fJ a stage at code 0 and 90.5 fJ at code +16, both lines without the latch, against 105.9 and 116.3 fJ for symmetric elements with the same converted-edge devices (runs/unit/symmetric2.tcl), whose step is within 4 % of it (0.794 against 0.764 ps). Its converted edge takes 44.7 ps against 58.5 ps (fit intercepts at ff_cold). One conversion is still over its budget: the tool's estimate on the small spec's sizing is 2.30 to 2.39 pJ (runs/sizing.md), ``tdc16:spec:energy``.
    * - DR-28
      - Skewed elements do not restore between back-to-back conversions.
      - high
      - The restoring devices are sized against the whole bank with its skew units, so that a conversion 5 ns after the last matches one after 1 us within 0.5 ps.
-     - Not built yet: ``build:sizing-recovery``. The trailing edge of the chosen element with its 16 units enabled takes 474 ps at ss_cold against the 5 ns between conversions (runs/unit.md).
+     - Built in the sizing tool. The line runs of ``size`` and ``prove`` (README, Rules) give the driver the low time that a 5 ns low time at the converter's input has left after 14 elements, and hold the code width of a conversion after that low time within 0.5 ps of one from the operating point, with both latch pins low for at least 1 ns, at every corner at +N and -N; the tool refuses the restoring devices of a size that misses it. tests/rules.test holds the change just past and just inside in both signs (rules-recovery-past-up, -past-down, -inside-up, -inside-down), the latch pins' low time (rules-recovery-reset-past, -reset-inside), a line that does not restore (rules-recovery-held, -not-held) and a missing or garbled figure (rules-recovery-log-missing, -log-garbled, rules-recovery-garbled), and reads a line run's log (rules-recovery-log). ``make recovery-pause`` compares the conversion from the operating point with one 1 us after the last in one transient: 33.7629 against 33.7626 ps, and 33.7612 ps in the line deck, at ss_cold at +15 with restoring devices of 0.80 and 0.30 um (runs/search.md). With the restoring devices of sizing/tdc16.tcl (0.50 and 0.20 um) the clock line at ss_cold at +15 keeps 296 ps of low time at the last stage but one, which fails, and the tool's list widens them. On the search spec the two sizes that reached the rule, at 38 units, failed it at ss_cold, and the small spec's sizing holds it at ff_cold and ff_hot with no change (runs/search.md).
    * - DR-29
      - The energy estimate leaves out the drawn skew, the speed-up and crowbar current.
      - high
      - The clock element is made slower by narrower converted-edge devices, and the energy bound runs on the drawn stage at +N and -N with its skew units, speed-up and latches.
-     - Not built yet: ``build:sizing-energy-bound`` and ``build:sizing-element-search``. The bank sweeps run on the drawn stage with its speed-up and latches clocked by the real nodes.
+     - Built in the sizing tool. The energy bound runs on the drawn stage with its skew units and speed-up, driven and loaded by stages at its own code and with the latches clocked by the real line nodes, over a whole cycle, so the crowbar current of the slow trailing edges is counted (README, Rules). The element search tries clock elements slowed by a narrower output pmos (README, Element search); tests/rules.test keeps the least energy among the sizes that pass in both orders (rules-pick-least) and none where none passes (rules-pick-none). On the search spec no size of three lists passes every rule (runs/search.md, ``build:tdc16-sizing``): the light sizes have no unit that passes the unit rules, and the sizes with one need 38 units, whose bound is 2.665 to 2.735 pJ at ff_cold.
    * - DR-30
      - The half-width copy sits 3.6 % under step_min_ps, and the wiring of extraction takes it past.
      - high

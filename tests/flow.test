@@ -22,16 +22,6 @@ proc table_row {corner sample margin {covered 1}} {
 set tt [dict create name tt process tt vdd 1.2 temp 27]
 set fast [dict create name ff_cold process ff vdd 1.32 temp -40]
 
-# energy of one conversion
-
-test flow-energy "16 stages of 100 fJ and latches of 10 fJ give 1.76 pJ" -body {
-    cusvern::flow::conversion_pj {energy_stage_fj_all 100.0 energy_latch_fj_all 10.0} 16
-} -result 1.76
-
-test flow-energy-missing "a run without the all-enabled energy fails" -body {
-    outcome {cusvern::flow::conversion_pj {energy_stage_fj 100.0 energy_latch_fj_all 10.0} 16}
-} -match glob -result "fails: *energy_stage_fj_all*"
-
 # codes and seeds
 
 test flow-codes "codes run from the first positive one, 0 left out" -body {

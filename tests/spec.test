@@ -27,7 +27,7 @@ proc refused {name pattern} {
 
 test spec-committed "the committed spec reads with every key" -body {
     dict keys [cusvern::spec::read [file join $root spec tdc16.spec]]
-} -result {kit lsb_ps stages vdd_min vdd_nom vdd_max temp_min temp_nom temp_max step_min_ps step_max_ps energy_max_pj samples seed}
+} -result {kit lsb_ps stages vdd_min vdd_nom vdd_max temp_min temp_nom temp_max step_min_ps step_max_ps energy_max_pj energy_margin_pj samples seed}
 
 test spec-corners "tdc16 gives nine corners at the ends of its ranges" -body {
     set points {}
@@ -87,11 +87,54 @@ foreach {name pattern} {
     empty            "*kit: missing*"
     corners_unknown  "*corners: ff_warm is none of the corners*"
     corners_twice    "*corners: tt is given twice*"
+    margin_garbled   "*energy_margin_pj: 'lots' is no number*"
+    margin_negative  "*energy_margin_pj: -0.01 lies below 0*"
+    margin_at_limit  "*energy_margin_pj: 2 leaves nothing of energy_max_pj (2)*"
+    margin_above     "*energy_margin_pj: 2.5 leaves nothing of energy_max_pj (2)*"
+    elements_unknown "*elements: narrow: latch_in_w is no element size*"
+    elements_off_grid "*elements: narrow: clock_wp2 1.203 um lies off the 5 nm grid*"
+    elements_narrow  "*elements: narrow: data_wn2 0.149 um lies below the kit's 0.15 um*"
+    elements_garbled "*elements: narrow: 'clock_wp2' is no list of keys and sizes*"
+    elements_twice   "*elements: a name is given twice*"
+    elements_text    "*elements: narrow: clock_wp2 'wide' is no number*"
+    elements_empty   "*elements: '' is no list of names and sizes*"
 } {
     test spec-refused-$name "spec case $name stops the tool before it writes" -body {
         refused $name $pattern
     } -result refused
 }
+
+# energy_margin_pj and the element sizes
+
+test spec-margin-missing "a spec without energy_margin_pj holds back nothing" -body {
+    cusvern::spec::energy_margin [cusvern::spec::read [file join $cases samples_one.spec]]
+} -result 0
+
+test spec-margin-committed "tdc16 holds back 0.3 pJ for the wiring of extraction" -body {
+    cusvern::spec::energy_margin [cusvern::spec::read [file join $root spec tdc16.spec]]
+} -result 0.3
+
+test spec-margin-inside "a margin just below energy_max_pj passes" -body {
+    cusvern::spec::energy_margin [cusvern::spec::read [file join $cases margin_inside.spec]]
+} -result 1.99
+
+test spec-elements-default "a spec without elements searches the tool's list" -body {
+    dict keys [cusvern::spec::elements [cusvern::spec::read [file join $cases samples_one.spec]]]
+} -result {start restore65 restore80 slow_clock speedup15}
+
+test spec-elements-given "the elements of a spec replace the tool's list" -body {
+    cusvern::spec::elements [cusvern::spec::read [file join $cases elements_two.spec]]
+} -result {narrow {clock_wp2 1.20} wide {clock_wp1 0.80 unit_l 0.26}}
+
+test spec-elements-check "--check prints the element sizes and the schematic energy budget" -body {
+    lassign [size elements_two --check] code written output
+    list $code $written [regexp -line {^  wide +clock_wp1 0.80 unit_l 0.26$} $output] \
+        [regexp {energy_margin_pj, 2.000 pJ} $output]
+} -result {0 0 1 1}
+
+test spec-elements-default-legal "the tool's list passes its own checks" -body {
+    cusvern::spec::check_elements default $cusvern::spec::default_elements
+} -result {}
 
 test spec-no-file "a missing spec file stops the tool" -body {
     refused no_such_spec "*no spec file at*"

@@ -211,4 +211,62 @@ test stage-energy-hand "the stage energy with every unit enabled lies near the h
     file delete -force [file join [temporaryDirectory] energy]
 } -result {1 1 1}
 
+# The line run at tt on the cells of sizing/tdc16.tcl (16 units a bank, no
+# skew units), against the hand calculation of runs/search.md, section
+# "Energy bound against a hand calculation": with every stage at +16 the
+# stage's supply charges the clock inner node with its enabled bank, 21.0
+# fF, the data inner node with its disabled bank, 11.8 fF, and both output
+# nodes with the next stage and the lean latch, 10.8 and 10.3 fF, 53.8 fF
+# in all, times 1.2 V squared: 77.4 fJ. The band of 35 % either side fails
+# a figure off by a factor of 2, and a figure from two cycles or one edge.
+# The two one-bank states draw within a tenth of each other, and the
+# recovery at tt holds.
+test stage-line-hand "the stage energy of the line run at +N lies near the hand calculation at tt" -body {
+    set folder [file join [temporaryDirectory] line]
+    file delete -force $folder
+    lassign [cusvern::flow::per_corner [list $tt] $netlists ihp-sg13g2 $folder line "line runs" \
+        [list cusvern::bench::line_deck 16] [cusvern::bench::line_expected]] table
+    set figures [dict get $table tt]
+    set plus [dict get $figures energy_stage_fj_p]
+    set minus [dict get $figures energy_stage_fj_m]
+    set hand 77.4
+    list [expr {abs($plus / $hand - 1) <= 0.35}] [expr {abs($minus / $plus - 1) <= 0.1}] \
+        [cusvern::select::recovery_problems [cusvern::select::recovery $table 200] 0.5 1000]
+} -cleanup {
+    file delete -force [file join [temporaryDirectory] line]
+} -result {1 1 {}}
+
+# The widening runs on the cells of sizing/tdc16.tcl, sample 0 (seed 1), at
+# data codes 0 and 1, with the nominal runs of the corner for the lengths.
+# The direct run's data delays of the record only set the need, so two made
+# up delays stand in for them. A 40 ps STOP pulse reaches the output of the
+# stage under test at ff_cold and widens there, and dies at ss_cold
+# (runs/search.md, "The 40 ps pulse").
+proc widening_at {name} {
+    global spec netlists
+    foreach corner [cusvern::spec::corners $spec] {
+        if {[dict get $corner name] eq $name} {
+            break
+        }
+    }
+    set folder [file join [temporaryDirectory] widening_$name]
+    file delete -force $folder
+    lassign [cusvern::flow::energy [list $corner] $netlists ihp-sg13g2 [file join $folder energy]] nominal
+    set record [dict create corner $name sample 0 seed 1 width_ps 5.0 codes {0 1} data_rise_ps {40.0 41.0}]
+    lassign [cusvern::flow::widening_runs [list $corner] [list $record] $nominal $netlists ihp-sg13g2 {0 1} $folder] rows
+    file delete -force $folder
+    return [cusvern::select::widening $rows]
+}
+
+test stage-widening-ff "a 40 ps pulse reaches the output at ff_cold and widens by more than its need" -body {
+    set rows [widening_at ff_cold]
+    list [lmap row $rows {expr {int([dict get $row reached])}}] [cusvern::select::widening_problems $rows 40] \
+        [expr {[dict get [cusvern::select::least_widening $rows] widening_ps] > 20}]
+} -result {{2 2} {} 1}
+
+test stage-widening-ss "a 40 ps pulse dies before the output of the stage under test at ss_cold" -body {
+    set rows [widening_at ss_cold]
+    list [lmap row $rows {expr {[dict get $row reached] < 2}}] [llength [cusvern::select::widening_problems $rows 40]]
+} -result {{1 1} 2}
+
 cleanupTests

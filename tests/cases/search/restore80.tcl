@@ -1,0 +1,32 @@
+# the sizes of tests/cases/size/small.tcl with restoring devices of 0.80 and
+# 0.30 um, for the recovery check of runs/search.md; edited from small.tcl,
+# not written by the sizing tool
+
+set trim_n 15
+set skew_units 2
+set unit_w 0.30
+set unit_l 0.20
+
+set element_l 0.13
+set clock_wn1 1.00
+set clock_wp1 0.80
+set clock_wn2 0.30
+set clock_wp2 1.60
+set data_wn1 1.00
+set data_wp1 0.80
+set data_wn2 0.30
+set data_wp2 1.60
+set data_speedup_w 0.30
+set latch_l 0.13
+set latch_inv_wp 0.15
+set latch_inv_wn 0.15
+set latch_reset_w 0.15
+set latch_cross_wp 0.15
+set latch_cross_wn 0.30
+set latch_in_w 0.50
+set latch_tail_w 0.30
+set latch_bridge_w 0.15
+set latch_buf_wp 0.15
+set latch_buf_wn 0.15
+set latch_nor_wp 0.15
+set latch_nor_wn 0.15

@@ -2,7 +2,7 @@
 
 Cusvern sizes vernier time-to-digital converters on IHP SG13G2 1.2 V devices. A converter has two delay lines of non-inverting elements, a slower clock line and a faster data line, and one latch per stage. The inner node of every element, the output of its first inverter, carries a bank of identical MOS trim units, so that under worst-case mismatch each stage can be trimmed to the target resolution. The tool is written in Tcl, drives ngspice with the kit's models and writes the device sizes that the schematics and layouts are generated from.
 
-The design that proves the tool is tdc16, a 16-stage converter with a 10 ps LSB. Its central cells are drawn and signed off today. The sizing tool characterises its stage over corners and mismatch, picks the trim unit, the drawn skew and the count N, simulates the chosen sizing directly and proves it by two runs of its own. The banks now sit on the inner node of each element. tdc16 has not been sized on them yet, so sizing/tdc16.tcl holds starting sizes chosen from the unit record (runs/unit.md), while the short spec that CI proves is sized by the tool (runs/sizing.md). The calibration routine and the whole converter follow.
+The design that proves the tool is tdc16, a 16-stage converter with a 10 ps LSB. Its central cells are drawn and signed off today. The sizing tool searches a list of element sizes, characterises the stage of each over corners and mismatch, picks the trim unit, the drawn skew and the count N, simulates the sizing directly, holds it to an energy bound over the two one-bank states, to the recovery between conversions and to the widening of a narrow pulse, keeps the size of least energy and proves it by two runs of its own. The banks now sit on the inner node of each element. tdc16 has not been sized on them yet: on a short search spec no size of three lists passed every rule (runs/search.md), so sizing/tdc16.tcl holds starting sizes chosen from the unit record (runs/unit.md), while the short spec that CI proves is sized by the tool (runs/sizing.md, runs/search.md). The calibration routine and the whole converter follow.
 
 ## Set-up
 
@@ -11,15 +11,17 @@ make        # the central cells from sizing/tdc16.tcl, then the whole sizing of 
 make test   # unit tests, the short proving runs, the latch bench, every netlist and layout from source, then signoff run signoff/tdc16.toml
 ```
 
-`make` runs the whole sizing of spec/tdc16.spec, 9 corners of 30 mismatch samples. It has not been run on the cells with the bank on the inner node. With the bank on the output node it stopped with an error after the nominal model, about half an hour on 4 workers, because no count covered every scaled sample (runs/sizing.md). A sizing that goes on to the direct runs takes hours and writes sizing/tdc16.tcl. `make test` fails when the unit tests, the short proving runs, the latch bench or the sign-off fail, and prints signoff/pending at the end.
+`make` runs the whole sizing of spec/tdc16.spec, 9 corners of 30 mismatch samples, for each of the five element sizes of the tool's list in turn. It has not been run on the cells with the bank on the inner node; on the search spec of 3 corners and 8 samples every size of that list stopped at the unit rules after its characterisation, about 12 minutes each on 6 workers (runs/search.md). With the bank on the output node it stopped with an error after the nominal model, about half an hour on 4 workers, because no count covered every scaled sample (runs/sizing.md). A sizing that goes on to the direct runs takes hours and writes sizing/tdc16.tcl. `make test` fails when the unit tests, the short proving runs, the latch bench or the sign-off fail, and prints signoff/pending at the end.
 
 | target | does |
 |---|---|
 | netlist | xschem netlists in build/netlist |
 | layout | GDS in build/gds, with Magic's own DRC count in each log |
 | netlist SIZING=FILE NETLIST_DIR=FOLDER | the netlists of another sizing file into another folder |
-| size | `tclsh cusvern/cusvern.tcl size spec/tdc16.spec`: the whole sizing, runs in build/size/tdc16, writes sizing/tdc16.tcl and sizing/tdc16.coverage.csv |
-| size-check | the same with `--check`: reads the spec and prints its corners, simulates nothing |
+| size | `tclsh cusvern/cusvern.tcl size spec/tdc16.spec`: the whole sizing with the element search over the tool's list, runs in build/size/tdc16, writes sizing/tdc16.tcl and sizing/tdc16.coverage.csv where a size passes |
+| size-check | the same with `--check`: reads the spec and prints its corners and the element sizes to search, simulates nothing |
+| search | `tclsh cusvern/cusvern.tcl size tests/cases/search/search.spec`: the element search on the short search spec (tt, ss_cold, ff_cold, 8 samples), runs in build/search/search, writes build/search/search.tcl where a size passes; not run by `make test` (runs/search.md) |
+| recovery-pause | benches/recovery_pause.tcl on the sizing file that SIZING names: with every stage at +N at ss_cold of the search spec, a conversion 1 us after the last against one from the operating point in one transient, and against the tool's line deck, within 0.1 ps, for runs/search.md |
 | prove | `tclsh cusvern/cusvern.tcl prove spec/tdc16.spec`: the two proving runs of sizing/tdc16.tcl, in build/prove/tdc16 |
 | prove-short | the two proving runs of tests/cases/size/small.tcl on tests/cases/size/small.spec, in build/prove/small; `make test` runs it |
 | signoff | `signoff run signoff/tdc16.toml` |
@@ -152,8 +154,10 @@ A spec file is a Tcl dict, with comment lines starting with #. Every key must be
 | samples | 30 | mismatch samples at every corner, a whole number of at least 1 |
 | seed | 1 | seed of the first sample, a whole number of at least 1 |
 | corners | not given | optional: the corners to keep, by name, from those the ranges give; tests/cases/size/small.spec keeps ff_cold and ff_hot |
+| energy_margin_pj | 0.3 | optional, 0 when left out: energy held back at schematic level for the wiring that extraction adds, so the energy bound of the sizing is energy_max_pj less this; a number of at least 0 and below energy_max_pj |
+| elements | not given | optional: the element sizes that `size` searches, a dict from a name to the sizes that it sets over the starting sizes of sizing/tdc16.tcl (see Element search); without it the tool's list of cusvern/spec.tcl is searched |
 
-The spec is checked in full before anything is written. A missing, unknown or repeated key, a value that is no number, a reversed range, a nominal point outside its range, fewer than 1 sample, unbalanced braces or a kit that is not under `$PDK_ROOT` stop the tool with an error that names the key. `--check` prints the corners and stops there.
+The spec is checked in full before anything is written. A missing, unknown or repeated key, a value that is no number, a reversed range, a nominal point outside its range, fewer than 1 sample, unbalanced braces, a kit that is not under `$PDK_ROOT`, an energy_margin_pj below 0 or at or above energy_max_pj, and an element size that is no dict, sets a size that the search does not vary, lies below the kit's least width (0.15 um, 0.13 um for unit_l) or off the 5 nm grid stop the tool with an error that names the key. `--check` prints the corners, the element sizes to search and the energy bound, and stops there.
 
 The corners follow from the ranges. tt is taken at the nominal supply and temperature. ss at vdd_min, ff at vdd_max, and sf and fs at vdd_nom are each taken at temp_min (cold) and temp_max (hot), which gives 9 corners for tdc16. A corner that equals an earlier one is dropped. A corners key keeps only the corners it names, in the order above; a name that the ranges do not give, or a name given twice, stops the tool. The 4-sigma scaling needs at least 2 samples, so `size` and `prove` stop on a spec of 1 sample once the first corner is scaled.
 
@@ -170,6 +174,8 @@ The stage bench instantiates the xschem netlists of tdc_stage and tdc_latch, bui
 | sample | every corner and sample, seed + sample | 17, and 9 more for each moved bracket | element delays at code 0, candidate charges, the STOP delay at which each of the two latches changes its decision |
 | energy | every corner, no mismatch, on a sized cell | 2 | element delays, and the energy drawn from the supplies of the stage under test and of its latch over one rising and one falling edge, at code 0 and with every unit of both banks enabled |
 | sample with codes | every corner and sample, on a sized cell | 17, and 1 for each code | as sample, and then the rising and falling delays of both elements with both banks at each code given |
+| line | every corner, no mismatch, on a sized cell | 4 | every stage at +N and every stage at -N (the driver, the stage under test and the load on the same enable lines), each with two conversions one period apart: the energy bound and the recovery (see Rules) |
+| widening | every corner and sample of the settled direct run, on its seeds | 1 for each data code | the data bank alone at every code from 0 to the largest that a scaled sample needs, STOP a 40 ps pulse: where the pulse got to and its width at the input and output of the data element under test |
 
 The load of a fit point is its count of enabled units times the charge of one drawn unit up to mid-supply, over half the supply, in fF. Units rather than ideal capacitors load the fit, because a unit draws its charge between its threshold and mid-supply, and on the data element a fit with ideal capacitors predicted the step of one unit 19 % short of the direct simulation at tt (runs/characterisation.md). A straight line is fitted by least squares to each element's delay, and a fit whose worst point lies more than 0.1 ps from its line is flagged and stops the run before the samples. On the inner node the delay bends with the load, because the step of a unit falls by up to a tenth along a bank of 16 (runs/unit.md), so the fit spans the first half of the bank, where the first codes lie. Over the whole bank the line left up to 0.15 ps at a point. Each candidate unit hangs enabled and disabled on copies of the two inner nodes, so it loads nothing, and the difference of its gate charges up to the output's mid-supply crossing, times the fit's slope, is its fitted step, which the samples carry into the first count. Candidates are 0.30 and 0.40 um wide, 0.13 to 0.40 um long, with the drawn unit among them.
 
@@ -189,7 +195,7 @@ The run writes characterisation.csv (a row for every corner and sample: element 
 
 ### Selection
 
-`size` follows the Sizing section of the architecture, steps 1, 2 and 4 to 6. It takes the element sizes from sizing/tdc16.tcl and does not search them (step 3). After the characterisation it goes on as follows.
+`size` follows the Sizing section of the architecture, steps 1 to 6. It sizes every element size of the search (see Element search) from its own characterisation in a folder of its own, build/size/SPEC/NAME, and after the characterisation of each it goes on as follows.
 
 1. Unit. Every candidate is judged on its added-unit runs, without mismatch, over both banks and every corner:
    - it is at least 0.30 um wide;
@@ -200,15 +206,30 @@ The run writes characterisation.csv (a row for every corner and sample: element 
    The tool prints the need of every candidate at every corner and every candidate's steps with the reasons against it. Of the candidates that pass, the one with the greatest weakest step is the unit, because the half-width rule already caps the step from above and the greatest leaves the most room above step_min_ps for the samples' mismatch. No candidate that passes stops the tool with every reason.
 2. Scaling. At every corner, the corrections that the samples need (lsb_ps minus the code width) give a mean and a sample standard deviation. Every deviation from the mean is multiplied by one factor, 4 sigma over the largest deviation, or 1 where the largest already lies beyond 4 sigma, so no deviation shrinks.
 3. A first count and skew from the fitted steps of the characterised cell. A sample needs the whole units that its scaled correction asks for from the clock bank (positive) or the data bank (negative), and the count is the largest need plus one spare unit. Drawn skew units shift every width by their step, and the skew with the least count is taken.
-4. A nominal model. Every trim unit loads its node whether enabled or not, and the drawn skew units slow their element, so the count and the skew move every delay of the stage and of the stages around it. A grid of 3 counts by 3 skews is simulated without mismatch at every corner (the energy run), and the crossing skew, the mean element delay and the mean step of each bank are fitted by a surface a + b N + c K + d N K in count N and skew K. Each sample is moved to a count and skew: its code width becomes the model's crossing skew plus its own deviation from the characterised crossing skew times the model's delay over the characterised delay, because element mismatch is a fraction of the delay and a latch's time offset grows with the edges it compares. Its steps scale with the model's mean step. The need that the model gives at each count of the grid is printed. The least count that covers every moved and scaled sample, over skews within 16 units of the grid's centre, is taken. When it lies outside the grid the grid moves there, up to 3 grids. Where no count up to four times the grid's centre plus 16 covers, the tool stops and names the closest miss. The energy of one conversion at that count and skew, from the same surface fitted to the grid runs' energy, is printed for every corner, and where it lies over energy_max_pj the tool stops before the direct runs and writes no sizing file, because the direct runs cost a transient a code at every sample; `--over-energy` goes on, writes the sizing file and still fails at the end.
+4. A nominal model. Every trim unit loads its node whether enabled or not, and the drawn skew units slow their element, so the count and the skew move every delay of the stage and of the stages around it. A grid of 3 counts by 3 skews is simulated without mismatch at every corner (the energy run), and the crossing skew, the mean element delay and the mean step of each bank are fitted by a surface a + b N + c K + d N K in count N and skew K. Each sample is moved to a count and skew: its code width becomes the model's crossing skew plus its own deviation from the characterised crossing skew times the model's delay over the characterised delay, because element mismatch is a fraction of the delay and a latch's time offset grows with the edges it compares. Its steps scale with the model's mean step. The need that the model gives at each count of the grid is printed. The least count that covers every moved and scaled sample, over skews within 16 units of the grid's centre, is taken. When it lies outside the grid the grid moves there, up to 3 grids. Where no count up to four times the grid's centre plus 16 covers, the tool stops and names the closest miss.
 5. Bank sweeps. The sizing at that count and skew is built and each bank is swept alone over every code at every corner, without mismatch. The least step, at the first code of a bank and its weakest corner, and the greatest, at the last code and its strongest corner, must lie inside the step window, or the tool stops and names the bank, code and corner.
+   Then the line runs at that count and skew give the energy bound and the recovery (see Rules). A recovery that fails stops the size, and so does an energy bound over energy_max_pj less energy_margin_pj, before the direct runs, because they cost a transient a code at every sample; `--over-energy` goes on past the energy bound, and a size over it is then kept only when no size within it passes, and the tool still fails at the end.
 6. Direct runs. The sizing at that count and skew is built and simulated at every corner and sample, on the sizing's own seeds, with both banks swept over every code from 1 to N (one transient a code). The table of these runs gives each sample's reach and the exact count that its scaled correction needs. When the least covering count that the table gives differs from N, the tool runs again, up to 5 direct runs. The next count is the one that the last table asks for while it lies between the greatest count run that did not cover and the least that did, and otherwise the middle of that gap, because two tables can ask for each other's counts (42 and 46 units on the small spec). The settled count is the least run count whose table covers every sample and asks for no more, and that either asks for exactly that count or has a run of one unit fewer that did not cover. Without one the tool stops with an error that lists every count run and the count its table asked for.
 
 A sample is covered when its scaled correction lies inside the delay that its bank adds at code N - 1 (one unit to spare), and every step between adjacent codes of both banks lies inside the spec's step window. A step at or below 0 makes the bank non-monotonic, which the step window already fails. The margin of a sample is N minus the code that its correction needs, in units.
 
-The energy of one conversion with every unit enabled is estimated at every corner as the number of stages times the energy that the stage under test and its latch draw over one rising and one falling edge, with both banks at code N. The tool writes the sizing file whatever the energy, and then stops with an error that names every corner above energy_max_pj.
+7. Rules at the settled count. The line runs give the energy bound and the recovery again, now at the settled count, and the widening runs give the widening rule (see Rules). A size that breaks any of them is stopped with the figure that broke it. The widening runs last, so that a size that it stops still has its count, energy bound and recovery.
 
-The sizing file says which command generated it and where its least margin lies. Beside it, sizing/NAME.coverage.csv holds the coverage table of the last direct run: one row a corner and sample, with its seed, code width, correction before and after scaling, reach of both banks at N and at N - 1, margin in ps and in units, least and greatest step, least pulse widening (data fall minus clock rise over every code of both banks) and whether it is covered. The run folder holds the same table as coverage.csv, fits.csv, fit_points.csv, characterisation.csv, summary.csv, the grid and direct run folders, and two plots.
+#### Rules
+
+The energy bound (DR-23, DR-29) is the larger of two states that a code can reach: every stage at code +N (every clock-bank line at VSS) and every stage at code -N (every data-bank line at VSS). The line run of each state ties the enable lines of the driver and the load to those of the stage under test, so the stage is driven and loaded by stages at its own code, with its skew units, its speed-up and the latches on the real line nodes. Its energy is the charge drawn from the supplies of the stage under test and of its latch over the whole first cycle, from the operating point to the second conversion's START edge, times VDD, so the crowbar current of the slow trailing edges is counted, and one conversion is the number of stages times that. It must lie at or below energy_max_pj less energy_margin_pj at every corner (1.7 pJ for tdc16). The trailing edge of the load's first inverter is drawn from the shared supply and is left out; the stage under test's own first inverter, driven by a stage at the same code, stands in for it.
+
+The recovery (DR-28): the converter takes one conversion every 10 ns with START and STOP low for 5 ns at its input, and every element shortens the low time of its line by its trailing-edge delay less its converted-edge delay. The first transient of a state measures both delays of the stage under test, and the second gives the driver the low time that is left after stages - 2 elements, so that the stage under test is the last stage, and runs two conversions one period apart from the operating point. The first follows a pause as long as any, because no node of the stage floats; the second follows the shortest low time of the line. At every corner and state the stage's code width at the crossings (the clock element's rising delay less the data element's) must move by at most 0.5 ps between the two, and both output nodes, the latch's pins, must be low for at least 1 ns before the second conversion, the gap over which the latch bench showed no memory (runs/latch-memory.md), so the latch's part of the code width is the same in both. Where the low time left would not let both conversions reach the output of the stage under test, the deck holds it at that least value, and the tool reports that the lines do not restore. The restoring devices of a size that fails are refused.
+
+The widening (DR-21, DR-25): for every sample at every corner, at every data code from 0 to the largest code that a scaled sample of the settled table needs on the data bank (at least 1), the data element widens a narrow pulse by at least the stage's code width at that code plus one step. The widening run of a sample uses its own seed and the circuit of its direct run, so its draws are the same. The data bank alone holds the code, START is long and STOP is a pulse of 40 ps at mid-supply, the narrowest that the pulse row of the specification asks to survive. The driver at code 0 passes it on, so the stage under test sees what stage 2 of the converter sees behind a 40 ps STOP pulse; stage 1, which sees the 40 ps itself, is not simulated. The widening is the pulse width at the element's output less that at its input, the code width at data code c is the sample's code-0 width less the data bank's reach at c, and the step is that of code c, or of code 1 at code 0, from the direct run's sweep. A pulse that does not reach the output of the stage under test, because it died in the driver or in the data element, breaks the rule, and the tool names the sample, code and corner of every case.
+
+#### Element search
+
+The spec's elements key, or the tool's list where the spec gives none, names element sizes, each a set of sizes over the starting sizes of sizing/tdc16.tcl: the converted-edge devices of both elements (clock_wn1, data_wn1, the first inverter's nmos, and clock_wp2, data_wp2, the second inverter's pmos), the restoring devices (clock_wp1, data_wp1, clock_wn2, data_wn2), the speed-up (data_speedup_w) and the drawn unit's length (unit_l). Every size is characterised and sized in turn as above. A size that a step stops is kept in the list with the figures it reached and the error that stopped it. Of the sizes that pass every step and rule, the one with the least energy bound at its settled count is kept and written, the first of equal energies. `size` prints and writes to search.csv in the run folder every size tried with its count, drawn skew, need per drawn unit, energy bound, largest recovery change, least widening margin (or how many pulses died) and the figure that stopped it. Where no size passes, the tool writes no sizing file and stops with every size's reason.
+
+The tool's list starts from the sizes of runs/unit.md (k2_l020) and widens their restoring devices, because with them the small spec's sizing of 15 units leaves the clock line 296 ps of low time at the input of the last stage but one at ss_cold with every stage at +15, against 2190 ps with restoring devices of 0.80 and 0.30 um (runs/search.md). It tries restoring devices of 0.65 and 0.25 um and of 0.80 and 0.30 um, a clock element slowed by a narrower output pmos (1.20 um, DR-29) and a narrower speed-up (0.15 um). runs/search.md records the search on tests/cases/search/search.spec and the attempts with other lists; `make search` runs the first.
+
+The sizing file says which command generated it, which element size it holds, where its least margin lies, its energy bound, its least widening margin and its largest recovery change. Beside it, sizing/NAME.coverage.csv holds the coverage table of the last direct run: one row a corner and sample, with its seed, code width, correction before and after scaling, reach of both banks at N and at N - 1, margin in ps and in units, least and greatest step, least pulse widening (data fall minus clock rise over every code of both banks) and whether it is covered. The run folder holds the same table as coverage.csv, fits.csv, fit_points.csv, characterisation.csv, summary.csv, the grid and direct run folders, and two plots.
 
 ### Proving runs
 
@@ -219,7 +240,7 @@ The sizing file says which command generated it and where its least margin lies.
 | independent | seed + samples onwards, none of which the sizing used | N | the unscaled correction within the reach at code N | every sample at every corner is inside |
 | one fewer | the sizing's own seeds | N - 2 and N - 1 | the sizing's own: scaled, one unit to spare, on a bank of N - 1 | at least one sample is uncovered; the command names each |
 
-Without every code simulated, the one-fewer run counts the units that a sample needs from the mean step of its bank. `prove` prints both margin tables, the count of stage-bench transients against a budget of 3 x corners x samples x (2N + 8), and the wall time, and exits with an error when either run fails. `make prove-short` runs both on tests/cases/size/small.spec (ff_cold and ff_hot, 8 samples) with the committed tests/cases/size/small.tcl, which `size` wrote from that spec, and `make test` runs it. On the moved bank it took 4 min 35 s alone and 304 s inside a whole CI run of 27 min 58 s, both pinned to 2 cores (runs/sizing.md).
+Without every code simulated, the one-fewer run counts the units that a sample needs from the mean step of its bank. `prove` then runs the line runs of the sizing and holds its energy bound and recovery to the rules of `size`. It prints both margin tables, the energy bound and recovery tables, the count of stage-bench transients against a budget of 3 x corners x samples x (2N + 8), and the wall time, and exits with an error when either proving run fails or the energy bound or the recovery breaks its rule. The widening runs of `size` are not repeated. `make prove-short` runs both on tests/cases/size/small.spec (ff_cold and ff_hot, 8 samples) with the committed tests/cases/size/small.tcl, which `size` wrote from that spec, and `make test` runs it. On the moved bank it took 4 min 35 s alone and 304 s inside a whole CI run of 27 min 58 s, both pinned to 2 cores (runs/sizing.md); with the line runs and the lean latch it took 643 s on 2 cores with other runs on the other cores (runs/search.md).
 
 ### Plots
 

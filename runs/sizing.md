@@ -1,6 +1,6 @@
 # Sizing runs
 
-The trim banks now sit on the inner node of each element (DR-19), and sizing/tdc16.tcl holds skewed starting elements chosen from runs/unit.md. tdc16 has not been sized on them yet. The small spec of CI, tests/cases/size/small.spec, was sized again by the tool on the moved bank at 8 units and a drawn skew of +6, and again on the lean latch at 15 units and a drawn skew of +2, and both proving runs pass. The runs below the section on the moved bank were made with the bank on the output node. With those cells no bank count sized tdc16: the tool's model found the scaled need at ss_cold growing faster than the bank, so no count up to 308 units covered, and with both elements twice as wide and a larger latch it covered at 58 units, but at 3.95 to 7.55 pJ for one conversion against the specification's energy_max_pj of 2 pJ.
+The trim banks now sit on the inner node of each element (DR-19), and sizing/tdc16.tcl holds skewed starting elements chosen from runs/unit.md. tdc16 has not been sized on them yet. The small spec of CI, tests/cases/size/small.spec, was sized again by the tool on the moved bank at 8 units and a drawn skew of +6, and again on the lean latch at 15 units and a drawn skew of +2, and both proving runs pass. The tool's energy bound, recovery and widening rules and its element search are recorded in runs/search.md, where the small spec was sized once more on those rules, again at 15 units and +2. The runs below the section on the moved bank were made with the bank on the output node. With those cells no bank count sized tdc16: the tool's model found the scaled need at ss_cold growing faster than the bank, so no count up to 308 units covered, and with both elements twice as wide and a larger latch it covered at 58 units, but at 3.95 to 7.55 pJ for one conversion against the specification's energy_max_pj of 2 pJ.
 
 ## Runs
 
