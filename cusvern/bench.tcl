@@ -32,10 +32,11 @@ namespace eval cusvern::bench {
     # The converter takes one conversion every period_ps, with START and STOP
     # low for low_ps at its input (DR-28). Each element shortens the low time
     # by its trailing-edge delay less its converted-edge delay, and the line
-    # deck gives the driver the low time that reaches the last stage, held at
-    # least low_floor_ps so that the deck still runs where a line does not
-    # restore. The latch bench showed no memory after a gap of
-    # latch_reset_ps at the latch's pins (runs/latch-memory.md).
+    # deck gives the driver the low time that reaches the last stage but one,
+    # held at two elements' shortening plus low_floor_ps so that the deck
+    # still runs where a line does not restore. The latch bench showed no
+    # memory after a gap of latch_reset_ps at the latch's pins
+    # (runs/latch-memory.md).
     variable period_ps 10000
     variable low_ps 5000
     variable low_floor_ps 200

@@ -147,7 +147,8 @@ proc cusvern::size {args} {
             recovery_ps "" recovery_held "" widening_ps "" widening_died "" transients 0 stopped ""]
         if {[catch {size_one $root $spec $corners [dict merge $start $overrides] [file join $out $element] \
             $budget $over_energy figures} result options]} {
-            if {![string match "CUSVERN *" [dict get $options -errorcode]]} {
+            # a failed run or a garbled figure ends the search, a rule only the size
+            if {[lrange [dict get $options -errorcode] 0 1] ne {CUSVERN STOP}} {
                 return -options $options $result
             }
             dict set figures stopped $result
@@ -283,8 +284,9 @@ proc cusvern::recovery_table {rows} {
 
 # One element size through every step of the sizing, in folder out. It
 # fills figures as it goes, so a size that stops leaves what it reached, and
-# returns the sizing, its direct run's table and its figures. A step that a
-# size fails stops it with an error that names the figure.
+# returns the sizing, its direct run's table and its figures. A step or rule
+# that a size fails stops it with an error of code CUSVERN STOP that names
+# the figure.
 proc cusvern::size_one {root spec corners start out budget over_energy figures_name} {
     upvar 1 $figures_name figures
     set workers $cusvern::flow::workers
@@ -307,7 +309,7 @@ proc cusvern::size_one {root spec corners start out budget over_energy figures_n
     # a bent fit voids every step, so stop before the samples
     set problems [cusvern::characterise::flagged $fits]
     if {[llength $problems] > 0} {
-        fail_size "flagged fits: [join $problems {; }]"
+        stop_size "flagged fits: [join $problems {; }]"
     }
 
     set total [expr {[llength $corners] * [dict get $spec samples]}]
@@ -342,7 +344,7 @@ proc cusvern::size_one {root spec corners start out budget over_energy figures_n
     set groups [cusvern::select::by_corner $rows [cusvern::flow::names $corners]]
     set choice [cusvern::select::skew $groups $tag [dict get $spec lsb_ps] [dict get $spec step_min_ps] [dict get $spec step_max_ps]]
     if {[dict get $choice count] < 0} {
-        fail_size "unit [join [dict get $unit candidate] x] um: [dict get $choice corner] sample [dict get $choice sample]: [dict get $choice reason]"
+        stop_size "unit [join [dict get $unit candidate] x] um: [dict get $choice corner] sample [dict get $choice sample]: [dict get $choice reason]"
     }
     puts [format "unit %s um, weakest step %.3f ps, half-width copy %.3f ps, need per unit up to %.3f; the fitted steps of the characterised cell ask for %d units a bank at a drawn skew of %d units" \
         [join [dict get $unit candidate] x] [dict get $unit step_ps] [dict get $unit half_ps] [dict get $unit need] \
@@ -398,7 +400,7 @@ proc cusvern::size_one {root spec corners start out budget over_energy figures_n
     puts [extremes_text $extremes]
     set problems [cusvern::select::step_problems $extremes [dict get $spec step_min_ps] [dict get $spec step_max_ps]]
     if {[llength $problems] > 0} {
-        fail_size "unit [join [dict get $unit candidate] x] um at $bank units: [join $problems {; }]"
+        stop_size "unit [join [dict get $unit candidate] x] um at $bank units: [join $problems {; }]"
     }
 
     # The direct runs cost a transient a code, so a count whose line runs
@@ -406,11 +408,11 @@ proc cusvern::size_one {root spec corners start out budget over_energy figures_n
     puts "\nline runs at $bank units a bank and a drawn skew of $skew units: every stage at +$bank and at -$bank, two conversions"
     lassign [line_rules $root $spec $corners [dict replace $sizes trim_n $bank] [file join $out lines_model] $budget figures] energy restore
     if {[llength $restore] > 0} {
-        fail_size "recovery at $bank units: [join $restore {; }]"
+        stop_size "recovery at $bank units: [join $restore {; }]"
     }
     if {[llength $energy] > 0} {
         if {!$over_energy} {
-            fail_size "energy bound at $bank units over [format %.3f $budget] pJ: [join $energy {; }]; no direct run (--over-energy goes on)"
+            stop_size "energy bound at $bank units over [format %.3f $budget] pJ: [join $energy {; }]; no direct run (--over-energy goes on)"
         }
         puts "over the energy bound, going on with --over-energy: [join $energy {; }]"
     }
@@ -430,7 +432,7 @@ proc cusvern::size_one {root spec corners start out budget over_energy figures_n
         dict set runs $bank [dict create bank $bank run $run least $least]
         set stepping [lmap row $table {expr {[dict get $row step_min_ps] < [dict get $spec step_min_ps] || [dict get $row step_max_ps] > [dict get $spec step_max_ps] ? $row : [continue]}}]
         if {[llength $stepping] > 0} {
-            fail_size "[llength $stepping] samples have a step outside [dict get $spec step_min_ps] to [dict get $spec step_max_ps] ps, which no count mends, first [cusvern::flow::row_text [lindex $stepping 0]]"
+            stop_size "[llength $stepping] samples have a step outside [dict get $spec step_min_ps] to [dict get $spec step_max_ps] ps, which no count mends, first [cusvern::flow::row_text [lindex $stepping 0]]"
         }
         if {[cusvern::flow::settled $runs] ne ""} {
             break
@@ -442,7 +444,7 @@ proc cusvern::size_one {root spec corners start out budget over_energy figures_n
     }
     set result [cusvern::flow::settled $runs]
     if {$result eq ""} {
-        fail_size "the count did not settle in [dict size $runs] direct runs: [cusvern::flow::asked $runs]"
+        stop_size "the count did not settle in [dict size $runs] direct runs: [cusvern::flow::asked $runs]"
     }
     set bank [dict get $result bank]
     dict set figures count $bank
@@ -453,18 +455,18 @@ proc cusvern::size_one {root spec corners start out budget over_energy figures_n
     set table [dict get $run table]
     set uncovered [cusvern::flow::uncovered $table]
     if {[llength $uncovered] > 0} {
-        fail_size "[llength $uncovered] samples uncovered at the settled count, first [cusvern::flow::row_text [lindex $uncovered 0]]"
+        stop_size "[llength $uncovered] samples uncovered at the settled count, first [cusvern::flow::row_text [lindex $uncovered 0]]"
     }
 
     # the energy bound and the recovery at the settled count
     puts "\nline runs at the settled count, $bank units a bank"
     lassign [line_rules $root $spec $corners [dict get $run sizes] [file join $out lines] $budget figures] energy restore bound recovery
     if {[llength $restore] > 0} {
-        fail_size "recovery at $bank units: [join $restore {; }]"
+        stop_size "recovery at $bank units: [join $restore {; }]"
     }
     if {[llength $energy] > 0} {
         if {!$over_energy} {
-            fail_size "energy bound at $bank units over [format %.3f $budget] pJ: [join $energy {; }]"
+            stop_size "energy bound at $bank units over [format %.3f $budget] pJ: [join $energy {; }]"
         }
         dict set figures over 1
     }
@@ -494,7 +496,7 @@ proc cusvern::size_one {root spec corners start out budget over_energy figures_n
     }
     set problems [cusvern::select::widening_problems $widening $cusvern::bench::pulse_ps]
     if {[llength $problems] > 0} {
-        fail_size "widening at $bank units, [llength $problems] of [llength $widening] cases: [join [lrange $problems 0 2] {; }]"
+        stop_size "widening at $bank units, [llength $problems] of [llength $widening] cases: [join [lrange $problems 0 2] {; }]"
     }
     return [dict create sizes [dict get $run sizes] bank $bank skew $skew unit [dict get $unit candidate] \
         table $table worst [dict get $result least worst]]
@@ -707,6 +709,11 @@ proc cusvern::bank_sizing {path least reason} {
 
 proc cusvern::fail_size {message} {
     return -code error -errorcode {CUSVERN SIZE} $message
+}
+
+# a size that a step or rule of the sizing refuses
+proc cusvern::stop_size {message} {
+    return -code error -errorcode {CUSVERN STOP} $message
 }
 
 proc cusvern::coverage_path {sizing} {

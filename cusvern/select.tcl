@@ -20,6 +20,11 @@ proc cusvern::select::fail {message} {
     return -code error -errorcode {CUSVERN SELECT} $message
 }
 
+# a unit or count that the rules refuse, not a fault of the figures
+proc cusvern::select::stop {message} {
+    return -code error -errorcode {CUSVERN STOP} $message
+}
+
 proc cusvern::select::number {value what} {
     if {![string is double -strict $value] || $value != $value || abs($value) == Inf} {
         fail "$what is '$value', which is no number"
@@ -295,7 +300,7 @@ proc cusvern::select::unit {rows step_min_ps step_max_ps} {
         }
     }
     if {[llength $passing] == 0} {
-        fail "no candidate can be the unit: [join $refused {; }]"
+        stop "no candidate can be the unit: [join $refused {; }]"
     }
     return [cusvern::fit::greatest $passing step_ps]
 }
@@ -626,7 +631,7 @@ proc cusvern::select::settle {groups fits tag model lsb_ps step_min_ps step_max_
                 append text "; closest: $bank units at a drawn skew of $skew units ask for $count, set by $corner sample $sample"
             }
         }
-        fail $text
+        stop $text
     }
     return $best
 }
@@ -776,7 +781,12 @@ proc cusvern::select::widening {records} {
                 fail "$label at data code $code: where the pulse got to is '$reached', not 0, 1 or 2"
             }
             if {$reached == 2} {
-                set widening [expr {[number $out "the output pulse of $label at code $code"] - [number $in "the input pulse of $label at code $code"]}]
+                foreach {pulse side} [list $in input $out output] {
+                    if {[number $pulse "the $side pulse of $label at code $code"] <= 0} {
+                        fail "$label at data code $code: the pulse reached the output, but its $side width is $pulse ps"
+                    }
+                }
+                set widening [expr {$out - $in}]
                 dict set row widening_ps $widening
                 dict set row margin_ps [expr {$widening - $need}]
             } else {

@@ -84,7 +84,7 @@ Second review
      - A pulse that widens by less than one LSB a stage is read late by the later latches, while a row that asks only whether it reaches node 16 passes.
      - high
      - min_width_ps counts a pulse only if all 16 latches read as for a long pulse, and the sizing holds the data element's falling delay at or above the clock element's rising delay at every corner.
-     - Shown and still open, ``case:DR-11-widen``. With the skewed elements on the inner node the difference is 174 to 480 ps at every code and corner of the trim bench (runs/trim.md), which is not the rule of DR-25; the sizing tool now holds that rule with a 40 ps pulse, and a pulse that narrow dies at tt and ss_cold (``case:widening-pulse``, runs/search.md). The figures that follow are those of the elements before. The fit run of the sizing tool measures the data element's falling delay against the clock element's rising delay at every corner, and each sample run does the same over mismatch (runs/characterisation.md). At the starting sizes the difference is negative at fs, -3.58 ps at fs_cold and -0.09 ps at fs_hot without mismatch, and positive at the other seven corners. The sizing tool reports the least widening over every code of its direct runs as a figure to read. The small spec's sizing of 15 units widens by about -17 ps (runs/sizing.md). The trim bench measures the same difference on the extracted stage at every code of both banks and every sign-off corner, and benches/trim_steps.tcl prints its least value as widen_min_ps with the code where it lies. In the run of commit 995da83, with the sense-amplifier latch, it is negative at tt, fast, fast_hot and fs, down to -30.41 ps at fs, each time at code 16 (runs/trim.md). ``make widen-check`` reads the figure at tt from a hand-written deck and agrees within 0.8 % (runs/widen-check.md). min_width_ps is ``build:bench-pulse``.
+     - Shown and still open, ``case:DR-11-widen``. With the skewed elements on the inner node the difference is 174 to 480 ps at every code and corner of the trim bench (runs/trim.md), which is not the rule of DR-25; the sizing tool now holds that rule with a 40 ps pulse, and a pulse that narrow dies at tt and ss_cold in the sizes screened (``case:widening-pulse``, runs/search.md). The figures that follow are those of the elements before. The fit run of the sizing tool measures the data element's falling delay against the clock element's rising delay at every corner, and each sample run does the same over mismatch (runs/characterisation.md). At the starting sizes the difference is negative at fs, -3.58 ps at fs_cold and -0.09 ps at fs_hot without mismatch, and positive at the other seven corners. The sizing tool reports the least widening over every code of its direct runs as a figure to read. The small spec's sizing of 15 units widens by about -17 ps (runs/sizing.md). The trim bench measures the same difference on the extracted stage at every code of both banks and every sign-off corner, and benches/trim_steps.tcl prints its least value as widen_min_ps with the code where it lies. In the run of commit 995da83, with the sense-amplifier latch, it is negative at tt, fast, fast_hot and fs, down to -30.41 ps at fs, each time at code 16 (runs/trim.md). ``make widen-check`` reads the figure at tt from a hand-written deck and agrees within 0.8 % (runs/widen-check.md). min_width_ps is ``build:bench-pulse``.
    * - DR-12
      - A NAND arbiter returns both outputs high when its clock falls, so Q is lost once START falls.
      - high
@@ -172,7 +172,7 @@ The first sizing of tdc16 on the starting cells found no covering count, and the
      - The energy bound enables both banks of a stage, which no code does.
      - medium
      - conversion_pj is the larger of every stage at +N and every stage at -N, and the lock's about text says so.
-     - Built in the sizing tool, and the lock was copied again with the new about text. The line runs of ``size`` and ``prove`` (README, Rules) simulate every stage at +N and every stage at -N apart and bound one conversion by the larger, against energy_max_pj less the spec's energy_margin_pj (0.3 pJ in spec/tdc16.spec, so 1.7 pJ). tests/rules.test picks the larger state with unequal values in both orders (rules-bound-plus, rules-bound-minus), shows that the two states are not summed (rules-bound-not-summed), holds the budget just past and just inside (rules-bound-past, rules-bound-inside) and fails a missing or garbled energy (rules-bound-missing, rules-bound-garbled); tests/spec.test covers energy_margin_pj missing, garbled, negative, at and above energy_max_pj and just inside it. tests/stage.test, stage-line-hand, holds the stage energy at +16 at tt within 35 % of a hand calculation (64.01 fJ against 77.4 fJ, runs/search.md). The small spec's sizing of 15 units bounds one conversion at 1.559 pJ (ff_cold) and 1.762 pJ (ff_hot) with every stage at +15, against 1.70 and 1.91 pJ with both banks enabled (runs/sizing.md). The energy bench of signoff is ``build:bench-energy``.
+     - Built in the sizing tool, and the lock was copied again with the new about text. The line runs of ``size`` and ``prove`` (README, Rules) simulate every stage at +N and every stage at -N apart and bound one conversion by the larger, against energy_max_pj less the spec's energy_margin_pj (0.3 pJ in spec/tdc16.spec, so 1.7 pJ). tests/rules.test picks the larger state with unequal values in both orders (rules-bound-plus, rules-bound-minus), shows that the two states are not summed (rules-bound-not-summed), holds the budget just past and just inside (rules-bound-past, rules-bound-inside) and fails a missing or garbled energy (rules-bound-missing, rules-bound-garbled); tests/spec.test covers energy_margin_pj missing, garbled, negative, at and above energy_max_pj and just inside it. tests/stage.test, stage-line-hand, holds the stage energy at +16 at tt within 35 % of a hand calculation (64.01 fJ against 77.6 fJ, runs/search.md). The small spec's sizing of 15 units bounds one conversion at 1.559 pJ (ff_cold) and 1.762 pJ (ff_hot) with every stage at +15, against 1.70 and 1.91 pJ with both banks enabled (runs/sizing.md). The energy bench of signoff is ``build:bench-energy``.
    * - DR-24
      - A pmos in the charge path moves the largest step to sf at 1.08 V and 125 C and the least to fs at 1.32 V and -40 C, which the sizing does not run.
      - medium
@@ -182,7 +182,7 @@ The first sizing of tdc16 on the starting cells found no covering count, and the
      - Read at the covering code with separate edges, the widening check shows a false margin.
      - high
      - The data element's own widening for a pulse, at least the stage's code width plus one step, for every sample at every data code up to the largest scaled covering code.
-     - Built in the sizing tool, and not met on the search spec. The widening runs of ``size`` (README, Rules) give every sample at every corner a STOP pulse of 40 ps, the pulse row's width, on its own seed, at every data code from 0 to the largest that a scaled sample needs, and the tool refuses a size whose data element widens less than the code width plus one step or lets the pulse die, naming sample, code and corner. tests/rules.test holds the rule just past and just inside (rules-widening-past, rules-widening-inside), fails a pulse that died in the driver or the element (rules-widening-died) and a garbled or missing figure (rules-widening-garbled-reached, rules-widening-garbled-width, rules-widening-missing), picks the codes and the least margin in both orders (rules-widening-codes, rules-widening-least), and checks the deck's pulse (rules-widen-deck-pulse). On the small spec's sizing the least margin is 89.37 ps at ff_cold, and a 40 ps pulse widens 3.7 ps less than the separate edges at the same sample (runs/search.md). At tt and ss_cold a 40 ps pulse dies in the driver or the data element of every size screened, so the rule is not met on the search spec (``case:widening-pulse``, runs/search.md).
+     - Built in the sizing tool, and not met on the search spec. The widening runs of ``size`` (README, Rules) give every sample at every corner a STOP pulse of 40 ps, the pulse row's width, on its own seed, at every data code from 0 to the largest that a scaled sample needs, and the tool refuses a size whose data element widens less than the code width plus one step or lets the pulse die, naming sample, code and corner. tests/rules.test holds the rule just past and just inside (rules-widening-past, rules-widening-inside), fails a pulse that died in the driver or the element (rules-widening-died) and a garbled or missing figure (rules-widening-garbled-reached, rules-widening-garbled-width, rules-widening-missing), picks the codes and the least margin in both orders (rules-widening-codes, rules-widening-least), and checks the deck's pulse (rules-widen-deck-pulse). On the small spec's sizing the least margin is 89.37 ps at ff_cold, and a 40 ps pulse widens 3.7 ps less than the separate edges at the same sample (runs/search.md). At tt and ss_cold a 40 ps pulse dies in the driver or the data element of the sizes screened from the search, and a data element with a first inverter's nmos of 2.00 um passes it at tt but narrows it to 16.0 ps at ss_cold, so the rule is not met on the search spec (``case:widening-pulse``, runs/search.md).
    * - DR-26
      - The step of a switched unit grows along the bank, so a unit judged by one step can pass 3 ps at the end of its bank.
      - medium
@@ -192,7 +192,7 @@ The first sizing of tdc16 on the starting cells found no covering count, and the
      - Symmetric elements sized for the half-width fault overrun the energy budget.
      - high
      - Every element is skewed toward its converted edge, with only the first inverter's nmos and the second inverter's pmos wide.
-     - Built in the starting sizes and searched by the tool over converted-edge and restoring widths apart (README, Element search; runs/search.md). At ff_cold the skewed element pair of sizing/tdc16.tcl (k2_l020 of runs/unit.md) draws 80.2 fJ a stage at code 0 and 90.5 fJ at code +16, both lines without the latch, against 105.9 and 116.3 fJ for symmetric elements with the same converted-edge devices (runs/unit/symmetric2.tcl), whose step is within 4 % of it (0.794 against 0.764 ps). Its converted edge takes 44.7 ps against 58.5 ps (fit intercepts at ff_cold). One conversion is still over its budget: the tool's estimate on the small spec's sizing is 2.30 to 2.39 pJ (runs/sizing.md), ``tdc16:spec:energy``.
+     - Built in the starting sizes and searched by the tool over converted-edge and restoring widths apart (README, Element search; runs/search.md). At ff_cold the skewed element pair of sizing/tdc16.tcl (k2_l020 of runs/unit.md) draws 80.2 fJ a stage at code 0 and 90.5 fJ at code +16, both lines without the latch, against 105.9 and 116.3 fJ for symmetric elements with the same converted-edge devices (runs/unit/symmetric2.tcl), whose step is within 4 % of it (0.794 against 0.764 ps). Its converted edge takes 44.7 ps against 58.5 ps (fit intercepts at ff_cold). The tool's energy bound on the small spec's sizing of 15 units is 1.559 pJ at ff_cold and 1.762 pJ at ff_hot, within the 2 pJ limit and over the 1.7 pJ schematic budget at ff_hot, and on the search spec the sizes that found a unit need 38 units and 2.665 pJ or more (runs/search.md, ``tdc16:spec:energy``, ``build:tdc16-sizing``).
    * - DR-28
      - Skewed elements do not restore between back-to-back conversions.
      - high

@@ -152,6 +152,10 @@ test rules-widening-codes "the widening runs up to the largest data code that a 
     list [cusvern::select::widening_codes $first 15] [cusvern::select::widening_codes [lreverse $first] 15]
 } -result {{0 1 2 3 4 5 6} {0 1 2 3 4 5 6}}
 
+test rules-widening-codes-clamp "a sample that needs more than the bank takes the widening to the bank's last code" -body {
+    cusvern::select::widening_codes [list [coverage_row -30.0 -3] [coverage_row -3.0 12]] 4
+} -result {0 1 2 3 4}
+
 test rules-widening-codes-clock "without a data correction the widening runs at codes 0 and 1" -body {
     cusvern::select::widening_codes [list [coverage_row 5.0 2] [coverage_row 0.5 10]] 15
 } -result {0 1}
@@ -168,6 +172,17 @@ test rules-widening-need "the need is the code width at the data code plus its s
         format %.2f [dict get $row need_ps]
     }
 } -result {13.00 12.00 11.00}
+
+test rules-widening-need-steps "the step of the need is that of its own code, and that of code 1 at code 0" -body {
+    set record [dict replace [widen_record {2 2 2} {300.0 300.0 300.0}] rise_ps {50.0 51.5 52.0}]
+    lmap row [cusvern::select::widening [list $record]] {
+        format %.2f [dict get $row need_ps]
+    }
+} -result {13.50 12.00 10.50}
+
+test rules-widening-no-width "a pulse that reached the output without a width fails" -body {
+    outcome {cusvern::select::widening [list [widen_record {2 2 2} {300.0 -1 300.0}]]}
+} -result "fails: ss_cold sample 3 at data code 1: the pulse reached the output, but its output width is -1 ps"
 
 test rules-widening-past "a widening 0.01 ps short of the need fails, naming sample, code and corner" -body {
     cusvern::select::widening_problems [cusvern::select::widening [list [widen_record {2 2 2} {300.0 161.99 300.0}]]] 40
@@ -254,14 +269,18 @@ test rules-line-deck-shared "every stage of the line deck holds the code of the 
 
 test rules-line-deck-states "the line deck enables the clock banks, then the data banks, never both" -body {
     set deck [cusvern::bench::line_deck 16 $corner [list $stage $stage] ihp-sg13g2]
-    regexp -all -line {^alter v(tc|td)[01] dc = (0|1.08)$} $deck
-} -result 8
+    lmap {line source level} [regexp -all -inline -line {^alter (v(?:tc|td)[01]) dc = (0|1.08)$} $deck] {
+        string cat $source = $level
+    }
+} -result {vtc0=0 vtc1=0 vtc0=1.08 vtc1=1.08 vtd0=0 vtd1=0 vtd0=1.08 vtd1=1.08}
 
 test rules-line-deck-low-time "the driver gets the low time left after 14 elements of a 16-stage line" -body {
     set deck [cusvern::bench::line_deck 16 $corner [list $stage $stage] ihp-sg13g2]
     list [regexp -line {^let low_clock_ps_p = 4980 - 14\*shrink_clock_ps_p$} $deck] \
+        [regexp -line {^let least = 2\*shrink_clock_ps_p \+ 200$} $deck] \
+        [regexp -line {^let edges\[5\] = \(9960 - held\)\*1e-12$} $deck] \
         [regexp -line {^let edges\[6\] = 10000e-12$} $deck]
-} -result {1 1}
+} -result {1 1 1 1}
 
 test rules-widen-deck-pulse "the widening deck gives STOP a 40 ps pulse at mid-supply and only the data bank a code" -body {
     set nominal [dict create clock_rise_ps 100.0 data_rise_ps 90.0 clock_fall_ps 300.0 data_fall_ps 280.0 \

@@ -98,6 +98,7 @@ foreach {name pattern} {
     elements_twice   "*elements: a name is given twice*"
     elements_text    "*elements: narrow: clock_wp2 'wide' is no number*"
     elements_empty   "*elements: '' is no list of names and sizes*"
+    elements_short_unit "*elements: short: unit_l 0.125 um lies below the kit's 0.13 um*"
 } {
     test spec-refused-$name "spec case $name stops the tool before it writes" -body {
         refused $name $pattern
@@ -117,6 +118,14 @@ test spec-margin-committed "tdc16 holds back 0.3 pJ for the wiring of extraction
 test spec-margin-inside "a margin just below energy_max_pj passes" -body {
     cusvern::spec::energy_margin [cusvern::spec::read [file join $cases margin_inside.spec]]
 } -result 1.99
+
+test spec-margin-zero "a margin of 0 passes and holds nothing back" -body {
+    cusvern::spec::energy_margin [cusvern::spec::read [file join $cases margin_zero.spec]]
+} -result 0
+
+test spec-elements-inside "sizes at the kit's least width and length, on the grid, pass" -body {
+    cusvern::spec::elements [cusvern::spec::read [file join $cases elements_inside.spec]]
+} -result {least {data_wn2 0.15 unit_l 0.13 clock_wp2 1.205}}
 
 test spec-elements-default "a spec without elements searches the tool's list" -body {
     dict keys [cusvern::spec::elements [cusvern::spec::read [file join $cases samples_one.spec]]]

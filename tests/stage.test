@@ -213,11 +213,11 @@ test stage-energy-hand "the stage energy with every unit enabled lies near the h
 
 # The line run at tt on the cells of sizing/tdc16.tcl (16 units a bank, no
 # skew units), against the hand calculation of runs/search.md, section
-# "Energy bound against a hand calculation": with every stage at +16 the
-# stage's supply charges the clock inner node with its enabled bank, 21.0
-# fF, the data inner node with its disabled bank, 11.8 fF, and both output
-# nodes with the next stage and the lean latch, 10.8 and 10.3 fF, 53.8 fF
-# in all, times 1.2 V squared: 77.4 fJ. The band of 35 % either side fails
+# "Checks against a second simulation or a hand calculation": with every
+# stage at +16 the stage's supply charges the clock inner node with its
+# enabled bank, 21.0 fF, the data inner node with its disabled bank, 11.8
+# fF, and both output nodes with the next stage and the lean latch, 10.8 and
+# 10.3 fF, 53.9 fF in all, times 1.2 V squared: 77.6 fJ. The band of 35 % either side fails
 # a figure off by a factor of 2, and a figure from two cycles or one edge.
 # The two one-bank states draw within a tenth of each other, and the
 # recovery at tt holds.
@@ -229,7 +229,7 @@ test stage-line-hand "the stage energy of the line run at +N lies near the hand 
     set figures [dict get $table tt]
     set plus [dict get $figures energy_stage_fj_p]
     set minus [dict get $figures energy_stage_fj_m]
-    set hand 77.4
+    set hand 77.6
     list [expr {abs($plus / $hand - 1) <= 0.35}] [expr {abs($minus / $plus - 1) <= 0.1}] \
         [cusvern::select::recovery_problems [cusvern::select::recovery $table 200] 0.5 1000]
 } -cleanup {

@@ -225,7 +225,7 @@ The widening (DR-21, DR-25): for every sample at every corner, at every data cod
 
 #### Element search
 
-The spec's elements key, or the tool's list where the spec gives none, names element sizes, each a set of sizes over the starting sizes of sizing/tdc16.tcl: the converted-edge devices of both elements (clock_wn1, data_wn1, the first inverter's nmos, and clock_wp2, data_wp2, the second inverter's pmos), the restoring devices (clock_wp1, data_wp1, clock_wn2, data_wn2), the speed-up (data_speedup_w) and the drawn unit's length (unit_l). Every size is characterised and sized in turn as above. A size that a step stops is kept in the list with the figures it reached and the error that stopped it. Of the sizes that pass every step and rule, the one with the least energy bound at its settled count is kept and written, the first of equal energies. `size` prints and writes to search.csv in the run folder every size tried with its count, drawn skew, need per drawn unit, energy bound, largest recovery change, least widening margin (or how many pulses died) and the figure that stopped it. Where no size passes, the tool writes no sizing file and stops with every size's reason.
+The spec's elements key, or the tool's list where the spec gives none, names element sizes, each a set of sizes over the starting sizes of sizing/tdc16.tcl: the converted-edge devices of both elements (clock_wn1, data_wn1, the first inverter's nmos, and clock_wp2, data_wp2, the second inverter's pmos), the restoring devices (clock_wp1, data_wp1, clock_wn2, data_wn2), the speed-up (data_speedup_w) and the drawn unit's length (unit_l). Every size is characterised and sized in turn as above. A size that a step or rule stops is kept in the list with the figures it reached and the error that stopped it. A failed run, a garbled figure or a netlist that cannot be built ends the whole search with its error instead, because it says nothing of the size. Of the sizes that pass every step and rule, the one with the least energy bound at its settled count is kept and written, the first of equal energies. `size` prints and writes to search.csv in the run folder every size tried with its count, drawn skew, need per drawn unit, energy bound, largest recovery change, least widening margin (or how many pulses died) and the figure that stopped it. Where no size passes, the tool writes no sizing file and stops with every size's reason.
 
 The tool's list starts from the sizes of runs/unit.md (k2_l020) and widens their restoring devices, because with them the small spec's sizing of 15 units leaves the clock line 296 ps of low time at the input of the last stage but one at ss_cold with every stage at +15, against 2190 ps with restoring devices of 0.80 and 0.30 um (runs/search.md). It tries restoring devices of 0.65 and 0.25 um and of 0.80 and 0.30 um, a clock element slowed by a narrower output pmos (1.20 um, DR-29) and a narrower speed-up (0.15 um). runs/search.md records the search on tests/cases/search/search.spec and the attempts with other lists; `make search` runs the first.
 

@@ -15,7 +15,7 @@ Every run used the schematic netlists of tdc_stage and tdc_latch built by the to
 | small spec, proving | `CUSVERN_WORKERS=2 taskset -c 0,1 make prove-short`, with tests/cases/size/small.tcl as the run above wrote it | 2 | 736 | 643 s | proven |
 | recovery after a pause | `CUSVERN_WORKERS=2 taskset -c 0,1 make recovery-pause SIZING=tests/cases/search/restore80.tcl`: the sizes of small.tcl (15 units, a drawn skew of +2) with restoring devices of 0.80 and 0.30 um | 2 | 2 decks | 34 s | within 0.002 ps |
 
-The first invocation of attempt 1 lost six sample runs of restore80, which a command of this session ended by mistake while they ran, and the tool stopped that size with "6 of 24 runs failed". The run was resumed, which kept every finished run and simulated the lost ones and the rest of restore80, so the figures of attempt 1 come from the resumed run. The first invocations of attempt 2 and of the small spec lost runs in the same way and were resumed at once. The transient counts are those that the runs printed.
+The first invocation of attempt 1 lost six sample runs of restore80, which a command of this session ended by mistake while they ran, and the tool stopped that size with "6 of 24 runs failed" and went on to the next; the commit of this record makes such a failure end the whole search instead. The run was resumed, which kept every finished run and simulated the lost ones and the rest of restore80, so the figures of attempt 1 come from the resumed run. The first invocations of attempt 2 and of the small spec lost runs in the same way and were resumed at once. The transient counts are those that the runs printed.
 
 ## Attempt 1: the tool's list
 
@@ -52,7 +52,7 @@ tests/cases/search/attempt3.spec takes the first inverter's nmos of k3_l026 in r
 | k3_narrow | first inverter's nmos 1.50 um, output pmos 1.00 (clock) and 1.20 um (data), unit 0.26 um, speed-up 0.15 um, restoring devices 0.80 and 0.30 um | 0.30 x 0.26 um, 0.714 / 0.386 ps, 0.376 | 38 units at -4 | 2.182 / 1.422 / 2.735 | the recovery at ss_cold: the clock line keeps 228 ps of low time at the last stage but one at +38 and the data line -424 ps at -38, so neither line restores |
 | k3_restore | first inverter's nmos 1.50 um, output pmos 1.00 um, unit 0.26 um, speed-up 0.15 um, restoring devices 0.90 and 0.35 um | 0.30 x 0.26 um, 0.742 / 0.398 ps, 0.372 | 38 units at -1 | 2.091 / 1.530 / 2.665 | the recovery at ss_cold: the last stage's clock node is low for 560 ps before the next conversion at +38 and its data node for 305 ps at -38, and the code width moves by -2.374 and +12.714 ps |
 
-Both sizes found a unit, and the model asked for 38 units, set by ss_cold sample 2. The code width at ss_cold has a sigma of 8.7 and 9.0 ps over the 8 samples, so the scaled corrections reach about 35 ps there against steps of 1.1 to 1.2 ps, while at tt and ff_cold the bank is far longer than needed. At 38 units both banks of a stage load their inner nodes with twice the units of the small spec, so the trailing edges at ss_cold shorten the low time by 240 to 390 ps an element, and the energy at ff_cold is 2.67 to 2.74 pJ, over the 1.7 pJ of the schematic budget and the 2 pJ of the limit. The energy bound would have stopped both sizes had the recovery not stopped them first. The bank sweeps gave steps of 0.606 to 1.165 ps and 0.649 to 1.139 ps, inside the window.
+Both sizes found a unit, and the model asked for 38 units, set by ss_cold sample 2. The code width at ss_cold has a sigma of 8.7 and 9.0 ps over the 8 samples, so the scaled corrections reach about 35 ps there against steps of 1.1 to 1.2 ps, while at tt and ff_cold the bank is far longer than needed. At 38 units both banks of a stage load their inner nodes with two and a half times the units of the small spec, so the trailing edges at ss_cold shorten the low time by 240 to 390 ps an element, and the energy at ff_cold is 2.67 to 2.74 pJ, over the 1.7 pJ of the schematic budget and the 2 pJ of the limit. The energy bound would have stopped both sizes had the recovery not stopped them first. The bank sweeps gave steps of 0.606 to 1.165 ps and 0.649 to 1.139 ps, inside the window.
 
 ## Result
 
@@ -91,7 +91,7 @@ With the restoring devices of the starting sizes the clock line at ss_cold canno
 
 Recovery. `make recovery-pause` runs benches/recovery_pause.tcl, on the sizes of tests/cases/search/restore80.tcl (15 units, a drawn skew of +2) at ss_cold with every stage at +15, a conversion from the operating point and another 1 us after the first has ended, in one transient whose step may grow to 1 ns between the conversions and is held to 2 ps over 700 ps after each START edge. The code width at the crossings is 33.7629 ps from the operating point and 33.7626 ps after the pause, and the tool's line deck reads 33.7612 ps for its conversion from the operating point. So the line deck's first conversion stands for one after a pause of 1 us. An earlier form of the deck without the source that sets the time points, so with the step free to grow to 1 ns over the conversions too, put both conversions 5.8 ps off, at 39.53 ps, so the time points over the edges are needed.
 
-Energy bound. tests/stage.test, stage-line-hand, runs the line deck at tt on the cells of sizing/tdc16.tcl (16 units a bank, no skew units) and holds the stage's energy at +16 within 35 % of a hand figure. The hand figure takes the capacitances of runs/sizing.md, section "Energy against a hand calculation", with the lean latch: the clock inner node with its 16 enabled units, 21.0 fF; the data inner node with 16 disabled units at the overlap of 0.27 fF each, 11.8 fF; the clock output node with the next stage's first inverter and the latch's clock input (five reset pmos and the two tail halves, 4.1 fF), 10.8 fF; the data output node with the speed-up devices and the latch's data input (2.4 fF), 10.3 fF. 53.8 fF times 1.2 V squared is 77.4 fJ, and the simulation gives 64.01 fJ at +16 and 63.23 fJ at -16, with 10.24 and 11.00 fJ in the latch. The ratio of 0.83 is that of the earlier energy deck (0.86), and the comparison catches a factor of 2 or a run that counts two cycles or one edge.
+Energy bound. tests/stage.test, stage-line-hand, runs the line deck at tt on the cells of sizing/tdc16.tcl (16 units a bank, no skew units) and holds the stage's energy at +16 within 35 % of a hand figure. The hand figure takes the capacitances of runs/sizing.md, section "Energy against a hand calculation", with the lean latch: the clock inner node with its 16 enabled units, 21.0 fF; the data inner node with 16 disabled units at the overlap of 0.27 fF each, 11.8 fF; the clock output node with the next stage's first inverter and the latch's clock input (five reset pmos and the two tail halves, 4.1 fF), 10.8 fF; the data output node with the speed-up devices and the latch's data input (2.4 fF), 10.3 fF. 53.9 fF times 1.2 V squared is 77.6 fJ, and the simulation gives 64.01 fJ at +16 and 63.23 fJ at -16, with 10.24 and 11.00 fJ in the latch. The ratio of 0.82 lies near that of the earlier energy deck (0.86), and the comparison catches a factor of 2 or a run that counts two cycles or one edge.
 
 Widening. On the small spec's sizing, sample 1 (seed 2) at ff_cold, the widening run gives a 40 ps STOP pulse 119.13 ps wide at the input of the stage under test and 215.74 ps at its output at data code 0, a widening of 96.61 ps. The same sample's direct run, whose edges come from long pulses, gives a falling delay of 135.23 ps and a rising delay of 34.86 ps at code 0, a difference of 100.37 ps, and 97.83 against 101.60 ps at code 1 and 102.86 against 106.60 ps at code 5. The pulse widens 3.7 ps less than the separate edges say, which is the effect that DR-25 names, and the two agree within 4 %, which catches a factor of 2 or a swapped edge.
 
