@@ -2,7 +2,7 @@
 
 This record holds the element search of the sizing tool (README, Element search) on the short search spec, tests/cases/search/search.spec: the tdc16 ranges and limits with energy_margin_pj 0.3, tt, ss at -40 C and ff at -40 C, 8 samples at each (seeds 1 to 8). It also holds the runs that chose the tool's list and checked the new rules. No size of three lists passed every rule, so no sizing was chosen. The best figures are under "Result".
 
-Every run used the schematic netlists of tdc_stage and tdc_latch built by the tool from each size, with the lean latch of sizing/tdc16.tcl. The runs were made in the working tree of this record's commit, on 8 cores with other runs beside them, pinned with taskset as given.
+Every run used the schematic netlists of tdc_stage and tdc_latch built by the tool from each size, with the lean latch of sizing/tdc16.tcl. The runs were made in the working tree of commit b5a0f0e before it was committed, on 8 cores with other runs beside them, pinned with taskset as given.
 
 ## Runs
 
@@ -15,7 +15,7 @@ Every run used the schematic netlists of tdc_stage and tdc_latch built by the to
 | small spec, proving | `CUSVERN_WORKERS=2 taskset -c 0,1 make prove-short`, with tests/cases/size/small.tcl as the run above wrote it | 2 | 736 | 643 s | proven |
 | recovery after a pause | `CUSVERN_WORKERS=2 taskset -c 0,1 make recovery-pause SIZING=tests/cases/search/restore80.tcl`: the sizes of small.tcl (15 units, a drawn skew of +2) with restoring devices of 0.80 and 0.30 um | 2 | 2 decks | 34 s | within 0.002 ps |
 
-The first invocation of attempt 1 lost six sample runs of restore80, which a command of this session ended by mistake while they ran, and the tool stopped that size with "6 of 24 runs failed" and went on to the next; the commit of this record makes such a failure end the whole search instead. The run was resumed, which kept every finished run and simulated the lost ones and the rest of restore80, so the figures of attempt 1 come from the resumed run. The first invocations of attempt 2 and of the small spec lost runs in the same way and were resumed at once. The transient counts are those that the runs printed.
+The first invocation of attempt 1 lost six sample runs of restore80, which a command of this session ended by mistake while they ran, and the tool stopped that size with "6 of 24 runs failed" and went on to the next; commit 68408ae makes such a failure end the whole search instead. The run was resumed, which kept every finished run and simulated the lost ones and the rest of restore80, so the figures of attempt 1 come from the resumed run. The first invocations of attempt 2 and of the small spec lost runs in the same way and were resumed at once. The transient counts are those that the runs printed.
 
 ## Attempt 1: the tool's list
 
@@ -119,7 +119,7 @@ The proving runs of this sizing, with the line runs that `prove` now adds:
 | one unit fewer, seeds 1 to 8, 14 units | samples 4 (seed 5) and 7 (seed 8) uncovered | least margin 2 units | 2 uncovered |
 | line runs, 15 units | bound 1.559 pJ, recovery change 0.000 ps | bound 1.762 pJ, recovery change 0.000 ps | within 2 pJ and 0.5 ps |
 
-The run printed a budget of 2 transients beside its 736, because the energy budget had taken the name of the transient budget in `prove`; the commit of this record mends it, and the budget is 3 x 2 corners x 8 samples x (2 x 15 + 8) = 1824 transients.
+The run printed a budget of 2 transients beside its 736, because the energy budget had taken the name of the transient budget in `prove`; commit b5a0f0e mends it, and the budget is 3 x 2 corners x 8 samples x (2 x 15 + 8) = 1824 transients.
 
 ## Not run
 
