@@ -228,9 +228,9 @@ proc cusvern::search_table {rows} {
 
 # The line runs of a sizing with the energy bound and the recovery, printed
 # and entered into figures. Returns the problems, the energy rows first.
-proc cusvern::line_rules {root spec corners sizes folder budget figures_name} {
+proc cusvern::line_rules {spec corners netlists folder budget figures_name} {
     upvar 1 $figures_name figures
-    lassign [cusvern::flow::lines $root $spec $corners $sizes $folder] results count
+    lassign [cusvern::flow::lines $spec $corners $netlists $folder] results count
     dict incr figures transients $count
     set bound [cusvern::select::energy_bound $results [dict get $spec stages]]
     set recovery [cusvern::select::recovery $results $cusvern::bench::low_floor_ps]
@@ -244,6 +244,22 @@ proc cusvern::line_rules {root spec corners sizes folder budget figures_name} {
     set energy [cusvern::select::bound_problems $bound $budget]
     set restore [cusvern::select::recovery_problems $recovery $cusvern::select::recovery_max_ps $cusvern::bench::latch_reset_ps]
     return [list $energy $restore $bound $recovery]
+}
+
+# Stops a size whose line runs break the recovery, or the energy bound
+# unless over_energy is set. Returns 1 for a bound that was let past.
+proc cusvern::refuse_lines {energy restore bank budget over_energy} {
+    if {[llength $restore] > 0} {
+        stop_size "recovery at $bank units: [join $restore {; }]"
+    }
+    if {[llength $energy] == 0} {
+        return 0
+    }
+    if {!$over_energy} {
+        stop_size "energy bound at $bank units over [format %.3f $budget] pJ: [join $energy {; }] (--over-energy goes on)"
+    }
+    puts "over the energy bound, going on with --over-energy: [join $energy {; }]"
+    return 1
 }
 
 # a value in its format, or - for none; expr would turn a formatted
@@ -394,7 +410,7 @@ proc cusvern::size_one {root spec corners start out budget over_energy figures_n
 
     # least step at the first code and greatest at the last, nominal
     puts "\nbank sweeps at $bank units a bank and a drawn skew of $skew units, every code of each bank at every corner"
-    lassign [cusvern::flow::banks $root $spec $corners [dict replace $sizes trim_n $bank] [file join $out banks]] banks count
+    lassign [cusvern::flow::banks $root $spec $corners [dict replace $sizes trim_n $bank] [file join $out banks]] banks count model_netlists
     dict incr figures transients $count
     set extremes [cusvern::select::step_extremes [cusvern::flow::bank_rises $banks $bank]]
     puts [extremes_text $extremes]
@@ -406,16 +422,8 @@ proc cusvern::size_one {root spec corners start out budget over_energy figures_n
     # The direct runs cost a transient a code, so a count whose line runs
     # break the energy bound or the recovery stops here.
     puts "\nline runs at $bank units a bank and a drawn skew of $skew units: every stage at +$bank and at -$bank, two conversions"
-    lassign [line_rules $root $spec $corners [dict replace $sizes trim_n $bank] [file join $out lines_model] $budget figures] energy restore
-    if {[llength $restore] > 0} {
-        stop_size "recovery at $bank units: [join $restore {; }]"
-    }
-    if {[llength $energy] > 0} {
-        if {!$over_energy} {
-            stop_size "energy bound at $bank units over [format %.3f $budget] pJ: [join $energy {; }]; no direct run (--over-energy goes on)"
-        }
-        puts "over the energy bound, going on with --over-energy: [join $energy {; }]"
-    }
+    lassign [line_rules $spec $corners $model_netlists [file join $out lines_model] $budget figures] energy restore
+    refuse_lines $energy $restore $bank $budget $over_energy
 
     # direct runs of the sizing until one settles
     set runs [dict create]
@@ -460,16 +468,8 @@ proc cusvern::size_one {root spec corners start out budget over_energy figures_n
 
     # the energy bound and the recovery at the settled count
     puts "\nline runs at the settled count, $bank units a bank"
-    lassign [line_rules $root $spec $corners [dict get $run sizes] [file join $out lines] $budget figures] energy restore bound recovery
-    if {[llength $restore] > 0} {
-        stop_size "recovery at $bank units: [join $restore {; }]"
-    }
-    if {[llength $energy] > 0} {
-        if {!$over_energy} {
-            stop_size "energy bound at $bank units over [format %.3f $budget] pJ: [join $energy {; }]"
-        }
-        dict set figures over 1
-    }
+    lassign [line_rules $spec $corners [dict get $run netlists] [file join $out lines] $budget figures] energy restore bound recovery
+    dict set figures over [refuse_lines $energy $restore $bank $budget $over_energy]
     cusvern::characterise::write_csv [file join $out bound.csv] $bound
     cusvern::characterise::write_csv [file join $out recovery.csv] $recovery
 
@@ -755,6 +755,7 @@ proc cusvern::prove {args} {
         "$sizing, for the independent proving run" [cusvern::flow::seeds $first $samples] [list $bank] 0 0 "independent samples"]
     set transients [dict get $run transients]
     set independent [dict get $run table]
+    set netlists [dict get $run netlists]
     cusvern::characterise::write_csv [file join $out independent.csv] $independent
     puts [cusvern::flow::margin_table $independent $corners]
     set outside [cusvern::flow::uncovered $independent]
@@ -783,7 +784,7 @@ proc cusvern::prove {args} {
     puts "\nline runs of $sizing: every stage at +$bank and at -$bank, two conversions"
     set energy_budget [expr {[dict get $spec energy_max_pj] - [cusvern::spec::energy_margin $spec]}]
     set figures [dict create transients 0]
-    lassign [line_rules $root $spec $corners $sizes [file join $out lines] $energy_budget figures] energy restore
+    lassign [line_rules $spec $corners $netlists [file join $out lines] $energy_budget figures] energy restore
     incr transients [dict get $figures transients]
 
     plots $out [file join $out independent.csv] "$name independent samples, N = $bank" \

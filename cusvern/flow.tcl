@@ -352,12 +352,13 @@ proc cusvern::flow::asked {runs} {
 }
 
 # Nominal bank sweeps of a sizing at every corner: each bank alone over
-# every code. Returns the results by corner and the count of transients.
+# every code. Returns the results by corner, the count of transients and
+# the netlists that the sweeps ran on.
 proc cusvern::flow::banks {root spec corners sizes folder} {
     set sizing [file join $folder sizing.tcl]
     cusvern::sizing::write $sizing [list "bank sweep of the sizing"] $sizes
     set netlists [netlists $root $sizing [file join $folder netlist]]
-    return [bank_runs $corners $netlists [dict get $spec kit] [dict get $sizes trim_n] $folder]
+    return [list {*}[bank_runs $corners $netlists [dict get $spec kit] [dict get $sizes trim_n] $folder] $netlists]
 }
 
 proc cusvern::flow::bank_runs {corners netlists kit size folder} {
@@ -383,13 +384,10 @@ proc cusvern::flow::bank_rises {table size} {
     return $banks
 }
 
-# The line runs of a sizing at every corner, built into folder: every stage
-# at +N and at -N, for the energy bound and the recovery. Returns the results
-# by corner and the count of transients.
-proc cusvern::flow::lines {root spec corners sizes folder} {
-    set sizing [file join $folder sizing.tcl]
-    cusvern::sizing::write $sizing [list "line runs of the sizing"] $sizes
-    set netlists [netlists $root $sizing [file join $folder netlist]]
+# The line runs of a sizing's netlists at every corner, in folder: every
+# stage at +N and at -N, for the energy bound and the recovery. Returns the
+# results by corner and the count of transients.
+proc cusvern::flow::lines {spec corners netlists folder} {
     per_corner $corners $netlists [dict get $spec kit] $folder line "line runs" \
         [list cusvern::bench::line_deck [dict get $spec stages]] [cusvern::bench::line_expected]
 }

@@ -536,16 +536,14 @@ proc cusvern::select::on_surface {coefficients bank skew} {
 }
 
 # Nominal figures of one corner at one bank count and skew: the crossing
-# skew of the two elements at code 0, their mean delay, the mean step of
-# each bank over all its units, and the energy of the stage and its latch
-# with every unit enabled.
+# skew of the two elements at code 0, their mean delay and the mean step of
+# each bank over all its units.
 proc cusvern::select::nominal_figures {result bank} {
     set clock [dict get $result clock_rise_ps]
     set data [dict get $result data_rise_ps]
     return [dict create skew_ps [expr {$clock - $data}] delay_ps [expr {($clock + $data) / 2.0}] \
         step_clock_ps [expr {([dict get $result clock_rise_ps_all] - $clock) / double($bank)}] \
-        step_data_ps [expr {([dict get $result data_rise_ps_all] - $data) / double($bank)}] \
-        energy_fj [expr {[dict get $result energy_stage_fj_all] + [dict get $result energy_latch_fj_all]}]]
+        step_data_ps [expr {([dict get $result data_rise_ps_all] - $data) / double($bank)}]]
 }
 
 # A model of every corner over bank count and skew, from nominal runs at
@@ -553,7 +551,7 @@ proc cusvern::select::nominal_figures {result bank} {
 proc cusvern::select::model {runs corners} {
     set model [dict create]
     foreach name $corners {
-        foreach key {skew_ps delay_ps step_clock_ps step_data_ps energy_fj} {
+        foreach key {skew_ps delay_ps step_clock_ps step_data_ps} {
             set points {}
             foreach {bank skew results} $runs {
                 lappend points [list $bank $skew [dict get [nominal_figures [dict get $results $name] $bank] $key]]

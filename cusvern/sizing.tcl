@@ -3,6 +3,7 @@ namespace eval cusvern::sizing {
     # half-width copy must still be a legal device of at least 0.15 um
     variable unit_width_min 0.30
     variable kit_width_min 0.15
+    variable kit_length_min 0.13
     variable grid 0.005
 }
 

@@ -174,12 +174,11 @@ proc cusvern::spec::check_elements {path elements} {
             if {![string is double -strict $value] || ![finite $value]} {
                 fail $path elements "$name: $key '$value' is no number"
             }
-            set least [expr {$key eq "unit_l" ? 0.13 : 0.15}]
+            set least [expr {$key eq "unit_l" ? $cusvern::sizing::kit_length_min : $cusvern::sizing::kit_width_min}]
             if {$value < $least - 1e-9} {
                 fail $path elements "$name: $key $value um lies below the kit's $least um"
             }
-            set steps [expr {$value / 0.005}]
-            if {abs($steps - round($steps)) > 1e-6} {
+            if {![cusvern::sizing::on_grid $value]} {
                 fail $path elements "$name: $key $value um lies off the 5 nm grid"
             }
         }

@@ -441,13 +441,12 @@ test select-settle-closest-order "the closest miss is the least shortfall whatev
 } -match glob -result {{fails: no bank count up to 6 *closest: 6 units at a drawn skew of 0 units ask for 7*} {fails: no bank count up to 6 *closest: 6 units at a drawn skew of 0 units ask for 7*}}
 
 test select-nominal-figures "the nominal figures of a grid run" -body {
-    set result {clock_rise_ps 110.0 data_rise_ps 100.0 clock_rise_ps_all 130.0 data_rise_ps_all 116.0
-        energy_stage_fj_all 90.0 energy_latch_fj_all 10.0}
+    set result {clock_rise_ps 110.0 data_rise_ps 100.0 clock_rise_ps_all 130.0 data_rise_ps_all 116.0}
     cusvern::select::nominal_figures $result 20
-} -result {skew_ps 10.0 delay_ps 105.0 step_clock_ps 1.0 step_data_ps 0.8 energy_fj 100.0}
+} -result {skew_ps 10.0 delay_ps 105.0 step_clock_ps 1.0 step_data_ps 0.8}
 
-test select-nominal-figures-missing "a grid run without its energy fails" -body {
-    outcome {cusvern::select::nominal_figures {clock_rise_ps 110.0 data_rise_ps 100.0 clock_rise_ps_all 130.0 data_rise_ps_all 116.0} 20}
-} -match glob -result "fails: *energy_stage_fj_all*"
+test select-nominal-figures-missing "a grid run without the data delay with every unit enabled fails" -body {
+    outcome {cusvern::select::nominal_figures {clock_rise_ps 110.0 data_rise_ps 100.0 clock_rise_ps_all 130.0} 20}
+} -match glob -result "fails: *data_rise_ps_all*"
 
 cleanupTests

@@ -11,7 +11,7 @@ make        # the central cells from sizing/tdc16.tcl, then the whole sizing of 
 make test   # unit tests, the short proving runs, the latch bench, every netlist and layout from source, then signoff run signoff/tdc16.toml
 ```
 
-`make` runs the whole sizing of spec/tdc16.spec, 9 corners of 30 mismatch samples, for each of the five element sizes of the tool's list in turn. It has not been run on the cells with the bank on the inner node; on the search spec of 3 corners and 8 samples every size of that list stopped at the unit rules after its characterisation, about 12 minutes each on 6 workers (runs/search.md). With the bank on the output node it stopped with an error after the nominal model, about half an hour on 4 workers, because no count covered every scaled sample (runs/sizing.md). A sizing that goes on to the direct runs takes hours and writes sizing/tdc16.tcl. `make test` fails when the unit tests, the short proving runs, the latch bench or the sign-off fail, and prints signoff/pending at the end.
+`make` runs the whole sizing of spec/tdc16.spec, 9 corners of 30 mismatch samples, for each of the five element sizes of the tool's list in turn. It has not been run on the cells with the bank on the inner node; on the search spec of 3 corners and 8 samples every size of that list stopped at the unit rules after its characterisation, about 11 minutes each on 6 workers (runs/search.md, attempt 1). With the bank on the output node it stopped with an error after the nominal model, about half an hour on 4 workers, because no count covered every scaled sample (runs/sizing.md). A sizing that goes on to the direct runs takes hours and writes sizing/tdc16.tcl. `make test` fails when the unit tests, the short proving runs, the latch bench or the sign-off fail, and prints signoff/pending at the end.
 
 | target | does |
 |---|---|

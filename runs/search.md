@@ -15,7 +15,7 @@ Every run used the schematic netlists of tdc_stage and tdc_latch built by the to
 | small spec, proving | `CUSVERN_WORKERS=2 taskset -c 0,1 make prove-short`, with tests/cases/size/small.tcl as the run above wrote it | 2 | 736 | 643 s | proven |
 | recovery after a pause | `CUSVERN_WORKERS=2 taskset -c 0,1 make recovery-pause SIZING=tests/cases/search/restore80.tcl`: the sizes of small.tcl (15 units, a drawn skew of +2) with restoring devices of 0.80 and 0.30 um | 2 | 2 decks | 34 s | within 0.002 ps |
 
-The first invocation of attempt 1 lost six sample runs of restore80, which a command of this session ended by mistake while they ran, and the tool stopped that size with "6 of 24 runs failed" and went on to the next; commit 68408ae makes such a failure end the whole search instead. The run was resumed, which kept every finished run and simulated the lost ones and the rest of restore80, so the figures of attempt 1 come from the resumed run. The first invocations of attempt 2 and of the small spec lost runs in the same way and were resumed at once. The transient counts are those that the runs printed.
+The first invocation of attempt 1 lost six sample runs of restore80 while they ran, ended by a pkill whose pattern was meant for one deck written outside the tool and matched every ngspice run, and the tool stopped that size with "6 of 24 runs failed" and went on to the next; commit 68408ae makes such a failure end the whole search instead. The run was resumed, which kept every finished run and simulated the lost ones and the rest of restore80, so the figures of attempt 1 come from the resumed run. The first invocations of attempt 2 and of the small spec lost runs in the same way and were resumed at once. The transient counts are those that the runs printed.
 
 ## Attempt 1: the tool's list
 
