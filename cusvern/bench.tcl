@@ -120,13 +120,16 @@ proc cusvern::bench::header {corner netlists mismatch seed kit} {
 }
 
 # Driver, stage under test and load, as in the converter, with the latch of
-# the stage before, of this stage and of the next. The banks of the driver
-# and the load are tied off at code 0, or, with around set to own, share the
-# enable lines of the stage under test, as every stage of a line does when
-# all hold one code. The kit draws mismatch in
-# netlist order, so the latches and the stage under test come first and their
-# draws for a seed do not move when the bank count changes. The stage under
-# test and its latch have supplies of their own for the energy.
+# the stage before, of this stage and of the next. Each latch takes its grant
+# on clock node k+2, so two more clock elements follow the load: stages with
+# the data input at VSS and every enable at VDD, as the converter's two extra
+# clock elements after its last stage. The banks of the driver and the load
+# are tied off at code 0, or, with around set to own, share the enable lines
+# of the stage under test, as every stage of a line does when all hold one
+# code. The kit draws mismatch in netlist order, so the latches and the stage
+# under test come first and their draws for a seed do not move when the bank
+# count changes. The stage under test, its latch and the two extra clock
+# elements have supplies of their own for the energy.
 proc cusvern::bench::circuit {ports {around tied}} {
     variable start_ps
     variable edge_ps
@@ -135,15 +138,18 @@ proc cusvern::bench::circuit {ports {around tied}} {
     lappend lines "vsupply vdd 0 {supply}"
     lappend lines "vsupply_dut vdd_dut 0 {supply}"
     lappend lines "vsupply_latch vdd_latch 0 {supply}"
+    lappend lines "vsupply_capture vdd_capture 0 {supply}"
     lappend lines "vstart start 0 pulse(0 {supply} ${start_ps}p ${edge_ps}p ${edge_ps}p 1n 10n)"
     lappend lines "vstop stop 0 pulse(0 {supply} ${start_ps}p ${edge_ps}p ${edge_ps}p 1n 10n)"
     lappend lines ""
-    lappend lines "xlatch_prev clock_in data_in q_prev vdd 0 tdc_latch"
-    lappend lines "xlatch clock_out data_out q vdd_latch 0 tdc_latch"
-    lappend lines "xlatch_next clock_next data_next q_next vdd 0 tdc_latch"
+    lappend lines "xlatch_prev clock_in data_in clock_next q_prev vdd 0 tdc_latch"
+    lappend lines "xlatch clock_out data_out clock_capture q vdd_latch 0 tdc_latch"
+    lappend lines "xlatch_next clock_next data_next clock_capture_next q_next vdd 0 tdc_latch"
     lappend lines [stage dut $ports {CI clock_in CO clock_out DI data_in DO data_out VDD vdd_dut VSS 0} own]
     lappend lines [stage driver $ports {CI start CO clock_in DI stop DO data_in VDD vdd VSS 0} $around]
     lappend lines [stage load $ports {CI clock_out CO clock_next DI data_out DO data_next VDD vdd VSS 0} $around]
+    lappend lines [stage capture $ports {CI clock_next CO clock_capture DI 0 DO data_capture VDD vdd_capture VSS 0} tied]
+    lappend lines [stage capture_next $ports {CI clock_capture CO clock_capture_next DI 0 DO data_capture_next VDD vdd_capture VSS 0} tied]
     lappend lines ""
 
     # a unit is enabled with its line at VSS, so code 0 has every line at VDD

@@ -5,50 +5,57 @@
 
 # name type drain gate source width length column row note
 set devices {
-    {MIP  p DB   D    VDD latch_inv_wp   latch_l 0 0 "D inverted"}
-    {MIN  n DB   D    VSS latch_inv_wn   latch_l 0 1 ""}
-    {MR3  p X1   C    VDD latch_reset_w  latch_l 1 0 "reset"}
-    {MR1  p OP   C    VDD latch_reset_w  latch_l 1 1 ""}
-    {MP1  p OP   ON   VDD latch_cross_wp latch_l 2 0 "cross-coupled pair"}
-    {MN1  n OP   ON   X1  latch_cross_wn latch_l 2 1 ""}
-    {MI1  n X1   D    T   latch_in_w     latch_l 2 2 "input pair"}
-    {MT1  n T    C    VSS latch_tail_w   latch_l 2 3 "tail, in two halves"}
-    {MS   n X1   VDD  X2  latch_bridge_w latch_l 1 2 "bridge"}
-    {MR5  p T    C    VDD latch_reset_w  latch_l 1 3 "tail reset"}
-    {MP2  p ON   OP   VDD latch_cross_wp latch_l 3 0 ""}
-    {MN2  n ON   OP   X2  latch_cross_wn latch_l 3 1 ""}
-    {MI2  n X2   DB   T   latch_in_w     latch_l 3 2 ""}
-    {MT2  n T    C    VSS latch_tail_w   latch_l 3 3 ""}
-    {MR2  p ON   C    VDD latch_reset_w  latch_l 4 1 ""}
-    {MR4  p X2   C    VDD latch_reset_w  latch_l 4 0 "reset"}
-    {MAP  p OPB  OP   VDD latch_buf_wp   latch_l 5 0 "OP buffer"}
-    {MAN  n OPB  OP   VSS latch_buf_wn   latch_l 5 1 ""}
-    {MBP  p ONB  ON   VDD latch_buf_wp   latch_l 5 2 "ON buffer"}
-    {MBN  n ONB  ON   VSS latch_buf_wn   latch_l 5 3 ""}
-    {MSA  p S1   QB   VDD latch_nor_wp   latch_l 6 0 "nor latch, Q cleared by OPB"}
-    {MSB  p Q    OPB  S1  latch_nor_wp   latch_l 6 1 ""}
-    {MSC  n Q    OPB  VSS latch_nor_wn   latch_l 6 2 ""}
-    {MSD  n Q    QB   VSS latch_nor_wn   latch_l 6 3 ""}
-    {MRA  p R1   Q    VDD latch_nor_wp   latch_l 7 0 "set by ONB"}
-    {MRB  p QB   ONB  R1  latch_nor_wp   latch_l 7 1 ""}
-    {MRC  n QB   ONB  VSS latch_nor_wn   latch_l 7 2 ""}
-    {MRD  n QB   Q    VSS latch_nor_wn   latch_l 7 3 ""}
+    {MA1  p G1  C   VDD latch_in_wp    latch_l 0 0 "nand of C, grant G1"}
+    {MA2  p G1  G2  VDD latch_cross_wp latch_l 1 0 ""}
+    {MA3  n G1  C   A   latch_in_wn    latch_l 0 1 ""}
+    {MA4  n A   G2  F   latch_cross_wn latch_l 1 1 ""}
+    {MB1  p G2  D   VDD latch_in_wp    latch_l 3 0 "nand of D, grant G2"}
+    {MB2  p G2  G1  VDD latch_cross_wp latch_l 2 0 ""}
+    {MB3  n G2  D   B   latch_in_wn    latch_l 3 1 ""}
+    {MB4  n B   G1  F   latch_cross_wn latch_l 2 1 ""}
+    {MF   n F   KB  VSS latch_foot_w   latch_l 2 2 "foot, off while K is high"}
+    {MH1P p H1  G1  VDD latch_logic_wp latch_l 4 0 "grant inverters"}
+    {MH1N n H1  G1  VSS latch_logic_wn latch_l 4 1 ""}
+    {MH2P p H2  G2  VDD latch_logic_wp latch_l 5 0 ""}
+    {MH2N n H2  G2  VSS latch_logic_wn latch_l 5 1 ""}
+    {MKP  p KB  K   VDD latch_logic_wp latch_l 4 2 "K inverted"}
+    {MKN  n KB  K   VSS latch_logic_wn latch_l 4 3 ""}
+    {MSP1 p SN  H1  VDD latch_logic_wp latch_l 6 0 "set, nand of H1 and K"}
+    {MSP2 p SN  K   VDD latch_logic_wp latch_l 7 0 ""}
+    {MSN1 n SN  K   XS  latch_logic_wn latch_l 6 1 ""}
+    {MSN2 n XS  H1  VSS latch_logic_wn latch_l 7 1 ""}
+    {MRP1 p RN  H2  VDD latch_logic_wp latch_l 6 2 "reset, nand of H2 and K"}
+    {MRP2 p RN  K   VDD latch_logic_wp latch_l 7 2 ""}
+    {MRN1 n RN  K   XR  latch_logic_wn latch_l 6 3 ""}
+    {MRN2 n XR  H2  VSS latch_logic_wn latch_l 7 3 ""}
+    {MLP1 p QI  SN  VDD latch_logic_wp latch_l 8 0 "nand latch"}
+    {MLP2 p QI  QN  VDD latch_logic_wp latch_l 9 0 ""}
+    {MLN1 n QI  SN  XL  latch_logic_wn latch_l 8 1 ""}
+    {MLN2 n XL  QN  VSS latch_logic_wn latch_l 9 1 ""}
+    {MNP1 p QN  RN  VDD latch_logic_wp latch_l 8 2 ""}
+    {MNP2 p QN  QI  VDD latch_logic_wp latch_l 9 2 ""}
+    {MNN1 n QN  RN  XN  latch_logic_wn latch_l 8 3 ""}
+    {MNN2 n XN  QI  VSS latch_logic_wn latch_l 9 3 ""}
+    {MOP  p Q   QN  VDD latch_logic_wp latch_l 10 0 "output"}
+    {MON  n Q   QN  VSS latch_logic_wn latch_l 10 1 ""}
 }
 
 set notes {
-    "A sense amplifier compares D with D inverted (DB) on the rising edge of C."
-    "While C is low every node of it, the tail T among them, is held at VDD,"
-    "so a decision does not depend on the time since the last one. The bridge"
-    "MS keeps the decided side pulled low when D changes afterwards. OP and ON"
-    "drive a nor latch through buffers, so their load does not depend on the"
-    "state of Q. The nor latch holds Q while both are high, that is from the"
-    "fall of C until its next decision. Q is 1 when C rises before D."
+    "Two cross-coupled nand gates form a mutual-exclusion arbiter. Neither"
+    "side conducts before its own input rises, and the first of C and D to"
+    "rise pulls its grant low: G1 when C rises first, G2 when D does. The"
+    "grants are read through equal inverters (H1, H2). On the rising edge of"
+    "K, clock node k+2, the set or reset nand passes the grant to a nand"
+    "latch, which holds Q until the next rising edge of K. The foot turns off"
+    "while K is high, so the grant cannot pass to the other input when C or D"
+    "falls, and every node of the arbiter is pulled to its rest state while"
+    "K is low. Q is 1 when C rises before D."
 }
 
 set lines {}
 lappend lines "v {xschem version=3.4.7 file_version=1.2}" "G {}" "K {}" "V {}" "S {}" "E {}"
 lappend lines "T {generated by xschem/tdc_latch_sch.tcl} -200 -700 0 0 0.3 0.3 {}"
-lappend lines "T {[join $notes \n]} -200 560 0 0 0.3 0.3 {}"
+lappend lines "T {[join $notes \n]} -200 200 0 0 0.3 0.3 {}"
 
 set label 0
 proc pin {x y net} {
@@ -57,7 +64,7 @@ proc pin {x y net} {
     lappend lines "C {lab_pin.sym} $x $y 0 0 {name=l$label lab=$net}"
 }
 
-set ports {C ipin D ipin Q opin VDD iopin VSS iopin}
+set ports {C ipin D ipin K ipin Q opin VDD iopin VSS iopin}
 set y -640
 foreach {port symbol} $ports {
     incr label

@@ -16,15 +16,10 @@ set data_wp2 0.80
 set data_speedup_w 0.30
 
 set latch_l 0.13
-set latch_inv_wp 0.15
-set latch_inv_wn 0.15
-set latch_reset_w 0.15
+set latch_in_wn 0.60
+set latch_in_wp 0.15
+set latch_cross_wn 0.60
 set latch_cross_wp 0.15
-set latch_cross_wn 0.30
-set latch_in_w 0.50
-set latch_tail_w 0.30
-set latch_bridge_w 0.15
-set latch_buf_wp 0.15
-set latch_buf_wn 0.15
-set latch_nor_wp 0.15
-set latch_nor_wn 0.15
+set latch_foot_w 0.60
+set latch_logic_wn 0.15
+set latch_logic_wp 0.15
