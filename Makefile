@@ -130,7 +130,7 @@ latch-hold: $(netlist_dir)/tdc_latch.spice
 	echo "set num_threads=1" >> build/latch_hold/.spiceinit
 	cd build/latch_hold && ngspice -b latch_hold.sp > latch_hold.log 2>&1 || { tail -5 latch_hold.log; exit 1; }
 	@! grep -i "error" build/latch_hold/latch_hold.log
-	@grep -E "^q_[ab]_" build/latch_hold/latch_hold.log
+	@grep -E "^q_[abc]_" build/latch_hold/latch_hold.log
 
 # Every case of the latch bench at every corner of the limits file, one run
 # folder a corner, then the memory and energy searches, one run folder a

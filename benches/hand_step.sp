@@ -21,7 +21,19 @@ xload clock_out clock_next data_out data_next
 + vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
 + vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
 + vdd 0 tdc_stage
-xlatch_out clock_out data_out sample_out vdd 0 tdc_latch
+
+* two extra clock elements at code 0, the latch's capture clock on clock node k+2
+xcapture clock_next clock_capture 0 data_capture
++ vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
++ vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
++ vdd 0 tdc_stage
+xcapture_next clock_capture clock_capture_next 0 data_capture_next
++ vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
++ vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
++ vdd 0 tdc_stage
+xlatch_out clock_out data_out clock_capture sample_out vdd 0 tdc_latch
+* the latch two stages back, captured on the output of the stage under test
+xlatch_before start start clock_out sample_before vdd 0 tdc_latch
 
 * ideal load on the inner node for the slope only, never part of a signed-off block
 cload xdut.cm 0 {load*1f}

@@ -14,15 +14,17 @@ namespace eval latch {
     # code 6 a stage is about one LSB wide at every corner (runs/trim.md).
     variable code 6
 
+    # latch k takes its grant on clock node k + capture, so as many clock
+    # elements follow the last stage
+    variable capture 2
+
     # source timing and ngspice print step, in ps
     variable start_ps 200
     variable edge_ps 20
     variable step_ps 5
-
-    # Q is read this many stage delays after its clock node rises, and after
-    # a falling edge reaches its node. The latch resolves a small difference
-    # slowly against the skewed stages, as in the stage bench.
-    variable decide_delays 12
+    # Q is read this many stage delays after its capture node rises, and
+    # after a falling edge reaches the later of its nodes
+    variable decide_delays 4
     variable event_delays 2
 
     # the transition search runs from STOP with START to this many stage
@@ -32,10 +34,10 @@ namespace eval latch {
     variable resolution_ps 0.5
     variable searches 40
 
-    # node offset and read delay of every reading, after its event
+    # event and node offset of every reading, and its read delay
     variable readings {
-        decided {begin clock_rise read_after}
-        start_fell {fall_start clock_fall read_event}
+        decided {begin capture_rise read_after}
+        start_fell {fall_start capture_fall read_event}
         stop_fell {fall_stop data_fall read_event}
         both_fell {fall_stop data_fall read_event}
         pulse_ended {fall_stop data_fall read_event}
@@ -98,6 +100,25 @@ proc latch::indent {depth lines} {
     lmap line $lines {string cat [string repeat "  " $depth] $line}
 }
 
+# An instance line of tdc_latch with its nets given by port name, so an
+# extracted netlist may order and spell its ports in its own way.
+proc latch::instance {name ports nets} {
+    set line "x$name"
+    set known [lmap port $ports {string toupper $port}]
+    foreach port $ports {
+        if {![dict exists $nets [string toupper $port]]} {
+            error "tdc_latch has a port $port that the latch bench does not know"
+        }
+        append line " " [dict get $nets [string toupper $port]]
+    }
+    foreach port [dict keys $nets] {
+        if {$port ni $known} {
+            error "tdc_latch has no port $port"
+        }
+    }
+    return "$line tdc_latch"
+}
+
 # a vector in ps and a variable of the same time in seconds, for alter and tran
 proc latch::moment {name expression} {
     return [list "let $name = $expression" "let ${name}_s = $name*1e-12" "set ${name}_at = \"\$&${name}_s\""]
@@ -133,16 +154,16 @@ proc latch::choose {searched} {
         "end"]
 }
 
-# One transient, a leading conversion and then STOP delta ps behind START,
-# read by every searched latch.
+# One transient from the operating point, STOP delta ps behind START, read
+# by every searched latch.
 proc latch::decide {searched} {
     variable step_ps
     lappend lines {*}[moment stop_search "begin_search + delta"]
     lappend lines [pulse vstop2 stop_search width_search] "tran ${step_ps}p \$search_stop_at" [count]
     foreach index $searched {
         lappend lines "let q_$index = -1" "meas tran q_$index find v(q$index) at=\$read_${index}_at > /dev/null"
-        lappend lines {*}[measure clock_at_$index "when v(clock$index)=\$&half rise=2"]
-        lappend lines {*}[measure data_at_$index "when v(data$index)=\$&half rise=2"]
+        lappend lines {*}[measure clock_at_$index "when v(clock$index)=\$&half rise=1"]
+        lappend lines {*}[measure data_at_$index "when v(data$index)=\$&half rise=1"]
         lappend lines {*}[abort "q_$index < -0.5" "Q$index was not read"]
         lappend lines "let lag_$index = (data_at_$index - clock_at_$index)*1e12"
     }
@@ -160,15 +181,15 @@ proc latch::coded {line index} {
 }
 
 # The ngspice deck of one corner: the line at its code, the transitions of the
-# latches that the targets need, and the case transient. Every conversion
-# follows another one by the same gap, because the latch's tail node floats
-# while its clock is low and its threshold moves with the time since the
-# last conversion.
+# latches that the targets need, and the case transient. Every conversion of
+# the case transient follows another one by the same gap, so that both lines
+# have fallen back at every node before the next.
 proc latch::deck {corner stage latch kit} {
     variable stages
     variable targets
     variable conversions
     variable readings
+    variable capture
     variable start_ps
     variable edge_ps
     variable step_ps
@@ -177,10 +198,14 @@ proc latch::deck {corner stage latch kit} {
     variable search_delays
     variable resolution_ps
     variable searches
+    variable pulse_margin_delays
 
     set latches [expr {$stages + 1}]
     set last [expr {$latches - 1}]
+    set nodes [expr {$latches + $capture}]
+    set last_node [expr {$nodes - 1}]
     set ports [cusvern::bench::ports $stage tdc_stage]
+    set latch_ports [cusvern::bench::ports $latch tdc_latch]
     set vdd [dict get $corner vdd]
     set half [expr {$vdd / 2.0}]
     if {[cusvern::bench::bank_size $ports] < $latch::code} {
@@ -219,9 +244,16 @@ proc latch::deck {corner stage latch kit} {
         lappend lines [cusvern::bench::stage stage$index $ports \
             [list CI clock$before CO clock$index DI data$before DO data$index VDD vdd VSS 0] latch::coded]
     }
-    lappend lines "" "* a latch on every node pair"
+    lappend lines "" "* clock elements that clock the last captures, data input at VSS, code 0"
+    for {set index $latches} {$index < $nodes} {incr index} {
+        set before [expr {$index - 1}]
+        lappend lines [cusvern::bench::stage clock$index $ports \
+            [list CI clock$before CO clock$index DI 0 DO data$index VDD vdd VSS 0] cusvern::bench::tied]
+    }
+    lappend lines "" "* a latch on every node pair, captured by clock node k+$capture"
     for {set index 0} {$index < $latches} {incr index} {
-        lappend lines "xlatch$index clock$index data$index q$index vdd 0 tdc_latch"
+        set nets [list C clock$index D data$index K clock[expr {$index + $capture}] Q q$index VDD vdd VSS 0]
+        lappend lines [instance latch$index $latch_ports $nets]
     }
 
     lappend lines "" ".control" "set transients = 0" "set vdd_v = \"$vdd\"" "let half = $half"
@@ -237,40 +269,43 @@ proc latch::deck {corner stage latch kit} {
         lappend lines "alter @v${line}1\[pulse\] = \[ 0 $vdd ${start_ps}p ${edge_ps}p ${edge_ps}p ${width_ps}p 100n \]"
     }
     lappend lines "tran ${step_ps}p [expr {$fall_ps + $tail_ps}]p" [count]
-    for {set index 0} {$index < $latches} {incr index} {
-        foreach line {clock data} {
+    for {set index 0} {$index < $nodes} {incr index} {
+        set lines_here [expr {$index < $latches ? {clock data} : {clock}}]
+        foreach line $lines_here {
             foreach edge {rise fall} origin [list $start_ps $fall_ps] {
                 lappend lines {*}[measure t_${line}_${edge}_$index "when v($line$index)=\$&half $edge=1"]
                 lappend lines "let ${line}_${edge}_$index = t_${line}_${edge}_$index*1e12 - $origin"
             }
         }
     }
+    for {set index 0} {$index < $latches} {incr index} {
+        set node [expr {$index + $capture}]
+        lappend lines "let capture_rise_$index = clock_rise_$node" "let capture_fall_$index = clock_fall_$node"
+    }
     lappend lines "let stage_delay = (clock_rise_$last - clock_rise_0)/$stages"
     lappend lines {*}[abort "stage_delay <= 0" "the clock line has no positive delay"]
     lappend lines "let read_after = $decide_delays*stage_delay" "let read_event = $event_delays*stage_delay"
     # the trailing edges of the skewed stages are several times slower than
     # their converted edges, so a conversion waits for both lines to fall back
-    lappend lines "let fall_line = clock_fall_$last" "if data_fall_$last > fall_line" "  let fall_line = data_fall_$last" "end"
+    lappend lines "let fall_line = clock_fall_$last_node" "if data_fall_$last > fall_line" "  let fall_line = data_fall_$last" "end"
     lappend lines "let gap = 2*read_event + 4*stage_delay + fall_line"
     lappend lines "echo \"stage_delay_ps = \$&stage_delay\"" "echo \"read_after_ps = \$&read_after\"" \
         "echo \"gap_ps = \$&gap\""
 
-    # A short leading pulse on both lines, so every latch has decided and
-    # been reset once, a gap before the conversion that counts.
-    lappend lines "let begin_lead = $start_ps"
-    lappend lines "let fall_start_lead = begin_lead + $edge_ps + 2*stage_delay" "let fall_stop_lead = fall_start_lead"
-    lappend lines "let input_lead = 0"
-    lappend lines {*}[moment start_lead begin_lead] {*}[moment width_lead "2*stage_delay"]
-
-    # transitions: each transient narrows the bracket of every searched latch
+    # Transitions: each transient holds one conversion from the operating
+    # point and narrows the bracket of every searched latch. Every node of the
+    # line and of the latch rests there as after a long pause, and the memory
+    # bench holds the latch's threshold after 1 us to that after 1 ns.
     lappend lines "" "* transitions"
     set search_top "$search_delays*stage_delay"
-    lappend lines [pulse vstart1 start_lead width_lead] [pulse vstop1 start_lead width_lead]
-    lappend lines {*}[moment begin_search "fall_start_lead + gap"]
-    lappend lines {*}[moment width_search "clock_rise_$last + read_after + 2*stage_delay"]
+    foreach line {start stop} {
+        lappend lines "alter @v${line}1\[pulse\] = \[ 0 0 ${start_ps}p ${edge_ps}p ${edge_ps}p 1n 100n \]"
+    }
+    lappend lines {*}[moment begin_search $start_ps]
+    lappend lines {*}[moment width_search "clock_rise_$last_node + read_after + 2*stage_delay"]
     lappend lines [pulse vstart2 begin_search width_search]
     foreach index $searched {
-        lappend lines {*}[moment read_$index "begin_search + clock_rise_$index + read_after"]
+        lappend lines {*}[moment read_$index "begin_search + capture_rise_$index + read_after"]
     }
     lappend lines "let search_end = read_$furthest + [expr {2 * $step_ps}]"
     lappend lines "if search_end < begin_search + $search_top + data_rise_$furthest + stage_delay" \
@@ -321,23 +356,48 @@ proc latch::deck {corner stage latch kit} {
             "echo \"${conversion}_margin_ps = \$&margin_$conversion\"" "echo \"${conversion}_target = $code\""
     }
 
-    # the case transient, the leading conversion and three more, each a gap
-    # after the later source fell in the one before
-    set decided "clock_rise_$last + read_after + stage_delay"
+    # The STOP pulse of a latch of data first must still be high when its
+    # capture node rises. A source pulse of width w, from edge start to edge
+    # start, ends at data node k at input + w + data_fall_k after START rose.
+    set pulse_target [dict get $targets pulse]
+    lappend lines "" "* the narrowest STOP pulse that each latch of data first still sees at its capture edge"
+    for {set index $pulse_target} {$index < $latches} {incr index} {
+        lappend lines "let pulse_least_$index = capture_rise_$index - data_fall_$index - input_pulse"
+        lappend lines "echo \"pulse_least_${index}_ps = \$&pulse_least_$index\""
+    }
+    lappend lines "let pulse_narrowest = pulse_least_$pulse_target"
+    for {set index [expr {$pulse_target + 1}]} {$index < $latches} {incr index} {
+        lappend lines "if pulse_least_$index > pulse_narrowest" "  let pulse_narrowest = pulse_least_$index" "end"
+    }
+    # below zero the capture edge does not bind, and the margin alone is run
+    lappend lines "let pulse_width = $pulse_margin_delays*stage_delay"
+    lappend lines "if pulse_narrowest > 0" "  let pulse_width = pulse_narrowest + $pulse_margin_delays*stage_delay" "end"
+    lappend lines {*}[abort "pulse_width < $edge_ps" "the STOP pulse would be narrower than its own edge"]
+    lappend lines "echo \"pulse_narrowest_ps = \$&pulse_narrowest\"" "echo \"pulse_width_ps = \$&pulse_width\""
+
+    # The case transient, a short leading pulse on both lines, so every
+    # latch has decided once, and three conversions, each a gap after the
+    # later source fell in the one before.
+    set decided "clock_rise_$last_node + read_after + stage_delay"
+    lappend lines "" "* lead: START and STOP together for two stage delays"
+    lappend lines "let begin_lead = $start_ps"
+    lappend lines "let fall_start_lead = begin_lead + $edge_ps + 2*stage_delay" "let fall_stop_lead = fall_start_lead"
+    lappend lines "let input_lead = 0"
     lappend lines "" "* first: START falls after every decision, STOP after START has fallen at every node"
     lappend lines "let begin_first = fall_start_lead + gap"
     lappend lines "let fall_start_first = begin_first + $edge_ps + $decided"
-    lappend lines "let fall_stop_first = fall_start_first + clock_fall_$last + read_event"
+    lappend lines "let fall_stop_first = fall_start_first + clock_fall_$last_node + read_event"
 
     lappend lines "" "* second: STOP falls after every decision, START after STOP has fallen at every node"
     lappend lines "let begin_second = fall_stop_first + gap"
     lappend lines "let fall_stop_second = begin_second + $edge_ps + $decided"
     lappend lines "let fall_start_second = fall_stop_second + data_fall_$last + read_event"
 
-    lappend lines "" "* pulse: STOP ends at each latch a stage delay after its decision is read"
+    lappend lines "" "* pulse: a STOP pulse of the width above, START falls after every decision"
     lappend lines "let begin_pulse = fall_start_second + gap"
-    lappend lines "let fall_stop_pulse = begin_pulse + $edge_ps + read_after + stage_delay"
+    lappend lines "let fall_stop_pulse = begin_pulse + input_pulse + pulse_width"
     lappend lines "let fall_start_pulse = begin_pulse + $edge_ps + $decided"
+    lappend lines {*}[abort "fall_stop_pulse >= fall_start_pulse" "the STOP pulse of \$&pulse_width ps does not end inside START"]
 
     lappend lines "" "* sources and reading times"
     set index 0
@@ -359,16 +419,34 @@ proc latch::deck {corner stage latch kit} {
             }
         }
     }
-    lappend lines {*}[moment case_stop "fall_start_pulse + clock_fall_$last + read_event + $step_ps"]
+    lappend lines {*}[moment case_stop "fall_start_pulse + clock_fall_$last_node + read_event + $step_ps"]
     lappend lines "tran ${step_ps}p \$case_stop_at" [count]
 
-    # The STOP pulse must end at each latch after its decision is read, or
-    # the pulse case reads the end of the pulse as the decision.
-    set pulse_fall [expr {[lsearch -exact $sources pulse] + 1}]
-    for {set latch_index 0} {$latch_index < $latches} {incr latch_index} {
-        lappend lines {*}[measure pulse_end_$latch_index "when v(data$latch_index)=\$&half fall=$pulse_fall"]
-        lappend lines {*}[abort "pulse_end_$latch_index*1e12 <= pulse_decided_$latch_index" \
-            "the STOP pulse ends at latch $latch_index before its decision is read"]
+    # how long the pulse outlasts the capture edge at each latch of data first
+    set pulse_edge [expr {[lsearch -exact $sources pulse] + 1}]
+    for {set latch_index $pulse_target} {$latch_index < $latches} {incr latch_index} {
+        set node [expr {$latch_index + $capture}]
+        lappend lines {*}[measure pulse_end_$latch_index "when v(data$latch_index)=\$&half fall=$pulse_edge"]
+        lappend lines {*}[measure pulse_capture_$latch_index "when v(clock$node)=\$&half rise=$pulse_edge"]
+        lappend lines "let pulse_slack_q$latch_index = (pulse_end_$latch_index - pulse_capture_$latch_index)*1e12"
+        lappend lines "echo \"pulse_slack_q$latch_index = \$&pulse_slack_q$latch_index\""
+    }
+
+    # the grant nodes of every latch at the mid-supply crossing of its
+    # capture node, as their distance
+    set edge 1
+    dict for {conversion names} $conversions {
+        incr edge
+        for {set latch_index 0} {$latch_index < $latches} {incr latch_index} {
+            set node [expr {$latch_index + $capture}]
+            set name ${conversion}_grants_q$latch_index
+            lappend lines {*}[measure capture_at "when v(clock$node)=\$&half rise=$edge"]
+            lappend lines "let grant_one = -1" "let grant_two = -1"
+            lappend lines "meas tran grant_one find v(xlatch$latch_index.g1) at=\$&capture_at > /dev/null"
+            lappend lines "meas tran grant_two find v(xlatch$latch_index.g2) at=\$&capture_at > /dev/null"
+            lappend lines {*}[abort "grant_one < -0.5 or grant_two < -0.5" "the grants of latch $latch_index were not read at $conversion"]
+            lappend lines "let $name = abs(grant_one - grant_two)" "echo \"$name = \$&$name\""
+        }
     }
 
     dict for {conversion names} $conversions {
@@ -432,7 +510,7 @@ proc latch::main {arguments} {
         return 1
     }
 
-    set extras {stage_delay_ps read_after_ps gap_ps transients}
+    set extras {stage_delay_ps read_after_ps gap_ps pulse_narrowest_ps pulse_width_ps transients}
     dict for {conversion -} $targets {
         lappend extras ${conversion}_input_ps ${conversion}_margin_ps
     }
@@ -448,7 +526,7 @@ proc latch::main {arguments} {
             set channel [open $log]
             set text [read $channel]
             close $channel
-            set names [regexp -all -inline -line {^(?:threshold|offset)_\d+_ps(?= =)} $text]
+            set names [regexp -all -inline -line {^(?:threshold|offset|pulse_least)_\d+_ps(?= =)} $text]
             set figures [cusvern::runner::parse $text [concat $extras $names] [file tail $log]]
         } message]} {
             puts "Error: latch bench: $name: $message"

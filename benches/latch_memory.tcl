@@ -5,18 +5,21 @@ source [file join [file dirname [file normalize [info script]]] latch_bench.tcl]
 namespace eval memory {
     # source timing in ps: START and STOP stay high for width_ps, Q is read
     # read_ps after the START edge of its conversion, and the supply is
-    # integrated until settle_ps after the later source has fallen
+    # integrated from window_lead_ps before the first edge at the latch until
+    # settle_ps after the later source has fallen. K falls three trailing
+    # edges after START, about 1 ns at slow.
     variable start_ps 300
     variable edge_ps 20
     variable width_ps 1500
     variable read_ps 1200
-    variable settle_ps 1000
+    variable settle_ps 2500
     variable step_ps 1
+    variable window_lead_ps 100
 
     # Without a bound of its own ngspice holds every step to the print step,
     # which over the 1 us pause costs a million steps. A source that nothing
-    # reads sets a time point every grid_ps from the searched conversion's
-    # START edge until Q is read, and the step is free elsewhere. A bound of
+    # reads sets a time point every grid_ps from the earliest STOP edge of the
+    # searched conversion until Q is read, and the step is free elsewhere. A bound of
     # 10 ps put a threshold 0.7 ps off the one at 1 ps (runs/latch-memory.md).
     variable max_step_ps 2000
     variable grid_ps 2
@@ -32,13 +35,15 @@ namespace eval memory {
     variable bisections 13
 
     # A decision near the threshold draws more than one far from it, so the
-    # energy is also read with STOP one LSB of tdc16 either side of it. Only
-    # the latch at the transition of a conversion comes closer.
+    # energy is also read with STOP one LSB of tdc16 either side of it, and
+    # with START and STOP rising together at the source, as in the line runs
+    # of the sizing. Only the latch at the transition of a conversion comes
+    # closer.
     variable near_ps 10
 
-    # limits of the specification, per decision
+    # limits of the specification, per decision with the capture stage
     variable memory_max_ps 0.5
-    variable energy_max_fj 20
+    variable energy_max_fj 25
 }
 
 # The memory is searched at every corner of the limits file, as the rest of
@@ -84,9 +89,10 @@ proc memory::searches {} {
 # every figure that the log of one search must print
 proc memory::expected {{ends_only 0}} {
     if {$ends_only} {
-        return {energy_low_fj energy_high_fj vdd transients}
+        return {energy_low_fj energy_high_fj energy_together_fj vdd transients}
     }
-    return {threshold_ps source_threshold_ps energy_low_fj energy_high_fj energy_below_fj energy_above_fj energy_balance_fj vdd transients}
+    return {threshold_ps source_threshold_ps energy_low_fj energy_high_fj energy_together_fj energy_below_fj energy_above_fj
+        energy_balance_fj vdd transients}
 }
 
 # A pulse of the conversion width whose period outlasts the pause. ngspice
@@ -122,8 +128,30 @@ proc memory::transient {whole} {
     lappend lines {*}[latch::abort "lag_s > 0.5" "the clock or the data node did not rise in the searched conversion"]
     lappend lines "let lag = lag_s*1e12"
     if {$whole} {
-        lappend lines "meas tran charge integ i(vlatch) from=\$begin_test_at to=\$end_at > /dev/null"
+        lappend lines {*}[window]
+        lappend lines "meas tran charge integ i(vlatch) from=\$window_begin_at to=\$end_at > /dev/null"
         lappend lines "let energy = -charge*\$vdd_v*1e15"
+    }
+    return $lines
+}
+
+# The energy window opens window_lead_ps before the first rising edge of the
+# searched conversion at the latch's pins, C or D, and must end at least
+# half of settle_ps after the last fall there, of C, D or K, so it holds the
+# rising edges, the capture edge and the reset of the arbiter after K falls.
+proc memory::window {} {
+    variable settle_ps
+    variable window_lead_ps
+    foreach node {clock data clock_capture} pin {C D K} {
+        foreach edge {rise fall} {
+            lappend lines {*}[latch::measure ${pin}_${edge} "when v($node)=\$&half $edge=2"]
+        }
+    }
+    lappend lines "let window_begin_s = C_rise" "if D_rise < window_begin_s" "  let window_begin_s = D_rise" "end"
+    lappend lines "let window_begin_s = window_begin_s - ${window_lead_ps}e-12" "set window_begin_at = \"\$&window_begin_s\""
+    foreach pin {C D K} {
+        lappend lines {*}[latch::abort "${pin}_fall > end_s - [expr {$settle_ps / 2}]e-12" \
+            "$pin falls less than [expr {$settle_ps / 2}] ps before the energy window ends"]
     }
     return $lines
 }
@@ -151,6 +179,7 @@ proc memory::deck {corner search stage latch kit {ends_only 0}} {
     set end [expr {$begin + 2 * $edge_ps + $width_ps + $bracket_ps + $settle_ps}]
 
     set ports [cusvern::bench::ports $stage tdc_stage]
+    set latch_ports [cusvern::bench::ports $latch tdc_latch]
     set vdd [dict get $corner vdd]
     lappend lines "latch memory bench: tdc_latch on a driver stage at [dict get $corner name], $gap after a leading decision of $lead"
     lappend lines [cusvern::bench::header $corner [list $stage $latch] 0 0 $kit]
@@ -162,12 +191,17 @@ proc memory::deck {corner search stage latch kit {ends_only 0}} {
     }
     lappend lines "" "* time points while a conversion is under way"
     set grid $memory::grid_ps
-    set count [expr {int(ceil(($read_ps + 2 * $edge_ps) / (3.0 * $grid))) + 1}]
-    lappend lines "vgrid grid 0 pulse(0 1 [expr {$begin - 2 * $edge_ps}]p ${grid}p ${grid}p ${grid}p [expr {3 * $grid}]p $count)"
+    set count [expr {int(ceil(($read_ps + $bracket_ps + 2 * $edge_ps) / (3.0 * $grid))) + 1}]
+    lappend lines "vgrid grid 0 pulse(0 1 [expr {$begin - $bracket_ps - 2 * $edge_ps}]p ${grid}p ${grid}p ${grid}p [expr {3 * $grid}]p $count)"
     lappend lines "" "* enables at VDD, code 0"
     lappend lines [cusvern::bench::stage driver $ports {CI start CO clock DI stop DO data VDD vdd VSS 0} cusvern::bench::tied]
     lappend lines [cusvern::bench::stage load $ports {CI clock CO clock_next DI data DO data_next VDD vdd VSS 0} cusvern::bench::tied]
-    lappend lines "xlatch clock data q vdd_latch 0 tdc_latch"
+    lappend lines "" "* two clock elements for the capture node, data input at VSS"
+    lappend lines [cusvern::bench::stage capture $ports \
+        {CI clock_next CO clock_capture DI 0 DO data_capture VDD vdd VSS 0} cusvern::bench::tied]
+    lappend lines [cusvern::bench::stage capture_next $ports \
+        {CI clock_capture CO clock_capture_next DI 0 DO data_capture_next VDD vdd VSS 0} cusvern::bench::tied]
+    lappend lines [latch::instance latch $latch_ports {C clock D data K clock_capture Q q VDD vdd_latch VSS 0}]
 
     lappend lines "" ".control" "set transients = 0" "set vdd_v = \"$vdd\"" "let half = [expr {$vdd / 2.0}]"
     lappend lines {*}[latch::moment width $width_ps]
@@ -189,8 +223,9 @@ proc memory::deck {corner search stage latch kit {ends_only 0}} {
             "Q reads [expr {!$state}] with STOP $delay ps behind START, the $side end of the search"]
         lappend lines "let energy_$side = energy" "let lag_$side = lag"
     }
+    lappend lines "let delay = 0" {*}[transient 1] {*}$wrong_lead "let energy_together = energy"
     if {$ends_only} {
-        foreach side {low high} {
+        foreach side {low high together} {
             lappend lines "echo \"energy_${side}_fj = \$&energy_$side\""
         }
         lappend lines "echo \"vdd = $vdd\"" "echo \"transients = \$transients\"" ".endc" "" ".end"
@@ -211,7 +246,7 @@ proc memory::deck {corner search stage latch kit {ends_only 0}} {
         lappend lines "let energy_$side = energy"
     }
     lappend lines "echo \"threshold_ps = \$&threshold\"" "echo \"source_threshold_ps = \$&source_threshold\""
-    foreach side {low high below above balance} {
+    foreach side {low high together below above balance} {
         lappend lines "echo \"energy_${side}_fj = \$&energy_$side\""
     }
     lappend lines "echo \"vdd = $vdd\"" "echo \"transients = \$transients\"" ".endc" "" ".end"
@@ -229,6 +264,7 @@ proc memory::judge {results} {
     set figures [dict create]
     set thresholds {}
     set energy ""
+    set together ""
     set balance ""
     foreach search [searches] {
         if {![dict exists $results $search]} {
@@ -245,11 +281,15 @@ proc memory::judge {results} {
         }
         dict set figures threshold_${search}_ps [dict get $result threshold_ps]
         lappend thresholds [dict get $result threshold_ps]
-        foreach side {low high below above} {
+        foreach side {low high together below above} {
             set value [dict get $result energy_${side}_fj]
             if {$energy eq "" || $value > [lindex $energy 0]} {
                 set energy [list $value "$search $side"]
             }
+        }
+        set value [dict get $result energy_together_fj]
+        if {$together eq "" || $value > $together} {
+            set together $value
         }
         set value [dict get $result energy_balance_fj]
         if {$balance eq "" || $value > [lindex $balance 0]} {
@@ -260,6 +300,7 @@ proc memory::judge {results} {
     dict set figures memory_ps $memory
     dict set figures energy_fj [lindex $energy 0]
     dict set figures energy_at [lindex $energy 1]
+    dict set figures energy_together_fj $together
     dict set figures energy_balance_fj [lindex $balance 0]
     set failures {}
     if {!($memory <= $memory_max_ps)} {
@@ -276,11 +317,12 @@ proc memory::judge {results} {
 proc memory::judge_energy {results} {
     variable energy_max_fj
     set energy ""
+    set together ""
     foreach search {run_0 run_1} {
         if {![dict exists $results $search]} {
             error "no result of the search $search"
         }
-        foreach side {low high} {
+        foreach side {low high together} {
             set name energy_${side}_fj
             if {![dict exists $results $search $name]} {
                 error "the search $search gives no $name"
@@ -292,13 +334,16 @@ proc memory::judge_energy {results} {
             if {$energy eq "" || $value > [lindex $energy 0]} {
                 set energy [list $value "$search $side"]
             }
+            if {$side eq "together" && ($together eq "" || $value > $together)} {
+                set together $value
+            }
         }
     }
     set failures {}
     if {!([lindex $energy 0] <= $energy_max_fj)} {
         lappend failures [format "a decision draws %.2f fJ (%s), above %g fJ" [lindex $energy 0] [lindex $energy 1] $energy_max_fj]
     }
-    return [list [dict create energy_fj [lindex $energy 0] energy_at [lindex $energy 1]] $failures]
+    return [list [dict create energy_fj [lindex $energy 0] energy_at [lindex $energy 1] energy_together_fj $together] $failures]
 }
 
 proc memory::row {name figures} {
@@ -306,8 +351,9 @@ proc memory::row {name figures} {
     foreach search [searches] {
         lappend values [dict get $figures threshold_${search}_ps]
     }
-    lappend values [dict get $figures memory_ps] [dict get $figures energy_fj] [dict get $figures energy_balance_fj]
-    return [format "%-9s %8.3f %8.3f %8.3f %8.3f %7.3f %7.2f %8.2f" {*}$values]
+    lappend values [dict get $figures memory_ps] [dict get $figures energy_fj] [dict get $figures energy_at] \
+        [dict get $figures energy_together_fj] [dict get $figures energy_balance_fj]
+    return [format "%-9s %8.3f %8.3f %8.3f %8.3f %7.3f %7.2f %-13s %8.2f %8.2f" {*}$values]
 }
 
 # Every search of every corner in a folder of its own, then the figures of
@@ -353,8 +399,8 @@ proc memory::main {arguments} {
 
     set errors {}
     puts "threshold at the pins after a leading decision of 0 or 1, 1 ns or 1 us before"
-    puts [format "%-9s %8s %8s %8s %8s %7s %7s %8s" corner run_0 run_1 pause_0 pause_1 memory energy balance]
-    puts [format "%-9s %8s %8s %8s %8s %7s %7s %8s" "" ps ps ps ps ps fJ fJ]
+    puts [format "%-9s %8s %8s %8s %8s %7s %7s %-13s %8s %8s" corner run_0 run_1 pause_0 pause_1 memory energy at together balance]
+    puts [format "%-9s %8s %8s %8s %8s %7s %7s %-13s %8s %8s" "" ps ps ps ps ps fJ "" fJ fJ]
     foreach corner $searched {
         set name [dict get $corner name]
         if {[catch {
@@ -372,7 +418,7 @@ proc memory::main {arguments} {
             lappend errors "Error: latch memory bench: $name: $failure"
         }
     }
-    puts "greatest draw of a decision $memory::bracket_ps ps from the threshold, at the spec's other corners"
+    puts "greatest draw of a decision $memory::bracket_ps ps either side of START and with STOP beside it, at the spec's other corners"
     foreach corner $energy {
         set name [dict get $corner name]
         if {[catch {
@@ -385,7 +431,8 @@ proc memory::main {arguments} {
             lappend errors "Error: latch memory bench: $name: $message"
             continue
         }
-        puts [format "%-9s %7.2f fJ (%s)" $name [dict get $figures energy_fj] [dict get $figures energy_at]]
+        puts [format "%-9s %7.2f fJ (%s), %.2f fJ together" $name [dict get $figures energy_fj] [dict get $figures energy_at] \
+            [dict get $figures energy_together_fj]]
         foreach failure $failures {
             lappend errors "Error: latch memory bench: $name: $failure"
         }

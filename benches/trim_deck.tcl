@@ -28,11 +28,19 @@ proc trim::deck {sizing} {
         lappend tied vpwr
     }
 
-    lappend lines "" "* driver, stage under test and load, as in the converter"
-    foreach {name nodes clock data} [list \
-            xdriver {start clock_in start data_in} $tied $tied \
-            xdut {clock_in clock_out data_in data_out} $clock_enables $data_enables \
-            xload {clock_out clock_next data_out data_next} $tied $tied] {
+    # Each latch takes its capture clock from clock node k+2, so two clock
+    # elements follow the load at code 0 with their data input at VSS, as
+    # the converter's two extra clock elements after its last stage.
+    set stages [list \
+        xdriver {start clock_in start data_in} $tied $tied "driver, stage under test and load, as in the converter" \
+        xdut {clock_in clock_out data_in data_out} $clock_enables $data_enables "" \
+        xload {clock_out clock_next data_out data_next} $tied $tied "" \
+        xcapture {clock_next clock_capture 0 data_capture} $tied $tied "two extra clock elements for the captures" \
+        xcapture_next {clock_capture clock_capture_next 0 data_capture_next} $tied $tied ""]
+    foreach {name nodes clock data title} $stages {
+        if {$title ne ""} {
+            lappend lines "" "* $title"
+        }
         lappend lines "$name [join $nodes]"
         foreach bank [list $clock $data] {
             for {set first 0} {$first < $units} {incr first 16} {
@@ -42,10 +50,12 @@ proc trim::deck {sizing} {
         lappend lines "+ vpwr 0 tdc_stage"
     }
 
-    lappend lines "" "* one latch on every node pair"
-    lappend lines "xlatch_in clock_in data_in sample_in vpwr 0 tdc_latch"
-    lappend lines "xlatch_out clock_out data_out sample_out vpwr 0 tdc_latch"
-    lappend lines "xlatch_next clock_next data_next sample_next vpwr 0 tdc_latch"
+    lappend lines "" "* one latch on every node pair, captured on clock node k+2"
+    lappend lines "xlatch_in clock_in data_in clock_next sample_in vpwr 0 tdc_latch"
+    lappend lines "xlatch_out clock_out data_out clock_capture sample_out vpwr 0 tdc_latch"
+    lappend lines "xlatch_next clock_next data_next clock_capture_next sample_next vpwr 0 tdc_latch"
+    lappend lines "* the latch two stages back, captured on the output of the stage under test"
+    lappend lines "xlatch_before start start clock_out sample_before vpwr 0 tdc_latch"
 
     foreach bank {tc td} title {"clock bank enables" "data bank enables"} {
         lappend lines "" "* $title"

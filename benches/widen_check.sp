@@ -27,9 +27,22 @@ xload clock_out clock_next data_out data_next
 + vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr
 + vpwr 0 tdc_stage
 
-xlatch_in clock_in data_in sample_in vpwr 0 tdc_latch
-xlatch_out clock_out data_out sample_out vpwr 0 tdc_latch
-xlatch_next clock_next data_next sample_next vpwr 0 tdc_latch
+* two extra clock elements at code 0, as in the trim bench
+xcapture clock_next clock_capture 0 data_capture
++ vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr
++ vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr
++ vpwr 0 tdc_stage
+xcapture_next clock_capture clock_capture_next 0 data_capture_next
++ vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr
++ vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr
++ vpwr 0 tdc_stage
+
+* each latch captures on clock node k+2
+xlatch_in clock_in data_in clock_next sample_in vpwr 0 tdc_latch
+xlatch_out clock_out data_out clock_capture sample_out vpwr 0 tdc_latch
+xlatch_next clock_next data_next clock_capture_next sample_next vpwr 0 tdc_latch
+* the latch two stages back, captured on the output of the stage under test
+xlatch_before start start clock_out sample_before vpwr 0 tdc_latch
 
 .control
 tran 1p 1.6n 0 1p

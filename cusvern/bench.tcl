@@ -35,8 +35,9 @@ namespace eval cusvern::bench {
     # deck gives the driver the low time that reaches the last stage but one,
     # held at two elements' shortening plus low_floor_ps so that the deck
     # still runs where a line does not restore. The latch bench showed no
-    # memory after a gap of latch_reset_ps at the latch's pins
-    # (runs/latch-memory.md).
+    # memory after a gap of latch_reset_ps at the pins of the sense-amplifier
+    # latch (runs/latch-memory.md), and the rule keeps that gap for the
+    # arbiter latch.
     variable period_ps 10000
     variable low_ps 5000
     variable low_floor_ps 200
@@ -123,7 +124,8 @@ proc cusvern::bench::header {corner netlists mismatch seed kit} {
 # the stage before, of this stage and of the next. Each latch takes its grant
 # on clock node k+2, so two more clock elements follow the load: stages with
 # the data input at VSS and every enable at VDD, as the converter's two extra
-# clock elements after its last stage. The banks of the driver and the load
+# clock elements after its last stage. The clock node of the stage under
+# test also clocks the capture of latch k-2, whose inputs are the sources. The banks of the driver and the load
 # are tied off at code 0, or, with around set to own, share the enable lines
 # of the stage under test, as every stage of a line does when all hold one
 # code. The kit draws mismatch in netlist order, so the latches and the stage
@@ -150,6 +152,7 @@ proc cusvern::bench::circuit {ports {around tied}} {
     lappend lines [stage load $ports {CI clock_out CO clock_next DI data_out DO data_next VDD vdd VSS 0} $around]
     lappend lines [stage capture $ports {CI clock_next CO clock_capture DI 0 DO data_capture VDD vdd_capture VSS 0} tied]
     lappend lines [stage capture_next $ports {CI clock_capture CO clock_capture_next DI 0 DO data_capture_next VDD vdd_capture VSS 0} tied]
+    lappend lines "xlatch_before start stop clock_out q_before vdd 0 tdc_latch"
     lappend lines ""
 
     # a unit is enabled with its line at VSS, so code 0 has every line at VDD
@@ -386,8 +389,8 @@ proc cusvern::bench::indent {depth lines} {
 # balance counts either way. A side of the bracket that the bisection never
 # saw is simulated once. Where the threshold lies beyond it, the bracket moves
 # by its own width that way and the bisection starts again, a bounded number
-# of times, because latch offsets at the slow corners reach past the first
-# bracket (17.4 ps at ss_hot, seed 17).
+# of times, because a sample's threshold can lie past the first bracket at
+# the slow corners.
 proc cusvern::bench::bisection {latch clock_node predict_ps read_after_ps stop_ps half vdd width_ps {bracket_ps ""} {bisections ""}} {
     variable start_ps
     variable edge_ps
@@ -484,11 +487,15 @@ proc cusvern::bench::sample_deck {corner netlists kit candidates seed nominal {c
     # a code sweep as sweep_times gives.
     set fall [expr {max([dict get $nominal clock_fall_ps], [dict get $nominal data_fall_ps])}]
     set cross_stop_ps [expr {round($start_ps + $width_ps + 2.5 * $fall)}]
-    # The latch resolves a small input difference slowly, and the skewed
-    # elements are fast, so Q is read twelve delays after its clock node rose,
-    # and START stays high until then. At ss_cold a read at four delays put a
-    # first threshold 38 ps late, and reads at 12, 16 and 24 delays agreed
-    # within 0.01 ps (runs/unit.md).
+    # Q changes only once clock node k+2 has risen, two element delays and
+    # the capture's own delay after the latch's clock node (3.4 delays for a
+    # 60 ps lead at ss_cold), and a bisection that read Q four delays after
+    # the clock node failed at ss_cold and ff_hot. Q is read twelve delays
+    # after the clock node rose, and START stays high until then. Near
+    # balance the capture edge can find the grant unresolved. The foot is
+    # then off, the arbiter's pmos pair resolves it slowly and Q follows
+    # while node k+2 is high, so at ss_cold a read at 24 delays, after that
+    # node fell, moved a threshold by up to 0.3 ps. At ff_hot the two agreed.
     set read_after_ps [expr {round(12 * $delay)}]
     set stop_ps [expr {$read_after_ps + 10}]
 
@@ -519,10 +526,12 @@ proc cusvern::bench::sample_deck {corner netlists kit candidates seed nominal {c
         lappend lines "set $name = \"\$&$name\""
     }
     lappend lines "echo \"skew_in_ps = \$skew_in\"" "echo \"skew_out_ps = \$skew_out\""
-    # The latch samples D most of a delay after its clock edge, so the first
-    # threshold is searched over a bracket of a nominal delay either side of
-    # half a delay behind the crossing. The second lies one crossing skew
-    # difference from the first.
+    # The first threshold is searched over a bracket of a nominal delay
+    # either side of half a delay behind the crossing. The arbiter's
+    # threshold lies near the crossing, within 1.4 ps without mismatch at
+    # ss_cold and ff_hot on sizing/tdc16.tcl, so it sits half a delay inside
+    # the bracket's early end, with room for the latch's offset spread. The
+    # second lies one crossing skew difference from the first.
     set wide_ps [expr {round($delay)}]
     lappend lines "let predict_q_prev = \$skew_in + [expr {round($delay / 2)}]"
     lappend lines [bisection q_prev \$clock_in_ps predict_q_prev $read_after_ps $stop_ps $half $vdd $width_ps $wide_ps $wide_bisections]
@@ -614,10 +623,15 @@ proc cusvern::bench::nominal_head {corner netlists kit what} {
     return [list $lines $stop_ps]
 }
 
-# The energy that the stage under test and its latch drew over the last
-# transient, with the given suffix on both names.
-proc cusvern::bench::energy_lines {suffix vdd stop_ps} {
-    foreach {name source} {stage vsupply_dut latch vsupply_latch} {
+# The energy that the stage under test and its latch, and with capture set
+# the two extra clock elements, drew over the last transient, with the given
+# suffix on every name.
+proc cusvern::bench::energy_lines {suffix vdd stop_ps {capture 0}} {
+    set parts {stage vsupply_dut latch vsupply_latch}
+    if {$capture} {
+        lappend parts capture vsupply_capture
+    }
+    foreach {name source} $parts {
         set figure energy_${name}_fj$suffix
         lappend lines "meas tran charge_$name integ i($source) from=0 to=${stop_ps}p > /dev/null"
         lappend lines "let $figure = -charge_$name*$vdd*1e15"
@@ -713,7 +727,11 @@ proc cusvern::bench::bank_expected {size} {
 # rising delay less the data element's, is printed for both, with the low
 # time of both output nodes, the latch's pins, before the second. The
 # energy that the stage under test and its latch draw over the whole first
-# cycle is the stage's share of one conversion in that state.
+# cycle is the stage's share of one conversion in that state. The two extra
+# clock elements draw from a supply of their own over the same cycle, which
+# gives the converter's two extra clock elements after its last stage. They
+# stay at code 0, every enable at VDD, in both states, because the
+# converter's extra clock elements have no trim interface.
 proc cusvern::bench::line_deck {stages corner netlists kit} {
     variable step_ps
     variable start_ps
@@ -767,7 +785,7 @@ proc cusvern::bench::line_deck {stages corner netlists kit} {
             out_low_clock_ps_$sign "clock_low*1e12" out_low_data_ps_$sign "data_low*1e12"] {
             lappend lines "let $figure = $value" "echo \"$figure = \$&$figure\""
         }
-        lappend lines {*}[energy_lines _$sign $vdd [expr {$start_ps + $period_ps}]]
+        lappend lines {*}[energy_lines _$sign $vdd [expr {$start_ps + $period_ps}] 1]
         lappend lines {*}[bank_lines $line $size 0 $vdd]
     }
     lappend lines "echo \"transients = \$transients\"" ".endc" ".end"
@@ -783,7 +801,8 @@ proc cusvern::bench::line_expected {} {
             }
             lappend names shrink_${line}_ps_$sign low_${line}_ps_$sign out_low_${line}_ps_$sign
         }
-        lappend names width_paused_ps_$sign width_recovered_ps_$sign energy_stage_fj_$sign energy_latch_fj_$sign
+        lappend names width_paused_ps_$sign width_recovered_ps_$sign
+        lappend names energy_stage_fj_$sign energy_latch_fj_$sign energy_capture_fj_$sign
     }
     return $names
 }

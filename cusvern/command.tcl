@@ -271,12 +271,22 @@ proc cusvern::cell {value form} {
     return [format $form $value]
 }
 
+# a row a corner and state: one stage, its latch, the two extra clock
+# elements and the conversion, with the bound on the row of the larger state
 proc cusvern::bound_table {rows} {
-    set format "%-9s %9s %9s %6s %9s"
-    lappend lines [format $format corner "+N fJ" "-N fJ" larger "bound pJ"]
+    set format "%-9s %5s %9s %9s %9s %11s %9s"
+    lappend lines [format $format corner code stage latch capture conversion bound]
+    lappend lines [format $format "" "" fJ fJ fJ pJ pJ]
     foreach row $rows {
-        lappend lines [format "%-9s %9.2f %9.2f %6s %9.3f" [dict get $row corner] [dict get $row plus_fj] \
-            [dict get $row minus_fj] [dict get $row state] [dict get $row bound_pj]]
+        dict with row {}
+        foreach sign {p m} code {+N -N} {
+            set bound ""
+            if {$code eq $state} {
+                set bound [format %.3f $bound_pj]
+            }
+            lappend lines [format "%-9s %5s %9.2f %9.2f %9.2f %11.3f %9s" $corner $code [set stage_${sign}_fj] \
+                [set latch_${sign}_fj] [set capture_${sign}_fj] [set conversion_${sign}_pj] $bound]
+        }
     }
     return [join $lines \n]
 }
@@ -508,6 +518,10 @@ proc cusvern::size_one {root spec corners start out budget over_energy figures_n
 # greatest step over every code of both banks, the energy of the stage at
 # codes 0, +N and -N and its trailing edge with the whole bank enabled. With
 # --samples the spec's samples give sigma_rel and the need per drawn unit.
+# --mismatch latch or stage copies the other cell's netlist with mm_ok=0 on
+# every kit device. The two extra clock elements of the bench are tdc_stage
+# instances, so they draw no mismatch with --mismatch latch and draw theirs
+# with --mismatch stage.
 proc cusvern::unit {args} {
     variable root
     set setup [begin unit $args]
@@ -784,8 +798,10 @@ proc cusvern::prove {args} {
     puts "\nline runs of $sizing: every stage at +$bank and at -$bank, two conversions"
     set energy_budget [expr {[dict get $spec energy_max_pj] - [cusvern::spec::energy_margin $spec]}]
     set figures [dict create transients 0]
-    lassign [line_rules $spec $corners $netlists [file join $out lines] $energy_budget figures] energy restore
+    lassign [line_rules $spec $corners $netlists [file join $out lines] $energy_budget figures] energy restore bound recovery
     incr transients [dict get $figures transients]
+    cusvern::characterise::write_csv [file join $out bound.csv] $bound
+    cusvern::characterise::write_csv [file join $out recovery.csv] $recovery
 
     plots $out [file join $out independent.csv] "$name independent samples, N = $bank" \
         "whole reach of $bank units" "correction, not scaled"

@@ -635,23 +635,29 @@ proc cusvern::select::settle {groups fits tag model lsb_ps step_min_ps step_max_
 }
 
 # The energy bound of one conversion at every corner from the line runs:
-# the larger of every stage at +N and every stage at -N, each state the
-# energy of one stage and its latch over a whole cycle times the stages.
-# Returns a row a corner with both states, the larger and the bound in pJ.
+# the larger of every stage at +N and every stage at -N. In each state a
+# conversion draws the stages times the energy of one stage and its latch
+# over a whole cycle, and once the energy of the two extra clock elements
+# after the last stage, which stand at code 0 in both states. Returns a row
+# a corner with the three parts of both states in fJ, each state's
+# conversion and the bound in pJ, and the larger state.
 proc cusvern::select::energy_bound {results stages} {
     set rows {}
     dict for {name result} $results {
-        set state [dict create]
+        set row [dict create corner $name]
         foreach sign {p m} {
-            set stage [number [dict get $result energy_stage_fj_$sign] "energy_stage_fj_$sign at $name"]
-            set latch [number [dict get $result energy_latch_fj_$sign] "energy_latch_fj_$sign at $name"]
-            dict set state $sign [expr {$stage + $latch}]
+            foreach part {stage latch capture} {
+                set key energy_${part}_fj_$sign
+                set $part [number [dict get $result $key] "$key at $name"]
+                dict set row ${part}_${sign}_fj [set $part]
+            }
+            dict set row conversion_${sign}_pj [expr {($stages * ($stage + $latch) + $capture) / 1000.0}]
         }
-        set plus [dict get $state p]
-        set minus [dict get $state m]
-        set larger [expr {$minus > $plus ? "-N" : "+N"}]
-        lappend rows [dict create corner $name plus_fj $plus minus_fj $minus state $larger \
-            bound_pj [expr {$stages * max($plus, $minus) / 1000.0}]]
+        set plus [dict get $row conversion_p_pj]
+        set minus [dict get $row conversion_m_pj]
+        dict set row state [expr {$minus > $plus ? "-N" : "+N"}]
+        dict set row bound_pj [expr {max($plus, $minus)}]
+        lappend rows $row
     }
     return $rows
 }

@@ -6,63 +6,52 @@ drc off
 # Columns from left to right, each a pmos over an nmos, or "-" for none.
 # A device is name, left, gate and right net, then its width and length
 # names. Neighbouring columns share their facing diffusion when every row
-# with a device on both sides carries one net there. The sense amplifier is
-# mirrored about the bridge column: the cross-coupled nmos, the input pair
-# and the tail half of each side share one diffusion, with the resets of X1
-# and X2 right above their diffusions. Only the tail reset has no mirror.
+# with a device on both sides carries one net there. The arbiter is mirrored
+# about F, and the grant inverters turn their outputs away from it, so that
+# no inverter output runs beside the long strap of a grant.
 set columns {
-    {{MAP OPB OP VDD latch_buf_wp latch_l}     {MAN OPB OP VSS latch_buf_wn latch_l}}
-    {{MR1 VDD C OP latch_reset_w latch_l}      -}
-    {{MP1 OP ON VDD latch_cross_wp latch_l}    -}
-    {{MR3 VDD C X1 latch_reset_w latch_l}      {MN1 OP ON X1 latch_cross_wn latch_l}}
-    {-                                         {MI1 X1 D T latch_in_w latch_l}}
-    {{MR5 T C VDD latch_reset_w latch_l}       {MT1 T C VSS latch_tail_w latch_l}}
-    {-                                         {MS X1 VDD X2 latch_bridge_w latch_l}}
-    {-                                         {MT2 VSS C T latch_tail_w latch_l}}
-    {-                                         {MI2 T DB X2 latch_in_w latch_l}}
-    {{MR4 X2 C VDD latch_reset_w latch_l}      {MN2 X2 OP ON latch_cross_wn latch_l}}
-    {{MP2 VDD OP ON latch_cross_wp latch_l}    -}
-    {{MR2 ON C VDD latch_reset_w latch_l}      -}
-    {{MBP VDD ON ONB latch_buf_wp latch_l}     {MBN VSS ON ONB latch_buf_wn latch_l}}
-    {{MIP VDD D DB latch_inv_wp latch_l}       {MIN VSS D DB latch_inv_wn latch_l}}
-    {{MSB Q OPB S1 latch_nor_wp latch_l}       {MSC VSS OPB Q latch_nor_wn latch_l}}
-    {{MSA S1 QB VDD latch_nor_wp latch_l}      {MSD Q QB VSS latch_nor_wn latch_l}}
-    {{MRA VDD Q R1 latch_nor_wp latch_l}       {MRD VSS Q QB latch_nor_wn latch_l}}
-    {{MRB R1 ONB QB latch_nor_wp latch_l}      {MRC QB ONB VSS latch_nor_wn latch_l}}
+    {{MSP2 VDD K SN latch_logic_wp latch_l}    {MSN1 SN K XS latch_logic_wn latch_l}}
+    {{MSP1 SN H1 VDD latch_logic_wp latch_l}   {MSN2 XS H1 VSS latch_logic_wn latch_l}}
+    {{MH1P H1 G1 VDD latch_logic_wp latch_l}   {MH1N H1 G1 VSS latch_logic_wn latch_l}}
+    {{MA1 VDD C G1 latch_in_wp latch_l}        {MA3 G1 C A latch_in_wn latch_l}}
+    {{MA2 G1 G2 VDD latch_cross_wp latch_l}    {MA4 A G2 F latch_cross_wn latch_l}}
+    {{MB2 VDD G1 G2 latch_cross_wp latch_l}    {MB4 F G1 B latch_cross_wn latch_l}}
+    {{MB1 G2 D VDD latch_in_wp latch_l}        {MB3 B D G2 latch_in_wn latch_l}}
+    {{MH2P VDD G2 H2 latch_logic_wp latch_l}   {MH2N VSS G2 H2 latch_logic_wn latch_l}}
+    {{MRP1 VDD H2 RN latch_logic_wp latch_l}   {MRN2 VSS H2 XR latch_logic_wn latch_l}}
+    {{MRP2 RN K VDD latch_logic_wp latch_l}    {MRN1 XR K RN latch_logic_wn latch_l}}
+    {-                                         {MF F KB VSS latch_foot_w latch_l}}
+    {{MKP VDD K KB latch_logic_wp latch_l}     {MKN VSS K KB latch_logic_wn latch_l}}
+    {{MLP1 VDD SN QI latch_logic_wp latch_l}   {MLN1 QI SN XL latch_logic_wn latch_l}}
+    {{MLP2 QI QN VDD latch_logic_wp latch_l}   {MLN2 XL QN VSS latch_logic_wn latch_l}}
+    {{MNP2 VDD QI QN latch_logic_wp latch_l}   {MNN2 VSS QI XN latch_logic_wn latch_l}}
+    {{MNP1 QN RN VDD latch_logic_wp latch_l}   {MNN1 XN RN QN latch_logic_wn latch_l}}
+    {{MOP VDD QN Q latch_logic_wp latch_l}     {MON VSS QN Q latch_logic_wn latch_l}}
 }
 
 # Metal2 tracks from the VDD rail up, with pmos and nmos for the device rows.
 # The track next to a device row runs over its contacts, and the first and
-# last track between the rows lie on the gate contacts. An empty entry keeps
-# two nets apart. Nets that share a track never overlap. The cross-coupled
-# nmos gates reach their tracks past the reset gates above them, so OP and
-# ON keep off the pmos gate row, with empty tracks or the nor latch's Q
-# beside them. VDD shields along the whole sense amplifier cost OP and ON
-# more than the coupling that they stop. X1, X2 and T run over the nmos row,
-# an empty track away from the contacts. DB lies next to T, which balances
-# the coupling of T to the gate strap of D, and an empty track away from D,
-# whose coupling would slow the inverter.
+# last track between the rows lie on the gate contacts. Nets that share a
+# track never overlap. G1 and G2 lie on the gate contact rows, two tracks
+# apart, so that little wiring loads the regeneration. Their outer
+# neighbours are K and SN, which hold still while the arbiter decides, and
+# C and D run one track further out.
 set tracks {
-    OPB
     C
+    K
     pmos
-    {}
-    OP
-    Q
-    {ON QB}
+    {G1 RN Q}
+    {H1 H2 QI}
+    {G2 KB QN}
     nmos
-    {}
-    {X1 X2}
-    {T ONB}
-    DB
-    {}
+    SN
     D
+    F
 }
 
-set ports_left {C D}
+set ports_left {C D K}
 set ports_right {Q}
-set cross_pairs {{OP ON}}
-set input_pairs {{C D}}
+set matched_pairs {{G1 G2} {H1 H2} {C D}}
 
 # contacts stand off the gate, so that a gate's strap and via fit between
 # the two contact columns of its device
@@ -142,8 +131,8 @@ foreach net [array names terminals] {
     set terminals($net) [lsort -unique $terminals($net)]
 }
 
-# A slot of a net that no other terminal needs, the inner node of two pmos
-# in series, stays bare diffusion as narrow as its devices.
+# A slot of a net that no other terminal needs, the inner node of a series
+# stack, stays bare diffusion as narrow as its devices.
 proc contacted {key} {
     global slot_net terminals
     set net $slot_net($key)
@@ -343,17 +332,10 @@ foreach entry $placed {
         set cut_x [expr {$gate + $length / 2.0 - $rule(cont) / 2.0}]
         poly_contact $cut_x [expr {$pc_y - $rule(cont) / 2.0}]
         claim $gate_net $cut_x [expr {$pc_y - 0.13}] [expr {$pc_y + 0.13}]
-        if {$gate_net eq "VDD" && $kind eq "n"} {
-            # bridge gate from the rail
-            if {[lindex $column 0] ne "-"} {
-                error "$name takes VDD from below, which its column's pmos blocks"
-            }
-            strap VDD $cut_x [expr {$vdd_y - $rail_half}] $pc_y
-        } elseif {$gate_net in {VDD VSS}} {
-            error "$name has its gate on $gate_net, which only an nmos may take from below"
-        } else {
-            to_track $gate_net $cut_x $pc_y
+        if {$gate_net in {VDD VSS}} {
+            error "$name has its gate on $gate_net, which has no track"
         }
+        to_track $gate_net $cut_x $pc_y
     }
 }
 
@@ -365,11 +347,26 @@ foreach net [array names reach] {
     if {$net in $ports_left} { set x0 0 }
     if {$net in $ports_right} { set x1 $cell_x1 }
     set span($net) [list $x0 $x1]
+    if {![info exists metal1_um($net)]} { set metal1_um($net) 0.0 }
 }
 
-# The cross-coupled nets, and the two inputs, get equal metal: the shorter
-# track runs on past its last via by the difference.
-foreach pair [concat $cross_pairs $input_pairs] {
+# Each matched pair gets equal metal: the shorter track runs on past its
+# last via by the difference, to the right where its track leaves room and
+# else to the left.
+proc track_room {net} {
+    global tracks span track_of cell_x1
+    lassign $span($net) x0 x1
+    set left 0.0
+    set right $cell_x1
+    foreach other [lindex $tracks $track_of($net)] {
+        if {$other eq $net || ![info exists span($other)]} continue
+        lassign $span($other) a b
+        if {$a >= $x1} { set right [expr {min($right, $a - 0.21)}] }
+        if {$b <= $x0} { set left [expr {max($left, $b + 0.21)}] }
+    }
+    list [expr {$x0 - $left}] [expr {$right - $x1}]
+}
+foreach pair $matched_pairs {
     set total {}
     foreach net $pair {
         lassign $span($net) x0 x1
@@ -378,12 +375,16 @@ foreach pair [concat $cross_pairs $input_pairs] {
     lassign $pair first second
     lassign $total first_um second_um
     set short [expr {$first_um < $second_um ? $first : $second}]
+    set extra [expr {abs($first_um - $second_um)}]
     lassign $span($short) x0 x1
-    set x1 [expr {$x1 + abs($first_um - $second_um)}]
-    if {$x1 > $cell_x1} {
-        error "$short would need [format %.2f $x1] um of track to match, past the cell edge"
+    lassign [track_room $short] left_room right_room
+    if {$extra <= $right_room} {
+        set span($short) [list $x0 [expr {$x1 + $extra}]]
+    } elseif {$extra <= $left_room} {
+        set span($short) [list [expr {$x0 - $extra}] $x1]
+    } else {
+        error "$short would need [format %.2f $extra] um more track to match $pair, and its track has no room"
     }
-    set span($short) [list $x0 $x1]
 }
 
 foreach net [lsort [array names span]] {
@@ -405,19 +406,27 @@ foreach entry $tracks {
     }
 }
 
-foreach pair [concat $cross_pairs $input_pairs] {
+foreach pair $matched_pairs {
     foreach net $pair {
         puts [format "equal metal %s: metal1 %.3f um, metal2 %.3f um" $net $metal1_um($net) $metal2_um($net)]
     }
 }
 
+# a pin that would leave a notch short of metal2 space before its nearest
+# via pad runs on over the pad
 foreach net $ports_left {
     set y [track_y $net]
-    pin $net metal2 0 [expr {$y - $pad_half}] 0.50 [expr {$y + $pad_half}]
+    set x1 0.50
+    set pad [expr {[tcl::mathfunc::min {*}$reach($net)] - $pad_half}]
+    if {$pad - $x1 < 0.21} { set x1 [expr {max($x1, $pad + 2 * $pad_half)}] }
+    pin $net metal2 0 [expr {$y - $pad_half}] $x1 [expr {$y + $pad_half}]
 }
 foreach net $ports_right {
     set y [track_y $net]
-    pin $net metal2 [expr {$cell_x1 - 0.50}] [expr {$y - $pad_half}] $cell_x1 [expr {$y + $pad_half}]
+    set x0 [expr {$cell_x1 - 0.50}]
+    set pad [expr {[tcl::mathfunc::max {*}$reach($net)] + $pad_half}]
+    if {$x0 - $pad < 0.21} { set x0 [expr {min($x0, $pad - 2 * $pad_half)}] }
+    pin $net metal2 $x0 [expr {$y - $pad_half}] $cell_x1 [expr {$y + $pad_half}]
 }
 
 # rails, well and ties

@@ -224,6 +224,26 @@ test flow-without-mismatch-committed "the committed stage netlist gets one mm_ok
     expr {[regexp -all -line {sg13_lv_[np]mos .* mm_ok=0$} $text] == [regexp -all -line {^X\S+ .*sg13_lv_[np]mos } $text]
         && [regexp -all -line {mm_ok=0$} $text] > 16}
 } -result 1
+
+test flow-without-mismatch-latch "every one of the 33 devices of the committed latch netlist gets mm_ok" -body {
+    set latch [file join $root build netlist tdc_latch.spice]
+    set copy [cusvern::flow::without_mismatch $latch [file join [temporaryDirectory] flow_mismatch_out]]
+    set file [open $copy]
+    set text [read $file]
+    close $file
+    list [regexp -all -line {^X\S+ \S+ \S+ \S+ \S+ sg13_lv_[np]mos .* mm_ok=0$} $text] [regexp -all -line {sg13_lv_[np]mos} $text] \
+        [regexp -line {^\.subckt tdc_latch C D K Q VDD VSS$} $text]
+} -result {33 33 1}
+
+# With --mismatch latch the stage netlist is copied without mismatch, so
+# every tdc_stage instance of the bench, the two extra clock elements
+# included, draws none; with --mismatch stage they all draw theirs.
+test flow-without-mismatch-capture "the extra clock elements of the stage bench are tdc_stage instances" -body {
+    set ports [cusvern::bench::ports [file join $root build netlist tdc_stage.spice] tdc_stage]
+    set circuit [cusvern::bench::circuit $ports]
+    list [regexp -all -line {^xcapture(_next)? .* tdc_stage$} $circuit] [regexp -all -line {^x\S+ .* tdc_latch$} $circuit] \
+        [regexp -all -line {^x} $circuit]
+} -result {2 3 8}
 file delete -force [file join [temporaryDirectory] flow_mismatch.spice] [file join [temporaryDirectory] flow_mismatch_out]
 
 # prove stops on a sizing that it cannot prove, before any simulation

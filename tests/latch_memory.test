@@ -7,7 +7,7 @@ set cases [file join $root tests cases latch_memory]
 
 # the figures of one search, with some replaced
 proc search {args} {
-    dict merge {threshold_ps 36.5 source_threshold_ps 42.0 energy_low_fj 14.0 energy_high_fj 12.5
+    dict merge {threshold_ps 36.5 source_threshold_ps 42.0 energy_low_fj 14.0 energy_high_fj 12.5 energy_together_fj 14.8
         energy_below_fj 15.0 energy_above_fj 14.5 energy_balance_fj 22.0 vdd 1.2 transients 19} $args
 }
 
@@ -62,17 +62,37 @@ test memory-spread-order "the spread is the greatest less the least, in either o
         [judged run_0 {threshold_ps 36.3} pause_1 {threshold_ps 36.7}]
 } -result {{0.400 15.00 0} {0.400 15.00 0}}
 
-test energy-inside "a decision of just under 20 fJ passes" -body {
-    judged run_1 {energy_high_fj 19.99}
-} -result {0.000 19.99 0}
+test energy-inside "a decision of just under 25 fJ passes" -body {
+    judged run_1 {energy_high_fj 24.99}
+} -result {0.000 24.99 0}
 
-test energy-past "a decision of just over 20 fJ fails" -body {
-    judged run_1 {energy_high_fj 20.01}
-} -result {0.000 20.01 1}
+test energy-past "a decision of just over 25 fJ fails" -body {
+    judged run_1 {energy_high_fj 25.01}
+} -result {0.000 25.01 1}
 
-test energy-past-near "a decision one LSB from the threshold of just over 20 fJ fails" -body {
-    judged pause_0 {energy_below_fj 20.01}
-} -result {0.000 20.01 1}
+test energy-past-near "a decision one LSB from the threshold of just over 25 fJ fails" -body {
+    judged pause_0 {energy_below_fj 25.01}
+} -result {0.000 25.01 1}
+
+test energy-together-inside "a decision with START and STOP together of just under 25 fJ passes" -body {
+    judged pause_1 {energy_together_fj 24.99}
+} -result {0.000 24.99 0}
+
+test energy-together-past "a decision with START and STOP together of just over 25 fJ fails, and is named" -body {
+    lassign [memory::judge [searches run_0 {energy_together_fj 25.01}]] figures failures
+    list [dict get $figures energy_at] $failures
+} -result {{run_0 together} {{a decision draws 25.01 fJ (run_0 together), above 25 fJ}}}
+
+test energy-together-greatest "the greatest draw with START and STOP together in either order of the searches" -body {
+    list [dict get [lindex [memory::judge [searches run_0 {energy_together_fj 16.0} pause_1 {energy_together_fj 15.0}]] 0] energy_together_fj] \
+        [dict get [lindex [memory::judge [searches run_0 {energy_together_fj 15.0} pause_1 {energy_together_fj 16.0}]] 0] energy_together_fj]
+} -result {16.0 16.0}
+
+test energy-together-missing "a search without its draw with START and STOP together is an error" -body {
+    set results [searches]
+    dict set results pause_0 [dict remove [dict get $results pause_0] energy_together_fj]
+    memory::judge $results
+} -returnCodes error -result "the search pause_0 gives no energy_together_fj"
 
 test energy-greatest "the greatest draw is kept in either order, and named" -body {
     set first [memory::judge [searches run_0 {energy_low_fj 18.0} pause_1 {energy_above_fj 17.0}]]
@@ -81,20 +101,30 @@ test energy-greatest "the greatest draw is kept in either order, and named" -bod
         [dict get [lindex $second 0] energy_fj] [dict get [lindex $second 0] energy_at]
 } -result {18.0 {run_0 low} 18.0 {pause_1 above}}
 
-test energy-balance-read "a draw at balance above 20 fJ is read and does not fail" -body {
+test energy-balance-read "a draw at balance above 25 fJ is read and does not fail" -body {
     lassign [memory::judge [searches run_0 {energy_balance_fj 40.0}]] figures failures
     list [dict get $figures energy_balance_fj] [llength $failures]
 } -result {40.0 0}
 
-test energy-alone-inside "a corner of the energy alone passes just under 20 fJ" -body {
-    lassign [memory::judge_energy [searches run_0 {energy_high_fj 19.99}]] figures failures
+test energy-alone-inside "a corner of the energy alone passes just under 25 fJ" -body {
+    lassign [memory::judge_energy [searches run_0 {energy_high_fj 24.99}]] figures failures
     list [dict get $figures energy_fj] [llength $failures]
-} -result {19.99 0}
+} -result {24.99 0}
 
-test energy-alone-past "a corner of the energy alone fails just over 20 fJ" -body {
-    lassign [memory::judge_energy [searches run_1 {energy_low_fj 20.01}]] figures failures
+test energy-alone-past "a corner of the energy alone fails just over 25 fJ" -body {
+    lassign [memory::judge_energy [searches run_1 {energy_low_fj 25.01}]] figures failures
     list [dict get $figures energy_fj] [llength $failures]
-} -result {20.01 1}
+} -result {25.01 1}
+
+test energy-alone-together-past "a corner of the energy alone fails just over 25 fJ with START and STOP together" -body {
+    lassign [memory::judge_energy [searches run_1 {energy_together_fj 25.01}]] figures failures
+    list [dict get $figures energy_fj] [dict get $figures energy_at] [dict get $figures energy_together_fj] [llength $failures]
+} -result {25.01 {run_1 together} 25.01 1}
+
+test energy-alone-together-order "the greatest draw with START and STOP together at a corner of the energy alone, in either order" -body {
+    list [dict get [lindex [memory::judge_energy [searches run_0 {energy_together_fj 16.0} run_1 {energy_together_fj 15.0}]] 0] energy_together_fj] \
+        [dict get [lindex [memory::judge_energy [searches run_0 {energy_together_fj 15.0} run_1 {energy_together_fj 16.0}]] 0] energy_together_fj]
+} -result {16.0 16.0}
 
 test energy-alone-order "the greatest draw of a corner of the energy alone, in either order" -body {
     list [dict get [lindex [memory::judge_energy [searches run_0 {energy_low_fj 16.0} run_1 {energy_high_fj 15.0}]] 0] energy_at] \
@@ -112,6 +142,14 @@ test energy-alone-log "a log of the ends alone gives the two draws" -body {
 test energy-alone-log-missing "a log of the ends without one draw is an error" -body {
     cusvern::runner::result [folder ends_missing.txt] [memory::expected 1]
 } -returnCodes error -match glob -result "*no line energy_low_fj = value"
+
+test energy-alone-log-no-together "a log of the ends without the draw with START and STOP together is an error" -body {
+    cusvern::runner::result [folder ends_no_together.txt] [memory::expected 1]
+} -returnCodes error -match glob -result "*no line energy_together_fj = value"
+
+test memory-log-no-together "a search log without the draw with START and STOP together is an error" -body {
+    cusvern::runner::result [folder no_together.txt] [memory::expected]
+} -returnCodes error -match glob -result "*no line energy_together_fj = value"
 
 test memory-search-missing "a corner without one of its searches is an error" -body {
     memory::judge [dict remove [searches] pause_1]
@@ -176,6 +214,46 @@ test memory-deck-lead "a leading decision of 0 puts STOP ahead of START, one of 
         lindex [regexp -all -inline -line {^let lead_delay = (\S+)$} [deck_text $search]] end
     }
 } -result {-200 200}
+
+test memory-deck-capture "two clock elements after the load, and the latch captured by the first of them" -body {
+    set text [regsub -all {\n\+} [deck_text run_0] ""]
+    list [regexp -all -inline -line {^xcapture\S* \S+ \S+ \S+ \S+} $text] [regexp -inline -line {^xlatch .*$} $text]
+} -result {{{xcapture clock_next clock_capture 0 data_capture} {xcapture_next clock_capture clock_capture_next 0 data_capture_next}} {{xlatch clock data clock_capture q vdd_latch 0 tdc_latch}}}
+
+test memory-deck-port-order "the latch's nets follow its own port order" -body {
+    global root
+    set corner {name tt process tt vdd 1.2 temp 27}
+    set text [memory::deck $corner run_0 [file join $root build netlist tdc_stage.spice] \
+        [file join $root tests cases latch latch_reordered.spice] ihp-sg13g2]
+    regexp -inline -line {^xlatch .*$} $text
+} -result {{xlatch q clock_capture clock data 0 vdd_latch tdc_latch}}
+
+test memory-deck-no-capture "a latch netlist without the capture clock K is an error" -body {
+    global root
+    set corner {name tt process tt vdd 1.2 temp 27}
+    memory::deck $corner run_0 [file join $root build netlist tdc_stage.spice] [file join $root tests cases latch latch_no_k.spice] ihp-sg13g2
+} -returnCodes error -result "tdc_latch has no port K"
+
+test memory-deck-together "every search and every deck of the ends reads a decision with STOP beside START" -body {
+    list [regexp -all -line {^let energy_together = energy$} [deck_text pause_1]] \
+        [regexp -all -line {^echo "energy_together_fj = } [deck_text pause_1]] \
+        [regexp -all -line {^echo "energy_together_fj = } [memory::deck {name ss_cold process ss vdd 1.08 temp -40} run_0 \
+            [file join $root build netlist tdc_stage.spice] [file join $root build netlist tdc_latch.spice] ihp-sg13g2 1]]
+} -result {1 1 1}
+
+test memory-deck-window "the energy window opens before the first edge at the latch and ends 2.5 ns after the later source fell and the bracket" -body {
+    set text [deck_text run_1]
+    list [regexp -line {^meas tran charge integ i\(vlatch\) from=\$window_begin_at to=\$end_at } $text] \
+        [regexp -line {^let window_begin_s = window_begin_s - 100e-12$} $text] \
+        [lindex [regexp -all -inline -line {^let end = (\S+)$} $text] end] \
+        [lindex [regexp -all -inline -line {^let begin_test = (\S+)$} $text] end]
+} -result [list 1 1 [expr {300 + 40 + 1500 + 200 + 1000 + 40 + 1500 + 200 + 2500}] [expr {300 + 40 + 1500 + 200 + 1000}]]
+
+test memory-deck-window-falls "every whole transient stops when C, D or K falls less than 1.25 ns before the window ends" -body {
+    set text [deck_text pause_0]
+    list [regexp -all -line {^if C_fall > end_s - 1250e-12$} $text] [regexp -all -line {^if D_fall > end_s - 1250e-12$} $text] \
+        [regexp -all -line {^if K_fall > end_s - 1250e-12$} $text] [regexp -all -line {^meas tran charge integ } $text]
+} -result {6 6 6 6}
 
 test memory-deck-unknown "an unknown search is an error" -body {
     deck_text slow_1

@@ -21,34 +21,39 @@ namespace eval netcheck {
             XMDS  sg13_lv_nmos VDD DI DO VSS data_speedup_w element_l
         }
         tdc_latch {
-            XMIP sg13_lv_pmos DB   D    VDD VDD latch_inv_wp   latch_l
-            XMIN sg13_lv_nmos DB   D    VSS VSS latch_inv_wn   latch_l
-            XMR3 sg13_lv_pmos X1   C    VDD VDD latch_reset_w  latch_l
-            XMR1 sg13_lv_pmos OP   C    VDD VDD latch_reset_w  latch_l
-            XMP1 sg13_lv_pmos OP   ON   VDD VDD latch_cross_wp latch_l
-            XMN1 sg13_lv_nmos OP   ON   X1  VSS latch_cross_wn latch_l
-            XMI1 sg13_lv_nmos X1   D    T   VSS latch_in_w     latch_l
-            XMT1 sg13_lv_nmos T    C    VSS VSS latch_tail_w   latch_l
-            XMS  sg13_lv_nmos X1   VDD  X2  VSS latch_bridge_w latch_l
-            XMR5 sg13_lv_pmos T    C    VDD VDD latch_reset_w  latch_l
-            XMP2 sg13_lv_pmos ON   OP   VDD VDD latch_cross_wp latch_l
-            XMN2 sg13_lv_nmos ON   OP   X2  VSS latch_cross_wn latch_l
-            XMI2 sg13_lv_nmos X2   DB   T   VSS latch_in_w     latch_l
-            XMT2 sg13_lv_nmos T    C    VSS VSS latch_tail_w   latch_l
-            XMR2 sg13_lv_pmos ON   C    VDD VDD latch_reset_w  latch_l
-            XMR4 sg13_lv_pmos X2   C    VDD VDD latch_reset_w  latch_l
-            XMAP sg13_lv_pmos OPB  OP   VDD VDD latch_buf_wp   latch_l
-            XMAN sg13_lv_nmos OPB  OP   VSS VSS latch_buf_wn   latch_l
-            XMBP sg13_lv_pmos ONB  ON   VDD VDD latch_buf_wp   latch_l
-            XMBN sg13_lv_nmos ONB  ON   VSS VSS latch_buf_wn   latch_l
-            XMSA sg13_lv_pmos S1   QB   VDD VDD latch_nor_wp   latch_l
-            XMSB sg13_lv_pmos Q    OPB  S1  VDD latch_nor_wp   latch_l
-            XMSC sg13_lv_nmos Q    OPB  VSS VSS latch_nor_wn   latch_l
-            XMSD sg13_lv_nmos Q    QB   VSS VSS latch_nor_wn   latch_l
-            XMRA sg13_lv_pmos R1   Q    VDD VDD latch_nor_wp   latch_l
-            XMRB sg13_lv_pmos QB   ONB  R1  VDD latch_nor_wp   latch_l
-            XMRC sg13_lv_nmos QB   ONB  VSS VSS latch_nor_wn   latch_l
-            XMRD sg13_lv_nmos QB   Q    VSS VSS latch_nor_wn   latch_l
+            XMA1  sg13_lv_pmos G1 C  VDD VDD latch_in_wp    latch_l
+            XMA2  sg13_lv_pmos G1 G2 VDD VDD latch_cross_wp latch_l
+            XMA3  sg13_lv_nmos G1 C  A   VSS latch_in_wn    latch_l
+            XMA4  sg13_lv_nmos A  G2 F   VSS latch_cross_wn latch_l
+            XMB1  sg13_lv_pmos G2 D  VDD VDD latch_in_wp    latch_l
+            XMB2  sg13_lv_pmos G2 G1 VDD VDD latch_cross_wp latch_l
+            XMB3  sg13_lv_nmos G2 D  B   VSS latch_in_wn    latch_l
+            XMB4  sg13_lv_nmos B  G1 F   VSS latch_cross_wn latch_l
+            XMF   sg13_lv_nmos F  KB VSS VSS latch_foot_w   latch_l
+            XMH1P sg13_lv_pmos H1 G1 VDD VDD latch_logic_wp latch_l
+            XMH1N sg13_lv_nmos H1 G1 VSS VSS latch_logic_wn latch_l
+            XMH2P sg13_lv_pmos H2 G2 VDD VDD latch_logic_wp latch_l
+            XMH2N sg13_lv_nmos H2 G2 VSS VSS latch_logic_wn latch_l
+            XMKP  sg13_lv_pmos KB K  VDD VDD latch_logic_wp latch_l
+            XMKN  sg13_lv_nmos KB K  VSS VSS latch_logic_wn latch_l
+            XMSP1 sg13_lv_pmos SN H1 VDD VDD latch_logic_wp latch_l
+            XMSP2 sg13_lv_pmos SN K  VDD VDD latch_logic_wp latch_l
+            XMSN1 sg13_lv_nmos SN K  XS  VSS latch_logic_wn latch_l
+            XMSN2 sg13_lv_nmos XS H1 VSS VSS latch_logic_wn latch_l
+            XMRP1 sg13_lv_pmos RN H2 VDD VDD latch_logic_wp latch_l
+            XMRP2 sg13_lv_pmos RN K  VDD VDD latch_logic_wp latch_l
+            XMRN1 sg13_lv_nmos RN K  XR  VSS latch_logic_wn latch_l
+            XMRN2 sg13_lv_nmos XR H2 VSS VSS latch_logic_wn latch_l
+            XMLP1 sg13_lv_pmos QI SN VDD VDD latch_logic_wp latch_l
+            XMLP2 sg13_lv_pmos QI QN VDD VDD latch_logic_wp latch_l
+            XMLN1 sg13_lv_nmos QI SN XL  VSS latch_logic_wn latch_l
+            XMLN2 sg13_lv_nmos XL QN VSS VSS latch_logic_wn latch_l
+            XMNP1 sg13_lv_pmos QN RN VDD VDD latch_logic_wp latch_l
+            XMNP2 sg13_lv_pmos QN QI VDD VDD latch_logic_wp latch_l
+            XMNN1 sg13_lv_nmos QN RN XN  VSS latch_logic_wn latch_l
+            XMNN2 sg13_lv_nmos XN QI VSS VSS latch_logic_wn latch_l
+            XMOP  sg13_lv_pmos Q  QN VDD VDD latch_logic_wp latch_l
+            XMON  sg13_lv_nmos Q  QN VSS VSS latch_logic_wn latch_l
         }
     }
 
@@ -202,7 +207,7 @@ namespace eval netcheck {
     proc expected_ports {cell count} {
         switch -- $cell {
             tdc_stage {return [list CI CO DI DO {*}[bus TC $count] {*}[bus TD $count] VDD VSS]}
-            tdc_latch {return {C D Q VDD VSS}}
+            tdc_latch {return {C D K Q VDD VSS}}
         }
     }
 
@@ -333,6 +338,39 @@ foreach cell {tdc_stage tdc_latch} {
         netcheck::device_problems $cell [netcheck::netlist_path $cell]
     } -result {}
 }
+
+test netlist-tdc_latch-count "tdc_latch holds the 33 devices of the arbiter, its foot, the grant and clock inverters, the capture nands and the output inverter" -body {
+    set netlist [netcheck::read_netlist [netcheck::netlist_path tdc_latch]]
+    list [dict size [dict get $netlist devices]] [expr {[llength [dict get $netcheck::devices tdc_latch]] / 8}]
+} -result {33 33}
+
+test netlist-tdc_latch-port-order "tdc_latch takes C D K Q VDD VSS in that order" -body {
+    dict get [netcheck::read_netlist [netcheck::netlist_path tdc_latch]] ports
+} -result {C D K Q VDD VSS}
+
+# a copy of the latch netlist with its port line changed
+proc latch_ports {ports} {
+    set file [open [netcheck::netlist_path tdc_latch]]
+    set text [read $file]
+    close $file
+    set path [file join [temporaryDirectory] latch_ports.spice]
+    set file [open $path w]
+    puts -nonewline $file [regsub -line {^\.subckt tdc_latch .*$} $text ".subckt tdc_latch $ports"]
+    close $file
+    return $path
+}
+
+test netlist-tdc_latch-port-swapped "a latch with K and Q swapped fails" -body {
+    netcheck::port_problems tdc_latch [latch_ports "C D Q K VDD VSS"]
+} -cleanup {
+    file delete [file join [temporaryDirectory] latch_ports.spice]
+} -result {{ports are 'C D Q K VDD VSS', expected 'C D K Q VDD VSS'}}
+
+test netlist-tdc_latch-port-old "a latch without K, the sense amplifier's ports, fails" -body {
+    netcheck::port_problems tdc_latch [latch_ports "C D Q VDD VSS"]
+} -cleanup {
+    file delete [file join [temporaryDirectory] latch_ports.spice]
+} -result {{ports are 'C D Q VDD VSS', expected 'C D K Q VDD VSS'}}
 
 test netlist-tdc_stage-banks "every trim bank of tdc_stage holds trim_n units" -body {
     netcheck::bank_problems tdc_stage [netcheck::netlist_path tdc_stage]

@@ -26,13 +26,16 @@ proc read_case {name} {
     return $text
 }
 
-# a line-run result at one corner with the given energies of the stage and
-# its latch in both states, and a recovery that passes
-proc line_result {plus_stage plus_latch minus_stage minus_latch} {
+# a line-run result at one corner with the given energies of the stage, its
+# latch and the two extra clock elements in both states, and a recovery that
+# passes
+proc line_result {plus_stage plus_latch minus_stage minus_latch {plus_capture 40.0} {minus_capture 40.0}} {
     set result [dict create]
-    foreach sign {p m} stage [list $plus_stage $minus_stage] latch [list $plus_latch $minus_latch] {
+    foreach sign {p m} stage [list $plus_stage $minus_stage] latch [list $plus_latch $minus_latch] \
+            capture [list $plus_capture $minus_capture] {
         dict set result energy_stage_fj_$sign $stage
         dict set result energy_latch_fj_$sign $latch
+        dict set result energy_capture_fj_$sign $capture
         foreach line {clock data} {
             dict set result shrink_${line}_ps_$sign 200.0
             dict set result low_${line}_ps_$sign 2180.0
@@ -48,39 +51,80 @@ proc problems_at {results} {
     cusvern::select::recovery_problems [cusvern::select::recovery $results 200] 0.5 1000
 }
 
-# energy bound
+proc bound_at {results} {
+    set row [lindex [cusvern::select::energy_bound $results 16] 0]
+    list [dict get $row state] [format %.3f [dict get $row bound_pj]]
+}
+
+# energy bound, 16 stages
 
 test rules-bound-plus "the bound takes every stage at +N where it draws more" -body {
-    set row [lindex [cusvern::select::energy_bound [dict create ff_cold [line_result 80.0 15.0 79.0 14.0]] 16] 0]
-    list [dict get $row state] [format %.3f [dict get $row bound_pj]]
-} -result {+N 1.520}
+    # 16 x 95 + 40 fJ against 16 x 93 + 40 fJ
+    bound_at [dict create ff_cold [line_result 80.0 15.0 79.0 14.0]]
+} -result {+N 1.560}
 
 test rules-bound-minus "the bound takes every stage at -N where it draws more" -body {
-    set row [lindex [cusvern::select::energy_bound [dict create ff_cold [line_result 79.0 14.0 80.0 15.0]] 16] 0]
-    list [dict get $row state] [format %.3f [dict get $row bound_pj]]
-} -result {-N 1.520}
+    bound_at [dict create ff_cold [line_result 79.0 14.0 80.0 15.0]]
+} -result {-N 1.560}
 
 test rules-bound-not-summed "the bound is one state, not both banks together" -body {
-    set row [lindex [cusvern::select::energy_bound [dict create tt [line_result 60.0 10.0 50.0 10.0]] 16] 0]
-    format %.3f [dict get $row bound_pj]
-} -result 1.120
+    bound_at [dict create tt [line_result 60.0 10.0 50.0 10.0]]
+} -result {+N 1.160}
+
+test rules-bound-capture-once "the two extra clock elements count once a conversion, not once a stage" -body {
+    # 16 x (60 + 10) + 50 fJ; once a stage would give 1.920 pJ, left out 1.120 pJ
+    bound_at [dict create tt [line_result 60.0 10.0 60.0 10.0 50.0 50.0]]
+} -result {+N 1.170}
+
+test rules-bound-capture-decides "the extra clock elements decide the larger state, in both orders" -body {
+    # 16 x 95 + 20 = 1540 fJ against 16 x 94 + 40 = 1544 fJ
+    list [bound_at [dict create ff_hot [line_result 80.0 15.0 80.0 14.0 20.0 40.0]]] \
+        [bound_at [dict create ff_hot [line_result 80.0 14.0 80.0 15.0 40.0 20.0]]]
+} -result {{-N 1.544} {+N 1.544}}
+
+test rules-bound-latch-decides "the latch of each stage decides the larger state, in both orders" -body {
+    # 16 x (78 + 16) + 40 = 1544 fJ against 16 x (79 + 14.5) + 40 = 1536 fJ
+    list [bound_at [dict create ff_hot [line_result 78.0 16.0 79.0 14.5]]] \
+        [bound_at [dict create ff_hot [line_result 79.0 14.5 78.0 16.0]]]
+} -result {{+N 1.544} {-N 1.544}}
+
+test rules-bound-parts "every part of both states stays in the row, with each state's conversion" -body {
+    set row [lindex [cusvern::select::energy_bound [dict create ff_hot [line_result 80.0 15.0 79.0 14.0 20.0 30.0]] 16] 0]
+    lmap key {stage_p_fj latch_p_fj capture_p_fj conversion_p_pj stage_m_fj latch_m_fj capture_m_fj conversion_m_pj} {
+        format %.3f [dict get $row $key]
+    }
+} -result {80.000 15.000 20.000 1.540 79.000 14.000 30.000 1.518}
 
 test rules-bound-past "a bound 1 fJ a conversion over the budget fails, naming the corner and state" -body {
-    # 16 x 106.3125 fJ = 1.701 pJ against 1.7 pJ
-    cusvern::select::bound_problems [cusvern::select::energy_bound [dict create ff_cold [line_result 96.3125 10.0 90.0 10.0]] 16] 1.7
+    # 16 x 103.8125 + 40 fJ = 1.701 pJ against 1.7 pJ
+    cusvern::select::bound_problems [cusvern::select::energy_bound [dict create ff_cold [line_result 93.8125 10.0 90.0 10.0]] 16] 1.7
 } -result {{ff_cold: every stage at +N draws 1.701 pJ a conversion, above 1.7 pJ}}
 
+test rules-bound-past-capture "a bound that only the extra clock elements take 1 fJ over the budget fails" -body {
+    # 16 x 100 + 101 fJ = 1.701 pJ
+    cusvern::select::bound_problems [cusvern::select::energy_bound [dict create ff_cold [line_result 90.0 10.0 90.0 10.0 40.0 101.0]] 16] 1.7
+} -result {{ff_cold: every stage at -N draws 1.701 pJ a conversion, above 1.7 pJ}}
+
 test rules-bound-inside "a bound 1 fJ a conversion under the budget passes" -body {
-    cusvern::select::bound_problems [cusvern::select::energy_bound [dict create ff_cold [line_result 90.0 10.0 96.1875 10.0]] 16] 1.7
+    # 16 x 103.6875 + 40 fJ = 1.699 pJ
+    cusvern::select::bound_problems [cusvern::select::energy_bound [dict create ff_cold [line_result 90.0 10.0 93.6875 10.0]] 16] 1.7
 } -result {}
 
 test rules-bound-missing "a line run without the latch's energy at -N fails" -body {
     outcome {cusvern::select::energy_bound [dict create tt [dict remove [line_result 60.0 10.0 50.0 10.0] energy_latch_fj_m]] 16}
 } -match glob -result "fails: *energy_latch_fj_m*"
 
+test rules-bound-missing-capture "a line run without the extra clock elements' energy at +N fails" -body {
+    outcome {cusvern::select::energy_bound [dict create tt [dict remove [line_result 60.0 10.0 50.0 10.0] energy_capture_fj_p]] 16}
+} -match glob -result "fails: *energy_capture_fj_p*"
+
 test rules-bound-garbled "a stage energy that is no number fails" -body {
     outcome {cusvern::select::energy_bound [dict create tt [dict replace [line_result 60.0 10.0 50.0 10.0] energy_stage_fj_p nan]] 16}
 } -match glob -result "fails: energy_stage_fj_p at tt is 'nan', which is no number"
+
+test rules-bound-garbled-capture "an energy of the extra clock elements that is no number fails" -body {
+    outcome {cusvern::select::energy_bound [dict create tt [dict replace [line_result 60.0 10.0 50.0 10.0] energy_capture_fj_m 12fJ]] 16}
+} -match glob -result "fails: energy_capture_fj_m at tt is '12fJ', which is no number"
 
 test rules-bound-greatest "the greatest bound is picked from corners in both orders" -body {
     set low [list tt [line_result 60.0 10.0 50.0 10.0]]
@@ -96,17 +140,23 @@ test rules-recovery-log "the line run of the wider restoring devices at ss_cold 
     set figures [cusvern::runner::parse [read_case line_ss_cold.txt] [cusvern::bench::line_expected] line_ss_cold.txt]
     set rows [cusvern::select::recovery [dict create ss_cold $figures] 200]
     list [llength $rows] [format %.4f [dict get [lindex $rows 0] change_ps]] [problems_at [dict create ss_cold $figures]]
-} -result {2 -0.0001 {}}
+} -result {2 0.0000 {}}
+
+test rules-bound-log "the line run at ss_cold gives a bound with the extra clock elements counted once" -body {
+    set figures [cusvern::runner::parse [read_case line_ss_cold.txt] [cusvern::bench::line_expected] line_ss_cold.txt]
+    set row [lindex [cusvern::select::energy_bound [dict create ss_cold $figures] 16] 0]
+    list [dict get $row state] [format %.3f [dict get $row conversion_p_pj]] [format %.3f [dict get $row bound_pj]]
+} -result {-N 0.992 1.065}
 
 test rules-recovery-log-missing "a line run log without a figure fails" -body {
-    set text [string map {"width_recovered_ps_m = -4.5236\n" ""} [read_case line_ss_cold.txt]]
+    set text [string map {"width_recovered_ps_m = -6.62914\n" ""} [read_case line_ss_cold.txt]]
     outcome {cusvern::runner::parse $text [cusvern::bench::line_expected] case}
 } -result "fails: case: no line width_recovered_ps_m = value"
 
 test rules-recovery-log-garbled "a line run log with a figure that is no number fails" -body {
-    set text [string map {"low_clock_ps_p = 2189.69" "low_clock_ps_p = 2189.69ps"} [read_case line_ss_cold.txt]]
+    set text [string map {"low_clock_ps_p = 2460.7" "low_clock_ps_p = 2460.7ps"} [read_case line_ss_cold.txt]]
     outcome {cusvern::runner::parse $text [cusvern::bench::line_expected] case}
-} -result "fails: case: low_clock_ps_p = 2189.69ps is no number"
+} -result "fails: case: low_clock_ps_p = 2460.7ps is no number"
 
 foreach {name change} {past-up 0.501 past-down -0.501} {
     test rules-recovery-$name "a code width that moves by $change ps after the shortest low time fails" -body {
@@ -235,6 +285,12 @@ test rules-pick-garbled "a passing size without a number for its energy fails" -
 
 # tables
 
+test rules-bound-table "the energy table prints the stage, latch and extra clock elements of both states, the bound on the larger" -body {
+    # 16 x 103.5 + 34 fJ = 1.690 pJ, printed with its last zero
+    set rows [cusvern::select::energy_bound [dict create ff_hot [line_result 80.0 15.0 79.0 24.5 20.0 34.0]] 16]
+    lrange [split [cusvern::bound_table $rows] \n] 2 end
+} -result {{ff_hot       +N     80.00     15.00     20.00       1.540          } {ff_hot       -N     79.00     24.50     34.00       1.690     1.690}}
+
 test rules-recovery-table "the recovery table prints the change with its sign and a held line without figures" -body {
     set results [dict create ss_cold [dict replace [line_result 50.0 8.0 50.0 8.0] width_recovered_ps_m 29.75 \
         shrink_clock_ps_p 300.0 low_clock_ps_p 799.0]]
@@ -273,6 +329,20 @@ test rules-line-deck-states "the line deck enables the clock banks, then the dat
         string cat $source = $level
     }
 } -result {vtc0=0 vtc1=0 vtc0=1.08 vtc1=1.08 vtd0=0 vtd1=0 vtd0=1.08 vtd1=1.08}
+
+test rules-line-deck-energy "the line deck measures the stage, its latch and the extra clock elements over the whole first cycle" -body {
+    set deck [cusvern::bench::line_deck 16 $corner [list $stage $stage] ihp-sg13g2]
+    lmap source {vsupply_dut vsupply_latch vsupply_capture} {
+        regexp -all -line "^meas tran charge_\\S+ integ i\\($source\\) from=0 to=10100p > /dev/null\$" $deck
+    }
+} -result {2 2 2}
+
+test rules-line-deck-capture "the extra clock elements stand at code 0 in both states, on their own supply" -body {
+    set deck [cusvern::bench::line_deck 16 $corner [list $stage $stage] ihp-sg13g2]
+    list [regexp -line {^xcapture clock_next clock_capture 0 data_capture vdd vdd vdd vdd vdd_capture 0 tdc_stage$} $deck] \
+        [regexp -line {^xcapture_next clock_capture clock_capture_next 0 data_capture_next vdd vdd vdd vdd vdd_capture 0 tdc_stage$} $deck] \
+        [regexp -line {^xlatch clock_out data_out clock_capture q vdd_latch 0 tdc_latch$} $deck]
+} -result {1 1 1}
 
 test rules-line-deck-low-time "the driver gets the low time left after 14 elements of a 16-stage line" -body {
     set deck [cusvern::bench::line_deck 16 $corner [list $stage $stage] ihp-sg13g2]

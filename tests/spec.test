@@ -91,7 +91,7 @@ foreach {name pattern} {
     margin_negative  "*energy_margin_pj: -0.01 lies below 0*"
     margin_at_limit  "*energy_margin_pj: 2 leaves nothing of energy_max_pj (2)*"
     margin_above     "*energy_margin_pj: 2.5 leaves nothing of energy_max_pj (2)*"
-    elements_unknown "*elements: narrow: latch_in_w is no element size*"
+    elements_unknown "*elements: narrow: latch_in_wn is no element size*"
     elements_off_grid "*elements: narrow: clock_wp2 1.203 um lies off the 5 nm grid*"
     elements_narrow  "*elements: narrow: data_wn2 0.149 um lies below the kit's 0.15 um*"
     elements_garbled "*elements: narrow: 'clock_wp2' is no list of keys and sizes*"

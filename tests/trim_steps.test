@@ -244,7 +244,7 @@ foreach {label sizing} [list committed $committed three [file join $cases sizing
         }
         set expected [expr {4 + 2 * $units + 2}]
         list [llength $counts] [expr {[lsort -unique $counts] == $expected}]
-    } -result {3 1}
+    } -result {5 1}
 
     test trim-deck-$label-4 "the deck opens with its title and names its generator, $label sizing" -body {
         lrange [split [deck $sizing] \n] 0 1
@@ -275,6 +275,62 @@ test trim-deck-order "the stage under test takes its enables from the top unit d
     regexp -line {^xdut (.*) tdc_stage$} $text -> ports
     set ports
 } -result {clock_in clock_out data_in data_out tc2 tc1 tc0 td2 td1 td0 vpwr 0}
+
+# The clock node that each latch of a deck takes as K, counted in stages
+# after its own clock node, and the stages at code 0 whose data input is
+# at VSS. A latch whose K is not clock node k+2, or that has no K, shows.
+proc latch_clocks {text} {
+    set text [regsub -all {\n\+\s*} $text { }]
+    set next [dict create]
+    set extra {}
+    foreach line [split $text \n] {
+        if {[regexp {^(x\S+) (\S+) (\S+) (\S+) \S+ (.*) \S+ 0 tdc_stage$} $line -> name in out data enables]} {
+            dict set next $in $out
+            if {$data eq "0" && [lsort -unique $enables] in {vpwr vdd}} {
+                lappend extra $name
+            }
+        }
+    }
+    set clocks {}
+    foreach line [split $text \n] {
+        if {[regexp {^(x\S+) (.*) tdc_latch$} $line -> name nets]} {
+            if {[llength $nets] != 6} {
+                lappend clocks "$name has [llength $nets] nets"
+                continue
+            }
+            lassign $nets clock data capture
+            set node $clock
+            set stages 0
+            while {$node ne $capture && [dict exists $next $node] && $stages < 4} {
+                set node [dict get $next $node]
+                incr stages
+            }
+            lappend clocks [expr {$node eq $capture ? "$name k+$stages" : "$name K on $capture, no clock node after $clock"}]
+        }
+    }
+    list $clocks $extra
+}
+
+proc read_text {path} {
+    set file [open $path]
+    set text [read $file]
+    close $file
+    return $text
+}
+
+test trim-deck-capture "every latch of the trim deck captures on clock node k+2, after two extra clock elements at code 0" -body {
+    latch_clocks [deck $committed]
+} -result {{{xlatch_in k+2} {xlatch_out k+2} {xlatch_next k+2}} {xcapture xcapture_next}}
+
+test trim-deck-capture-wrong "a latch on clock node k+1 or without K shows" -body {
+    set text [string map {"xlatch_out clock_out data_out clock_capture sample_out" "xlatch_out clock_out data_out clock_next sample_out"
+        "xlatch_next clock_next data_next clock_capture_next sample_next" "xlatch_next clock_next data_next sample_next"} [deck $committed]]
+    lindex [latch_clocks $text] 0
+} -result {{xlatch_in k+2} {xlatch_out k+1} {xlatch_next has 5 nets}}
+
+test trim-hand-step-capture "the hand-step deck's latch captures on clock node k+2, after two extra clock elements at code 0" -body {
+    latch_clocks [read_text [file join $root benches hand_step.sp]]
+} -result {{{xlatch_out k+2}} {xcapture xcapture_next}}
 
 test trim-deck-fail-1 "a sizing without skew_units writes no deck" -body {
     deck [file join $cases sizing_no_skew.tcl]

@@ -86,4 +86,20 @@ test widen-deck-1 {the hand deck opens with its title and prints the figures tha
         [regexp -line {^echo "widening_ps = \$&widening_ps"$} $text]
 } -result {1 1 1}
 
+# the latch and extra clock element lines of a deck, continuations joined
+proc capture_lines {text} {
+    set text [regsub -all {\n\+\s*} $text { }]
+    lmap line [split $text \n] {
+        expr {[regexp {^(xlatch|xcapture)} $line] ? $line : [continue]}
+    }
+}
+
+test widen-deck-2 {the hand deck holds the trim bench's latches and its two extra clock elements} -body {
+    set channel [open [file join $root benches widen_check.sp]]
+    set hand [capture_lines [read $channel]]
+    close $channel
+    set trim [capture_lines [exec [info nameofexecutable] [file join $root benches trim_deck.tcl] [file join $root sizing tdc16.tcl]]]
+    list [llength $hand] [expr {[lsort $hand] eq [lsort $trim]}]
+} -result {5 1}
+
 cleanupTests

@@ -1,0 +1,3 @@
+* latch bench case: a netlist that holds another cell
+.subckt tdc_other C D K Q VDD VSS
+.ends

@@ -1,0 +1,3 @@
+* latch bench case: the latch's ports in another order, as an extracted netlist may give them
+.subckt tdc_latch Q K C D VSS VDD
+.ends

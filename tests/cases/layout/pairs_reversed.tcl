@@ -1,0 +1,1 @@
+set matched_pairs {{G2 G1} {H2 H1} {D C}}
