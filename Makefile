@@ -13,7 +13,7 @@ NETLISTS = $(CELLS:%=$(netlist_dir)/%.spice)
 LAYOUTS = $(CELLS:%=build/gds/%.gds)
 DECKS = build/benches/trim.sp
 
-.PHONY: all cells netlist layout decks size size-check search recovery-pause prove prove-short signoff test unit-tests pending env-check clean hand-step latch-hold widen-check latch-bench latch-extracted trim-plot FORCE
+.PHONY: all cells netlist layout decks size size-check search recovery-pause prove prove-short signoff test unit-tests pending env-check clean hand-step latch-hold widen-check latch-bench latch-extracted latch-resolution trim-plot FORCE
 
 SPEC = spec/tdc16.spec
 
@@ -122,7 +122,8 @@ hand-step: cells
 	@! grep -i "error" build/hand_step/hand_step.log
 	@grep -E "^(slope_ps_per_ff|unit_vth_v)" build/hand_step/hand_step.log
 
-# Q of the latch alone after its clock falls and after a narrow data pulse
+# Q of the latch alone at tt after its clocks fall with D high, and after
+# data pulses that end after and before its capture edge
 latch-hold: $(netlist_dir)/tdc_latch.spice
 	@mkdir -p build/latch_hold
 	cp $(netlist_dir)/tdc_latch.spice benches/latch_hold.sp build/latch_hold/
@@ -150,6 +151,15 @@ latch-extracted: cells
 	@mkdir -p build/latch_extracted
 	signoff extract signoff/tdc16.toml tdc_latch --out build/latch_extracted/signoff --to build/latch_extracted
 	tclsh benches/latch_memory.tcl $(SPEC) $(LIMITS) $(netlist_dir)/tdc_stage.spice build/latch_extracted/tdc_latch.spice build/latch_extracted/memory tt
+
+# Grants of the latch in the stage bench at ss_cold, tt and ff_hot, with and
+# without its capture edge, and the threshold shift of a longer data-side
+# input nmos at tt, for runs/latch-resolution.md
+latch-resolution: $(netlist_dir)/tdc_stage.spice $(netlist_dir)/tdc_latch.spice | env-check
+	status=0; \
+	tclsh benches/latch_resolution.tcl resolve $(SPEC) $(netlist_dir)/tdc_stage.spice $(netlist_dir)/tdc_latch.spice build/latch_resolution/resolve || status=1; \
+	tclsh benches/latch_resolution.tcl missized $(SPEC) $(netlist_dir)/tdc_stage.spice $(netlist_dir)/tdc_latch.spice build/latch_resolution/missized 0.3 0.5 0.7 0.715 0.725 1.0 || status=1; \
+	exit $$status
 
 # Stage skew against code at every corner of the locked limits, from the trim
 # tables of the last signoff run, with the LSB of the spec

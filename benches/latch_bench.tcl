@@ -22,8 +22,11 @@ namespace eval latch {
     variable start_ps 200
     variable edge_ps 20
     variable step_ps 5
-    # Q is read this many stage delays after its capture node rises, and
-    # after a falling edge reaches the later of its nodes
+
+    # Q is read this many stage delays after its capture node rises, twice
+    # what the capture stage took to set Q at slow, and after a falling edge
+    # has reached the latch, at clock node k+2 for START and at data node k
+    # for STOP
     variable decide_delays 4
     variable event_delays 2
 
@@ -270,8 +273,7 @@ proc latch::deck {corner stage latch kit} {
     }
     lappend lines "tran ${step_ps}p [expr {$fall_ps + $tail_ps}]p" [count]
     for {set index 0} {$index < $nodes} {incr index} {
-        set lines_here [expr {$index < $latches ? {clock data} : {clock}}]
-        foreach line $lines_here {
+        foreach line [expr {$index < $latches ? "clock data" : "clock"}] {
             foreach edge {rise fall} origin [list $start_ps $fall_ps] {
                 lappend lines {*}[measure t_${line}_${edge}_$index "when v($line$index)=\$&half $edge=1"]
                 lappend lines "let ${line}_${edge}_$index = t_${line}_${edge}_$index*1e12 - $origin"
@@ -293,9 +295,11 @@ proc latch::deck {corner stage latch kit} {
         "echo \"gap_ps = \$&gap\""
 
     # Transitions: each transient holds one conversion from the operating
-    # point and narrows the bracket of every searched latch. Every node of the
-    # line and of the latch rests there as after a long pause, and the memory
-    # bench holds the latch's threshold after 1 us to that after 1 ns.
+    # point, where every node of the line and of the arbiter rests as after
+    # a long pause, and narrows the bracket of every searched latch. A search
+    # after a leading conversion put the transitions within 0.8 ps of these
+    # at tt (runs/latch-bench.md), well inside the half code that separates
+    # every input from them.
     lappend lines "" "* transitions"
     set search_top "$search_delays*stage_delay"
     foreach line {start stop} {
@@ -441,10 +445,11 @@ proc latch::deck {corner stage latch kit} {
             set node [expr {$latch_index + $capture}]
             set name ${conversion}_grants_q$latch_index
             lappend lines {*}[measure capture_at "when v(clock$node)=\$&half rise=$edge"]
-            lappend lines "let grant_one = -1" "let grant_two = -1"
+            # a grant node can swing below VSS, so its sentinel lies far lower
+            lappend lines "let grant_one = -10" "let grant_two = -10"
             lappend lines "meas tran grant_one find v(xlatch$latch_index.g1) at=\$&capture_at > /dev/null"
             lappend lines "meas tran grant_two find v(xlatch$latch_index.g2) at=\$&capture_at > /dev/null"
-            lappend lines {*}[abort "grant_one < -0.5 or grant_two < -0.5" "the grants of latch $latch_index were not read at $conversion"]
+            lappend lines {*}[abort "grant_one < -5 or grant_two < -5" "the grants of latch $latch_index were not read at $conversion"]
             lappend lines "let $name = abs(grant_one - grant_two)" "echo \"$name = \$&$name\""
         }
     }

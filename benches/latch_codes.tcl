@@ -41,7 +41,7 @@ proc latch::expected {latches pulse_target} {
     variable conversions
     set names {latches vdd stage_delay_ps pulse_narrowest_ps pulse_width_ps}
     for {set index $pulse_target} {$index < $latches} {incr index} {
-        lappend names pulse_slack_q$index
+        lappend names pulse_least_${index}_ps pulse_slack_q$index
     }
     dict for {conversion readings} $conversions {
         lappend names ${conversion}_target
@@ -111,7 +111,8 @@ proc latch::grants {values conversion latches supply} {
 # The least time by which the STOP pulse outlasts the capture edge at a latch
 # of data first, with that latch, and the failures of the pulse: a width
 # below the narrowest plus the margin, or an end at a latch of data first
-# before its capture node rose.
+# before its capture node rose. The narrowest must be the greatest least
+# width of the latches of data first.
 proc latch::pulse_rule {values latches} {
     variable pulse_margin_delays
     variable printed_ps
@@ -121,6 +122,16 @@ proc latch::pulse_rule {values latches} {
     set delay [dict get $values stage_delay_ps]
     if {$delay <= 0} {
         error "stage_delay_ps = $delay is not positive"
+    }
+    set greatest ""
+    for {set index $target} {$index < $latches} {incr index} {
+        set least [dict get $values pulse_least_${index}_ps]
+        if {$greatest eq "" || $least > $greatest} {
+            set greatest $least
+        }
+    }
+    if {$greatest ne "" && abs($narrowest - $greatest) > $printed_ps} {
+        error "pulse_narrowest_ps = $narrowest is not the greatest least width, $greatest"
     }
 
     set failures {}

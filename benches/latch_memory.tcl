@@ -6,23 +6,26 @@ namespace eval memory {
     # source timing in ps: START and STOP stay high for width_ps, Q is read
     # read_ps after the START edge of its conversion, and the supply is
     # integrated from window_lead_ps before the first edge at the latch until
-    # settle_ps after the later source has fallen. K falls three trailing
-    # edges after START, about 1 ns at slow.
+    # settle_ps after the later source has fallen. K rises about 250 ps after
+    # START at slow and falls three trailing edges after it, about 1 ns.
     variable start_ps 300
     variable edge_ps 20
     variable width_ps 1500
-    variable read_ps 1200
+    variable read_ps 800
     variable settle_ps 2500
     variable step_ps 1
     variable window_lead_ps 100
 
     # Without a bound of its own ngspice holds every step to the print step,
     # which over the 1 us pause costs a million steps. A source that nothing
-    # reads sets a time point every grid_ps from the earliest STOP edge of the
-    # searched conversion until Q is read, and the step is free elsewhere. A bound of
-    # 10 ps put a threshold 0.7 ps off the one at 1 ps (runs/latch-memory.md).
-    variable max_step_ps 2000
-    variable grid_ps 2
+    # reads sets a time point every grid_ps from the searched START edge
+    # until Q is read, and another every window_grid_ps over the energy
+    # window, and the step is free elsewhere. A grid of 4 ps put a threshold
+    # within 0.02 ps of one at 2 ps, and the window grid an energy within
+    # 0.2 fJ of a run bound to 5 ps throughout (runs/latch-memory.md).
+    variable max_step_ps 20000
+    variable grid_ps 4
+    variable window_grid_ps 20
 
     # time from the later source fall of the leading conversion to the
     # START edge of the one searched
@@ -157,8 +160,8 @@ proc memory::window {} {
 }
 
 # The deck of one search at one corner: a driver stage at code 0 gives the
-# latch real line edges, and a second stage loads both nodes as the next
-# stage does.
+# latch real line edges, a second stage loads both nodes as the next stage
+# does, and two clock elements after it give K, clock node k+2.
 proc memory::deck {corner search stage latch kit {ends_only 0}} {
     variable start_ps
     variable edge_ps
@@ -190,9 +193,12 @@ proc memory::deck {corner search stage latch kit {ends_only 0}} {
         lappend lines "v${line}2 ${line}_2 0 pulse(0 0 ${start_ps}p ${edge_ps}p ${edge_ps}p 1n 100u)"
     }
     lappend lines "" "* time points while a conversion is under way"
-    set grid $memory::grid_ps
-    set count [expr {int(ceil(($read_ps + $bracket_ps + 2 * $edge_ps) / (3.0 * $grid))) + 1}]
-    lappend lines "vgrid grid 0 pulse(0 1 [expr {$begin - $bracket_ps - 2 * $edge_ps}]p ${grid}p ${grid}p ${grid}p [expr {3 * $grid}]p $count)"
+    foreach name {grid window} step [list $memory::grid_ps $memory::window_grid_ps] \
+            from [list [expr {$begin - 2 * $edge_ps}] [expr {$begin - $bracket_ps - 2 * $edge_ps}]] \
+            to [list [expr {$begin + $read_ps + 2 * $edge_ps}] $end] {
+        set count [expr {int(ceil(($to - $from) / (3.0 * $step))) + 1}]
+        lappend lines "v$name $name 0 pulse(0 1 ${from}p ${step}p ${step}p ${step}p [expr {3 * $step}]p $count)"
+    }
     lappend lines "" "* enables at VDD, code 0"
     lappend lines [cusvern::bench::stage driver $ports {CI start CO clock DI stop DO data VDD vdd VSS 0} cusvern::bench::tied]
     lappend lines [cusvern::bench::stage load $ports {CI clock CO clock_next DI data DO data_next VDD vdd VSS 0} cusvern::bench::tied]

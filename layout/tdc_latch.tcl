@@ -6,52 +6,68 @@ drc off
 # Columns from left to right, each a pmos over an nmos, or "-" for none.
 # A device is name, left, gate and right net, then its width and length
 # names. Neighbouring columns share their facing diffusion when every row
-# with a device on both sides carries one net there. The arbiter is mirrored
-# about F, and the grant inverters turn their outputs away from it, so that
-# no inverter output runs beside the long strap of a grant.
+# with a device on both sides carries one net there. The cell is mirrored
+# about the VSS source of MA4 and MB4: the grant inverters, the set and
+# reset nands and the two halves of the nand latch stand at equal places on
+# either side, and only the output and K inverters at the two ends differ.
+# Each pull-down is one diffusion from its grant to VSS, so TA, A, TB and B
+# stay bare, and the feet have no pmos above them.
 set columns {
+    {{MOP Q QN VDD latch_logic_wp latch_l}     {MON Q QN VSS latch_logic_wn latch_l}}
+    {{MLP2 VDD QN QI latch_logic_wp latch_l}   {MLN2 VSS QN XL latch_logic_wn latch_l}}
+    {{MLP1 QI SN VDD latch_logic_wp latch_l}   {MLN1 XL SN QI latch_logic_wn latch_l}}
     {{MSP2 VDD K SN latch_logic_wp latch_l}    {MSN1 SN K XS latch_logic_wn latch_l}}
     {{MSP1 SN H1 VDD latch_logic_wp latch_l}   {MSN2 XS H1 VSS latch_logic_wn latch_l}}
     {{MH1P H1 G1 VDD latch_logic_wp latch_l}   {MH1N H1 G1 VSS latch_logic_wn latch_l}}
-    {{MA1 VDD C G1 latch_in_wp latch_l}        {MA3 G1 C A latch_in_wn latch_l}}
-    {{MA2 G1 G2 VDD latch_cross_wp latch_l}    {MA4 A G2 F latch_cross_wn latch_l}}
-    {{MB2 VDD G1 G2 latch_cross_wp latch_l}    {MB4 F G1 B latch_cross_wn latch_l}}
-    {{MB1 G2 D VDD latch_in_wp latch_l}        {MB3 B D G2 latch_in_wn latch_l}}
+    {{MA1 VDD C G1 latch_in_wp latch_l}        {MA3 G1 C TA latch_in_wn latch_l}}
+    {-                                         {MFA TA KB A latch_foot_w latch_l}}
+    {{MA2 G1 G2 VDD latch_cross_wp latch_l}    {MA4 A G2 VSS latch_cross_wn latch_l}}
+    {{MB2 VDD G1 G2 latch_cross_wp latch_l}    {MB4 VSS G1 B latch_cross_wn latch_l}}
+    {-                                         {MFB B KB TB latch_foot_w latch_l}}
+    {{MB1 G2 D VDD latch_in_wp latch_l}        {MB3 TB D G2 latch_in_wn latch_l}}
     {{MH2P VDD G2 H2 latch_logic_wp latch_l}   {MH2N VSS G2 H2 latch_logic_wn latch_l}}
     {{MRP1 VDD H2 RN latch_logic_wp latch_l}   {MRN2 VSS H2 XR latch_logic_wn latch_l}}
     {{MRP2 RN K VDD latch_logic_wp latch_l}    {MRN1 XR K RN latch_logic_wn latch_l}}
-    {-                                         {MF F KB VSS latch_foot_w latch_l}}
+    {{MNP1 VDD RN QN latch_logic_wp latch_l}   {MNN1 QN RN XN latch_logic_wn latch_l}}
+    {{MNP2 QN QI VDD latch_logic_wp latch_l}   {MNN2 XN QI VSS latch_logic_wn latch_l}}
     {{MKP VDD K KB latch_logic_wp latch_l}     {MKN VSS K KB latch_logic_wn latch_l}}
-    {{MLP1 VDD SN QI latch_logic_wp latch_l}   {MLN1 QI SN XL latch_logic_wn latch_l}}
-    {{MLP2 QI QN VDD latch_logic_wp latch_l}   {MLN2 XL QN VSS latch_logic_wn latch_l}}
-    {{MNP2 VDD QI QN latch_logic_wp latch_l}   {MNN2 VSS QI XN latch_logic_wn latch_l}}
-    {{MNP1 QN RN VDD latch_logic_wp latch_l}   {MNN1 XN RN QN latch_logic_wn latch_l}}
-    {{MOP VDD QN Q latch_logic_wp latch_l}     {MON VSS QN Q latch_logic_wn latch_l}}
 }
 
 # Metal2 tracks from the VDD rail up, with pmos and nmos for the device rows.
 # The track next to a device row runs over its contacts, and the first and
 # last track between the rows lie on the gate contacts. Nets that share a
-# track never overlap. G1 and G2 lie on the gate contact rows, two tracks
-# apart, so that little wiring loads the regeneration. Their outer
-# neighbours are K and SN, which hold still while the arbiter decides, and
-# C and D run one track further out.
+# track never overlap. G1 and G2 share the middle track, each on its own
+# side, so that every wire that crosses the arbiter passes both alike.
+# The arbiter's stretch of the two gate contact rows stays empty, and C and
+# D reach their gates from opposite edges on one track.
 set tracks {
-    C
-    K
+    {C D}
     pmos
-    {G1 RN Q}
-    {H1 H2 QI}
-    {G2 KB QN}
+    {H1 H2}
+    {SN G1 G2 RN}
+    {}
     nmos
-    SN
-    D
-    F
+    {Q K}
+    QN
+    KB
+    QI
 }
 
-set ports_left {C D K}
-set ports_right {Q}
-set matched_pairs {{G1 G2} {H1 H2} {C D}}
+set ports_left {C Q}
+set ports_right {D K}
+set matched_pairs {{G1 G2} {H1 H2} {C D} {SN RN}}
+
+# The cross-coupled columns take their gate contacts jog_gap below and
+# above the grants' track, and a metal1 jog joins each, across the other
+# column, to the nearest drain strap of its grant. Both straps run up to the
+# upper jog, so that the two grants carry the same metal. A wide gap keeps
+# the two jogs, and so the two grants, apart.
+set crossed {MB2 MA2}
+set jog_gap 0.45
+
+# KB comes from the K inverter on metal3 to the midpoint between the feet
+# and spreads to both on its own track, so that the feet turn off together.
+set centre_fed {KB {MFA MFB}}
 
 # contacts stand off the gate, so that a gate's strap and via fit between
 # the two contact columns of its device
@@ -82,28 +98,50 @@ proc abuts {left right} {
     return 1
 }
 
-# column positions
+# Column positions. A column is as long as its longest gate, and a shorter
+# gate is centred in it.
 set x [expr {0.60 + $rule(cont_encl)}]
 set previous ""
 set placed {}
 foreach column $columns {
-    set lengths {}
+    set length 0.0
     foreach device $column {
-        if {$device ne "-"} { lappend lengths [set [lindex $device 5]] }
-    }
-    if {[llength [lsort -unique $lengths]] != 1} {
-        error "column [lindex $column 0 0] [lindex $column 1 0] mixes gate lengths"
+        if {$device ne "-"} { set length [expr {max($length, [set [lindex $device 5]])}] }
     }
     if {$previous ne "" && ![abuts $previous $column]} {
         set x [expr {$x + $rule(cont) + 2 * $rule(cont_encl) + $rule(act_space)}]
     }
     set gate [expr {$x + $rule(cont) + $gate_gap}]
-    set right [expr {$gate + [lindex $lengths 0] + $gate_gap}]
-    lappend placed [list $column $x $gate $right [lindex $lengths 0]]
+    set right [expr {$gate + $length + $gate_gap}]
+    lappend placed [list $column $x $gate $right $length]
     set x $right
     set previous $column
 }
 set cell_x1 [expr {$x + $rule(cont) + $rule(cont_encl) + 0.60}]
+
+# The cell is widened on its shorter side until the axis between the
+# crossed gates lies in its middle, so that C and D need no extra metal.
+set crossed_gates {}
+foreach entry $placed {
+    lassign $entry column left gate right length
+    foreach device $column {
+        if {[lindex $device 0] in $crossed} { lappend crossed_gates [expr {$gate + $length / 2.0}] }
+    }
+}
+if {[llength $crossed_gates] != 2} {
+    error "crossed names [llength $crossed_gates] devices of the columns, not two"
+}
+set axis [expr {([lindex $crossed_gates 0] + [lindex $crossed_gates 1]) / 2.0}]
+set shift_x [expr {$cell_x1 - 2.0 * $axis}]
+if {$shift_x > 0} {
+    set placed [lmap entry $placed {
+        lassign $entry column left gate right length
+        list $column [expr {$left + $shift_x}] [expr {$gate + $shift_x}] [expr {$right + $shift_x}] $length
+    }]
+    set cell_x1 [expr {$cell_x1 + $shift_x}]
+} else {
+    set cell_x1 [expr {$cell_x1 - $shift_x}]
+}
 
 # diffusion slots and terminals
 array set slot_net {}
@@ -199,6 +237,7 @@ proc track_y {net} {
 array set reach {}
 array set metal1_um {}
 array set metal2_um {}
+array set metal3_um {}
 array set column_use {}
 proc add_length {net layer length} {
     upvar #0 ${layer}_um lengths
@@ -300,43 +339,137 @@ proc contact_row {column} {
 # channels and gates
 set p_left ""
 set p_right 0
+array set feet {}
 foreach entry $placed {
-    lassign $entry column left gate right length
+    lassign $entry column left column_gate right column_length
     set shared [shared_gate $column]
     if {$shared ne ""} {
         set p_w [set [lindex $column 0 4]]
         set n_w [set [lindex $column 1 4]]
+        set length [expr {min([set [lindex $column 0 5]], [set [lindex $column 1 5]])}]
+        set gate [expr {$column_gate + ($column_length - $length) / 2.0}]
         rect poly $gate [expr {$p_top - $p_w - $rule(poly_ext)}] [expr {$gate + $length}] [expr {$n_bottom + $n_w + $rule(poly_ext)}]
         set contact_kind [contact_row $column]
+        foreach device $column kind {p n} {
+            if {[lindex $device 0] in $crossed} { set contact_kind $kind }
+        }
     }
     foreach device $column kind {p n} {
         if {$device eq "-"} continue
-        lassign $device name left_net gate_net right_net width_name
+        lassign $device name left_net gate_net right_net width_name length_name
         set width [set $width_name]
+        set length [set $length_name]
+        set gate [expr {$column_gate + ($column_length - $length) / 2.0}]
         set x0 [expr {$left - $rule(cont_encl)}]
         set x1 [expr {$right + $rule(cont) + $rule(cont_encl)}]
+        # A device alone in its column whose gate net runs outside the rows
+        # takes its gate contact beyond its own diffusion, so that its strap
+        # stays clear of the grants between the rows.
+        set alone [expr {"-" in $column}]
+        set outer_p [expr {$p_top - $width - $rule(cont_act) - $rule(cont) / 2.0}]
+        set outer_n [expr {$n_bottom + $width + $rule(cont_act) + $rule(cont) / 2.0}]
         if {$kind eq "p"} {
             rect pdiff $x0 [expr {$p_top - $width}] $x1 $p_top
-            rect poly $gate [expr {$p_top - $width - $rule(poly_ext)}] [expr {$gate + $length}] $pc_p_y
-            set pc_y $pc_p_y
+            if {$alone && [track_y $gate_net] < $outer_p} {
+                set pc_y $outer_p
+                rect poly $gate $pc_y [expr {$gate + $length}] [expr {$p_top + $rule(poly_ext)}]
+            } else {
+                set pc_y $pc_p_y
+                rect poly $gate [expr {$p_top - $width - $rule(poly_ext)}] [expr {$gate + $length}] $pc_y
+            }
             if {$p_left eq ""} { set p_left $x0 }
             set p_right $x1
         } else {
             rect ndiff $x0 $n_bottom $x1 [expr {$n_bottom + $width}]
-            rect poly $gate $pc_n_y [expr {$gate + $length}] [expr {$n_bottom + $width + $rule(poly_ext)}]
-            set pc_y $pc_n_y
+            if {$alone && [track_y $gate_net] > $outer_n} {
+                set pc_y $outer_n
+                rect poly $gate [expr {$n_bottom - $rule(poly_ext)}] [expr {$gate + $length}] $pc_y
+            } else {
+                set pc_y $pc_n_y
+                rect poly $gate $pc_y [expr {$gate + $length}] [expr {$n_bottom + $width + $rule(poly_ext)}]
+            }
         }
         if {$shared ne "" && $kind ne $contact_kind} continue
 
         # the gate contact is centred on the gate
         set cut_x [expr {$gate + $length / 2.0 - $rule(cont) / 2.0}]
+        if {$name in $crossed} {
+            if {$shared eq ""} {
+                error "$name is crossed but shares no gate with its column"
+            }
+            set jog($name) [list $gate_net $cut_x]
+            continue
+        }
         poly_contact $cut_x [expr {$pc_y - $rule(cont) / 2.0}]
         claim $gate_net $cut_x [expr {$pc_y - 0.13}] [expr {$pc_y + 0.13}]
         if {$gate_net in {VDD VSS}} {
             error "$name has its gate on $gate_net, which has no track"
         }
         to_track $gate_net $cut_x $pc_y
+        if {[dict exists $centre_fed $gate_net] && $name in [dict get $centre_fed $gate_net]} {
+            set feet($name) [list [expr {$cut_x + $rule(cont) / 2.0}] [expr {abs([track_y $gate_net] - $pc_y)}]]
+        }
     }
+}
+
+# Crossed gates and their jogs. A jog must merge with the via pad on its
+# drain strap or clear it by metal1 space.
+set clearance [expr {$jog_gap - $rule(cont) / 2.0 - $pad_half}]
+if {$clearance > 1e-6 && $clearance < $rule(m1_space) - 1e-6} {
+    error "jog_gap [format %.3f $jog_gap] leaves [format %.3f $clearance] um between a jog and a via pad"
+}
+set jog_rows {}
+foreach name $crossed sign {-1 1} {
+    lassign $jog($name) net cut_x
+    set y [expr {[track_y $net] + $sign * $jog_gap}]
+    lappend jog_rows $y
+    poly_contact $cut_x [expr {$y - $rule(cont) / 2.0}]
+    claim $net $cut_x [expr {$y - 0.13}] [expr {$y + 0.13}]
+}
+set jog_top [tcl::mathfunc::max {*}$jog_rows]
+set jog_bottom [tcl::mathfunc::min {*}$jog_rows]
+
+# each jog runs to the nearest contacted drain of its net
+array set jog_drain {}
+foreach name $crossed {
+    lassign $jog($name) net cut_x
+    set target ""
+    foreach key [array names slot_net] {
+        if {$slot_net($key) ne $net || ![contacted $key]} continue
+        set slot_x [lindex [split $key ,] 1]
+        if {$target eq "" || abs($slot_x - $cut_x) < abs([lindex $target 1] - $cut_x)} {
+            set target [split $key ,]
+        }
+    }
+    if {$target eq ""} {
+        error "$name has no drain of $net to jog to"
+    }
+    lassign $target kind slot_x
+    set track [track_y $net]
+    if {$kind eq "p"} {
+        strap $net $slot_x $track $jog_top
+    } else {
+        strap $net $slot_x $jog_bottom $track
+    }
+    set jog_drain($name) $slot_x
+}
+
+set space [expr {$rule(m1_space) - 1e-6}]
+foreach name $crossed y $jog_rows {
+    lassign $jog($name) net cut_x
+    set x0 [expr {min($jog_drain($name), $cut_x)}]
+    set x1 [expr {max($jog_drain($name), $cut_x)}]
+    foreach key [array names column_use] {
+        if {$key <= $x0 - $rule(cont) - $space || $key >= $x1 + $rule(cont) + $space} continue
+        foreach use $column_use($key) {
+            lassign $use other a b
+            if {$other ne $net && $a < $y + $rule(cont) / 2.0 + $space && $b > $y - $rule(cont) / 2.0 - $space} {
+                error "the jog of $name meets $other at x [format %.3f $key]"
+            }
+        }
+    }
+    rect metal1 $x0 [expr {$y - $rule(cont) / 2.0}] [expr {$x1 + $rule(cont)}] [expr {$y + $rule(cont) / 2.0}]
+    add_length $net metal1 [expr {$x1 - $x0}]
 }
 
 # tracks from their first via to their last, ports out to the cell edges
@@ -350,6 +483,70 @@ foreach net [array names reach] {
     if {![info exists metal1_um($net)]} { set metal1_um($net) 0.0 }
 }
 
+# A centre-fed net keeps the track between its feet. Its driver gets a
+# piece of the same track that ends in a via2 one pad from the driver's via,
+# and metal3 joins that via2 to one at the midpoint of the feet.
+set feed_step 0.35
+set via2_half 0.20
+array set driver_span {}
+array set feed_um {}
+foreach {net names} $centre_fed {
+    if {[llength $names] < 2} {
+        error "$net is centre-fed and needs two feet, not [llength $names]"
+    }
+    foreach name $names {
+        if {![info exists feet($name)]} {
+            error "$name has no gate on $net"
+        }
+    }
+    set foot_xs [lsort -real [lmap name $names {lindex $feet($name) 0}]]
+    set driver_xs {}
+    foreach x $reach($net) {
+        set foot 0
+        foreach foot_x $foot_xs {
+            if {abs($x - $foot_x) < 1e-6} { set foot 1 }
+        }
+        if {!$foot} { lappend driver_xs $x }
+    }
+    set driver_xs [lsort -real -unique $driver_xs]
+    if {$driver_xs eq ""} {
+        error "$net has no driver apart from its feet"
+    }
+    set first [lindex $foot_xs 0]
+    set last [lindex $foot_xs end]
+    set middle [expr {($first + $last) / 2.0}]
+    if {[lindex $driver_xs 0] > $last} {
+        set drop [expr {[lindex $driver_xs 0] - $feed_step}]
+        set driver_span($net) [list [expr {$drop - $via2_half}] [expr {[lindex $driver_xs end] + $pad_half}]]
+    } elseif {[lindex $driver_xs end] < $first} {
+        set drop [expr {[lindex $driver_xs end] + $feed_step}]
+        set driver_span($net) [list [expr {[lindex $driver_xs 0] - $pad_half}] [expr {$drop + $via2_half}]]
+    } else {
+        error "the driver of $net lies between its feet"
+    }
+    set span($net) [list [expr {$first - $pad_half}] [expr {$last + $pad_half}]]
+
+    set y [track_y $net]
+    via2 $middle $y
+    via2 $drop $y
+    rect metal3 $middle [expr {$y - $track_half}] $drop [expr {$y + $track_half}]
+    add_length $net metal3 [expr {abs($drop - $middle)}]
+    foreach name $names {
+        lassign $feet($name) x strap
+        set feed_um($net,$name) [list $strap [expr {$feed_step + abs($x - $middle)}] [expr {abs($drop - $middle)}]]
+    }
+}
+
+# metal2 pieces of a net, each with its name
+proc pieces {net} {
+    global span driver_span
+    set result [list [concat $span($net) [list $net]]]
+    if {[info exists driver_span($net)]} {
+        lappend result [concat $driver_span($net) [list "the feed of $net"]]
+    }
+    return $result
+}
+
 # Each matched pair gets equal metal: the shorter track runs on past its
 # last via by the difference, to the right where its track leaves room and
 # else to the left.
@@ -360,9 +557,11 @@ proc track_room {net} {
     set right $cell_x1
     foreach other [lindex $tracks $track_of($net)] {
         if {$other eq $net || ![info exists span($other)]} continue
-        lassign $span($other) a b
-        if {$a >= $x1} { set right [expr {min($right, $a - 0.21)}] }
-        if {$b <= $x0} { set left [expr {max($left, $b + 0.21)}] }
+        foreach piece [pieces $other] {
+            lassign $piece a b
+            if {$a >= $x1} { set right [expr {min($right, $a - 0.21)}] }
+            if {$b <= $x0} { set left [expr {max($left, $b + 0.21)}] }
+        }
     }
     list [expr {$x0 - $left}] [expr {$right - $x1}]
 }
@@ -378,9 +577,9 @@ foreach pair $matched_pairs {
     set extra [expr {abs($first_um - $second_um)}]
     lassign $span($short) x0 x1
     lassign [track_room $short] left_room right_room
-    if {$extra <= $right_room} {
+    if {$extra <= $right_room + 1e-6} {
         set span($short) [list $x0 [expr {$x1 + $extra}]]
-    } elseif {$extra <= $left_room} {
+    } elseif {$extra <= $left_room + 1e-6} {
         set span($short) [list [expr {$x0 - $extra}] $x1]
     } else {
         error "$short would need [format %.2f $extra] um more track to match $pair, and its track has no room"
@@ -388,20 +587,26 @@ foreach pair $matched_pairs {
 }
 
 foreach net [lsort [array names span]] {
-    lassign $span($net) x0 x1
     set y [track_y $net]
-    rect metal2 $x0 [expr {$y - $track_half}] $x1 [expr {$y + $track_half}]
-    add_length $net metal2 [expr {$x1 - $x0}]
+    foreach piece [pieces $net] {
+        lassign $piece x0 x1
+        rect metal2 $x0 [expr {$y - $track_half}] $x1 [expr {$y + $track_half}]
+        add_length $net metal2 [expr {$x1 - $x0}]
+    }
 }
 
 # shared tracks must leave metal2 space between their nets
 foreach entry $tracks {
     if {$entry in {pmos nmos}} continue
-    set pieces [lsort -real -index 0 [lmap net $entry {concat $span($net) $net}]]
-    for {set i 1} {$i < [llength $pieces]} {incr i} {
-        set gap [expr {[lindex $pieces $i 0] - [lindex $pieces $i-1 1]}]
+    set list {}
+    foreach net $entry {
+        lappend list {*}[pieces $net]
+    }
+    set list [lsort -real -index 0 $list]
+    for {set i 1} {$i < [llength $list]} {incr i} {
+        set gap [expr {[lindex $list $i 0] - [lindex $list $i-1 1]}]
         if {$gap < 0.21 - 1e-6} {
-            error "[lindex $pieces $i-1 2] and [lindex $pieces $i 2] share a track [format %.2f $gap] um apart"
+            error "[lindex $list $i-1 2] and [lindex $list $i 2] share a track [format %.3f $gap] um apart"
         }
     }
 }
@@ -409,6 +614,11 @@ foreach entry $tracks {
 foreach pair $matched_pairs {
     foreach net $pair {
         puts [format "equal metal %s: metal1 %.3f um, metal2 %.3f um" $net $metal1_um($net) $metal2_um($net)]
+    }
+}
+foreach {net names} $centre_fed {
+    foreach name $names {
+        puts [format "feed %s to %s: metal1 %.3f um, metal2 %.3f um, metal3 %.3f um" $net $name {*}$feed_um($net,$name)]
     }
 }
 
@@ -439,6 +649,7 @@ rect psd 0.30 [expr {$vss_y - 0.15}] [expr {$cell_x1 - 0.30}] [expr {$vss_y + 0.
 rect psc 0.37 [expr {$vss_y - 0.08}] [expr {$cell_x1 - 0.37}] [expr {$vss_y + 0.08}]
 pin VDD metal1 0 [expr {$vdd_y - $rail_half}] 0.50 [expr {$vdd_y + $rail_half}]
 pin VSS metal1 0 [expr {$vss_y - $rail_half}] 0.50 [expr {$vss_y + $rail_half}]
+puts [format "cell size %.2f x %.2f um" $cell_x1 [expr {$vss_y + $rail_half}]]
 
 finish tdc_latch
 quit -noprompt

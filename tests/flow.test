@@ -243,7 +243,7 @@ test flow-without-mismatch-capture "the extra clock elements of the stage bench 
     set circuit [cusvern::bench::circuit $ports]
     list [regexp -all -line {^xcapture(_next)? .* tdc_stage$} $circuit] [regexp -all -line {^x\S+ .* tdc_latch$} $circuit] \
         [regexp -all -line {^x} $circuit]
-} -result {2 3 8}
+} -result {2 4 9}
 file delete -force [file join [temporaryDirectory] flow_mismatch.spice] [file join [temporaryDirectory] flow_mismatch_out]
 
 # prove stops on a sizing that it cannot prove, before any simulation

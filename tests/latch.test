@@ -152,7 +152,7 @@ test latch-slack-missing "a missing slack of a latch of data first is an error" 
 
 test latch-slack-data-first "only the latches of data first need a slack" -body {
     latch::expected 6 4
-} -match glob -result "latches vdd stage_delay_ps pulse_narrowest_ps pulse_width_ps pulse_slack_q4 pulse_slack_q5 first_target *"
+} -match glob -result "latches vdd stage_delay_ps pulse_narrowest_ps pulse_width_ps pulse_least_4_ps pulse_slack_q4 pulse_least_5_ps pulse_slack_q5 first_target *"
 
 test latch-width-inside "a pulse just wider than the narrowest and one stage delay passes" -body {
     failures width_inside.txt
@@ -167,8 +167,25 @@ test latch-width-margin-past "where no width binds, a pulse just narrower than o
 } -result {{pulse: the STOP pulse is 64.99 ps wide, below the 65.00 ps of the narrowest and the margin}}
 
 test latch-width-margin-inside "where no width binds, a pulse of one stage delay passes" -body {
-    lindex [latch::pulse_rule [values pulse_narrowest_ps -0.01 pulse_width_ps 65] 6] 1
+    lindex [latch::pulse_rule [values pulse_least_3_ps -0.01 pulse_narrowest_ps -0.01 pulse_width_ps 65] 6] 1
 } -result {}
+
+test latch-width-zero-past "a narrowest pulse just above zero adds to the margin" -body {
+    lindex [latch::pulse_rule [values pulse_least_3_ps 0.01 pulse_narrowest_ps 0.01 pulse_width_ps 65] 6] 1
+} -result {{pulse: the STOP pulse is 65.00 ps wide, below the 65.01 ps of the narrowest and the margin}}
+
+test latch-narrowest-order "the narrowest pulse is the greatest least width in either order of the latches" -body {
+    list [lindex [latch::pulse_rule [values pulse_least_3_ps 10 pulse_least_5_ps 20 pulse_narrowest_ps 20 pulse_width_ps 85] 6] 1] \
+        [lindex [latch::pulse_rule [values pulse_least_3_ps 20 pulse_least_5_ps 10 pulse_narrowest_ps 20 pulse_width_ps 85] 6] 1]
+} -result {{} {}}
+
+test latch-narrowest-wrong "a narrowest pulse that is not the greatest least width is an error" -body {
+    latch::pulse_rule [values pulse_least_3_ps 10 pulse_least_5_ps 20 pulse_narrowest_ps 10 pulse_width_ps 85] 6
+} -returnCodes error -result "pulse_narrowest_ps = 10 is not the greatest least width, 20"
+
+test latch-narrowest-missing "a missing least width of a latch of data first is an error" -body {
+    checked least_missing.txt
+} -returnCodes error -result "least_missing.txt: no line pulse_least_4_ps = value"
 
 test latch-width-delay "a stage delay that is not positive is an error" -body {
     latch::pulse_rule [values stage_delay_ps 0] 6

@@ -255,6 +255,12 @@ test memory-deck-window-falls "every whole transient stops when C, D or K falls 
         [regexp -all -line {^if K_fall > end_s - 1250e-12$} $text] [regexp -all -line {^meas tran charge integ } $text]
 } -result {6 6 6 6}
 
+test memory-deck-grids "time points every 4 ps from the searched START edge until Q is read, and every 20 ps over the energy window" -body {
+    set text [deck_text pause_1]
+    list [regexp -inline -line {^vgrid .*$} $text] [regexp -inline -line {^vwindow .*$} $text]
+} -result [list [list "vgrid grid 0 pulse(0 1 [expr {300 + 40 + 1500 + 200 + 1000000 - 40}]p 4p 4p 4p 12p [expr {int(ceil(880 / 12.0)) + 1}])"] \
+    [list "vwindow window 0 pulse(0 1 [expr {300 + 40 + 1500 + 200 + 1000000 - 240}]p 20p 20p 20p 60p [expr {int(ceil((240 + 40 + 1500 + 200 + 2500) / 60.0)) + 1}])"]]
+
 test memory-deck-unknown "an unknown search is an error" -body {
     deck_text slow_1
 } -returnCodes error -result "no search slow_1"

@@ -38,12 +38,12 @@ namespace eval netcheck {
             XMKN  sg13_lv_nmos KB K  VSS VSS latch_logic_wn latch_l
             XMSP1 sg13_lv_pmos SN H1 VDD VDD latch_logic_wp latch_l
             XMSP2 sg13_lv_pmos SN K  VDD VDD latch_logic_wp latch_l
-            XMSN1 sg13_lv_nmos SN K  XS  VSS latch_logic_wn latch_l
-            XMSN2 sg13_lv_nmos XS H1 VSS VSS latch_logic_wn latch_l
+            XMSN1 sg13_lv_nmos SN H1 XS  VSS latch_logic_wn latch_l
+            XMSN2 sg13_lv_nmos XS K  VSS VSS latch_logic_wn latch_l
             XMRP1 sg13_lv_pmos RN H2 VDD VDD latch_logic_wp latch_l
             XMRP2 sg13_lv_pmos RN K  VDD VDD latch_logic_wp latch_l
-            XMRN1 sg13_lv_nmos RN K  XR  VSS latch_logic_wn latch_l
-            XMRN2 sg13_lv_nmos XR H2 VSS VSS latch_logic_wn latch_l
+            XMRN1 sg13_lv_nmos RN H2 XR  VSS latch_logic_wn latch_l
+            XMRN2 sg13_lv_nmos XR K  VSS VSS latch_logic_wn latch_l
             XMLP1 sg13_lv_pmos QI SN VDD VDD latch_logic_wp latch_l
             XMLP2 sg13_lv_pmos QI QN VDD VDD latch_logic_wp latch_l
             XMLN1 sg13_lv_nmos QI SN XL  VSS latch_logic_wn latch_l

@@ -233,9 +233,11 @@ test stage-energy-hand "the stage energy with every unit enabled lies near the h
 # fF, and both output nodes with the next stage and the latch. That record
 # took the lean latch's inputs, 4.1 and 2.4 fF. The arbiter's C and D each
 # drive a 0.15 um pmos and a 0.60 um nmos, 2.22 fF at the gate capacitances
-# of runs/sizing.md, section "Energy against a hand calculation", so the
-# output nodes take 8.92 and 10.12 fF, 51.8 fF in all, times 1.2 V squared:
-# 74.6 fJ. The band of 35 % either side fails a figure off by a factor of 2,
+# of runs/sizing.md, section "Energy against a hand calculation". The clock
+# output also takes the capture clock of the latch two stages back, three
+# nmos and three pmos gates of 0.15 um, 2.73 fF. So the output nodes take
+# 11.65 and 10.12 fF, 54.5 fF in all, times 1.2 V squared: 78.5 fJ. The
+# band of 35 % either side fails a figure off by a factor of 2,
 # and a figure from two cycles or one edge. The two one-bank states draw
 # within a tenth of each other, and the recovery at tt holds.
 test stage-line-hand "the stage energy of the line run at +N lies near the hand calculation at tt" -body {
@@ -246,7 +248,7 @@ test stage-line-hand "the stage energy of the line run at +N lies near the hand 
     set figures [dict get $table tt]
     set plus [dict get $figures energy_stage_fj_p]
     set minus [dict get $figures energy_stage_fj_m]
-    set hand 74.6
+    set hand 78.5
     list [expr {abs($plus / $hand - 1) <= 0.35}] [expr {abs($minus / $plus - 1) <= 0.1}] \
         [cusvern::select::recovery_problems [cusvern::select::recovery $table 200] 0.5 1000]
 } -cleanup {

@@ -320,17 +320,17 @@ proc read_text {path} {
 
 test trim-deck-capture "every latch of the trim deck captures on clock node k+2, after two extra clock elements at code 0" -body {
     latch_clocks [deck $committed]
-} -result {{{xlatch_in k+2} {xlatch_out k+2} {xlatch_next k+2}} {xcapture xcapture_next}}
+} -result {{{xlatch_in k+2} {xlatch_out k+2} {xlatch_next k+2} {xlatch_before k+2}} {xcapture xcapture_next}}
 
 test trim-deck-capture-wrong "a latch on clock node k+1 or without K shows" -body {
     set text [string map {"xlatch_out clock_out data_out clock_capture sample_out" "xlatch_out clock_out data_out clock_next sample_out"
         "xlatch_next clock_next data_next clock_capture_next sample_next" "xlatch_next clock_next data_next sample_next"} [deck $committed]]
     lindex [latch_clocks $text] 0
-} -result {{xlatch_in k+2} {xlatch_out k+1} {xlatch_next has 5 nets}}
+} -result {{xlatch_in k+2} {xlatch_out k+1} {xlatch_next has 5 nets} {xlatch_before k+2}}
 
 test trim-hand-step-capture "the hand-step deck's latch captures on clock node k+2, after two extra clock elements at code 0" -body {
     latch_clocks [read_text [file join $root benches hand_step.sp]]
-} -result {{{xlatch_out k+2}} {xcapture xcapture_next}}
+} -result {{{xlatch_out k+2} {xlatch_before k+2}} {xcapture xcapture_next}}
 
 test trim-deck-fail-1 "a sizing without skew_units writes no deck" -body {
     deck [file join $cases sizing_no_skew.tcl]

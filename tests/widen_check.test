@@ -100,6 +100,6 @@ test widen-deck-2 {the hand deck holds the trim bench's latches and its two extr
     close $channel
     set trim [capture_lines [exec [info nameofexecutable] [file join $root benches trim_deck.tcl] [file join $root sizing tdc16.tcl]]]
     list [llength $hand] [expr {[lsort $hand] eq [lsort $trim]}]
-} -result {5 1}
+} -result {6 1}
 
 cleanupTests

@@ -7,14 +7,13 @@
 set devices {
     {MA1  p G1  C   VDD latch_in_wp    latch_l 0 0 "nand of C, grant G1"}
     {MA2  p G1  G2  VDD latch_cross_wp latch_l 1 0 ""}
-    {MA3  n G1  C   TA  latch_in_wn    latch_l 0 1 ""}
-    {MFA  n TA  KB  A   latch_foot_w   latch_l 0 2 "foot, off while K is high"}
-    {MA4  n A   G2  VSS latch_cross_wn latch_l 1 1 ""}
+    {MA3  n G1  C   A   latch_in_wn    latch_l 0 1 ""}
+    {MA4  n A   G2  F   latch_cross_wn latch_l 1 1 ""}
     {MB1  p G2  D   VDD latch_in_wp    latch_l 3 0 "nand of D, grant G2"}
     {MB2  p G2  G1  VDD latch_cross_wp latch_l 2 0 ""}
-    {MB3  n G2  D   TB  latch_in_wn    latch_l 3 1 ""}
-    {MFB  n TB  KB  B   latch_foot_w   latch_l 3 2 "foot"}
-    {MB4  n B   G1  VSS latch_cross_wn latch_l 2 1 ""}
+    {MB3  n G2  D   B   latch_in_wn    latch_l 3 1 ""}
+    {MB4  n B   G1  F   latch_cross_wn latch_l 2 1 ""}
+    {MF   n F   KB  VSS latch_foot_w   latch_l 2 2 "foot, off while K is high"}
     {MH1P p H1  G1  VDD latch_logic_wp latch_l 4 0 "grant inverters"}
     {MH1N n H1  G1  VSS latch_logic_wn latch_l 4 1 ""}
     {MH2P p H2  G2  VDD latch_logic_wp latch_l 5 0 ""}
@@ -23,12 +22,12 @@ set devices {
     {MKN  n KB  K   VSS latch_logic_wn latch_l 4 3 ""}
     {MSP1 p SN  H1  VDD latch_logic_wp latch_l 6 0 "set, nand of H1 and K"}
     {MSP2 p SN  K   VDD latch_logic_wp latch_l 7 0 ""}
-    {MSN1 n SN  K   XS  latch_logic_wn latch_l 6 1 ""}
-    {MSN2 n XS  H1  VSS latch_logic_wn latch_l 7 1 ""}
+    {MSN1 n SN  H1  XS  latch_logic_wn latch_l 6 1 ""}
+    {MSN2 n XS  K   VSS latch_logic_wn latch_l 7 1 ""}
     {MRP1 p RN  H2  VDD latch_logic_wp latch_l 6 2 "reset, nand of H2 and K"}
     {MRP2 p RN  K   VDD latch_logic_wp latch_l 7 2 ""}
-    {MRN1 n RN  K   XR  latch_logic_wn latch_l 6 3 ""}
-    {MRN2 n XR  H2  VSS latch_logic_wn latch_l 7 3 ""}
+    {MRN1 n RN  H2  XR  latch_logic_wn latch_l 6 3 ""}
+    {MRN2 n XR  K   VSS latch_logic_wn latch_l 7 3 ""}
     {MLP1 p QI  SN  VDD latch_logic_wp latch_l 8 0 "nand latch"}
     {MLP2 p QI  QN  VDD latch_logic_wp latch_l 9 0 ""}
     {MLN1 n QI  SN  XL  latch_logic_wn latch_l 8 1 ""}
@@ -44,15 +43,15 @@ set devices {
 set notes {
     "Two cross-coupled nand gates form a mutual-exclusion arbiter. Neither"
     "side conducts before its own input rises, and the first of C and D to"
-    "rise pulls its grant low: G1 when C rises first, G2 when D does. The"
-    "grants are read through equal inverters (H1, H2). On the rising edge of"
-    "K, clock node k+2, the set or reset nand passes the grant to a nand"
-    "latch, which holds Q until the next rising edge of K. A foot in the"
-    "middle of each pull-down turns off while K is high, so neither grant can"
-    "fall again when C or D falls, and no grant node shares its charge with"
-    "a node below the foot. While K and both inputs are low every node of"
-    "the arbiter is driven: the grants high, the series nodes to VSS. Q is 1"
-    "when C rises before D."
+    "rise pulls its grant low: G1 when C rises first, G2 when D does. Both"
+    "pull-downs end in one foot, which couples the two sides and speeds the"
+    "race. The grants are read through equal inverters (H1, H2). On the"
+    "rising edge of K, clock node k+2, the set or reset nand passes the grant"
+    "to a nand latch, which holds Q until the next rising edge of K. The foot"
+    "is off while K is high, so neither grant can fall again when C or D"
+    "falls. While K and both inputs are low every node of the arbiter is"
+    "driven: the grants high, the series nodes and F to VSS. Q is 1 when C"
+    "rises before D."
 }
 
 set lines {}

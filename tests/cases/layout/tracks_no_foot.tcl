@@ -1,11 +1,11 @@
 set tracks {
-    C
-    K
+    {C D}
     pmos
-    {G1 RN Q}
-    {H1 H2 QI}
-    {G2 KB QN}
+    {H1 H2}
+    {SN G1 G2 RN}
+    {}
     nmos
-    SN
-    D
+    {Q K}
+    QN
+    QI
 }

@@ -1,12 +1,12 @@
 set tracks {
-    C
-    K
+    {C D}
     pmos
-    {G1 QI Q}
     {H1 H2 RN}
-    {G2 KB QN}
+    {SN G1 G2}
+    {}
     nmos
-    SN
-    D
-    F
+    {Q K}
+    QN
+    KB
+    QI
 }

@@ -1,0 +1,1 @@
+set crossed {MB2 MA1}

@@ -1,0 +1,1 @@
+set centre_fed {KB MFA}

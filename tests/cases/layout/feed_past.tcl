@@ -1,0 +1,1 @@
+set feed_step 7.65

@@ -1,0 +1,1 @@
+set jog_gap 0.405

@@ -1,0 +1,1 @@
+set latch_long_l 0.72

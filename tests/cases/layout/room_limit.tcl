@@ -1,1 +1,0 @@
-set gate_gap 0.42

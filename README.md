@@ -54,7 +54,7 @@ Sign-off is the installed `signoff` command. Only a run whose last line is `SIGN
 | cell | contents | schematic | layout |
 |---|---|---|---|
 | tdc_stage | clock element, data element with its rising-edge speed-up, one trim bank of trim_n units on the inner node of each element | xschem/tdc_stage.sch | layout/tdc_stage.tcl |
-| tdc_latch | sense amplifier that evaluates on the rising clock and is reset while the clock is low, with a bridge, output buffers and a hold stage driven only by a decision; Q = 1 when the clock node rises before the data node | xschem/tdc_latch.sch, typed out by xschem/tdc_latch_sch.tcl | layout/tdc_latch.tcl |
+| tdc_latch | mutual-exclusion arbiter of two cross-coupled NAND gates whose pull-downs are cut while K is high, and a capture stage of two NAND gates and a NAND latch clocked by K, clock node k+2; Q = 1 when the clock node rises before the data node | xschem/tdc_latch.sch, typed out by xschem/tdc_latch_sch.tcl | layout/tdc_latch.tcl |
 
 Ports of tdc_stage:
 
@@ -76,13 +76,16 @@ Both generators and both schematics read their device sizes from sizing/tdc16.tc
 
 xschem cannot size a bus from a variable, so xschem/tdc_stage.sch draws both banks 16 units wide and no skew units. `make netlist` runs xschem/stage_banks.tcl, which writes a copy of the schematic and symbol with both banks trim_n units wide and the skew units added, and netlists that copy. tests/netlist.test checks the bank width and the skew units of the netlist against the sizing file.
 
-tdc_latch decides on the rising edge of C and holds Q until the next one, whatever C and D do in between. A sense amplifier compares D with DB, D inverted by one small inverter, while C is high. While C is low, five pmos devices on C hold every node of the sense amplifier at VDD: OP, ON, the input drains X1 and X2 and the tail T. No node floats between decisions, so a decision does not depend on the time since the last one or on its outcome (runs/latch-memory.md). The tail is split in two equal devices. A bridge nmos with its gate on VDD joins X1 and X2, so the side that has decided stays pulled low when D changes afterwards. OP and ON each drive one minimum inverter, whose output is low during reset, so their load does not depend on the held state. The two buffered outputs set and clear a latch of two nor gates (OPB clears Q, ONB sets it), which holds Q while both are low, from the fall of C until the next decision. Every device but the input pair, the tail and the cross-coupled nmos is of minimum width, so that a decision draws at most 20 fJ from the latch's VDD at every corner. C drives the gates of the five reset devices and the tail, and D those of one inverter and one input device, so the clock node of a stage carries more latch load than the data node, which the clock element's skew takes up.
+tdc_latch decides which of C (clock node k) and D (data node k) rose first, and takes its decision into Q on the rising edge of K (clock node k+2), where it holds until K rises again, whatever C and D do in between. Two cross-coupled NAND gates form a mutual-exclusion arbiter. Neither side conducts before its own input rises, so the threshold depends only on the mismatch of the two sides and on the edges that drive them. The first input to rise pulls its grant low: G1 when C rises first, G2 when D does. Each pull-down is a stack of the input nmos, a foot nmos and the cross-coupled nmos, and the feet are driven by KB, K inverted, so both pull-downs are cut while K is high. A grant can then only rise, when its input falls, and cannot pass to the other input on the trailing edges (design review DR-12 and DR-14). The foot sits in the middle of the stack, so a grant node shares no charge with the node below the foot when the cross-coupled nmos turns on. While K and both inputs are low every node of the arbiter is driven, the grants to VDD and the series nodes to VSS, so a decision does not depend on the time since the last one (runs/latch-memory.md).
+
+The grants drive two equal minimum inverters (H1, H2). On the rising edge of K the set NAND (H1 and K) or the reset NAND (H2 and K) pulls its output low and sets or clears a latch of two NAND gates, whose output inverter drives Q. A grant that is still developing at the capture edge is decided by that NAND latch, so the latch's spread is always measured with the capture stage in place (runs/latch-resolution.md, runs/latch-share.md). The input nmos are 0.60 um, the cross-coupled nmos 0.40 um, the feet 0.30 um and every other device of minimum width, so that a decision, capture stage included, draws at most 25 fJ from the latch's VDD at every corner at schematic level (runs/latch-memory.md). C drives one 0.15 um pmos and one 0.60 um nmos, as D does, while K drives six minimum gates, so every clock node of a line carries the capture load of the latch two stages before it, which the clock element's skew takes up.
 
 | port | direction | description |
 |---|---|---|
-| C | in | clock line node, rising edge samples |
-| D | in | data line node |
-| Q | out | 1 when C rose before D, held until the next rising edge of C |
+| C | in | clock line node k |
+| D | in | data line node k |
+| K | in | clock line node k+2, the capture clock |
+| Q | out | 1 when C rose before D, taken on the rising edge of K and held until K rises again |
 | VDD, VSS | supply | 1.2 V nominal |
 
 The layout places each pmos under its nmos in one column, and neighbouring columns share their facing diffusion where every row carries one net there, so the series nodes of the nor gates (S1, R1) are bare diffusion. The sense amplifier is mirrored about the bridge: on each side the cross-coupled nmos, the input device and the tail half share one diffusion, with the reset of the input drain right above it, and only the tail reset has no mirror. Metal2 tracks run above and below the device rows and between them. X1, X2 and T run over the nmos row, and DB lies next to T and away from D. VDD shields along OP and ON cost them more than the coupling that they stop, so the two run on tracks of their own without shields. The generator lengthens the shorter track of OP and ON, and of C and D, until both nets of a pair have the same metal, and prints the lengths. The cell is 19.56 x 7.94 um with the sizes of sizing/tdc16.tcl. The wiring capacitance of its nets and the extracted threshold are in runs/latch-memory.md. xschem/tdc_latch_sch.tcl types out the schematic from its device table, and `tclsh xschem/tdc_latch_sch.tcl > xschem/tdc_latch.sch` writes it again.

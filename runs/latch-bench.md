@@ -1,69 +1,21 @@
 # Latch bench at every corner
 
-The latch bench (README, Latch bench) runs a driver stage and five tdc_stage cells (at clock code +6 since commit 13c1348, at code 0 before) with a tdc_latch on each of the six node pairs, and reads three conversions after a leading one: two of different codes whose START and STOP fall in opposite orders, and one with a narrow STOP pulse inside START. Each conversion's STOP delay lies midway between the two transitions around its target code, found by bisection in the same deck at the same corner.
-
-## Run on the lean latch
-
-| item | value |
-|---|---|
-| commit | the commit of runs/latch-memory.md: the lean tdc_latch (README, Cells) with the sizes of sizing/tdc16.tcl there, on the stages of k2_l020 at clock code +6 |
-| command | `taskset -c 4,5 make latch-bench`, which then ran the memory searches of runs/latch-memory.md |
-| exit status | 0, `latch bench: every case holds at 6 corners` |
-| wall time | about 11 minutes on 2 cores for this part |
-
-Every corner decided codes 2, 4 and 3 and kept them after START's fall, STOP's fall and the pulse's end, so the nor latch holds Q as the hold stage of the sense-amplifier latch did.
-
-| corner | stage delay (ps) | margin of the first conversion (ps) | offsets of latches 1 to 4 (ps) | transients |
-|---|---|---|---|---|
-| tt | 65.24 | 5.35 | 36.26, 36.03, 36.34, 36.01 | 29 |
-| slow | 102.55 | 7.96 | 61.35, 61.57, 61.57, 61.51 | 32 |
-| fast | 43.91 | 4.12 | 23.23, 23.31, 23.32, 23.04 | 29 |
-| fast_hot | 48.24 | 4.80 | 25.59, 25.54, 25.38, 25.53 | 29 |
-| sf | 65.35 | 5.36 | 36.51, 36.78, 36.62, 36.92 | 28 |
-| fs | 65.48 | 5.75 | 35.85, 35.71, 35.93, 35.84 | 29 |
-
-The lean latch loads the line less than the sense-amplifier latch, so a stage at code +6 is 65.2 ps at tt against 72.3 ps. Its offset at tt, 36.0 to 36.3 ps, agrees with the threshold of 36.01 ps that the memory bench finds at the latch's pins on the driver stage at code 0.
-
-## Run on the skewed stages
-
-| item | value |
-|---|---|
-| commit | 13c1348: the stages of sizing/tdc16.tcl there (k2_l020 of runs/unit.md, banks on the inner node), the line at clock code +6, Q read 12 stage delays after its clock node, and gaps that wait for the trailing edges to reach the last node |
-| command | `CUSVERN_WORKERS=3 taskset -c 5,6,7 make latch-bench` |
-| exit status | 0, last line `latch bench: every case holds at 6 corners` |
-| wall time | about 5 minutes on 3 cores |
-
-Every corner decided codes 2, 4 and 3 and kept them after START's fall, STOP's fall and the pulse's end.
-
-| corner | stage delay (ps) | margin of the first conversion (ps) | transients |
-|---|---|---|---|
-| tt | 72.33 | 3.81 | 29 |
-| slow | 113.17 | 5.14 | 30 |
-| fast | 48.63 | 2.99 | 29 |
-| fast_hot | 53.30 | 3.75 | 30 |
-| sf | 71.86 | 3.58 | 26 |
-| fs | 73.06 | 4.07 | 29 |
-
-Two runs before it failed. The bench of commit 9d56470 on these stages stopped at every corner on a measure of a node's second rising edge, because the gap between conversions, eight stage delays, ended before the slow trailing edges of the skewed stages had reached the last node. With the gaps lengthened and the line still at code 0, a stage is only 1 to 2 ps wide, so at sf the transitions of Q1 and Q2 came out of order, and at slow the second conversion decided code 3 instead of 4. The line now runs at clock code +6, where a stage is about one LSB wide.
-
-The sections below record the bench on the stages with the bank on the output node.
+The latch bench (README, Latch bench) runs a driver stage and five tdc_stage cells at clock code +6, two more tdc_stage cells that carry the clock line on to nodes 6 and 7, and a tdc_latch on each of the six node pairs, with K of latch k on clock node k+2. Its case transient reads three conversions after a leading pulse: two of different codes whose START and STOP fall in opposite orders, and one with a narrow STOP pulse inside START. Each conversion's STOP delay lies midway between the two transitions around its target code, found by bisection in the same deck at the same corner. The latch is the arbiter with its capture stage (README, Cells).
 
 ## Run
 
 | item | value |
 |---|---|
-| commit | 9d56470, with Q read 4 stage delays after its clock node (benches/latch_bench.tcl as committed with this record) |
-| command | `taskset -c 0-5 make latch-bench` |
+| commit | c8d69dc, with the benches, tests and records of this record as they stand in the working tree on top of it: the latch with a foot of 0.30 um in the middle of each pull-down and cross-coupled nmos of 0.40 um |
+| command | `CUSVERN_WORKERS=3 make latch-bench`, which then ran the memory searches of runs/latch-memory.md |
 | netlists | build/netlist/tdc_stage.spice and tdc_latch.spice, schematic netlists of sizing/tdc16.tcl without parasitics |
 | corners | tt, slow, fast, fast_hot, sf and fs of signoff/tdc16.limits.toml, without mismatch |
-| exit status | 0, last line `latch bench: every case holds at 6 corners` |
-| wall time | 3 min 60 s on 6 cores. The run of commit a187ca2 on the first form of the latch took 9 min 24 s on 2 cores |
-
-The latch is that of commit 995da83: its data input carries an inverter matched to the clock input's gates. The first run of this record, commit a187ca2, was made on the first form of the latch (commit 8e4ded4) with Q read 3 stage delays after the clock node, and gave the same codes. At 3 delays the latch of 995da83 had not settled at slow and sf in the pulse conversion (Q3 at 0.259 V and 0.529 V), so the bench now reads 4 delays after the clock node, as the stage bench of the sizing tool does.
+| exit status | 2: the bench failed at slow, fast_hot and fs on decisions at balance (below), and the memory searches at five corners (runs/latch-memory.md) |
+| wall time | 4 min 27 s for this part and 14 min 41 s with the memory searches (10 min 11 s), 2363 s of CPU time in all, on 3 workers of a machine that other runs loaded to between 16 and 20 processes on 8 cores. The run of the lean sense-amplifier latch took 1343 s on 2 cores for both parts. |
 
 ## Codes
 
-Every corner gave the same codes, and every check passed.
+Every corner decided the target code of each conversion and kept it in every later reading.
 
 | conversion | target | decided | after START's fall | after STOP's fall | after the pulse's end |
 |---|---|---|---|---|---|
@@ -71,48 +23,70 @@ Every corner gave the same codes, and every check passed.
 | second (STOP falls first) | 4 | 4 | 4 | 4 | |
 | pulse | 3 | 3 | 3 | | 3 |
 
-The bits were 110000, 111100 and 111000 (Q0 first) in every reading, so no latch changed state between its decision and the next conversion's rising clock edge.
+The bits were 110000, 111100 and 111000 (Q0 first) in every reading, so no latch changed state between its capture edge and the next one.
 
-| corner | pass | stage delay d (ps) | transients |
-|---|---|---|---|
-| tt | yes | 122.05 | 27 |
-| slow | yes | 193.10 | 30 |
-| fast | yes | 78.30 | 25 |
-| fast_hot | yes | 84.09 | 25 |
-| sf | yes | 116.10 | 26 |
-| fs | yes | 126.67 | 29 |
+## Decisions at balance
 
-The check reads a level only within 0.2 VDD of its rail. The closest reading at every corner is the decision of Q1 in the first conversion, the latch nearest its own transition at code 2, which is still settling 3d after its clock edge.
+The deck reads the grant nodes G1 and G2 of every latch at the mid-supply crossing of its K. The table gives the least distance of each conversion, with the latch where it lies, always one of the two latches next to the transition of that conversion. A distance below 0.6 VDD is a decision at balance and fails its conversion.
+
+| corner | first | second | pulse | verdict |
+|---|---|---|---|---|
+| tt | 0.726 V (0.60 VDD, Q1) | 0.772 V (0.64 VDD, Q4) | 0.800 V (0.67 VDD, Q2) | holds |
+| slow | 0.416 V (0.39 VDD, Q1) | 0.422 V (0.39 VDD, Q4) | 0.471 V (0.44 VDD, Q3) | fails: Q1 and Q2 of first, Q3 and Q4 of second, Q2 and Q3 of pulse |
+| fast | 0.899 V (0.68 VDD, Q1) | 0.925 V (0.70 VDD, Q4) | 0.956 V (0.72 VDD, Q2) | holds |
+| fast_hot | 0.721 V (0.55 VDD, Q1) | 0.725 V (0.55 VDD, Q4) | 0.762 V (0.58 VDD, Q2) | fails: Q1 and Q2 of first, Q3 and Q4 of second, Q2 of pulse |
+| sf | 0.735 V (0.61 VDD, Q1) | 0.772 V (0.64 VDD, Q4) | 0.793 V (0.66 VDD, Q2) | holds |
+| fs | 0.690 V (0.57 VDD, Q1) | 0.746 V (0.62 VDD, Q3) | 0.770 V (0.64 VDD, Q2) | fails: Q1 of first |
+
+The latches away from the transitions read at least 0.75 VDD (fast_hot) and 0.86 VDD at tt, fast, sf and fs. The inputs lie half a code from the transitions, 4.85 to 11.34 ps (table below), and at slow, fast_hot and fs that is not enough for the arbiter of this commit to carry the winning grant past the grant inverters before its capture edge, two clock elements after its clock node. The capture stage still took the right decision in every case, but it took it from a grant that was still developing, which DR-35 counts against the latch's spread. These three corners are the failing cases of this run.
+
+The fraction rests on the switching point of the grant inverters (0.15 um pmos and nmos, 0.13 um long), taken from a DC sweep of one such inverter at each process, supply and temperature of the limits file and at ss at 1.08 V and -40 C, in a deck that is not committed: 0.476 VDD at tt, 0.477 at slow, 0.475 at fast, 0.456 at fast_hot, 0.513 at sf, 0.441 at fs and 0.486 at ss at -40 C. The losing grant stays at about VDD, so grants 0.6 VDD apart put the winner at or below 0.4 VDD, below the switching point at every corner.
 
 ## Transitions and inputs
 
-T_k is the STOP delay behind START, at the sources, at which Q_k turns to 1. The input of each conversion is the midpoint of the two transitions around its target, and its margin is half their distance.
+T_k is the STOP delay behind START, at the sources, at which Q_k turns to 1. The input of each conversion is the midpoint of the two transitions around its target, and its margin is half their distance. d is the mean clock-element delay of the line at code +6.
 
-| corner | T_1 | T_2 | T_3 | T_4 | first input | second input | pulse input | margins first / second / pulse |
-|---|---|---|---|---|---|---|---|---|
-| tt | 55.45 | 66.14 | 76.84 | 87.89 | 60.80 | 82.37 | 71.49 | 5.35 / 5.53 / 5.35 |
-| slow | 89.35 | 104.59 | 120.12 | 135.93 | 96.97 | 128.03 | 112.36 | 7.62 / 7.90 / 7.76 |
-| fast | 35.93 | 43.71 | 51.49 | 59.27 | 39.82 | 55.38 | 47.60 | 3.89 / 3.89 / 3.89 |
-| fast_hot | 38.17 | 48.02 | 57.87 | 67.72 | 43.10 | 62.80 | 52.95 | 4.93 / 4.93 / 4.93 |
-| sf | 51.13 | 59.28 | 68.12 | 76.95 | 55.21 | 72.53 | 63.70 | 4.08 / 4.42 / 4.42 |
-| fs | 60.94 | 73.91 | 86.87 | 100.58 | 67.42 | 93.73 | 80.39 | 6.48 / 6.85 / 6.48 |
+| corner | d | T_1 | T_2 | T_3 | T_4 | first input / margin | second input / margin | pulse input / margin | transients |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 64.73 | 13.08 | 26.74 | 41.53 | 57.46 | 19.91 / 6.83 | 49.49 / 7.96 | 34.13 / 7.40 | 31 |
+| slow | 101.85 | 18.95 | 39.54 | 61.92 | 84.59 | 29.24 / 10.29 | 73.25 / 11.34 | 50.73 / 11.19 | 35 |
+| fast | 43.58 | 9.58 | 19.28 | 30.26 | 40.73 | 14.43 / 4.85 | 35.49 / 5.23 | 24.77 / 5.49 | 31 |
+| fast_hot | 48.06 | 11.69 | 23.23 | 35.34 | 48.01 | 17.46 / 5.77 | 41.68 / 6.34 | 29.29 / 6.05 | 31 |
+| sf | 64.90 | 11.98 | 24.91 | 38.98 | 53.43 | 18.44 / 6.46 | 46.20 / 7.22 | 31.94 / 7.03 | 31 |
+| fs | 64.92 | 14.65 | 28.72 | 45.08 | 61.82 | 21.68 / 7.04 | 53.45 / 8.37 | 36.90 / 8.18 | 31 |
 
-All figures are in ps. The transitions are bisected to a cell of 0.5 ps, so each lies within 0.25 ps of the figure. The latch offsets at the latches' own pins are in runs/latch-offset.md.
+All figures are in ps. The transitions are bisected to a cell of 0.5 ps, so each lies within 0.25 ps of the figure. The offsets of latches 1 to 4 at their own pins, the lag of the data edge behind the clock edge at the transition, lie between -0.57 and 2.36 ps, against 23 to 62 ps for the lean sense-amplifier latch of the previous record on the same stages.
 
-The transitions are measured after a leading conversion, because the sense amplifier's tail node floats while C is low and a latch's threshold moves with the time since its last decision. A first form of the bench searched them from the operating point, and at tt the second and third conversions of its case transient then read codes 5 and 4 for inputs chosen for 4 and 3 (runs/latch-offset.md).
-
-## The earlier latch
-
-The bench was run once on the NAND arbiter of commit fdeadff, whose netlist was built by `make netlist` in an unpacked copy of that commit (`git archive fdeadff`) and copied to build/old_latch/tdc_latch.spice. The command was `CUSVERN_WORKERS=1 taskset -c 0 make latch-bench LATCH_NETLIST=build/old_latch/tdc_latch.spice LATCH_RUNS=build/latch_bench_old`, on commit a187ca2. It failed at every corner, make exited with status 2, and every corner gave the same codes.
-
-| conversion | decided | after START's fall | after STOP's fall | after the pulse's end |
+| corner | offset 1 | offset 2 | offset 3 | offset 4 |
 |---|---|---|---|---|
-| first | 2 | 0 | 0 | |
-| second | 4 | 0 | 6 | |
-| pulse | 3 | 0 | | 6 |
+| tt | -0.30 | 1.22 | 0.71 | 1.18 |
+| slow | -0.57 | 2.31 | 2.24 | 2.36 |
+| fast | -0.20 | 0.62 | 0.87 | 0.36 |
+| fast_hot | 0.09 | 1.04 | 0.81 | 0.94 |
+| sf | -0.23 | 1.08 | 0.84 | 0.88 |
+| fs | -0.26 | 0.73 | 0.67 | 0.89 |
 
-Each of the three conversions fails. A latch that decided 1 is cleared when its clock falls with D high (first), and a latch that decided 0 is set when D falls while its clock is high (second and pulse), after which the clock's fall clears every bit. Its transitions lie 22.3 to 46.0 ps at tt, with offsets of -0.74 to -1.04 ps at the latch pins.
+The transitions are searched from the operating point, one conversion a transient. The run of the bench before this one searched them after a leading conversion and a gap, as the case transient's conversions follow one another, and took 31 transients at tt in 217 s of one core against 91 s from the operating point. A copy of that deck run on the latch of this commit at tt, not committed, put T_1 and T_2 on the same figures, T_3 0.76 ps and T_4 0.38 ps later, and the inputs of the second and pulse conversions 0.57 and 0.38 ps later, within the 0.5 ps cell and far inside margins of 6.8 to 8.0 ps. The case transient itself still runs every conversion after another one.
+
+## Narrow pulse
+
+For each latch k of data first in the pulse conversion (3, 4 and 5), the least source pulse, from the start of its rising edge to the start of its falling edge, whose falling edge reaches data node k after clock node k+2 has risen is the rising offset of clock node k+2 less the falling offset of data node k and the pulse input. The narrowest pulse is the greatest of the three. The offsets come from step 1 of the deck, with START and STOP together and 2.5 ns wide.
+
+| corner | least width, latch 3 | latch 4 | latch 5 | narrowest | width run | slack at latch 3 | latch 4 | latch 5 |
+|---|---|---|---|---|---|---|---|---|
+| tt | -499.4 | -660.8 | -799.7 | -499.4 | 64.7 | 534.8 | 695.4 | 834.2 |
+| slow | -827.1 | -1093.2 | -1324.1 | -827.1 | 101.9 | 887.9 | 1150.9 | 1381.6 |
+| fast | -310.9 | -413.0 | -500.1 | -310.9 | 43.6 | 331.3 | 433.2 | 520.2 |
+| fast_hot | -356.1 | -472.2 | -571.6 | -356.1 | 48.1 | 376.3 | 491.9 | 591.1 |
+| sf | -482.6 | -641.2 | -775.4 | -482.6 | 64.9 | 516.6 | 674.5 | 808.7 |
+| fs | -517.3 | -682.1 | -825.7 | -517.3 | 64.9 | 552.7 | 716.9 | 860.4 |
+
+All figures are in ps. The slack is the time from the mid-supply rise of clock node k+2 to the mid-supply fall of data node k in the case transient. Every least width is below zero: a skewed data element passes its trailing edge several times more slowly than its converted edge, so at this code a pulse that reaches data node k is still high there when clock node k+2 rises, however narrow it left its source. The capture delay of DR-37 does not bind here, and the pulse runs at the margin alone, one stage delay wide. The margin covers the clock inverter of the latch, which must turn the foot off before D may fall, and the difference of a narrow pulse's trailing edges from those of the long pulse of step 1. The slack at latch 3, 534.8 ps at tt, lies 29 ps below the 564.1 ps that the offsets predict for a pulse of 64.7 ps, so the narrow pulse falls that much faster through four elements. Each pulse conversion decided code 3, the code that its input was chosen for with long edges.
+
+## Sense-amplifier latch
+
+The lean sense-amplifier latch of commit db17c1e was the last to pass this bench before the arbiter, with Q read 12 stage delays after its own clock node. Its figures, kept for comparison, were a stage delay of 65.24 ps at tt and 102.55 ps at slow at the same code, offsets of 36.0 to 36.3 ps at tt and 61.4 to 61.6 ps at slow, and margins of the first conversion of 5.35 and 7.96 ps. The arbiter loads the clock line of a stage with the capture input of the latch two stages before, and the line is 64.73 ps a stage at tt.
 
 ## Not run
 
-Mismatch, the extracted cells and codes other than 0 were not run. The line has five stages, not the sixteen of tdc16. The bench runs outside signoff (signoff/pending, build:bench-latch). A whole CI run with the bench was not timed. The bench alone took 9 min 24 s on 2 cores, against 16 min 20 s for the whole CI run of commit 84e7923 without it (runs/sizing.md).
+Mismatch, the extracted cells and codes other than +6 were not run. The line has five stages, not the sixteen of tdc16. The bench runs outside signoff (signoff/pending, build:bench-latch).

@@ -1,50 +1,40 @@
 # Latch hold at tt
 
-tdc_latch is a sense amplifier followed by a hold stage (xschem/tdc_latch_sch.tcl). The amplifier compares D, buffered twice, with its inverse when C rises and is reset while C is low. A bridge device keeps the decided side pulled low when D changes afterwards. Buffers separate the amplifier's outputs from Q, and the hold stage drives Q only while a decision stands, so a weak keeper holds Q through the reset until the next rising edge of C. Q is 1 when C rises before D. Design review case DR-12 names two ways in which the earlier latch, a cross-coupled NAND arbiter, lost its decision, and this bench shows both on the latch alone.
+tdc_latch (README, Cells) is a mutual-exclusion arbiter of two cross-coupled NAND gates on C and D, followed by a capture stage clocked by K. The first of C and D to rise pulls its grant low (G1 for C, G2 for D), and on the rising edge of K the set or reset NAND passes the grant into a NAND latch that drives Q. The feet of both pull-downs are driven by K inverted, so while K is high no grant can fall, and a grant whose input falls can only rise. Q is 1 when C rises before D. In the converter C is clock node k, D data node k and K clock node k+2. Design review cases DR-12 and DR-14 name the two ways in which a NAND arbiter without a capture stage lost its decision, and DR-37 the narrow pulse that ends before the capture edge. This bench shows all three on the latch alone.
 
 ## Bench
 
-benches/latch_hold.sp holds two copies of the latch at tt, 1.2 V and 27 C, without mismatch. Ideal sources drive C and D directly and Q carries no load. Every edge is a 20 ps linear ramp, and the times below are its 50 % points.
+benches/latch_hold.sp holds three copies of the latch at tt, 1.2 V and 27 C, without mismatch. Ideal sources drive C, D and K directly and Q carries no load. K follows C by 130 ps, about two stage delays of the line at tt (runs/latch-bench.md). Every edge is a 20 ps linear ramp, and the times below are its 50 % points. Each case starts with a leading conversion of the other decision, so that Q must move in the conversion that counts.
 
-| case | C | D | Q read at |
-|---|---|---|---|
-| A | rises at 100 ps, falls at 1 ns | rises at 130 ps, falls at 2 ns | 900 ps, 1.5 ns |
-| B | rises at 100 ps, falls at 2 ns | rises at 80 ps, falls at 120 ps | 115 ps, 1 ns |
+| case | leading conversion | C | K | D | Q read at |
+|---|---|---|---|---|---|
+| A | D first, decides 0 | rises at 1.1 ns, falls at 2 ns | rises at 1.23 ns, falls at 2.13 ns | rises at 1.13 ns, falls at 3 ns | 900 ps, 1.9 ns, 2.5 ns |
+| B | C first, decides 1 | rises at 1.1 ns, falls at 2 ns | rises at 1.23 ns, falls at 2.13 ns | rises at 1.08 ns, falls at 1.28 ns | 900 ps, 1.9 ns, 2.5 ns |
+| C | D first, decides 0 | rises at 1.1 ns, falls at 2 ns | rises at 1.23 ns, falls at 2.13 ns | rises at 1.08 ns, falls at 1.13 ns | 900 ps, 1.9 ns |
 
-The transient ends at 1.6 ns, so the falling edges at 2 ns are never reached. `make latch-hold` copies build/netlist/tdc_latch.spice, the deck and the kit's .spiceinit into build/latch_hold, adds `set num_threads=1` to that .spiceinit and runs `ngspice -b` there. A failed measure stops the deck with an error and fails the target. This was checked on the earlier latch once with a read time past the end of the transient and once with a node name that does not exist.
+In every leading conversion C rises at 100 ps and K at 230 ps, and C, D and K fall 300 ps after they rose. The transient ends at 2.6 ns, so D of case A never falls. `make latch-hold` copies build/netlist/tdc_latch.spice, the deck and the kit's .spiceinit into build/latch_hold, adds `set num_threads=1` to that .spiceinit and runs `ngspice -b` there. A failed measure stops the deck with an error and fails the target.
 
 ## Readings
 
-The present latch was run with `taskset -c 0,1 make latch-hold` on commit a187ca2, on the schematic netlist of sizing/tdc16.tcl without parasitics. The earlier latch was run on commit 78b8502, and its readings are kept for comparison.
+The latch of commit c8d69dc (feet of 0.30 um in the middle of each pull-down, cross-coupled nmos of 0.40 um) was run with `make latch-hold` on that commit, on the schematic netlist of sizing/tdc16.tcl without parasitics. The target exited with status 0.
 
-| figure | case | read at | present latch, Q (V) | earlier NAND arbiter, Q (V) |
+| figure | case | read at | Q (V) | meaning |
 |---|---|---|---|---|
-| q_a_held_v | A | 900 ps | 1.2 | 1.2 |
-| q_a_after_clock_fall_v | A | 1.5 ns | 1.20 | 8.05e-8 |
-| q_b_decided_v | B | 115 ps | 1.20 | -0.0175 |
-| q_b_after_pulse_v | B | 1 ns | 1.14e-7 | 1.2 |
+| q_a_lead_v | A | 900 ps | 4.17e-7 | leading decision 0 |
+| q_a_held_v | A | 1.9 ns | 1.2 | decision 1, K high |
+| q_a_after_clock_fall_v | A | 2.5 ns | 1.2 | held after C and K fell with D high |
+| q_b_lead_v | B | 900 ps | 1.2 | leading decision 1 |
+| q_b_after_pulse_v | B | 1.9 ns | 2.21e-7 | decision 0, held after D fell with C and K high |
+| q_b_after_clock_fall_v | B | 2.5 ns | 4.76e-8 | held after C and K fell |
+| q_c_lead_v | C | 900 ps | 4.17e-7 | leading decision 0 |
+| q_c_after_pulse_v | C | 1.9 ns | 1.2 | decision 1, the grant passed to C before K rose |
 
 ## Findings
 
-Both readings that failed on the earlier latch now hold the decision.
+Case A holds its decision of 1 while C falls at 2 ns and K at 2.13 ns with D still high, the order that cleared the plain NAND arbiter of DR-12. Case B holds its decision of 0 after the data pulse ends 50 ps after K rose, with C and K high for another 720 ps, the order that set that arbiter in DR-14. In case C the same kind of pulse ends 100 ps before K rises: G2 rises once D has fallen, the foot is still on, G1 falls and the capture edge takes a decision of 1. That is the DR-37 case, so a STOP pulse must still be high at latch k when clock node k+2 rises, which the latch bench checks at every corner (runs/latch-bench.md).
 
-In case A, C leads D by 30 ps and the latch decides 1 (its amplifier output ON is at 0 V at 900 ps). C falls at 1 ns while D stays high, and Q is still at VDD at 1.5 ns. The earlier latch lost the 1 and read 0.
+In case B the grant node G1 stays at 1.23 V from the fall of D until K falls, read from the waveform of a copy of the deck with a write command added, not committed. The earlier form of the latch in commit 94f6a0f had one foot shared by both sides at the bottom of the stacks. On that form the same copy of case B showed G1 floating down to 0.68 V, 0.11 V above the switching point of the grant inverter at tt, because G1 shared its charge with the node above the foot once G2 had risen, and a copy of case C with the pulse ending 50 ps before K left G1 at 0.58 V with Q still at the leading decision. The foot in the middle of each stack removes that path.
 
-In case B, D leads C by 20 ps and ends 20 ps after C rises. The latch decides that D came first (its amplifier output OP is at 0 V at 1 ns), and Q is at VSS at 1 ns, after the pulse has ended. The earlier latch read 1 there.
+## Not run
 
-The reading q_b_decided_v no longer shows the decision. The present latch moves Q about 180 ps after C rises (Q_b crosses mid-supply falling at 278 ps), so at 115 ps Q still holds the state it took at the operating point, which is 1.2 V in this deck. Q_a starts at 1.2 V for the same reason, so case A shows the decision of 1 held but not Q rising to it. Both decisions were confirmed from the amplifier outputs in a copy of the deck with added measures of xlatch_a.on, xlatch_b.op and the fall of Q_b, not committed.
-
-The bench covers the latch alone at tt. The latch inside a line of stages, at every corner and with both orders of the falling edges, is the latch bench (runs/latch-bench.md). Mismatch and the extracted latch were not run.
-
-## Lean latch
-
-The lean latch of runs/latch-memory.md was run with `taskset -c 4 make latch-hold` on the commit of that record.
-
-| figure | Q (V) |
-|---|---|
-| q_a_held_v | 1.19999 |
-| q_a_after_clock_fall_v | 1.19993 |
-| q_b_decided_v | 0.56794 |
-| q_b_after_pulse_v | 1.2 |
-
-Case A holds its decision through the fall of C. In case B the nor latch starts from its operating point, where Q and its complement sit at mid-supply, so the reading at 115 ps is the start of the decision and not a level. The decision is 1, where the present latch decided 0: the lean latch's threshold lies 36 ps behind the clock edge at tt (runs/latch-memory.md, runs/latch-bench.md), and the 40 ps data pulse of case B has fallen 20 ps after the clock edge, before the latch samples it. The bench's ideal 20 ps edges differ from the line edges of the latch bench, where every case holds. A STOP pulse that must survive to a latch therefore has to last past that latch's threshold, which is what the pulse row of the specification asks of the data line (build:bench-pulse, not built).
+Only tt was run, without mismatch and without the extracted latch. The latch inside a line of stages, at every corner, with both orders of the falling edges and with a narrow pulse set from the line's own delays, is the latch bench (runs/latch-bench.md).
