@@ -7,31 +7,36 @@ drc off
 # A device is name, left, gate and right net, then its width and length
 # names. Neighbouring columns share their facing diffusion when every row
 # with a device on both sides carries one net there. The cell is mirrored
-# about the VSS source of MA4 and MB4: the grant inverters, the set and
-# reset nands and the two halves of the nand latch stand at equal places on
-# either side, and only the output and K inverters at the two ends differ.
-# Each pull-down is one diffusion from its grant to VSS, so TA, A, TB and B
-# stay bare, and the feet have no pmos above them.
+# about F, the shared diffusion of MA4 and MB4: the grant inverters, the set
+# and reset nands and the two halves of the nand latch stand at equal places
+# on either side, and only the output and K inverters at the two ends
+# differ. Both pull-downs are one diffusion from grant to grant, so A, F
+# and B stay bare.
 set columns {
     {{MOP Q QN VDD latch_logic_wp latch_l}     {MON Q QN VSS latch_logic_wn latch_l}}
     {{MLP2 VDD QN QI latch_logic_wp latch_l}   {MLN2 VSS QN XL latch_logic_wn latch_l}}
     {{MLP1 QI SN VDD latch_logic_wp latch_l}   {MLN1 XL SN QI latch_logic_wn latch_l}}
-    {{MSP2 VDD K SN latch_logic_wp latch_l}    {MSN1 SN K XS latch_logic_wn latch_l}}
-    {{MSP1 SN H1 VDD latch_logic_wp latch_l}   {MSN2 XS H1 VSS latch_logic_wn latch_l}}
+    {{MSP2 VDD K SN latch_logic_wp latch_l}    {MSN2 VSS K XS latch_logic_wn latch_l}}
+    {{MSP1 SN H1 VDD latch_logic_wp latch_l}   {MSN1 XS H1 SN latch_logic_wn latch_l}}
     {{MH1P H1 G1 VDD latch_logic_wp latch_l}   {MH1N H1 G1 VSS latch_logic_wn latch_l}}
-    {{MA1 VDD C G1 latch_in_wp latch_l}        {MA3 G1 C TA latch_in_wn latch_l}}
-    {-                                         {MFA TA KB A latch_foot_w latch_l}}
-    {{MA2 G1 G2 VDD latch_cross_wp latch_l}    {MA4 A G2 VSS latch_cross_wn latch_l}}
-    {{MB2 VDD G1 G2 latch_cross_wp latch_l}    {MB4 VSS G1 B latch_cross_wn latch_l}}
-    {-                                         {MFB B KB TB latch_foot_w latch_l}}
-    {{MB1 G2 D VDD latch_in_wp latch_l}        {MB3 TB D G2 latch_in_wn latch_l}}
+    {{MA1 VDD C G1 latch_in_wp latch_l}        {MA3 G1 C A latch_in_wn latch_l}}
+    {{MA2 G1 G2 VDD latch_cross_wp latch_l}    {MA4 A G2 F latch_cross_wn latch_l}}
+    {{MB2 VDD G1 G2 latch_cross_wp latch_l}    {MB4 F G1 B latch_cross_wn latch_l}}
+    {{MB1 G2 D VDD latch_in_wp latch_l}        {MB3 B D G2 latch_in_wn latch_l}}
     {{MH2P VDD G2 H2 latch_logic_wp latch_l}   {MH2N VSS G2 H2 latch_logic_wn latch_l}}
-    {{MRP1 VDD H2 RN latch_logic_wp latch_l}   {MRN2 VSS H2 XR latch_logic_wn latch_l}}
-    {{MRP2 RN K VDD latch_logic_wp latch_l}    {MRN1 XR K RN latch_logic_wn latch_l}}
+    {{MRP1 VDD H2 RN latch_logic_wp latch_l}   {MRN1 RN H2 XR latch_logic_wn latch_l}}
+    {{MRP2 RN K VDD latch_logic_wp latch_l}    {MRN2 XR K VSS latch_logic_wn latch_l}}
     {{MNP1 VDD RN QN latch_logic_wp latch_l}   {MNN1 QN RN XN latch_logic_wn latch_l}}
     {{MNP2 QN QI VDD latch_logic_wp latch_l}   {MNN2 XN QI VSS latch_logic_wn latch_l}}
     {{MKP VDD K KB latch_logic_wp latch_l}     {MKN VSS K KB latch_logic_wn latch_l}}
 }
+
+# The foot is drain, gate and source net, then its width and length names.
+# Its drain must be the bare diffusion on the axis. That diffusion runs on
+# below the nmos row as a tail, and the foot's gate crosses the tail
+# horizontally, so MA4 and MB4 reach F through the same diffusion and with
+# no metal. The gate is contacted at both ends on its own net's track.
+set foot {MF F KB VSS latch_foot_w latch_l}
 
 # Metal2 tracks from the VDD rail up, with pmos and nmos for the device rows.
 # The track next to a device row runs over its contacts, and the first and
@@ -65,9 +70,10 @@ set matched_pairs {{G1 G2} {H1 H2} {C D} {SN RN}}
 set crossed {MB2 MA2}
 set jog_gap 0.45
 
-# KB comes from the K inverter on metal3 to the midpoint between the feet
-# and spreads to both on its own track, so that the feet turn off together.
-set centre_fed {KB {MFA MFB}}
+# The foot's gate net comes from its driver on metal3 and drops onto its
+# track on the axis, so that no metal2 of it runs beside one side of the
+# arbiter only.
+set feed_step 0.35
 
 # contacts stand off the gate, so that a gate's strap and via fit between
 # the two contact columns of its device
@@ -76,14 +82,14 @@ set track_pitch 0.56
 set pad_half 0.15
 set track_half 0.10
 set contact_gap 0.31
+set poly_space 0.18
+set poly_act_space 0.07
 
-foreach column $columns {
-    foreach device $column {
-        if {$device eq "-"} continue
-        foreach name [lrange $device 4 5] {
-            if {![info exists $name]} {
-                error "$sizing_file does not set $name"
-            }
+foreach device [concat {*}$columns [list $foot]] {
+    if {$device eq "-"} continue
+    foreach name [lrange $device 4 5] {
+        if {![info exists $name]} {
+            error "$sizing_file does not set $name"
         }
     }
 }
@@ -139,6 +145,7 @@ if {$shift_x > 0} {
         list $column [expr {$left + $shift_x}] [expr {$gate + $shift_x}] [expr {$right + $shift_x}] $length
     }]
     set cell_x1 [expr {$cell_x1 + $shift_x}]
+    set axis [expr {$axis + $shift_x}]
 } else {
     set cell_x1 [expr {$cell_x1 - $shift_x}]
 }
@@ -184,6 +191,49 @@ foreach key [array names slot_net] {
     if {[string match n,* $key]} { set n_h [expr {max($n_h, $slot_w($key))}] }
 }
 
+# The foot's drain must be one bare nmos slot on the axis, and its tail
+# must clear the neighbouring gates by the poly to diffusion space.
+lassign $foot foot_name foot_drain foot_gate foot_source foot_w_name foot_l_name
+set foot_w [set $foot_w_name]
+set foot_l [set $foot_l_name]
+set foot_slots {}
+foreach key [array names slot_net] {
+    if {$slot_net($key) eq $foot_drain} { lappend foot_slots $key }
+}
+if {[llength $foot_slots] != 1 || ![string match n,* [lindex $foot_slots 0]]} {
+    error "$foot_name needs its drain $foot_drain on one nmos slot, not on [llength $foot_slots] slots"
+}
+if {[contacted [lindex $foot_slots 0]]} {
+    error "$foot_drain has terminals beside its slot, so $foot_name cannot take it bare"
+}
+set foot_x [expr {[lindex [split [lindex $foot_slots 0] ,] 1] + $rule(cont) / 2.0}]
+if {abs($foot_x - $axis) > 1e-3} {
+    error "$foot_name lies [format %.3f [expr {$foot_x - $axis}]] um off the axis"
+}
+set foot_room [expr {2 * ($gate_gap - $poly_act_space) + $rule(cont)}]
+if {$foot_w > $foot_room + 1e-6} {
+    error "$foot_name is [format %.3f $foot_w] um wide and the slot of $foot_drain leaves [format %.3f $foot_room] um"
+}
+if {$foot_w < $contact_w - 1e-6} {
+    error "$foot_name is [format %.3f $foot_w] um wide, narrower than its source contact of [format %.3f $contact_w] um"
+}
+
+# track of each net
+array set track_of {}
+set index 0
+foreach entry $tracks {
+    if {$entry ni {pmos nmos}} {
+        foreach net $entry {
+            if {[info exists track_of($net)]} {
+                error "net $net has two tracks"
+            } else {
+                set track_of($net) $index
+            }
+        }
+    }
+    incr index
+}
+
 # row heights
 set p_index [lsearch -exact $tracks pmos]
 set n_index [lsearch -exact $tracks nmos]
@@ -201,29 +251,28 @@ set n_bottom [expr {$pc_n_y + $contact_gap}]
 set rail_half 0.22
 set clear [expr {$pad_half + $rule(m1_space) + $rail_half}]
 set vdd_y [expr {min($p_top - $p_h - 0.50, [lindex $row_y 0] - $clear)}]
-set vss_y [expr {max($n_bottom + $n_h + 0.50, [lindex $row_y end] + $clear)}]
+
+# The foot's gate lies on its net's track where the gate poly of the slot's
+# neighbours leaves room, else just below them. The tail ends past the
+# source contact and keeps diffusion space from the substrate ties.
+if {![info exists track_of($foot_gate)]} {
+    error "net $foot_gate has no track"
+}
+set foot_pad_half [expr {max($foot_l / 2.0, $rule(cont) / 2.0 + $rule(cont_encl))}]
+set foot_gate_y [expr {$n_bottom + $slot_w([lindex $foot_slots 0]) + $rule(poly_ext) + $poly_space + $foot_pad_half}]
+set foot_gate_y [expr {max($foot_gate_y, [lindex $row_y $track_of($foot_gate)])}]
+set foot_contact_y [expr {$foot_gate_y + $foot_l / 2.0 + $rule(cont_gate)}]
+set foot_end [expr {$foot_contact_y + $rule(cont) + $rule(cont_encl)}]
+
+set vss_y [expr {max($n_bottom + $n_h + 0.50, [lindex $row_y end] + $clear, $foot_end + $rule(act_space) + 0.15)}]
 
 # the VDD rail sits 0.46 um above the cell's lower edge
 set shift [expr {0.46 - $vdd_y}]
-foreach name {pc_p_y pc_n_y p_top n_bottom vdd_y vss_y} {
+foreach name {pc_p_y pc_n_y p_top n_bottom vdd_y vss_y foot_gate_y foot_contact_y foot_end} {
     set $name [expr {[set $name] + $shift}]
 }
 set row_y [lmap y $row_y {expr {$y + $shift}}]
 
-array set track_of {}
-set index 0
-foreach entry $tracks {
-    if {$entry ni {pmos nmos}} {
-        foreach net $entry {
-            if {[info exists track_of($net)]} {
-                error "net $net has two tracks"
-            } else {
-                set track_of($net) $index
-            }
-        }
-    }
-    incr index
-}
 proc track_y {net} {
     global track_of row_y
     if {![info exists track_of($net)]} {
@@ -339,7 +388,6 @@ proc contact_row {column} {
 # channels and gates
 set p_left ""
 set p_right 0
-array set feet {}
 foreach entry $placed {
     lassign $entry column left column_gate right column_length
     set shared [shared_gate $column]
@@ -406,11 +454,34 @@ foreach entry $placed {
             error "$name has its gate on $gate_net, which has no track"
         }
         to_track $gate_net $cut_x $pc_y
-        if {[dict exists $centre_fed $gate_net] && $name in [dict get $centre_fed $gate_net]} {
-            set feet($name) [list [expr {$cut_x + $rule(cont) / 2.0}] [expr {abs([track_y $gate_net] - $pc_y)}]]
-        }
     }
 }
+
+# foot tail, gate and source
+set x0 [expr {$foot_x - $foot_w / 2.0}]
+set x1 [expr {$foot_x + $foot_w / 2.0}]
+rect ndiff $x0 $n_bottom $x1 $foot_end
+
+# a narrow foot takes its gate contacts further out, so that their via pads
+# clear the source strap
+set cut_offset [expr {max($foot_w / 2.0 + $rule(cont_act), $rule(m1_space) + $pad_half)}]
+set cut_left [expr {$foot_x - $cut_offset - $rule(cont)}]
+set cut_right [expr {$foot_x + $cut_offset}]
+rect poly [expr {$cut_left - $rule(cont_encl)}] [expr {$foot_gate_y - $foot_l / 2.0}] [expr {$cut_right + $rule(cont) + $rule(cont_encl)}] [expr {$foot_gate_y + $foot_l / 2.0}]
+set foot_contacts {}
+foreach cut_x [list $cut_left $cut_right] {
+    poly_contact $cut_x [expr {$foot_gate_y - $rule(cont) / 2.0}]
+    claim $foot_gate $cut_x [expr {$foot_gate_y - 0.13}] [expr {$foot_gate_y + 0.13}]
+    to_track $foot_gate $cut_x $foot_gate_y
+    lappend foot_contacts [list [expr {$cut_x + $rule(cont) / 2.0}] [expr {abs([track_y $foot_gate] - $foot_gate_y)}]]
+}
+
+# source, one cut on the axis
+if {$foot_source ne "VSS"} {
+    error "$foot_name has its source on $foot_source, not on VSS"
+}
+diff_contact ndc [expr {$foot_x - $rule(cont) / 2.0}] $foot_contact_y [expr {$foot_contact_y + $rule(cont)}]
+strap VSS [expr {$foot_x - $rule(cont) / 2.0}] [expr {$foot_contact_y - $rule(m1_ext)}] [expr {$vss_y + $rail_half}]
 
 # Crossed gates and their jogs. A jog must merge with the via pad on its
 # drain strap or clear it by metal1 space.
@@ -483,58 +554,47 @@ foreach net [array names reach] {
     if {![info exists metal1_um($net)]} { set metal1_um($net) 0.0 }
 }
 
-# A centre-fed net keeps the track between its feet. Its driver gets a
-# piece of the same track that ends in a via2 one pad from the driver's via,
-# and metal3 joins that via2 to one at the midpoint of the feet.
-set feed_step 0.35
+# The foot's gate net keeps its track between the foot's two gate
+# contacts. Its driver gets a piece of the same track that ends in a via2
+# feed_step from the driver's nearest via, and metal3 joins that via2 to one
+# on the axis.
 set via2_half 0.20
 array set driver_span {}
-array set feed_um {}
-foreach {net names} $centre_fed {
-    if {[llength $names] < 2} {
-        error "$net is centre-fed and needs two feet, not [llength $names]"
-    }
-    foreach name $names {
-        if {![info exists feet($name)]} {
-            error "$name has no gate on $net"
-        }
-    }
-    set foot_xs [lsort -real [lmap name $names {lindex $feet($name) 0}]]
-    set driver_xs {}
-    foreach x $reach($net) {
-        set foot 0
-        foreach foot_x $foot_xs {
-            if {abs($x - $foot_x) < 1e-6} { set foot 1 }
-        }
-        if {!$foot} { lappend driver_xs $x }
-    }
-    set driver_xs [lsort -real -unique $driver_xs]
-    if {$driver_xs eq ""} {
-        error "$net has no driver apart from its feet"
-    }
-    set first [lindex $foot_xs 0]
-    set last [lindex $foot_xs end]
-    set middle [expr {($first + $last) / 2.0}]
-    if {[lindex $driver_xs 0] > $last} {
-        set drop [expr {[lindex $driver_xs 0] - $feed_step}]
-        set driver_span($net) [list [expr {$drop - $via2_half}] [expr {[lindex $driver_xs end] + $pad_half}]]
-    } elseif {[lindex $driver_xs end] < $first} {
-        set drop [expr {[lindex $driver_xs end] + $feed_step}]
-        set driver_span($net) [list [expr {[lindex $driver_xs 0] - $pad_half}] [expr {$drop + $via2_half}]]
-    } else {
-        error "the driver of $net lies between its feet"
-    }
-    set span($net) [list [expr {$first - $pad_half}] [expr {$last + $pad_half}]]
+set net $foot_gate
+set contact_xs [lmap contact $foot_contacts {lindex $contact 0}]
+set first [lindex $contact_xs 0]
+set last [lindex $contact_xs end]
+set driver_xs {}
+foreach x $reach($net) {
+    if {abs($x - $first) > 1e-6 && abs($x - $last) > 1e-6} { lappend driver_xs $x }
+}
+set driver_xs [lsort -real -unique $driver_xs]
+if {$driver_xs eq ""} {
+    error "$net has no driver apart from $foot_name"
+}
+if {[lindex $driver_xs 0] > $last} {
+    set drop [expr {[lindex $driver_xs 0] - $feed_step}]
+    set driver_span($net) [list [expr {$drop - $via2_half}] [expr {[lindex $driver_xs end] + $pad_half}]]
+} elseif {[lindex $driver_xs end] < $first} {
+    set drop [expr {[lindex $driver_xs end] + $feed_step}]
+    set driver_span($net) [list [expr {[lindex $driver_xs 0] - $pad_half}] [expr {$drop + $via2_half}]]
+} else {
+    error "the driver of $net lies under $foot_name"
+}
+set span($net) [list [expr {$first - $pad_half}] [expr {$last + $pad_half}]]
+set y [track_y $net]
+via2 $foot_x $y
+via2 $drop $y
 
-    set y [track_y $net]
-    via2 $middle $y
-    via2 $drop $y
-    rect metal3 $middle [expr {$y - $track_half}] $drop [expr {$y + $track_half}]
-    add_length $net metal3 [expr {abs($drop - $middle)}]
-    foreach name $names {
-        lassign $feet($name) x strap
-        set feed_um($net,$name) [list $strap [expr {$feed_step + abs($x - $middle)}] [expr {abs($drop - $middle)}]]
-    }
+# metal2 at via2 pad height between the gate contacts leaves no notch
+# between their pads and the via2 pad
+rect metal2 [expr {$first - $pad_half}] [expr {$y - $via2_half}] [expr {$last + $pad_half}] [expr {$y + $via2_half}]
+rect metal3 $foot_x [expr {$y - $track_half}] $drop [expr {$y + $track_half}]
+add_length $net metal3 [expr {abs($drop - $foot_x)}]
+set feed_um {}
+foreach contact $foot_contacts {
+    lassign $contact x strap
+    lappend feed_um [list $strap [expr {abs($x - $foot_x)}]]
 }
 
 # metal2 pieces of a net, each with its name
@@ -616,10 +676,9 @@ foreach pair $matched_pairs {
         puts [format "equal metal %s: metal1 %.3f um, metal2 %.3f um" $net $metal1_um($net) $metal2_um($net)]
     }
 }
-foreach {net names} $centre_fed {
-    foreach name $names {
-        puts [format "feed %s to %s: metal1 %.3f um, metal2 %.3f um, metal3 %.3f um" $net $name {*}$feed_um($net,$name)]
-    }
+puts [format "foot %s: drain %s bare on the axis, %.3f um off" $foot_name $foot_drain [expr {abs($foot_x - $axis)}]]
+foreach contact $feed_um side {left right} {
+    puts [format "feed %s to the %s gate contact of %s: metal1 %.3f um, metal2 %.3f um, metal3 %.3f um" $foot_gate $side $foot_name {*}$contact [expr {abs($drop - $foot_x)}]]
 }
 
 # a pin that would leave a notch short of metal2 space before its nearest

@@ -99,20 +99,29 @@ proc matched_metal {log} {
     return $metal
 }
 
-# metal of each feed of a centre-fed net from the log, as a dict from the
-# foot to its metal1, metal2 and metal3
+# metal of the feed to each gate contact of the foot from the log, as a
+# dict from the side to its metal1, metal2 and metal3
 proc feed_metal {log} {
     set metal {}
-    foreach {-> net foot metal1 metal2 metal3} [regexp -all -inline {feed (\S+) to (\S+): metal1 ([0-9.]+) um, metal2 ([0-9.]+) um, metal3 ([0-9.]+) um} $log] {
-        dict set metal $foot [list $metal1 $metal2 $metal3]
+    foreach {-> net side foot metal1 metal2 metal3} [regexp -all -inline {feed (\S+) to the (\S+) gate contact of (\S+): metal1 ([0-9.]+) um, metal2 ([0-9.]+) um, metal3 ([0-9.]+) um} $log] {
+        dict set metal $side [list $metal1 $metal2 $metal3]
     }
     return $metal
 }
 
-# whether every foot has the same feed, with the count of feet
+# whether both gate contacts of the foot have the same feed, with the count
+# of contacts
 proc feeds_equal {log} {
     set feeds [dict values [feed_metal $log]]
     list [llength $feeds] [expr {[llength [lsort -unique $feeds]] == 1}]
+}
+
+# distance of the foot's drain from the axis
+proc foot_offset {log} {
+    if {![regexp {foot \S+: drain \S+ bare on the axis, ([0-9.]+) um off} $log -> offset]} {
+        return none
+    }
+    return $offset
 }
 
 proc cell_size {log} {
@@ -142,10 +151,10 @@ test layout-sizing-incomplete "a generator that stops on a missing size fails th
     rebuild_with [file join $root tests cases sizing no_unit_w.tcl]
 } -result {1 0}
 
-test layout-latch-matched "the latch is clean in Magic, every matched pair carries equal metal and both feet get equal feeds" -body {
+test layout-latch-matched "the latch is clean in Magic, every matched pair carries equal metal, the foot sits on the axis and both its gate contacts get equal feeds" -body {
     lassign [latch_with] status built log
-    list $status $built [drc_count $log] [pairs_equal [matched_metal $log] {{G1 G2} {H1 H2} {C D} {SN RN}}] [feeds_equal $log]
-} -result {0 1 0 {G1 G2 1 H1 H2 1 C D 1 SN RN 1} {2 1}}
+    list $status $built [drc_count $log] [pairs_equal [matched_metal $log] {{G1 G2} {H1 H2} {C D} {SN RN}}] [foot_offset $log] [feeds_equal $log]
+} -result {0 1 0 {G1 G2 1 H1 H2 1 C D 1 SN RN 1} 0.000 {2 1}}
 
 test layout-latch-pair-order "the shorter net of a pair is lengthened in either order of the pair" -body {
     lassign [latch_with -sizing long_gate.tcl columns_mb3_long.tcl] status built log
@@ -162,7 +171,7 @@ test layout-latch-space-limit "two nets exactly metal2 space apart may share a t
 
 test layout-latch-space-past "two nets 5 nm closer than metal2 space on one track fail the build" -body {
     lassign [latch_with tracks_shared.tcl space_past.tcl] status built log
-    list $status $built [regexp {H2 and RN share a track 0.205 um apart} $log]
+    list $status $built [regexp {Q and QN share a track 0.205 um apart} $log]
 } -result {1 0 1}
 
 test layout-latch-room-limit "a shorter track with just the room to match is lengthened" -body {
@@ -172,7 +181,7 @@ test layout-latch-room-limit "a shorter track with just the room to match is len
 
 test layout-latch-room-past "a shorter track 5 nm short of the room to match fails the build" -body {
     lassign [latch_with -sizing long_room_past.tcl columns_mb3_long.tcl] status built log
-    list $status $built [regexp {G1 would need 1.34 um more track to match G1 G2, and its track has no room} $log]
+    list $status $built [regexp {G1 would need 1.28 um more track to match G1 G2, and its track has no room} $log]
 } -result {1 0 1}
 
 test layout-latch-no-track "a net with no track fails the build" -body {
@@ -180,31 +189,83 @@ test layout-latch-no-track "a net with no track fails the build" -body {
     list $status $built [regexp {net KB has no track} $log]
 } -result {1 0 1}
 
-test layout-latch-feed-order "the feed meets the feet at their midpoint in either order of the feet" -body {
+test layout-latch-feed-sides "a driver on either side of the foot gives it the same feed" -body {
     lassign [latch_with] status built log
     set committed [feed_metal $log]
-    lassign [latch_with feed_reversed.tcl] status built log
-    list $status [feeds_equal $log] [expr {[dict get $committed MFA] eq [dict get [feed_metal $log] MFA]}]
-} -result {0 {2 1} 1}
+    lassign [latch_with columns_ends_swapped.tcl ports_k_left.tcl ports_q_right.tcl] status built log
+    list $status [drc_count $log] [feeds_equal $log] [expr {[dict get $committed left] eq [dict get [feed_metal $log] right]}]
+} -result {0 0 {2 1} 1}
 
-test layout-latch-feed-limit "a feed that ends exactly metal2 space from the feet's track is drawn" -body {
+test layout-latch-feed-limit "a feed that ends exactly metal2 space from the foot's piece of track is drawn" -body {
     lassign [latch_with feed_limit.tcl] status built log
     list $status $built [drc_count $log] [feeds_equal $log]
 } -result {0 1 0 {2 1}}
 
-test layout-latch-feed-past "a feed 5 nm closer than metal2 space to the feet's track fails the build" -body {
+test layout-latch-feed-past "a feed 5 nm closer than metal2 space to the foot's piece of track fails the build" -body {
     lassign [latch_with feed_past.tcl] status built log
     list $status $built [regexp {KB and the feed of KB share a track 0.205 um apart} $log]
 } -result {1 0 1}
 
-test layout-latch-feed-no-gate "a foot whose gate is not on the centre-fed net fails the build" -body {
-    lassign [latch_with feed_no_gate.tcl] status built log
-    list $status $built [regexp {MKP has no gate on KB} $log]
+test layout-latch-foot-wide-limit "a foot exactly as wide as its slot leaves beside the neighbouring gates is drawn clean" -body {
+    lassign [latch_with -sizing foot_wide_limit.tcl] status built log
+    list $status $built [drc_count $log] [foot_offset $log]
+} -result {0 1 0 0.000}
+
+test layout-latch-foot-wide-past "a foot 5 nm wider than its slot leaves fails the build" -body {
+    lassign [latch_with -sizing foot_wide_past.tcl] status built log
+    list $status $built [regexp {MF is 0.625 um wide and the slot of F leaves 0.620 um} $log]
 } -result {1 0 1}
 
-test layout-latch-feed-one-foot "a centre-fed net with one foot fails the build" -body {
-    lassign [latch_with feed_one_foot.tcl] status built log
-    list $status $built [regexp {KB is centre-fed and needs two feet, not 1} $log]
+test layout-latch-foot-narrow-limit "a foot exactly as wide as its source contact is drawn clean" -body {
+    lassign [latch_with -sizing foot_narrow_limit.tcl] status built log
+    list $status $built [drc_count $log] [feeds_equal $log]
+} -result {0 1 0 {2 1}}
+
+test layout-latch-foot-narrow-past "a foot 5 nm narrower than its source contact fails the build" -body {
+    lassign [latch_with -sizing foot_narrow_past.tcl] status built log
+    list $status $built [regexp {MF is 0.295 um wide, narrower than its source contact of 0.300 um} $log]
+} -result {1 0 1}
+
+test layout-latch-foot-on-track "a foot gate that just fits on its track and one pushed 5 nm below it by wider neighbours are both drawn clean" -body {
+    lassign [latch_with -sizing cross_wide_limit.tcl] status built log
+    set on [list $status $built [drc_count $log] [feeds_equal $log] [lindex [dict get [feed_metal $log] left] 0]]
+    lassign [latch_with -sizing cross_wide_past.tcl] status built log
+    list $on [list $status $built [drc_count $log] [feeds_equal $log] [lindex [dict get [feed_metal $log] left] 0]]
+} -result {{0 1 0 {2 1} 0.000} {0 1 0 {2 1} 0.005}}
+
+test layout-latch-foot-off-axis "a foot whose drain is not on the axis fails the build" -body {
+    lassign [latch_with foot_off_axis.tcl] status built log
+    list $status $built [regexp {MF lies -0.890 um off the axis} $log]
+} -result {1 0 1}
+
+test layout-latch-foot-two-slots "a foot whose drain net lies on two slots fails the build" -body {
+    lassign [latch_with foot_two_slots.tcl] status built log
+    list $status $built [regexp {MF needs its drain G1 on one nmos slot, not on 2 slots} $log]
+} -result {1 0 1}
+
+test layout-latch-foot-contacted "a foot whose drain net is also a gate fails the build" -body {
+    lassign [latch_with columns_gate_on_foot.tcl] status built log
+    list $status $built [regexp {F has terminals beside its slot, so MF cannot take it bare} $log]
+} -result {1 0 1}
+
+test layout-latch-foot-source "a foot with its source off VSS fails the build" -body {
+    lassign [latch_with foot_source_vdd.tcl] status built log
+    list $status $built [regexp {MF has its source on VDD, not on VSS} $log]
+} -result {1 0 1}
+
+test layout-latch-foot-size-missing "a foot that names a width the sizing file does not set fails the build" -body {
+    lassign [latch_with foot_missing_size.tcl] status built log
+    list $status $built [regexp {does not set latch_foot_long_w} $log]
+} -result {1 0 1}
+
+test layout-latch-foot-gate-crossing "a foot gate net with terminals on both sides of the foot fails the build" -body {
+    lassign [latch_with foot_gate_crossing.tcl] status built log
+    list $status $built [regexp {the driver of QN lies under MF} $log]
+} -result {1 0 1}
+
+test layout-latch-foot-gate-alone "a foot gate net with no driver fails the build" -body {
+    lassign [latch_with tracks_foot_alone.tcl foot_gate_alone.tcl] status built log
+    list $status $built [regexp {FG has no driver apart from MF} $log]
 } -result {1 0 1}
 
 test layout-latch-jog-limit "jogs exactly metal1 space from the via pads are drawn clean" -body {
@@ -237,10 +298,10 @@ test layout-latch-crossed-no-drain "a crossed gate whose net has no drain fails 
     list $status $built [regexp {MA1 has no drain of C to jog to} $log]
 } -result {1 0 1}
 
-test layout-latch-long-input "MB3 alone at 0.72 um is drawn clean, with equal metal on every pair and equal feeds" -body {
+test layout-latch-long-input "MB3 alone at 0.72 um is drawn clean, with equal metal on every pair, the foot on the axis and equal feeds" -body {
     lassign [latch_with -sizing long_gate.tcl columns_mb3_long.tcl] status built log
-    list $status $built [drc_count $log] [pairs_equal [matched_metal $log] {{G1 G2} {H1 H2} {C D} {SN RN}}] [feeds_equal $log]
-} -result {0 1 0 {G1 G2 1 H1 H2 1 C D 1 SN RN 1} {2 1}}
+    list $status $built [drc_count $log] [pairs_equal [matched_metal $log] {{G1 G2} {H1 H2} {C D} {SN RN}}] [foot_offset $log] [feeds_equal $log]
+} -result {0 1 0 {G1 G2 1 H1 H2 1 C D 1 SN RN 1} 0.000 {2 1}}
 
 test layout-latch-long-row "a column takes its longer gate from either row, so a long pmos or a long nmos widens the cell alike" -body {
     lassign [latch_with] status built log

@@ -1,1 +1,1 @@
-set crossed {MB2 MA1}
+set crossed {MA1 MB1}

@@ -1,1 +1,1 @@
-set feed_step 7.645
+set feed_step 7.62

@@ -1,1 +1,1 @@
-set feed_step 7.65
+set feed_step 7.625

@@ -1,1 +1,1 @@
-set latch_long_l 1.465
+set latch_long_l 1.40

@@ -1,1 +1,1 @@
-set latch_long_l 1.47
+set latch_long_l 1.405

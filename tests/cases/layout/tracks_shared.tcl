@@ -1,12 +1,12 @@
 set tracks {
     {C D}
     pmos
-    {H1 H2 RN}
-    {SN G1 G2}
+    {H1 H2}
+    {SN G1 G2 RN}
     {}
     nmos
-    {Q K}
-    QN
+    {Q QN}
+    K
     KB
     QI
 }

@@ -1,1 +1,0 @@
-set centre_fed {KB {MFB MFA}}

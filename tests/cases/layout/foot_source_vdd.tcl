@@ -1,0 +1,1 @@
+set foot {MF F KB VDD latch_foot_w latch_l}

@@ -1,0 +1,1 @@
+set latch_foot_w 0.625

@@ -1,0 +1,1 @@
+set ports_left {C K}

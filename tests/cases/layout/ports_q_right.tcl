@@ -1,0 +1,1 @@
+set ports_right {D Q}

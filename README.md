@@ -27,11 +27,12 @@ make test   # unit tests, the short proving runs, the latch bench, every netlist
 | signoff | `signoff run signoff/tdc16.toml` |
 | trim-plot | build/plots/trim_skew.png and build/plots/trim_skew.svg, the stage skew against code at every corner of signoff/tdc16.limits.toml with the lsb_ps of spec/tdc16.spec, from the trim tables of the last sign-off run (see Benches) |
 | hand-step | the delay slope on the clock element's inner node and the unit threshold for the hand check in runs/hand-step.md |
-| latch-hold | Q of tdc_latch alone at tt after its clock falls and after a narrow data pulse, for runs/latch-hold.md |
+| latch-hold | Q of tdc_latch alone at tt, with K 130 ps behind C: after C and K fall with D high, after a data pulse that ends after K rises and after one that ends before it, for runs/latch-hold.md |
 | widen-check | the widening of one stage at tt and code 16 from benches/widen_check.sp, held within 10 % of widen_min_ps in the last sign-off run's trim post.log, for runs/widen-check.md |
 | latch-bench | the latch bench at every corner of signoff/tdc16.limits.toml, in build/latch_bench, then the memory and energy searches, in build/latch_bench/memory; `make test` runs it |
 | latch-bench LATCH_NETLIST=FILE LATCH_RUNS=FOLDER | the same with another latch netlist, into another folder |
-| latch-extracted | the latch extracted by `signoff extract` into build/latch_extracted, and the memory searches at tt on it, beside the schematic stage, for runs/latch-memory.md; it prints the thresholds and then fails on the energy, because the extracted latch draws more than the 20 fJ that the specification holds at schematic level |
+| latch-extracted | the latch extracted by `signoff extract` into build/latch_extracted, and the memory searches at tt on it, beside the schematic stage, for runs/latch-memory.md; it prints the thresholds and fails when the extracted latch draws more than the 25 fJ that the specification holds at schematic level |
+| latch-resolution | benches/latch_resolution.tcl in build/latch_resolution: the latch's threshold in the stage bench at ss_cold, tt and ff_hot, its grants and Q 10, 1 and 0.1 ps either side, the free arbiter's balance and time constant, and the threshold shift of a longer data-side input nmos at tt, for runs/latch-resolution.md; not run by `make test` |
 
 ## Tools
 
@@ -88,7 +89,7 @@ The grants drive two equal minimum inverters (H1, H2). On the rising edge of K t
 | Q | out | 1 when C rose before D, taken on the rising edge of K and held until K rises again |
 | VDD, VSS | supply | 1.2 V nominal |
 
-The layout places each pmos under its nmos in one column, and neighbouring columns share their facing diffusion where every row carries one net there, so the series nodes of the nor gates (S1, R1) are bare diffusion. The sense amplifier is mirrored about the bridge: on each side the cross-coupled nmos, the input device and the tail half share one diffusion, with the reset of the input drain right above it, and only the tail reset has no mirror. Metal2 tracks run above and below the device rows and between them. X1, X2 and T run over the nmos row, and DB lies next to T and away from D. VDD shields along OP and ON cost them more than the coupling that they stop, so the two run on tracks of their own without shields. The generator lengthens the shorter track of OP and ON, and of C and D, until both nets of a pair have the same metal, and prints the lengths. The cell is 19.56 x 7.94 um with the sizes of sizing/tdc16.tcl. The wiring capacitance of its nets and the extracted threshold are in runs/latch-memory.md. xschem/tdc_latch_sch.tcl types out the schematic from its device table, and `tclsh xschem/tdc_latch_sch.tcl > xschem/tdc_latch.sch` writes it again.
+The layout places each pmos over its nmos in one column, and neighbouring columns share their facing diffusion where every row carries one net there, so the series nodes of the NAND gates (A, B, XS, XR, XL, XN) are bare diffusion. The cell is mirrored about F. On each side the input nmos and the cross-coupled nmos form one diffusion from the grant to F, which the two cross-coupled nmos share, and the grant inverters, the set and reset NAND gates and the two halves of the NAND latch stand at mirrored places. Only the output inverter at the left end and the K inverter at the right end have no mirror. The diffusion of F runs on below the nmos row, and the foot MF is drawn across it with a horizontal gate, so MA4 and MB4 reach F through one diffusion and with no metal. KB comes from the K inverter on metal3 and drops onto the foot's gate on the axis, where the gate is contacted at both ends. Metal2 tracks run between the device rows and outside them. C enters at the left edge and D at the right edge on one track beside the VDD rail, Q leaves at the left edge and K enters at the right, and G1 and G2 share the track between the rows, each on its own side. The cross-coupled gates are contacted above and below that track and joined by metal1 jogs to the drains of their grants. The generator lengthens the shorter net of G1 and G2, H1 and H2, C and D, and SN and RN until both carry the same metal, and prints the lengths, the foot's distance from the axis and the feed of KB to both gate contacts. Every column is as long as its longest gate, and the cell widens on its shorter side to keep the axis in its middle, so a single device, such as the data-side input nmos of the latch_missized fault, can be drawn at another length. The cell is 18.80 x 5.70 um with the sizes of sizing/tdc16.tcl. The wiring capacitance of its nets and the extracted threshold are in runs/latch-memory.md. xschem/tdc_latch_sch.tcl types out the schematic from its device table, and `tclsh xschem/tdc_latch_sch.tcl > xschem/tdc_latch.sch` writes it again.
 
 ## Benches
 
@@ -97,39 +98,45 @@ The layout places each pmos under its nmos in one column, and neighbouring colum
 | trim | build/benches/trim.sp, written by benches/trim_deck.tcl from the sizing file with one enable source for every unit, post-processed by benches/trim_steps.tcl | step_min_ps, step_max_ps over every code of both banks, and widen_min_ps, the least of the data element's falling delay minus the clock element's rising delay over every code, with its code |
 | latch | build/latch_bench/CORNER/deck.sp, written and run by benches/latch_bench.tcl, checked by benches/latch_codes.tcl | the code of every reading of three conversions, the transitions and the latch offsets |
 
-The trim bench runs on the extracted stage cell, driven by a stage of its own and loaded by another stage and a latch on each node, at every corner of the specification. START is held high until both outputs have settled at either end of the code range, and every transient ends once both outputs have fallen back, so each code gives both rising delays and the data element's falling delay. No specification row names widen_min_ps yet. signoff prints it with the bench's other figures, and `make widen-check` compares its value at tt with a hand-written deck (runs/widen-check.md).
+The trim bench runs on the extracted stage cell, driven by a stage of its own and loaded by another stage and a latch on each node, at every corner of the specification. Each latch takes its capture clock from clock node k+2, so two more stages at code 0 with their data input at VSS follow the load, as the converter's two extra clock elements after its last stage, and the output of the stage under test also clocks the capture of a latch two stages back. START is held high until both outputs have settled at either end of the code range, and every transient ends once both outputs have fallen back, so each code gives both rising delays and the data element's falling delay. No specification row names widen_min_ps yet. signoff prints it with the bench's other figures, and `make widen-check` compares its value at tt with a hand-written deck (runs/widen-check.md).
 
 `make trim-plot` reduces the trim table of every corner (build/signoff/tdc16/spec/trim/CORNER/trim_steps.csv) to the stage skew, the clock element's delay minus the data element's, at every code from -trim_n to trim_n. The rows go to build/plots/trim_skew.csv, one a corner and code, and gnuplot draws them into build/plots/trim_skew.png and build/plots/trim_skew.svg with its script beside them. The corners are the [[corner]] entries of signoff/tdc16.limits.toml, and the LSB is the lsb_ps of spec/tdc16.spec, read by the tool's own spec reader. The LSB is drawn as a dashed line, and the code whose skew lies nearest it is ringed and labelled on each curve and printed for each corner, the lower code on a tie. A corner without its table, a garbled table, a spec without lsb_ps or a limits file that cannot be read stops the target with an error that names the file.
 
 ### Latch bench
 
-The latch bench holds Q of tdc_latch against the rule of design review cases DR-12 and DR-14: latch k keeps Q_k from its decision until the next rising edge of clock node k, whatever the order in which START and STOP fall. signoff runs no bench that no spec row names, so the bench is not in signoff/tdc16.toml. `make latch-bench` runs benches/latch_bench.tcl, which writes one deck for every corner of signoff/tdc16.limits.toml into a folder of its own under build/latch_bench, runs them through the sizing tool's runner (one ngspice thread each, as many at a time as CUSVERN_WORKERS gives, or else one a core) and checks every log with benches/latch_codes.tcl. The target fails on any failed case or measure.
+The latch bench holds Q of tdc_latch against the rule of design review cases DR-12, DR-14 and DR-37: latch k takes its decision on the rising edge of clock node k+2 and keeps Q_k until that node rises again, whatever the order in which START and STOP fall, and a STOP pulse that is still high at latch k when clock node k+2 rises is read as data first. signoff runs no bench that no spec row names, so the bench is not in signoff/tdc16.toml. `make latch-bench` runs benches/latch_bench.tcl, which writes one deck for every corner of signoff/tdc16.limits.toml into a folder of its own under build/latch_bench, runs them through the sizing tool's runner (one ngspice thread each, as many at a time as CUSVERN_WORKERS gives, or else one a core) and checks every log with benches/latch_codes.tcl. The target fails on any failed case or measure.
 
-The deck instantiates the schematic netlists of build/netlist. A driver stage takes START on its clock input and STOP on its data input, five tdc_stage cells follow it at clock code +6 (TC[0] to TC[5] at VSS, every other enable at VDD), and a latch sits on each of the six node pairs, from the driver's outputs (Q0) to the last stage's (Q5). The code is the count of ones. The starting sizes draw two alike elements and no skew units, so at code 0 a stage would be only 1 to 2 ps wide and the transitions of neighbouring latches cross, while at code +6 a stage is about one LSB wide at every corner (runs/trim.md).
+The deck instantiates the schematic netlists of build/netlist. A driver stage takes START on its clock input and STOP on its data input, five tdc_stage cells follow it at clock code +6 (TC[0] to TC[5] at VSS, every other enable at VDD), and two more tdc_stage cells, with the data input at VSS and every enable at VDD, carry the clock line on to nodes 6 and 7, as the converter's two extra clock elements do. A latch sits on each of the six node pairs, from the driver's outputs (Q0) to the last stage's (Q5), with K on clock node k+2. The latch is instantiated by port name, so an extracted netlist may order its ports in its own way. The code is the count of ones. The starting sizes draw two alike elements and no skew units, so at code 0 a stage would be only 1 to 2 ps wide and the transitions of neighbouring latches cross, while at code +6 a stage is about one LSB wide at every corner (runs/trim.md).
 
-Every conversion of the bench follows another one, and START rises 8 stage delays after the later of START and STOP fell at its source in the conversion before, plus the time that the slower of the two falling edges takes to reach the last node, because the skewed stages restore their lines several times more slowly than they convert. The deck runs as follows, with d the mean clock-element delay of the line, measured first.
+The deck runs as follows, with d the mean clock-element delay of the line, measured first.
 
 1. One transient with START and STOP together gives the rising and falling offset of every node from its source edge.
-2. The STOP delay at which each of Q1 to Q4 turns to 1 is found by bisection, from 0 to 3d, to 0.5 ps. Every transient holds a leading pulse of 2d on both lines and then the conversion, and narrows the bracket of all four latches. Q is read 12d after its clock node rises, against mid-supply, because the latch resolves a small input difference slowly against the fast converted edges of the skewed stages. A search that has not closed after 40 transients, or an end of the range that reads wrongly, stops the deck.
-3. One case transient holds the leading pulse and three conversions, each at a STOP delay midway between the transitions around its target code.
+2. The STOP delay at which each of Q1 to Q4 turns to 1 is found by bisection, from 0 to 3d, to 0.5 ps. Every transient holds one conversion from the operating point and narrows the bracket of all four latches. Q is read 4d after clock node k+2 rises, against mid-supply. A search that has not closed after 40 transients, or an end of the range that reads wrongly, stops the deck.
+3. The narrow STOP pulse of the pulse conversion is set from the offsets of step 1. For each latch k of data first in that conversion, the least source pulse whose falling edge reaches data node k after clock node k+2 has risen is the rising offset of clock node k+2 less the falling offset of data node k and the conversion's STOP delay. The narrowest pulse is the greatest of these, and the pulse runs one stage delay wider, or one stage delay wide where the narrowest lies below zero. The stage delay covers the clock inverter of the latch, which must turn the foot off before D falls, and the faster trailing edges of a narrow pulse.
+4. One case transient holds a leading pulse of 2d on both lines and then three conversions, each at a STOP delay midway between the transitions around its target code. START rises 8d after the later of START and STOP fell at its source in the conversion before, plus the time that the slower of the two falling edges takes to reach the last node, because the skewed stages restore their lines several times more slowly than they convert.
 
 | conversion | target code | START and STOP | Q read after |
 |---|---|---|---|
 | first | 2 | START falls after every decision, STOP once START has fallen at every node | the decision, START's fall, STOP's fall |
 | second | 4 | STOP falls after every decision, START once STOP has fallen at every node | the decision, STOP's fall, START's fall |
-| pulse | 3 | STOP ends at its source one stage delay after the read time of a decision, so its end reaches every latch after that latch's decision is read, and START falls after every decision | the decision, the pulse's end, START's fall |
+| pulse | 3 | STOP is the pulse of step 3, START falls after every decision | the decision, the pulse's end, START's fall |
 
-Each latch is read at its own node: 12d after its clock node rises for the decision, and 2d after a falling edge reaches its node for the later readings. The deck stops when the STOP pulse ends at any latch before its decision is read. benches/latch_codes.tcl reads Q as 1 above 0.8 VDD and as 0 below 0.2 VDD, and a reading between the two fails. It prints each reading's code as a figure (first_decided_code = 2) and fails a conversion whose decided code holds no ones or no zeros or is not its target, whose later readings differ from the decided bits, or whose decided bits repeat those of the conversion before. A missing, repeated or garbled line, or an error line of the deck, fails the check. The run of every corner is recorded in runs/latch-bench.md.
+Each latch is read at its own nodes: 4d after clock node k+2 rises for the decision, 2d after START's fall reaches clock node k+2 and 2d after STOP's fall reaches data node k. benches/latch_codes.tcl reads Q as 1 above 0.8 VDD and as 0 below 0.2 VDD, and a reading between the two fails. It prints each reading's code as a figure (first_decided_code = 2) and fails a conversion whose decided code holds no ones or no zeros or is not its target, whose later readings differ from the decided bits, or whose decided bits repeat those of the conversion before.
 
-`make latch-bench` then runs benches/latch_memory.tcl, which measures the latch's memory and the energy of a decision, one run folder a search under build/latch_bench/memory. A driver stage at code 0 gives one latch real line edges, and a second stage loads both nodes. The latch has a supply of its own. In each search a leading conversion, with STOP 200 ps ahead of START (it decides 0) or behind it (it decides 1), is followed by the searched conversion, whose START rises 1 ns (run) or 1 us (pause) after the later source of the leading one fell. The STOP delay of the searched conversion is bisected 13 times from -200 to 200 ps, with Q read 1.2 ns after its START edge. Its threshold is the arrival of the data edge behind the clock edge at the latch's pins, at their mid-supply crossings, midway between the two transients that close the bracket, so a change of the driver's own delay after the leading conversion is left out. ngspice prints a vector into a string with six digits and keeps seven in a measure, so the source edges reach alter as vectors and the lag is measured as one interval, not as two times 1 us into the transient. A source that nothing reads puts a time point every 2 ps from the searched START edge until Q is read, and the step is free elsewhere.
+The deck reads the grant nodes of every latch (G1 and G2 of the instance) at the mid-supply crossing of its K in every conversion. Grants closer than 0.6 VDD are a decision at balance, and because every input lies half a code from the transitions, one fails its conversion. The losing grant stays at about VDD, so the fraction puts the winning grant at or below 0.4 VDD, past the switching point of the grant inverters, 0.44 to 0.51 VDD over the corners (runs/latch-bench.md). The deck also prints, for every latch of data first in the pulse conversion, the least pulse width of step 3 and the time from the rise of clock node k+2 to the fall of data node k. A pulse that ends at such a latch before its capture edge, a pulse narrower than the narrowest and the margin, or a narrowest that is not the greatest least width fails the pulse conversion. A missing, repeated or garbled line, or an error line of the deck, fails the check. The run of every corner is recorded in runs/latch-bench.md.
+
+`make latch-bench` then runs benches/latch_memory.tcl, which measures the latch's memory and the energy of a decision, one run folder a search under build/latch_bench/memory. A driver stage at code 0 gives one latch real line edges, a second stage loads both nodes, and two clock elements after it, data input at VSS, give K, clock node k+2. The latch has a supply of its own. In each search a leading conversion, with STOP 200 ps ahead of START (it decides 0) or behind it (it decides 1), is followed by the searched conversion, whose START rises 1 ns (run) or 1 us (pause) after the later source of the leading one fell. The STOP delay of the searched conversion is bisected 13 times from -200 to 200 ps, with Q read 800 ps after its START edge. Its threshold is the arrival of the data edge behind the clock edge at the latch's pins, at their mid-supply crossings, midway between the two transients that close the bracket, so a change of the driver's own delay after the leading conversion is left out. ngspice prints a vector into a string with six digits and keeps seven in a measure, so the source edges reach alter as vectors and the lag is measured as one interval, not as two times 1 us into the transient. A source that nothing reads puts a time point every 4 ps from the searched START edge until Q is read, another one every 20 ps over the energy window, and the step is free elsewhere.
+
+The energy of a decision is the charge drawn from the latch's supply, times VDD, over a window that opens 100 ps before the first rising edge of the searched conversion at the latch's pins (C or D) and ends 2.5 ns after the later source fell. A transient whose C, D or K falls less than 1.25 ns before the window ends stops the search, so the window holds both rising edges, the capture edge and the reset of the arbiter after K falls.
 
 | figure | meaning | limit |
 |---|---|---|
 | memory_ps | the greatest less the least of the four thresholds (run_0, run_1, pause_0, pause_1) | 0.5 ps at every corner of the limits file |
-| energy_fj | the greatest charge drawn from the latch's supply over one searched conversion, times VDD, with STOP 200 ps either side of START and one LSB (10 ps) either side of the threshold | 20 fJ at every corner of spec/tdc16.spec and of the limits file |
+| energy_fj | the greatest draw of one searched conversion with STOP 200 ps either side of START, with START and STOP rising together at the source, and one LSB (10 ps) either side of the threshold, printed with the search and point where it lies | 25 fJ at every corner of spec/tdc16.spec and of the limits file |
+| energy_together_fj | the greatest draw with START and STOP rising together, as in the line runs of the sizing tool | held within energy_fj |
 | energy_balance_fj | the same at the threshold itself, read and not held to the limit, because only the latch at the transition of a conversion can come that close | none |
 
-The searches run at every corner of the limits file. At each corner of spec/tdc16.spec whose point the limits file does not run (ss_cold, sf_cold, sf_hot, fs_cold and fs_hot), only the two ends of run_0 and run_1 run, which give the energy far from the threshold. A failed search, a missing or garbled figure, a memory above 0.5 ps or a decision above 20 fJ fails the target. Named corners after the five arguments restrict the run to them (`tclsh benches/latch_memory.tcl SPEC LIMITS STAGE LATCH FOLDER tt`).
+The searches run at every corner of the limits file. At each corner of spec/tdc16.spec whose point the limits file does not run (ss_cold, sf_cold, sf_hot, fs_cold and fs_hot), only the two ends of run_0 and run_1 and the point with START and STOP together run. A failed search, a missing or garbled figure, a memory above 0.5 ps or a decision above 25 fJ fails the target. Named corners after the five arguments restrict the run to them (`tclsh benches/latch_memory.tcl SPEC LIMITS STAGE LATCH FOLDER tt`).
 
 ## Sizing tool
 
@@ -141,7 +148,7 @@ tclsh cusvern/cusvern.tcl prove SPEC [--workers N] [--out FOLDER] [--sizing FILE
 tclsh cusvern/cusvern.tcl unit SPEC [--workers N] [--out FOLDER] [--sizing FILE] [--resume] [--samples [--mismatch latch|stage]]
 ```
 
-`size` writes the sizing file (default sizing/SPEC.tcl, with SPEC the spec file's name without its folder and extension) and its coverage table beside it; `prove` reads that file. `unit` characterises the unit and elements of a sizing file (default sizing/tdc16.tcl) at every corner of the spec without sizing anything: the fits, the drawn unit and its half-width copy added to the inner nodes, and the bank sweeps of its own trim_n. It prints, at every corner, d_off, the step on both edges, their ratio, the half-width copy's step, the least and greatest step over every code of both banks, the stage energy at codes 0, +N and -N and the clock element's trailing edge at +N, and writes them to unit.csv in its run folder (default build/unit/SIZING). With `--samples` it also runs the spec's samples and prints sigma_rel and the need per drawn unit. `--mismatch latch` draws the samples' mismatch in the latches alone and `--mismatch stage` in the stages alone: the other cell's netlist is copied into the run folder with mm_ok=0 on every kit device, so its devices keep their nominal parameters, and the code-width sigma is then that cell's share (runs/latch-share.md). The fits and the bank sweeps are nominal and do not change, and no need per drawn unit is printed, because a share of the sigma gives none. A kit device whose instance line does not carry its nets and model on one line stops the command. runs/unit.md is made of its output. `--out` sets the run folder (default build/size/SPEC and build/prove/SPEC). `--resume` keeps every run folder whose deck is the same, whose run ended with exit status 0 and whose netlists are older than that status, so a run that was stopped goes on where it stood; without it every run folder is written afresh.
+`size` writes the sizing file (default sizing/SPEC.tcl, with SPEC the spec file's name without its folder and extension) and its coverage table beside it; `prove` reads that file. `unit` characterises the unit and elements of a sizing file (default sizing/tdc16.tcl) at every corner of the spec without sizing anything: the fits, the drawn unit and its half-width copy added to the inner nodes, and the bank sweeps of its own trim_n. It prints, at every corner, d_off, the step on both edges, their ratio, the half-width copy's step, the least and greatest step over every code of both banks, the stage energy at codes 0, +N and -N and the clock element's trailing edge at +N, and writes them to unit.csv in its run folder (default build/unit/SIZING). With `--samples` it also runs the spec's samples and prints sigma_rel and the need per drawn unit. `--mismatch latch` draws the samples' mismatch in the latches alone and `--mismatch stage` in the stages alone: the other cell's netlist is copied into the run folder with mm_ok=0 on every kit device, so its devices keep their nominal parameters, and the code-width sigma is then that cell's share (runs/latch-share.md). The capture stage is part of tdc_latch and draws mismatch with `--mismatch latch`. The two extra clock elements are tdc_stage instances, so they draw none with `--mismatch latch` and draw theirs with `--mismatch stage`. The fits and the bank sweeps are nominal and do not change, and no need per drawn unit is printed, because a share of the sigma gives none. A kit device whose instance line does not carry its nets and model on one line stops the command. runs/unit.md is made of its output. `--out` sets the run folder (default build/size/SPEC and build/prove/SPEC). `--resume` keeps every run folder whose deck is the same, whose run ended with exit status 0 and whose netlists are older than that status, so a run that was stopped goes on where it stood; without it every run folder is written afresh.
 
 A spec file is a Tcl dict, with comment lines starting with #. Every key must be given once.
 
@@ -166,7 +173,7 @@ The corners follow from the ranges. tt is taken at the nominal supply and temper
 
 ### Stage bench
 
-The stage bench instantiates the xschem netlists of tdc_stage and tdc_latch, built by `make netlist` at the sizes of the sizing in question into a folder of the run. A driver stage gives the stage under test real input edges, a load stage follows it, and latches sit on the input nodes (the latch of the stage before), on the output nodes (this stage's latch) and on the load's outputs. Every enable of the stage under test has its own source, at VDD for code 0.
+The stage bench instantiates the xschem netlists of tdc_stage and tdc_latch, built by `make netlist` at the sizes of the sizing in question into a folder of the run. A driver stage gives the stage under test real input edges, a load stage follows it, and latches sit on the input nodes (the latch of the stage before), on the output nodes (this stage's latch) and on the load's outputs. Each latch takes its capture clock K from clock node k+2, so two more tdc_stage instances follow the load, as the converter's two extra clock elements after its last stage, with their data input at VSS and every enable at VDD. A fourth latch, on the sources, takes its K from the output of the stage under test, because in the converter every clock node also clocks the capture of the latch two stages before it. Every enable of the stage under test has its own source, at VDD for code 0. The stage under test, its latch and the two extra clock elements each draw from a supply of their own.
 
 | run | where | transients | figures |
 |---|---|---|---|
@@ -177,7 +184,7 @@ The stage bench instantiates the xschem netlists of tdc_stage and tdc_latch, bui
 | sample | every corner and sample, seed + sample | 17, and 9 more for each moved bracket | element delays at code 0, candidate charges, the STOP delay at which each of the two latches changes its decision |
 | energy | every corner, no mismatch, on a sized cell | 2 | element delays, and the energy drawn from the supplies of the stage under test and of its latch over one rising and one falling edge, at code 0 and with every unit of both banks enabled |
 | sample with codes | every corner and sample, on a sized cell | 17, and 1 for each code | as sample, and then the rising and falling delays of both elements with both banks at each code given |
-| line | every corner, no mismatch, on a sized cell | 4 | every stage at +N and every stage at -N (the driver, the stage under test and the load on the same enable lines), each with two conversions one period apart: the energy bound and the recovery (see Rules) |
+| line | every corner, no mismatch, on a sized cell | 4 | every stage at +N and every stage at -N (the driver, the stage under test and the load on the same enable lines, the two extra clock elements at code 0), each with two conversions one period apart: the energy bound, the latch's energy and the recovery (see Rules) |
 | widening | every corner and sample of the settled direct run, on its seeds | 1 for each data code | the data bank alone at every code from 0 to the largest that a scaled sample needs, STOP a 40 ps pulse: where the pulse got to and its width at the input and output of the data element under test |
 
 The load of a fit point is its count of enabled units times the charge of one drawn unit up to mid-supply, over half the supply, in fF. Units rather than ideal capacitors load the fit, because a unit draws its charge between its threshold and mid-supply, and on the data element a fit with ideal capacitors predicted the step of one unit 19 % short of the direct simulation at tt (runs/characterisation.md). A straight line is fitted by least squares to each element's delay, and a fit whose worst point lies more than 0.1 ps from its line is flagged and stops the run before the samples. On the inner node the delay bends with the load, because the step of a unit falls by up to a tenth along a bank of 16 (runs/unit.md), so the fit spans the first half of the bank, where the first codes lie. Over the whole bank the line left up to 0.15 ps at a point. Each candidate unit hangs enabled and disabled on copies of the two inner nodes, so it loads nothing, and the difference of its gate charges up to the output's mid-supply crossing, times the fit's slope, is its fitted step, which the samples carry into the first count. Candidates are 0.30 and 0.40 um wide, 0.13 to 0.40 um long, with the drawn unit among them.
@@ -186,7 +193,7 @@ The unit rules read steps simulated directly instead. Every candidate and its ha
 
 The fits and the added units run with a 1 ps time step and every other run with 2 ps. The skewed elements' converted edges take 30 to 100 ps, and at the 5 ps step of the earlier cells the step of one unit read up to 0.07 ps off a run at 0.5 ps at ff_hot (runs/unit.md).
 
-The code width of a sample is the difference of the two latch thresholds, so it holds the element mismatch and the difference of the two latch offsets. The latch samples D most of an element delay after its clock edge (runs/latch-offset.md), so the first threshold is bisected in 12 steps over one element delay either side of a point half a delay behind the crossing-time prediction. The second is bisected in 8 steps over 16 ps either side of the first threshold plus the difference of the two crossing skews. Q is read against mid-supply twelve element delays after its clock node rose, and START stays high until then, because the latch decides after its offset and, near balance, much later still: at ss_cold a read four delays after the clock edge put a first threshold 38 ps late, while reads at 12, 16 and 24 delays agreed within 0.01 ps (runs/unit.md). A side of the bracket that the bisection never saw is simulated once. Where the threshold lies beyond it, the bracket moves by its width that way and the bisection starts again, up to 4 brackets in all, so a run fails when the second threshold lies more than 112 ps from its prediction or the first more than seven delays. The STOP edge is moved by alter on its pulse source, so the sample drawn at the start is kept for every transient and no reset is used.
+The code width of a sample is the difference of the two latch thresholds, so it holds the element mismatch and the difference of the two latch offsets. The first threshold is bisected in 12 steps over one element delay either side of a point half a delay behind the crossing-time prediction. The second is bisected in 8 steps over 16 ps either side of the first threshold plus the difference of the two crossing skews. Q changes only once clock node k+2 has risen, two element delays and the capture's own delay after the latch's clock node, so it is read against mid-supply twelve element delays after its clock node rose, and START stays high until then. A side of the bracket that the bisection never saw is simulated once. Where the threshold lies beyond it, the bracket moves by its width that way and the bisection starts again, up to 4 brackets in all, so a run fails when the second threshold lies more than 112 ps from its prediction or the first more than seven delays. The STOP edge is moved by alter on its pulse source, so the sample drawn at the start is kept for every transient and no reset is used.
 
 ### Runs
 
@@ -220,7 +227,7 @@ A sample is covered when its scaled correction lies inside the delay that its ba
 
 #### Rules
 
-The energy bound (DR-23, DR-29) is the larger of two states that a code can reach: every stage at code +N (every clock-bank line at VSS) and every stage at code -N (every data-bank line at VSS). The line run of each state ties the enable lines of the driver and the load to those of the stage under test, so the stage is driven and loaded by stages at its own code, with its skew units, its speed-up and the latches on the real line nodes. Its energy is the charge drawn from the supplies of the stage under test and of its latch over the whole first cycle, from the operating point to the second conversion's START edge, times VDD, so the crowbar current of the slow trailing edges is counted, and one conversion is the number of stages times that. It must lie at or below energy_max_pj less energy_margin_pj at every corner (1.7 pJ for tdc16). The trailing edge of the load's first inverter is drawn from the shared supply and is left out; the stage under test's own first inverter, driven by a stage at the same code, stands in for it.
+The energy bound (DR-23, DR-29) is the larger of two states that a code can reach: every stage at code +N (every clock-bank line at VSS) and every stage at code -N (every data-bank line at VSS). The line run of each state ties the enable lines of the driver and the load to those of the stage under test, so the stage is driven and loaded by stages at its own code, with its skew units, its speed-up and the latches on the real line nodes. The charge drawn over the whole first cycle, from the operating point to the second conversion's START edge, times VDD, is read from three supplies: that of the stage under test, that of its latch and that of the two extra clock elements, so the crowbar current of the slow trailing edges is counted. In each state one conversion draws the number of stages times the stage and its latch, and the two extra clock elements once, as the converter's two clock elements after stage 16, which stand at code 0 in both states because they have no trim interface. The bound must lie at or below energy_max_pj less energy_margin_pj at every corner (1.7 pJ for tdc16). `size` and `prove` print the energy of the stage, its latch and the extra clock elements and the conversion's at every corner and state, with the bound on the row of the larger state, and write the same rows to bound.csv in the run folder. The tool does not hold the latch's energy to a limit, and tests/stage.test holds it to the specification's 25 fJ a decision (DR-32) on the line run at ff_hot of tests/cases/size/small.tcl. The trailing edge of the load's first inverter is drawn from the shared supply and is left out; the stage under test's own first inverter, driven by a stage at the same code, stands in for it.
 
 The recovery (DR-28): the converter takes one conversion every 10 ns with START and STOP low for 5 ns at its input, and every element shortens the low time of its line by its trailing-edge delay less its converted-edge delay. The first transient of a state measures both delays of the stage under test, and the second gives the driver the low time that is left after stages - 2 elements, so that the stage under test is the last stage, and runs two conversions one period apart from the operating point. The first follows a pause as long as any, because no node of the stage floats; the second follows the shortest low time of the line. At every corner and state the stage's code width at the crossings (the clock element's rising delay less the data element's) must move by at most 0.5 ps between the two, and both output nodes, the latch's pins, must be low for at least 1 ns before the second conversion, the gap over which the latch bench showed no memory (runs/latch-memory.md), so the latch's part of the code width is the same in both. Where the low time left would not let both conversions reach the output of the stage under test, the deck holds it at that least value, and the tool reports that the lines do not restore. The restoring devices of a size that fails are refused.
 
@@ -243,7 +250,7 @@ The sizing file says which command generated it, which element size it holds, wh
 | independent | seed + samples onwards, none of which the sizing used | N | the unscaled correction within the reach at code N | every sample at every corner is inside |
 | one fewer | the sizing's own seeds | N - 2 and N - 1 | the sizing's own: scaled, one unit to spare, on a bank of N - 1 | at least one sample is uncovered; the command names each |
 
-Without every code simulated, the one-fewer run counts the units that a sample needs from the mean step of its bank. `prove` then runs the line runs of the sizing and holds its energy bound and recovery to the rules of `size`. It prints both margin tables, the energy bound and recovery tables, the count of stage-bench transients against a budget of 3 x corners x samples x (2N + 8), and the wall time, and exits with an error when either proving run fails or the energy bound or the recovery breaks its rule. The widening runs of `size` are not repeated. `make prove-short` runs both on tests/cases/size/small.spec (ff_cold and ff_hot, 8 samples) with the committed tests/cases/size/small.tcl, which `size` wrote from that spec, and `make test` runs it. On the moved bank it took 4 min 35 s alone and 304 s inside a whole CI run of 27 min 58 s, both pinned to 2 cores (runs/sizing.md); with the line runs and the lean latch it took 643 s on 2 cores with other runs on the other cores (runs/search.md).
+Without every code simulated, the one-fewer run counts the units that a sample needs from the mean step of its bank. `prove` then runs the line runs of the sizing and holds its energy bound and recovery to the rules of `size`. It prints both margin tables, the energy and recovery tables, the count of stage-bench transients against a budget of 3 x corners x samples x (2N + 8), and the wall time, and exits with an error when either proving run fails or the energy bound or the recovery breaks its rule. The widening runs of `size` are not repeated. `make prove-short` runs both on tests/cases/size/small.spec (ff_cold and ff_hot, 8 samples) with the committed tests/cases/size/small.tcl, which `size` wrote from that spec, and `make test` runs it. On the moved bank it took 4 min 35 s alone and 304 s inside a whole CI run of 27 min 58 s, both pinned to 2 cores (runs/sizing.md); with the line runs and the lean latch it took 643 s on 2 cores with other runs on the other cores (runs/search.md).
 
 ### Plots
 
