@@ -89,7 +89,7 @@ Second review
      - A NAND arbiter returns both outputs high when its clock falls, so Q is lost once START falls.
      - high
      - Q_k holds until the next rising edge of clock node k, and a latch bench reads two successive conversions after START has fallen.
-     - Fixed by the sense-amplifier latch of commit 8e4ded4. The latch bench (README, Latch bench, ``make latch-bench``, which ``make test`` runs) reads two successive conversions of codes 2 and 4 after START has fallen, with START falling before STOP in the first and after it in the second, on a line of five stages at every corner of the limits file. Every case held at all six corners on commit a187ca2 (runs/latch-bench.md), and on the earlier NAND arbiter the same bench fails every case at every corner. runs/latch-hold.md (``make latch-hold``) shows the latch alone at tt, where Q now keeps the decision after C falls and after a D pulse ends. Runs over mismatch and on the extracted cells are still ``build:bench-latch``.
+     - Fixed by the arbiter latch of commit 7f7df53, whose capture stage takes the grant on the rising edge of clock node k+2 and holds Q until that node rises again. The latch bench (README, Latch bench, ``make latch-bench``, which ``make test`` runs) reads two successive conversions of codes 2 and 4 after START has fallen, with START falling before STOP in the first and after it in the second, on a line of five stages with two extra clock elements at every corner of the limits file, and every case held at all six corners (runs/latch-bench.md). runs/latch-hold.md (``make latch-hold``) shows the latch alone at tt holding Q after C and K fall with D high. Runs over mismatch and on the extracted cells are still ``build:bench-latch``.
    * - DR-13
      - One bank on the column's one node can set either the delay per count or the offset, and a bench that re-times START by corner hides it.
      - high
@@ -112,7 +112,7 @@ Review of the changed plan
      - A set-reset stage behind the arbiter is cleared when the clock falls with data high, and a narrow STOP pulse inside START sets every bit.
      - high
      - The latch ignores its inputs from its decision until the next rising clock edge, for example a sense-amplifier stage followed by a set-reset latch.
-     - Fixed with DR-12. In the pulse conversion of the latch bench a STOP pulse ends at each latch about one stage delay after its decision is read, while START is high, and code 3 held after the pulse's end and after START's fall at all six corners on commit a187ca2 (runs/latch-bench.md). On the earlier NAND arbiter the code turns to 6 when the pulse ends.
+     - Fixed with DR-12. The foot of the arbiter is off while K is high, so the grant cannot pass to the other input when C or D falls, and the losing grant dips to no less than 0.72 V at ss (README, Cells), above the switching point of the grant inverters. In the pulse conversion of the latch bench a STOP pulse one stage delay wider than the narrowest that is still high at every latch when its clock node k+2 rises gives code 3 after the pulse's end and after START's fall at all six corners (runs/latch-bench.md, DR-37). Near balance at ss_cold the capture can still follow the grant (``case:latch-capture-balance``).
    * - DR-15
      - Calibrations with whole conversions take 50 minutes on two cores before anything else.
      - medium
@@ -157,7 +157,7 @@ The first sizing of tdc16 on the starting cells found no covering count, and the
      - The latches take 0.85 pJ of the 2 pJ and remember their last decision.
      - high
      - A latch of at most 20 fJ a decision that sets every internal node of its sense stage while its clock is low.
-     - Fixed at schematic level for the memory and the energy, with the lean tdc_latch, whose five reset devices hold the tail as well as OP, ON, X1 and X2 at VDD while C is low. The memory searches of ``make latch-bench`` (README, Latch bench) hold its threshold within 0.048 ps after a leading decision of 0 or 1 that ended 1 ns or 1 us before, at the six corners of the limits file, and a decision draws at most 18.77 fJ (fast_hot) one LSB or more from its threshold at those and at the spec's other five corners (runs/latch-memory.md). The same bench fails the sense-amplifier latch of commit 95b9114 at tt with 2.23 ps and 54.87 fJ. A decision at balance draws up to 24.54 fJ and is read, not held to the limit. runs/latch-memory.md compares the draw at tt with a hand calculation of the switched capacitance (10.22 and 13.75 fJ against 11.02 and 14.81 fJ simulated). tests/latch_memory.test holds the checks just inside and just past both limits (memory-inside, memory-past, memory-past-down, energy-inside, energy-past, energy-past-near, energy-alone-inside, energy-alone-past), the greatest and the spread picked in both orders (memory-spread-order, energy-greatest, energy-alone-order) and missing or garbled figures and logs (memory-figure-missing, memory-figure-garbled, memory-log-garbled, memory-log-missing, memory-log-failed, energy-alone-garbled, energy-alone-log-missing), which fail. The latch's share of the code-width sigma at tt, ss_cold and ff_cold, against the present latch's, is in runs/latch-share.md: the lean latch nearly doubles it, and the small spec sizes at 15 units against 8 (runs/sizing.md). ``make latch-extracted`` puts the extracted threshold at tt 2.65 to 2.71 ps before the schematic's, inside 5 ps, with the wiring of every internal net recorded in runs/latch-memory.md. The extracted latch draws 35.93 fJ a decision at tt, which weighs on the energy row after extraction (``tdc16:spec:energy``).
+     - Fixed at schematic level for the memory and the energy, with the arbiter latch of commit 7f7df53, whose grants are pulled to VDD and whose series nodes and foot node are pulled to VSS while K and both inputs are low. The memory searches of ``make latch-bench`` (README, Latch bench) hold its threshold within 0.397 ps (slow) after a leading decision of 0 or 1 that ended 1 ns or 1 us before, at the six corners of the limits file, and a decision draws at most 22.99 fJ against the 25 fJ of DR-32 (runs/latch-memory.md). The earlier forms of the arbiter, with a foot in each pull-down, moved by up to 2.37 ps (runs/latch-share.md). tests/latch_memory.test holds both limits just inside and just past, the greatest and the spread in both orders, and missing or garbled figures and logs. ``make latch-extracted`` puts the extracted threshold at tt within 0.25 ps of the schematic's, inside 5 ps, with a memory of 0.475 ps, and the extracted latch draws 35.93 fJ a decision at tt, which weighs on the energy row after extraction (``tdc16:spec:energy``).
    * - DR-21
      - The widening rule at every code asks for a reach that no calibration uses.
      - medium
@@ -208,3 +208,53 @@ The first sizing of tdc16 on the starting cells found no covering count, and the
      - high
      - The copy must step at most 90 % of step_min_ps at the weakest corner, and the direct runs on the extracted stage check it again.
      - Built in the tool (tests/select.test, select-unit-half-just-above and -just-below). The chosen copy steps 0.369 ps at schematic level, and on the extracted cell the trim rows' faults check fails it at spec:trim_step_min (runs/trim.md). The direct runs on the extracted stage are ``build:sizing-extracted``. The trim bench's step figures against a finer time step are not checked yet.
+
+Reviews after the element search
+--------------------------------
+
+The element search found no size whose count a latch of the sense-amplifier kind allowed, and the plan was reviewed after it and again on the arbiter that replaced that latch. Cases DR-31 to DR-37 came from these reviews. runs/latch-share.md records every arbiter and capture stage tried, with its share, energy and memory.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 26 34
+
+   * - id
+     - case
+     - severity
+     - fix
+     - covered by
+   * - DR-31
+     - The sense-amplifier latch's threshold is a slow race, so its offset spread sets a count that no energy budget holds.
+     - high
+     - A mutual-exclusion arbiter of two cross-coupled NAND gates makes the decision, and a capture stage clocked by clock node k+2 takes and holds it. The latch's share of the code-width sigma, with the capture stage in place, is at most 4.0 ps at ss_cold over 30 samples.
+     - Built: tdc_latch of commit 7f7df53 (README, Cells), with the stage bench, the line runs, the trim, hand-step and widen decks and the latch benches carrying the two extra clock elements and K on clock node k+2 (tests/netlist.test, netlist-tdc_latch-port-order; tests/flow.test, flow-without-mismatch-capture; tests/trim_steps.test, trim-deck-capture). `unit --samples --mismatch latch` over 30 samples gives a share of SHARE_TT ps at tt, SHARE_SS ps at ss_cold and SHARE_FF ps at ff_cold, and the elements' share beside it is STAGE_TT, STAGE_SS and STAGE_FF ps (runs/latch-share.md). SHARE_VERDICT
+   * - DR-32
+     - The latch draws more in the line runs than its own bench reads.
+     - high
+     - A decision, capture stage included, draws at most 25 fJ at every corner and at every input time of the stage bench and the line runs, START and STOP rising together included. The line runs print the latch's energy, and a test holds it.
+     - Built and met at schematic level. The memory searches of ``make latch-bench`` read the energy 200 ps either side, one LSB either side of the threshold and with START and STOP rising together, at the eleven corners of the spec and the limits file: at most 22.99 fJ (fast_hot, START and STOP together), while a decision at balance, read and not held, draws up to 53.96 fJ (runs/latch-memory.md). tests/latch_memory.test holds 25 fJ just inside and just past (energy-inside, energy-past, energy-together-inside, energy-together-past) and the greatest in both orders. The line runs count the two extra clock elements once and print the stage, latch and capture energies (tests/rules.test, rules-bound-capture-once, rules-bound-latch-decides, rules-bound-table), and tests/stage.test, stage-line-latch, runs the line deck at ff_hot on tests/cases/size/small.tcl and fails above 25 fJ (stage-latch-past-plus, stage-latch-past-minus, stage-latch-inside, stage-latch-garbled). The extracted latch draws 35.93 fJ at tt, which weighs on the energy row after extraction (``tdc16:spec:energy``).
+   * - DR-33
+     - The widening rule of a stretch row stops every size.
+     - medium
+     - The widening is a printed figure and never stops a size.
+     - Not built yet: the element search on the arbiter latch, which changes the rule and its tests (``case:widening-pulse``).
+   * - DR-34
+     - The search spec leaves out the corner of the greatest energy.
+     - medium
+     - The search spec adds ff at 125 C.
+     - Not built yet: the element search on the arbiter latch (``build:tdc16-sizing``).
+   * - DR-35
+     - A local delay before the capture stage cannot cover the arbiter's resolution at ss cold.
+     - high
+     - The capture stage is clocked by clock node k+2, two extra clock elements clock the last two captures, and the spread is measured with the capture stage in place.
+     - Built. ``make latch-resolution`` (README, Benches) puts the capture edge 191.9 ps after the clock edge at ss_cold, 120.4 ps at tt and 87.3 ps at ff_hot, and an input 10 ps from the threshold settles 24 to 44 ps before it at all three corners, while inputs 1 and 0.1 ps from it are still developing there and are decided by the capture stage (runs/latch-resolution.md). The free arbiter regenerates with a time constant of 214 to 365 ps at ss_cold. tests/latch_resolution.test holds the settling just inside and just past, the worst input in both orders and missing or garbled figures. Near balance at ss_cold the capture can still follow the grant after the capture edge: the threshold read after START falls lies 0.50 and 0.62 ps from the one read before on two seeds, and 0.00 ps at tt (``case:latch-capture-balance``, runs/latch-share.md).
+   * - DR-36
+     - No width of the latch's input device catches the latch fault.
+     - high
+     - The patch lengthens the data-side input nmos, with the length derived from the committed reach in its first lines, and the latch bench records the shift.
+     - Partly built. tests/faults/latch_missized.patch lengthens MB3 to 0.72 um in the schematic and the layout, from a reach of 14.19 ps at tt plus half an LSB and a fifth more, 23.03 ps, against shifts of -24.16 and -25.97 ps at 0.70 and 0.725 um (runs/latch-resolution.md); the patched copy passes drc and lvs, and the memory searches at tt read FAULT_SHIFT (runs/latch-memory.md). The [[fault]] entry waits for the calibration (``build:fault-latch_missized``), and the patch changes the one latch cell until tdc16 gives one latch a cell of its own.
+   * - DR-37
+     - The pulse figures leave out the capture delay.
+     - medium
+     - The tool prints the narrowest pulse that is still high at the latch when clock node k+2 rises, and the latch bench's narrow STOP pulse is set from it with a margin.
+     - Partly built. The latch bench computes, for every latch of data first in its pulse conversion, the least source pulse still high at data node k when clock node k+2 rises, runs the pulse one stage delay wider than the narrowest, and fails a pulse that ends before a capture edge (tests/latch.test, latch-slack-*, latch-width-*, latch-narrowest-*). The narrowest lies below zero at every corner, because the data line's slow trailing edges keep even a short pulse high until the capture (runs/latch-bench.md). The figure in the sizing tool is the element search's (``case:widening-pulse``).

@@ -48,9 +48,9 @@ set notes {
     "race. The grants are read through equal inverters (H1, H2). On the"
     "rising edge of K, clock node k+2, the set or reset nand passes the grant"
     "to a nand latch, which holds Q until the next rising edge of K. The foot"
-    "is off while K is high, so neither grant can fall again when C or D"
-    "falls. While K and both inputs are low every node of the arbiter is"
-    "driven: the grants high, the series nodes and F to VSS. Q is 1 when C"
+    "is off while K is high, so the grant cannot pass to the other input when"
+    "C or D falls. While K and both inputs are low every node of the arbiter"
+    "is driven: the grants high, the series nodes and F to VSS. Q is 1 when C"
     "rises before D."
 }
 

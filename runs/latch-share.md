@@ -1,48 +1,54 @@
 # Latch share of the code-width sigma
 
-The code width of a stage is read at the decisions of its own latch and of the latch before, so its spread holds the difference of two latch offsets beside the element mismatch. The share of the latches is the code-width sigma of the stage bench when only the latches draw mismatch, with `unit --samples --mismatch latch` (README, Sizing tool). The share of the elements is the same with `--mismatch stage`. The stage is that of sizing/tdc16.tcl (k2_l020 of runs/unit.md, 16 units a bank on the inner node, no skew units), at code 0, on the schematic netlists.
+The code width of a stage is read at the decisions of its own latch and of the latch before, so its spread holds the difference of two latch offsets beside the element mismatch. The share of the latches is the code-width sigma of the stage bench when only the latches draw mismatch, with `unit --samples --mismatch latch` (README, Sizing tool). The share of the elements is the same with `--mismatch stage`. The latch is the NAND arbiter with its capture stage clocked by clock node k+2 (README, Cells), and the stage bench holds the two extra clock elements that clock the captures. The stage is that of sizing/tdc16.tcl (k2_l020 of runs/unit.md, 16 units a bank on the inner node, no skew units), at code 0, on the schematic netlists.
 
-## Runs
+## Runs on the chosen latch
 
-The spec is spec/latch_share.spec: tdc16's ranges at tt, ss_cold and ff_cold, 30 samples, seeds 1 to 30. Every run took about 30 minutes on 2 workers, with other runs on the other cores.
+The spec is spec/latch_share.spec: tdc16's ranges at tt, ss_cold and ff_cold, 30 samples, seeds 1 to 30. Both runs were made from an unpacked copy of commit 7f7df53, 3 workers each, beside other runs on the machine.
 
-| latch | sizes (um, L 0.13) | command | transients |
+| share | command | transients | wall time |
 |---|---|---|---|
-| present, commit 95b9114 | inverter 1.20 / 1.20, input pair 1.00, tail 2 x 0.60, cross-coupled 0.60 p / 0.80 n, buffers and hold stage of that commit | `tclsh cusvern/cusvern.tcl unit spec/latch_share.spec --samples --mismatch latch --workers 2 --out FOLDER` in an unpacked copy of 95b9114 with this record's cusvern/ | 2034 |
-| lean A, committed | input pair 0.50, tail 2 x 0.30, cross-coupled nmos 0.30, every other device 0.15 | the same in this commit with `--sizing` of sizing/tdc16.tcl | 2034 |
-| lean B | input pair 0.30, tail 2 x 0.20, the rest as A | the same with latch_in_w 0.30 and latch_tail_w 0.20 | 2062 |
-| elements of A | as A | the same with `--mismatch stage` | 2034 |
+| latches | `tclsh cusvern/cusvern.tcl unit spec/latch_share.spec --samples --mismatch latch --workers 3 --out FOLDER` | LATCH_TRANSIENTS | LATCH_WALL |
+| elements | the same with `--mismatch stage` | STAGE_TRANSIENTS | STAGE_WALL |
 
-| corner | present | lean A | lean B | elements | A with elements, root sum of squares |
+| corner | latches | elements | root sum of squares |
+|---|---|---|---|
+SHARE_ROWS
+
+All figures are code-width sigmas in ps over the 30 samples, whose own uncertainty is about 13 %. The specification holds the latches' share to 4.0 ps at ss_cold.
+
+SHARE_NEED
+
+## Sizes tried
+
+The arbiter and its capture stage were chosen in three steps, on decks of a script outside the repository and on the project's benches. The exploration deck holds the stage of tests/cases/search/restore80.tcl as driver, stage under test and load, two stages at code 0 after them for the capture clocks and a latch on each node pair, and reads Q 1.55 ns into the transient. Its share is the sigma of the bisected threshold of the stage's latch over the seeds given, with mismatch in the latches only, times the square root of 2. Its energy is the charge drawn by the latch under test over one 10 ns cycle from the operating point at ff_hot, with every stage at +15 or -15 and the START and STOP widths of the line runs, or over the second of two conversions of opposite decisions (the worst of four pairs, Q turning over). The memory is the figure of benches/latch_memory.tcl (`tclsh benches/latch_memory.tcl spec/tdc16.spec signoff/tdc16.limits.toml build/netlist/tdc_stage.spice LATCH FOLDER slow tt`) on the candidate's netlist, beside the stage of sizing/tdc16.tcl.
+
+Widths are given as input nmos / cross-coupled nmos / foot in um, every pmos and every gate of the capture at 0.15 um.
+
+| arbiter | capture | share at ss_cold (seeds) | energy at ff_hot | memory at slow | fate |
 |---|---|---|---|---|---|
-| tt | 2.48 | 4.02 | 4.60 | 1.83 | 4.42 |
-| ss_cold | 4.52 | 7.78 | 9.10 | 3.63 | 8.59 |
-| ff_cold | 1.53 | 2.41 | 2.75 | 1.13 | 2.66 |
+| shared foot under both sides, 0.6 / 0.6 / 0.6 (commit 94f6a0f) | set and reset NAND gates into a NAND latch | 3.13 ps (10) | 21.6 fJ at +15, 20.9 at -15 | 0.616 ps (tt 0.144) | when C falls while K is high, the foot node shares its charge with the losing grant, which falls to 0.69 to 0.78 V at ss; replaced by a foot on each side |
+| master-slave capture with transmission gates, same arbiter | | | 26.8 fJ at -15 | | over 25 fJ |
+| clocked set-reset stage of nmos stacks, same arbiter | | | 31.2 fJ at -15 | | over 25 fJ |
+| a foot on top of each side, 0.6 / 0.6 / 0.6 | NAND set and reset | 2.99 ps (10) | | | |
+| a foot on top of each side, 0.6 / 0.4 / 0.4 | NAND set and reset | 2.26 ps (10) | 17.8 fJ at +15, 18.1 at -15 in the line run of tests/cases/size/small.tcl | | not run further, because the node between the foot and the input device is charged from the grant through the foot after every decision |
+| a foot in the middle of each side, 0.6 / 0.4 / 0.3 (commit c8d69dc) | NAND set and reset | 1.70 ps (16); the tool's run of 30 samples gave 2.42 ps at tt, 4.38 at ss_cold, 1.56 at ff_cold | at most 22.08 fJ in the latch bench | 2.374 ps, and 0.448 to 1.127 ps at the other corners | resolves slowly (grants 0.33 to 0.43 VDD apart at the capture edge for inputs 10 ps from the threshold at ss), and the capture keeps its last bit for an undecided grant |
+| the same arbiter | NAND set and reset gated by K and by K inverted through an inverter 0.8 um long | | 24.6 fJ, 23.5 fJ at +15 in the line run | | 4 fJ above the plain NAND capture, too near 25 fJ |
+| the same arbiter | the grants pulled high at the capture edge | | 27.2 fJ at -15 in the line run | | over 25 fJ |
+| shared foot, 0.6 / 0.4 / 0.4 | set and reset NAND gates cross-coupled through a third input | | 21.2 fJ | 1.214 ps | the arbiter still resolves too slowly for the capture edge |
+| shared foot, 0.6 / 0.4 / 0.4 | set and reset gates that hold themselves while K is high, into a NOR latch | | 23.6 fJ | 1.358 ps | the same |
+| shared foot, 0.6 / 0.4 / 0.4 | set and reset nodes charged by pmos stacks on the grants | | 23.0 fJ | 6.718 ps | too slow at slow |
+| shared foot, 0.6 / 0.4 / 0.4 | clocked inverters, master and slave | | 22.6 fJ | | the master does not follow the grant before the capture edge at ss_cold and decides wrongly |
+| shared foot, 0.6 / 0.4 / 0.4 | NAND set and reset | | | 1.033 ps (tt 0.294) | |
+| shared foot, 0.6 / 0.8 / 0.4 | NAND set and reset | | 21.8 fJ | 1.005 ps | |
+| shared foot, 0.6 / 1.0 / 0.4 | NAND set and reset | | 22.8 fJ | 1.010 ps | |
+| shared foot, 0.6 / 0.8 / 0.6 | NAND set and reset | | 22.8 fJ | 0.558 ps (tt 0.144, fast_hot 0.246) | |
+| shared foot, 0.7 / 0.8 / 0.5 | NAND set and reset | | 22.9 fJ | 0.482 ps | |
+| shared foot, 0.8 / 0.8 / 0.5 (commit 7f7df53) | NAND set and reset | see the runs above | 23.4 fJ | 0.397 ps | chosen |
+| shared foot, 0.8 / 0.8 / 0.8 | NAND set and reset | | 25.0 fJ | 0.322 ps (tt 0.047, fast_hot 0.089) | at the limit |
 
-All figures are code-width sigmas in ps over the 30 samples. With every device drawing mismatch, the present latch and the same stage gave 2.73 ps at tt, 5.05 ps at ss_cold and 1.69 ps at ff_cold (runs/unit.md), so the latches were already most of the spread. The root sum of squares of the present latch's share and the elements' share (3.08, 5.80 and 1.90 ps) lies up to 15 % above those totals, so the sums below overstate the spread somewhat. The elements' share was run with the lean latch A as the load, and 30 samples leave each sigma uncertain by about 13 %, so the need figures below compare the latches and are no counts.
-
-## Energy of the two sizes
-
-| latch | greatest draw of a decision, tt | fast | fast_hot | memory at these corners |
-|---|---|---|---|---|
-| present | 54.87 fJ | | | 2.228 ps at tt |
-| lean A | 14.82 fJ | 17.84 fJ | 18.77 fJ | at most 0.001 ps |
-| lean B | 12.49 fJ | 15.16 fJ | 15.99 fJ | at most 0.002 ps |
-
-The figures of A and of the present latch are those of runs/latch-memory.md. B ran in the same bench at tt, fast and fast_hot (`tclsh benches/latch_memory.tcl spec/tdc16.spec signoff/tdc16.limits.toml build/netlist/tdc_stage.spice B/tdc_latch.spice FOLDER fast fast_hot tt`).
-
-## Choice
-
-The need for units a bank at ss_cold is estimated as 4 sigma of the code width over the mean step of the drawn unit there (1.20 ps in the runs above), with sigma the root sum of squares of the elements' share and the latch's.
-
-| latch | sigma at ss_cold, ps | 4 sigma / 1.20 ps | greatest draw of a decision |
-|---|---|---|---|
-| present | 5.80 | 19.3 | 54.87 fJ at tt |
-| lean A | 8.59 | 28.6 | 18.77 fJ at fast_hot |
-| lean B | 9.80 | 32.7 | 15.99 fJ at fast_hot |
-
-Both lean sizes draw less than 20 fJ at every corner where they ran, and A, with the wider input pair and tail, asks for about 4 units fewer than B, so A is kept and is the latch of sizing/tdc16.tcl. Against the present latch it asks for about 9 units more a bank: the latch's share of the spread rises from 2.48 to 4.02 ps at tt, 4.52 to 7.78 ps at ss_cold and 1.53 to 2.41 ps at ff_cold. Every device of the lean latch but the input pair, the tail and the cross-coupled nmos is of minimum width, and the input pair is half as wide as the present latch's. The share of each device was not measured. A lean latch with a wider inverter or input pair would lower the need, but A leaves only 1.23 fJ under the limit at fast_hot, so a larger size was not tried. The small spec, which the tool sized on A, needed 15 units against 8 (runs/sizing.md).
+The energies of the last ten rows and of the window row are the worst of the two-conversion deck at ff_hot. The shared foot couples the two sides of the arbiter as a tail does, and with it an input 10 ps from the threshold at ss at 125 C leaves the grants 0.87 VDD apart at the capture edge, against 0.33 to 0.43 VDD with a foot on each side of any width tried. A grant that has not developed when K rises leaves both grant inverters low, so the capture keeps the bit it holds, and the threshold then depends on the decision before. The memory of the NAND capture therefore falls as the arbiter gets faster, which is what the input and cross-coupled widths buy, while the capture variants that decide on their own pay for it in energy or in speed at ss.
 
 ## Not run
 
-The share was not measured at the other corners of the spec, nor on the extracted cells. The elements-only run was made for A only, and each total is the root sum of squares of the two shares, not a run with every device drawing mismatch.
+The share was not measured at the other corners of the spec, nor on the extracted cells. Each root sum of squares is of two separate runs, not of a run with every device drawing mismatch. The sizes of the table above other than the chosen one were not run through the tool's 30 samples.
