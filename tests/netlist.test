@@ -30,6 +30,8 @@ namespace eval netcheck {
             XMB3  sg13_lv_nmos G2 D  B   VSS latch_in_wn    latch_l
             XMB4  sg13_lv_nmos B  G1 F   VSS latch_cross_wn latch_l
             XMF   sg13_lv_nmos F  KB VSS VSS latch_foot_w   latch_l
+            XMFC  sg13_lv_nmos F  C  FX  VSS latch_foot_inputs_w latch_l
+            XMFD  sg13_lv_nmos FX D  VSS VSS latch_foot_inputs_w latch_l
             XMH1P sg13_lv_pmos H1 G1 VDD VDD latch_logic_wp latch_l
             XMH1N sg13_lv_nmos H1 G1 VSS VSS latch_logic_wn latch_l
             XMH2P sg13_lv_pmos H2 G2 VDD VDD latch_logic_wp latch_l
@@ -339,10 +341,10 @@ foreach cell {tdc_stage tdc_latch} {
     } -result {}
 }
 
-test netlist-tdc_latch-count "tdc_latch holds the 33 devices of the arbiter, its foot, the grant and clock inverters, the capture nands and the output inverter" -body {
+test netlist-tdc_latch-count "tdc_latch holds the 35 devices of the arbiter, its foot and the foot of both inputs, the grant and clock inverters, the capture nands and the output inverter" -body {
     set netlist [netcheck::read_netlist [netcheck::netlist_path tdc_latch]]
     list [dict size [dict get $netlist devices]] [expr {[llength [dict get $netcheck::devices tdc_latch]] / 8}]
-} -result {33 33}
+} -result {35 35}
 
 test netlist-tdc_latch-port-order "tdc_latch takes C D K Q VDD VSS in that order" -body {
     dict get [netcheck::read_netlist [netcheck::netlist_path tdc_latch]] ports

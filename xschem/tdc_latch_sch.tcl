@@ -14,6 +14,8 @@ set devices {
     {MB3  n G2  D   B   latch_in_wn    latch_l 3 1 ""}
     {MB4  n B   G1  F   latch_cross_wn latch_l 2 1 ""}
     {MF   n F   KB  VSS latch_foot_w   latch_l 2 2 "foot, off while K is high"}
+    {MFC  n F   C   FX  latch_foot_inputs_w latch_l 1 2 "foot kept on while C and D are high"}
+    {MFD  n FX  D   VSS latch_foot_inputs_w latch_l 3 2 ""}
     {MH1P p H1  G1  VDD latch_logic_wp latch_l 4 0 "grant inverters"}
     {MH1N n H1  G1  VSS latch_logic_wn latch_l 4 1 ""}
     {MH2P p H2  G2  VDD latch_logic_wp latch_l 5 0 ""}
@@ -48,10 +50,11 @@ set notes {
     "race. The grants are read through equal inverters (H1, H2). On the"
     "rising edge of K, clock node k+2, the set or reset nand passes the grant"
     "to a nand latch, which holds Q until the next rising edge of K. The foot"
-    "is off while K is high, so the grant cannot pass to the other input when"
-    "C or D falls. While K and both inputs are low every node of the arbiter"
-    "is driven: the grants high, the series nodes and F to VSS. Q is 1 when C"
-    "rises before D."
+    "conducts while K is low or while both C and D are high, so a grant that"
+    "is still developing at the capture edge goes on to a full decision, and"
+    "the grant cannot pass to the other input once C or D falls. While K and"
+    "both inputs are low every node of the arbiter is driven: the grants"
+    "high, the series nodes and F to VSS. Q is 1 when C rises before D."
 }
 
 set lines {}

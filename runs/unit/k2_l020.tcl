@@ -17,10 +17,11 @@ set data_wn2 0.20
 set data_wp2 1.60
 set data_speedup_w 0.30
 set latch_l 0.13
-set latch_in_wn 0.80
+set latch_in_wn 0.70
 set latch_in_wp 0.15
-set latch_cross_wn 0.80
+set latch_cross_wn 0.70
 set latch_cross_wp 0.15
 set latch_foot_w 0.50
+set latch_foot_inputs_w 0.30
 set latch_logic_wn 0.15
 set latch_logic_wp 0.15

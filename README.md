@@ -79,7 +79,7 @@ xschem cannot size a bus from a variable, so xschem/tdc_stage.sch draws both ban
 
 tdc_latch decides which of C (clock node k) and D (data node k) rose first, and takes its decision into Q on the rising edge of K (clock node k+2), where it holds until K rises again. Two cross-coupled NAND gates form a mutual-exclusion arbiter. Neither side conducts before its own input rises, so the threshold depends only on the mismatch of the two sides and on the edges that drive them. The first input to rise pulls its grant low: G1 when C rises first, G2 when D does. Each pull-down is the input nmos over the cross-coupled nmos, and both end in one foot nmos, whose node F couples the two sides as a tail does and makes the arbiter resolve several times faster than a foot on each side (runs/latch-share.md). The foot is driven by KB, K inverted, so both pull-downs are cut while K is high, and the grant cannot pass to the other input on the trailing edges (design review DR-12 and DR-14). The losing grant still dips when the winning one rises, because F then shares its charge with it through the cross-coupled nmos: to 0.72 V at ss at 125 C and 0.81 V at ss at -40 C on a 1.08 V supply, above the switching point of the grant inverters. While K and both inputs are low every node of the arbiter is driven, the grants to VDD and the series nodes and F to VSS, so a decision does not depend on the time since the last one (runs/latch-memory.md).
 
-The grants drive two equal minimum inverters (H1, H2). On the rising edge of K the set NAND (H1 and K) or the reset NAND (H2 and K) pulls its output low and sets or clears a latch of two NAND gates, whose output inverter drives Q. A grant that is still developing at the capture edge is decided by that NAND latch, so the latch's spread is always measured with the capture stage in place (runs/latch-resolution.md, runs/latch-share.md). The input nmos are 0.60 um, the cross-coupled nmos 0.40 um, the feet 0.30 um and every other device of minimum width, so that a decision, capture stage included, draws at most 25 fJ from the latch's VDD at every corner at schematic level (runs/latch-memory.md). C drives one 0.15 um pmos and one 0.60 um nmos, as D does, while K drives six minimum gates, so every clock node of a line carries the capture load of the latch two stages before it, which the clock element's skew takes up.
+The grants drive two equal minimum inverters (H1, H2). On the rising edge of K the set NAND (H1 and K) or the reset NAND (H2 and K) pulls its output low and sets or clears a latch of two NAND gates, whose output inverter drives Q. A grant that is still developing at the capture edge is decided by that NAND latch, so the latch's spread is always measured with the capture stage in place (runs/latch-resolution.md, runs/latch-share.md). The input and cross-coupled nmos are 0.80 um, the foot 0.50 um and every other device of minimum width, so that a decision, capture stage included, draws at most 25 fJ from the latch's VDD at every corner at schematic level (runs/latch-memory.md). C drives one 0.15 um pmos and one 0.60 um nmos, as D does, while K drives six minimum gates, so every clock node of a line carries the capture load of the latch two stages before it, which the clock element's skew takes up.
 
 | port | direction | description |
 |---|---|---|
