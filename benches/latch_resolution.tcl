@@ -21,8 +21,11 @@ namespace eval resolution {
     # Q is read hold_factor capture delays after the capture edge. The free
     # arbiter runs free_factor capture delays past the clock edge, which at
     # ss_cold is more than twice the 0.1 ps time of DR-35 in the Design
-    # review of the first plan.
-    variable hold_factor 4
+    # review of the first plan. The second foot path lets the arbiter go on
+    # deciding after the capture edge, and Q follows its grant, so Q is read
+    # as late as the free grants: 0.1 ps from the threshold at ss_cold, Q
+    # still lay at mid-supply four capture delays after the edge.
+    variable hold_factor 16
     variable free_factor 16
 
     # A search starts bracket_ps either side of the crossing skew and ends

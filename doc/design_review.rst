@@ -227,7 +227,7 @@ The element search found no size whose count a latch of the sense-amplifier kind
      - The sense-amplifier latch's threshold is a slow race, so its offset spread sets a count that no energy budget holds.
      - high
      - A mutual-exclusion arbiter of two cross-coupled NAND gates makes the decision, and a capture stage clocked by clock node k+2 takes and holds it. The latch's share of the code-width sigma, with the capture stage in place, is at most 4.0 ps at ss_cold over 30 samples.
-     - Built: tdc_latch of commit 7f7df53 (README, Cells), with the stage bench, the line runs, the trim, hand-step and widen decks and the latch benches carrying the two extra clock elements and K on clock node k+2 (tests/netlist.test, netlist-tdc_latch-port-order; tests/flow.test, flow-without-mismatch-capture; tests/trim_steps.test, trim-deck-capture). `unit --samples --mismatch latch` over 30 samples gives a share of SHARE_TT ps at tt, SHARE_SS ps at ss_cold and SHARE_FF ps at ff_cold, and the elements' share beside it is STAGE_TT, STAGE_SS and STAGE_FF ps (runs/latch-share.md). SHARE_VERDICT
+     - Built and met at schematic level: tdc_latch of commit 5161773 (README, Cells), with the stage bench, the line runs, the trim, hand-step and widen decks and the latch benches carrying the two extra clock elements and K on clock node k+2 (tests/netlist.test, netlist-tdc_latch-port-order; tests/flow.test, flow-without-mismatch-capture; tests/trim_steps.test, trim-deck-capture). `unit --samples --mismatch latch` over 30 samples gives a share of 1.84 ps at tt, 3.53 ps at ss_cold and 1.15 ps at ff_cold, and the elements' share beside it is 2.10, 4.13 and 1.29 ps (runs/latch-share.md). The share at ss_cold lies under 4.0 ps, and with the elements' share it predicts about 18 units a bank where the lean latch predicted 29. The small spec needs 9 units a bank on it against 15 (runs/sizing.md).
    * - DR-32
      - The latch draws more in the line runs than its own bench reads.
      - high

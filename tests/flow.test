@@ -225,7 +225,7 @@ test flow-without-mismatch-committed "the committed stage netlist gets one mm_ok
         && [regexp -all -line {mm_ok=0$} $text] > 16}
 } -result 1
 
-test flow-without-mismatch-latch "every one of the 35 devices of the committed latch netlist gets mm_ok" -body {
+test flow-without-mismatch-latch "every one of the 36 devices of the committed latch netlist gets mm_ok" -body {
     set latch [file join $root build netlist tdc_latch.spice]
     set copy [cusvern::flow::without_mismatch $latch [file join [temporaryDirectory] flow_mismatch_out]]
     set file [open $copy]
@@ -233,7 +233,7 @@ test flow-without-mismatch-latch "every one of the 35 devices of the committed l
     close $file
     list [regexp -all -line {^X\S+ \S+ \S+ \S+ \S+ sg13_lv_[np]mos .* mm_ok=0$} $text] [regexp -all -line {sg13_lv_[np]mos} $text] \
         [regexp -line {^\.subckt tdc_latch C D K Q VDD VSS$} $text]
-} -result {35 35 1}
+} -result {36 36 1}
 
 # With --mismatch latch the stage netlist is copied without mismatch, so
 # every tdc_stage instance of the bench, the two extra clock elements

@@ -32,9 +32,10 @@ namespace eval netcheck {
             XMF   sg13_lv_nmos F  KB VSS VSS latch_foot_w   latch_l
             XMFC  sg13_lv_nmos F  C  FX  VSS latch_foot_inputs_w latch_l
             XMFD  sg13_lv_nmos FX D  VSS VSS latch_foot_inputs_w latch_l
-            XMH1P sg13_lv_pmos H1 G1 VDD VDD latch_logic_wp latch_l
+            XMFR  sg13_lv_nmos FX KB VSS VSS latch_logic_wn latch_l
+            XMH1P sg13_lv_pmos H1 G1 VDD VDD latch_logic_wp latch_grant_lp
             XMH1N sg13_lv_nmos H1 G1 VSS VSS latch_logic_wn latch_l
-            XMH2P sg13_lv_pmos H2 G2 VDD VDD latch_logic_wp latch_l
+            XMH2P sg13_lv_pmos H2 G2 VDD VDD latch_logic_wp latch_grant_lp
             XMH2N sg13_lv_nmos H2 G2 VSS VSS latch_logic_wn latch_l
             XMKP  sg13_lv_pmos KB K  VDD VDD latch_logic_wp latch_l
             XMKN  sg13_lv_nmos KB K  VSS VSS latch_logic_wn latch_l
@@ -341,10 +342,10 @@ foreach cell {tdc_stage tdc_latch} {
     } -result {}
 }
 
-test netlist-tdc_latch-count "tdc_latch holds the 35 devices of the arbiter, its foot and the foot of both inputs, the grant and clock inverters, the capture nands and the output inverter" -body {
+test netlist-tdc_latch-count "tdc_latch holds the 36 devices of the arbiter, its foot, the foot of both inputs and the reset of its series node, the grant and clock inverters, the capture nands and the output inverter" -body {
     set netlist [netcheck::read_netlist [netcheck::netlist_path tdc_latch]]
     list [dict size [dict get $netlist devices]] [expr {[llength [dict get $netcheck::devices tdc_latch]] / 8}]
-} -result {35 35}
+} -result {36 36}
 
 test netlist-tdc_latch-port-order "tdc_latch takes C D K Q VDD VSS in that order" -body {
     dict get [netcheck::read_netlist [netcheck::netlist_path tdc_latch]] ports

@@ -137,8 +137,9 @@ test stage-fit-linear "the delay is linear in the load at tt" -body {
 # starting sizes crossed only 1.66 ps apart at tt with the sense-amplifier
 # latch, so this stage draws four skew units on its clock node, which
 # crossed 10.45 ps apart (runs/unit.md, section "Code width at the nominal
-# latch decisions"). Listed miss: with the arbiter latch the code width is
-# 11.715 ps against a crossing skew of 9.652 ps, 2.06 ps apart.
+# latch decisions"). Listed miss: with the arbiter latch of commit 5161773
+# the code width is 17.311 ps against a crossing skew of 12.998 ps, 4.31 ps
+# apart.
 test stage-width-nominal "the code width at the latch decisions follows the crossing skew at tt" -constraints miss -body {
     set sizing [file join $folder skewed.tcl]
     cusvern::sizing::write $sizing {"stage-width-nominal: four clock skew units"} \
@@ -177,11 +178,28 @@ proc narrow_run {name attempts} {
     outcome {cusvern::runner::result [file join $folder $name] [cusvern::bench::sample_expected $candidates]}
 }
 
-test stage-bracket-moves "a threshold beyond the bracket is found once the bracket moves" -body {
+# Listed miss: the test takes the crossing skews for the code width, and
+# with the arbiter latch of commit 5161773 the two differ by 3.06 ps at tt,
+# as in stage-width-nominal. The driver's clock output carries no capture
+# input of a latch, unlike clock node k-1 of a line; with one added the
+# difference falls to 1.57 ps.
+test stage-bracket-moves "a threshold beyond the bracket is found once the bracket moves" -constraints miss -body {
     set result [narrow_run moved 2]
     set miss [expr {[dict get $result threshold_q_ps] - [dict get $result threshold_q_prev_ps] \
         - [dict get $result skew_out_ps] + [dict get $result skew_in_ps]}]
     expr {abs($miss) < 2}
+} -result 1
+
+# The bracket of 32 ps halved four times leaves 2 ps, so the moved search
+# must land within 2 ps of the threshold that the full search finds.
+test stage-bracket-moved-same "a threshold found after the bracket moves is the one the full search finds" -body {
+    set moved [narrow_run moved_same 2]
+    set deck [cusvern::bench::sample_deck $tt $netlists ihp-sg13g2 $candidates "" $figures]
+    set job [cusvern::runner::job [file join $folder full] $deck ihp-sg13g2]
+    cusvern::runner::write_manifest [file join $folder full.manifest] [list $job]
+    cusvern::runner::pool [file join $folder full.manifest] 1 "full run"
+    set full [cusvern::runner::result [file join $folder full] [cusvern::bench::sample_expected $candidates]]
+    expr {abs([dict get $moved threshold_q_ps] - [dict get $full threshold_q_ps]) < 2}
 } -result 1
 
 test stage-bracket-limit "a threshold beyond the last bracket fails the run" -body {

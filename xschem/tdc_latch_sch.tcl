@@ -16,9 +16,10 @@ set devices {
     {MF   n F   KB  VSS latch_foot_w   latch_l 2 2 "foot, off while K is high"}
     {MFC  n F   C   FX  latch_foot_inputs_w latch_l 1 2 "foot kept on while C and D are high"}
     {MFD  n FX  D   VSS latch_foot_inputs_w latch_l 3 2 ""}
-    {MH1P p H1  G1  VDD latch_logic_wp latch_l 4 0 "grant inverters"}
+    {MFR  n FX  KB  VSS latch_logic_wn latch_l 5 2 "series node of the path low while K is low"}
+    {MH1P p H1  G1  VDD latch_logic_wp latch_grant_lp 4 0 "grant inverters"}
     {MH1N n H1  G1  VSS latch_logic_wn latch_l 4 1 ""}
-    {MH2P p H2  G2  VDD latch_logic_wp latch_l 5 0 ""}
+    {MH2P p H2  G2  VDD latch_logic_wp latch_grant_lp 5 0 ""}
     {MH2N n H2  G2  VSS latch_logic_wn latch_l 5 1 ""}
     {MKP  p KB  K   VDD latch_logic_wp latch_l 4 2 "K inverted"}
     {MKN  n KB  K   VSS latch_logic_wn latch_l 4 3 ""}
@@ -54,7 +55,10 @@ set notes {
     "is still developing at the capture edge goes on to a full decision, and"
     "the grant cannot pass to the other input once C or D falls. While K and"
     "both inputs are low every node of the arbiter is driven: the grants"
-    "high, the series nodes and F to VSS. Q is 1 when C rises before D."
+    "high, the series nodes, F and FX to VSS. The pmos of the grant"
+    "inverters are long, so that a losing grant that shares its charge with"
+    "F after the other input falls does not turn its inverter over. Q is 1"
+    "when C rises before D."
 }
 
 set lines {}

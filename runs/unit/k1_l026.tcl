@@ -23,5 +23,6 @@ set latch_cross_wn 0.70
 set latch_cross_wp 0.15
 set latch_foot_w 0.50
 set latch_foot_inputs_w 0.30
+set latch_grant_lp 0.26
 set latch_logic_wn 0.15
 set latch_logic_wp 0.15

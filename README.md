@@ -77,9 +77,9 @@ Both generators and both schematics read their device sizes from sizing/tdc16.tc
 
 xschem cannot size a bus from a variable, so xschem/tdc_stage.sch draws both banks 16 units wide and no skew units. `make netlist` runs xschem/stage_banks.tcl, which writes a copy of the schematic and symbol with both banks trim_n units wide and the skew units added, and netlists that copy. tests/netlist.test checks the bank width and the skew units of the netlist against the sizing file.
 
-tdc_latch decides which of C (clock node k) and D (data node k) rose first, and takes its decision into Q on the rising edge of K (clock node k+2), where it holds until K rises again. Two cross-coupled NAND gates form a mutual-exclusion arbiter. Neither side conducts before its own input rises, so the threshold depends only on the mismatch of the two sides and on the edges that drive them. The first input to rise pulls its grant low: G1 when C rises first, G2 when D does. Each pull-down is the input nmos over the cross-coupled nmos, and both end in one foot nmos, whose node F couples the two sides as a tail does and makes the arbiter resolve several times faster than a foot on each side (runs/latch-share.md). The foot is driven by KB, K inverted, so both pull-downs are cut while K is high, and the grant cannot pass to the other input on the trailing edges (design review DR-12 and DR-14). The losing grant still dips when the winning one rises, because F then shares its charge with it through the cross-coupled nmos: to 0.72 V at ss at 125 C and 0.81 V at ss at -40 C on a 1.08 V supply, above the switching point of the grant inverters. While K and both inputs are low every node of the arbiter is driven, the grants to VDD and the series nodes and F to VSS, so a decision does not depend on the time since the last one (runs/latch-memory.md).
+tdc_latch decides which of C (clock node k) and D (data node k) rose first, and takes its decision into Q on the rising edge of K (clock node k+2), where it holds until K rises again. Two cross-coupled NAND gates form a mutual-exclusion arbiter. Neither side conducts before its own input rises, so the threshold depends only on the mismatch of the two sides and on the edges that drive them. The first input to rise pulls its grant low: G1 when C rises first, G2 when D does. Each pull-down is the input nmos over the cross-coupled nmos, and both end in one foot nmos, whose node F couples the two sides as a tail does and makes the arbiter resolve several times faster than a foot on each side (runs/latch-share.md). The foot is driven by KB, K inverted, and a second path beside it, two nmos in series with their gates on C and D, keeps F on VSS while both inputs are high. A grant that is still developing when K rises therefore goes on to a full decision, which the capture stage then takes, while both pull-downs are cut once K is high and either input has fallen, so the grant cannot pass to the other input on the trailing edges (design review DR-12 and DR-14). Without that second path an undecided grant stopped at the capture edge, both grants settled near VDD less a threshold, and the grant inverters drew current for as long as K stayed high, up to 87 fJ a decision in a line run (runs/latch-share.md). The losing grant still dips when the winning one rises, because F then shares its charge with it through the cross-coupled nmos: to 0.72 V at ss at 125 C and 0.81 V at ss at -40 C on a 1.08 V supply, above the switching point of the grant inverters. While K and both inputs are low every node of the arbiter is driven, the grants to VDD and the series nodes and F to VSS, so a decision does not depend on the time since the last one (runs/latch-memory.md).
 
-The grants drive two equal minimum inverters (H1, H2). On the rising edge of K the set NAND (H1 and K) or the reset NAND (H2 and K) pulls its output low and sets or clears a latch of two NAND gates, whose output inverter drives Q. A grant that is still developing at the capture edge is decided by that NAND latch, so the latch's spread is always measured with the capture stage in place (runs/latch-resolution.md, runs/latch-share.md). The input and cross-coupled nmos are 0.80 um, the foot 0.50 um and every other device of minimum width, so that a decision, capture stage included, draws at most 25 fJ from the latch's VDD at every corner at schematic level (runs/latch-memory.md). C drives one 0.15 um pmos and one 0.60 um nmos, as D does, while K drives six minimum gates, so every clock node of a line carries the capture load of the latch two stages before it, which the clock element's skew takes up.
+The grants drive two equal minimum inverters (H1, H2). On the rising edge of K the set NAND (H1 and K) or the reset NAND (H2 and K) pulls its output low and sets or clears a latch of two NAND gates, whose output inverter drives Q. A grant that is still developing at the capture edge sets or clears that NAND latch once the arbiter has decided, so the latch's spread is always measured with the capture stage in place (runs/latch-resolution.md, runs/latch-share.md). The input and cross-coupled nmos are 0.70 um, the foot 0.50 um, the second foot path 0.30 um and every other device of minimum width, so that a decision, capture stage included, draws at most 25 fJ from the latch's VDD at every corner at schematic level (runs/latch-memory.md). C drives one 0.15 um pmos, one 0.70 um nmos and one 0.30 um nmos, as D does, while K drives six minimum gates, so every clock node of a line carries the capture load of the latch two stages before it, which the clock element's skew takes up.
 
 | port | direction | description |
 |---|---|---|
@@ -89,7 +89,7 @@ The grants drive two equal minimum inverters (H1, H2). On the rising edge of K t
 | Q | out | 1 when C rose before D, taken on the rising edge of K and held until K rises again |
 | VDD, VSS | supply | 1.2 V nominal |
 
-The layout places each pmos over its nmos in one column, and neighbouring columns share their facing diffusion where every row carries one net there, so the series nodes of the NAND gates (A, B, XS, XR, XL, XN) are bare diffusion. The cell is mirrored about F. On each side the input nmos and the cross-coupled nmos form one diffusion from the grant to F, which the two cross-coupled nmos share, and the grant inverters, the set and reset NAND gates and the two halves of the NAND latch stand at mirrored places. Only the output inverter at the left end and the K inverter at the right end have no mirror. The diffusion of F runs on below the nmos row, and the foot MF is drawn across it with a horizontal gate, so MA4 and MB4 reach F through one diffusion and with no metal. KB comes from the K inverter on metal3 and drops onto the foot's gate on the axis, where the gate is contacted at both ends. Metal2 tracks run between the device rows and outside them. C enters at the left edge and D at the right edge on one track beside the VDD rail, Q leaves at the left edge and K enters at the right, and G1 and G2 share the track between the rows, each on its own side. The cross-coupled gates are contacted above and below that track and joined by metal1 jogs to the drains of their grants. The generator lengthens the shorter net of G1 and G2, H1 and H2, C and D, and SN and RN until both carry the same metal, and prints the lengths, the foot's distance from the axis and the feed of KB to both gate contacts. Every column is as long as its longest gate, and the cell widens on its shorter side to keep the axis in its middle, so a single device, such as the data-side input nmos of the latch_missized fault, can be drawn at another length. The cell is 18.80 x 5.70 um with the sizes of sizing/tdc16.tcl. The wiring capacitance of its nets and the extracted threshold are in runs/latch-memory.md. xschem/tdc_latch_sch.tcl types out the schematic from its device table, and `tclsh xschem/tdc_latch_sch.tcl > xschem/tdc_latch.sch` writes it again.
+The layout places each pmos over its nmos in one column, and neighbouring columns share their facing diffusion where every row carries one net there, so the series nodes of the NAND gates (A, B, XS, XR, XL, XN) are bare diffusion. The cell is mirrored about F. On each side the input nmos and the cross-coupled nmos form one diffusion from the grant to F, which the two cross-coupled nmos share, and the grant inverters, the set and reset NAND gates and the two halves of the NAND latch stand at mirrored places. Only the output inverter at the left end and the K inverter at the right end have no mirror. The diffusion of F runs on below the nmos row, and the foot MF is drawn across it with a horizontal gate, so MA4 and MB4 reach F through one diffusion and with no metal. The second foot path lies between the nmos row and the foot. The gates of MFC and MFD continue the poly of MA3 and MB3 from their inner edges, so C and D reach them with no metal and at mirrored places. MFC stands on a bar of the diffusion of F, and MFD on a piece of its own whose inner contact goes to VSS. FX is contacted at the outer end of both and joined by a metal1 line between the nmos row and the path. KB comes from the K inverter on metal3 and drops on the axis onto its track between the two gate contacts of the foot, which are strapped to that track. A wider nmos row moves the KB track and the track below it down, so that its vias keep metal1 space from the line of FX. Metal2 tracks run between the device rows and outside them. C enters at the left edge and D at the right edge on one track beside the VDD rail, Q leaves at the left edge and K enters at the right, and G1 and G2 share the track between the rows, each on its own side. The cross-coupled gates are contacted above and below that track and joined by metal1 jogs to the drains of their grants. The generator lengthens the shorter net of G1 and G2, H1 and H2, C and D, and SN and RN until both carry the same metal, and prints the lengths, the foot's distance from the axis, the feed of KB to both gate contacts and the distance of each gate of the second foot path from the axis with its poly. Every column is as long as its longest gate, a shorter gate lies at the edge of its column nearer the axis, and the cell widens on its shorter side to keep the axis in its middle, so a single device, such as the data-side input nmos of the latch_missized fault, can be drawn at another length while the second foot path stays mirrored. The cell is 18.80 x 5.70 um with the sizes of sizing/tdc16.tcl. The wiring capacitance of its nets and the extracted threshold are in runs/latch-memory.md. xschem/tdc_latch_sch.tcl types out the schematic from its device table, and `tclsh xschem/tdc_latch_sch.tcl > xschem/tdc_latch.sch` writes it again.
 
 ## Benches
 

@@ -4,20 +4,30 @@ The code width of a stage is read at the decisions of its own latch and of the l
 
 ## Runs on the chosen latch
 
-The spec is spec/latch_share.spec: tdc16's ranges at tt, ss_cold and ff_cold, 30 samples, seeds 1 to 30. Both runs were made from an unpacked copy of commit 7f7df53, 3 workers each, beside other runs on the machine.
+The spec is spec/latch_share.spec: tdc16's ranges at tt, ss_cold and ff_cold, 30 samples, seeds 1 to 30. Both runs were made from an unpacked copy of commit 5161773, 3 workers each, beside other runs on the machine. Each was stopped once after about 16 minutes and continued with `--resume`, which keeps the runs already finished, so the wall time below is that of the second part.
 
 | share | command | transients | wall time |
 |---|---|---|---|
-| latches | `tclsh cusvern/cusvern.tcl unit spec/latch_share.spec --samples --mismatch latch --workers 3 --out FOLDER` | LATCH_TRANSIENTS | LATCH_WALL |
-| elements | the same with `--mismatch stage` | STAGE_TRANSIENTS | STAGE_WALL |
+| latches | `tclsh cusvern/cusvern.tcl unit spec/latch_share.spec --samples --mismatch latch --workers 3 --out FOLDER` | 2034 | 2191 s |
+| elements | the same with `--mismatch stage` | 2034 | 2193 s |
 
 | corner | latches | elements | root sum of squares |
 |---|---|---|---|
-SHARE_ROWS
+| tt | 1.84 | 2.10 | 2.79 |
+| ss_cold | 3.53 | 4.13 | 5.43 |
+| ff_cold | 1.15 | 1.29 | 1.73 |
 
 All figures are code-width sigmas in ps over the 30 samples, whose own uncertainty is about 13 %. The specification holds the latches' share to 4.0 ps at ss_cold.
 
-SHARE_NEED
+The need for units a bank at ss_cold is estimated as 4 sigma of the code width over the mean step of the drawn unit there, 1.20 ps, with sigma the root sum of squares of the two shares. The table gives the share that each latch predicts with the elements' share of 4.13 ps beside it. The lean sense-amplifier latch's share is that of the runs before the arbiter (7.78 ps at ss_cold), and the sizes of the element search that found a unit on it needed 38 units against 29.4 by this estimate (runs/search.md), because the tool's count holds the scaled correction of the worst sample at every corner, not one sigma at one corner.
+
+| latch | share at ss_cold | sigma at ss_cold | need a bank |
+|---|---|---|---|
+| lean sense amplifier | 7.78 ps | 8.81 ps | 29.4 |
+| arbiter of commit 7f7df53 | 2.82 ps | 5.00 ps | 16.7 |
+| arbiter of commit 5161773 | 3.53 ps | 5.43 ps | 18.1 |
+
+With the same ratio of count to need as the element search found on the lean latch, tdc16 would need about 23 units a bank on the arbiter of commit 5161773. The small spec, which the tool sized again on this latch, needs 9 units a bank against 15 on the lean latch (runs/sizing.md).
 
 ## Sizes tried
 
@@ -44,10 +54,16 @@ Widths are given as input nmos / cross-coupled nmos / foot in um, every pmos and
 | shared foot, 0.6 / 1.0 / 0.4 | NAND set and reset | | 22.8 fJ | 1.010 ps | |
 | shared foot, 0.6 / 0.8 / 0.6 | NAND set and reset | | 22.8 fJ | 0.558 ps (tt 0.144, fast_hot 0.246) | |
 | shared foot, 0.7 / 0.8 / 0.5 | NAND set and reset | | 22.9 fJ | 0.482 ps | |
-| shared foot, 0.8 / 0.8 / 0.5 (commit 7f7df53) | NAND set and reset | see the runs above | 23.4 fJ | 0.397 ps | chosen |
+| shared foot, 0.8 / 0.8 / 0.5 (commit 7f7df53) | NAND set and reset | the tool's run of 30 samples, mismatch in the latches: 1.59 ps at tt, 2.82 at ss_cold, 1.09 at ff_cold; in the stages: 2.13, 4.24 and 1.28 ps | 23.4 fJ; 87.40 fJ at ff_hot and 47.14 fJ at ff_cold in the line run at -9 of its small sizing, where the latch sits at balance | 0.397 ps (tt 0.193, fast_hot 0.344, latch bench) | at balance the grants stop near VDD less a threshold when the foot turns off, and the grant inverters draw current until C or D falls |
+| the same with the pull-ups of the grant inverters cut while K is high | | | 117.1 fJ at -9 in that line run | | the set and reset gates then draw 99.2 fJ of it |
+| the same with a pmos keeper of 0.13 um on each grant, gated by its grant inverter | | | 25.6 fJ at -9 in that line run | | over 25 fJ; at 0.40 um long, 107.3 fJ |
+| shared foot, 0.8 / 0.8 / 0.5, and a second foot path of two nmos of 0.5 um on C and D | NAND set and reset | | 25.4 fJ; 26.1 fJ at -9 in that line run | 0.321 ps (tt 0.002, fast_hot 0.047) | over 25 fJ |
+| the same with the second path at 0.3 um | NAND set and reset | | 24.3 fJ; 25.6 fJ at -9 | 0.228 ps | over 25 fJ at balance |
+| shared foot, 0.7 / 0.8 / 0.4, second path 0.3 | NAND set and reset | | 23.3 fJ; 24.8 fJ at -9 | 0.141 ps | |
+| shared foot, 0.7 / 0.7 / 0.5, second path 0.3 (commit 5161773) | NAND set and reset | see the runs above | 23.4 fJ; 24.1 fJ at -9 | 0.149 ps | chosen |
 | shared foot, 0.8 / 0.8 / 0.8 | NAND set and reset | | 25.0 fJ | 0.322 ps (tt 0.047, fast_hot 0.089) | at the limit |
 
-The energies of the last ten rows and of the window row are the worst of the two-conversion deck at ff_hot. The shared foot couples the two sides of the arbiter as a tail does, and with it an input 10 ps from the threshold at ss at 125 C leaves the grants 0.87 VDD apart at the capture edge, against 0.33 to 0.43 VDD with a foot on each side of any width tried. A grant that has not developed when K rises leaves both grant inverters low, so the capture keeps the bit it holds, and the threshold then depends on the decision before. The memory of the NAND capture therefore falls as the arbiter gets faster, which is what the input and cross-coupled widths buy, while the capture variants that decide on their own pay for it in energy or in speed at ss.
+The energies of the shared-foot rows with a NAND capture and of the window row are the worst of the two-conversion deck at ff_hot, and the figures at -9 are the latch's draw in the line run of ff_hot of the small sizing that the tool wrote for the latch of 7f7df53 (9 units, drawn skew +2), with the candidate's netlist in place of the sized one; at -9 its code width is 0.28 ps, so the latch decides at balance. The shared foot couples the two sides of the arbiter as a tail does, and with it an input 10 ps from the threshold at ss at 125 C leaves the grants 0.87 VDD apart at the capture edge, against 0.33 to 0.43 VDD with a foot on each side of any width tried. A grant that has not developed when K rises leaves both grant inverters low, so the capture keeps the bit it holds, and the threshold then depends on the decision before. The memory of the NAND capture therefore falls as the arbiter gets faster, which is what the input and cross-coupled widths buy, while the capture variants that decide on their own pay for it in energy or in speed at ss. The second foot path removes the cause instead: the arbiter goes on deciding after the capture edge as long as both inputs are high, so the capture always receives a decision, the memory falls to 0.002 ps at tt, and no grant is left part way at balance.
 
 ## Not run
 
