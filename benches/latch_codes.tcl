@@ -15,10 +15,11 @@ namespace eval latch {
     # A latch whose two grant nodes lie closer than this fraction of the
     # supply at the mid-supply crossing of its capture node decided at
     # balance. The losing grant is at most at VDD, so a pair this far apart
-    # has its winner at or below 0.4 VDD, past the switching point of the
-    # grant inverters, 0.44 to 0.51 VDD over the corners of the limits file
-    # (runs/latch-bench.md). A closer winner may not have reached the set or
-    # reset nand when the foot turns off.
+    # has its winner at or below 0.4 VDD, past the switching point of grant
+    # inverters with a 0.13 um pmos, 0.44 to 0.51 VDD over the corners of the
+    # limits file (runs/latch-bench.md). The 0.26 um pmos of the present
+    # grant inverters lowers it, and it was not swept again. A closer winner
+    # may not have reached the set or reset nand at the capture edge.
     variable balance 0.6
 
     # The narrow STOP pulse lasts this many stage delays longer than the

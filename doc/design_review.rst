@@ -89,7 +89,7 @@ Second review
      - A NAND arbiter returns both outputs high when its clock falls, so Q is lost once START falls.
      - high
      - Q_k holds until the next rising edge of clock node k, and a latch bench reads two successive conversions after START has fallen.
-     - Fixed by the arbiter latch of commit 7f7df53, whose capture stage takes the grant on the rising edge of clock node k+2 and holds Q until that node rises again. The latch bench (README, Latch bench, ``make latch-bench``, which ``make test`` runs) reads two successive conversions of codes 2 and 4 after START has fallen, with START falling before STOP in the first and after it in the second, on a line of five stages with two extra clock elements at every corner of the limits file, and every case held at all six corners (runs/latch-bench.md). runs/latch-hold.md (``make latch-hold``) shows the latch alone at tt holding Q after C and K fall with D high. Runs over mismatch and on the extracted cells are still ``build:bench-latch``.
+     - Fixed by the arbiter latch (commit 2238987), whose capture stage takes the grant on the rising edge of clock node k+2 and holds Q until that node rises again. The latch bench (README, Latch bench, ``make latch-bench``, which ``make test`` runs) reads two successive conversions of codes 2 and 4 after START has fallen, with START falling before STOP in the first and after it in the second, on a line of five stages with two extra clock elements at every corner of the limits file, and every case held at all six corners (runs/latch-bench.md). runs/latch-hold.md (``make latch-hold``) shows the latch alone at tt holding Q after C and K fall with D high. Runs over mismatch and on the extracted cells are still ``build:bench-latch``.
    * - DR-13
      - One bank on the column's one node can set either the delay per count or the offset, and a bench that re-times START by corner hides it.
      - high
@@ -112,7 +112,7 @@ Review of the changed plan
      - A set-reset stage behind the arbiter is cleared when the clock falls with data high, and a narrow STOP pulse inside START sets every bit.
      - high
      - The latch ignores its inputs from its decision until the next rising clock edge, for example a sense-amplifier stage followed by a set-reset latch.
-     - Fixed with DR-12. The foot of the arbiter is off while K is high, so the grant cannot pass to the other input when C or D falls, and the losing grant dips to no less than 0.72 V at ss (README, Cells), above the switching point of the grant inverters. In the pulse conversion of the latch bench a STOP pulse one stage delay wider than the narrowest that is still high at every latch when its clock node k+2 rises gives code 3 after the pulse's end and after START's fall at all six corners (runs/latch-bench.md, DR-37). Near balance at ss_cold the capture can still follow the grant (``case:latch-capture-balance``).
+     - Fixed with DR-12. The foot of the arbiter is off while K is high, and its second path is off once C or D has fallen, so the grant cannot pass to the other input on the trailing edges. The losing grant then shares its charge with the foot nodes and settles near half the supply. With the grant inverters' pmos at 0.13 um this turned Q of two latches over at sf (commit 5161773), and with them at 0.26 um long the inverter's output stays below 0.39 V there (README, Cells; runs/latch-bench.md). In the pulse conversion of the latch bench a STOP pulse one stage delay wider than the narrowest that is still high at every latch when its clock node k+2 rises gives code 3 after the pulse's end and after START's fall at all six corners (runs/latch-bench.md, DR-37). Near balance at ss_cold the capture can still follow the grant (``case:latch-capture-balance``).
    * - DR-15
      - Calibrations with whole conversions take 50 minutes on two cores before anything else.
      - medium
@@ -157,7 +157,7 @@ The first sizing of tdc16 on the starting cells found no covering count, and the
      - The latches take 0.85 pJ of the 2 pJ and remember their last decision.
      - high
      - A latch of at most 20 fJ a decision that sets every internal node of its sense stage while its clock is low.
-     - Fixed at schematic level for the memory and the energy, with the arbiter latch of commit 7f7df53, whose grants are pulled to VDD and whose series nodes and foot node are pulled to VSS while K and both inputs are low. The memory searches of ``make latch-bench`` (README, Latch bench) hold its threshold within 0.397 ps (slow) after a leading decision of 0 or 1 that ended 1 ns or 1 us before, at the six corners of the limits file, and a decision draws at most 22.99 fJ against the 25 fJ of DR-32 (runs/latch-memory.md). The earlier forms of the arbiter, with a foot in each pull-down, moved by up to 2.37 ps (runs/latch-share.md). tests/latch_memory.test holds both limits just inside and just past, the greatest and the spread in both orders, and missing or garbled figures and logs. ``make latch-extracted`` puts the extracted threshold at tt within 0.25 ps of the schematic's, inside 5 ps, with a memory of 0.475 ps, and the extracted latch draws 35.93 fJ a decision at tt, which weighs on the energy row after extraction (``tdc16:spec:energy``).
+     - Fixed at schematic level for the memory and the energy, with the arbiter latch of commit 2238987, whose grants are pulled to VDD and whose series nodes, foot node and second foot path's node are pulled to VSS while K and both inputs are low. The memory searches of ``make latch-bench`` (README, Latch bench) hold its threshold within 0.443 ps (slow) after a leading decision of 0 or 1 that ended 1 ns or 1 us before, and within 0.001 ps at the other five corners of the limits file, and a decision draws at most 23.00 fJ against the 25 fJ of DR-32 (runs/latch-memory.md). The earlier forms of the arbiter, with a foot in each pull-down, moved by up to 2.37 ps (runs/latch-share.md). tests/latch_memory.test holds both limits just inside and just past, the greatest and the spread in both orders, and missing or garbled figures and logs. ``make latch-extracted`` puts the extracted threshold at tt within 0.28 ps of the schematic's, inside 5 ps, with a memory of 0.239 ps, and the extracted latch draws 36.71 fJ a decision at tt, which weighs on the energy row after extraction (``tdc16:spec:energy``).
    * - DR-21
      - The widening rule at every code asks for a reach that no calibration uses.
      - medium
@@ -227,12 +227,12 @@ The element search found no size whose count a latch of the sense-amplifier kind
      - The sense-amplifier latch's threshold is a slow race, so its offset spread sets a count that no energy budget holds.
      - high
      - A mutual-exclusion arbiter of two cross-coupled NAND gates makes the decision, and a capture stage clocked by clock node k+2 takes and holds it. The latch's share of the code-width sigma, with the capture stage in place, is at most 4.0 ps at ss_cold over 30 samples.
-     - Built and met at schematic level: tdc_latch of commit 5161773 (README, Cells), with the stage bench, the line runs, the trim, hand-step and widen decks and the latch benches carrying the two extra clock elements and K on clock node k+2 (tests/netlist.test, netlist-tdc_latch-port-order; tests/flow.test, flow-without-mismatch-capture; tests/trim_steps.test, trim-deck-capture). `unit --samples --mismatch latch` over 30 samples gives a share of 1.84 ps at tt, 3.53 ps at ss_cold and 1.15 ps at ff_cold, and the elements' share beside it is 2.10, 4.13 and 1.29 ps (runs/latch-share.md). The share at ss_cold lies under 4.0 ps, and with the elements' share it predicts about 18 units a bank where the lean latch predicted 29. The small spec needs 9 units a bank on it against 15 (runs/sizing.md).
+     - Built, and unmet by 0.08 ps: tdc_latch of commit 2238987 (README, Cells), with the stage bench, the line runs, the trim, hand-step and widen decks and the latch benches carrying the two extra clock elements and K on clock node k+2 (tests/netlist.test, netlist-tdc_latch-port-order; tests/flow.test, flow-without-mismatch-capture; tests/trim_steps.test, trim-deck-capture). `unit --samples --mismatch latch` over 30 samples gives a share of 2.17 ps at tt, 4.08 ps at ss_cold (29 samples, one sample's operating point failed) and 1.36 ps at ff_cold, and the elements' share beside it, run on commit 5161773, is 2.10, 4.13 and 1.29 ps (runs/latch-share.md, ``case:latch-share``). The latch of 5161773, without the long grant pmos and the reset of FX, gave 3.53 ps at ss_cold but failed the latch bench at sf. With the elements' share the present latch predicts about 19 units a bank where the lean latch predicted 29, and the small spec needs 11 units a bank on it against 15 (runs/sizing.md).
    * - DR-32
      - The latch draws more in the line runs than its own bench reads.
      - high
      - A decision, capture stage included, draws at most 25 fJ at every corner and at every input time of the stage bench and the line runs, START and STOP rising together included. The line runs print the latch's energy, and a test holds it.
-     - Built and met at schematic level. The memory searches of ``make latch-bench`` read the energy 200 ps either side, one LSB either side of the threshold and with START and STOP rising together, at the eleven corners of the spec and the limits file: at most 22.99 fJ (fast_hot, START and STOP together), while a decision at balance, read and not held, draws up to 53.96 fJ (runs/latch-memory.md). tests/latch_memory.test holds 25 fJ just inside and just past (energy-inside, energy-past, energy-together-inside, energy-together-past) and the greatest in both orders. The line runs count the two extra clock elements once and print the stage, latch and capture energies (tests/rules.test, rules-bound-capture-once, rules-bound-latch-decides, rules-bound-table), and tests/stage.test, stage-line-latch, runs the line deck at ff_hot on tests/cases/size/small.tcl and fails above 25 fJ (stage-latch-past-plus, stage-latch-past-minus, stage-latch-inside, stage-latch-garbled). The extracted latch draws 35.93 fJ at tt, which weighs on the energy row after extraction (``tdc16:spec:energy``).
+     - Built. The memory searches of ``make latch-bench`` read the energy 200 ps either side, one LSB either side of the threshold and with START and STOP rising together, at the eleven corners of the spec and the limits file: at most 23.00 fJ (fast_hot, START and STOP together), while a decision at balance, read and not held, draws up to 32.77 fJ (runs/latch-memory.md). tests/latch_memory.test holds 25 fJ just inside and just past (energy-inside, energy-past, energy-together-inside, energy-together-past) and the greatest in both orders. The line runs count the two extra clock elements once and print the stage, latch and capture energies (tests/rules.test, rules-bound-capture-once, rules-bound-latch-decides, rules-bound-table), and tests/stage.test, stage-line-latch, runs the line deck at ff_hot on tests/cases/size/small.tcl and fails above 25 fJ (stage-latch-past-plus, stage-latch-past-minus, stage-latch-inside, stage-latch-garbled). In the line runs of the small sizing on this latch it draws 18.63 to 24.54 fJ (runs/sizing.md), where the latch of commit 5161773 drew 25.63 fJ at ff_hot with every stage at +8 of its own sizing (runs/latch-share.md). The extracted latch draws 36.71 fJ at tt, which weighs on the energy row after extraction (``tdc16:spec:energy``).
    * - DR-33
      - The widening rule of a stretch row stops every size.
      - medium
@@ -247,12 +247,12 @@ The element search found no size whose count a latch of the sense-amplifier kind
      - A local delay before the capture stage cannot cover the arbiter's resolution at ss cold.
      - high
      - The capture stage is clocked by clock node k+2, two extra clock elements clock the last two captures, and the spread is measured with the capture stage in place.
-     - Built. ``make latch-resolution`` (README, Benches) puts the capture edge 191.9 ps after the clock edge at ss_cold, 120.4 ps at tt and 87.3 ps at ff_hot, and an input 10 ps from the threshold settles 24 to 44 ps before it at all three corners, while inputs 1 and 0.1 ps from it are still developing there and are decided by the capture stage (runs/latch-resolution.md). The free arbiter regenerates with a time constant of 214 to 365 ps at ss_cold. tests/latch_resolution.test holds the settling just inside and just past, the worst input in both orders and missing or garbled figures. Near balance at ss_cold the capture can still follow the grant after the capture edge: the threshold read after START falls lies 0.50 and 0.62 ps from the one read before on two seeds, and 0.00 ps at tt (``case:latch-capture-balance``, runs/latch-share.md).
+     - Built. ``make latch-resolution`` (README, Benches) puts the capture edge 195.0 ps after the clock edge at ss_cold, 122.3 ps at tt and 88.6 ps at ff_hot. An input 10 ps from the threshold settles 21 to 49 ps before it at all three corners, while inputs 1 and 0.1 ps from it settle after it, up to 1.56 ns after the clock edge at ss_cold, because the second foot path keeps the arbiter deciding while C and D are high and the capture stage follows the grant. The threshold lies within 0.002 ps of the free arbiter's balance at every corner, and the free arbiter regenerates with a time constant of 219 to 365 ps at ss_cold (runs/latch-resolution.md). tests/latch_resolution.test holds the settling just inside and just past, the worst input in both orders and missing or garbled figures. Near balance at ss_cold the threshold read after START falls lies 0.57 and 0.75 ps from the one read before on two seeds, and 0.00 ps at tt (``case:latch-capture-balance``, runs/latch-share.md).
    * - DR-36
      - No width of the latch's input device catches the latch fault.
      - high
      - The patch lengthens the data-side input nmos, with the length derived from the committed reach in its first lines, and the latch bench records the shift.
-     - Partly built. tests/faults/latch_missized.patch lengthens MB3 to 0.72 um in the schematic and the layout, from a reach of 14.19 ps at tt plus half an LSB and a fifth more, 23.03 ps, against shifts of -24.16 and -25.97 ps at 0.70 and 0.725 um (runs/latch-resolution.md); the patched copy passes drc and lvs, and the memory searches at tt read FAULT_SHIFT (runs/latch-memory.md). The [[fault]] entry waits for the calibration (``build:fault-latch_missized``), and the patch changes the one latch cell until tdc16 gives one latch a cell of its own.
+     - Partly built. tests/faults/latch_missized.patch lengthens MB3 to 0.72 um in the schematic and the layout, from a reach of 14.24 ps at tt plus half an LSB and a fifth more, 23.09 ps, against shifts of -24.63 and -25.33 ps at 0.715 and 0.725 um (runs/latch-resolution.md). The patched copy passes drc and lvs, and the memory searches at tt move the threshold by -20.18 ps at the latch's pins (runs/latch-memory.md). The [[fault]] entry waits for the calibration (``build:fault-latch_missized``), and the patch changes the one latch cell until tdc16 gives one latch a cell of its own.
    * - DR-37
      - The pulse figures leave out the capture delay.
      - medium

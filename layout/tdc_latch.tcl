@@ -18,12 +18,12 @@ set columns {
     {{MLP1 QI SN VDD latch_logic_wp latch_l}   {MLN1 XL SN QI latch_logic_wn latch_l}}
     {{MSP2 VDD K SN latch_logic_wp latch_l}    {MSN2 VSS K XS latch_logic_wn latch_l}}
     {{MSP1 SN H1 VDD latch_logic_wp latch_l}   {MSN1 XS H1 SN latch_logic_wn latch_l}}
-    {{MH1P H1 G1 VDD latch_logic_wp latch_l}   {MH1N H1 G1 VSS latch_logic_wn latch_l}}
+    {{MH1P H1 G1 VDD latch_logic_wp latch_grant_lp} {MH1N H1 G1 VSS latch_logic_wn latch_l}}
     {{MA1 VDD C G1 latch_in_wp latch_l}        {MA3 G1 C A latch_in_wn latch_l}}
     {{MA2 G1 G2 VDD latch_cross_wp latch_l}    {MA4 A G2 F latch_cross_wn latch_l}}
     {{MB2 VDD G1 G2 latch_cross_wp latch_l}    {MB4 F G1 B latch_cross_wn latch_l}}
     {{MB1 G2 D VDD latch_in_wp latch_l}        {MB3 B D G2 latch_in_wn latch_l}}
-    {{MH2P VDD G2 H2 latch_logic_wp latch_l}   {MH2N VSS G2 H2 latch_logic_wn latch_l}}
+    {{MH2P VDD G2 H2 latch_logic_wp latch_grant_lp} {MH2N VSS G2 H2 latch_logic_wn latch_l}}
     {{MRP1 VDD H2 RN latch_logic_wp latch_l}   {MRN1 RN H2 XR latch_logic_wn latch_l}}
     {{MRP2 RN K VDD latch_logic_wp latch_l}    {MRN2 XR K VSS latch_logic_wn latch_l}}
     {{MNP1 VDD RN QN latch_logic_wp latch_l}   {MNN1 QN RN XN latch_logic_wn latch_l}}
@@ -35,8 +35,29 @@ set columns {
 # Its drain must be the bare diffusion on the axis. That diffusion runs on
 # below the nmos row as a tail, and the foot's gate crosses the tail
 # horizontally, so MA4 and MB4 reach F through the same diffusion and with
-# no metal. The gate is contacted at both ends on its own net's track.
+# no metal. The gate is contacted at both ends and strapped to its own
+# net's track.
 set foot {MF F KB VSS latch_foot_w latch_l}
+
+# The second foot path, from the foot's drain to its source, in the same
+# form. Each gate poly runs on from the input nmos of its net, below the
+# nmos row and from the edge of that gate nearer the axis, so the two
+# devices stand mirrored and C and D need no metal to reach them. The device
+# on F lies on a bar of the tail's diffusion, the other one on a piece of
+# its own with its source contacted to VSS, and their shared node is
+# contacted at both outer ends and joined above them on metal1.
+set foot_path {
+    {MFC F C FX latch_foot_inputs_w latch_l}
+    {MFD FX D VSS latch_foot_inputs_w latch_l}
+}
+
+# The reset of the path's own node, in the same form, with the foot's gate
+# and source. It shares the outer contact of that node on the side away
+# from the driver of its gate, whose metal3 feed runs over the other side,
+# so that C and D take about equal coupling from that net. Its gate poly
+# runs out from the foot's gate contact on that side, below the path's
+# gates.
+set foot_reset {MFR FX KB VSS latch_logic_wn latch_l}
 
 # Metal2 tracks from the VDD rail up, with pmos and nmos for the device rows.
 # The track next to a device row runs over its contacts, and the first and
@@ -85,7 +106,10 @@ set contact_gap 0.31
 set poly_space 0.18
 set poly_act_space 0.07
 
-foreach device [concat {*}$columns [list $foot]] {
+if {[llength $foot_reset] != 6} {
+    error "foot_reset has [llength $foot_reset] fields, not six"
+}
+foreach device [concat {*}$columns [list $foot] $foot_path [list $foot_reset]] {
     if {$device eq "-"} continue
     foreach name [lrange $device 4 5] {
         if {![info exists $name]} {
@@ -104,8 +128,7 @@ proc abuts {left right} {
     return 1
 }
 
-# Column positions. A column is as long as its longest gate, and a shorter
-# gate is centred in it.
+# Column positions. A column is as long as its longest gate.
 set x [expr {0.60 + $rule(cont_encl)}]
 set previous ""
 set placed {}
@@ -148,6 +171,17 @@ if {$shift_x > 0} {
     set axis [expr {$axis + $shift_x}]
 } else {
     set cell_x1 [expr {$cell_x1 - $shift_x}]
+}
+
+# A gate shorter than its column lies at the column's edge nearer the axis,
+# so that the input nmos on both sides keep their inner edges mirrored when
+# one of them is drawn longer.
+proc gate_start {column_gate column_length length} {
+    global axis
+    if {$column_gate + $column_length / 2.0 < $axis} {
+        return [expr {$column_gate + $column_length - $length}]
+    }
+    return $column_gate
 }
 
 # diffusion slots and terminals
@@ -217,6 +251,70 @@ if {$foot_w > $foot_room + 1e-6} {
 if {$foot_w < $contact_w - 1e-6} {
     error "$foot_name is [format %.3f $foot_w] um wide, narrower than its source contact of [format %.3f $contact_w] um"
 }
+if {$foot_source ne "VSS"} {
+    error "$foot_name has its source on $foot_source, not on VSS"
+}
+
+# The second foot path runs from the foot's drain to its source through one
+# node of its own, and both devices are drawn alike, because they stand
+# mirrored.
+if {[llength $foot_path] != 2} {
+    error "foot_path names [llength $foot_path] devices, not two"
+}
+lassign $foot_path path_drain_side path_source_side
+if {[lindex $path_drain_side 1] ne $foot_drain} {
+    error "[lindex $path_drain_side 0] has its drain on [lindex $path_drain_side 1], not on $foot_drain"
+}
+if {[lindex $path_source_side 3] ne $foot_source} {
+    error "[lindex $path_source_side 0] has its source on [lindex $path_source_side 3], not on $foot_source"
+}
+set path_node [lindex $path_drain_side 3]
+if {[lindex $path_source_side 1] ne $path_node || $path_node in [list $foot_drain $foot_source]} {
+    error "[lindex $path_drain_side 0] and [lindex $path_source_side 0] share no node of their own"
+}
+set path_sizes {}
+foreach device $foot_path {
+    lappend path_sizes [list [set [lindex $device 4]] [set [lindex $device 5]]]
+}
+if {[lindex $path_sizes 0] != [lindex $path_sizes 1]} {
+    error [format "%s is %.3f x %.3f um and %s %.3f x %.3f um, not alike" \
+        [lindex $path_drain_side 0] {*}[lindex $path_sizes 0] [lindex $path_source_side 0] {*}[lindex $path_sizes 1]]
+}
+lassign [lindex $path_sizes 0] path_w path_l
+if {$path_w < $contact_w - 1e-6} {
+    error [format "%s is %.3f um wide, narrower than its contacts of %.3f um" [lindex $path_drain_side 0] $path_w $contact_w]
+}
+
+# Each path gate continues the one nmos of the columns on its net, from that
+# gate's inner edge outwards. The input nmos must lie mirrored on either
+# side of the axis.
+array set path {}
+foreach device $foot_path {
+    lassign $device name drain gate_net source
+    set inputs {}
+    foreach entry $placed {
+        lassign $entry column left column_gate right column_length
+        set nmos [lindex $column 1]
+        if {$nmos eq "-" || [lindex $nmos 2] ne $gate_net} continue
+        set length [set [lindex $nmos 5]]
+        set start [gate_start $column_gate $column_length $length]
+        lappend inputs [list [lindex $nmos 0] $start [expr {$start + $length}] [set [lindex $nmos 4]]]
+    }
+    if {[llength $inputs] != 1} {
+        error "$name needs one nmos of the columns with its gate on $gate_net, not [llength $inputs]"
+    }
+    lassign [lindex $inputs 0] input start end input_w
+    set side [expr {$start + $end < 2.0 * $axis ? -1 : 1}]
+    set inner [expr {$side < 0 ? $end : $start}]
+    set outer [expr {$inner + $side * $path_l}]
+    set path($name) [list $gate_net $input $input_w $side $inner $outer]
+}
+lassign $path([lindex $path_drain_side 0]) - - - drain_side drain_inner
+lassign $path([lindex $path_source_side 0]) - - - source_side source_inner
+if {$drain_side == $source_side || abs(abs($drain_inner - $axis) - abs($source_inner - $axis)) > 1e-3} {
+    error [format "%s and %s lie %.3f and %.3f um from the axis, not mirrored" \
+        [lindex $path_drain_side 0] [lindex $path_source_side 0] [expr {$drain_inner - $axis}] [expr {$source_inner - $axis}]]
+}
 
 # track of each net
 array set track_of {}
@@ -252,23 +350,55 @@ set rail_half 0.22
 set clear [expr {$pad_half + $rule(m1_space) + $rail_half}]
 set vdd_y [expr {min($p_top - $p_h - 0.50, [lindex $row_y 0] - $clear)}]
 
-# The foot's gate lies on its net's track where the gate poly of the slot's
-# neighbours leaves room, else just below them. The tail ends past the
-# source contact and keeps diffusion space from the substrate ties.
+# The metal1 line of the path's own node runs below the nmos row's
+# contacts, and the path's diffusion below that line, far enough for the
+# source contact on VSS to clear it, and clear of the row's gate ends.
+set path_line_y [expr {$n_bottom + $n_h - $rule(cont_encl) + $rule(m1_ext) + $rule(m1_space) + $rule(cont) / 2.0}]
+set path_top [expr {max($path_line_y + $rule(cont) / 2.0 + $rule(m1_space) - $rule(cont_encl) + $rule(m1_ext),
+    $n_bottom + $n_h + $rule(poly_ext) + $poly_act_space, $n_bottom + $n_h + $rule(act_space))}]
+set path_bottom [expr {$path_top + $path_w}]
+
+# The reset's gate poly leaves the foot's gate below the ends of the path's
+# gates.
+lassign $foot_reset reset_name reset_drain reset_gate reset_source reset_w_name reset_l_name
+set reset_w [set $reset_w_name]
+set reset_l [set $reset_l_name]
+set reset_poly_y0 [expr {$path_bottom + $rule(poly_ext) + $poly_space}]
+set reset_poly_y1 [expr {$reset_poly_y0 + $foot_l}]
+
+# The vias of the foot's gate net must clear that line by metal1 space, so
+# a wide nmos row pushes its track, and every track after it, down.
 if {![info exists track_of($foot_gate)]} {
     error "net $foot_gate has no track"
 }
+set gate_index $track_of($foot_gate)
+if {$gate_index < $n_index} {
+    error "$foot_gate has its track above the nmos row, and the feed of $foot_name would cross the row"
+}
+set push [expr {$path_line_y + $rule(cont) / 2.0 + $rule(m1_space) + $pad_half - [lindex $row_y $gate_index]}]
+if {$push > 1e-6} {
+    set push [expr {ceil($push * 200.0 - 1e-6) / 200.0}]
+    for {set i $gate_index} {$i < [llength $row_y]} {incr i} {
+        lset row_y $i [expr {[lindex $row_y $i] + $push}]
+    }
+}
+
+# The foot's gate lies just below the gate poly of the slot's neighbours
+# and the path's diffusion, and its contacts are strapped to its net's
+# track. The tail ends past the source contact and keeps diffusion space
+# from the substrate ties.
 set foot_pad_half [expr {max($foot_l / 2.0, $rule(cont) / 2.0 + $rule(cont_encl))}]
 set foot_gate_y [expr {$n_bottom + $slot_w([lindex $foot_slots 0]) + $rule(poly_ext) + $poly_space + $foot_pad_half}]
-set foot_gate_y [expr {max($foot_gate_y, [lindex $row_y $track_of($foot_gate)])}]
+set foot_gate_y [expr {max($foot_gate_y, $path_bottom + max($poly_act_space + $foot_pad_half, $rule(cont_act) + $rule(cont) / 2.0))}]
 set foot_contact_y [expr {$foot_gate_y + $foot_l / 2.0 + $rule(cont_gate)}]
 set foot_end [expr {$foot_contact_y + $rule(cont) + $rule(cont_encl)}]
 
-set vss_y [expr {max($n_bottom + $n_h + 0.50, [lindex $row_y end] + $clear, $foot_end + $rule(act_space) + 0.15)}]
+set vss_y [expr {max($n_bottom + $n_h + 0.50, [lindex $row_y end] + $clear, $foot_end + $rule(act_space) + 0.15,
+    $reset_poly_y1 + $poly_act_space + 0.15)}]
 
 # the VDD rail sits 0.46 um above the cell's lower edge
 set shift [expr {0.46 - $vdd_y}]
-foreach name {pc_p_y pc_n_y p_top n_bottom vdd_y vss_y foot_gate_y foot_contact_y foot_end} {
+foreach name {pc_p_y pc_n_y p_top n_bottom vdd_y vss_y foot_gate_y foot_contact_y foot_end path_line_y path_top path_bottom reset_poly_y0 reset_poly_y1} {
     set $name [expr {[set $name] + $shift}]
 }
 set row_y [lmap y $row_y {expr {$y + $shift}}]
@@ -293,7 +423,7 @@ proc add_length {net layer length} {
     if {![info exists lengths($net)]} { set lengths($net) 0.0 }
     set lengths($net) [expr {$lengths($net) + $length}]
 }
-proc claim {net x y0 y1} {
+proc claim {net x y0 y1 {overhang 0.0}} {
     global column_use rule
     set key [snap $x]
     if {$y0 > $y1} { lassign [list $y1 $y0] y0 y1 }
@@ -306,7 +436,7 @@ proc claim {net x y0 y1} {
             }
         }
     }
-    lappend column_use($key) [list $net $y0 $y1]
+    lappend column_use($key) [list $net $y0 $y1 $overhang]
 }
 proc strap {net x y0 y1} {
     rect metal1 $x $y0 [expr {$x + $::rule(cont)}] $y1
@@ -318,7 +448,7 @@ proc to_track {net x y_from} {
     set y [track_y $net]
     set centre [expr {$x + $rule(cont) / 2.0}]
     via1 $centre $y
-    claim $net $x [expr {$y - $pad_half}] [expr {$y + $pad_half}]
+    claim $net $x [expr {$y - $pad_half}] [expr {$y + $pad_half}] [expr {$pad_half - $rule(cont) / 2.0}]
     if {abs($y - $y_from) > $pad_half} {
         strap $net $x $y_from $y
     }
@@ -395,8 +525,9 @@ foreach entry $placed {
         set p_w [set [lindex $column 0 4]]
         set n_w [set [lindex $column 1 4]]
         set length [expr {min([set [lindex $column 0 5]], [set [lindex $column 1 5]])}]
-        set gate [expr {$column_gate + ($column_length - $length) / 2.0}]
+        set gate [gate_start $column_gate $column_length $length]
         rect poly $gate [expr {$p_top - $p_w - $rule(poly_ext)}] [expr {$gate + $length}] [expr {$n_bottom + $n_w + $rule(poly_ext)}]
+        set strip_centre [expr {$gate + $length / 2.0}]
         set contact_kind [contact_row $column]
         foreach device $column kind {p n} {
             if {[lindex $device 0] in $crossed} { set contact_kind $kind }
@@ -407,7 +538,7 @@ foreach entry $placed {
         lassign $device name left_net gate_net right_net width_name length_name
         set width [set $width_name]
         set length [set $length_name]
-        set gate [expr {$column_gate + ($column_length - $length) / 2.0}]
+        set gate [gate_start $column_gate $column_length $length]
         set x0 [expr {$left - $rule(cont_encl)}]
         set x1 [expr {$right + $rule(cont) + $rule(cont_encl)}]
         # A device alone in its column whose gate net runs outside the rows
@@ -439,8 +570,11 @@ foreach entry $placed {
         }
         if {$shared ne "" && $kind ne $contact_kind} continue
 
-        # the gate contact is centred on the gate
+        # The gate contact is centred on the gate. In a column of two
+        # lengths it is centred on the strip across the rows instead, because
+        # on the longer gate it would leave a poly notch beside the strip.
         set cut_x [expr {$gate + $length / 2.0 - $rule(cont) / 2.0}]
+        if {$shared ne ""} { set cut_x [expr {$strip_centre - $rule(cont) / 2.0}] }
         if {$name in $crossed} {
             if {$shared eq ""} {
                 error "$name is crossed but shares no gate with its column"
@@ -477,11 +611,47 @@ foreach cut_x [list $cut_left $cut_right] {
 }
 
 # source, one cut on the axis
-if {$foot_source ne "VSS"} {
-    error "$foot_name has its source on $foot_source, not on VSS"
-}
 diff_contact ndc [expr {$foot_x - $rule(cont) / 2.0}] $foot_contact_y [expr {$foot_contact_y + $rule(cont)}]
 strap VSS [expr {$foot_x - $rule(cont) / 2.0}] [expr {$foot_contact_y - $rule(m1_ext)}] [expr {$vss_y + $rail_half}]
+
+# second foot path
+set contact_y0 [expr {$path_top + $rule(cont_encl)}]
+set contact_y1 [expr {$path_bottom - $rule(cont_encl)}]
+set contact_m0 [expr {$contact_y0 - $rule(m1_ext)}]
+set contact_m1 [expr {$contact_y1 + $rule(m1_ext)}]
+set path_poly {}
+set node_xs {}
+foreach device $foot_path {
+    lassign $device name drain gate_net source
+    lassign $path($name) gate_net input input_w side inner outer
+    set gate_x0 [expr {min($inner, $outer)}]
+    set gate_x1 [expr {max($inner, $outer)}]
+    rect poly $gate_x0 [expr {$n_bottom + $input_w}] $gate_x1 [expr {$path_bottom + $rule(poly_ext)}]
+    lappend path_poly [list $name $gate_net [expr {abs($inner - $axis)}] [expr {$path_bottom + $rule(poly_ext) - $n_bottom - $input_w}]]
+
+    set outer_x [expr {$side < 0 ? $gate_x0 - $rule(cont_gate) - $rule(cont) : $gate_x1 + $rule(cont_gate)}]
+    set outer_edge [expr {$side < 0 ? $outer_x - $rule(cont_encl) : $outer_x + $rule(cont) + $rule(cont_encl)}]
+    if {$drain eq $foot_drain} {
+        set inner_edge $foot_x
+    } else {
+        set inner_x [expr {$side < 0 ? $gate_x1 + $rule(cont_gate) : $gate_x0 - $rule(cont_gate) - $rule(cont)}]
+        set inner_edge [expr {$side < 0 ? $inner_x + $rule(cont) + $rule(cont_encl) : $inner_x - $rule(cont_encl)}]
+        diff_contact ndc $inner_x $contact_y0 $contact_y1
+        claim $source $inner_x $contact_m0 $contact_m1
+        strap $source $inner_x $contact_m0 [expr {$vss_y + $rail_half}]
+    }
+    rect ndiff $outer_edge $path_top $inner_edge $path_bottom
+    diff_contact ndc $outer_x $contact_y0 $contact_y1
+    claim $path_node $outer_x $contact_m0 $contact_m1
+    strap $path_node $outer_x [expr {$path_line_y - $rule(cont) / 2.0}] $contact_m0
+    lappend node_xs $outer_x
+    set node_x($side) $outer_x
+    set node_device($side) $name
+}
+set x0 [tcl::mathfunc::min {*}$node_xs]
+set x1 [tcl::mathfunc::max {*}$node_xs]
+rect metal1 $x0 [expr {$path_line_y - $rule(cont) / 2.0}] [expr {$x1 + $rule(cont)}] [expr {$path_line_y + $rule(cont) / 2.0}]
+add_length $path_node metal1 [expr {$x1 - $x0}]
 
 # Crossed gates and their jogs. A jog must merge with the via pad on its
 # drain strap or clear it by metal1 space.
@@ -597,6 +767,71 @@ foreach contact $foot_contacts {
     lappend feed_um [list $strap [expr {abs($x - $foot_x)}]]
 }
 
+# Reset of the path's node. A reset narrower than its contacts gets a
+# dogbone with its channel along the foot's side of the path, and its
+# contact ends step out 0.07 um clear of the gate.
+if {$reset_drain ne $path_node} {
+    error "$reset_name has its drain on $reset_drain, not on $path_node"
+}
+if {$reset_gate ne $foot_gate} {
+    error "$reset_name has its gate on $reset_gate, not on $foot_gate"
+}
+if {$reset_source ne $foot_source} {
+    error "$reset_name has its source on $reset_source, not on $foot_source"
+}
+if {$reset_w > $path_w + 1e-6} {
+    error [format "%s is %.3f um wide and the path leaves %.3f um" $reset_name $reset_w $path_w]
+}
+set reset_side [expr {[lindex $driver_xs 0] > $foot_x ? -1 : 1}]
+set outer_x $node_x($reset_side)
+set reset_gap [expr {$reset_w < $contact_w - 1e-6 ? 0.14 : $rule(cont_gate)}]
+if {$reset_side < 0} {
+    set gate_x1 [expr {$outer_x - $reset_gap}]
+    set gate_x0 [expr {$gate_x1 - $reset_l}]
+    set source_x [expr {$gate_x0 - $reset_gap - $rule(cont)}]
+    set pad_x [expr {$cut_left + $rule(cont) / 2.0}]
+} else {
+    set gate_x0 [expr {$outer_x + $rule(cont) + $reset_gap}]
+    set gate_x1 [expr {$gate_x0 + $reset_l}]
+    set source_x [expr {$gate_x1 + $reset_gap}]
+    set pad_x [expr {$cut_right + $rule(cont) / 2.0}]
+}
+
+# The source strap must clear the metal1 of every other net by metal1
+# space. Metal1 of its own net closer than that is joined to it.
+set space [expr {$rule(m1_space) - 1e-6}]
+set strap_y0 $contact_m0
+set strap_y1 [expr {$vss_y + $rail_half}]
+foreach key [array names column_use] {
+    foreach use $column_use($key) {
+        lassign $use other a b overhang
+        set use_x0 [expr {$key - $overhang}]
+        set use_x1 [expr {$key + $rule(cont) + $overhang}]
+        if {$use_x0 >= $source_x + $rule(cont) + $space || $use_x1 <= $source_x - $space} continue
+        if {$a >= $strap_y1 + $space || $b <= $strap_y0 - $space} continue
+        if {$other ne $reset_source} {
+            error "the source of $reset_name meets $other at x [format %.3f $key]"
+        }
+        set x0 [expr {$use_x0 < $source_x ? $use_x1 : $source_x + $rule(cont)}]
+        set x1 [expr {$use_x0 < $source_x ? $source_x : $use_x0}]
+        if {$x1 > $x0} {
+            rect metal1 $x0 [expr {max($a, $strap_y0)}] $x1 [expr {min($b, $strap_y1)}]
+        }
+    }
+}
+
+rect ndiff [expr {$source_x - $rule(cont_encl)}] $path_top [expr {$source_x + $rule(cont) + $rule(cont_encl)}] $path_bottom
+rect ndiff $source_x [expr {$path_bottom - $reset_w}] $outer_x $path_bottom
+diff_contact ndc $source_x $contact_y0 $contact_y1
+claim $reset_source $source_x $contact_m0 $contact_m1
+strap $reset_source $source_x $strap_y0 $strap_y1
+
+set pad_half_x [expr {$rule(cont) / 2.0 + $rule(cont_encl)}]
+rect poly $gate_x0 [expr {$path_bottom - $reset_w - $rule(poly_ext)}] $gate_x1 $reset_poly_y1
+rect poly [expr {min($gate_x0, $pad_x - $pad_half_x)}] $reset_poly_y0 [expr {max($gate_x1, $pad_x + $pad_half_x)}] $reset_poly_y1
+rect poly [expr {$pad_x - $pad_half_x}] [expr {min($foot_gate_y, $reset_poly_y0)}] [expr {$pad_x + $pad_half_x}] [expr {max($foot_gate_y, $reset_poly_y1)}]
+set reset_poly_um [expr {abs(($gate_x0 + $gate_x1) / 2.0 - $pad_x)}]
+
 # metal2 pieces of a net, each with its name
 proc pieces {net} {
     global span driver_span
@@ -680,6 +915,14 @@ puts [format "foot %s: drain %s bare on the axis, %.3f um off" $foot_name $foot_
 foreach contact $feed_um side {left right} {
     puts [format "feed %s to the %s gate contact of %s: metal1 %.3f um, metal2 %.3f um, metal3 %.3f um" $foot_gate $side $foot_name {*}$contact [expr {abs($drop - $foot_x)}]]
 }
+
+foreach entry $path_poly {
+    puts [format "foot path %s on %s: gate %.3f um from the axis, poly %.3f um past its input nmos" {*}$entry]
+}
+puts [format "foot path node %s: metal1 %.3f um" $path_node $metal1_um($path_node)]
+puts [format "foot reset %s on %s: beyond %s, %s of the axis, gate poly %.3f um from the %s gate contact of %s" \
+    $reset_name $reset_drain $node_device($reset_side) [expr {$reset_side < 0 ? "left" : "right"}] \
+    $reset_poly_um [expr {$reset_side < 0 ? "left" : "right"}] $foot_name]
 
 # a pin that would leave a notch short of metal2 space before its nearest
 # via pad runs on over the pad

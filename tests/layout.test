@@ -124,6 +124,31 @@ proc foot_offset {log} {
     return $offset
 }
 
+# distance from the axis and poly past the input nmos of each path gate
+# from the log, as a dict from the gate's net
+proc path_gates {log} {
+    set gates {}
+    foreach {-> name net distance poly} [regexp -all -inline {foot path (\S+) on (\S+): gate ([0-9.]+) um from the axis, poly ([0-9.]+) um past its input nmos} $log] {
+        dict set gates $net [list $distance $poly]
+    }
+    return $gates
+}
+
+proc path_metal {log} {
+    if {![regexp {foot path node \S+: metal1 ([0-9.]+) um} $log -> metal]} {
+        return none
+    }
+    return $metal
+}
+
+# path device beside the reset, its side of the axis and its gate poly
+proc reset_place {log} {
+    if {![regexp {foot reset \S+ on \S+: beyond (\S+), (\S+) of the axis, gate poly ([0-9.]+) um} $log -> device side poly]} {
+        return none
+    }
+    list $device $side $poly
+}
+
 proc cell_size {log} {
     if {![regexp {cell size ([0-9.]+) x ([0-9.]+) um} $log -> width height]} {
         return none
@@ -226,13 +251,6 @@ test layout-latch-foot-narrow-past "a foot 5 nm narrower than its source contact
     list $status $built [regexp {MF is 0.295 um wide, narrower than its source contact of 0.300 um} $log]
 } -result {1 0 1}
 
-test layout-latch-foot-on-track "a foot gate that just fits on its track and one pushed 5 nm below it by wider neighbours are both drawn clean" -body {
-    lassign [latch_with -sizing cross_wide_limit.tcl] status built log
-    set on [list $status $built [drc_count $log] [feeds_equal $log] [lindex [dict get [feed_metal $log] left] 0]]
-    lassign [latch_with -sizing cross_wide_past.tcl] status built log
-    list $on [list $status $built [drc_count $log] [feeds_equal $log] [lindex [dict get [feed_metal $log] left] 0]]
-} -result {{0 1 0 {2 1} 0.000} {0 1 0 {2 1} 0.005}}
-
 test layout-latch-foot-off-axis "a foot whose drain is not on the axis fails the build" -body {
     lassign [latch_with foot_off_axis.tcl] status built log
     list $status $built [regexp {MF lies -0.890 um off the axis} $log]
@@ -316,5 +334,153 @@ test layout-latch-long-missing "a column that names a length the sizing file doe
     lassign [latch_with columns_mb3_long.tcl] status built log
     list $status $built [regexp {does not set latch_long_l} $log]
 } -result {1 0 1}
+
+test layout-latch-path-mirrored "the two gates of the second foot path stand mirrored with equal poly, also with MB3 alone at 0.72 um" -body {
+    lassign [latch_with] status built log
+    set committed [path_gates $log]
+    lassign [latch_with -sizing long_gate.tcl columns_mb3_long.tcl] status built log
+    set long [path_gates $log]
+    list $status [drc_count $log] [dict size $committed] \
+        [expr {[dict get $committed C] eq [dict get $committed D]}] [expr {[dict get $long C] eq [dict get $long D]}]
+} -result {0 0 2 1 1}
+
+test layout-latch-path-order "the second foot path with its drain side on D is drawn clean with the same node metal as with it on C" -body {
+    lassign [latch_with] status built log
+    set committed [path_metal $log]
+    lassign [latch_with path_swapped.tcl] status built log
+    list $status $built [drc_count $log] [expr {$committed eq [path_metal $log]}]
+} -result {0 1 0 1}
+
+test layout-latch-path-narrow-limit "a second foot path exactly as wide as its contacts is drawn clean" -body {
+    lassign [latch_with -sizing path_narrow_limit.tcl] status built log
+    list $status $built [drc_count $log]
+} -result {0 1 0}
+
+test layout-latch-path-narrow-past "a second foot path 5 nm narrower than its contacts fails the build" -body {
+    lassign [latch_with -sizing path_narrow_past.tcl] status built log
+    list $status $built [regexp {MFC is 0.295 um wide, narrower than its contacts of 0.300 um} $log]
+} -result {1 0 1}
+
+test layout-latch-path-unlike "two path devices of unequal width fail the build in either order" -body {
+    lassign [latch_with path_unlike.tcl] status built log
+    set first [list $status $built [regexp {MFC is 0.300 x 0.130 um and MFD 0.150 x 0.130 um, not alike} $log]]
+    lassign [latch_with path_unlike_reversed.tcl] status built log
+    list $first [list $status $built [regexp {MFC is 0.150 x 0.130 um and MFD 0.300 x 0.130 um, not alike} $log]]
+} -result {{1 0 1} {1 0 1}}
+
+test layout-latch-path-one "a second foot path of one device fails the build" -body {
+    lassign [latch_with path_one.tcl] status built log
+    list $status $built [regexp {foot_path names 1 devices, not two} $log]
+} -result {1 0 1}
+
+test layout-latch-path-drain "a second foot path whose drain is not the foot's fails the build" -body {
+    lassign [latch_with path_drain_off.tcl] status built log
+    list $status $built [regexp {MFC has its drain on A, not on F} $log]
+} -result {1 0 1}
+
+test layout-latch-path-source "a second foot path whose source is not the foot's fails the build" -body {
+    lassign [latch_with path_source_vdd.tcl] status built log
+    list $status $built [regexp {MFD has its source on VDD, not on VSS} $log]
+} -result {1 0 1}
+
+test layout-latch-path-node "two path devices with no node in common fail the build" -body {
+    lassign [latch_with path_no_node.tcl] status built log
+    list $status $built [regexp {MFC and MFD share no node of their own} $log]
+} -result {1 0 1}
+
+test layout-latch-path-gate-two "a path gate on a net of two nmos in the columns fails the build" -body {
+    lassign [latch_with path_gate_two.tcl] status built log
+    list $status $built [regexp {MFC needs one nmos of the columns with its gate on G1, not 2} $log]
+} -result {1 0 1}
+
+test layout-latch-path-same-side "two path gates on one side of the axis fail the build" -body {
+    lassign [latch_with path_same_side.tcl] status built log
+    list $status $built [regexp {MFC and MFD lie -1.270 and -1.270 um from the axis, not mirrored} $log]
+} -result {1 0 1}
+
+test layout-latch-path-size-missing "a second foot path that names a width the sizing file does not set fails the build" -body {
+    lassign [latch_with path_missing_size.tcl] status built log
+    list $status $built [regexp {does not set latch_foot_inputs_long_w} $log]
+} -result {1 0 1}
+
+test layout-latch-foot-track-limit "a row that leaves the foot's gate vias exactly metal1 space below the path's line keeps their track, and a row 5 nm wider moves it down, both drawn clean" -body {
+    set result {}
+    foreach case {foot_track_limit.tcl foot_track_past.tcl} {
+        lassign [latch_with -sizing $case] status built log
+        lappend result [list $status $built [drc_count $log] [feeds_equal $log] [lindex [dict get [feed_metal $log] left] 0]]
+    }
+    set result
+} -result {{0 1 0 {2 1} 0.350} {0 1 0 {2 1} 0.350}}
+
+test layout-latch-foot-track-above "a foot gate net whose track lies above the nmos row fails the build" -body {
+    lassign [latch_with tracks_foot_above.tcl] status built log
+    list $status $built [regexp {KB has its track above the nmos row, and the feed of MF would cross the row} $log]
+} -result {1 0 1}
+
+test layout-latch-grant-long "the long pmos of both grant inverters widen the cell by their extra length on each side and leave the path mirrored" -body {
+    lassign [latch_with] status built log
+    set long [cell_size $log]
+    set path [path_gates $log]
+    lassign [latch_with columns_grant_short.tcl] status built log
+    list $status [drc_count $log] [format %.2f [expr {[lindex $long 0] - [lindex [cell_size $log] 0]}]] \
+        [expr {[dict get $path C] eq [dict get [path_gates $log] C]}] [expr {[dict get $path C] eq [dict get $path D]}]
+} -result {0 0 0.26 1 1}
+
+test layout-latch-reset-side "the reset of FX stands beyond the path on the side away from the driver of KB, with the cell's ends in either order" -body {
+    lassign [latch_with] status built log
+    set committed [list $status [drc_count $log] [reset_place $log]]
+    lassign [latch_with columns_ends_swapped.tcl ports_k_left.tcl ports_q_right.tcl] status built log
+    list $committed [list $status [drc_count $log] [reset_place $log]]
+} -result {{0 0 {MFC left 1.405}} {0 0 {MFD right 1.405}}}
+
+test layout-latch-reset-wide-limit "a reset exactly as wide as the path is drawn clean" -body {
+    lassign [latch_with -sizing reset_wide_limit.tcl reset_named.tcl] status built log
+    list $status $built [drc_count $log] [lrange [reset_place $log] 0 1]
+} -result {0 1 0 {MFC left}}
+
+test layout-latch-reset-wide-past "a reset 5 nm wider than the path fails the build" -body {
+    lassign [latch_with -sizing reset_wide_past.tcl reset_named.tcl] status built log
+    list $status $built [regexp {MFR is 0.305 um wide and the path leaves 0.300 um} $log]
+} -result {1 0 1}
+
+test layout-latch-reset-drain "a reset whose drain is not the path's node fails the build" -body {
+    lassign [latch_with reset_drain_off.tcl] status built log
+    list $status $built [regexp {MFR has its drain on F, not on FX} $log]
+} -result {1 0 1}
+
+test layout-latch-reset-gate "a reset whose gate is not the foot's fails the build" -body {
+    lassign [latch_with reset_gate_off.tcl] status built log
+    list $status $built [regexp {MFR has its gate on K, not on KB} $log]
+} -result {1 0 1}
+
+test layout-latch-reset-source "a reset whose source is not the foot's fails the build" -body {
+    lassign [latch_with reset_source_vdd.tcl] status built log
+    list $status $built [regexp {MFR has its source on VDD, not on VSS} $log]
+} -result {1 0 1}
+
+test layout-latch-reset-size-missing "a reset that names a width the sizing file does not set fails the build" -body {
+    lassign [latch_with reset_missing_size.tcl] status built log
+    list $status $built [regexp {does not set latch_reset_long_w} $log]
+} -result {1 0 1}
+
+test layout-latch-reset-garbled "a reset of five fields fails the build" -body {
+    lassign [latch_with reset_garbled.tcl] status built log
+    list $status $built [regexp {foot_reset has 5 fields, not six} $log]
+} -result {1 0 1}
+
+test layout-latch-reset-strap-limit "a reset whose source strap lies exactly metal1 space from another net's via pad is drawn clean" -body {
+    lassign [latch_with columns_qi_beside_reset.tcl reset_strap_limit.tcl] status built log
+    list $status $built [drc_count $log]
+} -result {0 1 0}
+
+test layout-latch-reset-strap-past "a reset whose source strap lies 5 nm closer than metal1 space to another net's via pad fails the build" -body {
+    lassign [latch_with columns_qi_beside_reset.tcl reset_strap_past.tcl] status built log
+    list $status $built [regexp {the source of MFR meets QI at x 10.460} $log]
+} -result {1 0 1}
+
+test layout-latch-reset-strap-joined "a VSS strap closer than metal1 space to the reset's source strap is joined to it and drawn clean" -body {
+    lassign [latch_with reset_strap_joined.tcl] status built log
+    list $status $built [drc_count $log]
+} -result {0 1 0}
 
 cleanupTests

@@ -1,1 +1,1 @@
-set feed_step 7.62
+set feed_step 7.75

@@ -1,1 +1,1 @@
-set feed_step 7.625
+set feed_step 7.755

@@ -1,1 +1,0 @@
-set latch_cross_wn 0.86

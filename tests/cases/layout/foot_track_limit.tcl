@@ -1,0 +1,1 @@
+set latch_cross_wn 0.72

@@ -1,0 +1,3 @@
+set foot_path {
+    {MFC F C FX latch_foot_inputs_w latch_l}
+}

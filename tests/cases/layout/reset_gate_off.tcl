@@ -1,0 +1,1 @@
+set foot_reset {MFR FX K VSS latch_logic_wn latch_l}

@@ -1,0 +1,1 @@
+set gate_gap 0.58

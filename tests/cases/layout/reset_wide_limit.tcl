@@ -1,0 +1,1 @@
+set latch_reset_w 0.30

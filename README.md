@@ -55,7 +55,7 @@ Sign-off is the installed `signoff` command. Only a run whose last line is `SIGN
 | cell | contents | schematic | layout |
 |---|---|---|---|
 | tdc_stage | clock element, data element with its rising-edge speed-up, one trim bank of trim_n units on the inner node of each element | xschem/tdc_stage.sch | layout/tdc_stage.tcl |
-| tdc_latch | mutual-exclusion arbiter of two cross-coupled NAND gates whose pull-downs are cut while K is high, and a capture stage of two NAND gates and a NAND latch clocked by K, clock node k+2; Q = 1 when the clock node rises before the data node | xschem/tdc_latch.sch, typed out by xschem/tdc_latch_sch.tcl | layout/tdc_latch.tcl |
+| tdc_latch | mutual-exclusion arbiter of two cross-coupled NAND gates whose pull-downs are cut once K is high and either input has fallen, and a capture stage of two NAND gates and a NAND latch clocked by K, clock node k+2; Q = 1 when the clock node rises before the data node | xschem/tdc_latch.sch, typed out by xschem/tdc_latch_sch.tcl | layout/tdc_latch.tcl |
 
 Ports of tdc_stage:
 
@@ -77,9 +77,9 @@ Both generators and both schematics read their device sizes from sizing/tdc16.tc
 
 xschem cannot size a bus from a variable, so xschem/tdc_stage.sch draws both banks 16 units wide and no skew units. `make netlist` runs xschem/stage_banks.tcl, which writes a copy of the schematic and symbol with both banks trim_n units wide and the skew units added, and netlists that copy. tests/netlist.test checks the bank width and the skew units of the netlist against the sizing file.
 
-tdc_latch decides which of C (clock node k) and D (data node k) rose first, and takes its decision into Q on the rising edge of K (clock node k+2), where it holds until K rises again. Two cross-coupled NAND gates form a mutual-exclusion arbiter. Neither side conducts before its own input rises, so the threshold depends only on the mismatch of the two sides and on the edges that drive them. The first input to rise pulls its grant low: G1 when C rises first, G2 when D does. Each pull-down is the input nmos over the cross-coupled nmos, and both end in one foot nmos, whose node F couples the two sides as a tail does and makes the arbiter resolve several times faster than a foot on each side (runs/latch-share.md). The foot is driven by KB, K inverted, and a second path beside it, two nmos in series with their gates on C and D, keeps F on VSS while both inputs are high. A grant that is still developing when K rises therefore goes on to a full decision, which the capture stage then takes, while both pull-downs are cut once K is high and either input has fallen, so the grant cannot pass to the other input on the trailing edges (design review DR-12 and DR-14). Without that second path an undecided grant stopped at the capture edge, both grants settled near VDD less a threshold, and the grant inverters drew current for as long as K stayed high, up to 87 fJ a decision in a line run (runs/latch-share.md). The losing grant still dips when the winning one rises, because F then shares its charge with it through the cross-coupled nmos: to 0.72 V at ss at 125 C and 0.81 V at ss at -40 C on a 1.08 V supply, above the switching point of the grant inverters. While K and both inputs are low every node of the arbiter is driven, the grants to VDD and the series nodes and F to VSS, so a decision does not depend on the time since the last one (runs/latch-memory.md).
+tdc_latch decides which of C (clock node k) and D (data node k) rose first, and takes its decision into Q on the rising edge of K (clock node k+2), where it holds until K rises again. Two cross-coupled NAND gates form a mutual-exclusion arbiter. Neither side conducts before its own input rises, so the threshold depends only on the mismatch of the two sides and on the edges that drive them. The first input to rise pulls its grant low: G1 when C rises first, G2 when D does. Each pull-down is the input nmos over the cross-coupled nmos, and both end in one foot nmos, whose node F couples the two sides as a tail does and makes the arbiter resolve several times faster than a foot on each side (runs/latch-share.md). The foot is driven by KB, K inverted, and a second path beside it, two nmos in series with their gates on C and D, keeps F on VSS while both inputs are high. A grant that is still developing when K rises therefore goes on to a full decision, which the capture stage then takes, while both pull-downs are cut once K is high and either input has fallen, so the grant cannot pass to the other input on the trailing edges (design review DR-12 and DR-14). Without that second path an undecided grant stopped at the capture edge, both grants settled near VDD less a threshold, and the grant inverters drew current for as long as K stayed high, up to 87 fJ a decision in a line run (runs/latch-share.md). When the winning input falls while the other input and K are still high, the winning grant rises and turns on the cross-coupled nmos of the losing side, so the losing grant shares its charge with its series node, F and the series node FX of the second path, and settles near half the supply until its own input falls. Its inverter must not turn over there, or the set or reset NAND changes Q: with pmos of 0.13 um the output of the grant inverter rose to 0.8 V at sf and Q of two latches of the latch bench turned over (runs/latch-bench.md). The pmos of both grant inverters are therefore 0.26 um long, which lowers their switching point, and the output then stays below 0.39 V in the same case. While K and both inputs are low every node of the arbiter is driven, the grants to VDD and the series nodes, F and FX to VSS, the last by a small nmos on KB, so at tt, fast, fast_hot, sf and fs the threshold depends neither on the decision before nor on the time since it. At slow it still moves by up to 0.443 ps with them (runs/latch-memory.md).
 
-The grants drive two equal minimum inverters (H1, H2). On the rising edge of K the set NAND (H1 and K) or the reset NAND (H2 and K) pulls its output low and sets or clears a latch of two NAND gates, whose output inverter drives Q. A grant that is still developing at the capture edge sets or clears that NAND latch once the arbiter has decided, so the latch's spread is always measured with the capture stage in place (runs/latch-resolution.md, runs/latch-share.md). The input and cross-coupled nmos are 0.70 um, the foot 0.50 um, the second foot path 0.30 um and every other device of minimum width, so that a decision, capture stage included, draws at most 25 fJ from the latch's VDD at every corner at schematic level (runs/latch-memory.md). C drives one 0.15 um pmos, one 0.70 um nmos and one 0.30 um nmos, as D does, while K drives six minimum gates, so every clock node of a line carries the capture load of the latch two stages before it, which the clock element's skew takes up.
+The grants drive two equal inverters (H1, H2) of minimum width. On the rising edge of K the set NAND (H1 and K) or the reset NAND (H2 and K) pulls its output low and sets or clears a latch of two NAND gates, whose output inverter drives Q. A grant that is still developing at the capture edge sets or clears that NAND latch once the arbiter has decided, so the latch's spread is always measured with the capture stage in place (runs/latch-resolution.md, runs/latch-share.md). The input and cross-coupled nmos are 0.70 um, the foot 0.50 um, the second foot path 0.30 um and every other device of minimum width, and every device is 0.13 um long but the pmos of the grant inverters, so that a decision, capture stage included, draws at most 25 fJ from the latch's VDD at every corner at schematic level (runs/latch-memory.md). C drives one 0.15 um pmos, one 0.70 um nmos and one 0.30 um nmos, as D does, while K drives six minimum gates, so every clock node of a line carries the capture load of the latch two stages before it, which the clock element's skew takes up.
 
 | port | direction | description |
 |---|---|---|
@@ -89,7 +89,7 @@ The grants drive two equal minimum inverters (H1, H2). On the rising edge of K t
 | Q | out | 1 when C rose before D, taken on the rising edge of K and held until K rises again |
 | VDD, VSS | supply | 1.2 V nominal |
 
-The layout places each pmos over its nmos in one column, and neighbouring columns share their facing diffusion where every row carries one net there, so the series nodes of the NAND gates (A, B, XS, XR, XL, XN) are bare diffusion. The cell is mirrored about F. On each side the input nmos and the cross-coupled nmos form one diffusion from the grant to F, which the two cross-coupled nmos share, and the grant inverters, the set and reset NAND gates and the two halves of the NAND latch stand at mirrored places. Only the output inverter at the left end and the K inverter at the right end have no mirror. The diffusion of F runs on below the nmos row, and the foot MF is drawn across it with a horizontal gate, so MA4 and MB4 reach F through one diffusion and with no metal. The second foot path lies between the nmos row and the foot. The gates of MFC and MFD continue the poly of MA3 and MB3 from their inner edges, so C and D reach them with no metal and at mirrored places. MFC stands on a bar of the diffusion of F, and MFD on a piece of its own whose inner contact goes to VSS. FX is contacted at the outer end of both and joined by a metal1 line between the nmos row and the path. KB comes from the K inverter on metal3 and drops on the axis onto its track between the two gate contacts of the foot, which are strapped to that track. A wider nmos row moves the KB track and the track below it down, so that its vias keep metal1 space from the line of FX. Metal2 tracks run between the device rows and outside them. C enters at the left edge and D at the right edge on one track beside the VDD rail, Q leaves at the left edge and K enters at the right, and G1 and G2 share the track between the rows, each on its own side. The cross-coupled gates are contacted above and below that track and joined by metal1 jogs to the drains of their grants. The generator lengthens the shorter net of G1 and G2, H1 and H2, C and D, and SN and RN until both carry the same metal, and prints the lengths, the foot's distance from the axis, the feed of KB to both gate contacts and the distance of each gate of the second foot path from the axis with its poly. Every column is as long as its longest gate, a shorter gate lies at the edge of its column nearer the axis, and the cell widens on its shorter side to keep the axis in its middle, so a single device, such as the data-side input nmos of the latch_missized fault, can be drawn at another length while the second foot path stays mirrored. The cell is 18.80 x 5.70 um with the sizes of sizing/tdc16.tcl. The wiring capacitance of its nets and the extracted threshold are in runs/latch-memory.md. xschem/tdc_latch_sch.tcl types out the schematic from its device table, and `tclsh xschem/tdc_latch_sch.tcl > xschem/tdc_latch.sch` writes it again.
+The layout places each pmos over its nmos in one column, and neighbouring columns share their facing diffusion where every row carries one net there, so the series nodes of the NAND gates (A, B, XS, XR, XL, XN) are bare diffusion. The cell is mirrored about F. On each side the input nmos and the cross-coupled nmos form one diffusion from the grant to F, which the two cross-coupled nmos share, and the grant inverters, the set and reset NAND gates and the two halves of the NAND latch stand at mirrored places. Only the output inverter at the left end and the K inverter at the right end have no mirror. The diffusion of F runs on below the nmos row, and the foot MF is drawn across it with a horizontal gate, so MA4 and MB4 reach F through one diffusion and with no metal. The second foot path lies between the nmos row and the foot. The gates of MFC and MFD continue the poly of MA3 and MB3 from their inner edges, so C and D reach them with no metal and at mirrored places. MFC stands on a bar of the diffusion of F, and MFD on a piece of its own whose inner contact goes to VSS. FX is contacted at the outer end of both and joined by a metal1 line between the nmos row and the path. MFR is the one device of the arbiter without a mirror. It shares the outer contact of FX beyond MFC, on the side away from the K inverter, with its source strapped to VSS, and its gate poly runs out from the foot's gate contact on that side below the ends of the path's gates, so that C takes about as much coupling from KB through that poly as D takes from the metal3 feed of KB. KB comes from the K inverter on metal3 and drops on the axis onto its track between the two gate contacts of the foot, which are strapped to that track. A wider nmos row moves the KB track and the track below it down, so that its vias keep metal1 space from the line of FX. Metal2 tracks run between the device rows and outside them. C enters at the left edge and D at the right edge on one track beside the VDD rail, Q leaves at the left edge and K enters at the right, and G1 and G2 share the track between the rows, each on its own side. The cross-coupled gates are contacted above and below that track and joined by metal1 jogs to the drains of their grants. The generator lengthens the shorter net of G1 and G2, H1 and H2, C and D, and SN and RN until both carry the same metal, and prints the lengths, the foot's distance from the axis, the feed of KB to both gate contacts, the distance of each gate of the second foot path from the axis with its poly, and the place of MFR with the poly of its gate. Every column is as long as its longest gate, a shorter gate lies at the edge of its column nearer the axis, and the cell widens on its shorter side to keep the axis in its middle, so a single device, such as the data-side input nmos of the latch_missized fault, can be drawn at another length while the second foot path stays mirrored. The long pmos of the grant inverters widen their mirrored columns, and the cell is 19.06 x 5.70 um with the sizes of sizing/tdc16.tcl. The wiring capacitance of its nets and the extracted threshold are recorded in Latch memory and energy (Extracted latch). xschem/tdc_latch_sch.tcl types out the schematic from its device table, and `tclsh xschem/tdc_latch_sch.tcl > xschem/tdc_latch.sch` writes it again.
 
 ## Benches
 
@@ -123,7 +123,7 @@ The deck runs as follows, with d the mean clock-element delay of the line, measu
 
 Each latch is read at its own nodes: 4d after clock node k+2 rises for the decision, 2d after START's fall reaches clock node k+2 and 2d after STOP's fall reaches data node k. benches/latch_codes.tcl reads Q as 1 above 0.8 VDD and as 0 below 0.2 VDD, and a reading between the two fails. It prints each reading's code as a figure (first_decided_code = 2) and fails a conversion whose decided code holds no ones or no zeros or is not its target, whose later readings differ from the decided bits, or whose decided bits repeat those of the conversion before.
 
-The deck reads the grant nodes of every latch (G1 and G2 of the instance) at the mid-supply crossing of its K in every conversion. Grants closer than 0.6 VDD are a decision at balance, and because every input lies half a code from the transitions, one fails its conversion. The losing grant stays at about VDD, so the fraction puts the winning grant at or below 0.4 VDD, past the switching point of the grant inverters, 0.44 to 0.51 VDD over the corners (runs/latch-bench.md). The deck also prints, for every latch of data first in the pulse conversion, the least pulse width of step 3 and the time from the rise of clock node k+2 to the fall of data node k. A pulse that ends at such a latch before its capture edge, a pulse narrower than the narrowest and the margin, or a narrowest that is not the greatest least width fails the pulse conversion. A missing, repeated or garbled line, or an error line of the deck, fails the check. The run of every corner is recorded in runs/latch-bench.md.
+The deck reads the grant nodes of every latch (G1 and G2 of the instance) at the mid-supply crossing of its K in every conversion. Grants closer than 0.6 VDD are a decision at balance, and because every input lies half a code from the transitions, one fails its conversion. The losing grant stays at about VDD, so the fraction puts the winning grant at or below 0.4 VDD, past the switching point that a DC sweep gave for grant inverters with a pmos 0.13 um long, 0.44 to 0.51 VDD over the corners. The sweep was not repeated for the 0.26 um pmos of the present grant inverters, whose switching point lies lower (runs/latch-bench.md). The deck also prints, for every latch of data first in the pulse conversion, the least pulse width of step 3 and the time from the rise of clock node k+2 to the fall of data node k. A pulse that ends at such a latch before its capture edge, a pulse narrower than the narrowest and the margin, or a narrowest that is not the greatest least width fails the pulse conversion. A missing, repeated or garbled line, or an error line of the deck, fails the check. The run of every corner is recorded in runs/latch-bench.md.
 
 `make latch-bench` then runs benches/latch_memory.tcl, which measures the latch's memory and the energy of a decision, one run folder a search under build/latch_bench/memory. A driver stage at code 0 gives one latch real line edges, a second stage loads both nodes, and two clock elements after it, data input at VSS, give K, clock node k+2. The latch has a supply of its own. In each search a leading conversion, with STOP 200 ps ahead of START (it decides 0) or behind it (it decides 1), is followed by the searched conversion, whose START rises 1 ns (run) or 1 us (pause) after the later source of the leading one fell. The STOP delay of the searched conversion is bisected 13 times from -200 to 200 ps, with Q read 800 ps after its START edge. Its threshold is the arrival of the data edge behind the clock edge at the latch's pins, at their mid-supply crossings, midway between the two transients that close the bracket, so a change of the driver's own delay after the leading conversion is left out. ngspice prints a vector into a string with six digits and keeps seven in a measure, so the source edges reach alter as vectors and the lag is measured as one interval, not as two times 1 us into the transient. A source that nothing reads puts a time point every 4 ps from the searched START edge until Q is read, another one every 20 ps over the energy window, and the step is free elsewhere.
 
@@ -229,7 +229,7 @@ A sample is covered when its scaled correction lies inside the delay that its ba
 
 The energy bound (DR-23, DR-29) is the larger of two states that a code can reach: every stage at code +N (every clock-bank line at VSS) and every stage at code -N (every data-bank line at VSS). The line run of each state ties the enable lines of the driver and the load to those of the stage under test, so the stage is driven and loaded by stages at its own code, with its skew units, its speed-up and the latches on the real line nodes. The charge drawn over the whole first cycle, from the operating point to the second conversion's START edge, times VDD, is read from three supplies: that of the stage under test, that of its latch and that of the two extra clock elements, so the crowbar current of the slow trailing edges is counted. In each state one conversion draws the number of stages times the stage and its latch, and the two extra clock elements once, as the converter's two clock elements after stage 16, which stand at code 0 in both states because they have no trim interface. The bound must lie at or below energy_max_pj less energy_margin_pj at every corner (1.7 pJ for tdc16). `size` and `prove` print the energy of the stage, its latch and the extra clock elements and the conversion's at every corner and state, with the bound on the row of the larger state, and write the same rows to bound.csv in the run folder. The tool does not hold the latch's energy to a limit, and tests/stage.test holds it to the specification's 25 fJ a decision (DR-32) on the line run at ff_hot of tests/cases/size/small.tcl. The trailing edge of the load's first inverter is drawn from the shared supply and is left out; the stage under test's own first inverter, driven by a stage at the same code, stands in for it.
 
-The recovery (DR-28): the converter takes one conversion every 10 ns with START and STOP low for 5 ns at its input, and every element shortens the low time of its line by its trailing-edge delay less its converted-edge delay. The first transient of a state measures both delays of the stage under test, and the second gives the driver the low time that is left after stages - 2 elements, so that the stage under test is the last stage, and runs two conversions one period apart from the operating point. The first follows a pause as long as any, because no node of the stage floats; the second follows the shortest low time of the line. At every corner and state the stage's code width at the crossings (the clock element's rising delay less the data element's) must move by at most 0.5 ps between the two, and both output nodes, the latch's pins, must be low for at least 1 ns before the second conversion, the gap over which the latch bench showed no memory (runs/latch-memory.md), so the latch's part of the code width is the same in both. Where the low time left would not let both conversions reach the output of the stage under test, the deck holds it at that least value, and the tool reports that the lines do not restore. The restoring devices of a size that fails are refused.
+The recovery (DR-28): the converter takes one conversion every 10 ns with START and STOP low for 5 ns at its input, and every element shortens the low time of its line by its trailing-edge delay less its converted-edge delay. The first transient of a state measures both delays of the stage under test, and the second gives the driver the low time that is left after stages - 2 elements, so that the stage under test is the last stage, and runs two conversions one period apart from the operating point. The first follows a pause as long as any, because no node of the stage floats; the second follows the shortest low time of the line. At every corner and state the stage's code width at the crossings (the clock element's rising delay less the data element's) must move by at most 0.5 ps between the two, and both output nodes, the latch's pins, must be low for at least 1 ns before the second conversion, the gap after which the latch bench read the same threshold as after 1 us at every corner but slow, where it moved by up to 0.159 ps (runs/latch-memory.md), so the latch's part of the code width is the same in both. Where the low time left would not let both conversions reach the output of the stage under test, the deck holds it at that least value, and the tool reports that the lines do not restore. The restoring devices of a size that fails are refused.
 
 The widening (DR-21, DR-25): for every sample at every corner, at every data code from 0 to the largest code that a scaled sample of the settled table needs on the data bank (at least 1), the data element widens a narrow pulse by at least the stage's code width at that code plus one step. The widening run of a sample uses its own seed and the circuit of its direct run, so its draws are the same. The data bank alone holds the code, START is long and STOP is a pulse of 40 ps at mid-supply, the narrowest that the pulse row of the specification asks to survive. The driver at code 0 passes it on, so the stage under test sees what stage 2 of the converter sees behind a 40 ps STOP pulse; stage 1, which sees the 40 ps itself, is not simulated. The widening is the pulse width at the element's output less that at its input, the code width at data code c is the sample's code-0 width less the data bank's reach at c, and the step is that of code c, or of code 1 at code 0, from the direct run's sweep. A pulse that does not reach the output of the stage under test, because it died in the driver or in the data element, breaks the rule, and the tool names the sample, code and corner of every case.
 

@@ -1,6 +1,6 @@
 # Sizing runs
 
-The trim banks now sit on the inner node of each element (DR-19), and sizing/tdc16.tcl holds skewed starting elements chosen from runs/unit.md. tdc16 has not been sized on them yet. The small spec of CI, tests/cases/size/small.spec, was sized again by the tool on the moved bank at 8 units and a drawn skew of +6, on the lean latch at 15 units and a drawn skew of +2, and on the arbiter latch at 9 units and +2, and both proving runs pass. The tool's energy bound, recovery and widening rules and its element search are recorded in runs/search.md, where the small spec was sized once more on those rules, again at 15 units and +2. The runs below the section on the moved bank were made with the bank on the output node. With those cells no bank count sized tdc16: the tool's model found the scaled need at ss_cold growing faster than the bank, so no count up to 308 units covered, and with both elements twice as wide and a larger latch it covered at 58 units, but at 3.95 to 7.55 pJ for one conversion against the specification's energy_max_pj of 2 pJ.
+The trim banks now sit on the inner node of each element (DR-19), and sizing/tdc16.tcl holds skewed starting elements chosen from runs/unit.md. tdc16 has not been sized on them yet. The small spec of CI, tests/cases/size/small.spec, was sized again by the tool on the moved bank at 8 units and a drawn skew of +6, on the lean latch at 15 units and a drawn skew of +2, and on the arbiter latch at 11 units and +1, and both proving runs pass. The tool's energy bound, recovery and widening rules and its element search are recorded in runs/search.md, where the small spec was sized once more on those rules, again at 15 units and +2. The runs below the section on the moved bank were made with the bank on the output node. With those cells no bank count sized tdc16: the tool's model found the scaled need at ss_cold growing faster than the bank, so no count up to 308 units covered, and with both elements twice as wide and a larger latch it covered at 58 units, but at 3.95 to 7.55 pJ for one conversion against the specification's energy_max_pj of 2 pJ.
 
 ## Runs
 
@@ -22,20 +22,26 @@ The first small-spec run stopped after two direct runs, because the table of 42 
 
 ## Small spec on the arbiter latch
 
-The cells are those of commit 5161773: the elements of sizing/tdc16.tcl and the arbiter latch with its capture stage (README, Cells), whose share of the code-width sigma is in runs/latch-share.md. The stage bench holds the two extra clock elements that give clock node k+2. The run was `tclsh cusvern/cusvern.tcl size tests/cases/size/small.spec --sizing tests/cases/size/small.tcl --out FOLDER --over-energy --workers 2` from an unpacked copy of that commit, stopped once after about 16 minutes and continued with `--resume` (2 workers, 1664 stage-bench transients, 2284 s for the second part, with other runs on the other cores). The characterisation gives width sigmas of 1.44 ps at ff_cold and 1.64 ps at ff_hot over 8 samples, against 2.44 and 2.59 ps on the lean latch. The unit is 0.40 x 0.20 um (weakest step 0.840 ps, half-width copy 0.441 ps, need per drawn unit up to 0.145). The fitted steps asked for 9 units at a drawn skew of +3, and one nominal grid put the model at 8 units and +2, set by ff_cold sample 5. The bank sweeps at 8 units give a least step of 0.898 ps (data bank, code 1, ff_cold) and a greatest of 1.062 ps (clock bank, code 8, ff_hot).
+The cells are those of commit 2238987: the elements of sizing/tdc16.tcl and the arbiter latch with its capture stage, its second foot path and the long pmos of its grant inverters (README, Cells), whose share of the code-width sigma is in runs/latch-share.md. The stage bench holds the two extra clock elements that give clock node k+2. The run was `tclsh cusvern/cusvern.tcl size tests/cases/size/small.spec --sizing tests/cases/size/small.tcl --out FOLDER --over-energy --workers 3` from an unpacked copy of that commit (3 workers, 1288 stage-bench transients, 1859 s, with other runs on the other cores). The characterisation gives width sigmas of 2.41 ps at ff_cold and 2.62 ps at ff_hot over 8 samples. The unit is 0.40 x 0.20 um (weakest step 0.847 ps, half-width copy 0.443 ps, need per drawn unit up to 0.241). The fitted steps asked for 11 units at a drawn skew of +2, and one nominal grid put the model at 11 units and +1, set by ff_cold sample 5. The bank sweeps at 11 units give a least step of 0.862 ps (data bank, code 1, ff_cold) and a greatest of 1.032 ps (clock bank, code 11, ff_hot).
 
 | direct run | units | least margin ff_cold | least margin ff_hot | step ps | widen min ps | asks for |
 |---|---|---|---|---|---|---|
-| 1 | 8 | 1 unit, sample 5 | 0 units, sample 4, 1 uncovered | 0.828 to 1.134 | 79.51 / 90.16 | 9 |
-| 2 | 9 | 3 units, sample 5 | 2 units, sample 0 | 0.824 to 1.153 | 79.02 / 90.77 | 8 |
+| 1 | 11 | 1 unit, sample 7 | 1 unit, sample 3 | 0.771 to 1.114 | 87.00 / 99.42 | 11 |
 
-9 units at a drawn skew of +2 is the least count that a direct run covered, against 15 units on the lean latch, so each bank is 6 units shorter. The energy bound, the larger of the line runs with every stage at +9 and at -9, is 1.687 pJ at ff_cold and 1.730 pJ at ff_hot, under the 2.000 pJ of the small spec. The latch draws 20.06 to 24.11 fJ a decision in these line runs and the two extra clock elements 62 to 65 fJ a conversion. In the line runs at 8 units the latch drew 25.63 fJ at ff_hot with every stage at +8, above the specification's 25 fJ (``tdc16:spec:energy``). The lines restore within 0.040 ps, and the least widening margin is 84.88 ps (ff_cold sample 0, data code 0).
+The run of 11 units asks for its own count, so 11 units at a drawn skew of +1 is the sizing, against 15 units on the lean latch. The energy bound, the larger of the line runs with every stage at +11 and at -11, is 1.733 pJ at ff_cold and 1.792 pJ at ff_hot, under the 2.000 pJ of the small spec. The latch draws 18.63 to 24.54 fJ a decision in these line runs and the two extra clock elements 62 to 65 fJ a conversion. The lines restore within 0.005 ps, and the least widening margin is 94.25 ps (ff_cold sample 4, data code 0).
+
+The same spec was sized once before on the latch of commit 5161773, without the long grant pmos and the reset of FX, in the same way with 2 workers (1664 transients in the part after a restart with `--resume`, 2284 s): 9 units at a drawn skew of +2, width sigmas of 1.44 and 1.64 ps, a bound of 1.730 pJ, and `make prove-short` proved it. That latch failed the latch bench at sf (runs/latch-bench.md), so the sizing was replaced. Its model at 8 units had the latch drawing 25.63 fJ at ff_hot with every stage at +8, above the specification's 25 fJ. The wider spread of the present run does not come from the two changed devices alone. Adding MFR to the netlist before the grant inverters and the capture stage changes the mismatch that each seed draws for those devices, and with the same seeds sample 6 of the latch share runs at tt moved from a code width of 9.97 ps to 5.70 ps with it, while the long pmos alone left it at 9.91 ps.
 
 ![coverage of the small sizing on the arbiter latch](sizing-small-arbiter-coverage.png)
 
-The proving runs of this tests/cases/size/small.tcl, PROVE_COMMAND:
+The proving runs of this tests/cases/size/small.tcl, `CUSVERN_WORKERS=3 make prove-short` (736 transients, 492.6 s, with other runs on the other cores):
 
-PROVE_TABLE
+| run | seeds | ff_cold | ff_hot | result |
+|---|---|---|---|---|
+| independent, unscaled, whole reach of 11 units | 9 to 16 | least margin 5 units, sample 0 (seed 9), 5.27 ps inside | least margin 6 units | every sample inside |
+| one unit fewer, scaled, one spare, 10 units | 1 to 8 | samples 5 (seed 6) and 7 (seed 8) uncovered, margin 0 units | sample 3 (seed 4) uncovered | 3 uncovered |
+
+![one unit fewer on the arbiter latch](sizing-small-arbiter-one-fewer.png)
 
 ## Small spec on the lean latch
 
