@@ -121,7 +121,7 @@ MFR shares the outer contact of FX beside MFC, on the side away from the K inver
 
 ## Missized latch
 
-tests/faults/latch_missized.patch was applied to an unpacked copy of the working tree after commit 2238987, `make netlist` wrote its netlists, and the memory searches ran at tt on them with `CUSVERN_WORKERS=2 tclsh benches/latch_memory.tcl spec/tdc16.spec signoff/tdc16.limits.toml build/netlist/tdc_stage.spice build/netlist/tdc_latch.spice FOLDER tt`. With MB3 0.72 um long the threshold at the pins is -21.331 ps after a leading decision of 0 or 1 that ended 1 ns before, against -1.147 ps for the committed latch, so the fault moves it by -20.18 ps at the pins. The stage bench of make latch-resolution puts the same fault between -24.63 and -25.33 ps at the sources (0.715 and 0.725 um), beyond the 23.09 ps that the patch must move it (runs/latch-resolution.md). The memory of the patched latch is 0.050 ps and a decision draws up to 18.95 fJ.
+tests/faults/latch_missized.patch was applied to an unpacked copy of the working tree after commit 2238987, `make netlist` wrote its netlists, and the memory searches ran at tt on them with `CUSVERN_WORKERS=2 tclsh benches/latch_memory.tcl spec/tdc16.spec signoff/tdc16.limits.toml build/netlist/tdc_stage.spice build/netlist/tdc_latch.spice FOLDER tt`. With MB3 0.72 um long the threshold at the pins is -21.331 ps after a leading decision of 0 or 1 that ended 1 ns before, against -1.147 ps for the committed latch, so the fault moves it by -20.18 ps at the pins. The stage bench of make latch-resolution puts the same fault between -24.63 and -25.33 ps at the sources (0.715 and 0.725 um), beyond the 23.09 ps that the patch must move it (runs/latch-resolution.md). At the pins that bench reads -21.79 and -22.45 ps for those lengths, 1.6 to 2.3 ps more than this bench. The two drive the latch from different lines and read its threshold at different input slopes, and the difference was not looked into further. The memory of the patched latch is 0.050 ps and a decision draws up to 18.95 fJ.
 
 ## Not run
 
