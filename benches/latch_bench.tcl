@@ -8,10 +8,8 @@ namespace eval latch {
     variable stages 5
     variable targets {first 2 second 4 pulse 3}
 
-    # Clock bank code of every stage of the line. The elements of the
-    # starting sizes are alike and draw no skew, so at code 0 a stage is only
-    # 1 to 2 ps wide and the transitions of neighbouring latches cross. At
-    # code 6 a stage is about one LSB wide at every corner (runs/trim.md).
+    # clock bank code of every stage, which keeps the transitions of
+    # neighbouring latches apart (runs/latch-bench.md)
     variable code 6
 
     # latch k takes its grant on clock node k + capture, so as many clock

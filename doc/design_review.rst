@@ -21,7 +21,7 @@ First review
      - The calibration trims out the planted latch fault, so the faults check fails on every run.
      - high
      - The latch_missized patch shifts its latch by more than its stage's reach at tt plus half an LSB, from the committed sizing, and a latch bench records the shift.
-     - Not built yet: ``build:fault-latch_missized``, which needs the calibration. The latch offset of the present latch without mismatch, at every corner, is recorded from the latch bench in runs/latch-offset.md (27.6 ps at tt).
+     - Not built yet: ``build:fault-latch_missized``, which needs the calibration. The latch offset of the sense-amplifier latch of commit 995da83 without mismatch, at every corner, is recorded from the latch bench in runs/latch-offset.md (27.6 ps at tt).
    * - DR-2
      - Trim coverage is sized on 30 single-stage draws with one latch and no wiring load.
      - high
@@ -84,7 +84,7 @@ Second review
      - A pulse that widens by less than one LSB a stage is read late by the later latches, while a row that asks only whether it reaches node 16 passes.
      - high
      - min_width_ps counts a pulse only if all 16 latches read as for a long pulse, and the sizing holds the data element's falling delay at or above the clock element's rising delay at every corner.
-     - Shown and still open, ``case:DR-11-widen``. With the skewed elements on the inner node the difference is 174 to 480 ps at every code and corner of the trim bench (runs/trim.md), which is not the rule of DR-25; the sizing tool now holds that rule with a 40 ps pulse, and a pulse that narrow dies at tt and ss_cold in the sizes screened (``case:widening-pulse``, runs/search.md). The figures that follow are those of the elements before. The fit run of the sizing tool measures the data element's falling delay against the clock element's rising delay at every corner, and each sample run does the same over mismatch (runs/characterisation.md). At the starting sizes the difference is negative at fs, -3.58 ps at fs_cold and -0.09 ps at fs_hot without mismatch, and positive at the other seven corners. The sizing tool reports the least widening over every code of its direct runs as a figure to read. The small spec's sizing of 15 units widens by about -17 ps (runs/sizing.md). The trim bench measures the same difference on the extracted stage at every code of both banks and every sign-off corner, and benches/trim_steps.tcl prints its least value as widen_min_ps with the code where it lies. In the run of commit 995da83, with the sense-amplifier latch, it is negative at tt, fast, fast_hot and fs, down to -30.41 ps at fs, each time at code 16 (runs/trim.md). ``make widen-check`` reads the figure at tt from a hand-written deck and agrees within 0.8 % (runs/widen-check.md). min_width_ps is ``build:bench-pulse``.
+     - Shown and still open, ``case:DR-11-widen``. With the skewed elements on the inner node and the sense-amplifier latch the difference was 174 to 480 ps at every code and corner of the trim bench (runs/trim.md), which is not the rule of DR-25; the sizing tool now holds that rule with a 40 ps pulse, and a pulse that narrow dies at tt and ss_cold in the sizes screened (``case:widening-pulse``, runs/search.md). The figures that follow are those of the elements before. The fit run of the sizing tool measures the data element's falling delay against the clock element's rising delay at every corner, and each sample run does the same over mismatch (runs/characterisation.md). At the starting sizes the difference is negative at fs, -3.58 ps at fs_cold and -0.09 ps at fs_hot without mismatch, and positive at the other seven corners. The sizing tool reports the least widening over every code of its direct runs as a figure to read. The small spec's sizing of 15 units widens by about -17 ps (runs/sizing.md). The trim bench measures the same difference on the extracted stage at every code of both banks and every sign-off corner, and benches/trim_steps.tcl prints its least value as widen_min_ps with the code where it lies. In the run of commit 995da83, with the sense-amplifier latch, it is negative at tt, fast, fast_hot and fs, down to -30.41 ps at fs, each time at code 16 (runs/trim.md). ``make widen-check`` reads the figure at tt from a hand-written deck and agrees within 0.8 % (runs/widen-check.md). min_width_ps is ``build:bench-pulse``.
    * - DR-12
      - A NAND arbiter returns both outputs high when its clock falls, so Q is lost once START falls.
      - high

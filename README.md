@@ -79,7 +79,7 @@ xschem cannot size a bus from a variable, so xschem/tdc_stage.sch draws both ban
 
 tdc_latch decides which of C (clock node k) and D (data node k) rose first, and takes its decision into Q on the rising edge of K (clock node k+2), where it holds until K rises again. Two cross-coupled NAND gates form a mutual-exclusion arbiter. Neither side conducts before its own input rises, so the threshold depends only on the mismatch of the two sides and on the edges that drive them. The first input to rise pulls its grant low: G1 when C rises first, G2 when D does. Each pull-down is the input nmos over the cross-coupled nmos, and both end in one foot nmos, whose node F couples the two sides as a tail does and makes the arbiter resolve several times faster than a foot on each side (runs/latch-share.md). The foot is driven by KB, K inverted, and a second path beside it, two nmos in series with their gates on C and D, keeps F on VSS while both inputs are high. A grant that is still developing when K rises therefore goes on to a full decision, which the capture stage then takes, while both pull-downs are cut once K is high and either input has fallen, so the grant cannot pass to the other input on the trailing edges (design review DR-12 and DR-14). Without that second path an undecided grant stopped at the capture edge, both grants settled near VDD less a threshold, and the grant inverters drew current for as long as K stayed high, up to 87 fJ a decision in a line run (runs/latch-share.md). When the winning input falls while the other input and K are still high, the winning grant rises and turns on the cross-coupled nmos of the losing side, so the losing grant shares its charge with its series node, F and the series node FX of the second path, and settles near half the supply until its own input falls. Its inverter must not turn over there, or the set or reset NAND changes Q: with pmos of 0.13 um the output of the grant inverter rose to 0.8 V at sf and Q of two latches of the latch bench turned over (runs/latch-bench.md). The pmos of both grant inverters are therefore 0.26 um long, which lowers their switching point, and the output then stays below 0.39 V in the same case. While K and both inputs are low every node of the arbiter is driven, the grants to VDD and the series nodes, F and FX to VSS, the last by a small nmos on KB, so at tt, fast, fast_hot, sf and fs the threshold depends neither on the decision before nor on the time since it. At slow it still moves by up to 0.443 ps with them (runs/latch-memory.md).
 
-The grants drive two equal inverters (H1, H2) of minimum width. On the rising edge of K the set NAND (H1 and K) or the reset NAND (H2 and K) pulls its output low and sets or clears a latch of two NAND gates, whose output inverter drives Q. A grant that is still developing at the capture edge sets or clears that NAND latch once the arbiter has decided, so the latch's spread is always measured with the capture stage in place (runs/latch-resolution.md, runs/latch-share.md). The input and cross-coupled nmos are 0.70 um, the foot 0.50 um, the second foot path 0.30 um and every other device of minimum width, and every device is 0.13 um long but the pmos of the grant inverters, so that a decision, capture stage included, draws at most 25 fJ from the latch's VDD at every corner at schematic level (runs/latch-memory.md). C drives one 0.15 um pmos, one 0.70 um nmos and one 0.30 um nmos, as D does, while K drives six minimum gates, so every clock node of a line carries the capture load of the latch two stages before it, which the clock element's skew takes up.
+The grants drive two equal inverters (H1, H2) of minimum width. On the rising edge of K the set NAND (H1 and K) or the reset NAND (H2 and K) pulls its output low and sets or clears a latch of two NAND gates, whose output inverter drives Q. A grant that is still developing at the capture edge sets or clears that NAND latch once the arbiter has decided, so the latch's spread is always measured with the capture stage in place (runs/latch-resolution.md, runs/latch-share.md). The input and cross-coupled nmos are 0.70 um, the foot 0.50 um, the second foot path 0.30 um and every other device of minimum width, and every device is 0.13 um long but the pmos of the grant inverters, so that at schematic level a decision one LSB or more from its threshold, capture stage included, draws at most 25 fJ from the latch's VDD at every corner, and one at its threshold up to 32.77 fJ (fast_hot, runs/latch-memory.md). C drives one 0.15 um pmos, one 0.70 um nmos and one 0.30 um nmos, as D does, while K drives six minimum gates, so every clock node of a line carries the capture load of the latch two stages before it, which the clock element's skew takes up.
 
 | port | direction | description |
 |---|---|---|
@@ -106,7 +106,7 @@ The trim bench runs on the extracted stage cell, driven by a stage of its own an
 
 The latch bench holds Q of tdc_latch against the rule of design review cases DR-12, DR-14 and DR-37: latch k takes its decision on the rising edge of clock node k+2 and keeps Q_k until that node rises again, whatever the order in which START and STOP fall, and a STOP pulse that is still high at latch k when clock node k+2 rises is read as data first. signoff runs no bench that no spec row names, so the bench is not in signoff/tdc16.toml. `make latch-bench` runs benches/latch_bench.tcl, which writes one deck for every corner of signoff/tdc16.limits.toml into a folder of its own under build/latch_bench, runs them through the sizing tool's runner (one ngspice thread each, as many at a time as CUSVERN_WORKERS gives, or else one a core) and checks every log with benches/latch_codes.tcl. The target fails on any failed case or measure.
 
-The deck instantiates the schematic netlists of build/netlist. A driver stage takes START on its clock input and STOP on its data input, five tdc_stage cells follow it at clock code +6 (TC[0] to TC[5] at VSS, every other enable at VDD), and two more tdc_stage cells, with the data input at VSS and every enable at VDD, carry the clock line on to nodes 6 and 7, as the converter's two extra clock elements do. A latch sits on each of the six node pairs, from the driver's outputs (Q0) to the last stage's (Q5), with K on clock node k+2. The latch is instantiated by port name, so an extracted netlist may order its ports in its own way. The code is the count of ones. The starting sizes draw two alike elements and no skew units, so at code 0 a stage would be only 1 to 2 ps wide and the transitions of neighbouring latches cross, while at code +6 a stage is about one LSB wide at every corner (runs/trim.md).
+The deck instantiates the schematic netlists of build/netlist. A driver stage takes START on its clock input and STOP on its data input, five tdc_stage cells follow it at clock code +6 (TC[0] to TC[5] at VSS, every other enable at VDD), and two more tdc_stage cells, with the data input at VSS and every enable at VDD, carry the clock line on to nodes 6 and 7, as the converter's two extra clock elements do. A latch sits on each of the six node pairs, from the driver's outputs (Q0) to the last stage's (Q5), with K on clock node k+2. The latch is instantiated by port name, so an extracted netlist may order its ports in its own way. The code is the count of ones. At code +6 neighbouring transitions lie 11 to 24 ps apart over the corners (runs/latch-bench.md), so they do not cross.
 
 The deck runs as follows, with d the mean clock-element delay of the line, measured first.
 

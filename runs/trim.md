@@ -1,5 +1,7 @@
 # Trim bench over the corners
 
+The figures of this page are of the sense-amplifier latch, whose clock node carried no capture input, and do not hold for the present cells.
+
 Run: `taskset -c 6,7 make signoff` on commit 13c1348 (sizing/tdc16.tcl as committed there, the skewed starting elements k2_l020 of runs/unit.md with 16 units of 0.30 x 0.20 um a bank on the inner node of each element and no skew units), SIGNOFF OPEN with every open item in signoff/pending. The trim bench ran on the extracted tdc_stage (parasitics "rc") with the extracted sense-amplifier tdc_latch on every node pair, without mismatch. Figures are copied from the post.log and trim_steps.csv of each corner's run folder.
 
 | corner | step_min_ps | step_max_ps | clock delay at code 0 (ps) | data delay at code 0 (ps) | skew at code 0 (ps) | code nearest a 10 ps skew |
