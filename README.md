@@ -79,7 +79,7 @@ xschem cannot size a bus from a variable, so xschem/tdc_stage.sch draws both ban
 
 tdc_latch decides which of C (clock node k) and D (data node k) rose first, and takes its decision into Q on the rising edge of K (clock node k+2), where it holds until K rises again. Two cross-coupled NAND gates form a mutual-exclusion arbiter. Neither side conducts before its own input rises, so the threshold depends only on the mismatch of the two sides and on the edges that drive them. The first input to rise pulls its grant low: G1 when C rises first, G2 when D does. Each pull-down is the input nmos over the cross-coupled nmos, and both end in one foot nmos, whose node F couples the two sides as a tail does and makes the arbiter resolve several times faster than a foot on each side (runs/latch-share.md). The foot is driven by KB, K inverted, and a second path beside it, two nmos in series with their gates on C and D, keeps F on VSS while both inputs are high. A grant that is still developing when K rises therefore goes on to a full decision, which the capture stage then takes, while both pull-downs are cut once K is high and either input has fallen, so the grant cannot pass to the other input on the trailing edges (design review DR-12 and DR-14). Without that second path an undecided grant stopped at the capture edge, both grants settled near VDD less a threshold, and the grant inverters drew current for as long as K stayed high, up to 87 fJ a decision in a line run (runs/latch-share.md). When the winning input falls while the other input and K are still high, the winning grant rises and turns on the cross-coupled nmos of the losing side, so the losing grant shares its charge with its series node, F and the series node FX of the second path, and settles near half the supply until its own input falls. Its inverter must not turn over there, or the set or reset NAND changes Q: with pmos of 0.13 um the output of the grant inverter rose to 0.8 V at sf and Q of two latches of the latch bench turned over (runs/latch-bench.md). The pmos of both grant inverters are therefore 0.26 um long, which lowers their switching point, and the output then stays below 0.39 V in the same case. While K and both inputs are low every node of the arbiter is driven, the grants to VDD and the series nodes, F and FX to VSS, the last by a small nmos on KB, so at tt, fast, fast_hot, sf and fs the threshold depends neither on the decision before nor on the time since it. At slow it still moves by up to 0.443 ps with them (runs/latch-memory.md).
 
-The grants drive two equal inverters (H1, H2) of minimum width. On the rising edge of K the set NAND (H1 and K) or the reset NAND (H2 and K) pulls its output low and sets or clears a latch of two NAND gates, whose output inverter drives Q. A grant that is still developing at the capture edge sets or clears that NAND latch once the arbiter has decided, so the latch's spread is always measured with the capture stage in place (runs/latch-resolution.md, runs/latch-share.md). The input and cross-coupled nmos are 0.70 um, the foot 0.50 um, the second foot path 0.30 um and every other device of minimum width, and every device is 0.13 um long but the pmos of the grant inverters, so that at schematic level a decision one LSB or more from its threshold, capture stage included, draws at most 25 fJ from the latch's VDD at every corner, and one at its threshold up to 32.77 fJ (fast_hot, runs/latch-memory.md). C drives one 0.15 um pmos, one 0.70 um nmos and one 0.30 um nmos, as D does, while K drives six minimum gates, so every clock node of a line carries the capture load of the latch two stages before it, which the clock element's skew takes up.
+The grants drive two equal inverters (H1, H2) of minimum width. On the rising edge of K the set NAND (H1 and K) or the reset NAND (H2 and K) pulls its output low and sets or clears a latch of two NAND gates, whose output inverter drives Q. A grant that is still developing at the capture edge sets or clears that NAND latch once the arbiter has decided, so the latch's spread is always measured with the capture stage in place (runs/latch-resolution.md, runs/latch-share.md). The input and cross-coupled nmos are 0.70 um, the foot 0.50 um, the second foot path 0.30 um and every other device of minimum width, and every device is 0.13 um long but the pmos of the grant inverters, so that at schematic level a decision one LSB or more from its threshold, capture stage included, draws at most 25 fJ from the latch's VDD at every corner. A decision at its threshold draws up to 32.77 fJ (fast_hot, runs/latch-memory.md). C drives one 0.15 um pmos, one 0.70 um nmos and one 0.30 um nmos, as D does, while K drives six minimum gates, so every clock node of a line carries the capture load of the latch two stages before it, which the clock element's skew takes up.
 
 | port | direction | description |
 |---|---|---|
